@@ -88,8 +88,10 @@ def kit_buffer(folder):
     text = source.read_text()
     start = text.index(f"* Design:\t{KIT_BUFFER}\n")
     end = text.index(f"\n.ends", text.index(f".subckt {KIT_BUFFER} ")) + len("\n.ends")
+    # the OSDI models take instance names that start with N, and no width beside nfin
+    body = re.sub(r"(?m)^M(.*?) W=\S+", r"N\1", text[start:end])
     path = folder / "kit_buffer.sp"
-    path.write_text(text[start:end] + "\n")
+    path.write_text(body + "\n")
     return path
 
 
@@ -104,28 +106,28 @@ def bits(name, value, width, vdd):
 
 
 def vco_deck(corner, band, vdiff):
-    """The vco at one band and Vdiff, loaded as in the loop: two converters, the divider and the output buffer."""
+    """The vco at one band and Vdiff, loaded as in the loop: two converters, div2 and the output buffer."""
     vdd = corner.vdd
-    lines = [f"* vco at band {band}, Vdiff {vdiff:+.4f} V", corner.includes("vco", "divider"),
+    lines = [f"* vco at band {band}, Vdiff {vdiff:+.4f} V", corner.includes("vco"),
              f"Vdd vdd 0 {vdd}", f"Vfst fst 0 {vdd / 2 + vdiff / 2}", f"Vslw slw 0 {vdd / 2 - vdiff / 2}",
              "Vpd pd 0 0", "Vrst rst 0 0", "Vbypass bypass 0 0", f"Voe out_en 0 {vdd}", "Voff osc_off 0 0", "Vref ref 0 0"]
-    lines += bits("band", band, 3, vdd) + bits("m", N // 2 - 1, 3, vdd)
+    lines += bits("band", band, 3, vdd)
     lines += [
         "xbias vdd 0 pd iref_cp iref_vco bias",
         "Rcp_load vdd iref_cp 20k",
         "xvco vdd 0 fst slw band0 band1 band2 iref_vco vco_p vco_n vco",
         "xc2c_div vdd 0 vco_p vco_n clk_div c2c",
         "xc2c_out vdd 0 vco_p vco_n clk_vco c2c",
-        "xdivider vdd 0 clk_div rst m0 m1 m2 div_out divider",
+        "xdiv2 vdd 0 clk_div rst div_q div_qb div2",
         "xoutbuf vdd 0 clk_vco ref bypass out_en osc_off clk_out outbuf",
         "Cload clk_out 0 10f",
     ]
-    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("iref_cp", "iref_vco", "vco_p", "vco_n", "clk_div", "clk_vco", "div_out", "clk_out")]
+    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("iref_cp", "iref_vco", "vco_p", "vco_n", "clk_div", "clk_vco", "div_q", "div_qb", "clk_out")]
     lines += [
         f".ic v(vco_p)={vdd} v(vco_n)={vdd - 0.25}",
-        ".tran 1p 5n 0 2p",
-        ".meas tran t_first when v(vco_p,vco_n)=0 rise=6",
-        ".meas tran t_last when v(vco_p,vco_n)=0 rise=16",
+        ".tran 1p 9n 0 2p",
+        ".meas tran t_first when v(vco_p)=v(vco_n) rise=4",
+        ".meas tran t_last when v(vco_p)=v(vco_n) rise=12",
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -137,7 +139,7 @@ def vco_frequency(corner, band, vdiff):
     times = {key: float(value) for key, value in re.findall(r"(?m)^(t_first|t_last)\s*=\s*(\S+)", text)}
     if len(times) != 2 or times["t_last"] <= times["t_first"]:
         raise SimulationFailed(f"{name}: the vco did not oscillate; see {corner.folder / (name + '.log')}")
-    return 10 / (times["t_last"] - times["t_first"])
+    return 8 / (times["t_last"] - times["t_first"])
 
 
 def preset(corner):
@@ -178,7 +180,7 @@ def loop_deck(corner, band, vdiff, first_ref, stop, save):
     lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("ref_in", "div_out", "clk_out", "early", "late", "div_rst")]
     fst, slw = vdd / 2 + vdiff / 2, vdd / 2 - vdiff / 2
     lines += [
-        f".ic v(xpll.fst)={fst} v(xpll.slw)={slw} v(xpll.xlpf.mid)={fst} v(xpll.up)=0 v(xpll.dn)=0",
+        f".ic v(xpll.fst)={fst} v(xpll.slw)={slw} v(xpll.xlpf.zero)={fst} v(xpll.up)=0 v(xpll.dn)=0",
         f".ic v(xpll.vco_p)={vdd} v(xpll.vco_n)={vdd - 0.25}",
         f".tran 1p {stop} 0 {1 / (F_TARGET * 50)}",
         ".control",

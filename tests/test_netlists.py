@@ -31,14 +31,17 @@ def test_leaves_are_the_configured_cells():
     assert sorted(configured) == sorted(LEAVES)
 
 
-@pytest.mark.parametrize("block", [leaf for leaf in LEAVES if leaf != "lpf"])
+SIZED = [leaf for leaf in LEAVES if leaf != "lpf"] + ["vco"]
+
+
+@pytest.mark.parametrize("block", SIZED)
 def test_sizes_equal_the_sizing_script(block):
     netlist = {device: int(parameters["nfin"]) for device, (_, _, parameters, _) in cell(block).fets().items()}
     assert netlist, f"{block} has no FinFET"
     assert netlist == sized(block)
 
 
-@pytest.mark.parametrize("block", LEAVES)
+@pytest.mark.parametrize("block", LEAVES + PARENTS)
 def test_devices_carry_junctions_and_reasons(block):
     for device, (nodes, model, parameters, comment) in cell(block).fets().items():
         assert parameters.get("l") == "20n", device

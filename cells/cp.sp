@@ -1,0 +1,102 @@
+* differential Type II charge pump, 6-bit current code, gated common-mode correction and preset
+.subckt cp vdd vss up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset iref fst slw
+
+* reference input and code DAC
+Nin iref iref vdd vdd pmos_rvt l=20n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=3.38e-07 pdej=3.38e-07 $ 10 fins: 5 uA at 0.5 uA a fin, the DAC unit density
+Ndac0 dac0 iref vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: 0.5 uA, code bit 0
+Ndac1 dac1 iref vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ 2 fins: 1 uA, code bit 1
+Ndac2 dac2 iref vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 2 uA, code bit 2
+Ndac3 dac3 iref vdd vdd pmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07 $ 8 fins: 4 uA, code bit 3
+Ndac4 dac4 iref vdd vdd pmos_rvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=5e-07 pdej=5e-07 $ 16 fins: 8 uA, code bit 4
+Ndac5 dac5 iref vdd vdd pmos_rvt l=20n nfin=32 asej=2.94e-14 adej=2.94e-14 psej=9.32e-07 pdej=9.32e-07 $ 32 fins: 16 uA, code bit 5
+Nsel0 dac0 icp0 nb vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: 0.5 uA select, 1 uA a fin at the low gate drive above nb
+Nsel1 dac1 icp1 nb vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: 1 uA select, 1 uA a fin at the low gate drive above nb
+Nsel2 dac2 icp2 nb vss nmos_slvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ 2 fins: 2 uA select, 1 uA a fin at the low gate drive above nb
+Nsel3 dac3 icp3 nb vss nmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 4 uA select, 1 uA a fin at the low gate drive above nb
+Nsel4 dac4 icp4 nb vss nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07 $ 8 fins: 8 uA select, 1 uA a fin at the low gate drive above nb
+Nsel5 dac5 icp5 nb vss nmos_slvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=5e-07 pdej=5e-07 $ 16 fins: 16 uA select, 1 uA a fin at the low gate drive above nb
+
+* sink reference, replica of a sink branch
+Nref_switch nb vdd nbm vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: replica of the sink switch
+Nref nbm nb vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 16 uA at gm/ID 15
+
+* source reference, replica of a source branch
+Nmir nmm nb vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: copy of the sink reference
+Nmir_switch pb vdd nmm vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: replica of the sink switch
+Npref_switch pb vss pbm vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: replica of the source switch
+Npref pbm pb vdd vdd pmos_rvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=2.3e-07 pdej=2.3e-07 $ 6 fins: 16 uA at gm/ID 15
+
+* pump branches
+Nup_source upm pb vdd vdd pmos_rvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=2.3e-07 pdej=2.3e-07 $ 6 fins: copy of the source reference
+Nup_charge fst upb upm vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: as the sink switch, 40 mV at 16 uA
+Nup_discharge slw up unm vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 30 mV at 16 uA
+Nup_sink unm nb vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: copy of the sink reference
+Ndn_source dnm pb vdd vdd pmos_rvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=2.3e-07 pdej=2.3e-07 $ 6 fins: copy of the source reference
+Ndn_charge slw dnb dnm vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: as the sink switch, 40 mV at 16 uA
+Ndn_discharge fst dn dnn vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 30 mV at 16 uA
+Ndn_sink dnn nb vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: copy of the sink reference
+
+* mid-supply reference
+Nmid_high vdd vdd vmid vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: symmetric diode pair gives vdd/2
+Nmid_low vmid vmid vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: symmetric diode pair gives vdd/2
+
+* common-mode sense, gates only on FST and SLW
+Nsense_fst sl fst vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: 11 uA at mid-supply, above threshold so the sum tracks the mean
+Nsense_slw sl slw vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: 11 uA at mid-supply, above threshold so the sum tracks the mean
+Nsense_mid sr vmid vss vss nmos_slvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ 2 fins: the sum at mid-supply
+Nload_sum sl sl vdd vdd pmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 23 uA at gm/ID 10
+Nload_mid sr sr vdd vdd pmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 23 uA at gm/ID 10
+Nfold_mid srn sr vdd vdd pmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: copy of the mid side
+Nfold_diode srn srn vss vss nmos_rvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=2.3e-07 pdej=2.3e-07 $ 6 fins: 23 uA at gm/ID 15, near the adder drain voltage
+
+* correction into the source reference, gated by UP or DN
+Nact_p1 actm up vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ 2 fins: NOR of UP and DN
+Nact_p2 actb dn actm vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ 2 fins: NOR of UP and DN
+Nact_n1 actb up vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: NOR of UP and DN
+Nact_n2 actb dn vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: NOR of UP and DN
+Nact_inv_p act actb vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ 2 fins: drives the correction gates
+Nact_inv_n act actb vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ 2 fins: drives the correction gates
+Nadd_pass_p sg actb sl vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ 2 fins: gate pass, 10 ps into the adder gate
+Nadd_pass_n sg act sl vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ 2 fins: gate pass, 10 ps into the adder gate
+Nadd_off_p sg act vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: holds the adder off
+Nadd_source pb sg vdd vdd pmos_lvt l=20n nfin=24 asej=2.2e-14 adej=2.2e-14 psej=7.16e-07 pdej=7.16e-07 $ 24 fins: 6 copies of the sum side
+Nadd_sink pb rg vss vss nmos_rvt l=20n nfin=36 asej=3.3e-14 adej=3.3e-14 psej=1.04e-06 pdej=1.04e-06 $ 36 fins: 6 copies of the mid side
+Nsub_off_n rg actb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: holds the adder off
+Nsub_pass_p rg actb srn vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ 2 fins: gate pass, 10 ps into the adder gate
+Nsub_pass_n rg act srn vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ 2 fins: gate pass, 10 ps into the adder gate
+
+* preset to mid-supply
+Npreset_inv_p presetb preset vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: static control
+Npreset_inv_n presetb preset vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: static control
+Npreset_fst_n fst preset vmid vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 3.5 kOhm with the PMOS half
+Npreset_fst_p fst presetb vmid vdd pmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 3.5 kOhm with the NMOS half
+Npreset_slw_n slw preset vmid vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 3.5 kOhm with the PMOS half
+Npreset_slw_p slw presetb vmid vdd pmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 3.5 kOhm with the NMOS half
+
+* wire load
+Cw_dac0 dac0 vss {cwire}
+Cw_dac1 dac1 vss {cwire}
+Cw_dac2 dac2 vss {cwire}
+Cw_dac3 dac3 vss {cwire}
+Cw_dac4 dac4 vss {cwire}
+Cw_dac5 dac5 vss {cwire}
+Cw_nb nb vss {cwire}
+Cw_nbm nbm vss {cwire}
+Cw_nmm nmm vss {cwire}
+Cw_pb pb vss {cwire}
+Cw_pbm pbm vss {cwire}
+Cw_upm upm vss {cwire}
+Cw_unm unm vss {cwire}
+Cw_dnm dnm vss {cwire}
+Cw_dnn dnn vss {cwire}
+Cw_vmid vmid vss {cwire}
+Cw_sl sl vss {cwire}
+Cw_sr sr vss {cwire}
+Cw_srn srn vss {cwire}
+Cw_actm actm vss {cwire}
+Cw_actb actb vss {cwire}
+Cw_act act vss {cwire}
+Cw_sg sg vss {cwire}
+Cw_rg rg vss {cwire}
+Cw_presetb presetb vss {cwire}
+.ends cp

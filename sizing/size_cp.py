@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+"""Fin counts of the charge pump (cells/cp.sp)."""
+
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import fet  # noqa: E402
+
+CORNER = "tt"
+VDD = 0.70
+UNIT = 0.5e-6            # pump current per code step
+IREF = 5e-6              # sunk from the reference input by the bias
+ICP = 32 * UNIT          # N = 16 code
+BRANCH_GM_ID = 15        # pump sources and sinks
+SELECT_PER_FIN = 1e-6    # DAC select switches, gate drive only vdd - nb
+SWITCH_DROP = 0.03       # sink switch drop at ICP
+LOAD_GM_ID = 10          # common-mode sense loads
+FOLD_GM_ID = 15          # fold diode, near the adder drain voltage
+ADDER_RATIO = 6          # correction adders against the sense sides
+PRESET_OHMS = 3.5e3      # each preset transmission gate
+
+
+def switch_fins(device, vgs, current, drop):
+    conductance = fet.at_vgs(device, vgs, CORNER, 0.1)["id_per_fin"] / 0.1
+    return math.ceil(current / drop / conductance)
+
+
+def main():
+    fins = {}
+
+    # reference input and code DAC
+    fins["Nin"] = round(IREF / UNIT)
+    for bit in range(6):
+        fins[f"Ndac{bit}"] = 2 ** bit
+    for bit in range(6):
+        fins[f"Nsel{bit}"] = max(1, math.ceil(2 ** bit * UNIT / SELECT_PER_FIN))
+
+    # pump branches and their replicas
+    sink = fet.fins_for("nmos_rvt", ICP, BRANCH_GM_ID, CORNER)
+    source = fet.fins_for("pmos_rvt", ICP, BRANCH_GM_ID, CORNER)
+    switch = switch_fins("nmos_rvt", VDD - 0.05, ICP, SWITCH_DROP)
+    fins.update(Nref_switch=switch, Nref=sink, Nmir=sink, Nmir_switch=switch, Npref_switch=switch, Npref=source)
+    for side in ("up", "dn"):
+        fins.update({f"N{side}_source": source, f"N{side}_charge": switch,
+                     f"N{side}_discharge": switch, f"N{side}_sink": sink})
+
+    # mid-supply reference
+    fins.update(Nmid_high=1, Nmid_low=1)
+
+    # common-mode sense, one fin a control node at mid-supply
+    side = 2 * fet.at_vgs("nmos_slvt", VDD / 2, CORNER)["id_per_fin"]
+    load = fet.fins_for("pmos_lvt", side, LOAD_GM_ID, CORNER)
+    fold = fet.fins_for("nmos_rvt", side, FOLD_GM_ID, CORNER)
+    fins.update(Nsense_fst=1, Nsense_slw=1, Nsense_mid=2, Nload_sum=load, Nload_mid=load,
+                Nfold_mid=load, Nfold_diode=fold)
+
+    # gated correction adders
+    fins.update(Nact_p1=2, Nact_p2=2, Nact_n1=1, Nact_n2=1, Nact_inv_p=2, Nact_inv_n=2)
+    fins.update(Nadd_pass_p=2, Nadd_pass_n=2, Nadd_off_p=1, Nadd_source=ADDER_RATIO * load,
+                Nadd_sink=ADDER_RATIO * fold, Nsub_off_n=1, Nsub_pass_p=2, Nsub_pass_n=2)
+
+    # preset gates, NMOS and PMOS halves at mid-supply
+    pair = sum(fet.at_vgs(device, VDD / 2, CORNER, 0.1)["id_per_fin"] / 0.1 for device in ("nmos_lvt", "pmos_lvt"))
+    gate = math.ceil(1 / (PRESET_OHMS * pair))
+    fins.update(Npreset_inv_p=1, Npreset_inv_n=1, Npreset_fst_n=gate, Npreset_fst_p=gate,
+                Npreset_slw_n=gate, Npreset_slw_p=gate)
+
+    for name, count in fins.items():
+        print(f"cp {name} nfin={count}")
+
+
+if __name__ == "__main__":
+    main()
