@@ -22,7 +22,7 @@ tables: $(PYTHON)
 # the loop at one corner, with its lock transient
 lock: $(PYTHON)
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
-	cp build/signoff/pll/spec/loop/$(CORNER)/lock.png doc/plots/lock_$(CORNER).png
+	cp build/signoff/pll.sim.loop/spec/loop/$(CORNER)/lock.png doc/plots/lock_$(CORNER).png
 
 # unit tests, then the whole sign-off; only SIGNOFF PASS or OPEN lets this pass
 test: $(PYTHON)

@@ -182,7 +182,9 @@ def loop_deck(corner, band, vdiff, first_ref, stop, save):
     lines += [
         f".ic v(xpll.fst)={fst} v(xpll.slw)={slw} v(xpll.xlpf.zero)={fst} v(xpll.up)=0 v(xpll.dn)=0",
         f".ic v(xpll.vco_p)={vdd} v(xpll.vco_n)={vdd - 0.25}",
-        f".tran 1p {stop} 0 {1 / (F_TARGET * 50)}",
+        # The ring and the logic it clocks have no DC state that ngspice can find (gmin and source stepping fail),
+        # so the run starts from the preset voltages above, as after a power-up, with no operating point.
+        f".tran 1p {stop} 0 {1 / (F_TARGET * 50)} uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Dummy gate loads of the ring parent (vco): each untapped stage carries two c2c input devices a side."""
+"""Load capacitors of the ring parent (vco), one per stage output."""
 
 import sys
 from pathlib import Path
@@ -7,13 +7,26 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import size_c2c
 
-UNTAPPED_STAGES = 5
+STAGES = 6
+C2C_COPIES = 2
+
+# A 2 mW ring in this kit would run far above 4.8 GHz on its own device capacitance, so each
+# output carries a MOS capacitor. Its size is scaled from one ring run (380 fins gave 5.12 GHz
+# in band 5 at Vdiff = 0, vco_tune at tt) so that band 5 is centred on 4.8 GHz.
+FIT_FINS = 380
+FIT_GHZ = 5.12
+TARGET_GHZ = 4.8
 
 
 def sizes():
-    pair = dict(size_c2c.sizes())["Ninp"]
-    return [(f"Ndummy{stage}{side}{copy}", pair)
-            for stage in range(1, UNTAPPED_STAGES + 1) for side in "pn" for copy in (1, 2)]
+    capacitor = round(FIT_FINS * FIT_GHZ / TARGET_GHZ / 10) * 10
+    # untapped stages carry the c2c input gates of the tapped stage as extra capacitor fins
+    c2c_gates = C2C_COPIES * dict(size_c2c.sizes())["Ninp"]
+    rows = []
+    for stage in range(1, STAGES + 1):
+        fins = capacitor if stage == STAGES else capacitor + c2c_gates
+        rows += [(f"Ncap{stage}p", fins), (f"Ncap{stage}n", fins)]
+    return rows
 
 
 if __name__ == "__main__":

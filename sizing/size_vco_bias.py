@@ -1,0 +1,76 @@
+#!/usr/bin/env python3
+"""Sizes of the oscillator bias (vco_bias): band DAC, V2I, finger gates, replica and its amplifier."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import fet
+import size_vco_cell as cell
+
+# currents
+IREF = 20e-6
+TAIL_RATIO = 9
+V2I_CURRENT = 15e-6
+V2I_PEAK = 20e-6
+FLOOR_STEPS = 1
+OTA_CURRENT = 20e-6
+REPLICA_SCALE = 3
+
+# bias points
+MIRROR_GM_ID = 11
+SINK_GM_ID = 18
+OTA_GM_ID = 20
+V2I_VGS = 0.15
+SWITCH_RATIO = 2
+RING_STAGES = 6
+
+# swing reference: one slvt PMOS over two slvt NMOS in series, all gates fully on,
+# which gave a tap near vdd - 0.25 V at every corner in an operating-point sweep
+DIVIDER = [("Nupper", 1), ("Nlower0", 1), ("Nlower1", 1)]
+
+
+def sizes():
+    cell_sizes = dict(cell.sizes())
+    step = cell.STEP_CURRENT / TAIL_RATIO
+    assert abs(V2I_CURRENT + FLOOR_STEPS * step - cell.BASE_STEPS * step) < 1e-9, "the band's base is the V2I plus the floor"
+    per_fin = fet.at_gm_id("pmos_rvt", MIRROR_GM_ID)["id_per_fin"]
+    unit = max(1, round(step / per_fin))
+    reference = round(IREF / step) * unit
+    diode = fet.fins_for("nmos_rvt", IREF, SINK_GM_ID)
+    v2i_fins = round(V2I_PEAK / fet.at_vgs("nmos_slvt", V2I_VGS)["id_per_fin"])
+    v2i_mirror = fet.fins_for("pmos_rvt", V2I_PEAK, MIRROR_GM_ID)
+    ota_pair = fet.fins_for("nmos_slvt", OTA_CURRENT, OTA_GM_ID)
+    ota_load = fet.fins_for("pmos_rvt", OTA_CURRENT, MIRROR_GM_ID)
+
+    rows = [("Nref", reference), ("Nnsource", reference), ("Nndiode", diode)]
+    for bit in range(cell.BAND_BITS):
+        rows += [(f"Nstep{bit}", unit << bit), (f"Nswitch{bit}", SWITCH_RATIO * (unit << bit))]
+    sink = round(diode * V2I_CURRENT / IREF)
+    rows += [
+        ("Nv2ip", v2i_fins), ("Nv2in", v2i_fins),
+        ("Nsinkp", sink), ("Nsinkn", sink),
+        ("Nmirror", v2i_mirror), ("Ndump", v2i_mirror), ("Nfine", v2i_mirror),
+        ("Nfloor", FLOOR_STEPS * unit),
+        ("Ntail", round(cell_sizes["Ntail"] / TAIL_RATIO)),
+    ]
+    for bit in range(cell.BAND_BITS):
+        rows += [(f"Npass{bit}", RING_STAGES), (f"Noff{bit}", RING_STAGES)]
+    rows += [
+        ("Nrtail", cell_sizes["Ntail"] // REPLICA_SCALE),
+        ("Nrpair", cell_sizes["Ninp"] // REPLICA_SCALE),
+        ("Nrload", cell_sizes["Nloadp"] // REPLICA_SCALE),
+    ]
+    rows += [(f"Nrload{bit}", cell_sizes[f"Nload{bit}p"] // REPLICA_SCALE) for bit in range(cell.BAND_BITS)]
+    rows += DIVIDER
+    rows += [
+        ("Notap", ota_pair), ("Notan", ota_pair),
+        ("Notamirror", ota_load), ("Notaload", ota_load),
+        ("Notatail", round(diode * 2 * OTA_CURRENT / IREF)),
+    ]
+    return rows
+
+
+if __name__ == "__main__":
+    for device, nfin in sizes():
+        print(f"vco_bias {device} nfin={nfin}")
