@@ -125,9 +125,10 @@ def vco_deck(corner, band, vdiff):
     lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("iref_cp", "iref_vco", "vco_p", "vco_n", "clk_div", "clk_vco", "div_q", "div_qb", "clk_out")]
     lines += [
         f".ic v(vco_p)={vdd} v(vco_n)={vdd - 0.25}",
-        ".tran 1p 9n 0 2p",
-        ".meas tran t_first when v(vco_p)=v(vco_n) rise=4",
-        ".meas tran t_last when v(vco_p)=v(vco_n) rise=12",
+        # no operating point, as in the loop run: div2 has none at ff
+        ".tran 1p 12n 0 2p uic",
+        ".meas tran t_first when v(vco_p)=v(vco_n) rise=5",
+        ".meas tran t_last when v(vco_p)=v(vco_n) rise=13",
         ".end",
     ]
     return "\n".join(lines) + "\n"
