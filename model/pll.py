@@ -246,7 +246,7 @@ def loop(corner):
     ref_times, errors = measure.phase_errors(ref_edges, div_edges)
     start = ref_edges[0]
     lock = measure.lock_time(ref_times, errors)
-    print(f"initial error: {errors[0] * 1e12:+.1f} ps at the first reference edge, settled offset "
+    print(f"phase offset: {errors[0] * 1e12:+.1f} ps at the first reference edge, settled "
           f"{np.mean(errors[-30:]) * 1e12:+.2f} ps")
 
     common = (waves["v(xpll.fst)"] + waves["v(xpll.slw)"]) / 2
