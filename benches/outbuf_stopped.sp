@@ -48,7 +48,7 @@ Cload_high_x load_high 0 1f
 .ic v(xhigh.rm1)=0 v(xhigh.rs1)={vdd} v(xhigh.rm2)=0 v(xhigh.rs2)={vdd}
 .ic v(xhigh.ga)=0 v(xhigh.gb)={vdd}
 
-.tran 1p 13.6n 0 10p uic
+.tran 1p 13.6n 0 5p uic
 
 * frequency over two reference periods
 .control
