@@ -1,0 +1,6 @@
+# Test inputs
+
+`wrdata_rc.txt` is generated: it holds the header and the first 40 rows that ngspice
+writes when it runs `wrdata_rc.sp` (`ngspice -b wrdata_rc.sp`, then
+`head -n 41 wrdata_full.txt > wrdata_rc.txt`). The reader's tests use it as a real
+ngspice output with a 15 ps reference edge.
