@@ -122,14 +122,20 @@ def _lobe_power(power, centre):
     return np.sum(power[low:centre + LOBE_BINS + 1])
 
 
-def spur_dbc(time, value, f_ref, start, stop):
-    """Larger reference sideband of the oscillator output relative to its carrier (dBc)."""
+def _windowed(time, value, start, stop, name):
+    """The two arrays, checked to be of one length and to hold the window [start, stop]."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.shape != value.shape or time.ndim != 1:
-        raise ValueError("time and value must be 1-D arrays of equal length")
+        raise ValueError(f"time and {name} must be 1-D arrays of equal length")
     if not time[0] <= start < stop <= time[-1]:
         raise ValueError(f"window {start} to {stop} s lies outside the data")
+    return time, value
+
+
+def spur_dbc(time, value, f_ref, start, stop):
+    """Larger reference sideband of the oscillator output relative to its carrier (dBc)."""
+    time, value = _windowed(time, value, start, stop, "value")
     span = stop - start
     if span * f_ref < MIN_REFERENCE_PERIODS:
         raise ValueError(f"window holds {span * f_ref:.1f} reference periods, fewer than {MIN_REFERENCE_PERIODS}")
@@ -164,12 +170,7 @@ def spur_dbc(time, value, f_ref, start, stop):
 
 def average_power(time, supply_current, vdd, start, stop):
     """Mean power (W) a supply of vdd (V) delivers over [start, stop] (s), from its ngspice current (A)."""
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(supply_current, dtype=float)
-    if time.shape != current.shape or time.ndim != 1:
-        raise ValueError("time and supply_current must be 1-D arrays of equal length")
-    if not time[0] <= start < stop <= time[-1]:
-        raise ValueError(f"window {start} to {stop} s lies outside the data")
+    time, current = _windowed(time, supply_current, start, stop, "supply_current")
 
     # ngspice reports a source's current as negative while it delivers power
     inner = (time > start) & (time < stop)
