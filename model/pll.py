@@ -236,11 +236,13 @@ def loop(corner):
 
     divided = first_divided_edge(corner, band, vdiff)
     first_ref = divided + PHASE_STEP
-    stop = first_ref + RUN
-    corner.simulate("loop", loop_deck(corner, band, vdiff, first_ref, stop, "loop.txt"), ["loop.txt"])
-    waves = measure.read_waveforms(corner.folder / "loop.txt")
-    vdd, time_points = corner.vdd, waves["time"]
+    corner.simulate("loop", loop_deck(corner, band, vdiff, first_ref, first_ref + RUN, "loop.txt"), ["loop.txt"])
+    report(corner, measure.read_waveforms(corner.folder / "loop.txt"))
 
+
+def report(corner, waves):
+    """Lock time, spur, power and the control's common mode of one whole-loop run."""
+    vdd, time_points = corner.vdd, waves["time"]
     ref_edges = measure.crossings(time_points, waves["v(ref_in)"], vdd / 2, "rise")
     div_edges = measure.crossings(time_points, waves["v(div_out)"], vdd / 2, "rise")
     ref_times, errors = measure.phase_errors(ref_edges, div_edges)
@@ -249,10 +251,12 @@ def loop(corner):
     print(f"phase offset: {errors[0] * 1e12:+.1f} ps at the first reference edge, settled "
           f"{np.mean(errors[-30:]) * 1e12:+.2f} ps")
 
+    # the last point stands for the stop time, which wrdata prints rounded
+    end = time_points[-1]
     common = (waves["v(xpll.fst)"] + waves["v(xpll.slw)"]) / 2
     held = time_points >= start
-    spur = measure.spur_dbc(time_points, waves["v(clk_out)"], F_REF, stop - TAIL, stop)
-    power = measure.average_power(time_points, waves["i(vdd)"], vdd, stop - TAIL, stop)
+    spur = measure.spur_dbc(time_points, waves["v(clk_out)"], F_REF, end - TAIL, end)
+    power = measure.average_power(time_points, waves["i(vdd)"], vdd, end - TAIL, end)
     plot(corner.folder / "lock.png", ref_times, errors, waves, start, lock, corner.name)
     print(f"cpu: {corner.cpu:.0f} s at {corner.name}")
 
