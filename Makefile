@@ -29,12 +29,13 @@ test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
 
+# The verdict is signoff's last line; the pending list is printed whatever it says.
 signoff: $(PYTHON)
 	mkdir -p build
-	signoff run -j $(JOBS) signoff/pll.toml | tee build/signoff.log
+	signoff run -j $(JOBS) signoff/pll.toml | tee build/signoff.log || true
 	@echo "signoff/pending:"
 	@cat signoff/pending
-	@tail -n 1 build/signoff.log | grep -qE '^SIGNOFF (PASS|OPEN)$$'
+	@tail -n 1 build/signoff.log | grep -qE '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "not signed off: $$(tail -n 1 build/signoff.log)" >&2; exit 1; }
 
 clean:
 	rm -rf build
