@@ -94,6 +94,11 @@ def phase_errors(ref_edges, div_edges):
     return ref_edges[kept], errors[kept]
 
 
+def settled_offset(errors, settled_cycles=30):
+    """Mean error (s) of the last settled_cycles reference edges."""
+    return float(np.mean(np.asarray(errors, dtype=float)[-settled_cycles:]))
+
+
 def lock_time(ref_times, errors, tolerance=10e-12, hold_cycles=90, settled_cycles=30):
     """First reference edge (s) from which the error stays within tolerance of its settled offset, or None."""
     ref_times = np.asarray(ref_times, dtype=float)
@@ -103,7 +108,7 @@ def lock_time(ref_times, errors, tolerance=10e-12, hold_cycles=90, settled_cycle
     if errors.size < hold_cycles:
         raise ValueError(f"{errors.size} errors, fewer than hold_cycles = {hold_cycles}")
 
-    settled = np.mean(errors[-settled_cycles:])
+    settled = settled_offset(errors, settled_cycles)
     outside = np.flatnonzero(np.abs(errors - settled) > tolerance)
     first = outside[-1] + 1 if outside.size else 0
     if errors.size - first < hold_cycles:

@@ -249,7 +249,7 @@ def report(corner, waves):
     start = ref_edges[0]
     lock = measure.lock_time(ref_times, errors)
     print(f"phase offset: {errors[0] * 1e12:+.1f} ps at the first reference edge, settled "
-          f"{np.mean(errors[-30:]) * 1e12:+.2f} ps")
+          f"{measure.settled_offset(errors) * 1e12:+.2f} ps")
 
     # the last point stands for the stop time, which wrdata prints rounded
     end = time_points[-1]
