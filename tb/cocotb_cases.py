@@ -1,0 +1,518 @@
+"""pll_ctrl closed around the loop model, one case file at a time."""
+
+import heapq
+import json
+import os
+import sys
+import traceback
+from pathlib import Path
+
+import numpy as np
+import cocotb
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import Timer
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "tb"))
+import loop_model  # noqa: E402
+import logic_cases as cases  # noqa: E402
+
+CTRL, DIV, PUMP, STATUS = 0x00, 0x04, 0x08, 0x0C
+S_CAL_FAIL = 9
+FLAG_DELAY = 150e-12
+DIV_PULSE = 200e-12
+RESET_CYCLES = 4
+OUTPUTS = ("PRDATA", "PREADY", "PSLVERR", "pd", "preset", "hold", "icp", "band", "m", "div_rst", "bypass",
+           "out_en", "osc_off", "locked")
+
+
+class Unknown(Exception):
+    pass
+
+
+def value(signal):
+    text = str(signal.value)
+    if any(bit not in "01" for bit in text):
+        raise Unknown(f"{signal._name} is {text}")
+    return int(text, 2)
+
+
+class CaseFailed(Exception):
+    pass
+
+
+class Harness:
+    """Reference clock, divided clock, lock detector flags and APB, all driven from one timeline."""
+
+    def __init__(self, dut, params, case):
+        self.dut = dut
+        self.params = params
+        self.case = case
+        self.period = 1 / params.f_ref
+        self.period_fs = self.period / 1e-15
+        self.start_fs = round(get_sim_time("fs")) + 1_000_000
+        self.cycle = 0
+        self.events = []
+        self.order = 0
+        self.ref_running = True
+        self.div_high = False
+        self.div_edges_driven = 0
+        self.bus = []
+        self.bus_phase = None
+        self.history = []
+        self.rng = np.random.default_rng(case.seed)
+        self.loop = loop_model.Loop(params, 16, 0, vdiff=0.0, phase_error=0.0)
+        self.reset_done_us = None
+
+        dut.ref_in.value = 0
+        dut.div_out.value = 0
+        dut.early.value = 0
+        dut.late.value = 0
+        dut.PSEL.value = 0
+        dut.PENABLE.value = 0
+        dut.PWRITE.value = 0
+        dut.PADDR.value = 0
+        dut.PWDATA.value = 0
+        dut.rst_n.value = 0
+
+    def now_us(self):
+        return self.cycle * self.period * 1e6
+
+    def at(self, seconds, signal, level):
+        when = self.start_fs + round((self.cycle * self.period + seconds) / 1e-15)
+        heapq.heappush(self.events, (when, self.order, signal, level))
+        self.order += 1
+
+    async def advance_to(self, when):
+        while self.events and self.events[0][0] <= when:
+            time, _, signal, level = heapq.heappop(self.events)
+            now = round(get_sim_time("fs"))
+            if time > now:
+                await Timer(time - now, unit="fs")
+            self.apply(signal, level)
+        now = round(get_sim_time("fs"))
+        if when > now:
+            await Timer(when - now, unit="fs")
+
+    def apply(self, signal, level):
+        if signal == "div":
+            if level and not self.div_high:
+                self.div_edges_driven += 1
+            self.div_high = bool(level)
+            self.dut.div_out.value = level
+        elif signal == "ref":
+            self.dut.ref_in.value = level
+        elif signal == "early":
+            self.dut.early.value = level
+        elif signal == "late":
+            self.dut.late.value = level
+
+    def sample(self):
+        dut = self.dut
+        row = {name: value(getattr(dut, name)) for name in OUTPUTS}
+        row["cycle"] = self.cycle
+        row["us"] = self.now_us()
+        try:
+            row["state"] = value(dut.state)
+        except Unknown:
+            row["state"] = -1
+        return row
+
+    async def step(self):
+        """One reference period: the edge, the RTL's outputs, the model, the period's events."""
+        edge = self.start_fs + round(self.cycle * self.period_fs)
+        await self.advance_to(edge - 1)
+        if self.ref_running:
+            self.apply("ref", 1)
+        await Timer(1, unit="fs")
+        row = self.sample()
+        self.history.append(row)
+        self.drive_bus(row)
+
+        n = 2 * (row["m"] + 1)
+        result = self.loop.cycle(n=n, band=row["band"], icp=row["icp"], preset=bool(row["preset"]),
+                                 hold=bool(row["hold"]) or not self.ref_running, div_reset=bool(row["div_rst"]))
+        row["vdiff"] = result.vdiff
+        row["phase_error"] = result.phase_error
+        row["early"], row["late"] = result.early, result.late
+        if self.ref_running:
+            self.at(self.period / 2, "ref", 0)
+        edges = sorted(result.div_edges)
+        if self.case.jitter and edges and self.rng.random() < self.case.jitter:
+            # one divided edge is carried across the falling-edge sample: the sampled count reads one off for a cycle
+            pick = int(self.rng.integers(len(edges)))
+            shifted = self.period / 2 + (50e-12 if edges[pick] < self.period / 2 else -50e-12)
+            neighbours = [e for k, e in enumerate(edges) if k != pick]
+            if all(abs(e - shifted) > 2 * DIV_PULSE for e in neighbours):
+                edges[pick] = shifted
+                edges.sort()
+        for k, rise in enumerate(edges):
+            gap = (edges[k + 1] - rise) if k + 1 < len(edges) else self.period
+            self.at(max(rise, 2e-15), "div", 1)
+            self.at(max(rise, 2e-15) + min(DIV_PULSE, 0.4 * gap), "div", 0)
+        self.at(FLAG_DELAY, "early", int(result.early))
+        self.at(FLAG_DELAY, "late", int(result.late))
+        self.cycle += 1
+        return row
+
+    # APB master: setup after one edge, access after the next, done after the third
+    def drive_bus(self, row):
+        dut = self.dut
+        if self.bus_phase == "access":
+            operation = self.bus[0]
+            operation["done_us"] = row["us"]
+            operation["done"] = True
+            self.bus.pop(0)
+            self.bus_phase = None
+            dut.PSEL.value = 0
+            dut.PENABLE.value = 0
+        elif self.bus_phase == "setup":
+            operation = self.bus[0]
+            dut.PENABLE.value = 1
+            operation["rdata"] = row["PRDATA"]
+            operation["slverr"] = row["PSLVERR"]
+            operation["ready"] = row["PREADY"]
+            self.bus_phase = "access"
+            return
+        if self.bus and self.bus_phase is None:
+            operation = self.bus[0]
+            dut.PSEL.value = 1
+            dut.PENABLE.value = 0
+            dut.PWRITE.value = int(operation["write"])
+            dut.PADDR.value = operation["address"]
+            dut.PWDATA.value = operation["data"]
+            self.bus_phase = "setup"
+
+    async def transfer(self, write, address, data=0):
+        operation = {"write": write, "address": address, "data": data, "done": False}
+        self.bus.append(operation)
+        while not operation["done"]:
+            await self.step()
+        if operation["ready"] != 1:
+            raise CaseFailed(f"PREADY was {operation['ready']} in the access phase")
+        return operation
+
+    async def write(self, address, data, expect_error=False):
+        operation = await self.transfer(True, address, data)
+        if bool(operation["slverr"]) != expect_error:
+            raise CaseFailed(f"write of {data:#x} to {address:#04x} answered PSLVERR = {operation['slverr']}")
+        return operation
+
+    async def read(self, address, expect_error=False):
+        operation = await self.transfer(False, address)
+        if bool(operation["slverr"]) != expect_error:
+            raise CaseFailed(f"read of {address:#04x} answered PSLVERR = {operation['slverr']}")
+        return operation["rdata"]
+
+    async def reset(self):
+        self.dut.rst_n.value = 0
+        for _ in range(RESET_CYCLES):
+            await self.step()
+        self.dut.rst_n.value = 1
+        self.reset_done_us = self.now_us()
+
+    async def run(self, until=None, limit_us=None, cycles=None):
+        """Run cycles until a row meets the predicate; returns that row, or None at the limit."""
+        end = self.now_us() + limit_us if limit_us is not None else None
+        count = 0
+        while True:
+            row = await self.step()
+            count += 1
+            if until is not None and until(row):
+                return row
+            if cycles is not None and count >= cycles:
+                return None
+            if end is not None and self.now_us() >= end:
+                return None
+
+
+def releases(rows):
+    """Bands in which the loop was closed (preset low), in order."""
+    bands = []
+    for row in rows:
+        if not row["preset"] and (not bands or bands[-1] != row["band"]):
+            bands.append(row["band"])
+    return bands
+
+
+async def acquire(harness, started_us, expect, what):
+    """Wait for lock or cal_fail after a start; check the phase against expect; returns (time to lock, detail)."""
+    case = harness.case
+    first = len(harness.history)
+    row = await harness.run(until=lambda r: r["locked"] or r["state"] == S_CAL_FAIL,
+                            limit_us=case.run_us)
+    locked_us = None
+    if row is not None and row["locked"]:
+        locked_us = row["us"] - started_us
+        held = await harness.run(until=lambda r: not r["locked"], limit_us=case.hold_us)
+        if held is not None:
+            raise CaseFailed(f"{what}: lock declared at {locked_us:.3f} us dropped {held['us'] - row['us']:.3f} us later")
+    phase = harness.history[first:]
+    status = await harness.read(STATUS)
+    band = harness.history[-1]["band"]
+    bands = releases(phase)
+    notes = [f"{what}: closed in bands {bands}"]
+
+    if expect.outcome == "lock":
+        if locked_us is None:
+            state = "cal_fail" if row is not None else f"no lock within {case.run_us} us"
+            raise CaseFailed(f"{what}: {state}, closed in bands {bands}")
+        if not status & 1 or status & 0x4:
+            raise CaseFailed(f"{what}: STATUS {status:#x} after lock")
+        if status & 0x2:
+            raise CaseFailed(f"{what}: loss of lock was flagged, STATUS {status:#x}")
+        notes.append(f"locked after {locked_us:.3f} us in band {band}")
+    else:
+        if locked_us is not None or row is None:
+            raise CaseFailed(f"{what}: expected cal_fail, {'locked' if locked_us else 'still running'}; "
+                             f"closed in bands {bands}")
+        if not status & 0x4 or not harness.history[-1]["preset"]:
+            raise CaseFailed(f"{what}: cal_fail state without the STATUS bit or preset, STATUS {status:#x}")
+        notes.append(f"cal_fail after {row['us'] - started_us:.3f} us")
+    if expect.band is not None and band != expect.band:
+        raise CaseFailed(f"{what}: ended in band {band}, expected {expect.band}; closed in bands {bands}")
+    stepped = len(set(bands)) > 1
+    if expect.band_step is not None and stepped != expect.band_step:
+        raise CaseFailed(f"{what}: band step {'seen' if stepped else 'missing'}; closed in bands {bands}")
+    if expect.never_locked_band is not None:
+        wrong = [r for r in phase if r["locked"] and r["band"] == expect.never_locked_band]
+        if wrong:
+            raise CaseFailed(f"{what}: LOCKED in band {expect.never_locked_band} at {wrong[0]['us']:.3f} us")
+    return locked_us, "; ".join(notes)
+
+
+async def clear_sticky(harness):
+    status = await harness.read(STATUS)
+    sticky = status & 0xE
+    if sticky:
+        await harness.write(STATUS, sticky)
+        after = await harness.read(STATUS)
+        if after & sticky:
+            raise CaseFailed(f"STATUS sticky bits {sticky:#x} did not clear by writing ones: {after:#x}")
+
+
+async def start(harness):
+    case = harness.case
+    await harness.reset()
+    if case.override_band is not None:
+        await harness.write(CTRL, 0x1 | 0x8 | (case.override_band << 4))
+    if case.n != 16:
+        await harness.write(DIV, case.n // 2)
+    return harness.reset_done_us
+
+
+async def scenario_lock(harness):
+    case = harness.case
+    started = await start(harness)
+    lock_us, detail = await acquire(harness, started, case.expect, "from reset")
+    if case.expect.max_lock_us is not None and lock_us is not None and lock_us > case.expect.max_lock_us:
+        raise CaseFailed(f"lock after {lock_us:.3f} us, limit {case.expect.max_lock_us} us; {detail}")
+    await clear_sticky(harness)
+    return {"lock_us": lock_us, "relock_us": None, "detail": detail}
+
+
+async def scenario_relock(harness):
+    case = harness.case
+    started = await start(harness)
+    lock_us, detail = await acquire(harness, started, cases.Expect(), f"from reset at N = {case.n}")
+    details = [detail]
+    relock = []
+    for index, n in enumerate(case.steps):
+        await harness.run(cycles=max(1, round(case.dwell_us * 1e-6 / harness.period)))
+        operation = await harness.write(DIV, n // 2)
+        last = index == len(case.steps) - 1
+        expect = case.expect if last else cases.Expect()
+        took, detail = await acquire(harness, operation["done_us"], expect, f"step to N = {n}")
+        details.append(detail)
+        if took is not None:
+            relock.append(took)
+    worst = max(relock) if relock else None
+    if case.expect.max_relock_us is not None and worst is not None and worst > case.expect.max_relock_us:
+        raise CaseFailed(f"relock after {worst:.3f} us, limit {case.expect.max_relock_us} us; {'; '.join(details)}")
+    await clear_sticky(harness)
+    return {"lock_us": lock_us, "relock_us": worst, "detail": "; ".join(details)}
+
+
+async def scenario_ref_stop(harness):
+    case = harness.case
+    started = await start(harness)
+    lock_us, detail = await acquire(harness, started, cases.Expect(), "from reset")
+    details = [detail]
+
+    harness.ref_running = False
+    stop_edges = harness.div_edges_driven
+    raised = None
+    for _ in range(case.ref_stop_cycles):
+        await harness.step()
+        if raised is None and value(harness.dut.hold):
+            raised = harness.div_edges_driven - stop_edges
+    if raised is None:
+        raise CaseFailed(f"hold never rose in {case.ref_stop_cycles} cycles without the reference")
+    if raised > 8:
+        raise CaseFailed(f"hold rose {raised} divided edges after the reference stopped")
+    if value(harness.dut.locked):
+        raise CaseFailed("locked stayed high with the reference stopped")
+    details.append(f"hold after {raised} divided edges")
+
+    harness.ref_running = True
+    returned = harness.now_us()
+    first = len(harness.history)
+    row = await harness.run(until=lambda r: r["locked"] or r["state"] == S_CAL_FAIL, limit_us=case.run_us)
+    phase = harness.history[first:]
+    if not any(r["div_rst"] for r in phase):
+        raise CaseFailed("the divider was not reset when the reference returned")
+    if row is None or not row["locked"]:
+        raise CaseFailed(f"no relock within {case.run_us} us of the reference's return")
+    relock_us = row["us"] - returned
+    held = await harness.run(until=lambda r: not r["locked"], limit_us=case.hold_us)
+    if held is not None:
+        raise CaseFailed("lock after the reference's return dropped")
+    status = await harness.read(STATUS)
+    if not status & 0x8:
+        raise CaseFailed(f"ref_lost not set in STATUS {status:#x}")
+    details.append(f"relocked {relock_us:.3f} us after the reference returned, STATUS {status:#x}")
+    await clear_sticky(harness)
+    return {"lock_us": lock_us, "relock_us": relock_us, "detail": "; ".join(details)}
+
+
+async def scenario_shutdown(harness):
+    case = harness.case
+    started = await start(harness)
+    lock_us, detail = await acquire(harness, started, cases.Expect(), "from reset")
+    await harness.write(CTRL, 0x1 | 0x2)
+    if not value(harness.dut.bypass):
+        raise CaseFailed("bypass did not follow CTRL")
+    await harness.run(cycles=10)
+    first = len(harness.history)
+    await harness.write(CTRL, 0x2)
+    await harness.run(cycles=20)
+    phase = harness.history[first:]
+    osc_off = next((r["cycle"] for r in phase if r["osc_off"]), None)
+    pd = next((r["cycle"] for r in phase if r["pd"]), None)
+    if osc_off is None or pd is None:
+        raise CaseFailed(f"after enable was cleared osc_off rose at cycle {osc_off} and pd at {pd}")
+    if not osc_off < pd:
+        raise CaseFailed(f"pd rose at cycle {pd}, not after osc_off at cycle {osc_off}")
+    last = harness.history[-1]
+    if not (last["bypass"] and last["preset"] and last["hold"] and last["div_rst"]) or last["locked"]:
+        raise CaseFailed(f"outputs after power-down: {last}")
+    details = [detail, f"osc_off {pd - osc_off} cycles before pd, bypass held"]
+
+    # enable again with bypass still set
+    await harness.write(CTRL, 0x1 | 0x2)
+    _, detail = await acquire(harness, harness.now_us(), cases.Expect(), "after enable")
+    details.append(detail)
+    await clear_sticky(harness)
+    return {"lock_us": lock_us, "relock_us": None, "detail": "; ".join(details)}
+
+
+async def scenario_registers(harness):
+    await harness.reset()
+    dut = harness.dut
+    checks = []
+
+    reset_values = {CTRL: 0x1, DIV: 0x8, PUMP: 0x1060}
+    for address, expected in reset_values.items():
+        got = await harness.read(address)
+        if got != expected:
+            raise CaseFailed(f"reset value of {address:#04x} is {got:#x}, expected {expected:#x}")
+    status = await harness.read(STATUS)
+    if status & 0xF:
+        raise CaseFailed(f"STATUS after reset is {status:#x}")
+    checks.append("reset values")
+
+    await harness.write(CTRL, 0x0)
+    await harness.run(cycles=8)
+    if not (value(dut.pd) and value(dut.osc_off)):
+        raise CaseFailed("pd and osc_off not set with enable cleared")
+
+    # icp = 2N on the bus at every N (R1)
+    for half in range(4, 9):
+        await harness.write(DIV, half)
+        if await harness.read(DIV) != half:
+            raise CaseFailed(f"DIV does not read back {half}")
+        if value(dut.m) != half - 1 or value(dut.icp) != 4 * half:
+            raise CaseFailed(f"N = {2 * half}: m = {value(dut.m)}, icp = {value(dut.icp)}, expected "
+                             f"{half - 1} and {4 * half}")
+        status = await harness.read(STATUS)
+        if (status >> 8) & 0x3F != 4 * half:
+            raise CaseFailed(f"STATUS icp field {(status >> 8) & 0x3F} at N = {2 * half}")
+    checks.append("icp = 2N for N = 8 to 16")
+
+    # illegal writes answer PSLVERR and change nothing
+    for address, data in ((DIV, 3), (DIV, 9), (DIV, 0x18), (DIV, 0), (CTRL, 0x80), (CTRL, 0x1 << 31),
+                          (PUMP, 0x80), (PUMP, 0x2000), (STATUS, 0x1), (STATUS, 0x10)):
+        before = {a: await harness.read(a) for a in (CTRL, DIV, PUMP)}
+        await harness.write(address, data, expect_error=True)
+        after = {a: await harness.read(a) for a in (CTRL, DIV, PUMP)}
+        if before != after:
+            raise CaseFailed(f"illegal write of {data:#x} to {address:#04x} changed {before} to {after}")
+    for address in (0x10, 0x02, 0x40):
+        await harness.read(address, expect_error=True)
+        await harness.write(address, 0, expect_error=True)
+    checks.append("PSLVERR on illegal writes and unknown addresses")
+
+    # pump code: manual, and the scale in auto
+    await harness.write(PUMP, 13)
+    if value(dut.icp) != 13:
+        raise CaseFailed(f"manual icp 13 reads {value(dut.icp)} on the bus")
+    await harness.write(PUMP, (24 << 8) | 0x40)
+    if value(dut.icp) != 48:
+        raise CaseFailed(f"scale 24 at N = 16 gives icp {value(dut.icp)}, expected 48")
+    if await harness.read(PUMP) != (24 << 8) | 0x40:
+        raise CaseFailed("PUMP does not read back")
+    checks.append("manual icp and scale")
+
+    await harness.write(CTRL, 0x2 | 0x4)
+    if not (value(dut.bypass) and value(dut.out_en)):
+        raise CaseFailed("bypass and out_en do not follow CTRL")
+    if await harness.read(CTRL) != 0x6:
+        raise CaseFailed("CTRL does not read back")
+    await harness.write(CTRL, 0x1 | 0x8 | (6 << 4))
+    await harness.run(cycles=40)
+    if value(dut.band) != 6:
+        raise CaseFailed(f"band override 6 gives band {value(dut.band)} after the bias wait")
+    checks.append("CTRL fields and band override")
+    return {"lock_us": None, "relock_us": None, "detail": ", ".join(checks)}
+
+
+SCENARIOS = {"lock": scenario_lock, "relock": scenario_relock, "ref_stop": scenario_ref_stop,
+             "shutdown": scenario_shutdown, "registers": scenario_registers}
+
+
+def case_parameters(case, base):
+    params = base if base is not None else loop_model.nominal(case.corner)
+    table = cases.band_table(case, params.band_vdiff, params.band_freq, params.f_ref, params.vdiff_limit)
+    data = json.loads(params.to_json())
+    data["band_freq"] = table
+    return loop_model.LoopParameters.from_json(json.dumps(data))
+
+
+@cocotb.test()
+async def run_cases(dut):
+    """Every case named in LOGIC_CASES; results go to LOGIC_RESULTS."""
+    paths = json.loads(os.environ["LOGIC_CASES"])
+    base = None
+    if os.environ.get("LOGIC_PARAMETERS"):
+        base = loop_model.LoopParameters.from_json(Path(os.environ["LOGIC_PARAMETERS"]).read_text())
+    results = {}
+    for path in paths:
+        case = cases.load(path)
+        result = {"passed": False, "lock_us": None, "relock_us": None, "detail": ""}
+        harness = None
+        try:
+            harness = Harness(dut, case_parameters(case, base), case)
+            outcome = await SCENARIOS[case.scenario](harness)
+            result.update(outcome)
+            result["passed"] = True
+        except (CaseFailed, Unknown) as error:
+            result["detail"] = str(error)
+        except Exception as error:  # a crash in a case is that case's failure
+            result["detail"] = f"{type(error).__name__}: {error}; " + traceback.format_exc(limit=3).replace("\n", " ")
+        results[case.name] = result
+        if os.environ.get("LOGIC_TRACE") and harness is not None:
+            trace = Path(os.environ["LOGIC_TRACE"]) / f"{case.name}.json"
+            trace.write_text(json.dumps(harness.history))
+        Path(os.environ["LOGIC_RESULTS"]).write_text(json.dumps(results, indent=1))
+        dut._log.info("case %s: %s %s", case.name, "pass" if result["passed"] else "fail", result["detail"])

@@ -1,0 +1,11 @@
+# Fast band map scaled by 0.83, so that the search keeps every bit and takes band 7
+name = "top_band_ff"
+scenario = "lock"
+corner = "ff"
+n = 16
+[band_map]
+scale = 0.83
+[expect]
+outcome = "lock"
+band = 7
+max_lock_us = 3.0
