@@ -1,7 +1,6 @@
 Bias output currents and supply power at the corner
 .include ../cells/bias.sp
 
-.param vdd=0.7 cwire=0.15e-15 res_factor=1 cap_factor=1
 .option method=trap
 Vdd vdd 0 {vdd}
 

@@ -3,7 +3,6 @@ vco bias bandwidth: Vdiff to the tail bias and to the load gate
 .include ../cells/vco_bias.sp
 .include ../cells/vco_cell.sp
 
-.param vdd=0.7 cwire=0.15e-15 res_factor=1 cap_factor=1
 .param band=5
 .param bit2='floor(band/4)' bit1='floor(band/2)-2*floor(band/4)' bit0='band-2*floor(band/2)'
 

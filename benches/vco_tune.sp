@@ -5,7 +5,6 @@ vco tuning point: one band and one Vdiff, loaded by both c2c copies
 .include ../cells/vco.sp
 .include ../cells/c2c.sp
 
-.param vdd=0.7 cwire=0.15e-15 res_factor=1 cap_factor=1
 .param band=4 vdiff=0
 .param bit2='floor(band/4)' bit1='floor(band/2)-2*floor(band/4)' bit0='band-2*floor(band/2)'
 

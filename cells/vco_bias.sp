@@ -6,7 +6,7 @@ Nref iref iref vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.
 Nnsource nbias iref vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 20 uA copy for the NMOS sinks
 Nndiode nbias nbias vss vss nmos_rvt l=20n nfin=7 asej=6.43e-15 adej=6.43e-15 psej=2.57e-07 pdej=2.57e-07 $ 7 fins: 20 uA at gm/ID 18 for sink headroom
 
-* band DAC, 5 uA a step into the tail diode on top of the V2I and the floor
+* band DAC, 5 uA a step into the tail diode on top of the V2I
 * An NMOS switch on the drain side takes the band bit directly and needs no inverter.
 Nstep0 step0 iref vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: 5 uA
 Nswitch0 step0 band0 tail vss nmos_slvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ 2 fins: twice its source, for a small drop
@@ -15,19 +15,17 @@ Nswitch1 step1 band1 tail vss nmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15
 Nstep2 step2 iref vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 20 uA
 Nswitch2 step2 band2 tail vss nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07 $ 8 fins: twice its source, for a small drop
 
-* V2I, 15 uA a side, about +-7.5 uA over Vdiff +-0.2 V
+* V2I, 20 uA a side, about +-7.5 uA over Vdiff +-0.2 V
 Nv2ip mirror fst sfst vss nmos_slvt l=20n nfin=76 asej=6.98e-14 adej=6.98e-14 psej=2.12e-06 pdej=2.12e-06 $ 76 fins: 20 uA peak at Vgs 0.15 V, keeps the sink in saturation at FST 0.25 V
 Nv2in dump slw sslw vss nmos_slvt l=20n nfin=76 asej=6.98e-14 adej=6.98e-14 psej=2.12e-06 pdej=2.12e-06 $ 76 fins: 20 uA peak at Vgs 0.15 V, keeps the sink in saturation at SLW 0.25 V
-Rdegen sfst sslw {16k*res_factor}
-Nsinkp sfst nbias vss vss nmos_rvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07 $ 5 fins: 15 uA from the 7-fin bias diode
-Nsinkn sslw nbias vss vss nmos_rvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=2.03e-07 pdej=2.03e-07 $ 5 fins: 15 uA from the 7-fin bias diode
-Nmirror mirror mirror vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 20 uA peak at gm/ID 11
-Ndump dump dump vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: matches the FST side
-Nfine tail mirror vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 1:1 copy of the FST side
+Rdegen sfst sslw {24k*res_factor}
+Nsinkp sfst nbias vss vss nmos_rvt l=20n nfin=7 asej=6.43e-15 adej=6.43e-15 psej=2.57e-07 pdej=2.57e-07 $ 7 fins: 20 uA from the 7-fin bias diode
+Nsinkn sslw nbias vss vss nmos_rvt l=20n nfin=7 asej=6.43e-15 adej=6.43e-15 psej=2.57e-07 pdej=2.57e-07 $ 7 fins: 20 uA from the 7-fin bias diode
+Nmirror mirror mirror vdd vdd pmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07 $ 8 fins: 20 uA at gm/ID 16, slvt and low Vsg so the V2I input keeps its Vds at the top of the common mode
+Ndump dump dump vdd vdd pmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07 $ 8 fins: matches the FST side
+Nfine tail mirror vdd vdd pmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07 $ 8 fins: 1:1 copy of the FST side
 
-* tail diode and its fixed floor
-* The floor carries one of the four base steps and keeps the tail up at the low end of Vdiff.
-Nfloor tail iref vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: one 5 uA step
+* tail diode
 Ntail tail tail vss vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: one ninth of a cell tail
 
 * band finger gates, pbias while the bit is set and vdd while it is clear
@@ -38,13 +36,13 @@ Noff1 pband1 band1 vdd vdd pmos_lvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 pse
 Npass2 pband2 band2 pbias vss nmos_lvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=2.3e-07 pdej=2.3e-07 $ 6 fins: one fin for each cell it drives
 Noff2 pband2 band2 vdd vdd pmos_lvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=2.3e-07 pdej=2.3e-07 $ 6 fins: one fin for each cell it drives
 
-* replica of one third of a cell, fully steered
-Nrtail rsource tail vss vss nmos_lvt l=20n nfin=12 asej=1.1e-14 adej=1.1e-14 psej=3.92e-07 pdej=3.92e-07 $ 12 fins: a third of a cell tail
-Nrpair replica vdd rsource vss nmos_slvt l=20n nfin=20 asej=1.84e-14 adej=1.84e-14 psej=6.08e-07 pdej=6.08e-07 $ 20 fins: a third of a cell pair device
-Nrload replica pbias vdd vdd pmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: a third of a cell load
-Nrload0 replica pband0 vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: a third of a cell's bit 0 finger
-Nrload1 replica pband1 vdd vdd pmos_slvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ 2 fins: a third of a cell's bit 1 finger
-Nrload2 replica pband2 vdd vdd pmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: a third of a cell's bit 2 finger
+* replica of one sixth of a cell, fully steered
+Nrtail rsource tail vss vss nmos_lvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=2.3e-07 pdej=2.3e-07 $ 6 fins: a sixth of a cell tail
+Nrpair replica vdd rsource vss nmos_slvt l=20n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=3.38e-07 pdej=3.38e-07 $ 10 fins: a sixth of a cell pair device
+Nrload replica pbias vdd vdd pmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: a sixth of a cell load
+Nrload0 replica pband0 vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: a sixth of a cell's bit 0 finger
+Nrload1 replica pband1 vdd vdd pmos_slvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ 2 fins: a sixth of a cell's bit 1 finger
+Nrload2 replica pband2 vdd vdd pmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: a sixth of a cell's bit 2 finger
 
 * swing reference near vdd - 0.25 V
 Nupper vref vss vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: divider top
@@ -52,10 +50,10 @@ Nlower0 vref vdd lower vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 ps
 Nlower1 lower vdd vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: divider bottom, two in series
 
 * replica amplifier
-Notap otamirror replica otatail vss nmos_slvt l=20n nfin=9 asej=8.26e-15 adej=8.26e-15 psej=3.11e-07 pdej=3.11e-07 $ 9 fins: 20 uA at gm/ID 20
-Notan pbias vref otatail vss nmos_slvt l=20n nfin=9 asej=8.26e-15 adej=8.26e-15 psej=3.11e-07 pdej=3.11e-07 $ 9 fins: 20 uA at gm/ID 20
-Notamirror otamirror otamirror vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 20 uA at gm/ID 11
-Notaload pbias otamirror vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 20 uA at gm/ID 11
+Notap otamirror replica otatail vss nmos_lvt l=20n nfin=19 asej=1.74e-14 adej=1.74e-14 psej=5.81e-07 pdej=5.81e-07 $ 19 fins: 20 uA at gm/ID 26, lvt so its Vgs keeps the tail 0.1 V under pbias
+Notan pbias vref otatail vss nmos_lvt l=20n nfin=19 asej=1.74e-14 adej=1.74e-14 psej=5.81e-07 pdej=5.81e-07 $ 19 fins: 20 uA at gm/ID 26, lvt so its Vgs keeps the tail 0.1 V under pbias
+Notamirror otamirror otamirror vdd vdd pmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 20 uA at gm/ID 11, slvt so the pair keeps its Vds
+Notaload pbias otamirror vdd vdd pmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 20 uA at gm/ID 11, slvt so the pair keeps its Vds
 Notatail otatail nbias vss vss nmos_rvt l=20n nfin=14 asej=1.29e-14 adej=1.29e-14 psej=4.46e-07 pdej=4.46e-07 $ 14 fins: 40 uA, twice the bias diode
 
 * wire load

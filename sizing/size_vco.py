@@ -11,11 +11,11 @@ STAGES = 6
 C2C_COPIES = 2
 
 # A 2 mW ring in this kit would run far above 4.8 GHz on its own device capacitance, so each
-# output carries a MOS capacitor. Its size is scaled from one ring run (380 fins gave 5.12 GHz
-# in band 5 at Vdiff = 0, vco_tune at tt) so that band 5 is centred on 4.8 GHz.
-FIT_FINS = 380
-FIT_GHZ = 5.12
-TARGET_GHZ = 4.8
+# output carries a MOS capacitor. Its size is scaled from one ring run (450 fins gave 4.79 GHz
+# in band 5 at Vdiff = 0, vco bench at tt) so that band 5 is centred on the plan's 5.2 GHz.
+FIT_FINS = 450
+FIT_GHZ = 4.79
+TARGET_GHZ = 5.2
 
 
 def sizes():

@@ -11,16 +11,17 @@ import size_vco_cell as cell
 # currents
 IREF = 20e-6
 TAIL_RATIO = 9
-V2I_CURRENT = 15e-6
+V2I_CURRENT = 20e-6
 V2I_PEAK = 20e-6
-FLOOR_STEPS = 1
+FLOOR_STEPS = 0
 OTA_CURRENT = 20e-6
-REPLICA_SCALE = 3
+REPLICA_SCALE = 6
 
 # bias points
 MIRROR_GM_ID = 11
+V2I_MIRROR_GM_ID = 16
 SINK_GM_ID = 18
-OTA_GM_ID = 20
+OTA_GM_ID = 26
 V2I_VGS = 0.15
 SWITCH_RATIO = 2
 RING_STAGES = 6
@@ -39,9 +40,12 @@ def sizes():
     reference = round(IREF / step) * unit
     diode = fet.fins_for("nmos_rvt", IREF, SINK_GM_ID)
     v2i_fins = round(V2I_PEAK / fet.at_vgs("nmos_slvt", V2I_VGS)["id_per_fin"])
-    v2i_mirror = fet.fins_for("pmos_rvt", V2I_PEAK, MIRROR_GM_ID)
-    ota_pair = fet.fins_for("nmos_slvt", OTA_CURRENT, OTA_GM_ID)
-    ota_load = fet.fins_for("pmos_rvt", OTA_CURRENT, MIRROR_GM_ID)
+    # slvt mirror at a low Vsg, so the V2I input keeps its Vds at the top of the loop's common mode
+    v2i_mirror = fet.fins_for("pmos_slvt", V2I_PEAK, V2I_MIRROR_GM_ID)
+    # lvt pair: a larger Vgs sets its tail lower under the replica level, which is what
+    # leaves the output device its Vds with pbias low in band 7 at ss
+    ota_pair = fet.fins_for("nmos_lvt", OTA_CURRENT, OTA_GM_ID)
+    ota_load = fet.fins_for("pmos_slvt", OTA_CURRENT, MIRROR_GM_ID)
 
     rows = [("Nref", reference), ("Nnsource", reference), ("Nndiode", diode)]
     for bit in range(cell.BAND_BITS):
@@ -51,9 +55,10 @@ def sizes():
         ("Nv2ip", v2i_fins), ("Nv2in", v2i_fins),
         ("Nsinkp", sink), ("Nsinkn", sink),
         ("Nmirror", v2i_mirror), ("Ndump", v2i_mirror), ("Nfine", v2i_mirror),
-        ("Nfloor", FLOOR_STEPS * unit),
         ("Ntail", round(cell_sizes["Ntail"] / TAIL_RATIO)),
     ]
+    if FLOOR_STEPS:
+        rows.append(("Nfloor", FLOOR_STEPS * unit))
     for bit in range(cell.BAND_BITS):
         rows += [(f"Npass{bit}", RING_STAGES), (f"Noff{bit}", RING_STAGES)]
     rows += [

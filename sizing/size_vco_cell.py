@@ -18,7 +18,9 @@ BAND_BITS = 3
 PAIR_GM_ID = 18
 TAIL_GM_ID = 9
 SWING = 0.25
-LOAD_VSG = 0.45
+# The load gate sits low enough that the replica amplifier keeps its output device
+# 0.1 V above its tail in band 7 at ss.
+LOAD_VSG = 0.36
 
 
 def load_current_per_fin(vsg, vsd, corner="tt"):

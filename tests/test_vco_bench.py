@@ -1,0 +1,173 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import vco_bench  # noqa: E402
+from vco_bench import BANDS, CM_OFFSETS, VDIFFS  # noqa: E402
+
+
+def sine(hertz, stop=4e-9, step=2e-12, amplitude=0.1, phase=0.3):
+    time = np.arange(0, stop, step)
+    return time, amplitude * np.sin(2 * np.pi * hertz * time + phase)
+
+
+def curves(low=1.5e9, high=6.0e9):
+    """Straight tuning lines, 0.5 GHz apart and 1.2 GHz wide, from low to high."""
+    made = {}
+    for cm in CM_OFFSETS:
+        made[cm] = {band: [2.0e9 + 0.5e9 * band + 3e9 * vdiff for vdiff in VDIFFS] for band in BANDS}
+        made[cm][min(BANDS)][0] = low
+        made[cm][max(BANDS)][-1] = high
+    return made
+
+
+# frequency
+
+def test_frequency_known_answer():
+    time, value = sine(3.1e9)
+    assert vco_bench.frequency(time, value, 0.5e-9, 3.9e-9) == pytest.approx(3.1e9, rel=1e-3)
+
+
+def test_frequency_of_a_slow_and_a_fast_ring_differ_by_their_ratio():
+    slow = vco_bench.frequency(*sine(1.6e9), 0.2e-9, 3.9e-9)
+    fast = vco_bench.frequency(*sine(3.2e9), 0.2e-9, 3.9e-9)
+    assert fast / slow == pytest.approx(2.0, rel=2e-3)
+
+
+def test_frequency_counts_rising_crossings_only():
+    # a square wave with a short high part still has one rise a period
+    time = np.arange(0, 5e-9, 1e-12)
+    value = np.where((time * 2e9) % 1 < 0.2, 0.1, -0.1)
+    assert vco_bench.frequency(time, value, 0.3e-9, 4.9e-9) == pytest.approx(2e9, rel=1e-3)
+
+
+def test_frequency_fails_on_a_stopped_ring():
+    time = np.arange(0, 4e-9, 2e-12)
+    with pytest.raises(ValueError, match="not oscillating"):
+        vco_bench.frequency(time, 0.003 * np.sin(2 * np.pi * 3e9 * time), 0.5e-9, 3.9e-9)
+
+
+def test_frequency_fails_with_too_few_periods():
+    time, value = sine(0.4e9, stop=4e-9)
+    with pytest.raises(ValueError, match="rising crossings"):
+        vco_bench.frequency(time, value, 0.5e-9, 3.9e-9)
+
+
+def test_frequency_fails_on_an_empty_window():
+    time, value = sine(3e9)
+    with pytest.raises(ValueError, match="no samples"):
+        vco_bench.frequency(time, value, 5e-9, 6e-9)
+
+
+def test_frequency_fails_on_unequal_arrays():
+    time, value = sine(3e9)
+    with pytest.raises(ValueError):
+        vco_bench.frequency(time, value[:-10], 0.5e-9, 3e-9)
+
+
+# band figures
+
+def test_overlap_known_answer_and_either_order_of_widths():
+    assert vco_bench.band_overlap_pct([1.0, 2.0, 3.0], [2.5, 3.5, 4.5]) == pytest.approx(25.0)
+    # the narrower band sets the share, whichever of the two it is
+    assert vco_bench.band_overlap_pct([1.0, 3.0], [2.5, 3.5]) == pytest.approx(50.0)
+    assert vco_bench.band_overlap_pct([2.0, 3.0], [2.5, 4.5]) == pytest.approx(50.0)
+
+
+def test_overlap_of_a_gap_is_negative():
+    assert vco_bench.band_overlap_pct([1.0, 2.0], [2.5, 3.5]) == pytest.approx(-50.0)
+
+
+def test_overlap_fails_on_a_band_without_range():
+    with pytest.raises(ValueError):
+        vco_bench.band_overlap_pct([2.0, 2.0], [2.5, 3.5])
+
+
+def test_slope_known_answer_and_sign():
+    volts = list(VDIFFS)
+    assert vco_bench.slope_at(volts, [4.8e9 + 3e9 * v for v in volts], 0.0) == pytest.approx(3e9)
+    assert vco_bench.slope_at(volts, [4.8e9 - 3e9 * v for v in volts], 0.0) == pytest.approx(-3e9)
+
+
+def test_target_point_inside_and_outside_the_range():
+    volts = list(VDIFFS)
+    line = [4.5e9 + 3e9 * v for v in volts]
+    assert vco_bench.target_point(volts, line, 4.8e9) == pytest.approx(0.1)
+    assert vco_bench.target_point(volts, line, 6.0e9) is None
+
+
+def test_summary_known_answer():
+    figures = vco_bench.summary(curves())
+    assert figures["f_low_ghz"] == pytest.approx(1.5)
+    assert figures["f_high_ghz"] == pytest.approx(6.0)
+    # bands 1.2 GHz wide stepping 0.5 GHz overlap by 0.7 GHz; band 0 is wider at its low end
+    assert figures["overlap_min_pct"] == pytest.approx(100 * 0.7 / 1.2)
+    assert figures["kvco_b3_ghz_per_v"] == pytest.approx(3.0)
+    assert figures["centre_b3_ghz"] == pytest.approx(3.5)
+
+
+@pytest.mark.parametrize("order", [(2.1e9, 2.3e9), (2.3e9, 2.1e9)])
+def test_summary_takes_the_higher_low_end_of_the_two_common_modes(order):
+    made = curves()
+    for cm, hertz in zip(CM_OFFSETS, order):
+        made[cm][min(BANDS)][0] = hertz
+    assert vco_bench.summary(made)["f_low_ghz"] == pytest.approx(2.3)
+
+
+@pytest.mark.parametrize("order", [(4.7e9, 5.2e9), (5.2e9, 4.7e9)])
+def test_summary_takes_the_lower_high_end_of_the_two_common_modes(order):
+    made = curves()
+    for cm, hertz in zip(CM_OFFSETS, order):
+        made[cm][max(BANDS)][-1] = hertz
+    assert vco_bench.summary(made)["f_high_ghz"] == pytest.approx(4.7)
+
+
+@pytest.mark.parametrize("narrow", CM_OFFSETS)
+def test_summary_takes_the_least_overlap_of_the_two_common_modes(narrow):
+    made = curves()
+    made[narrow][4] = [hertz + 0.4e9 for hertz in made[narrow][4]]
+    assert vco_bench.summary(made)["overlap_min_pct"] == pytest.approx(100 * 0.3 / 1.2)
+
+
+def test_summary_fails_on_a_missing_band_or_common_mode():
+    made = curves()
+    del made[CM_OFFSETS[0]][5]
+    with pytest.raises(ValueError):
+        vco_bench.summary(made)
+    with pytest.raises(ValueError):
+        vco_bench.summary({CM_OFFSETS[1]: curves()[CM_OFFSETS[1]]})
+    made = curves()
+    made[CM_OFFSETS[1]][2] = made[CM_OFFSETS[1]][2][:-1]
+    with pytest.raises(ValueError):
+        vco_bench.summary(made)
+
+
+# waveform files
+
+def test_measure_band_fails_on_a_missing_column(tmp_path):
+    path = tmp_path / "vco_b0.txt"
+    time = np.arange(0, 4e-9, 5e-12)
+    rows = "\n".join(f"{t:.6e} {0.1 * np.sin(2 * np.pi * 3e9 * t):.6e}" for t in time)
+    path.write_text("time v(outp)\n" + rows + "\n")
+    corner = type("Corner", (), {"vdd": 0.7})()
+    with pytest.raises(vco_bench.SimulationFailed, match="v\\(outn\\)"):
+        vco_bench.measure_band(corner, 0, [(CM_OFFSETS[0], 0.0, 0.0, 4e-9)], path)
+
+
+def test_measure_band_fails_on_a_garbled_file(tmp_path):
+    path = tmp_path / "vco_b0.txt"
+    path.write_text("time v(outp) v(outn)\n0 0.7 0.45\n1e-12 0.7 nonsense\n")
+    with pytest.raises(ValueError):
+        vco_bench.measure_band(type("Corner", (), {"vdd": 0.7})(), 0, [], path)
+
+
+def test_bench_fails_outside_signoff():
+    done = subprocess.run([sys.executable, str(ROOT / "model" / "vco_bench.py")], capture_output=True, text=True,
+                          env={"PATH": "/usr/bin:/bin"})
+    assert done.returncode != 0
+    assert "SIGNOFF_DIR" in done.stderr

@@ -28,3 +28,8 @@ of 0.147 V. With the smaller oscillator the ff runs at Vdiff = -0.2 V converge, 
 band 0 runs at 1.20 GHz. The load still leaves triode there (Vsd 0.159 V against Vdsat
 0.131 V in band 0), because the replica has to lift pbias to 0.41 V at so small a tail.
 That part is still open.
+
+The floor has since gone again. With the 8-fin slvt V2I mirror and 24 kOhm of degeneration (see
+the note on the loop gain at ss), sinks of 7 fins at 20 uA keep the V2I's span within
+10 % over a common mode of vdd/2 ± 50 mV at every corner, where the 15 uA sinks lost 21 %
+at tt at vdd/2 - 50 mV, and the base of the band is the V2I alone once more.

@@ -12,3 +12,8 @@ four base steps, so the band DAC lost its fixed part. Band 4 then spans 3.59 to
 
 The V2I was later cut to 15 uA a side, with a fixed 5 uA source taking one of the base
 steps, to give the FST sink more headroom at ff (see the note on the low bands at ff).
+
+For the loop gain at ss the degeneration went to 24 kOhm and the sinks back to 20 uA (see
+the note on the loop gain at ss). The vco bench at tt now gives 3.1 to 4.3 GHz/V over the
+bands, falling with the band, because the ring's frequency grows more slowly than its
+tail current.
