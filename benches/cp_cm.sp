@@ -3,7 +3,6 @@ Charge pump common-mode excursion under 50 UP-only pulses of 500 ps
 .include ../cells/cp.sp
 .include ../cells/lpf.sp
 
-.param vdd=0.7 cwire=0.15e-15 res_factor=1 cap_factor=1
 .param code=32
 .option method=trap
 Vdd vdd 0 {vdd}

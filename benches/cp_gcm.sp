@@ -2,7 +2,6 @@ Charge pump common-mode correction transconductance with UP high
 .include ../cells/bias.sp
 .include ../cells/cp.sp
 
-.param vdd=0.7 cwire=0.15e-15 res_factor=1 cap_factor=1
 .param code=32
 .option method=trap
 Vdd vdd 0 {vdd}

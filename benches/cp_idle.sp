@@ -3,7 +3,6 @@ Charge pump hold drift with UP and DN low from Vdiff = +0.1 V
 .include ../cells/cp.sp
 .include ../cells/lpf.sp
 
-.param vdd=0.7 cwire=0.15e-15 res_factor=1 cap_factor=1
 .param code=32
 .option method=trap
 Vdd vdd 0 {vdd}

@@ -2,7 +2,6 @@ Lock detector sampling delay from each clock edge
 .include ../cells/pfd.sp
 .include ../cells/lockdet.sp
 
-.param vdd=0.7 cwire=0.15e-15 res_factor=1 cap_factor=1
 * offset delays the divided edge after the reference edge
 .param period=3.333n offset=0
 .param tfirst=1n tsample={tfirst+2.5*period}
@@ -20,7 +19,11 @@ Nref_n ref ref_src 0 0 nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.
 Ndiv_p div div_src vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07
 Ndiv_n div div_src 0 0 nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07
 
-Xpfd vdd 0 ref div up upb dn dnb pfd
+* hold low through the logic's output resistance
+Vhold hold_drive 0 0
+Rhold hold_drive hold 2k
+
+Xpfd vdd 0 ref div hold up upb dn dnb pfd
 Xlock vdd 0 ref div up dn early late lockdet
 
 * pump switch gates on every output

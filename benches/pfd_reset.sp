@@ -1,7 +1,6 @@
 PFD reset overlap, pulse widths and output edge skew
 .include ../cells/pfd.sp
 
-.param vdd=0.7 cwire=0.15e-15 res_factor=1 cap_factor=1
 * offset delays the divided edge after the reference edge
 .param period=3.333n offset=0
 .param tfirst=4n tmeas={tfirst+3*period}
@@ -19,7 +18,11 @@ Nref_n ref ref_src 0 0 nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.
 Ndiv_p div div_src vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07
 Ndiv_n div div_src 0 0 nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07
 
-Xpfd vdd 0 ref div up upb dn dnb pfd
+* hold low through the logic's output resistance
+Vhold hold_drive 0 0
+Rhold hold_drive hold 2k
+
+Xpfd vdd 0 ref div hold up upb dn dnb pfd
 
 * pump switch gates on every output
 Nup_ln 0 up 0 0 nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07
@@ -44,6 +47,12 @@ Ndn_lock_p vdd dn vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 pse
 .meas tran up_ps integ par('1e12*u(v(up)-half)') from={up_start} to={up_start+period-40p}
 .meas tran dn_ps integ par('1e12*u(v(dn)-half)') from={dn_start} to={dn_start+period-40p}
 .meas tran overlap_ps integ par('1e12*u(v(up)-half)*u(v(dn)-half)') from={both_start} to={both_start+period-40p}
+
+* clock edge to output edge
+.meas tran ref_to_up trig v(ref) val={half} rise=1 td={up_start} targ v(up) val={half} rise=1 td={up_start}
+.meas tran div_to_dn trig v(div) val={half} rise=1 td={dn_start} targ v(dn) val={half} rise=1 td={dn_start}
+.meas tran ref_to_up_ps param='1e12*ref_to_up'
+.meas tran div_to_dn_ps param='1e12*div_to_dn'
 
 * complementary edges, positive when the complement is late
 .meas tran up_rise_skew trig v(up) val={half} rise=1 td={up_start} targ v(upb) val={half} fall=1 td={up_start}

@@ -1,4 +1,4 @@
-* differential Type II charge pump, 6-bit current code, gated common-mode correction and preset
+* differential Type II charge pump, 6-bit current code, common-mode correction and preset
 .subckt cp vdd vss up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset iref fst slw
 
 * reference input and code DAC
@@ -20,18 +20,16 @@ Nsel5 dac5 icp5 nb vss nmos_slvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=
 Nref_switch nb vdd nbm vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: replica of the sink switch
 Nref nbm nb vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 16 uA at gm/ID 15
 
-* source reference, replica of a source branch
-Nmir nmm nb vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: copy of the sink reference
-Nmir_switch pb vdd nmm vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: replica of the sink switch
-Npref_switch pb vss pbm vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: replica of the source switch
-Npref pbm pb vdd vdd pmos_rvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=2.3e-07 pdej=2.3e-07 $ 6 fins: 16 uA at gm/ID 15
+* source reference at a quarter of a branch, so the correction into pb gains 4 in each source
+Nmir pb nb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: a quarter of the sink reference
+Npref pb pb vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ 2 fins: a quarter of a source
 
 * pump branches
-Nup_source upm pb vdd vdd pmos_rvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=2.3e-07 pdej=2.3e-07 $ 6 fins: copy of the source reference
+Nup_source upm pb vdd vdd pmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07 $ 8 fins: 16 uA at gm/ID 16, four times the source reference
 Nup_charge fst upb upm vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: as the sink switch, 40 mV at 16 uA
 Nup_discharge slw up unm vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 30 mV at 16 uA
 Nup_sink unm nb vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: copy of the sink reference
-Ndn_source dnm pb vdd vdd pmos_rvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=2.3e-07 pdej=2.3e-07 $ 6 fins: copy of the source reference
+Ndn_source dnm pb vdd vdd pmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07 $ 8 fins: 16 uA at gm/ID 16, four times the source reference
 Ndn_charge slw dnb dnm vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: as the sink switch, 40 mV at 16 uA
 Ndn_discharge fst dn dnn vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 30 mV at 16 uA
 Ndn_sink dnn nb vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: copy of the sink reference
@@ -49,21 +47,9 @@ Nload_mid sr sr vdd vdd pmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1
 Nfold_mid srn sr vdd vdd pmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: copy of the mid side
 Nfold_diode srn srn vss vss nmos_rvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=2.3e-07 pdej=2.3e-07 $ 6 fins: 23 uA at gm/ID 15, near the adder drain voltage
 
-* correction into the source reference, gated by UP or DN
-Nact_p1 actm up vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ 2 fins: NOR of UP and DN
-Nact_p2 actb dn actm vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ 2 fins: NOR of UP and DN
-Nact_n1 actb up vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: NOR of UP and DN
-Nact_n2 actb dn vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: NOR of UP and DN
-Nact_inv_p act actb vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ 2 fins: drives the correction gates
-Nact_inv_n act actb vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ 2 fins: drives the correction gates
-Nadd_pass_p sg actb sl vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ 2 fins: gate pass, 10 ps into the adder gate
-Nadd_pass_n sg act sl vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ 2 fins: gate pass, 10 ps into the adder gate
-Nadd_off_p sg act vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: holds the adder off
-Nadd_source pb sg vdd vdd pmos_lvt l=20n nfin=24 asej=2.2e-14 adej=2.2e-14 psej=7.16e-07 pdej=7.16e-07 $ 24 fins: 6 copies of the sum side
-Nadd_sink pb rg vss vss nmos_rvt l=20n nfin=36 asej=3.3e-14 adej=3.3e-14 psej=1.04e-06 pdej=1.04e-06 $ 36 fins: 6 copies of the mid side
-Nsub_off_n rg actb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: holds the adder off
-Nsub_pass_p rg actb srn vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ 2 fins: gate pass, 10 ps into the adder gate
-Nsub_pass_n rg act srn vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ 2 fins: gate pass, 10 ps into the adder gate
+* correction into the source reference, always on, reaching FST and SLW only through the pump switches
+Nadd_source pb sl vdd vdd pmos_lvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07 $ 8 fins: twice the sum side
+Nadd_sink pb srn vss vss nmos_rvt l=20n nfin=12 asej=1.1e-14 adej=1.1e-14 psej=3.92e-07 pdej=3.92e-07 $ 12 fins: twice the mid side
 
 * preset to mid-supply
 Npreset_inv_p presetb preset vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: static control
@@ -82,9 +68,7 @@ Cw_dac4 dac4 vss {cwire}
 Cw_dac5 dac5 vss {cwire}
 Cw_nb nb vss {cwire}
 Cw_nbm nbm vss {cwire}
-Cw_nmm nmm vss {cwire}
 Cw_pb pb vss {cwire}
-Cw_pbm pbm vss {cwire}
 Cw_upm upm vss {cwire}
 Cw_unm unm vss {cwire}
 Cw_dnm dnm vss {cwire}
@@ -93,10 +77,5 @@ Cw_vmid vmid vss {cwire}
 Cw_sl sl vss {cwire}
 Cw_sr sr vss {cwire}
 Cw_srn srn vss {cwire}
-Cw_actm actm vss {cwire}
-Cw_actb actb vss {cwire}
-Cw_act act vss {cwire}
-Cw_sg sg vss {cwire}
-Cw_rg rg vss {cwire}
 Cw_presetb presetb vss {cwire}
 .ends cp

@@ -1,10 +1,10 @@
 * pohaku-ring top level
-.subckt pll_top vdd vss ref_in pd preset icp0 icp1 icp2 icp3 icp4 icp5 band0 band1 band2 m0 m1 m2
+.subckt pll_top vdd vss ref_in pd preset hold icp0 icp1 icp2 icp3 icp4 icp5 band0 band1 band2 m0 m1 m2
 + div_rst bypass out_en osc_off clk_out div_out early late
 
 * bias and phase detection
 xbias vdd vss pd iref_cp iref_vco bias
-xpfd vdd vss ref_in div_out up upb dn dnb pfd
+xpfd vdd vss ref_in div_out hold up upb dn dnb pfd
 xlockdet vdd vss ref_in div_out up dn early late lockdet
 
 * pump and filter

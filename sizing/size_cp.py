@@ -18,7 +18,8 @@ SELECT_PER_FIN = 1e-6    # DAC select switches, gate drive only vdd - nb
 SWITCH_DROP = 0.03       # sink switch drop at ICP
 LOAD_GM_ID = 10          # common-mode sense loads
 FOLD_GM_ID = 15          # fold diode, near the adder drain voltage
-ADDER_RATIO = 6          # correction adders against the sense sides
+ADDER_RATIO = 2          # correction adders against the sense sides
+SOURCE_RATIO = 4         # branch sources against the source reference, the correction's gain
 PRESET_OHMS = 3.5e3      # each preset transmission gate
 
 
@@ -39,9 +40,10 @@ def main():
 
     # pump branches and their replicas
     sink = fet.fins_for("nmos_rvt", ICP, BRANCH_GM_ID, CORNER)
-    source = fet.fins_for("pmos_rvt", ICP, BRANCH_GM_ID, CORNER)
+    reference = math.ceil(fet.fins_for("pmos_rvt", ICP, BRANCH_GM_ID, CORNER) / SOURCE_RATIO)
+    source = SOURCE_RATIO * reference
     switch = switch_fins("nmos_rvt", VDD - 0.05, ICP, SWITCH_DROP)
-    fins.update(Nref_switch=switch, Nref=sink, Nmir=sink, Nmir_switch=switch, Npref_switch=switch, Npref=source)
+    fins.update(Nref_switch=switch, Nref=sink, Nmir=sink // SOURCE_RATIO, Npref=reference)
     for side in ("up", "dn"):
         fins.update({f"N{side}_source": source, f"N{side}_charge": switch,
                      f"N{side}_discharge": switch, f"N{side}_sink": sink})
@@ -56,10 +58,8 @@ def main():
     fins.update(Nsense_fst=1, Nsense_slw=1, Nsense_mid=2, Nload_sum=load, Nload_mid=load,
                 Nfold_mid=load, Nfold_diode=fold)
 
-    # gated correction adders
-    fins.update(Nact_p1=2, Nact_p2=2, Nact_n1=1, Nact_n2=1, Nact_inv_p=2, Nact_inv_n=2)
-    fins.update(Nadd_pass_p=2, Nadd_pass_n=2, Nadd_off_p=1, Nadd_source=ADDER_RATIO * load,
-                Nadd_sink=ADDER_RATIO * fold, Nsub_off_n=1, Nsub_pass_p=2, Nsub_pass_n=2)
+    # correction adders into the source reference
+    fins.update(Nadd_source=ADDER_RATIO * load, Nadd_sink=ADDER_RATIO * fold)
 
     # preset gates, NMOS and PMOS halves at mid-supply
     pair = sum(fet.at_vgs(device, VDD / 2, CORNER, 0.1)["id_per_fin"] / 0.1 for device in ("nmos_lvt", "pmos_lvt"))

@@ -18,6 +18,7 @@ WRITE_MARGIN = 2  # writer over keeper current
 KEEPER_FINS = 1
 PULSE_FINS = 1  # rvt, the slowest inverter, so the set pulse is as long as it can be
 RESET_INVERTERS = 3  # odd, the clear devices are PMOS
+HOLD_FINS = 1  # hold is static, its pull-downs only need to win at DC
 SIDES = ("up", "dn")
 
 
@@ -53,7 +54,8 @@ def sizes():
     devices = {}
     for side in SIDES:
         devices.update({
-            f"N{side}_pulse_p": PULSE_FINS, f"N{side}_pulse_n": PULSE_FINS,
+            f"N{side}_pulse_p": PULSE_FINS, f"N{side}_pulse_hold_p": PULSE_FINS,
+            f"N{side}_pulse_n": PULSE_FINS, f"N{side}_pulse_hold_n": HOLD_FINS,
             f"N{side}_set_clock": set_pull, f"N{side}_set_pulse": set_pull, f"N{side}_clear": clear,
             f"N{side}_keep_p": KEEPER_FINS, f"N{side}_keep_n": KEEPER_FINS,
             f"N{side}_split_p": split, f"N{side}_split_n": split,
@@ -64,7 +66,8 @@ def sizes():
     devices.update({"Nreset_nor_p1": 2, "Nreset_nor_p2": 2, "Nreset_nor_n1": 1, "Nreset_nor_n2": 1})
     for stage in range(1, RESET_INVERTERS):
         devices.update({f"Nreset_delay{stage}_p": 1, f"Nreset_delay{stage}_n": 1})
-    devices.update({"Nreset_drive_p": reset_driver, "Nreset_drive_n": reset_driver})
+    devices.update({"Nreset_drive_p": reset_driver, "Nreset_hold_p": reset_driver,
+                    "Nreset_drive_n": reset_driver, "Nreset_hold_n": HOLD_FINS})
     return devices
 
 

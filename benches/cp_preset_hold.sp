@@ -1,0 +1,93 @@
+Preset under hold with both clocks running, the divided clock at 270 MHz against the 300 MHz reference
+.include ../cells/bias.sp
+.include ../cells/pfd.sp
+.include ../cells/cp.sp
+.include ../cells/lpf.sp
+
+.param code=32 period=3.333n divided=3.704n tfirst=2n tstop=100n
+.option method=trap minbreak=1e-15 rshunt=1e12
+Vdd vdd 0 {vdd}
+
+* code bits and static controls through the logic's 2 kOhm
+.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
+.param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)} b5={floor(code/32)-2*floor(code/64)}
+Vb0 b0s 0 {b0*vdd}
+Vb1 b1s 0 {b1*vdd}
+Vb2 b2s 0 {b2*vdd}
+Vb3 b3s 0 {b3*vdd}
+Vb4 b4s 0 {b4*vdd}
+Vb5 b5s 0 {b5*vdd}
+Rb0 b0s icp0 2k
+Rb1 b1s icp1 2k
+Rb2 b2s icp2 2k
+Rb3 b3s icp3 2k
+Rb4 b4s icp4 2k
+Rb5 b5s icp5 2k
+Vctl ctls 0 0
+Rpd ctls pd 2k
+Von ons 0 {vdd}
+Rpreset ons preset 2k
+Rhold ons hold 2k
+
+* bias with the oscillator's reference diode as its second load
+Xbias vdd 0 pd iref iref_vco bias
+Nvco_ref iref_vco iref_vco vdd vdd pmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07
+
+* both clocks from pulse sources through 100 Ohm into 4-fin inverters, so the phase walks 0.37 ns a cycle
+Vref ref_src 0 pulse({vdd} 0 {tfirst} 20p 20p {period/2-20p} {period})
+Vdiv div_src 0 pulse({vdd} 0 {tfirst+0.1n} 20p 20p {divided/2-20p} {divided})
+Rref ref_src ref_in 100
+Rdiv div_src div_in 100
+Nref_p ref ref_in vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07
+Nref_n ref ref_in 0 0 nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07
+Ndiv_p div div_in vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07
+Ndiv_n div div_in 0 0 nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07
+
+Xpfd vdd 0 ref div hold up upb dn dnb pfd
+Xcp vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset iref fst slw cp
+Xlpf vdd 0 fst slw lpf
+
+* lock detector data inverters on UP and DN
+Nup_lock_n up_lock up 0 0 nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nup_lock_p up_lock up vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndn_lock_n dn_lock dn 0 0 nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Ndn_lock_p dn_lock dn vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+
+* V2I input pair on FST and SLW, biased as in vco_bias (20 uA at Vgs 0.15 V, drain near its 0.45 V diode load)
+* for its gate charge and gate leakage
+Nv2i_fst fst_v2i_drain fst fst_v2i 0 nmos_slvt l=20n nfin=76 asej=6.98e-14 adej=6.98e-14 psej=2.12e-06 pdej=2.12e-06
+Nv2i_slw slw_v2i_drain slw slw_v2i 0 nmos_slvt l=20n nfin=76 asej=6.98e-14 adej=6.98e-14 psej=2.12e-06 pdej=2.12e-06
+Rfst_v2i fst_v2i 0 10k
+Rslw_v2i slw_v2i 0 10k
+Rfst_v2i_drain vdd fst_v2i_drain 12.5k
+Rslw_v2i_drain vdd slw_v2i_drain 12.5k
+
+* wire load on the bench's own nets
+Cw_up up 0 {cwire}
+Cw_upb upb 0 {cwire}
+Cw_dn dn 0 {cwire}
+Cw_dnb dnb 0 {cwire}
+Cw_fst fst 0 {cwire}
+Cw_slw slw 0 {cwire}
+Cw_iref iref 0 {cwire}
+Cw_up_lock up_lock 0 {cwire}
+Cw_dn_lock dn_lock 0 {cwire}
+Cw_fst_v2i fst_v2i 0 {cwire}
+Cw_slw_v2i slw_v2i 0 {cwire}
+Cw_fst_v2i_drain fst_v2i_drain 0 {cwire}
+Cw_slw_v2i_drain slw_v2i_drain 0 {cwire}
+
+* both PFD states start clear, as the operating point can leave one set
+.ic v(fst)={vdd/2} v(slw)={vdd/2} v(xlpf.zero)={vdd/2} v(xpfd.state_up)={vdd} v(xpfd.state_dn)={vdd}
+
+* The PFD's reset aborts on a tiny step when the step between edges may grow to 20 ps or more.
+.tran 1p {tstop} 0 10p
+
+* Vdiff and the outputs over the run
+.meas tran vdiff_max_mv max par('1e3*(v(fst)-v(slw))') from={tfirst} to={tstop}
+.meas tran vdiff_min_mv min par('1e3*(v(fst)-v(slw))') from={tfirst} to={tstop}
+.meas tran vdiff_end_mv avg par('1e3*(v(fst)-v(slw))') from={tstop-10n} to={tstop}
+.meas tran cm_end_mv avg par('1e3*((v(fst)+v(slw))/2-vdd/2)') from={tstop-10n} to={tstop}
+.meas tran up_max_mv max par('1e3*v(up)') from={tfirst} to={tstop}
+.meas tran dn_max_mv max par('1e3*v(dn)') from={tfirst} to={tstop}
+.end

@@ -1,0 +1,304 @@
+#!/usr/bin/env python3
+"""pump testbench: static phase error of pfd, cp and lpf over fixed mismatch seeds, and the idle drift of Vdiff."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+PERIOD = 1 / 300e6
+FIRST_EDGE = 2e-9
+CYCLES = 6
+OFFSETS = (-15e-12, 15e-12)
+SEEDS = range(1, 31)
+CODE = 32
+IDLE_START = 5e-9
+IDLE_STOP = 205e-9
+IDLE_VDIFF = 0.1
+HELD = {"fst", "slw", "fst_pin", "slw_pin", "xlpf.zero"}
+
+# ngspice's own words for a run that went wrong; an ASAP7 abort can still exit 0
+FAILED = re.compile(r"(?mi)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|(?<!warning: )singular matrix|"
+                    r"too (few|many) parameters|unable to open|no such (vector|command)|is not a valid")
+FINFET = re.compile(r"(?i)^N\S*\s.*\bnfin=(\d+)")
+
+
+class SimulationFailed(Exception):
+    pass
+
+
+# measurements
+
+def mismatch_netlist(text, sigma, rng):
+    """The netlist with delvtrand = sigma/sqrt(nfin) times a normal draw on every FinFET, in file order."""
+    lines = []
+    for line in text.splitlines():
+        found = FINFET.match(line)
+        if found:
+            shift = sigma / math.sqrt(int(found[1])) * rng.standard_normal()
+            body, mark, comment = line.partition(" $ ")
+            line = f"{body} delvtrand={shift:.6e}{mark}{comment}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def read_columns(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    rows = Path(path).read_text().split("\n")
+    header = rows[0].split()
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise ValueError(f"{path}: no column {', '.join(missing)}")
+    data = np.array([[float(word) for word in row.split()] for row in rows[1:] if row.strip()])
+    if data.ndim != 2 or data.shape[1] != len(header) or len(data) < 2:
+        raise ValueError(f"{path}: garbled or empty data")
+    return {name: data[:, header.index(name)] for name in names}
+
+
+def _sample(time, value, instant):
+    if not time[0] <= instant <= time[-1]:
+        raise ValueError(f"{instant:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    return float(np.interp(instant, time, value))
+
+
+def cycle_charge(time, current_fst, current_slw, start, stop):
+    """Differential charge (C) delivered into FST and out of SLW between start and stop, by trapezoids."""
+    time = np.asarray(time, dtype=float)
+    differential = (np.asarray(current_fst, dtype=float) - np.asarray(current_slw, dtype=float)) / 2
+    if len(time) < 2 or np.any(np.diff(time) < 0) or not np.all(np.isfinite(differential)):
+        raise ValueError("the currents are not a finite waveform in time order")
+    if stop <= start:
+        raise ValueError("the window is empty")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([_sample(time, differential, start)], differential[inside], [_sample(time, differential, stop)]))
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)))
+
+
+def zero_offset(offsets, charges):
+    """Offset at which the net charge per cycle is zero, from a straight line through the points."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if len(offsets) != len(charges) or len(offsets) < 2 or len(set(offsets.tolist())) < 2:
+        raise ValueError("need charges at two or more distinct offsets")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise ValueError("an offset or a charge is not finite")
+    slope, intercept = np.polyfit(offsets, charges, 1)
+    if slope <= 0:
+        raise ValueError("the charge does not rise with the offset, so the pump has no gain there")
+    return float(-intercept / slope)
+
+
+def worst_magnitude(values):
+    """The value of largest magnitude, with its sign."""
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise ValueError("no finite values to take the worst of")
+    return max(values, key=abs)
+
+
+def slope_between(time, value, start, stop):
+    """Mean slope of a waveform between two instants."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if stop <= start:
+        raise ValueError("the window is empty")
+    return (_sample(time, value, stop) - _sample(time, value, start)) / (stop - start)
+
+
+# benches
+
+class Corner:
+    def __init__(self):
+        try:
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.sigma = float(os.environ["SIGNOFF_SIGMA_VT1"])
+        except KeyError as missing:
+            sys.exit(f"pump_bench.py runs as a signoff command bench; {missing} is not set")
+        self.cpu = 0.0
+
+    def simulate(self, name, deck, outputs):
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        for output in outputs:
+            (self.folder / output).unlink(missing_ok=True)
+        before = os.times()
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
+        after = os.times()
+        self.cpu += (after.children_user - before.children_user) + (after.children_system - before.children_system)
+        text = done.stdout + done.stderr
+        (self.folder / f"{name}.log").write_text(text)
+        match = FAILED.search(text)
+        if done.returncode != 0 or match:
+            raise SimulationFailed(f"{name}: ngspice failed ({match[0].strip() if match else f'exit {done.returncode}'})")
+        missing = [output for output in outputs if not (self.folder / output).exists()]
+        if missing:
+            raise SimulationFailed(f"{name}: ngspice wrote no {', '.join(missing)}")
+        return text
+
+
+def deck(corner, netlist, name, offset, clocks=True, vdiff=0.0, stop=None, step=10e-12, nodesets=(), operating_point=False):
+    """pfd, cp and lpf with the bias, real-edged clocks, the lock detector's input on UP and DN and the V2I gates on FST and SLW."""
+    vdd = corner.vdd
+    half = vdd / 2
+    lines = [f"* pump at code {CODE}, divided edge {offset * 1e12:+.1f} ps", f'.include "{corner.header}"', f'.include "{netlist}"',
+             ".option method=trap minbreak=1e-15 rshunt=1e12", f"Vdd vdd 0 {vdd}"]
+
+    # code bits and static controls from the logic's 2 kOhm
+    for bit in range(6):
+        lines += [f"Vicp{bit} icp{bit}_drive 0 {vdd if (CODE >> bit) & 1 else 0}", f"Ricp{bit} icp{bit}_drive icp{bit} 2k"]
+    lines += ["Vctl ctl 0 0", "Rpd ctl pd 2k", "Rpreset ctl preset 2k", "Rhold ctl hold 2k"]
+
+    # clocks from pulse sources through 100 Ohm into 4-fin inverters
+    for clock, delay in (("ref", 0.0), ("div", offset)):
+        if clocks:
+            source = f"pulse({vdd} 0 {FIRST_EDGE + delay:.6e} 20p 20p {PERIOD / 2 - 20e-12:.6e} {PERIOD:.6e})"
+        else:
+            source = f"{vdd}"
+        lines += [f"V{clock} {clock}_source 0 {source}", f"R{clock} {clock}_source {clock}_in 100",
+                  f"N{clock}_p {clock} {clock}_in vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07",
+                  f"N{clock}_n {clock} {clock}_in 0 0 nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07"]
+
+    # blocks, the pump's outputs through zero-volt ammeters
+    lines += ["Xbias vdd 0 pd iref iref_vco bias",
+              "Nvco_ref iref_vco iref_vco vdd vdd pmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07",
+              "Xpfd vdd 0 ref div hold up upb dn dnb pfd",
+              "Xcp vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset iref fst_pin slw_pin cp",
+              "Vfst_pin fst_pin fst 0", "Vslw_pin slw_pin slw 0",
+              "Xlpf vdd 0 fst slw lpf"]
+
+    # next stages: the lock detector's data inverters and the V2I input pair
+    for net in ("up", "dn"):
+        lines += [f"N{net}_lock_n {net}_lock {net} 0 0 nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08",
+                  f"N{net}_lock_p {net}_lock {net} vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08"]
+    # Each V2I device is biased as in vco_bias (20 uA at Vgs 0.15 V, drain near its 0.45 V diode load), so its gate
+    # charge and gate leakage are the loop's.
+    for net in ("fst", "slw"):
+        lines += [f"N{net}_v2i {net}_v2i_drain {net} {net}_v2i 0 nmos_slvt l=20n nfin=76 asej=6.98e-14 adej=6.98e-14 psej=2.12e-06 pdej=2.12e-06",
+                  f"R{net}_v2i {net}_v2i 0 10k", f"R{net}_v2i_drain vdd {net}_v2i_drain 12.5k"]
+    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("up", "upb", "dn", "dnb", "up_lock", "dn_lock", "fst", "slw",
+                                                          "fst_v2i", "slw_v2i", "fst_v2i_drain", "slw_v2i_drain", "iref", "iref_vco", "fst_pin", "slw_pin")]
+
+    if operating_point:
+        # FST and SLW have no DC path, so the operating point holds them at vdd/2 as the runs' .ic does
+        lines += [f"Vop_fst fst 0 {half}", f"Vop_slw slw 0 {half}"]
+        return "\n".join(lines + [".control", "op", "print all", ".endc", ".end"]) + "\n"
+    fst, slw = half + vdiff / 2, half - vdiff / 2
+    stop = stop if stop is not None else FIRST_EDGE + CYCLES * PERIOD
+    lines += list(nodesets)
+    # Both PFD states start clear; left to the operating point, a state can come up set and pump from t = 0.
+    lines += [f".ic v(fst)={fst} v(slw)={slw} v(xlpf.zero)={fst} v(xpfd.state_up)={vdd} v(xpfd.state_dn)={vdd}",
+              # the PFD's reset aborts on a tiny step when the step between edges may grow to 20 ps or more
+              f".tran 1p {stop:.6e} 0 {step:.3e}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata {name}.txt i(vfst_pin) i(vslw_pin) v(fst) v(slw)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def nominal_nodesets(corner):
+    """Node voltages of the nominal operating point, as .nodeset lines that start each seed's operating point."""
+    name = "nominal_op"
+    try:
+        text = corner.simulate(name, deck(corner, corner.netlist, name, 0.0, operating_point=True), [])
+        return nodeset_lines(text)
+    except (SimulationFailed, ValueError):
+        # the seeds then have one fallback less; the log stays in the run folder
+        print(f"{name}: no nominal operating point to fall back on, see {name}.log", flush=True)
+        return []
+
+
+def nodeset_lines(text):
+    """.nodeset lines from ngspice's 'print all' after an operating point, leaving out the held control nodes."""
+    lines = []
+    for node, value in re.findall(r"(?m)^(\S+) = (\S+)$", text):
+        if "#" in node or "(" in node or node in HELD:
+            continue
+        lines.append(f".nodeset v({node})={float(value):.9e}")
+    if not lines:
+        raise ValueError("the nominal operating point printed no node voltages")
+    return lines
+
+
+def simulate_with_fallback(corner, name, make, nodesets):
+    """Run a deck; where a mismatched operating point or its first steps fail, start again from the nominal one, then with a finer step."""
+    attempts = ({}, {"nodesets": nodesets}, {"step": 5e-12}, {"nodesets": nodesets, "step": 5e-12})
+    attempts = [tries for tries in attempts if nodesets or "nodesets" not in tries]
+    failures = []
+    for number, tries in enumerate(attempts):
+        try:
+            corner.simulate(name, make(tries), [f"{name}.txt"])
+        except SimulationFailed as failure:
+            failures.append(str(failure))
+            log = corner.folder / f"{name}.log"
+            if log.exists():
+                log.rename(corner.folder / f"{name}_attempt{number + 1}.log")
+            continue
+        if number:
+            # signoff reads ngspice's own words as a failure, so the earlier attempts stay in their logs
+            print(f"{name}: ran on attempt {number + 1} ({', '.join(sorted(tries))})", flush=True)
+        return
+    raise SimulationFailed("; ".join(failures))
+
+
+def seed_error(corner, seed, base, nodesets):
+    """Static phase error (s) of one mismatch seed: the offset where the net charge of the last cycle is zero."""
+    netlist = corner.folder / f"cells_seed{seed:02d}.spice"
+    netlist.write_text(mismatch_netlist(base, corner.sigma, np.random.default_rng(seed)))
+    edge = FIRST_EDGE + (CYCLES - 1) * PERIOD
+    charges = []
+    for offset in OFFSETS:
+        name = f"seed{seed:02d}_{'m' if offset < 0 else 'p'}{abs(offset) * 1e12:02.0f}ps"
+        simulate_with_fallback(corner, name, lambda tries: deck(corner, netlist, name, offset, **tries), nodesets)
+        waves = read_columns(corner.folder / f"{name}.txt", ["time", "i(vfst_pin)", "i(vslw_pin)"])
+        charges.append(cycle_charge(waves["time"], waves["i(vfst_pin)"], waves["i(vslw_pin)"], edge - PERIOD / 2, edge + PERIOD / 2))
+    return zero_offset(OFFSETS, charges), charges
+
+
+def idle_drift(corner):
+    """Drift of Vdiff (V/s) and of the common mode with both clocks stopped, so UP = DN = 0, on nominal devices."""
+    name = "idle"
+    corner.simulate(name, deck(corner, corner.netlist, name, 0.0, clocks=False, vdiff=IDLE_VDIFF, stop=IDLE_STOP),
+                    [f"{name}.txt"])
+    waves = read_columns(corner.folder / f"{name}.txt", ["time", "v(fst)", "v(slw)"])
+    vdiff = waves["v(fst)"] - waves["v(slw)"]
+    common = (waves["v(fst)"] + waves["v(slw)"]) / 2
+    return (slope_between(waves["time"], vdiff, IDLE_START, IDLE_STOP),
+            slope_between(waves["time"], common, IDLE_START, IDLE_STOP))
+
+
+def main():
+    corner = Corner()
+    started = time.process_time()
+    base = corner.netlist.read_text()
+    try:
+        nodesets = nominal_nodesets(corner)
+        errors = []
+        for seed in SEEDS:
+            error, charges = seed_error(corner, seed, base, nodesets)
+            errors.append(error)
+            print(f"seed {seed:2d}: static phase error {error * 1e12:+7.2f} ps "
+                  f"(charge {charges[0] * 1e15:+.3f} fC at {OFFSETS[0] * 1e12:+.0f} ps, {charges[1] * 1e15:+.3f} fC at {OFFSETS[1] * 1e12:+.0f} ps)",
+                  flush=True)
+        drift, common_drift = idle_drift(corner)
+    except (SimulationFailed, ValueError) as failure:
+        print(f"pump: {failure}", file=sys.stderr)
+        sys.exit(1)
+    worst = worst_magnitude(errors)
+    print(f"spe_max_ps = {abs(worst) * 1e12:.3f}")
+    print(f"spe_worst_signed_ps = {worst * 1e12:.3f}")
+    print(f"spe_sigma_ps = {np.std(errors) * 1e12:.3f}")
+    print(f"hold_drift_uv_per_ns = {drift * 1e6 / 1e9:.5f}")
+    print(f"hold_cm_drift_uv_per_ns = {common_drift * 1e6 / 1e9:.5f}")
+    print(f"cpu_s = {corner.cpu + time.process_time() - started:.1f}")
+
+
+if __name__ == "__main__":
+    main()

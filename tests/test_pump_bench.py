@@ -1,0 +1,192 @@
+import sys
+
+import numpy as np
+import pytest
+
+from netlist import ROOT
+
+sys.path.insert(0, str(ROOT / "model"))
+import deck_cpu  # noqa: E402
+import pump_bench  # noqa: E402
+
+
+# charge of one cycle
+
+def test_charge_of_a_pulse_pair():
+    # 16 uA into FST and out of SLW for 100 ps, then 16 uA the other way for 40 ps
+    time = np.array([0, 1e-9, 1e-9, 1.1e-9, 1.1e-9, 2e-9, 2e-9, 2.04e-9, 2.04e-9, 3e-9])
+    fst = np.array([0, 0, 16e-6, 16e-6, 0, 0, -16e-6, -16e-6, 0, 0])
+    charge = pump_bench.cycle_charge(time, fst, -fst, 0.5e-9, 2.5e-9)
+    assert charge == pytest.approx(16e-6 * 60e-12, rel=1e-9)
+
+
+def test_charge_sign_follows_fst():
+    time = np.linspace(0, 1e-9, 11)
+    into_slw = np.full(11, 1e-6)
+    assert pump_bench.cycle_charge(time, -into_slw, into_slw, 0, 1e-9) == pytest.approx(-1e-15)
+
+
+def test_common_current_carries_no_charge():
+    time = np.linspace(0, 1e-9, 11)
+    both = np.full(11, 5e-6)
+    assert pump_bench.cycle_charge(time, both, both, 0, 1e-9) == pytest.approx(0, abs=1e-30)
+
+
+def test_charge_window_between_samples():
+    time = np.array([0.0, 1.0, 2.0])
+    fst = np.array([0.0, 2.0, 2.0])
+    # from 0.5 to 1.5: the ramp from 1 to 2 then flat, half of (fst - slw) with slw = 0
+    assert pump_bench.cycle_charge(time, fst, np.zeros(3), 0.5, 1.5) == pytest.approx((0.5 * (0.5 + 1.0) / 2 + 0.5 * 1.0))
+
+
+@pytest.mark.parametrize("start, stop", [(-1.0, 1.0), (0.5, 3.0), (1.0, 1.0)])
+def test_charge_window_outside_the_run_fails(start, stop):
+    with pytest.raises(ValueError):
+        pump_bench.cycle_charge([0.0, 1.0, 2.0], [0.0, 1.0, 1.0], [0.0, 0.0, 0.0], start, stop)
+
+
+def test_charge_of_garbled_currents_fails():
+    with pytest.raises(ValueError):
+        pump_bench.cycle_charge([0.0, 1.0, 2.0], [0.0, float("nan"), 1.0], [0.0, 0.0, 0.0], 0.0, 2.0)
+    with pytest.raises(ValueError):
+        pump_bench.cycle_charge([0.0, 2.0, 1.0], [0.0, 1.0, 1.0], [0.0, 0.0, 0.0], 0.0, 1.0)
+
+
+# zero-charge offset
+
+def test_zero_offset_between_two_points():
+    # 16 uA of gain: charge = 16 uA * (offset - 3 ps)
+    offsets = [-15e-12, 15e-12]
+    charges = [16e-6 * (offset - 3e-12) for offset in offsets]
+    assert pump_bench.zero_offset(offsets, charges) == pytest.approx(3e-12, abs=1e-16)
+
+
+def test_zero_offset_from_three_points_and_negative_error():
+    offsets = [-15e-12, 0.0, 15e-12]
+    charges = [8e-6 * (offset + 7e-12) for offset in offsets]
+    assert pump_bench.zero_offset(offsets, charges) == pytest.approx(-7e-12, abs=1e-16)
+
+
+def test_zero_offset_outside_the_points():
+    offsets = [-15e-12, 15e-12]
+    charges = [16e-6 * (offset - 25e-12) for offset in offsets]
+    assert pump_bench.zero_offset(offsets, charges) == pytest.approx(25e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("offsets, charges", [
+    ([1e-12], [1e-16]),
+    ([1e-12, 1e-12], [1e-16, 2e-16]),
+    ([-1e-12, 1e-12], [1e-16]),
+    ([-1e-12, 1e-12], [float("nan"), 1e-16]),
+    ([-1e-12, 1e-12], [2e-16, -2e-16]),
+    ([-1e-12, 1e-12], [1e-16, 1e-16]),
+])
+def test_zero_offset_of_bad_input_fails(offsets, charges):
+    with pytest.raises(ValueError):
+        pump_bench.zero_offset(offsets, charges)
+
+
+# worst of seeds
+
+def test_worst_magnitude_in_both_orders():
+    assert pump_bench.worst_magnitude([3e-12, -12e-12, 5e-12]) == -12e-12
+    assert pump_bench.worst_magnitude([5e-12, -12e-12, 3e-12][::-1]) == -12e-12
+    assert pump_bench.worst_magnitude([2e-12, 9e-12]) == 9e-12
+    assert pump_bench.worst_magnitude([9e-12, 2e-12]) == 9e-12
+
+
+@pytest.mark.parametrize("values", [[], [1e-12, float("nan")], [float("inf")]])
+def test_worst_magnitude_of_bad_input_fails(values):
+    with pytest.raises(ValueError):
+        pump_bench.worst_magnitude(values)
+
+
+# idle drift
+
+def test_slope_between_two_instants():
+    time = np.linspace(0, 200e-9, 201)
+    vdiff = 0.1 - 2e-15 * time / 1e-9 * 1e6  # -2e-9 V/ns
+    assert pump_bench.slope_between(time, vdiff, 5e-9, 205e-9 - 5e-9) == pytest.approx(-2e-15 / 1e-9 * 1e6, rel=1e-6)
+
+
+def test_slope_outside_the_run_fails():
+    with pytest.raises(ValueError):
+        pump_bench.slope_between([0.0, 1.0], [0.0, 1.0], 0.0, 2.0)
+
+
+# mismatch netlist
+
+def test_mismatch_scales_with_fins_and_repeats_with_seed():
+    text = ("* cell\n.subckt demo vdd vss a y\nNone y a vss vss nmos_rvt l=20n nfin=1\n"
+            "Nfour y a vdd vdd pmos_rvt l=20n nfin=4\nCw y vss {cwire}\n.ends\n")
+    first = pump_bench.mismatch_netlist(text, 0.015, np.random.default_rng(3))
+    again = pump_bench.mismatch_netlist(text, 0.015, np.random.default_rng(3))
+    assert first == again
+    draws = np.random.default_rng(3).standard_normal(2)
+    shifts = [float(line.split("delvtrand=")[1]) for line in first.splitlines() if "delvtrand=" in line]
+    assert shifts == pytest.approx([0.015 * draws[0], 0.015 / 2 * draws[1]], rel=1e-5)
+    assert "Cw y vss {cwire}" in first and "delvtrand" not in first.splitlines()[4]
+
+
+# wrdata columns
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" time i(vfst_pin) i(vslw_pin)\n 0 1e-6 2e-6\n 1e-9 3e-6 4e-6\n")
+    columns = pump_bench.read_columns(path, ["time", "i(vslw_pin)"])
+    assert columns["i(vslw_pin)"].tolist() == [2e-6, 4e-6]
+
+
+@pytest.mark.parametrize("text", [" time i(vfst_pin)\n 0 1e-6\n 1e-9 2e-6\n", " time i(vfst_pin) i(vslw_pin)\n 0 1e-6\n 1e-9 2e-6 3e-6\n",
+                                  " time i(vfst_pin) i(vslw_pin)\n"])
+def test_read_columns_of_bad_file_fails(tmp_path, text):
+    path = tmp_path / "run.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        pump_bench.read_columns(path, ["time", "i(vfst_pin)", "i(vslw_pin)"])
+
+
+def test_read_columns_of_missing_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        pump_bench.read_columns(tmp_path / "none.txt", ["time"])
+
+
+# CPU of a deck
+
+def test_deck_cpu_adds_every_analysis():
+    log = "Total analysis time (seconds) = 1.5\nx = 2\nTotal analysis time (seconds) = 0.25\n"
+    assert deck_cpu.cpu_seconds(log) == pytest.approx(1.75)
+
+
+def test_deck_cpu_without_an_analysis_fails():
+    with pytest.raises(ValueError):
+        deck_cpu.cpu_seconds("Total elapsed time (seconds) = 3\n")
+
+
+# failed runs
+
+@pytest.mark.parametrize("log, failed", [
+    ("Warning: singular matrix:  check node nup_lock_p#t\nNote: Dynamic gmin stepping completed\n", False),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1.96e-09\n", True),
+    ("Error: The operating point could not be simulated successfully.\n", True),
+    ("singular matrix\n", True),
+])
+def test_failed_run_is_recognised(log, failed):
+    assert bool(pump_bench.FAILED.search(log)) == failed
+
+
+def test_nodesets_leave_out_held_and_internal_nodes():
+    text = "ctl = 0.0000000000e+00\nxpfd.state_up = 7.0e-01\nfst = 4.79e-01\nnup_lock_p#di = 1e-3\nvdd#branch = -1e-4\n"
+    assert pump_bench.nodeset_lines(text) == [".nodeset v(ctl)=0.000000000e+00", ".nodeset v(xpfd.state_up)=7.000000000e-01"]
+
+
+def test_nodesets_from_a_log_without_voltages_fail():
+    with pytest.raises(ValueError):
+        pump_bench.nodeset_lines("Error: The operating point could not be simulated successfully.\n")
+
+
+def test_mismatch_goes_ahead_of_an_inline_comment():
+    text = "Nsense y a vss vss nmos_slvt l=20n nfin=4 $ 4 fins: sense\n"
+    shifted = pump_bench.mismatch_netlist(text, 0.015, np.random.default_rng(1))
+    body, _, comment = shifted.partition(" $ ")
+    assert "delvtrand=" in body and comment.strip() == "4 fins: sense"

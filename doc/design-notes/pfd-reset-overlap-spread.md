@@ -22,3 +22,7 @@ all kept the ratio near 1.8. We kept the 2-fin driver alone, which puts the two 
 about equally far outside the window. With the lock detector's load on UP and DN the
 overlap is 36.0 to 37.9 ps at tt, 48.0 to 51.0 ps at ss and 27.0 to 28.9 ps at ff over
 offsets of 0 and 1 ns either way.
+
+With the hold input added, `pfd_reset` (edges in phase, the lock detector's load on UP
+and DN) gives 36.75 ps at tt, 49.9 ps at ss and 27.75 ps at ff, so ff still sits 2.25 ps
+under 30 ps.
