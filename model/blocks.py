@@ -1,0 +1,376 @@
+"""Block measurements for the loop model, each a short ngspice run of this corner's netlist."""
+
+import re
+
+import numpy as np
+
+import measure
+from pll import FAILED, SimulationFailed, bits
+
+BANDS = 8
+VDIFF_POINTS = (-0.2, -0.1, 0.0, 0.1, 0.2)
+SETTLE = 0.3e-9
+START = 1.0e-9
+# band 0 at ff stops on "Timestep too small" at 8 ps and runs at 5 ps
+LONGEST_STEP = 5e-12
+CYCLES = 4
+CODE = 32
+
+
+def parameter_lines(res_factor):
+    """A res_factor apart from the corner's own; ngspice keeps the last .param of a name."""
+    return [] if res_factor is None else [f".param res_factor={res_factor}"]
+
+
+def steps(points, settle, windows, start, vdd):
+    """PWL of FST and SLW that holds each Vdiff for settle and its window, common mode at vdd/2."""
+    fst, slw, spans = [], [], []
+    t = 0.0
+    for index, (vdiff, window) in enumerate(zip(points, windows)):
+        begin = 0.0 if index == 0 else t + 10e-12
+        fst += [(begin, vdd / 2 + vdiff / 2)]
+        slw += [(begin, vdd / 2 - vdiff / 2)]
+        t = (start if index == 0 else t) + settle + window
+        fst += [(t, vdd / 2 + vdiff / 2)]
+        slw += [(t, vdd / 2 - vdiff / 2)]
+        spans.append((t - window, t))
+    text = lambda pairs: "pwl(" + " ".join(f"{time:.4e} {volts:.5f}" for time, volts in pairs) + ")"
+    return text(fst), text(slw), spans, t
+
+
+def band_deck(corner, band, points, res_factor, step, windows):
+    """The vco at one band over a Vdiff staircase, loaded by both c2c copies and div2, from a preset start."""
+    vdd = corner.vdd
+    fst, slw, windows, stop = steps(points, SETTLE, windows, START, vdd)
+    lines = [f"* vco band {band} over Vdiff {', '.join(f'{v:+.2f}' for v in points)} V", corner.includes("vco")]
+    lines += parameter_lines(res_factor)
+    lines += [f"Vdd vdd 0 {vdd}", f"Vfst fst 0 {fst}", f"Vslw slw 0 {slw}", "Vpd pd 0 0", "Vrst rst 0 0"]
+    lines += bits("band", band, 3, vdd)
+    lines += [
+        "xbias vdd 0 pd iref_cp iref_vco bias",
+        "Rcp_load vdd iref_cp 20k",
+        "xvco vdd 0 fst slw band0 band1 band2 iref_vco vco_p vco_n vco",
+        "xc2c_div vdd 0 vco_p vco_n clk_div c2c",
+        "xc2c_out vdd 0 vco_p vco_n clk_vco c2c",
+        "xdiv2 vdd 0 clk_div rst div_q div_qb div2",
+        # the output buffer's clock input stands as a kit-sized inverter
+        f"Nload_p load clk_vco vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07",
+        f"Nload_n load clk_vco 0 0 nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07",
+    ]
+    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("iref_cp", "iref_vco", "vco_p", "vco_n", "clk_div", "clk_vco",
+                                                         "div_q", "div_qb", "load")]
+    name = f"band{band}_{'r' if res_factor is None else f'r{res_factor:.2f}'}"
+    lines += [
+        f".ic v(vco_p)={vdd} v(vco_n)={vdd - 0.25}",
+        # no operating point, as in the loop run: div2 has none at ff
+        f".tran {step:.3e} {stop:.4e} 0 {step:.3e} uic",
+        ".control", "set wr_singlescale", "set wr_vecnames", "run",
+        f"wrdata {name}.txt v(vco_p) v(vco_n)", ".endc", ".end",
+    ]
+    return name, "\n".join(lines) + "\n", windows
+
+
+def frequencies(time, difference, windows):
+    """Mean frequency in each window from the rising zero crossings of the ring's differential output."""
+    edges = measure.crossings(time, difference, 0.0, "rise")
+    result = []
+    for begin, end in windows:
+        inside = edges[(edges >= begin) & (edges <= end)]
+        if len(inside) < 3:
+            raise ValueError(f"fewer than three ring cycles between {begin * 1e9:.2f} and {end * 1e9:.2f} ns")
+        result.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    return result
+
+
+def band_curve(corner, band, points=VDIFF_POINTS, res_factor=None):
+    """Frequency (Hz) of one band at each Vdiff point, with a time step of about 1/50 of the fastest period."""
+    top = (3.5 + 0.47 * band) * 1e9
+    # windows of four cycles of a band that falls to half its top at Vdiff -0.2 V
+    stretch = 1.0
+    for _ in range(4):
+        step = min(1 / (50 * top), LONGEST_STEP)
+        windows = [stretch * CYCLES / (top * (1 - 0.5 * (0.2 - vdiff) / 0.4)) for vdiff in points]
+        name, deck, spans = band_deck(corner, band, points, res_factor, step, windows)
+        try:
+            corner.simulate(name, deck, [f"{name}.txt"])
+        except SimulationFailed as failure:
+            if "imestep too small" not in str(failure):
+                raise
+            top *= 1.6
+            continue
+        waves = measure.read_waveforms(corner.folder / f"{name}.txt")
+        try:
+            result = frequencies(waves["time"], waves["v(vco_p)"] - waves["v(vco_n)"], spans)
+        except ValueError as error:
+            if "fewer than three" not in str(error) or stretch > 3:
+                raise SimulationFailed(f"{name}: {error}") from None
+            stretch *= 2
+            continue
+        if step <= 1 / (40 * max(result)):
+            return result
+        top = max(result) * 1.1
+    raise SimulationFailed(f"{name}: no run of the band gave a time step and windows that fit its frequencies")
+
+
+def band_map(corner, points=VDIFF_POINTS, res_factor=None):
+    return [band_curve(corner, band, points, res_factor) for band in range(BANDS)]
+
+
+def pump_deck(corner, res_factor):
+    """cp at code 32 with UP alone, then DN alone, into the filter with Vdiff held at 0; the bias supplies it."""
+    vdd = corner.vdd
+    name = f"pump_{'r' if res_factor is None else f'r{res_factor:.2f}'}"
+    lines = [f"* pump current at code {CODE}", corner.includes()]
+    lines += parameter_lines(res_factor)
+    lines += [f"Vdd vdd 0 {vdd}", "Vpd pd_drive 0 0", "Rpd pd_drive pd 2k", "Vpreset preset_drive 0 0",
+              "Rpreset preset_drive preset 2k"]
+    lines += bits("icp", CODE, 6, vdd)
+    edge = 20e-12
+    up = f"pwl(0 {vdd} 10n {vdd} {10e-9 + edge:.4e} 0)"
+    dn = f"pwl(0 0 10n 0 {10e-9 + edge:.4e} {vdd})"
+    lines += [
+        f"Vup_drive up_drive 0 {up}", f"Vdn_drive dn_drive 0 {dn}",
+        # UP and DN from CMOS inverters, as the PFD drives them
+    ]
+    for signal in ("up", "dn"):
+        lines += [
+            f"N{signal}b_p {signal}b {signal}_drive vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07",
+            f"N{signal}b_n {signal}b {signal}_drive 0 0 nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07",
+            f"N{signal}_p {signal} {signal}b vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07",
+            f"N{signal}_n {signal} {signal}b 0 0 nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07",
+        ]
+    lines += [
+        "xbias vdd 0 pd iref_cp iref_vco bias",
+        "Nvco_ref iref_vco iref_vco vdd vdd pmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07",
+        "xcp vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset iref_cp fst slw cp",
+        # Vdiff held at 0 by a floating source, so the common mode settles under the pump's own correction
+        "Vhold fst slw 0",
+        "xlpf vdd 0 fst slw lpf",
+    ]
+    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("iref_cp", "iref_vco", "up", "upb", "dn", "dnb", "fst", "slw")]
+    lines += [
+        f".ic v(fst)={vdd / 2} v(slw)={vdd / 2}",
+        ".tran 20p 20n",
+        ".meas tran up_current avg i(Vhold) from=8n to=10n",
+        ".meas tran dn_current avg i(Vhold) from=18n to=20n",
+        ".meas tran up_cm avg v(fst) from=8n to=10n",
+        ".meas tran dn_cm avg v(fst) from=18n to=20n",
+        ".end",
+    ]
+    return name, "\n".join(lines) + "\n"
+
+
+def pump_current(corner, res_factor=None):
+    """Pump current per code step (A): the mean of UP and DN at code 32, both nodes."""
+    name, deck = pump_deck(corner, res_factor)
+    text = corner.simulate(name, deck)
+    values = {key: float(value) for key, value in re.findall(r"(?m)^(up_current|dn_current|up_cm|dn_cm)\s*=\s*(\S+)", text)}
+    if len(values) != 4:
+        raise SimulationFailed(f"{name}: the pump currents were not measured; see {corner.folder / (name + '.log')}")
+    # UP drives current into FST, through the holding source and out of SLW
+    up, dn = values["up_current"], -values["dn_current"]
+    if up <= 0 or dn <= 0:
+        raise SimulationFailed(f"{name}: pump current has the wrong sign (UP {up:.3e} A, DN {dn:.3e} A)")
+    return (up + dn) / 2 / CODE, up, dn, (values["up_cm"], values["dn_cm"])
+
+
+INVERTER = ("N{name}_p {out} {inp} vdd vdd pmos_rvt l=20n nfin={fins} {junction}\n"
+            "N{name}_n {out} {inp} 0 0 nmos_rvt l=20n nfin={fins} {junction}")
+JUNCTION = {1: "asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08",
+            2: "asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07",
+            4: "asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07"}
+
+
+def inverter(name, inp, out, fins):
+    return INVERTER.format(name=name, inp=inp, out=out, fins=fins, junction=JUNCTION[fins])
+
+
+def pfd_deck(corner, offset):
+    """pfd and lockdet with the reference and divided clocks through inverters, the pump's switch gates as load."""
+    vdd, period = corner.vdd, 1 / 300e6
+    first = 1.2e-9
+    lines = [f"* pfd reset overlap, divided edge {offset * 1e12:+.0f} ps from the reference", corner.includes()]
+    # the lock detector's gate-capacitor fingers leave internal nodes that the operating point finds singular
+    # hold clears both states before the first edges, so that they pair up
+    lines += [".option rshunt=1e12 minbreak=1e-15", f"Vdd vdd 0 {vdd}", f"Vhold hold_drive 0 pwl(0 {vdd} 0.6n {vdd} 0.62n 0)",
+              "Rhold hold_drive hold 2k"]
+    for name, delay in (("ref", first), ("div", first + offset)):
+        lines.append(f"V{name} {name}_src 0 pulse({vdd} 0 {delay:.4e} 15p 15p {period / 2 - 15e-12:.4e} {period:.4e})")
+        lines.append(inverter(f"{name}_drive", f"{name}_src", name, 4))
+    lines += ["xpfd vdd 0 ref div hold up upb dn dnb pfd", "xlockdet vdd 0 ref div up dn early late lockdet"]
+    for net in ("up", "upb", "dn", "dnb"):
+        lines.append(inverter(f"{net}_load", net, f"{net}_gate", 4))
+    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("ref", "div", "up", "upb", "dn", "dnb", "early", "late", "hold",
+                                                         "up_gate", "upb_gate", "dn_gate", "dnb_gate")]
+    start = first + period - period / 4
+    half = vdd / 2
+    lines += [
+        f".tran 2p {start + period:.4e}",
+        f".meas tran up_ps integ par('1e12*u(v(up)-{half})') from={start:.4e} to={start + period - 200e-12:.4e}",
+        f".meas tran dn_ps integ par('1e12*u(v(dn)-{half})') from={start:.4e} to={start + period - 200e-12:.4e}",
+        f".meas tran early_flag find par('v(early)/{vdd}') at={start + period - 50e-12:.4e}",
+        f".meas tran late_flag find par('v(late)/{vdd}') at={start + period - 50e-12:.4e}",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate_past_gmin_warning(corner, name, deck):
+    """Corner.simulate, except that a singular-matrix warning inside gmin stepping that then completes is no failure.
+
+    The lock detector's gate-capacitor fingers leave internal nodes that gmin stepping reports as singular at
+    ss, and the operating point still converges. Any other sign of a failed run still fails.
+    """
+    try:
+        return corner.simulate(name, deck)
+    except SimulationFailed as failure:
+        text = (corner.folder / f"{name}.log").read_text()
+        if "singular matrix" not in str(failure) or "gmin stepping completed" not in text:
+            raise
+        rest = re.sub(r"(?m)^Warning: singular matrix:.*$", "", text)
+        if FAILED.search(rest):
+            raise
+        return text
+
+
+def pfd_run(corner, offset):
+    """UP and DN high times (s) and the early and late flags, with the divided edge offset from the reference."""
+    name = f"pfd_{'late' if offset >= 0 else 'early'}_{abs(offset) * 1e12:.0f}"
+    text = simulate_past_gmin_warning(corner, name, pfd_deck(corner, offset))
+    values = {key: float(value) for key, value in
+              re.findall(r"(?m)^(up_ps|dn_ps|early_flag|late_flag)\s*=\s*(\S+)", text)}
+    if len(values) != 4:
+        raise SimulationFailed(f"{name}: the PFD pulses were not measured; see {corner.folder / (name + '.log')}")
+    return values["up_ps"] * 1e-12, values["dn_ps"] * 1e-12, values["early_flag"] > 0.5, values["late_flag"] > 0.5
+
+
+def pfd_reset(corner):
+    """PFD reset overlap (s): the shorter pulse with the divided edge 200 ps late and 200 ps early."""
+    overlaps = []
+    for offset in (200e-12, -200e-12):
+        up, dn, early, late = pfd_run(corner, offset)
+        longer, shorter = (up, dn) if offset > 0 else (dn, up)
+        if not 0 < shorter < 150e-12 or abs(longer - shorter - abs(offset)) > 30e-12:
+            raise SimulationFailed(f"PFD at {offset * 1e12:+.0f} ps: UP {up * 1e12:.1f} ps and DN {dn * 1e12:.1f} ps "
+                                   "do not fit the offset")
+        if (early, late) != (offset < 0, offset > 0):
+            raise SimulationFailed(f"lock detector at {offset * 1e12:+.0f} ps: early {early}, late {late}")
+        overlaps.append(shorter)
+    return float(np.mean(overlaps))
+
+
+def lockdet_windows(corner, steps=4):
+    """Phase errors (s) above which the lock detector flags late and early, by bisection between 0 and 200 ps."""
+    up, dn, early, late = pfd_run(corner, 0.0)
+    if early or late:
+        raise SimulationFailed(f"lock detector flags {'early' if early else 'late'} with the edges together")
+    windows = {}
+    for side, sign in (("late", 1), ("early", -1)):
+        low, high = 0.0, 200e-12
+        for _ in range(steps):
+            middle = (low + high) / 2
+            flags = pfd_run(corner, sign * middle)
+            flagged = flags[3] if side == "late" else flags[2]
+            low, high = (low, middle) if flagged else (middle, high)
+        windows[side] = (low + high) / 2
+    return windows
+
+
+def divider_deck(corner, band, m, step):
+    """vco, both c2c copies and the divider at N = 2 (m + 1), released from reset after 1 ns."""
+    vdd = corner.vdd
+    release = 0.5e-9
+    stop = release + 4.3 * 2 * (m + 1) / 4.0e9
+    lines = [f"* divider at m = {m} on the vco in band {band}", corner.includes("vco", "divider")]
+    lines += [f"Vdd vdd 0 {vdd}", f"Vfst fst 0 {vdd / 2}", f"Vslw slw 0 {vdd / 2}", "Vpd pd 0 0",
+              f"Vrst rst_drive 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 20e-12:.4e} 0)", "Rrst rst_drive rst 2k"]
+    lines += bits("band", band, 3, vdd) + bits("m", m, 3, vdd)
+    lines += [
+        "xbias vdd 0 pd iref_cp iref_vco bias",
+        "Rcp_load vdd iref_cp 20k",
+        "xvco vdd 0 fst slw band0 band1 band2 iref_vco vco_p vco_n vco",
+        "xc2c_div vdd 0 vco_p vco_n clk_div c2c",
+        "xc2c_out vdd 0 vco_p vco_n clk_vco c2c",
+        "xdivider vdd 0 clk_div rst m0 m1 m2 div_out divider",
+        inverter("out_load", "clk_vco", "load", 4),
+        # the PFD's and the lock detector's divided-clock inputs
+        inverter("div_load", "div_out", "div_gate", 4),
+    ]
+    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("iref_cp", "iref_vco", "vco_p", "vco_n", "clk_div", "clk_vco",
+                                                         "div_out", "load", "div_gate", "rst")]
+    lines += [
+        f".ic v(vco_p)={vdd} v(vco_n)={vdd - 0.25}",
+        f".tran {step:.3e} {stop:.4e} 0 {step:.3e} uic",
+        ".control", "set wr_singlescale", "set wr_vecnames", "run",
+        "wrdata divider.txt v(vco_p) v(vco_n) v(div_out)", ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def divider_delay(corner, band, m=3):
+    """Delay (s) from the ring's last rising crossing to each divided edge, and the VCO cycles between divided edges."""
+    n = 2 * (m + 1)
+    corner.simulate("divider", divider_deck(corner, band, m, 1 / (50 * 5.5e9)), ["divider.txt"])
+    waves = measure.read_waveforms(corner.folder / "divider.txt")
+    ring = measure.crossings(waves["time"], waves["v(vco_p)"] - waves["v(vco_n)"], 0.0, "rise")
+    divided = measure.crossings(waves["time"], waves["v(div_out)"], corner.vdd / 2, "rise")
+    # the first period after the reset may differ (see the divider's own notes), so it is left out
+    divided = divided[1:]
+    if len(divided) < 3:
+        raise SimulationFailed(f"divider: {len(divided)} divided edges, three were needed; see {corner.folder / 'divider.log'}")
+    delays, counts = [], []
+    for edge in divided:
+        before = ring[ring < edge]
+        delays.append(edge - before[-1])
+    for first, second in zip(divided, divided[1:]):
+        counts.append(int(np.sum((ring > first) & (ring <= second))))
+    if any(count != n for count in counts):
+        raise SimulationFailed(f"divider: {counts} ring cycles between divided edges at N = {n}")
+    return float(np.mean(delays)), counts
+
+
+def v2i_deck(corner, band):
+    """vco_bias with six stages held steered (the ring has no operating point), Vdiff AC into FST and SLW."""
+    vdd = corner.vdd
+    lines = [f"* V2I bandwidth in band {band}", corner.includes()]
+    lines += [f"Vdd vdd 0 {vdd}", f"Vfst fst_in 0 dc {vdd / 2} ac 0.5", "Rfst fst_in fst 1k",
+              f"Vslw slw_in 0 dc {vdd / 2} ac 0.5 180", "Rslw slw_in slw 1k", "Vpd pd 0 0",
+              f"Vhigh high_in 0 {vdd}", "Rhigh high_in high 1k", f"Vlow low_in 0 {vdd - 0.25}", "Rlow low_in low 1k"]
+    lines += bits("band", band, 3, vdd)
+    lines += ["xbias vdd 0 pd iref_cp iref_vco bias", "Rcp_load vdd iref_cp 20k",
+              "xvco_bias vdd 0 fst slw band0 band1 band2 iref_vco pbias pband0 pband1 pband2 tail vco_bias"]
+    lines += [f"xstage{k} vdd 0 high low p{k} n{k} pbias tail pband0 pband1 pband2 vco_cell" for k in range(1, 7)]
+    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("iref_cp", "iref_vco", "fst", "slw", "pbias", "tail", "pband0",
+                                                         "pband1", "pband2", "high", "low")]
+    lines += [".ac dec 40 1e6 1e11", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+              "wrdata v2i.txt v(tail) v(pbias)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def v2i_pole(corner, band):
+    """-3 dB frequency (Hz) of Vdiff to the tail bias and to the load gate; the lower of the two."""
+    corner.simulate("v2i", v2i_deck(corner, band), ["v2i.txt"])
+    rows = [line.split() for line in (corner.folder / "v2i.txt").read_text().splitlines()]
+    header, rows = rows[0], np.array([[float(word) for word in row] for row in rows[1:] if row])
+    if len(rows) < 10 or len(header) != rows.shape[1]:
+        raise SimulationFailed(f"v2i: unreadable AC output; see {corner.folder / 'v2i.log'}")
+    # wrdata writes each complex vector as its real and imaginary columns
+    try:
+        poles = [minus_3db(rows[:, 0], np.hypot(rows[:, column], rows[:, column + 1])) for column in (1, 3)]
+    except ValueError as error:
+        raise SimulationFailed(f"v2i: {error}") from None
+    return min(poles), poles
+
+
+def minus_3db(frequency, magnitude):
+    """First frequency (Hz) at which magnitude falls 3 dB below its first point, log-interpolated."""
+    frequency, magnitude = np.asarray(frequency, dtype=float), np.asarray(magnitude, dtype=float)
+    if frequency.shape != magnitude.shape or len(frequency) < 2 or not magnitude[0] > 0:
+        raise ValueError("a response needs two or more points and a positive low-frequency gain")
+    level = magnitude[0] / np.sqrt(2)
+    below = np.nonzero(magnitude < level)[0]
+    if not len(below):
+        raise ValueError("the response never falls 3 dB below its low-frequency gain")
+    k = below[0]
+    share = (magnitude[k - 1] - level) / (magnitude[k - 1] - magnitude[k])
+    return float(np.exp(np.log(frequency[k - 1]) + share * np.log(frequency[k] / frequency[k - 1])))

@@ -1,0 +1,225 @@
+import json
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import linear  # noqa: E402
+import loop_model  # noqa: E402
+
+
+# type II case worked by hand: R 24 kOhm, C1 4.32 pF, C2 = C1/19, 1.25 uA per N, 3 GHz/V, N = 16
+def known_loop(**changes):
+    values = dict(icp=1.25e-6 * 16, kvco=3e9, n=16, r=24e3, c1=4.32e-12, c2=4.32e-12 / 19, v2i_pole=None, delay=0.0)
+    values.update(changes)
+    return linear.LoopGain(**values)
+
+
+def test_known_type_two_loop():
+    loop = known_loop()
+    assert loop.unity_gain() == pytest.approx(12.7e6, abs=0.05e6)
+    assert loop.phase_margin() == pytest.approx(60.7, abs=0.1)
+
+    sampled = known_loop(delay=None)
+    assert sampled.unity_gain() == pytest.approx(12.7e6, abs=0.05e6)
+    assert sampled.phase_margin() == pytest.approx(53.1, abs=0.1)
+
+
+def test_pole_of_the_v2i_costs_phase():
+    assert known_loop(v2i_pole=1.5e9).phase_margin() == pytest.approx(60.7 - np.degrees(np.arctan(12.67 / 1500)), abs=0.05)
+
+
+@pytest.mark.parametrize("name", ["icp", "kvco"])
+def test_a_factor_of_two_in_loop_gain_is_seen(name):
+    doubled = known_loop(**{name: getattr(known_loop(), name) * 2})
+    halved = known_loop(**{name: getattr(known_loop(), name) / 2})
+    assert doubled.unity_gain() > 1.5 * 12.7e6
+    assert halved.unity_gain() < 12.7e6 / 1.5
+
+
+def test_impedance_at_its_limits():
+    loop = known_loop()
+    assert abs(loop.impedance(2j * np.pi * 1e3)) == pytest.approx(1 / (2 * np.pi * 1e3 * (4.32e-12 * 20 / 19)), rel=1e-3)
+    assert abs(loop.impedance(2j * np.pi * 1e11)) < 24e3 / 100
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_case_in_both_orders(order):
+    cases = [{"name": "a", "pm": 61.0, "fc": 7e6}, {"name": "b", "pm": 54.0, "fc": 9e6}][::order]
+    assert linear.worst(cases, "pm", min)["name"] == "b"
+    assert linear.worst(cases, "fc", max)["name"] == "b"
+    assert linear.worst(cases, "fc", min)["name"] == "a"
+
+
+@pytest.mark.parametrize("bad", [{"icp": None}, {"kvco": "3e9"}, {"n": 0}, {"r": float("nan")}, {"c2": -1e-12},
+                                 {"delay": -1e-9}])
+def test_missing_or_garbled_loop_gain_fails(bad):
+    with pytest.raises(ValueError):
+        known_loop(**bad)
+
+
+def test_worst_of_a_case_without_its_figure_fails():
+    with pytest.raises(ValueError):
+        linear.worst([{"name": "a", "pm": 60.0}, {"name": "b"}], "pm", min)
+    with pytest.raises(ValueError):
+        linear.worst([], "pm", min)
+
+
+# loop model
+def tt_start(params=None):
+    params = params or loop_model.nominal("tt")
+    band = min(range(8), key=lambda b: abs(params.frequency(b, 0.0) - 4.8e9))
+    vdiff = (4.8e9 - params.frequency(band, 0.0)) / params.kvco(band, 0.0)
+    return params, band, vdiff
+
+
+def test_nominal_figures():
+    tt = loop_model.nominal("tt_0p70v_25c")
+    assert tt.frequency(5, 0.0) == pytest.approx(4.822e9)
+    assert tt.kvco(5, 0.0) == pytest.approx(2.76e9)
+    assert tt.r == 17.5e3 and tt.c2 == pytest.approx(tt.c1 / 21)
+    ss = loop_model.nominal("ss")
+    assert ss.icp_unit * ss.r == pytest.approx(1.27 * 0.5e-6 * 17.5e3)
+    assert ss.frequency(6, -0.0693) == pytest.approx(4.8e9, rel=1e-6)
+    with pytest.raises(ValueError):
+        loop_model.nominal("nokit")
+
+
+def test_band_curve_extends_straight():
+    params = loop_model.nominal("tt")
+    slope = params.kvco(3, 0.19)
+    assert params.frequency(3, 0.3) == pytest.approx(params.frequency(3, 0.2) + slope * 0.1)
+
+
+def test_phase_step_settles_to_lock():
+    params, band, vdiff = tt_start()
+    errors = loop_model.trajectory(params, 16, band, vdiff, -1e-9, 300)
+    assert errors[0] == pytest.approx(-1e-9)
+    assert np.all(np.abs(errors[-90:]) < 10e-12)
+    assert abs(errors[-1]) < 1e-12
+
+
+@pytest.mark.parametrize("start", [300e-12, -300e-12])
+def test_correction_has_the_right_sign(start):
+    params, band, vdiff = tt_start()
+    loop = loop_model.Loop(params, 16, band, vdiff=vdiff, phase_error=start)
+    first = loop.cycle(n=16, band=band, icp=32, preset=False, hold=False)
+    second = loop.cycle(n=16, band=band, icp=32, preset=False, hold=False)
+    assert first.phase_error == pytest.approx(start, abs=2e-12)
+    # a late divided edge pumps UP for the error plus the reset overlap, and Vdiff rises
+    if start > 0:
+        assert first.up == pytest.approx(start + params.pfd_reset, abs=2e-12)
+        assert first.dn == pytest.approx(params.pfd_reset, abs=1e-15)
+        assert first.vdiff > vdiff
+    else:
+        assert first.vdiff < vdiff
+    assert abs(second.phase_error) < abs(start) - 20e-12
+
+
+@pytest.mark.parametrize("start, early, late", [(-300e-12, True, False), (300e-12, False, True), (50e-12, False, False),
+                                                (-50e-12, False, False)])
+def test_lock_detector_flags(start, early, late):
+    params, band, vdiff = tt_start()
+    loop = loop_model.Loop(params, 16, band, vdiff=vdiff, phase_error=start)
+    flags = loop.cycle(n=16, band=band, icp=0, preset=False, hold=False)
+    # the early sample follows the divided edge of the next reference edge, so take it from the second cycle
+    flags_next = loop.cycle(n=16, band=band, icp=0, preset=False, hold=False)
+    assert (flags.late, flags_next.early) == (late, early)
+
+
+def test_preset_pulls_vdiff_to_zero():
+    params = loop_model.nominal("ss")
+    loop = loop_model.Loop(params, 16, 6, vdiff=0.15)
+    for _ in range(300):
+        result = loop.cycle(n=16, band=6, icp=32, preset=True, hold=True)
+    assert abs(result.vdiff) < 1e-3
+    assert result.up == 0 and result.dn == 0
+
+
+def test_hold_keeps_vdiff():
+    params, band, _ = tt_start()
+    loop = loop_model.Loop(params, 16, band, vdiff=0.1, phase_error=500e-12)
+    for _ in range(100):
+        result = loop.cycle(n=16, band=band, icp=32, preset=False, hold=True)
+        assert not result.early and not result.late
+    assert result.vdiff == pytest.approx(0.1, abs=1e-12)
+
+
+@pytest.mark.parametrize("n", [8, 12, 16])
+def test_divider_counts_n_vco_cycles(n):
+    params, band, vdiff = tt_start()
+    loop = loop_model.Loop(params, n, band, vdiff=vdiff)
+    edges = []
+    loop.cycle(n=n, band=band, icp=0, preset=False, hold=True, div_reset=True)
+    for k in range(12):
+        result = loop.cycle(n=n, band=band, icp=0, preset=False, hold=True)
+        edges += [k * loop.period + edge for edge in result.div_edges]
+    period = n / params.frequency(band, vdiff)
+    # released on the reference edge: first edge N VCO cycles and the divider delay later
+    assert edges[0] == pytest.approx(period + params.div_delay, abs=1e-15)
+    assert np.diff(edges) == pytest.approx(period, abs=1e-15)
+
+
+def test_divider_held_in_reset_gives_no_edges():
+    params, band, vdiff = tt_start()
+    loop = loop_model.Loop(params, 16, band, vdiff=vdiff)
+    for _ in range(5):
+        result = loop.cycle(n=16, band=band, icp=32, preset=False, hold=True, div_reset=True)
+        assert result.div_edges == [] and result.phase_error is None
+
+
+def test_step_error_of_a_shifted_band_curve():
+    # finding R6: a 0.5 % error in the band curve must leave the step response within 10 %
+    params, band, vdiff = tt_start()
+    shifted = replace(params, band_freq=(np.array(params.band_freq) * 1.005).tolist())
+    truth = loop_model.trajectory(params, 16, band, vdiff, -1e-9, 300)
+    model = loop_model.trajectory(shifted, 16, band, vdiff, -1e-9, 300)
+    assert np.max(np.abs(model - truth)) / 1e-9 < 0.10
+    assert np.max(np.abs(model - truth)) > 0
+
+
+def test_parameters_survive_json():
+    params = loop_model.nominal("ff")
+    again = loop_model.LoopParameters.from_json(params.to_json())
+    assert again == params
+    assert again.frequency(2, 0.05) == params.frequency(2, 0.05)
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data.pop("icp_unit"),
+    lambda data: data.update(r="17.5k"),
+    lambda data: data.update(band_freq=data["band_freq"][:7]),
+    lambda data: data.update(band_vdiff=[0.2, 0.1, 0.0, -0.1, -0.2]),
+    lambda data: data.update(c2=0),
+    lambda data: data.update(kvco=3e9),
+])
+def test_missing_or_garbled_parameters_fail(change):
+    data = json.loads(loop_model.nominal("tt").to_json())
+    change(data)
+    with pytest.raises(ValueError):
+        loop_model.LoopParameters.from_json(json.dumps(data))
+    with pytest.raises(ValueError):
+        loop_model.LoopParameters.from_json("{not json")
+
+
+def test_bad_cycle_inputs_fail():
+    params, band, vdiff = tt_start()
+    loop = loop_model.Loop(params, 16, band, vdiff=vdiff)
+    with pytest.raises(ValueError):
+        loop.cycle(n=16, band=8, icp=32, preset=False, hold=False)
+    with pytest.raises(ValueError):
+        loop.cycle(n=16, band=band, icp=64, preset=False, hold=False)
+
+
+@pytest.mark.parametrize("start, early, late", [(100e-12, False, True), (-100e-12, False, False),
+                                                (-130e-12, True, False), (80e-12, False, False)])
+def test_flags_with_a_window_for_each_side(start, early, late):
+    params, band, vdiff = tt_start(replace(loop_model.nominal("tt"), lockdet_late=90e-12, lockdet_early=120e-12))
+    loop = loop_model.Loop(params, 16, band, vdiff=vdiff, phase_error=start)
+    first = loop.cycle(n=16, band=band, icp=0, preset=False, hold=False)
+    second = loop.cycle(n=16, band=band, icp=0, preset=False, hold=False)
+    assert (first.late, second.early) == (late, early)
+    assert loop_model.LoopParameters.from_json(params.to_json()) == params

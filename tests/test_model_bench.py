@@ -1,0 +1,152 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "tb"))
+import blocks  # noqa: E402
+import model_bench  # noqa: E402
+
+VOLTS = np.array(blocks.VDIFF_POINTS)
+
+
+def test_ring_frequency_in_each_window():
+    time = np.arange(0, 6e-9, 1e-12)
+    frequency = np.where(time < 3e-9, 4.0e9, 5.0e9)
+    phase = np.cumsum(frequency) * 1e-12
+    waves = np.sin(2 * np.pi * phase)
+    first, second = blocks.frequencies(time, waves, [(0.5e-9, 2.9e-9), (3.5e-9, 5.9e-9)])
+    assert first == pytest.approx(4.0e9, rel=1e-3)
+    assert second == pytest.approx(5.0e9, rel=1e-3)
+
+
+def test_ring_that_stops_fails():
+    time = np.arange(0, 6e-9, 1e-12)
+    waves = np.where(time < 3e-9, np.sin(2 * np.pi * 4e9 * time), 0.2)
+    with pytest.raises(ValueError):
+        blocks.frequencies(time, waves, [(0.5e-9, 2.9e-9), (3.5e-9, 5.9e-9)])
+
+
+def test_staircase_holds_each_vdiff():
+    fst, slw, windows, stop = blocks.steps([-0.2, 0.0, 0.2], 0.5e-9, [1e-9, 1e-9, 1e-9], 1e-9, 0.7)
+    assert windows == [(pytest.approx(1.5e-9), pytest.approx(2.5e-9)), (pytest.approx(3.0e-9), pytest.approx(4.0e-9)),
+                       (pytest.approx(4.5e-9), pytest.approx(5.5e-9))]
+    assert stop == pytest.approx(5.5e-9)
+    assert fst.startswith("pwl(0.0000e+00 0.25000") and slw.startswith("pwl(0.0000e+00 0.45000")
+
+
+def test_lock_point_on_a_known_curve():
+    hertz = 4.8e9 + 3e9 * VOLTS - 2e9 * VOLTS ** 2
+    vdiff, slope, reaches = model_bench.lock_point(VOLTS, hertz, 4.9e9)
+    assert reaches
+    assert 4.8e9 + 3e9 * vdiff - 2e9 * vdiff ** 2 == pytest.approx(4.9e9)
+    assert slope == pytest.approx(3e9 - 4e9 * vdiff)
+
+
+def test_lock_point_out_of_reach_is_flagged():
+    hertz = 4.0e9 + 1e9 * VOLTS
+    vdiff, slope, reaches = model_bench.lock_point(VOLTS, hertz, 4.8e9)
+    assert not reaches and vdiff == 0.2 and slope == pytest.approx(1e9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_band_nearest_the_target(order):
+    centres = [2.3e9, 2.8e9, 3.4e9, 3.9e9][::order]
+    expected = 1 if order == 1 else 2
+    assert model_bench.lock_band(centres, 2.9e9) == expected
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_logic_times_in_both_orders(order):
+    results = {
+        "model_lock_n8": {"passed": True, "lock_us": 1.2, "relock_us": None, "detail": ""},
+        "model_lock_n16": {"passed": True, "lock_us": 2.1, "relock_us": None, "detail": ""},
+        "model_relock_n8_to_n10": {"passed": True, "lock_us": 1.2, "relock_us": 0.9, "detail": ""},
+        "model_relock_n16_to_n14": {"passed": True, "lock_us": 2.1, "relock_us": 0.4, "detail": ""},
+    }
+    names = list(results)[::order]
+    worst, misses = model_bench.logic_figures(results, names)
+    assert worst["lock_us"] == (2.1, "model_lock_n16")
+    assert worst["relock_us"] == (0.9, "model_relock_n8_to_n10")
+    assert misses == []
+
+
+def test_a_case_without_lock_or_result_is_a_miss():
+    results = {"model_lock_n8": {"passed": False, "lock_us": None, "relock_us": None, "detail": "cal_fail"},
+               "model_lock_n10": {"passed": True, "lock_us": float("nan"), "relock_us": None, "detail": ""}}
+    worst, misses = model_bench.logic_figures(results, ["model_lock_n8", "model_lock_n10", "model_lock_n12"])
+    assert worst == {}
+    assert len(misses) == 3
+
+
+def test_device_area_of_a_small_hierarchy(tmp_path):
+    (tmp_path / "leaf.sp").write_text(".subckt leaf a b\nN1 a b 0 0 nmos_rvt l=20n nfin=2 $ two\n"
+                                      "C1 a 0 {cwire}\n.ends leaf\n")
+    (tmp_path / "top.sp").write_text(".subckt top a\nx1 a a leaf\nx2 a a leaf\nN9 a a 0 0 pmos_rvt l=20n nfin=4\n.ends top\n")
+    devices, children = model_bench.instance_fins(tmp_path)
+    unit = model_bench.FIN_PITCH * 2 * model_bench.GATE_PITCH
+    assert model_bench.device_area("top", devices, children) == pytest.approx(unit * (2 * 4 + 6))
+    with pytest.raises(ValueError):
+        model_bench.device_area("nokit", devices, children)
+
+
+def test_device_without_fins_fails(tmp_path):
+    (tmp_path / "bad.sp").write_text(".subckt bad a\nN1 a a 0 0 nmos_rvt l=20n\n.ends bad\n")
+    with pytest.raises(ValueError):
+        model_bench.instance_fins(tmp_path)
+
+
+def test_generated_cases_read_in_the_logic_bench(tmp_path):
+    import logic_cases
+    files = model_bench.write_cases(tmp_path, "ss")
+    loaded = logic_cases.load_all(files)
+    assert {case.name for case in loaded} == {path.stem for path in files}
+    assert sum(case.scenario == "lock" for case in loaded) == 5
+    assert sum(case.scenario == "relock" for case in loaded) == 8
+
+
+def test_pole_of_a_single_pole_response():
+    frequency = np.geomspace(1e6, 1e11, 201)
+    response = np.abs(0.09 / (1 + 1j * frequency / 2e9))
+    assert blocks.minus_3db(frequency, response) == pytest.approx(2e9, rel=0.01)
+
+
+def test_response_that_never_falls_fails():
+    frequency = np.geomspace(1e6, 1e11, 201)
+    with pytest.raises(ValueError):
+        blocks.minus_3db(frequency, np.ones_like(frequency))
+    with pytest.raises(ValueError):
+        blocks.minus_3db(frequency[:1], np.ones(1))
+
+
+class FakeCorner:
+    def __init__(self, folder, log, failure):
+        self.folder, self.log, self.failure = folder, log, failure
+
+    def simulate(self, name, deck):
+        (self.folder / f"{name}.log").write_text(self.log)
+        if self.failure:
+            raise blocks.SimulationFailed(self.failure)
+        return self.log
+
+
+GMIN_LOG = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node n.x1.nd#di\n\n"
+            "Note: Dynamic gmin stepping completed\nup_ps = 2.3e+02\n")
+
+
+def test_gmin_warning_that_completes_is_no_failure(tmp_path):
+    corner = FakeCorner(tmp_path, GMIN_LOG, "pfd: ngspice failed (singular matrix)")
+    assert "up_ps" in blocks.simulate_past_gmin_warning(corner, "pfd", "")
+
+
+@pytest.mark.parametrize("log, failure", [
+    (GMIN_LOG.replace("Dynamic gmin stepping completed", "gmin stepping failed"), "pfd: ngspice failed (singular matrix)"),
+    (GMIN_LOG + "doAnalyses: TRAN:  Timestep too small\n", "pfd: ngspice failed (singular matrix)"),
+    (GMIN_LOG, "pfd: ngspice failed (Timestep too small)"),
+])
+def test_other_failures_still_fail(tmp_path, log, failure):
+    with pytest.raises(blocks.SimulationFailed):
+        blocks.simulate_past_gmin_warning(FakeCorner(tmp_path, log, failure), "pfd", "")
