@@ -80,8 +80,7 @@ def cycle_charge(time, current_fst, current_slw, start, stop):
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)))
 
 
-def zero_offset(offsets, charges):
-    """Offset at which the net charge per cycle is zero, from a straight line through the points."""
+def _charge_line(offsets, charges):
     offsets = np.asarray(offsets, dtype=float)
     charges = np.asarray(charges, dtype=float)
     if len(offsets) != len(charges) or len(offsets) < 2 or len(set(offsets.tolist())) < 2:
@@ -91,7 +90,18 @@ def zero_offset(offsets, charges):
     slope, intercept = np.polyfit(offsets, charges, 1)
     if slope <= 0:
         raise ValueError("the charge does not rise with the offset, so the pump has no gain there")
-    return float(-intercept / slope)
+    return float(slope), float(intercept)
+
+
+def zero_offset(offsets, charges):
+    """Offset at which the net charge per cycle is zero, from a straight line through the points."""
+    slope, intercept = _charge_line(offsets, charges)
+    return -intercept / slope
+
+
+def pump_current(offsets, charges):
+    """Pump current (A) seen by the loop: the slope of the net charge per cycle against the edge offset."""
+    return _charge_line(offsets, charges)[0]
 
 
 def worst_magnitude(values):
@@ -281,10 +291,12 @@ def main():
     try:
         nodesets = nominal_nodesets(corner)
         errors = []
+        currents = []
         for seed in SEEDS:
             error, charges = seed_error(corner, seed, base, nodesets)
             errors.append(error)
-            print(f"seed {seed:2d}: static phase error {error * 1e12:+7.2f} ps "
+            currents.append(pump_current(OFFSETS, charges))
+            print(f"seed {seed:2d}: static phase error {error * 1e12:+7.2f} ps, pump current {currents[-1] * 1e6:6.2f} uA "
                   f"(charge {charges[0] * 1e15:+.3f} fC at {OFFSETS[0] * 1e12:+.0f} ps, {charges[1] * 1e15:+.3f} fC at {OFFSETS[1] * 1e12:+.0f} ps)",
                   flush=True)
         drift, common_drift = idle_drift(corner)
@@ -295,6 +307,9 @@ def main():
     print(f"spe_max_ps = {abs(worst) * 1e12:.3f}")
     print(f"spe_worst_signed_ps = {worst * 1e12:.3f}")
     print(f"spe_sigma_ps = {np.std(errors) * 1e12:.3f}")
+    print(f"icp_min_ua = {min(currents) * 1e6:.3f}")
+    print(f"icp_max_ua = {max(currents) * 1e6:.3f}")
+    print(f"icp_sigma_pct = {100 * np.std(currents) / np.mean(currents):.2f}")
     print(f"hold_drift_uv_per_ns = {drift * 1e6 / 1e9:.5f}")
     print(f"hold_cm_drift_uv_per_ns = {common_drift * 1e6 / 1e9:.5f}")
     print(f"cpu_s = {corner.cpu + time.process_time() - started:.1f}")

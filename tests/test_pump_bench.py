@@ -86,6 +86,40 @@ def test_zero_offset_of_bad_input_fails(offsets, charges):
         pump_bench.zero_offset(offsets, charges)
 
 
+# pump current from the charge slope
+
+def _pulse_charge(width):
+    # 16 uA into FST and out of SLW for the UP pulse's extra width, as one cycle's net charge
+    time = np.array([0.0, 1e-9, 1e-9, 1e-9 + width, 1e-9 + width, 3e-9])
+    fst = np.array([0.0, 0.0, 16e-6, 16e-6, 0.0, 0.0])
+    return pump_bench.cycle_charge(time, fst, -fst, 0.0, 3e-9)
+
+
+def test_pump_current_from_two_offsets():
+    # the extra UP width follows the offset around a 5 ps static error
+    offsets = [-15e-12, 15e-12]
+    charges = [_pulse_charge(offset + 20e-12) for offset in offsets]
+    assert pump_bench.pump_current(offsets, charges) == pytest.approx(16e-6, rel=1e-6)
+
+
+def test_pump_current_ignores_the_static_error():
+    offsets = [-15e-12, 0.0, 15e-12]
+    assert pump_bench.pump_current(offsets, [8e-6 * (offset - 9e-12) for offset in offsets]) == pytest.approx(8e-6, rel=1e-9)
+    assert pump_bench.pump_current(offsets[::-1], [8e-6 * (offset - 9e-12) for offset in offsets[::-1]]) == pytest.approx(8e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("offsets, charges", [
+    ([-15e-12], [1e-16]),
+    ([-15e-12, -15e-12], [1e-16, 2e-16]),
+    ([-15e-12, 15e-12], [1e-16]),
+    ([-15e-12, 15e-12], [float("nan"), 1e-16]),
+    ([-15e-12, 15e-12], [2e-16, -2e-16]),
+])
+def test_pump_current_of_bad_input_fails(offsets, charges):
+    with pytest.raises(ValueError):
+        pump_bench.pump_current(offsets, charges)
+
+
 # worst of seeds
 
 def test_worst_magnitude_in_both_orders():
