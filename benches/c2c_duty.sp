@@ -2,10 +2,9 @@ c2c duty cycle and power, driven by the vco near 4.8 GHz
 .include ../cells/bias.sp
 .include ../cells/vco_bias.sp
 .include ../cells/vco_cell.sp
-.include ../cells/vco.sp
+.include $ROOT/cells/vco.sp
 .include ../cells/c2c.sp
 
-.param vdd=0.7 cwire=0.15e-15 res_factor=1 cap_factor=1
 .param band=5 vdiff=0
 .param bit2='floor(band/4)' bit1='floor(band/2)-2*floor(band/4)' bit0='band-2*floor(band/2)'
 

@@ -1,7 +1,6 @@
 div2 toggle check and power at one clock frequency
 .include ../cells/div2.sp
 
-.param vdd=0.7 cwire=0.15e-15 res_factor=1 cap_factor=1
 .param fclk=4.8e9
 .param tclk={1/fclk} vhalf={vdd/2}
 .param first_edge=4 from_cycle=6 cycles=24

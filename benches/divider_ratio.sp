@@ -1,17 +1,11 @@
-divider ratio, clock-to-output delay and power at one ratio code m_code
+divider ratio, clock-to-output delay and power at ratio codes m = 3 to 7
 .include ../cells/div2.sp
 .include ../cells/divm.sp
-.include ../cells/divider.sp
+.include $ROOT/cells/divider.sp
 
-.param vdd=0.7 cwire=0.15e-15 res_factor=1 cap_factor=1
 .param fclk=4.8e9 m_code=7
-.param tclk={1/fclk} vhalf={vdd/2}
+.param tclk={1/fclk}
 .param m0={m_code-2*floor(m_code/2)} m1={floor(m_code/2)-2*floor(m_code/4)} m2={floor(m_code/4)}
-
-* out rises on clock edges first_edge + 2*(m_code+1)*n, measured at n = 1 and 2
-.param first_edge=4
-.param edge1={first_edge+2*(m_code+1)} edge2={first_edge+4*(m_code+1)}
-.param tstop={(edge2+3)*tclk}
 
 Vdd vdd 0 {vdd}
 Vdrv vdrv 0 {vdd}
@@ -22,8 +16,8 @@ Ndrvp clk src vdrv vdrv pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1
 Ndrvn clk src 0 0 nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07
 Cw_clk clk 0 {cwire}
 
-* reset released half a cycle before first_edge, ratio pins static
-Vrst rst_src 0 pwl(0 {vdd} {(first_edge-0.5)*tclk} {vdd} {(first_edge-0.5)*tclk+15p} 0)
+* reset released half a cycle before clock edge 4, ratio pins static
+Vrst rst_src 0 pwl(0 {vdd} {3.5*tclk} {vdd} {3.5*tclk+15p} 0)
 Rrst rst_src rst 1k
 Vm0 m0_src 0 {vdd*m0}
 Vm1 m1_src 0 {vdd*m1}
@@ -40,20 +34,60 @@ Nln lo out 0 0 nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 p
 Cw_out out 0 {cwire}
 Cw_lo lo 0 {cwire}
 
-* No operating point: with div2 in the deck it does not converge at ff, so rst
-* sets the state during the first cycles instead.
 .option method=trap
-.tran 1p {tstop} 0 1p uic
 
-* Edge times come out of integrals over fixed windows, so neither figure can fail.
-* The period is the window less out's low time before rise 1 and its high time after
-* rise 2. Out is low for at least two clock cycles before a rise and high for at least
-* two after it at every ratio. The delay is out's low time less clk's low time, both
-* counted from a quarter cycle before the clock edge.
-.func high(x) {u(x-vhalf)}
-.meas tran period_ps integ par('1e12*(1 - (time<(edge1+2)*tclk)*(1-high(v(out))) - (time>(edge2-1)*tclk)*high(v(out)))')
-+ from={(edge1-1)*tclk} to={(edge2+2)*tclk}
-.meas tran delay_ps integ par('1e12*(1 - high(v(out)) - (time<(edge1+0.25)*tclk)*(1-high(v(clk))))')
-+ from={(edge1-0.25)*tclk} to={(edge1+2)*tclk}
-.meas tran power avg par('-vdd*i(vdd)') from={edge1*tclk} to={edge2*tclk}
+* Out rises on clock edges 4 + n*ratio, where ratio = 2*(m_code+1). The window from
+* half a ratio after edge 4 to half a ratio after edge 4 + 3*ratio must hold exactly
+* three rises of out (n = 1, 2, 3), counted sample by sample, and the period between
+* the first and the third must be ratio clock cycles. A wrong count or period leaves
+* the ratio's figures undefined, and echoing an undefined figure is an error that
+* voids the run. The delay is timed from clk's rise on edge 4 + ratio to out's.
+* No operating point: with div2 in the deck it does not converge at ff, so rst sets
+* the state during the first cycles instead.
+.control
+let good = 0
+foreach m 3 4 5 6 7
+  alterparam m_code = $m
+  reset
+  let ratio = 2 * ($m + 1)
+  let tclk = 1 / 4.8e9
+  let from = (4 + ratio / 2) * tclk
+  let upto = (4 + 3.5 * ratio) * tclk
+  let stop = upto + tclk
+  tran 1p $&stop 0 1p uic
+  rusage all
+  let half = v(vdd)[0] / 2
+  let inside = (time gt from) and (time lt upto)
+  let high = v(out) gt half
+  let points = length(time)
+  let now = high[1,points-1]
+  let before = high[0,points-2]
+  let rising = (now gt before) and inside[1,points-1]
+  let count = mean(rising) * length(rising)
+  meas tran first_rise when v(out)=$&half rise=1 td=$&from
+  meas tran third_rise when v(out)=$&half rise=3 td=$&from
+  let edge = (4 + ratio) * tclk - tclk / 4
+  meas tran clk_rise when v(clk)=$&half rise=1 td=$&edge
+  meas tran out_rise when v(out)=$&half rise=1 td=$&edge
+  meas tran supply avg i(vdd) from=$&from to=$&upto
+  let cycles = (third_rise - first_rise) / (2 * tclk)
+  echo "rises_m$m = $&count"
+  if (count eq 3) and (abs(cycles - ratio) lt 0.01)
+    let period_ps = 1e12 * (third_rise - first_rise) / 2
+    let delay_ps = 1e12 * (out_rise - clk_rise)
+    let power_uw = -1e6 * supply * v(vdd)[0]
+    echo "period_ps_m$m = $&period_ps"
+    echo "delay_ps_m$m = $&delay_ps"
+    echo "power_uw_m$m = $&power_uw"
+    let good = good + 1
+  else
+    echo "divider_ratio: m = $m gives $&count rises and $&cycles clock cycles a period against $&ratio"
+  end
+  destroy all
+end
+if good lt 5
+  echo "divider_ratio: $&good of 5 ratios right"
+  echo "$&no_such_figure"
+end
+.endc
 .end

@@ -1,6 +1,5 @@
 outbuf: power, edges, delay and duty cycle at 4.8 GHz into the output load
 .include ../cells/outbuf.sp
-.param vdd=0.7 cwire=0.15e-15 res_factor=1 cap_factor=1
 .param tclk={1/4.8e9} tref={1/300e6}
 .option method=trap
 
@@ -43,6 +42,7 @@ Cload_x load_x 0 1f
 * edges of different cycles.
 .control
 run
+rusage all
 let vsupply = v(vdd)[0]
 let half = vsupply / 2
 let low = 0.2 * vsupply

@@ -1,6 +1,5 @@
 outbuf: reference at the output with the VCO clock stuck low or high and osc_off set
 .include ../cells/outbuf.sp
-.param vdd=0.7 cwire=0.15e-15 res_factor=1 cap_factor=1
 .param tref={1/300e6}
 .option method=trap
 
@@ -53,6 +52,7 @@ Cload_high_x load_high 0 1f
 * frequency over two reference periods
 .control
 run
+rusage all
 let half = v(vdd)[0] / 2
 meas tran low_span trig v(out_low) val=$&half rise=1 td=3n targ v(out_low) val=$&half rise=3 td=3n > /dev/null
 meas tran high_span trig v(out_high) val=$&half rise=1 td=3n targ v(out_high) val=$&half rise=3 td=3n > /dev/null

@@ -1,6 +1,5 @@
 outbuf: narrowest output pulse while bypass switches between the VCO clock and the reference
 .include ../cells/outbuf.sp
-.param vdd=0.7 cwire=0.15e-15 res_factor=1 cap_factor=1
 .param phase=0
 .param tclk={1/4.8e9} tref={1/300e6} shift={phase*tclk/16}
 .param to_ref={2.5n+shift} to_vco={8.5n+shift}
@@ -48,6 +47,7 @@ Cload_x load_x 0 1f
 * bypass in the first 0.5 ns are start-up steps of the uic run and are skipped.
 .control
 run
+rusage all
 let t = time
 let vout = v(out)
 let vsel = v(bypass)

@@ -94,26 +94,100 @@ def phase_errors(ref_edges, div_edges):
     return ref_edges[kept], errors[kept]
 
 
+def divided_edge_counts(ref_edges, div_edges, end):
+    """Reference edges whose half-period window either side ends by end (s), and the divided edges in each window."""
+    judged, counts, _ = _reference_windows(ref_edges, div_edges, end)
+    return judged, counts
+
+
+def _reference_windows(ref_edges, div_edges, end):
+    ref_edges = _edge_times(ref_edges, "ref_edges")
+    div_edges = _edge_times(div_edges, "div_edges")
+    if ref_edges.size < 2:
+        raise ValueError("need at least two reference edges")
+    half_period = np.mean(np.diff(ref_edges)) / 2
+    judged = ref_edges[ref_edges + half_period <= end]
+    first = np.searchsorted(div_edges, judged - half_period, "left")
+    counts = np.searchsorted(div_edges, judged + half_period, "left") - first
+    return judged, counts, first
+
+
+def edge_errors(ref_edges, div_edges, end):
+    """Divided minus reference edge time (s) at each judged reference edge; nan where it has no single divided edge."""
+    judged, counts, first = _reference_windows(ref_edges, div_edges, end)
+    div_edges = _edge_times(div_edges, "div_edges")
+    errors = np.full(judged.shape, np.nan)
+    single = counts == 1
+    errors[single] = div_edges[first[single]] - judged[single]
+    return errors
+
+
+def step_error_pct(measured, model, step):
+    """Largest gap (%) between two phase-error trajectories, one value a reference edge, as a share of step."""
+    measured = np.asarray(measured, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if measured.ndim != 1 or measured.shape != model.shape or measured.size < 2:
+        raise ValueError(f"trajectories of {measured.shape} and {model.shape} edges cannot be compared")
+    if not (math.isfinite(step) and step != 0):
+        raise ValueError(f"step {step} s is not a usable scale")
+    missing = np.flatnonzero(~np.isfinite(measured) | ~np.isfinite(model))
+    if missing.size:
+        raise ValueError(f"reference edge {missing[0]} has no phase error in one trajectory")
+    return float(100 * np.max(np.abs(measured - model)) / abs(step))
+
+
 def settled_offset(errors, settled_cycles=30):
     """Mean error (s) of the last settled_cycles reference edges."""
     return float(np.mean(np.asarray(errors, dtype=float)[-settled_cycles:]))
 
 
-def lock_time(ref_times, errors, tolerance=10e-12, hold_cycles=90, settled_cycles=30):
-    """First reference edge (s) from which the error stays within tolerance of its settled offset, or None."""
-    ref_times = np.asarray(ref_times, dtype=float)
-    errors = np.asarray(errors, dtype=float)
-    if ref_times.shape != errors.shape:
-        raise ValueError("ref_times and errors must have equal length")
-    if errors.size < hold_cycles:
-        raise ValueError(f"{errors.size} errors, fewer than hold_cycles = {hold_cycles}")
+def lock_time(ref_edges, div_edges, end, frequency_error_ppm, tolerance=10e-12, hold_cycles=90,
+              settled_cycles=30, ppm_limit=100):
+    """First reference edge (s) of a hold that lasts to end, or None.
 
-    settled = settled_offset(errors, settled_cycles)
-    outside = np.flatnonzero(np.abs(errors - settled) > tolerance)
-    first = outside[-1] + 1 if outside.size else 0
-    if errors.size - first < hold_cycles:
+    In the hold every reference edge has exactly one divided edge within half a period,
+    that edge stays within tolerance of its settled offset, at least hold_cycles edges
+    follow, and the output frequency is within ppm_limit of its target.
+    """
+    if not math.isfinite(frequency_error_ppm):
+        raise ValueError(f"frequency error {frequency_error_ppm} is not a number")
+    judged, counts, _ = _reference_windows(ref_edges, div_edges, end)
+    if judged.size < hold_cycles:
+        raise ValueError(f"{judged.size} reference edges, fewer than hold_cycles = {hold_cycles}")
+    errors = edge_errors(ref_edges, div_edges, end)
+    single = counts == 1
+    tail = errors[-settled_cycles:]
+    if np.any(np.isnan(tail)):
         return None
-    return float(ref_times[first])
+    settled = float(np.mean(tail))
+    outside = np.flatnonzero(~single | ~(np.abs(errors - settled) <= tolerance))
+    first = outside[-1] + 1 if outside.size else 0
+    if judged.size - first < hold_cycles or abs(frequency_error_ppm) > ppm_limit:
+        return None
+    return float(judged[first])
+
+
+def carrier_frequency(time, value, level, start, stop):
+    """Mean frequency (Hz) of value over [start, stop] from its first and last counted rising edges."""
+    time, value = _windowed(time, value, start, stop, "value")
+    rises = crossings(time, value, level, "rise")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < 3:
+        raise ValueError(f"{rises.size} rising edges in {start} to {stop} s, too few for a frequency")
+    return float((rises.size - 1) / (rises[-1] - rises[0]))
+
+
+def frequency_error_ppm(frequency, target):
+    if not (math.isfinite(frequency) and target > 0):
+        raise ValueError(f"frequency {frequency} Hz against target {target} Hz")
+    return (frequency / target - 1) * 1e6
+
+
+def _edge_times(edges, name):
+    edges = np.sort(np.asarray(edges, dtype=float))
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise ValueError(f"{name} must be a 1-D array of finite times")
+    return edges
 
 
 def _window(length):

@@ -14,17 +14,41 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
+# blocks imports this script as pll; run as a script, it must find this copy and its SimulationFailed
+if __name__ == "__main__":
+    sys.modules.setdefault("pll", sys.modules[__name__])
+
 ROOT = Path(__file__).resolve().parent.parent
 F_REF = 300e6
 T_REF = 1 / F_REF
 N = 16
 F_TARGET = N * F_REF
-RUN = 1.5e-6
 TAIL = 300e-9
+HOLD_CYCLES = 90
+SETTLED_CYCLES = 30
+# The run pauses at FIRST_SEGMENT, then stops AFTER_LOCK past the lock edge found so far. The spur
+# and power window is the last TAIL of the hold, and 20 spare cycles cover a lock edge that the
+# whole run places a little later than the partial run did.
+FIRST_SEGMENT = 500e-9
+SPARE_CYCLES = 20
+AFTER_LOCK = (HOLD_CYCLES + SPARE_CYCLES) * T_REF
+EXTENSION = 150e-9
+MIN_SEGMENT = 30e-9
+RUN_LIMIT = 2e-6
 PHASE_STEP = 1e-9
 DIV_RELEASE = 2e-9
+FIRST_EDGE_RUN = 8e-9
 VDIFF_LIMIT = 0.2
 KIT_BUFFER = "BUFx4_ASAP7_75t_R"
+STEP = 1 / (F_TARGET * 50)
+START_BAND = 5
+VCO_FIRST_RISE = 5
+VCO_CYCLES = 8
+VCO_SHORT_RUN = 4.5e-9
+VCO_LONG_RUN = 12e-9
+OUTBUF_CLOCK_FINS = 8
+SAVED = ("v(ref_in)", "v(div_out)", "v(clk_out)", "i(vdd)", "v(xpll.fst)", "v(xpll.slw)")
+OUTBUF_JUNCTIONS = "asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07"
 
 # ngspice's own words for a run that went wrong; an ASAP7 abort can still exit 0
 FAILED = re.compile(r"(?mi)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|singular matrix|"
@@ -81,6 +105,68 @@ class Corner:
             raise SimulationFailed(f"{name}: ngspice wrote no {', '.join(missing)}; see {log}")
         return text
 
+    def simulate_in_segments(self, name, deck, save, first_stop, next_stop):
+        """Run one deck in ngspice's pipe mode, pausing at each stop to write save; next_stop(waves) gives the next or None."""
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        log_path = self.folder / f"{name}.log"
+        started = time.process_time()
+        before = os.times()
+        with open(log_path, "w") as log:
+            process = subprocess.Popen(["ngspice", "-p", path.name], cwd=self.folder, stdin=subprocess.PIPE,
+                                       stdout=log, stderr=subprocess.STDOUT, text=True)
+            try:
+                waves = self._segments(process, name, save, first_stop, next_stop, log_path)
+                process.stdin.write("quit\n")
+                process.stdin.close()
+                process.wait(timeout=120)
+            finally:
+                if process.poll() is None:
+                    process.kill()
+                    process.wait()
+        after = os.times()
+        self.cpu += (after.children_user - before.children_user) + (after.children_system - before.children_system)
+        self.cpu += time.process_time() - started
+        return waves
+
+    def _segments(self, process, name, save, stop, next_stop, log_path):
+        commands = "set wr_singlescale\nset wr_vecnames\n"
+        analysis = "run"
+        segment = 0
+        while True:
+            segment += 1
+            flag = self.folder / f"{name}.segment{segment}"
+            flag.unlink(missing_ok=True)
+            (self.folder / save).unlink(missing_ok=True)
+            commands += f"delete all\nstop when time > {stop}\n{analysis}\nwrdata {save} {' '.join(SAVED)}\nrusage all\nshell touch {flag.name}\n"
+            try:
+                process.stdin.write(commands)
+                process.stdin.flush()
+            except BrokenPipeError:
+                raise SimulationFailed(f"{name}: ngspice stopped before segment {segment}; see {log_path}") from None
+            commands, analysis = "", "resume"
+            while not flag.exists():
+                if process.poll() is not None:
+                    raise SimulationFailed(f"{name}: ngspice stopped in segment {segment}; see {log_path}")
+                time.sleep(1)
+            text = log_path.read_text()
+            if FAILED.search(text):
+                raise SimulationFailed(f"{name}: ngspice failed ({FAILED.search(text)[0].strip()}); see {log_path}")
+            if not (self.folder / save).exists():
+                raise SimulationFailed(f"{name}: ngspice wrote no {save}; see {log_path}")
+            waves = measure.read_waveforms(self.folder / save)
+            stop = next_stop(waves)
+            print(f"segment {segment}: {waves['time'][-1] * 1e9:.1f} ns, cpu {process_cpu(process.pid):.0f} s, "
+                  + ("done" if stop is None else f"next stop {stop * 1e9:.1f} ns"), flush=True)
+            if stop is None:
+                return waves
+
+
+def process_cpu(pid):
+    """User and system CPU (s) of a running process, from /proc."""
+    fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
 
 def kit_buffer(folder):
     """Copy the kit's BUFx4 (its extracted netlist) into the run folder, to load the output as the customer will."""
@@ -105,12 +191,12 @@ def bits(name, value, width, vdd):
     return lines
 
 
-def vco_deck(corner, band, vdiff):
-    """The vco at one band and Vdiff, loaded as in the loop: two converters, div2 and the output buffer."""
+def vco_deck(corner, band, vdiff, stop):
+    """The vco at one band and Vdiff, loaded as in the loop: two converters, div2 and the output buffer's clock gates."""
     vdd = corner.vdd
     lines = [f"* vco at band {band}, Vdiff {vdiff:+.4f} V", corner.includes("vco"),
              f"Vdd vdd 0 {vdd}", f"Vfst fst 0 {vdd / 2 + vdiff / 2}", f"Vslw slw 0 {vdd / 2 - vdiff / 2}",
-             "Vpd pd 0 0", "Vrst rst 0 0", "Vbypass bypass 0 0", f"Voe out_en 0 {vdd}", "Voff osc_off 0 0", "Vref ref 0 0"]
+             "Vpd pd 0 0", "Vrst rst 0 0"]
     lines += bits("band", band, 3, vdd)
     lines += [
         "xbias vdd 0 pd iref_cp iref_vco bias",
@@ -119,33 +205,49 @@ def vco_deck(corner, band, vdiff):
         "xc2c_div vdd 0 vco_p vco_n clk_div c2c",
         "xc2c_out vdd 0 vco_p vco_n clk_vco c2c",
         "xdiv2 vdd 0 clk_div rst div_q div_qb div2",
-        "xoutbuf vdd 0 clk_vco ref bypass out_en osc_off clk_out outbuf",
-        "Cload clk_out 0 10f",
+        # the output buffer's clock input is 8 NMOS and 8 PMOS fins of gate; one inverter of that size stands for
+        # its 130 instances, which would double the cost of each point
+        f"Nclk_load_n clk_load clk_vco 0 0 nmos_rvt l=20n nfin={OUTBUF_CLOCK_FINS} {OUTBUF_JUNCTIONS}",
+        f"Nclk_load_p clk_load clk_vco vdd vdd pmos_rvt l=20n nfin={OUTBUF_CLOCK_FINS} {OUTBUF_JUNCTIONS}",
     ]
-    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("iref_cp", "iref_vco", "vco_p", "vco_n", "clk_div", "clk_vco", "div_q", "div_qb", "clk_out")]
+    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("iref_cp", "iref_vco", "vco_p", "vco_n", "clk_div", "clk_vco",
+                                                          "div_q", "div_qb", "clk_load")]
     lines += [
         f".ic v(vco_p)={vdd} v(vco_n)={vdd - 0.25}",
         # no operating point, as in the loop run: div2 has none at ff
-        ".tran 1p 12n 0 2p uic",
-        ".meas tran t_first when v(vco_p)=v(vco_n) rise=5",
-        ".meas tran t_last when v(vco_p)=v(vco_n) rise=13",
+        f".tran 1p {stop} 0 {STEP} uic",
+        f".meas tran t_first when v(vco_p)=v(vco_n) rise={VCO_FIRST_RISE}",
+        f".meas tran t_last when v(vco_p)=v(vco_n) rise={VCO_FIRST_RISE + VCO_CYCLES}",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
 def vco_frequency(corner, band, vdiff):
+    """Frequency over VCO_CYCLES cycles at the loop's own time step, in a run just long enough for them."""
     name = f"vco_b{band}_{'p' if vdiff >= 0 else 'm'}{abs(vdiff) * 1e3:04.0f}"
-    text = corner.simulate(name, vco_deck(corner, band, vdiff))
-    times = {key: float(value) for key, value in re.findall(r"(?m)^(t_first|t_last)\s*=\s*(\S+)", text)}
-    if len(times) != 2 or times["t_last"] <= times["t_first"]:
-        raise SimulationFailed(f"{name}: the vco did not oscillate; see {corner.folder / (name + '.log')}")
-    return 8 / (times["t_last"] - times["t_first"])
+    for stop in (VCO_SHORT_RUN, VCO_LONG_RUN):
+        text = corner.simulate(name, vco_deck(corner, band, vdiff, stop))
+        times = {key: float(value) for key, value in re.findall(r"(?m)^(t_first|t_last)\s*=\s*(\S+)", text)}
+        if len(times) == 2 and times["t_last"] > times["t_first"]:
+            return VCO_CYCLES / (times["t_last"] - times["t_first"])
+    raise SimulationFailed(f"{name}: the vco did not oscillate; see {corner.folder / (name + '.log')}")
 
 
 def preset(corner):
-    """The band whose mid-control frequency lies nearest the target, and the Vdiff that gives the target in it."""
-    centres = {band: vco_frequency(corner, band, 0.0) for band in range(8)}
+    """The band whose mid-control frequency lies nearest the target, and the Vdiff that gives the target in it.
+
+    Frequency rises with the band code, so the search walks from a middle band towards the target and stops
+    once the target lies between two measured bands, measuring two or three bands instead of eight.
+    """
+    band = START_BAND
+    centres = {band: vco_frequency(corner, band, 0.0)}
+    step = 1 if centres[band] < F_TARGET else -1
+    while 0 <= band + step < 8:
+        band += step
+        centres[band] = vco_frequency(corner, band, 0.0)
+        if (centres[band] - F_TARGET) * step >= 0:
+            break
     band = min(centres, key=lambda key: abs(centres[key] - F_TARGET))
     points = [(-0.1, vco_frequency(corner, band, -0.1)), (0.0, centres[band]), (0.1, vco_frequency(corner, band, 0.1))]
     volts, hertz = np.array(points).T
@@ -157,10 +259,11 @@ def preset(corner):
                                f"(band {band}: {centres[band] / 1e9:.3f} GHz at 0 V)")
     vdiff = min(inside, key=abs)
     kvco = np.polyval(np.polyder(fit), vdiff)
-    return band, vdiff, kvco, centres
+    return band, vdiff, kvco, centres, (volts, hertz)
 
 
-def loop_deck(corner, band, vdiff, first_ref, stop, save):
+def loop_deck(corner, band, vdiff, first_ref, stop, save=None):
+    """The whole PLL; with no save file the deck has no control block, for a run in segments."""
     vdd = corner.vdd
     half = T_REF / 2
     lines = [f"* whole PLL at N = {N}, band {band}, Vdiff {vdiff:+.4f} V", corner.includes("vco", "divider", "pll_top"),
@@ -168,11 +271,11 @@ def loop_deck(corner, band, vdiff, first_ref, stop, save):
              f"Vdd vdd 0 {vdd}", f"Vload vdd_load 0 {vdd}",
              f"Vref ref_drive 0 pulse(0 {vdd} {first_ref} 20p 20p {half - 20e-12} {T_REF})", "Rref ref_drive ref_in 100",
              f"Vdiv_rst div_rst_drive 0 pwl(0 {vdd} {DIV_RELEASE} {vdd} {DIV_RELEASE + 20e-12} 0)", "Rdiv_rst div_rst_drive div_rst 2k"]
-    for name, level in (("pd", 0), ("preset", 0), ("bypass", 0), ("out_en", vdd), ("osc_off", 0)):
+    for name, level in (("pd", 0), ("preset", 0), ("hold", 0), ("bypass", 0), ("out_en", vdd), ("osc_off", 0)):
         lines += [f"V{name} {name}_drive 0 {level}", f"R{name} {name}_drive {name} 2k"]
     lines += bits("icp", 2 * N, 6, vdd) + bits("band", band, 3, vdd) + bits("m", N // 2 - 1, 3, vdd)
     lines += [
-        "xpll vdd 0 ref_in pd preset icp0 icp1 icp2 icp3 icp4 icp5 band0 band1 band2 m0 m1 m2 div_rst bypass out_en osc_off "
+        "xpll vdd 0 ref_in pd preset hold icp0 icp1 icp2 icp3 icp4 icp5 band0 band1 band2 m0 m1 m2 div_rst bypass out_en osc_off "
         "clk_out div_out early late pll_top",
         "Cload clk_out 0 10f",
         f"xload 0 vdd_load clk_out load_out {KIT_BUFFER}",
@@ -185,26 +288,25 @@ def loop_deck(corner, band, vdiff, first_ref, stop, save):
         f".ic v(xpll.vco_p)={vdd} v(xpll.vco_n)={vdd - 0.25}",
         # The ring and the logic it clocks have no DC state that ngspice can find (gmin and source stepping fail),
         # so the run starts from the preset voltages above, as after a power-up, with no operating point.
-        f".tran 1p {stop} 0 {1 / (F_TARGET * 50)} uic",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        f"wrdata {save} v(ref_in) v(div_out) v(clk_out) i(vdd) v(xpll.fst) v(xpll.slw)",
-        ".endc",
-        ".end",
+        f".save {' '.join(SAVED)}",
+        # KLU in place of the default sparse solver; the loop simulation time note has what it saved
+        ".option klu",
+        f".tran 1p {stop} 0 {STEP} uic",
     ]
+    if save:
+        lines += [".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {save} {' '.join(SAVED)}", ".endc"]
+    lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
 def first_divided_edge(corner, band, vdiff):
     """A short run with the reference held low: when the divider's first edge comes after its reset."""
-    corner.simulate("loop_start", loop_deck(corner, band, vdiff, 1.0, 10e-9, "loop_start.txt"), ["loop_start.txt"])
+    corner.simulate("loop_start", loop_deck(corner, band, vdiff, 1.0, FIRST_EDGE_RUN, "loop_start.txt"), ["loop_start.txt"])
     waves = measure.read_waveforms(corner.folder / "loop_start.txt")
     edges = measure.crossings(waves["time"], waves["v(div_out)"], corner.vdd / 2, "rise")
     edges = edges[edges > DIV_RELEASE]
     if not len(edges):
-        raise SimulationFailed("the divider gave no edge within 10 ns of its reset")
+        raise SimulationFailed(f"the divider gave no edge within {FIRST_EDGE_RUN * 1e9:.0f} ns of its start")
     return edges[0]
 
 
@@ -229,60 +331,144 @@ def plot(path, ref_times, errors, waves, start, lock, corner):
     plt.close(figure)
 
 
-def loop(corner):
-    band, vdiff, kvco, centres = preset(corner)
-    print("vco at Vdiff 0: " + ", ".join(f"band {key} {value / 1e9:.3f} GHz" for key, value in centres.items()))
+def loop(corner, run_limit=RUN_LIMIT):
+    band, vdiff, kvco, centres, curve = preset(corner)
+    print("vco at Vdiff 0: " + ", ".join(f"band {key} {value / 1e9:.3f} GHz" for key, value in sorted(centres.items())))
     print(f"preset: band {band}, Vdiff {vdiff * 1e3:+.1f} mV, Kvco {kvco / 1e9:.2f} GHz/V")
+    print(f"cpu: {corner.cpu:.0f} s after the preset")
+
+    model = model_start(corner, band, vdiff, curve)
+    print(f"cpu: {corner.cpu:.0f} s after the model's block measurements")
 
     divided = first_divided_edge(corner, band, vdiff)
     first_ref = divided + PHASE_STEP
-    corner.simulate("loop", loop_deck(corner, band, vdiff, first_ref, first_ref + RUN, "loop.txt"), ["loop.txt"])
-    report(corner, measure.read_waveforms(corner.folder / "loop.txt"))
+    limit = first_ref + run_limit
+    waves = corner.simulate_in_segments("loop", loop_deck(corner, band, vdiff, first_ref, limit), "loop.txt",
+                                        first_ref + min(FIRST_SEGMENT, run_limit), lambda waves: next_stop(corner, waves, limit))
+    report(corner, waves, model)
 
 
-def report(corner, waves):
-    """Lock time, spur, power and the control's common mode of one whole-loop run."""
+def next_stop(corner, waves, limit):
+    """Where the run should pause next: AFTER_LOCK past the lock edge, judged on the run so far."""
+    end = waves["time"][-1]
+    if end >= limit - STEP:
+        return None
+    edges = {name: measure.crossings(waves["time"], waves[name], corner.vdd / 2, "rise") for name in ("v(ref_in)", "v(div_out)")}
+    try:
+        # the output frequency is judged once, on the whole run; here the phase alone places the lock edge
+        lock = measure.lock_time(edges["v(ref_in)"], edges["v(div_out)"], end, 0.0, hold_cycles=SETTLED_CYCLES)
+    except ValueError:
+        lock = None
+    if lock is None:
+        return min(end + EXTENSION, limit)
+    wanted = lock + AFTER_LOCK
+    if wanted <= end:
+        return None
+    return min(max(wanted, end + MIN_SEGMENT), limit)
+
+
+def model_start(corner, band, vdiff, curve):
+    """The loop model with this corner's band curve, filter, pump current, PFD reset and divider delay.
+
+    The model starts from the transistor run's state. A failure here is printed and leaves out
+    step_error_pct alone, so the transistor figures still stand.
+    """
+    try:
+        import blocks
+        import loop_model
+
+        volts, hertz = curve
+        base = loop_model.nominal(corner.name)
+        table = [list(np.interp(volts, base.band_vdiff, row)) for row in base.band_freq]
+        table[band] = list(hertz)
+        res_factor, cap_factor = (float(os.environ[f"SIGNOFF_{name}"]) for name in ("RES_FACTOR", "CAP_FACTOR"))
+        icp_unit = blocks.pump_current(corner)[0]
+        reset = blocks.pfd_reset(corner)
+        delay, _ = blocks.divider_delay(corner, band)
+        params = loop_model.LoopParameters(
+            f_ref=F_REF, icp_unit=icp_unit, r=17.5e3 * res_factor, c1=5.7e-12 * cap_factor,
+            c2=5.7e-12 * cap_factor / 21, band_vdiff=list(volts), band_freq=table, div_delay=delay,
+            pfd_reset=reset, v2i_pole=base.v2i_pole, vdiff_limit=VDIFF_LIMIT,
+            lockdet_window=base.lockdet_window, corner=corner.name)
+    except (ImportError, KeyError, ValueError, SimulationFailed) as failure:
+        print(f"model: not set up ({type(failure).__name__}: {failure}), so no step_error_pct")
+        return None
+    (corner.folder / "loop_model.json").write_text(params.to_json())
+    print(f"model: Icp {icp_unit * 1e6:.3f} uA a code step, PFD reset {reset * 1e12:.1f} ps, "
+          f"divider delay {delay * 1e12:.1f} ps, band {band} measured at Vdiff " + ", ".join(f"{v:+.2f}" for v in volts))
+    return lambda cycles: loop_model.trajectory(params, N, band, vdiff, -PHASE_STEP, cycles)
+
+
+def report(corner, waves, model=None):
+    """Lock time, output frequency, spur, power, the control's common mode and the model's agreement of one run."""
     vdd, time_points = corner.vdd, waves["time"]
     ref_edges = measure.crossings(time_points, waves["v(ref_in)"], vdd / 2, "rise")
     div_edges = measure.crossings(time_points, waves["v(div_out)"], vdd / 2, "rise")
     ref_times, errors = measure.phase_errors(ref_edges, div_edges)
     start = ref_edges[0]
-    lock = measure.lock_time(ref_times, errors)
-    print(f"phase offset: {errors[0] * 1e12:+.1f} ps at the first reference edge, settled "
-          f"{measure.settled_offset(errors) * 1e12:+.2f} ps")
 
     # the last point stands for the stop time, which wrdata prints rounded
     end = time_points[-1]
+    frequency = measure.carrier_frequency(time_points, waves["v(clk_out)"], vdd / 2, end - TAIL, end)
+    frequency_error = measure.frequency_error_ppm(frequency, F_TARGET)
+    lock = measure.lock_time(ref_edges, div_edges, end, frequency_error)
+    judged, counts = measure.divided_edge_counts(ref_edges, div_edges, end)
+    print(f"phase offset: {errors[0] * 1e12:+.1f} ps at the first reference edge, settled "
+          f"{measure.settled_offset(errors) * 1e12:+.2f} ps")
+    print(f"divided edges: {np.count_nonzero(counts != 1)} of {counts.size} reference edges without exactly one")
+
     common = (waves["v(xpll.fst)"] + waves["v(xpll.slw)"]) / 2
     held = time_points >= start
     spur = measure.spur_dbc(time_points, waves["v(clk_out)"], F_REF, end - TAIL, end)
     power = measure.average_power(time_points, waves["i(vdd)"], vdd, end - TAIL, end)
     plot(corner.folder / "lock.png", ref_times, errors, waves, start, lock, corner.name)
+    print(f"run: {(end - start) * 1e9:.0f} ns from the first reference edge")
     print(f"cpu: {corner.cpu:.0f} s at {corner.name}")
 
     if lock is None:
         print("lock: none within the run")
     else:
         print(f"lock_ns = {(lock - start) * 1e9:.1f}")
+    print(f"freq_error_ppm = {frequency_error:.2f}")
     print(f"spur_dbc = {spur:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"cm_min_v = {common[held].min():.4f}")
     print(f"cm_max_v = {common[held].max():.4f}")
 
+    if model is None:
+        print("model: loop_model is not importable, so no step_error_pct")
+        return
+    measured = measure.edge_errors(ref_edges, div_edges, end)
+    predicted = model(measured.size)
+    try:
+        gap = measure.step_error_pct(measured, predicted, PHASE_STEP)
+    except ValueError as failure:
+        print(f"model: no comparison ({failure}), so no step_error_pct")
+        return
+    worst = int(np.argmax(np.abs(measured - predicted)))
+    print(f"model: largest gap {(measured[worst] - predicted[worst]) * 1e12:+.1f} ps at reference edge {worst} "
+          f"(transistors {measured[worst] * 1e12:+.1f} ps, model {predicted[worst] * 1e12:+.1f} ps)")
+    print(f"step_error_pct = {gap:.2f}")
+
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["loop"])
+    parser.add_argument("bench", choices=["loop", "model"])
     parser.add_argument("--stand-in", default="", help="bench-only: parents replaced by behavioural models (vco, divider)")
+    parser.add_argument("--run-limit", type=float, default=RUN_LIMIT, help="bench-only: longest loop run (s)")
     arguments = parser.parse_args()
     corner = Corner()
     corner.stand_ins = {name for name in arguments.stand_in.split(",") if name}
     if corner.stand_ins - {"vco", "divider"}:
         parser.error("--stand-in takes vco and divider only")
     try:
-        loop(corner)
+        if arguments.bench == "model":
+            import model_bench
+            model_bench.model(corner)
+        else:
+            loop(corner, arguments.run_limit)
     except (SimulationFailed, ValueError) as failure:
-        print(f"loop bench failed: {failure}", file=sys.stderr)
+        print(f"{arguments.bench} bench failed: {failure}", file=sys.stderr)
         sys.exit(1)
 
 

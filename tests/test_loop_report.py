@@ -26,17 +26,23 @@ def clock(time, rises, high):
     return np.interp(time, points, levels)
 
 
-def waves(settle_cycles, stop=1.5e-6, step=5e-12):
+def trajectory(settle_cycles, count):
+    return -1e-9 * np.exp(-np.arange(count) / settle_cycles)
+
+
+def waves(settle_cycles, stop=1.5e-6, step=5e-12, carrier_frequency=pll.F_TARGET, divided_stop=None):
     """A run whose divided edge starts 1 ns early and decays by e every settle_cycles, ending just short of stop."""
     time = np.arange(0, stop - 3e-15, step)
     ref = 3e-9 + pll.T_REF * np.arange(int((stop - 3e-9) / pll.T_REF))
-    errors = -1e-9 * np.exp(-np.arange(len(ref)) / settle_cycles)
-    carrier = np.arange(0, stop, 1 / pll.F_TARGET)
+    errors = trajectory(settle_cycles, len(ref))
+    if divided_stop is not None:
+        errors = errors[ref + errors < divided_stop]
+    carrier = np.arange(0, stop, 1 / carrier_frequency)
     return {
         "time": time,
         "v(ref_in)": clock(time, ref, pll.T_REF / 2),
-        "v(div_out)": clock(time, ref + errors, pll.T_REF / 2),
-        "v(clk_out)": clock(time, carrier, 1 / pll.F_TARGET / 2 - EDGE),
+        "v(div_out)": clock(time, ref[:len(errors)] + errors, pll.T_REF / 2),
+        "v(clk_out)": clock(time, carrier, 1 / carrier_frequency / 2 - EDGE),
         "i(vdd)": np.full(time.shape, -3e-3),
         "v(xpll.fst)": np.full(time.shape, 0.36),
         "v(xpll.slw)": np.full(time.shape, 0.34),
@@ -70,3 +76,75 @@ def test_report_rejects_a_short_run(tmp_path):
     short = {name: values[:1000] for name, values in waves(settle_cycles=20).items()}
     with pytest.raises(ValueError):
         pll.report(Corner(tmp_path), short)
+
+
+@pytest.mark.parametrize("change", [{"divided_stop": 1e-6}, {"carrier_frequency": 14 * pll.F_REF}],
+                         ids=["divided clock stops", "divider counts 14"])
+def test_report_prints_no_lock_time_for_lock_that_is_not_lock(tmp_path, capsys, change):
+    pll.report(Corner(tmp_path), waves(settle_cycles=20, **change))
+    printed = figures(capsys.readouterr().out)
+    assert "lock_ns" not in printed
+    if "carrier_frequency" in change:
+        assert printed["freq_error_ppm"] == pytest.approx(-125000, rel=1e-3)
+    else:
+        assert abs(printed["freq_error_ppm"]) < 1
+
+
+def test_report_compares_the_model(tmp_path, capsys):
+    # a model that settles twice as fast: the largest gap is at k = 28, 1 ns (e^(-k/40) - e^(-k/20))
+    pll.report(Corner(tmp_path), waves(settle_cycles=40), model=lambda cycles: trajectory(20, cycles))
+    printed = figures(capsys.readouterr().out)
+    gap = max(np.exp(-k / 40) - np.exp(-k / 20) for k in range(200))
+    assert printed["step_error_pct"] == pytest.approx(100 * gap, abs=0.2)
+    assert printed["freq_error_ppm"] == pytest.approx(0, abs=1)
+
+
+def test_report_prints_no_agreement_when_the_model_misses_an_edge(tmp_path, capsys):
+    pll.report(Corner(tmp_path), waves(settle_cycles=20),
+               model=lambda cycles: np.append(trajectory(20, cycles - 1), np.nan))
+    printed = figures(capsys.readouterr().out)
+    assert "step_error_pct" not in printed
+    assert "lock_ns" in printed
+
+
+RC_DECK = """* rc segments
+V1 a 0 pulse(0 0.7 0 10p 10p 0.5n 1n)
+R1 a b 1k
+C1 b 0 1p
+.save v(ref_in) v(div_out) v(clk_out) i(vdd) v(xpll.fst) v(xpll.slw)
+Vref ref_in 0 0
+Vdiv div_out 0 0
+Vclk clk_out 0 0
+Vdd vdd 0 0.7
+Rfst xpll.fst 0 1k
+Rslw xpll.slw 0 1k
+.tran 1p 20n 0 5p
+.end
+"""
+
+
+def segment_corner(folder):
+    corner = Corner(folder)
+    corner.simulate_in_segments = pll.Corner.simulate_in_segments.__get__(corner)
+    corner._segments = pll.Corner._segments.__get__(corner)
+    return corner
+
+
+def test_run_in_segments_pauses_and_resumes(tmp_path):
+    stops = []
+
+    def next_stop(waves):
+        stops.append(waves["time"][-1])
+        return 12e-9 if len(stops) == 1 else None
+
+    waves = segment_corner(tmp_path).simulate_in_segments("rc", RC_DECK, "rc.txt", 5e-9, next_stop)
+    assert stops[0] == pytest.approx(5e-9, abs=10e-12)
+    assert stops[1] == pytest.approx(12e-9, abs=10e-12)
+    assert waves["time"][-1] == pytest.approx(12e-9, abs=10e-12)
+    assert waves["time"][0] == 0
+
+
+def test_run_in_segments_fails_on_an_ngspice_error(tmp_path):
+    with pytest.raises(pll.SimulationFailed):
+        segment_corner(tmp_path).simulate_in_segments("rc", RC_DECK.replace("R1 a b 1k", "R1 a b"), "rc.txt", 5e-9,
+                                                      lambda waves: None)

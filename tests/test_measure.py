@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
-from measure import average_power, crossings, lock_time, phase_errors, read_waveforms, spur_dbc  # noqa: E402
+from measure import (average_power, carrier_frequency, crossings, divided_edge_counts, edge_errors,  # noqa: E402
+                     frequency_error_ppm, lock_time, phase_errors, read_waveforms, spur_dbc, step_error_pct)
 
 CASES = Path(__file__).resolve().parent / "cases"
 F_REF = 300e6
@@ -104,30 +105,182 @@ def test_phase_errors_ignores_far_edge():
 
 # lock_time
 
-def settling(first_locked, count=200, offset=25e-12):
-    """Errors far off the settled offset before first_locked, within 4 ps of it after."""
+VDD = 0.7
+EDGE = 10e-12
+T_REF = 1 / F_REF
+
+
+def clock(time, rises, high):
+    """A 0-to-VDD clock with linear edges of EDGE, rising at each of rises and high for high seconds."""
+    corners = [(0.0, 0.0)]
+    for rise in rises:
+        corners += [(rise, 0.0), (rise + EDGE, VDD), (rise + high, VDD), (rise + high + EDGE, 0.0)]
+    points, levels = zip(*corners)
+    return np.interp(time, points, levels)
+
+
+def settling_edges(first_locked, count=200, offset=25e-12, start=3e-9):
+    """Reference edges, and divided edges far off the settled offset before first_locked and within 4 ps of it after."""
+    ref = start + T_REF * np.arange(count)
     errors = offset + 4e-12 * np.cos(np.arange(count))
     errors[:first_locked] = -60e-12
     errors[first_locked // 2] = offset
-    return np.arange(count) / F_REF, errors
+    return ref, ref + errors
+
+
+def end_of(ref):
+    return ref[-1] + T_REF
 
 
 def test_lock_time_finds_settling_edge():
-    times, errors = settling(70)
-    assert lock_time(times, errors) == pytest.approx(times[70])
+    ref, div = settling_edges(70)
+    assert lock_time(ref, div, end_of(ref), 0.0) == pytest.approx(ref[70])
 
 
 def test_lock_time_needs_hold_cycles():
-    times, errors = settling(110)
-    assert lock_time(times, errors) == pytest.approx(times[110])
-    times, errors = settling(111)
-    assert lock_time(times, errors) is None
+    ref, div = settling_edges(110)
+    assert lock_time(ref, div, end_of(ref), 0.0) == pytest.approx(ref[110])
+    ref, div = settling_edges(111)
+    assert lock_time(ref, div, end_of(ref), 0.0) is None
+
+
+@pytest.mark.parametrize("edit", ["missing", "extra"])
+def test_lock_time_restarts_after_a_wrong_count(edit):
+    ref, div = settling_edges(20)
+    if edit == "missing":
+        div = np.delete(div, 60)
+    else:
+        div = np.sort(np.append(div, ref[60] + 0.3 * T_REF))
+    assert lock_time(ref, div, end_of(ref), 0.0) == pytest.approx(ref[61])
+
+
+def test_lock_time_judges_only_whole_windows():
+    # the last reference edge's window runs past the end, so its late divided edge is not yet due
+    ref, div = settling_edges(20)
+    div = div[:-1]
+    assert lock_time(ref, div, ref[-1] + 0.4 * T_REF, 0.0) == pytest.approx(ref[20])
+    assert lock_time(ref, div, end_of(ref), 0.0) is None
+
+
+@pytest.mark.parametrize("ppm, locked", [(99.0, True), (-99.0, True), (101.0, False), (-101.0, False)])
+def test_lock_time_needs_the_output_frequency(ppm, locked):
+    ref, div = settling_edges(20)
+    assert (lock_time(ref, div, end_of(ref), ppm) is not None) == locked
+
+
+def loop_waves(stop=1.5e-6, carrier=16 * F_REF, divided_stop=None, step=5e-12):
+    """Reference and divided clocks in lock 30 ps apart, and an output carrier; the divided clock may stop."""
+    time = np.arange(0, stop, step)
+    ref = 3e-9 + T_REF * np.arange(int((stop - 3e-9) / T_REF))
+    div = ref + 30e-12
+    if divided_stop is not None:
+        div = div[div < divided_stop]
+    return time, clock(time, ref, T_REF / 2), clock(time, div, T_REF / 2), clock(time, np.arange(0, stop, 1 / carrier),
+                                                                              0.5 / carrier - EDGE)
+
+
+def waveform_lock(time, ref, div, out, target=16 * F_REF, tail=300e-9):
+    end = time[-1]
+    error = frequency_error_ppm(carrier_frequency(time, out, VDD / 2, end - tail, end), target)
+    ref_edges = crossings(time, ref, VDD / 2, "rise")
+    div_edges = crossings(time, div, VDD / 2, "rise")
+    return lock_time(ref_edges, div_edges, end, error), error
+
+
+def test_lock_of_a_locked_loop():
+    lock, error = waveform_lock(*loop_waves())
+    assert lock == pytest.approx(3e-9 + EDGE / 2, abs=1e-13)
+    assert abs(error) < 1
+
+
+def test_no_lock_when_the_divided_clock_stops():
+    lock, error = waveform_lock(*loop_waves(divided_stop=1e-6))
+    assert abs(error) < 1
+    assert lock is None
+
+
+def test_no_lock_at_a_divider_counting_fourteen():
+    lock, error = waveform_lock(*loop_waves(carrier=14 * F_REF))
+    assert error == pytest.approx(-125000, rel=1e-3)
+    assert lock is None
 
 
 def test_lock_time_rejects_short_run():
-    times, errors = settling(10, count=89)
+    ref, div = settling_edges(10, count=89)
     with pytest.raises(ValueError):
-        lock_time(times, errors)
+        lock_time(ref, div, end_of(ref), 0.0)
+
+
+@pytest.mark.parametrize("ref, div, ppm", [
+    ([0.0], [0.0], 0.0),
+    (np.arange(100) * T_REF, np.append(np.arange(99) * T_REF, np.nan), 0.0),
+    (np.arange(100) * T_REF, np.arange(100) * T_REF, math.nan),
+], ids=["one reference edge", "nan edge", "nan frequency"])
+def test_lock_time_rejects_garbled(ref, div, ppm):
+    with pytest.raises(ValueError):
+        lock_time(ref, div, 1e-6, ppm)
+
+
+def test_divided_edge_counts():
+    ref = np.arange(6) * T_REF
+    div = np.array([0.1, 1.0, 1.2, 3.4, 5.6]) * T_REF
+    judged, counts = divided_edge_counts(ref, div, 5.4 * T_REF)
+    assert judged == pytest.approx(ref[:5])
+    assert list(counts) == [1, 2, 0, 1, 0]
+
+
+# edge_errors and step_error_pct
+
+def test_edge_errors_sign_and_missing_edge():
+    ref = np.arange(5) * T_REF
+    div = np.delete(ref + np.array([-1e-9, 40e-12, -25e-12, 3e-12, 0]), 3)
+    errors = edge_errors(ref, div, ref[-1] + T_REF)
+    assert errors[[0, 1, 2, 4]] == pytest.approx([-1e-9, 40e-12, -25e-12, 0], abs=1e-16)
+    assert np.isnan(errors[3])
+
+
+@pytest.mark.parametrize("shift", [+1, -1], ids=["model above", "model below"])
+def test_step_error_known_answer_both_orders(shift):
+    measured = -1e-9 * np.exp(-np.arange(100) / 20)
+    model = measured.copy()
+    model[30] += shift * 150e-12
+    model[60] -= shift * 90e-12
+    assert step_error_pct(measured, model, -1e-9) == pytest.approx(15)
+    assert step_error_pct(model, measured, 1e-9) == pytest.approx(15)
+
+
+@pytest.mark.parametrize("measured, model, step", [
+    (np.zeros(10), np.zeros(9), 1e-9),
+    (np.append(np.zeros(9), np.nan), np.zeros(10), 1e-9),
+    (np.zeros(10), np.append(np.nan, np.zeros(9)), 1e-9),
+    (np.zeros(10), np.zeros(10), 0.0),
+    (np.zeros(1), np.zeros(1), 1e-9),
+], ids=["lengths differ", "measured edge missing", "model edge missing", "zero step", "one edge"])
+def test_step_error_rejects_garbled(measured, model, step):
+    with pytest.raises(ValueError):
+        step_error_pct(measured, model, step)
+
+
+# carrier_frequency
+
+@pytest.mark.parametrize("frequency", [4.2e9, 4.8e9])
+def test_carrier_frequency_known_answer(frequency):
+    time = ngspice_grid(400e-9, 400 * 240)
+    value = 0.35 + 0.35 * np.sin(2 * np.pi * frequency * time + 0.4)
+    assert carrier_frequency(time, value, 0.35, 100e-9, 400e-9) == pytest.approx(frequency, rel=2e-6)
+
+
+@pytest.mark.parametrize("frequency, expected", [(4.8e9 * (1 + 2e-4), 200), (4.8e9 * (1 - 2e-4), -200)])
+def test_frequency_error_sign(frequency, expected):
+    assert frequency_error_ppm(frequency, 4.8e9) == pytest.approx(expected)
+
+
+def test_carrier_frequency_rejects_a_stopped_carrier():
+    time = np.linspace(0, 300e-9, 3001)
+    with pytest.raises(ValueError):
+        carrier_frequency(time, np.full(time.shape, 0.7), 0.35, 0, 300e-9)
+    with pytest.raises(ValueError):
+        frequency_error_ppm(math.nan, 4.8e9)
 
 
 # spur_dbc

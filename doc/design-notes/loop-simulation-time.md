@@ -33,3 +33,54 @@ that finds the preset), and the whole sign-off took 62 minutes on eight cores. T
 still about twice the 30 minutes a corner that the specification aims at. The output
 buffer (130 instances) and the pump (56) are the next to shrink, and the oscillator
 measurement can drop the output buffer from its load.
+
+## Run length from the measured lock
+
+The bench no longer runs a fixed 1.5 us. It drives ngspice in pipe mode and pauses the
+transient at a stop time, writes the waveforms so far, and places the next stop from
+them. The first pause is 500 ns after the first reference edge. From the waveforms the
+bench finds the lock edge on the phase alone (30 settled edges are enough to place it)
+and sets the stop to the lock edge plus 90 reference cycles plus the 300 ns spur and
+power window, or extends the run by 150 ns when there is no lock edge yet. At the stop
+the whole lock test runs on the whole run, and the run goes on if the lock edge has
+moved. The run never goes past 2 us.
+
+The oscillator measurement that finds the preset also got cheaper. It measures the vco
+at the loop's own time step (50 points a 4.8 GHz cycle) over eight cycles in a 4.5 ns
+run, and walks from band 5 towards the target, so it measures two or three bands at
+Vdiff = 0 instead of eight. The output buffer is no longer in its load. An inverter with
+the buffer's 8 NMOS and 8 PMOS fins of clock gate loads the output converter instead.
+The preset now costs 16 to 24 s of CPU against about 9 minutes before. The loop model's
+block measurements (pump current, PFD reset and divider delay) add about 25 s.
+
+The whole-loop deck saves only the six vectors that the report reads, and uses KLU in
+place of the default sparse solver. The 10 ns start of the loop took 26.4 s of
+analysis with KLU and 42.8 s with the sparse solver in a first pair of runs, but 35 to
+44 s either way in a second pair on a busier machine, so the gain is not clear.
+
+## Attempts at 30 minutes a corner
+
+| attempt | corner | run | CPU |
+|---|---|---|---|
+| first loop, fixed 1.5 us, eight-band preset with the output buffer | tt, ss, ff | `.ci/run` on commit 47e4a03 | 3,639 s, 3,523 s, 3,734 s |
+| run length from the measured lock, two- or three-band preset without the output buffer, KLU | tt | `signoff sim signoff/pll.toml loop --corner tt_0p70v_25c` (cells of 05:33 UTC, 502 instances with the kit buffer) | 2,996 s (883 ns run, lock 256.7 ns) |
+| the same | ss | `signoff sim signoff/pll.toml loop --corner ss_0p665v_125c` | 3,203 s (980 ns run, lock 360.0 ns) |
+| the same, cells of 06:27 UTC (497 instances with the kit buffer) | tt | `signoff sim signoff/pll.toml loop --corner tt_0p70v_25c` | 2,351 s (880 ns run, lock 253.3 ns) |
+| the same, cells of 06:27 UTC (497 instances with the kit buffer) | ff | `signoff sim signoff/pll.toml loop --corner ff_0p735v_m40c` | 2,178 s (777 ns run, lock 176.7 ns) |
+
+The run length came down from 1.5 us to 0.88 and 0.98 us, and the preset from about
+9 minutes to under half a minute, but the CPU a time point went up. The first 503 ns of
+the loop took 1,744 s at tt, which is 14.4 ms a point against about 9 ms in the first
+loop's sign-off run. Up to five engineers' runs share the machine's eight cores, and
+the cost of a point follows that load (the same 10 ns deck took 26 to 44 s). So the
+whole-transistor run stays at 36 to 53 minutes a corner here.
+
+A run that ends 90 cycles after the lock edge, with the 300 ns spur and power window
+inside the hold, would have been about 560 ns at tt and 670 ns at ss. At the cost a
+point measured above, that is still about 33 and 36 minutes. Shrinking the output
+buffer, the largest of our own blocks at 130 of the 487 instances, would save at most a
+quarter of the cost even if it vanished, because the count of instances and not their
+size sets the cost. Every recorded run therefore stays over 30 minutes a corner, and
+the specification's pair of runs (a settling run with the behavioural oscillator
+and dividers fitted at the corner, and ten reference cycles on transistors started in
+lock) is the way to bring the loop check under 30 minutes.

@@ -4,3 +4,7 @@
 writes when it runs `wrdata_rc.sp` (`ngspice -b wrdata_rc.sp`, then
 `head -n 41 wrdata_full.txt > wrdata_rc.txt`). The reader's tests use it as a real
 ngspice output with a 15 ps reference edge.
+
+`divider_output_low.patch` is a deliberate bug for the divider ratio bench: it ties the
+bench's divider output low through 100 Ω. `tests/test_divider_bench.py` applies it to a
+copy of the bench in a temporary folder and requires that run to fail.
