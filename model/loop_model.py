@@ -3,10 +3,13 @@
 import json
 import math
 from dataclasses import asdict, dataclass
+from pathlib import Path
 
 import numpy as np
 
 BANDS = 8
+CORNERS = ("tt", "ss", "ff")
+PARAMETER_FOLDER = Path(__file__).resolve().parent / "parameters"
 PRESET_RESISTANCE = 3.5e3
 # Gauss-Legendre nodes for the VCO phase integral; the filter response is smooth within a piece
 GAUSS_NODES, GAUSS_WEIGHTS = np.polynomial.legendre.leggauss(4)
@@ -108,37 +111,27 @@ class LoopParameters:
 
 
 def nominal(corner):
-    """Typed-in loop parameters from the first loop's transistor benches, for tests and the logic bench.
+    """The corner's loop parameters as the model bench last measured them on the present circuits.
 
-    Sources: the README's block table at tt (band 5 at Vdiff 0 is 4.822 GHz in vco_tune, PFD
-    reset overlap 36.0 to 37.9 ps, divider delay 62.1 to 62.9 ps, lock detector 151 ps) and the
-    plan's "What the first loop measured" (Kvco at the loop's preset 2.76, 1.08 and 4.07 GHz/V,
-    Icp x R +27 % at ss and -17 % at ff, band steps 0.50 GHz at tt and 0.31 at ss). Each band is a
-    straight line of that Kvco through its Vdiff-0 frequency. The measured centres lie below the
-    plan's 2.2 + 0.6 b GHz. The preset bands were band 6 at Vdiff -69.3 mV for 4.8 GHz at ss and
-    band 5 at +13.6 mV at ff, which place those bands' Vdiff-0 frequencies. The band step at ff and
-    the divider delay away from tt were not measured: ff takes tt's step, and the delay is scaled
-    by the kit-cell ring's speed (1.38 at ss, 0.745 at ff).
+    The files in model/parameters/ are written by model/save_parameters.py from a model bench run, and each
+    names its run. A corner given in full (tt_0p70v_25c) takes its first word.
     """
-    table = {
-        # res, cap, Icp x R spread, preset band, its Vdiff-0 GHz, band step GHz, Kvco GHz/V, reset ps, delay ps
-        "tt": (1.0, 1.0, 1.00, 5, 4.822, 0.50, 2.76, 37e-12, 62.5e-12),
-        "ss": (1.2, 1.2, 1.27, 6, 4.800 + 1.08 * 0.0693, 0.31, 1.08, 50e-12, 86e-12),
-        "ff": (0.8, 0.8, 0.83, 5, 4.800 - 4.07 * 0.0136, 0.50, 4.07, 28e-12, 47e-12),
-    }
     key = corner.split("_")[0] if isinstance(corner, str) else corner
-    if key not in table:
-        raise ValueError(f"no nominal loop parameters for corner {corner!r}; known: tt, ss, ff")
-    res_factor, cap_factor, icp_r, preset_band, centre, step, kvco, reset, delay = table[key]
-
-    r = 17.5e3 * res_factor
-    c1 = 5.7e-12 * cap_factor
-    volts = [-0.2, -0.1, 0.0, 0.1, 0.2]
-    frequencies = [[(centre + step * (band - preset_band) + kvco * v) * 1e9 for v in volts] for band in range(BANDS)]
-    return LoopParameters(
-        f_ref=300e6, icp_unit=0.5e-6 * icp_r / res_factor, r=r, c1=c1, c2=c1 / 21,
-        band_vdiff=volts, band_freq=frequencies, div_delay=delay, pfd_reset=reset,
-        v2i_pole=1.5e9, vdiff_limit=0.2, lockdet_window=150e-12, corner=key)
+    if key not in CORNERS:
+        raise ValueError(f"no nominal loop parameters for corner {corner!r}; known: {', '.join(CORNERS)}")
+    path = PARAMETER_FOLDER / f"{key}.json"
+    try:
+        data = json.loads(path.read_text())
+    except OSError as error:
+        raise ValueError(f"no loop parameters for {key}: {path} ({error.strerror})") from None
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path} is not JSON: {error}") from None
+    if not isinstance(data, dict) or not isinstance(data.get("parameters"), dict) or "run" not in data:
+        raise ValueError(f"{path} holds no parameters with their run")
+    params = LoopParameters.from_json(json.dumps(data["parameters"]))
+    if params.corner != key:
+        raise ValueError(f"{path} holds the parameters of corner {params.corner!r}")
+    return params
 
 
 @dataclass

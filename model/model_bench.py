@@ -49,11 +49,12 @@ def lock_band(centres, target):
     return min(range(len(centres)), key=lambda band: abs(centres[band] - target))
 
 
-def loop_cases(maps, icp_units, div_delay, pole, kvco_reference=None):
+def loop_cases(maps, icp_units, div_delay, pole, codes=None, kvco_reference=None):
     """fc and phase margin at every even N, its band of lock, and R and C each at 0.8, 1.0 and 1.2 of nominal.
 
-    icp is 2N, or with kvco_reference the code that a start-up loop-gain measurement would set:
-    2N scaled by kvco_reference over the band's Kvco at the lock point, rounded, at most 63.
+    icp is codes[(N, band)], the logic's own pump code, or 2N without codes. With kvco_reference it is the
+    code that a start-up loop-gain measurement would set: 2N scaled by kvco_reference over the band's Kvco at
+    the lock point, rounded, at most 63.
     """
     cases = []
     for res_factor in SPREAD:
@@ -65,14 +66,19 @@ def loop_cases(maps, icp_units, div_delay, pole, kvco_reference=None):
                 band = lock_band(centres, target)
                 vdiff, kvco, reaches = lock_point(np.array(blocks.VDIFF_POINTS), table[band], target)
                 c1 = C1_NOMINAL * cap_factor
-                code = 2 * n if kvco_reference is None else min(63, round(2 * n * kvco_reference / kvco))
+                if kvco_reference is not None:
+                    code = min(63, round(2 * n * kvco_reference / kvco))
+                elif codes is not None:
+                    code = codes[(n, band)]
+                else:
+                    code = 2 * n
                 gain = linear.LoopGain(icp=code * icp_units[res_factor], kvco=kvco, n=n, r=R_NOMINAL * res_factor,
                                        c1=c1, c2=c1 / SPACING, f_ref=F_REF, v2i_pole=pole,
                                        delay=1 / (2 * F_REF) + div_delay)
                 cases.append({
                     "name": f"N {n}, band {band}, R x{res_factor:.1f}, C x{cap_factor:.1f}",
                     "n": n, "band": band, "res_factor": res_factor, "cap_factor": cap_factor, "vdiff": vdiff,
-                    "reaches": reaches, "kvco": kvco, "icp": gain.icp, "gain": gain,
+                    "reaches": reaches, "kvco": kvco, "code": code, "icp": gain.icp, "gain": gain,
                     "fc": gain.unity_gain(), "pm": gain.phase_margin(),
                 })
     return cases
@@ -199,6 +205,51 @@ def run_logic(corner, parameters, corner_key):
     return results, cases
 
 
+def code_table(results, name="pump_codes"):
+    """{(N, band): icp} from the pump_codes case's result; a missing, failed or garbled table fails."""
+    result = results.get(name)
+    if not isinstance(result, dict) or not result.get("passed"):
+        detail = result.get("detail", "failed") if isinstance(result, dict) else "no result"
+        raise SimulationFailed(f"the logic's pump codes were not read: {detail}")
+    table = result.get("icp_table")
+    if not isinstance(table, dict) or sorted(table) != sorted(str(n) for n in N_VALUES):
+        raise SimulationFailed(f"the pump code table does not cover N = {list(N_VALUES)}: {table!r}")
+    codes = {}
+    for n in N_VALUES:
+        row = table[str(n)]
+        if (not isinstance(row, list) or len(row) != blocks.BANDS
+                or any(isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 64 for code in row)):
+            raise SimulationFailed(f"the pump codes at N = {n} are not {blocks.BANDS} codes of 0 to 63: {row!r}")
+        codes.update({(n, band): code for band, code in enumerate(row)})
+    return codes
+
+
+def pump_codes(corner):
+    """The auto pump code that the RTL sets at every even N and band, read from STATUS through the logic's runner."""
+    if not RUNNER.is_file():
+        raise SimulationFailed(f"the logic bench's runner {RUNNER.relative_to(ROOT)} is not there, so the pump "
+                               "codes cannot be read")
+    path = corner.folder / "cases" / "pump_codes.json"
+    path.parent.mkdir(exist_ok=True)
+    path.write_text(json.dumps({"name": "pump_codes", "scenario": "pump_codes",
+                                "about": "icp in use at every N and band, for the linear analysis"}, indent=1) + "\n")
+    out = corner.folder / "pump_codes"
+    command = [str(PYTHON), str(RUNNER), "--case", str(path), "--out", str(out)]
+    before = os.times()
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    after = os.times()
+    corner.cpu += (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    (corner.folder / "pump_codes.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise SimulationFailed(f"the logic bench's runner exited with {done.returncode}; see "
+                               f"{corner.folder / 'pump_codes.log'}")
+    try:
+        results = json.loads((out / "results.json").read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise SimulationFailed(f"the pump code run wrote no readable results.json ({error})") from None
+    return code_table(results)
+
+
 def logic_figures(results, names):
     """Worst lock and relock times (us) and the case of each; a case missing, failed or without its time fails."""
     worst = {}
@@ -259,13 +310,17 @@ def measure_and_analyse(corner):
     print(f"lock detector flags late above {windows['late'] * 1e12:.1f} ps and early above "
           f"{windows['early'] * 1e12:.1f} ps (within 12.5 ps); cpu {corner.cpu:.0f} s")
 
-    # linear analysis
-    cases = loop_cases(maps, icp_units, delay, pole)
-    print("N  band  R     C     Vdiff(mV)  Kvco(GHz/V)  Icp(uA)  fc(MHz)  pm(deg)")
+    # linear analysis at the pump code that the logic sets for each N and band
+    codes = pump_codes(corner)
+    for n in N_VALUES:
+        print(f"icp from the logic at N = {n:2d}, bands 0 to 7: " + " ".join(f"{codes[(n, band)]:2d}"
+                                                                         for band in range(blocks.BANDS)))
+    cases = loop_cases(maps, icp_units, delay, pole, codes)
+    print("N  band  R     C     Vdiff(mV)  Kvco(GHz/V)  icp  Icp(uA)  fc(MHz)  pm(deg)")
     for case in cases:
         print(f"{case['n']:2d}  {case['band']}     x{case['res_factor']:.1f}  x{case['cap_factor']:.1f}  "
               f"{case['vdiff'] * 1e3:+7.1f}{'' if case['reaches'] else '!'}   {case['kvco'] / 1e9:6.3f}       "
-              f"{case['icp'] * 1e6:6.2f}   {case['fc'] / 1e6:6.2f}   {case['pm']:5.1f}")
+              f"{case['code']:2d}  {case['icp'] * 1e6:6.2f}   {case['fc'] / 1e6:6.2f}   {case['pm']:5.1f}")
     short = [case["name"] for case in cases if not case["reaches"]]
     if short:
         print("bands of lock that do not reach the target within Vdiff +-0.2 V (marked !): " + "; ".join(short))
@@ -276,7 +331,7 @@ def measure_and_analyse(corner):
     print(f"bw_min_mhz = {low['fc'] / 1e6:.3f}")
     print(f"bw_max_mhz = {high['fc'] / 1e6:.3f}")
     print(f"pm_min_deg = {margin['pm']:.2f}")
-    scaled = loop_cases(maps, icp_units, delay, pole, KVCO_REFERENCE)
+    scaled = loop_cases(maps, icp_units, delay, pole, kvco_reference=KVCO_REFERENCE)
     print(f"with icp scaled at start-up to a {KVCO_REFERENCE / 1e9:.0f} GHz/V reference (not a row): fc "
           f"{linear.worst(scaled, 'fc', min)['fc'] / 1e6:.2f} to {linear.worst(scaled, 'fc', max)['fc'] / 1e6:.2f} MHz, "
           f"least phase margin {linear.worst(scaled, 'pm', min)['pm']:.2f} deg at {linear.worst(scaled, 'pm', min)['name']}")

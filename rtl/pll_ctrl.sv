@@ -256,11 +256,6 @@ module pll_ctrl (
             end
         end
 
-    // icp = 2N x scale / 16, so 4 x (N/2) at the reset scale of 16
-    logic [8:0] icp_product;
-    assign icp_product = half_q * icp_scale_q + 9'd2;
-    assign icp_in_use  = icp_auto_q ? icp_product[7:2] : icp_manual_q;
-
     // ------------------------------------------------------------------
     // divided count per reference cycle
 
@@ -606,6 +601,28 @@ module pll_ctrl (
             locked_q   <= state == S_LOCKED;
             band_out_q <= band_q;
         end
+
+    // Auto pump code: icp = round(2N x trim[band] / 32 x scale / 16), at most 63. The trims hold Icp x Kvco
+    // nearly flat over the bands, since the fine gain falls from band 0 to band 7 (see the model notes).
+    logic [5:0]  icp_trim;
+    logic [13:0] icp_product, icp_sum;
+
+    always_comb
+        case (band_out_q)
+            3'd0:    icp_trim = 6'd23;
+            3'd1:    icp_trim = 6'd27;
+            3'd2:    icp_trim = 6'd27;
+            3'd3:    icp_trim = 6'd30;
+            3'd4:    icp_trim = 6'd31;
+            3'd5:    icp_trim = 6'd33;
+            3'd6:    icp_trim = 6'd36;
+            default: icp_trim = 6'd38;
+        endcase
+
+    assign icp_product = half_q * icp_trim * icp_scale_q;
+    assign icp_sum     = icp_product + 14'd64;
+    assign icp_in_use  = !icp_auto_q      ? icp_manual_q :
+                         icp_sum[13]     ? 6'd63 : icp_sum[12:7];
 
     assign pd      = pd_q;
     assign preset  = preset_q;

@@ -427,18 +427,20 @@ async def scenario_registers(harness):
     if not (value(dut.pd) and value(dut.osc_off)):
         raise CaseFailed("pd and osc_off not set with enable cleared")
 
-    # icp = 2N on the bus at every N (R1)
+    # icp at every N in the band after reset (R1)
+    trim = harness.case.icp_trim
     for half in range(4, 9):
         await harness.write(DIV, half)
         if await harness.read(DIV) != half:
             raise CaseFailed(f"DIV does not read back {half}")
-        if value(dut.m) != half - 1 or value(dut.icp) != 4 * half:
+        expected = auto_icp(half, trim[0])
+        if value(dut.m) != half - 1 or value(dut.icp) != expected:
             raise CaseFailed(f"N = {2 * half}: m = {value(dut.m)}, icp = {value(dut.icp)}, expected "
-                             f"{half - 1} and {4 * half}")
+                             f"{half - 1} and {expected}")
         status = await harness.read(STATUS)
-        if (status >> 8) & 0x3F != 4 * half:
-            raise CaseFailed(f"STATUS icp field {(status >> 8) & 0x3F} at N = {2 * half}")
-    checks.append("icp = 2N for N = 8 to 16")
+        if (status >> 8) & 0x3F != expected:
+            raise CaseFailed(f"STATUS icp field {(status >> 8) & 0x3F} at N = {2 * half}, expected {expected}")
+    checks.append("icp at N = 8 to 16 in band 0")
 
     # illegal writes answer PSLVERR and change nothing
     for address, data in ((DIV, 3), (DIV, 9), (DIV, 0x18), (DIV, 0), (CTRL, 0x80), (CTRL, 0x1 << 31),
@@ -457,9 +459,12 @@ async def scenario_registers(harness):
     await harness.write(PUMP, 13)
     if value(dut.icp) != 13:
         raise CaseFailed(f"manual icp 13 reads {value(dut.icp)} on the bus")
+    for scale in (24, 31):
+        await harness.write(PUMP, (scale << 8) | 0x40)
+        expected = auto_icp(8, trim[0], scale)
+        if value(dut.icp) != expected:
+            raise CaseFailed(f"scale {scale} at N = 16 gives icp {value(dut.icp)}, expected {expected}")
     await harness.write(PUMP, (24 << 8) | 0x40)
-    if value(dut.icp) != 48:
-        raise CaseFailed(f"scale 24 at N = 16 gives icp {value(dut.icp)}, expected 48")
     if await harness.read(PUMP) != (24 << 8) | 0x40:
         raise CaseFailed("PUMP does not read back")
     checks.append("manual icp and scale")
@@ -474,11 +479,58 @@ async def scenario_registers(harness):
     if value(dut.band) != 6:
         raise CaseFailed(f"band override 6 gives band {value(dut.band)} after the bias wait")
     checks.append("CTRL fields and band override")
+
+    # the trim table at every N and band; scale 31 saturates the top bands at N = 16
+    for scale in (31, 24, 16):
+        await harness.write(PUMP, (scale << 8) | 0x40)
+        codes = await pump_codes(harness)
+        for n, row in codes.items():
+            for band, code in enumerate(row):
+                expected = auto_icp(n // 2, trim[band], scale)
+                if code != expected:
+                    raise CaseFailed(f"scale {scale}, N = {n}, band {band}: icp {code}, expected {expected}")
+    checks.append("icp trim table at every N and band")
     return {"lock_us": None, "relock_us": None, "detail": ", ".join(checks)}
 
 
+def auto_icp(half, trim, scale=16):
+    """The auto pump code for N = 2 x half: round(2N x trim / 32 x scale / 16), at most 63."""
+    return min(63, (half * trim * scale + 64) >> 7)
+
+
+async def pump_codes(harness):
+    """icp in use, from STATUS and the pins, at every even N and band under the band override; {N: [codes]}."""
+    dut = harness.dut
+    codes = {}
+    for band in range(cases.BANDS):
+        await harness.write(CTRL, 0x1 | 0x8 | (band << 4))
+        for n in cases.N_VALUES:
+            await harness.write(DIV, n // 2)
+            await harness.run(cycles=2)
+            status = await harness.read(STATUS)
+            code = (status >> 8) & 0x3F
+            if (status >> 4) & 0x7 != band or value(dut.band) != band:
+                raise CaseFailed(f"band override {band} shows band {(status >> 4) & 0x7} in STATUS and "
+                                 f"{value(dut.band)} on the pins")
+            if value(dut.icp) != code:
+                raise CaseFailed(f"N = {n}, band {band}: icp {value(dut.icp)} on the pins, {code} in STATUS")
+            codes.setdefault(n, [None] * cases.BANDS)[band] = code
+    return codes
+
+
+async def scenario_pump_codes(harness):
+    await harness.reset()
+    # past the bias wait, so that a change of the band override takes effect at once
+    if await harness.run(until=lambda r: r["state"] not in (0, 1), limit_us=1.0) is None:
+        raise CaseFailed("the sequencer did not leave the bias wait")
+    codes = await pump_codes(harness)
+    table = {str(n): row for n, row in codes.items()}
+    return {"lock_us": None, "relock_us": None, "icp_table": table,
+            "detail": "icp in use at N " + ", ".join(f"{n}: {row}" for n, row in table.items())}
+
+
 SCENARIOS = {"lock": scenario_lock, "relock": scenario_relock, "ref_stop": scenario_ref_stop,
-             "shutdown": scenario_shutdown, "registers": scenario_registers}
+             "shutdown": scenario_shutdown, "registers": scenario_registers, "pump_codes": scenario_pump_codes}
 
 
 def case_parameters(case, base):

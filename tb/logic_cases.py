@@ -6,14 +6,14 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-SCENARIOS = ("lock", "relock", "ref_stop", "shutdown", "registers")
+SCENARIOS = ("lock", "relock", "ref_stop", "shutdown", "registers", "pump_codes")
 OUTCOMES = ("lock", "cal_fail")
 CORNERS = ("tt", "ss", "ff")
 N_VALUES = tuple(range(8, 17, 2))
 BANDS = 8
 
 TOP_KEYS = {"name", "scenario", "corner", "n", "steps", "expect", "band_map", "run_us", "hold_us", "dwell_us",
-            "jitter", "seed", "override_band", "ref_stop_cycles", "about"}
+            "jitter", "seed", "override_band", "ref_stop_cycles", "icp_trim", "about"}
 EXPECT_KEYS = {"outcome", "band", "band_step", "never_locked_band", "max_lock_us", "max_relock_us"}
 BAND_MAP_KEYS = {"scale", "shift_ghz", "edge_band", "edge_side", "edge_short_pct", "top_short_pct"}
 
@@ -48,6 +48,7 @@ class Case:
     seed: int = 1
     override_band: int | None = None
     ref_stop_cycles: int = 40
+    icp_trim: list | None = None
     path: str = ""
 
     @property
@@ -112,6 +113,13 @@ def parse(data, origin="case"):
         case.override_band = _band(data["override_band"], f"{origin}: override_band")
     if "ref_stop_cycles" in data:
         case.ref_stop_cycles = _integer(data["ref_stop_cycles"], f"{origin}: ref_stop_cycles", range(8, 1001))
+    if "icp_trim" in data:
+        trim = data["icp_trim"]
+        if not isinstance(trim, list) or len(trim) != BANDS:
+            raise CaseError(f"{origin}: icp_trim must list {BANDS} trims, one a band")
+        case.icp_trim = [_integer(value, f"{origin}: icp_trim", range(64)) for value in trim]
+    if case.scenario == "registers" and case.icp_trim is None:
+        raise CaseError(f"{origin}: a registers case needs the expected icp_trim table")
     if "about" in data and not isinstance(data["about"], str):
         raise CaseError(f"{origin}: about must be text")
 

@@ -72,6 +72,24 @@ def test_garbled_case_fails(tmp_path, text):
         logic_cases.load(write(tmp_path, text))
 
 
+REGISTERS = 'name = "registers"\nscenario = "registers"\nicp_trim = [23, 27, 27, 30, 31, 33, 36, 38]\n'
+
+
+def test_registers_case_holds_its_trim_table(tmp_path):
+    assert logic_cases.load(write(tmp_path, REGISTERS)).icp_trim == [23, 27, 27, 30, 31, 33, 36, 38]
+
+
+@pytest.mark.parametrize("text", [
+    REGISTERS.replace("icp_trim = [23, 27, 27, 30, 31, 33, 36, 38]\n", ""),
+    REGISTERS.replace("23, 27, ", ""),
+    REGISTERS.replace("38]", "64]"),
+    REGISTERS.replace("38]", "38.0]"),
+])
+def test_registers_case_without_a_good_trim_table_fails(tmp_path, text):
+    with pytest.raises(logic_cases.CaseError):
+        logic_cases.load(write(tmp_path, text))
+
+
 def test_missing_or_unknown_file_fails(tmp_path):
     with pytest.raises(logic_cases.CaseError):
         logic_cases.load(tmp_path / "absent.toml")

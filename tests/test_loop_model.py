@@ -68,28 +68,70 @@ def test_worst_of_a_case_without_its_figure_fails():
         linear.worst([], "pm", min)
 
 
-# loop model
+# loop model, on a fixed typed-in set so that the known answers do not move with each model bench run
+def reference(corner):
+    """The first loop's figures: each band a straight line of Kvco through its Vdiff-0 frequency."""
+    table = {
+        "tt": (1.0, 1.0, 1.00, 5, 4.822, 0.50, 2.76, 37e-12, 62.5e-12),
+        "ss": (1.2, 1.2, 1.27, 6, 4.800 + 1.08 * 0.0693, 0.31, 1.08, 50e-12, 86e-12),
+        "ff": (0.8, 0.8, 0.83, 5, 4.800 - 4.07 * 0.0136, 0.50, 4.07, 28e-12, 47e-12),
+    }
+    res_factor, cap_factor, icp_r, preset_band, centre, step, kvco, reset, delay = table[corner]
+    volts = [-0.2, -0.1, 0.0, 0.1, 0.2]
+    frequencies = [[(centre + step * (band - preset_band) + kvco * v) * 1e9 for v in volts] for band in range(8)]
+    return loop_model.LoopParameters(
+        f_ref=300e6, icp_unit=0.5e-6 * icp_r / res_factor, r=17.5e3 * res_factor, c1=5.7e-12 * cap_factor,
+        c2=5.7e-12 * cap_factor / 21, band_vdiff=volts, band_freq=frequencies, div_delay=delay, pfd_reset=reset,
+        corner=corner)
+
+
 def tt_start(params=None):
-    params = params or loop_model.nominal("tt")
+    params = params or reference("tt")
     band = min(range(8), key=lambda b: abs(params.frequency(b, 0.0) - 4.8e9))
     vdiff = (4.8e9 - params.frequency(band, 0.0)) / params.kvco(band, 0.0)
     return params, band, vdiff
 
 
-def test_nominal_figures():
-    tt = loop_model.nominal("tt_0p70v_25c")
+def test_reference_figures():
+    tt = reference("tt")
     assert tt.frequency(5, 0.0) == pytest.approx(4.822e9)
     assert tt.kvco(5, 0.0) == pytest.approx(2.76e9)
-    assert tt.r == 17.5e3 and tt.c2 == pytest.approx(tt.c1 / 21)
-    ss = loop_model.nominal("ss")
+    ss = reference("ss")
     assert ss.icp_unit * ss.r == pytest.approx(1.27 * 0.5e-6 * 17.5e3)
     assert ss.frequency(6, -0.0693) == pytest.approx(4.8e9, rel=1e-6)
+
+
+# nominal(): these read the committed parameter files of model/parameters
+@pytest.mark.parametrize("corner", ["tt_0p70v_25c", "ss", "ff"])
+def test_nominal_loads_the_measured_set(corner):
+    key = corner.split("_")[0]
+    params = loop_model.nominal(corner)
+    data = json.loads((loop_model.PARAMETER_FOLDER / f"{key}.json").read_text())
+    assert params.corner == key
+    assert params == loop_model.LoopParameters.from_json(json.dumps(data["parameters"]))
+    assert "save_parameters.py" in data["generated"] and data["run"] and key in data["command"]
+    assert params.c2 == pytest.approx(params.c1 / 21)
+    # every corner reaches 2.4 and 4.8 GHz within the control range
+    assert params.frequency(0, -0.2) < 2.4e9 and params.frequency(7, 0.2) > 4.8e9
+
+
+def test_nominal_of_an_unknown_corner_fails():
     with pytest.raises(ValueError):
         loop_model.nominal("nokit")
 
 
+@pytest.mark.parametrize("text", [None, "{not json", json.dumps({"run": "x"}),
+                                  json.dumps({"run": "x", "parameters": json.loads(reference("ss").to_json())})])
+def test_nominal_from_a_missing_or_wrong_file_fails(tmp_path, monkeypatch, text):
+    if text is not None:
+        (tmp_path / "tt.json").write_text(text)
+    monkeypatch.setattr(loop_model, "PARAMETER_FOLDER", tmp_path)
+    with pytest.raises(ValueError):
+        loop_model.nominal("tt")
+
+
 def test_band_curve_extends_straight():
-    params = loop_model.nominal("tt")
+    params = reference("tt")
     slope = params.kvco(3, 0.19)
     assert params.frequency(3, 0.3) == pytest.approx(params.frequency(3, 0.2) + slope * 0.1)
 
@@ -131,7 +173,7 @@ def test_lock_detector_flags(start, early, late):
 
 
 def test_preset_pulls_vdiff_to_zero():
-    params = loop_model.nominal("ss")
+    params = reference("ss")
     loop = loop_model.Loop(params, 16, 6, vdiff=0.15)
     for _ in range(300):
         result = loop.cycle(n=16, band=6, icp=32, preset=True, hold=True)
@@ -182,7 +224,7 @@ def test_step_error_of_a_shifted_band_curve():
 
 
 def test_parameters_survive_json():
-    params = loop_model.nominal("ff")
+    params = reference("ff")
     again = loop_model.LoopParameters.from_json(params.to_json())
     assert again == params
     assert again.frequency(2, 0.05) == params.frequency(2, 0.05)
@@ -197,7 +239,7 @@ def test_parameters_survive_json():
     lambda data: data.update(kvco=3e9),
 ])
 def test_missing_or_garbled_parameters_fail(change):
-    data = json.loads(loop_model.nominal("tt").to_json())
+    data = json.loads(reference("tt").to_json())
     change(data)
     with pytest.raises(ValueError):
         loop_model.LoopParameters.from_json(json.dumps(data))
@@ -217,7 +259,7 @@ def test_bad_cycle_inputs_fail():
 @pytest.mark.parametrize("start, early, late", [(100e-12, False, True), (-100e-12, False, False),
                                                 (-130e-12, True, False), (80e-12, False, False)])
 def test_flags_with_a_window_for_each_side(start, early, late):
-    params, band, vdiff = tt_start(replace(loop_model.nominal("tt"), lockdet_late=90e-12, lockdet_early=120e-12))
+    params, band, vdiff = tt_start(replace(reference("tt"), lockdet_late=90e-12, lockdet_early=120e-12))
     loop = loop_model.Loop(params, 16, band, vdiff=vdiff, phase_error=start)
     first = loop.cycle(n=16, band=band, icp=0, preset=False, hold=False)
     second = loop.cycle(n=16, band=band, icp=0, preset=False, hold=False)

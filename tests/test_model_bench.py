@@ -150,3 +150,79 @@ def test_gmin_warning_that_completes_is_no_failure(tmp_path):
 def test_other_failures_still_fail(tmp_path, log, failure):
     with pytest.raises(blocks.SimulationFailed):
         blocks.simulate_past_gmin_warning(FakeCorner(tmp_path, log, failure), "pfd", "")
+
+
+# pump codes from the logic
+def straight_maps():
+    """Bands 0.6 GHz apart from 2.4 GHz, 3 GHz/V each, so N = 8 + 2b locks in band b at Vdiff 0."""
+    table = [[(2.4e9 + 0.6e9 * band) + 3e9 * v for v in VOLTS] for band in range(8)]
+    return {factor: table for factor in model_bench.SPREAD}, {factor: 0.5e-6 for factor in model_bench.SPREAD}
+
+
+def codes_of(rule):
+    return {(n, band): rule(n, band) for n in model_bench.N_VALUES for band in range(8)}
+
+
+def test_loop_cases_take_the_logic_codes():
+    maps, units = straight_maps()
+    plain = model_bench.loop_cases(maps, units, 60e-12, 5e9)
+    same = model_bench.loop_cases(maps, units, 60e-12, 5e9, codes_of(lambda n, band: 2 * n))
+    assert [case["fc"] for case in plain] == [case["fc"] for case in same]
+    case = next(case for case in same if case["n"] == 16 and case["res_factor"] == 1.0 and case["cap_factor"] == 1.0)
+    assert case["band"] == 4 and case["code"] == 32 and case["icp"] == pytest.approx(16e-6)
+    assert case["kvco"] == pytest.approx(3e9, rel=1e-6)
+
+    doubled = model_bench.loop_cases(maps, units, 60e-12, 5e9, codes_of(lambda n, band: 4 * n))
+    for low, high in zip(same, doubled):
+        assert high["fc"] > 1.5 * low["fc"]
+
+    # one wrong trim entry moves the cases of that band alone
+    wrong = model_bench.loop_cases(maps, units, 60e-12, 5e9,
+                                   codes_of(lambda n, band: 2 * n + (6 if band == 2 else 0)))
+    for good, bad in zip(same, wrong):
+        assert (bad["fc"] > 1.1 * good["fc"]) == (good["band"] == 2)
+
+
+def table_result(**changes):
+    table = {str(n): [n + band for band in range(8)] for n in model_bench.N_VALUES}
+    result = {"passed": True, "lock_us": None, "relock_us": None, "detail": "", "icp_table": table}
+    result.update(changes)
+    return {"pump_codes": result}
+
+
+def test_code_table_known_answer():
+    codes = model_bench.code_table(table_result())
+    assert len(codes) == 40
+    assert codes[(8, 0)] == 8 and codes[(16, 7)] == 23 and codes[(10, 3)] == 13
+
+
+@pytest.mark.parametrize("results", [
+    {},
+    table_result(passed=False),
+    table_result(icp_table=None),
+    table_result(icp_table={str(n): [n] * 8 for n in (8, 10, 12, 14)}),
+    table_result(icp_table={str(n): [n] * 7 for n in model_bench.N_VALUES}),
+    table_result(icp_table={str(n): [64] * 8 for n in model_bench.N_VALUES}),
+    table_result(icp_table={str(n): [True] * 8 for n in model_bench.N_VALUES}),
+    table_result(icp_table={str(n): ["16"] * 8 for n in model_bench.N_VALUES}),
+])
+def test_missing_or_garbled_code_table_fails(results):
+    with pytest.raises(blocks.SimulationFailed):
+        model_bench.code_table(results)
+
+
+def test_codes_read_from_the_rtl_follow_the_trim_table(tmp_path):
+    # the registers case holds the table that the register map gives; this runs the RTL in Icarus
+    import logic_cases
+    trim = logic_cases.load(ROOT / "tests" / "cases" / "logic" / "registers.toml").icp_trim
+
+    class Corner:
+        folder, cpu = tmp_path, 0.0
+
+    corner = Corner()
+    codes = model_bench.pump_codes(corner)
+    for (n, band), code in codes.items():
+        # 2N x trim / 32, halves rounded up
+        assert code == min(63, (2 * n * trim[band] + 16) // 32)
+    assert codes[(16, 0)] == trim[0] and codes[(16, 7)] == trim[7]
+    assert corner.cpu > 0

@@ -1,4 +1,4 @@
-# Relock from N = 14 to 12 with the kept band 4 moved so that its bottom is 1.3 % above 3.6 GHz, with count jitter
+# Relock from N = 14 to 12 with the kept band 3 moved so that its bottom is 1.3 % above 3.6 GHz, with count jitter
 name = "band_bottom_short_1p3_tt"
 scenario = "relock"
 corner = "tt"
@@ -6,11 +6,11 @@ n = 14
 steps = [12]
 jitter = 0.05
 [band_map]
-edge_band = 4
+edge_band = 3
 edge_side = "bottom"
 edge_short_pct = 1.3
 [expect]
 outcome = "lock"
-band = 3
+band = 2
 band_step = true
-never_locked_band = 4
+never_locked_band = 3

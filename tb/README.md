@@ -21,7 +21,7 @@ or a DIV value outside 4 to 8, answers PSLVERR and changes nothing.
 | 0x04 | DIV | 3:0 | N/2, 4 to 8 (m = N/2 − 1 on the divider) | RW | 8 |
 | | | 31:4 | reserved | | 0 |
 | 0x08 | PUMP | 5:0 | icp used when auto is clear | RW | 32 |
-| | | 6 | auto: icp = round(2N × scale / 16) | RW | 1 |
+| | | 6 | auto: icp = round(2N × trim(band) / 32 × scale / 16), at most 63 | RW | 1 |
 | | | 7 | reserved | | 0 |
 | | | 12:8 | scale, in sixteenths | RW | 16 |
 | | | 31:13 | reserved | | 0 |
@@ -30,11 +30,25 @@ or a DIV value outside 4 to 8, answers PSLVERR and changes nothing.
 | | | 2 | cal_fail, sticky | W1C | 0 |
 | | | 3 | ref_lost, sticky | W1C | 0 |
 | | | 6:4 | band in use | RO | 0 |
-| | | 13:8 | icp in use | RO | 32 |
+| | | 13:8 | icp in use | RO | 23 |
 | | | 19:16 | state | RO | 0 |
 
-A write to STATUS may set only bits 3:1; a one clears that sticky bit. The scale field is
-the hook for a start-up loop-gain trim. With the reset scale of 16, icp is exactly 2N.
+A write to STATUS may set only bits 3:1; a one clears that sticky bit.
+
+In auto mode the pump code follows N and the band on the pins. The trim of each band, in
+32nds, is fixed in the RTL, because the oscillator's fine gain falls from band 0 to band 7
+and the trims keep Icp·Kvco nearly flat over the bands. Halves are rounded up, and the
+scale field is the hook for a start-up loop-gain trim on top (16 is unity).
+
+| band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| trim (32nds) | 23 | 27 | 27 | 30 | 31 | 33 | 36 | 38 |
+| icp at N = 8, scale 16 | 12 | 14 | 14 | 15 | 16 | 17 | 18 | 19 |
+| icp at N = 16, scale 16 | 23 | 27 | 27 | 30 | 31 | 33 | 36 | 38 |
+
+For example, N = 12 in band 3 gives round(24 × 30 / 32) = 23. The `registers` case holds
+the same table (`icp_trim`) and checks the code on the pins and in STATUS at every N and
+band, at scale 16, 24 and 31 (which saturates the top bands at N = 16).
 
 | state | name | preset | hold | div_rst | pd | osc_off |
 |---|---|---|---|---|---|---|
@@ -103,7 +117,7 @@ cannot run.
 
 | key | meaning |
 |---|---|
-| name, scenario | a word, and one of lock, relock, ref_stop, shutdown, registers |
+| name, scenario | a word, and one of lock, relock, ref_stop, shutdown, registers, pump_codes |
 | corner | tt, ss or ff, the nominal loop parameters and band map |
 | n, steps | N at reset, and the DIV writes of a relock, each after the previous lock |
 | expect.outcome | lock or cal_fail, for the last phase |
@@ -114,6 +128,11 @@ cannot run.
 | band_map.edge_band, edge_side, edge_short_pct | one band shifted so that its top or bottom misses the final target by this share |
 | jitter | chance per cycle that one divided edge is carried across the count's sampling edge |
 | run_us, hold_us, dwell_us, ref_stop_cycles, override_band, seed | limits and options |
+| icp_trim | the expected trim table, which a registers case must give |
+
+A pump_codes case reads the icp in use from STATUS under the band override at every even N
+and band, and returns it as `icp_table` ({N: [code of band 0 to 7]}) in results.json. The
+model bench takes its linear analysis from that table.
 
 With the reference stopped the model is run with hold set, so the pump's drift before hold
 rises is not modelled. The bench checks the logic's answer (hold within 8 divided edges,
@@ -121,20 +140,21 @@ the divider reset on return, relock and ref_lost).
 
 ## Results
 
-The logic bench at tt_0p70v_25c (logic, model band maps from `loop_model.nominal`):
+The logic bench at tt_0p70v_25c (logic, model band maps from `loop_model.nominal`, which
+loads the model bench's measured parameters of each corner): 23 cases, no failures.
 
 | case | covers | result |
 |---|---|---|
-| lock_n8/n12/n16 at tt, ss, ff | lock from reset | pass, 1.06 to 1.30 us, except lock_n8_ss |
-| lock_n8_ss | lock from reset at 2.4 GHz, slow map | fail: band 0 reaches only 2.80 GHz at −0.2 V, so cal_fail |
+| lock_n8/n12/n16 at tt, ss, ff | lock from reset | pass, 1.06 to 1.27 us |
+| lock_n8_ss | lock from reset at 2.4 GHz, slow map | pass, band 0, 1.17 us |
 | lock_n8_ff | R10, band 0 without a count | pass, band 0, no step |
-| relock_n14_n16_ss | R5, first band fails | pass, bands 4, 5, 6, relock 1.64 us |
+| relock_n14_n16_ss | R5, first band fails | pass, bands 4, 5, relock 1.02 us |
 | div_n8_n16_n8_tt | C5 | pass, full search each way |
 | no_band_fits_tt | cal_fail, 1 % short, count jitter | pass, cal_fail after 2.69 us |
-| top_band_ff, count_above_128_ff | R11 | pass, band 7; band 0 after a first count of about 141 |
+| top_band_ff, count_above_128_ff | R11 | pass, band 7; band 0 after a first count of about 166 |
 | band_top_short_0p4_tt, band_top_short_1p3_tt, band_bottom_short_1p3_tt | R4 with count jitter | pass, band step, never locked in the short band |
 | lock_past_wrap_tt | C4, 3 us held | pass |
 | ref_stop_tt | D3 | pass, hold after 8 divided edges, relock 0.25 us |
 | shutdown_bypass_tt | C6 | pass, osc_off 4 cycles before pd |
-| registers, override_band5_tt | register map, R1, PSLVERR, override | pass |
+| registers, override_band5_tt | register map, R1, trim table, PSLVERR, override | pass |
 | reset test | unknown outputs after reset | pass, 0 bits (14 unknown before reset) |
