@@ -4,9 +4,9 @@ SHELL := /bin/bash
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CORNER ?= tt_0p70v_25c
-JOBS ?= 8
+JOBS ?= $(shell nproc)
 
-.PHONY: setup tables lock test signoff pending clean
+.PHONY: setup tables lock plots test signoff pending clean
 
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
@@ -23,6 +23,14 @@ tables: $(PYTHON)
 lock: $(PYTHON)
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
 	cp build/signoff/pll.sim.loop/spec/loop/$(CORNER)/lock.png doc/plots/lock_$(CORNER).png
+
+# tuning curves at the three corners, and the Bode plot at tt
+CORNERS := tt_0p70v_25c ss_0p665v_125c ff_0p735v_m40c
+plots: $(PYTHON)
+	for corner in $(CORNERS); do signoff sim signoff/pll.toml vco --corner $$corner --out build/signoff/pll.sim.vco_$$corner; done
+	$(PYTHON) model/vco_bench.py --plot $(foreach corner,$(CORNERS),build/signoff/pll.sim.vco_$(corner))
+	signoff sim signoff/pll.toml model --corner tt_0p70v_25c
+	cp build/signoff/pll.sim.model/spec/model/tt_0p70v_25c/bode.png doc/plots/bode_tt.png
 
 # unit tests, then the whole sign-off; only SIGNOFF PASS or OPEN lets this pass
 test: $(PYTHON)

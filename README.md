@@ -6,81 +6,189 @@ level in ngspice on the kit's predictive FinFET models, before layout. Its pump 
 self-biased differential Type II pump of "A New Charge Pump PLL with Reduced Jitter"
 (section 2): with UP and DN both low every pump branch is off, so the control nodes FST
 and SLW have no leakage path while the loop is locked. Around it sit a tristate PFD with
-a reset delay, a differential passive filter, a six-stage differential ring with eight
-bands, two CML-to-CMOS converters, a TSPC divide-by-2 and a programmable counter, and a
-glitch-free output buffer. The logic that starts and watches the loop and the loop model
-for integration are still to come (see Open items).
+a reset delay and a hold input, a differential passive filter, a six-stage differential
+ring with eight bands, two CML-to-CMOS converters, a TSPC divide-by-2 and a programmable
+counter, and a glitch-free output buffer. The controller `pll_ctrl` (SystemVerilog, on
+the reference clock) starts the loop, searches the band, sets the pump current, declares
+lock and watches for loss of lock and of the reference. A per-reference-cycle loop model
+in Python stands in for the analog part wherever the logic or the integration team need
+long runs.
 
 ```
  ref_in ──┬──────────────► pfd ──UP,DN──► cp ──FST,SLW──► lpf ──FST,SLW──► vco ──► c2c ──► outbuf ──► clk_out
-          │                 ▲  └─► lockdet  ▲ icp[5:0]                      ▲ band[2:0]  │          ▲ bypass, out_en, osc_off
-          │                 │        ▲                                      │            ▼
-          │                 └────────┴─────── divm ◄── div2 ◄── c2c ◄───────┼────────────┘
-          │                        div_out   ▲ m[2:0]                       │
-          └──► (logic, not built yet): registers, sequencer, band search, lock detect
+          │                 ▲ ▲ └─► lockdet ▲ icp[5:0]                      ▲ band[2:0]  │          ▲ bypass, out_en, osc_off
+          │            hold │ │       ▲                                     │            ▼
+          │                 │ └───────┴────── divm ◄── div2 ◄── c2c ◄───────┼────────────┘
+          │                 │      div_out   ▲ m[2:0]                       │
+          └──► pll_ctrl ────┴── registers, sequencer, band search, icp, lock and reference-loss detection
                bias supplies the pump and the oscillator
 ```
 
 ## Results
 
-Every figure below is from the schematic (transistors, no layout), with 0.15 fF of wire
-load on every net and junction areas on every device. The loop figures come from the
-loop bench of a whole `.ci/run` in a clean clone of commit 47e4a03 (`signoff run -j 8
-signoff/pll.toml`, verdict SIGNOFF OPEN, 62 minutes for the sign-off). The block figures
-come from the block benches named beside them, run at the corner given.
+Every analog figure below is from the schematic (transistors, no layout), with 0.15 fF of
+wire load on every local net and junction areas on every device. Model figures come from
+the loop model with its parameters measured on the schematic at that corner, and logic
+figures from the RTL in Icarus. Each figure can be repeated with the command beside it,
+`signoff sim signoff/pll.toml BENCH --corner C` (tt_0p70v_25c, ss_0p665v_125c or
+ff_0p735v_m40c).
 
-| loop figure, whole transistor PLL at N = 16 | tt | ss | ff | limit |
+### Whole loop on transistors (bench `loop`, N = 16)
+
+| figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| lock time from a 1 ns phase error (ns) | 423.3 | 723.3 | 290.0 | at most 2000 |
-| reference spur, last 300 ns (dBc) | -64.94 | -66.72 | -60.99 | at most -32, judged at ss |
-| supply power, last 300 ns (mW) | 1.912 | 1.751 | 2.278 | at most 12.5, judged at tt |
-| settled phase offset, divided minus reference (ps) | -6.78 | -11.50 | -3.51 | not a row (the pump bench judges it) |
-| common mode of FST and SLW, min to max (V) | 0.306 to 0.364 | 0.280 to 0.321 | 0.330 to 0.406 | not a row |
-| preset band, Vdiff and Kvco found by the bench | band 5, -6.6 mV, 2.76 GHz/V | band 6, -69.3 mV, 1.08 GHz/V | band 5, +13.6 mV, 4.07 GHz/V | |
-| CPU time of the loop bench (min) | 61 | 59 | 62 | the specification aims at 30 |
+| lock time from a 1 ns phase error (ns) | 253.3 | 360.0 | 176.7 | at most 2000 |
+| output frequency error over the last 300 ns (ppm) | 0.07 | 0.02 | -0.81 | lock needs at most 100 |
+| reference spur, last 300 ns (dBc) | -96.89 | -86.21 | -91.83 | at most -32, judged at ss |
+| supply power, last 300 ns (mW) | 1.846 | 1.668 | 2.237 | at most 12.5, judged at tt |
+| largest gap to the loop model, share of the step (%) | 5.06 | 2.17 | 5.14 | at most 20 |
+| common mode of FST and SLW, min to max (V) | 0.342 to 0.349 | 0.326 to 0.335 | 0.357 to 0.366 | not a row |
+| CPU of the loop bench (min) | 39 | 53 | 36 | the specification aims at 30 |
 
-| block figure | value | bench, corner |
-|---|---|---|
-| pump current at icp = 32, UP and DN | 16.39 uA | `cp_current`, tt |
-| Vdiff drift with UP = DN = 0 | -0.0015 uV/ns | `cp_idle`, tt |
-| common mode under 50 UP-only pulses of 500 ps | 0.335 to 0.350 V | `cp_cm`, tt |
-| common-mode correction | 0.59 mS (plan: 3 mS) | `cp_gcm`, tt |
-| PFD reset overlap | 36.0 to 37.9 ps | `pfd_reset`, tt |
-| lock detector sample delay | 151 ps | `lockdet_delay`, tt |
-| oscillator, band 5 at Vdiff = 0 | 4.822 GHz, 1.67 mW with its bias | `vco_tune`, tt |
-| c2c duty cycle at 4.82 GHz | 49.6 % | `c2c_duty`, tt |
-| divider, m = 3, 5 and 7 at 4.8 GHz in | period exactly 2 (m + 1) clocks, delay 62.1 to 62.9 ps | `divider_ratio`, tt |
-| div2 toggling | divides at 1.1 and 12 GHz, not at 13 GHz | `div2_range`, ss |
-| narrowest output pulse over 16 switching phases | 102.6 ps | `outbuf_switch`, tt |
+These come from `signoff sim signoff/pll.toml loop --corner C` runs made while the cells
+reached their present state (tt and ff on the cells of 06:27 UTC, ss on those of 05:14,
+before the last oscillator and pump edits), with the run ending 90 reference cycles plus
+300 ns after the lock edge.
 
-The loop run starts from the band and Vdiff that its own oscillator measurement gives
-for 4.8 GHz, with the divided edge 1 ns ahead of the reference edge, and runs 1.5 us.
-Lock is the first reference edge after which the divided edge stays within 10 ps of its
-settled offset to the end of the run, at least 90 reference cycles later. The lock time
-counts from the first reference edge. Spur and power are taken over the last 300 ns.
+The run starts from the band and Vdiff that the bench's own oscillator measurement gives
+for 4.8 GHz, with the divided edge 1 ns ahead of the reference edge. The run ends 110
+reference cycles after the lock edge, and spur and power are taken over the last 300 ns,
+which lie inside the hold. Lock is the first reference edge after which the divided edge
+stays within 10 ps of its settled offset for at least 90 reference cycles, with exactly
+one divided edge at every reference edge and the output within 100 ppm of 4.8 GHz. The
+lock time counts from the first reference edge. The loop model is started from the same
+state, and the agreement figure is the largest gap between the two phase-error
+trajectories as a share of the 1 ns step.
 
 ![Lock transient at tt](doc/plots/lock_tt_0p70v_25c.png)
 
+### Loop model (bench `model`)
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| least fc over N, band of lock, R and C at 0.8 to 1.2 (MHz) | 7.463 | 6.912 | 6.591 | at least 6 |
+| greatest fc (MHz) | 11.180 | 8.679 | 10.264 | at most 24 |
+| least phase margin, sampling delay included (deg) | 57.67 | 58.94 | 58.98 | at least 55 |
+| worst lock from reset, band search included (us) | 1.237 | 1.267 | 1.147 | at most 3 |
+| worst relock after an N step of 2 (us) | 0.967 | 1.120 | 0.850 | at most 2 |
+| analog area estimate (um²) | 640 | 640 | 640 | reported |
+| CPU of the bench (s) | 348 | 321 | 411 | |
+
+These come from `signoff sim signoff/pll.toml model --corner C` on the cells and RTL of
+commit c7cc00d, the runs that also wrote `model/parameters/` (generated by
+`model/save_parameters.py`). The least margin lies at N = 12, band 3, R and C at 1.2 (tt),
+N = 14, band 3, R and C at 0.8 (ss) and N = 8, band 0, R at 0.8 and C at 1.2 (ff). The
+area counts device footprints at a 27 nm fin pitch and a 54 nm gate pitch, and the
+filter's 6.12 pF at an assumed 10 fF/um².
+
+The linear analysis covers every even N from 8 to 16, the band that lock uses at that N,
+and R and C each at 0.8, 1.0 and 1.2 of nominal with the pump current and the fine gain
+following R as the circuits do. The pump code is the one that `pll_ctrl` puts on icp for
+that N and band, read from the RTL. Lock from reset and relock run the RTL in Icarus
+around the model at the corner's own parameters.
+
+![Open-loop gain at tt](doc/plots/bode_tt.png)
+
+### Logic (bench `logic`, no analog corner)
+
+| figure | value | limit |
+|---|---|---|
+| failed cases | 0 | at most 0 |
+| cases run | 23 | at least 6 |
+| unknown output bits after reset in Icarus | 0 | at most 0 |
+| CPU of the bench (s) | 40 | |
+
+From `signoff sim signoff/pll.toml logic --corner tt_0p70v_25c` on commit c7cc00d. The
+cases (lock from reset at three N and three band maps, relock through a band overlap, DIV
+steps, no band fits, band 0 and the top band, band edges just short of the target, lock
+past the counter's wrap, reference stop and return, shutdown with bypass, the register
+map) are the files in `tests/cases/logic/`, and `tb/README.md` gives the register map,
+the per-band pump trims and the start-up timing.
+
+### Oscillator (bench `vco`)
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| lowest frequency, band 0 at Vdiff -0.2 V (GHz) | 1.765 | 1.642 | 1.769 | at most 2.4 |
+| highest frequency, band 7 at Vdiff +0.2 V (GHz) | 6.665 | 5.700 | 7.019 | at least 4.8 |
+| least overlap of adjacent bands (%) | 64.3 | 62.4 | 69.1 | at least 10 |
+| band for 4.8 GHz, its Vdiff | 4, +18 mV | 6, -34 mV | 4, -44 mV | |
+| Kvco in that band (GHz/V) | 3.45 | 2.66 | 4.19 | |
+| replica amplifier headroom, band 7 (V) | 0.152 | 0.158 | 0.159 | plan: at least 0.1 |
+| CPU of the bench (s) | 201 | 163 | 239 | |
+
+Each figure is the worse of the two common modes vdd/2 - 25 mV and vdd/2 + 25 mV, the
+window that the pump holds. The vco is loaded by both converters and div2, as on the chip.
+
+![Tuning curves](doc/plots/vco_tuning.png)
+
+### Pump and PFD (bench `pump` and the block benches)
+
+| figure | tt | ss | ff | bench |
+|---|---|---|---|---|
+| static phase error, worst of 30 mismatch seeds, untrimmed (ps) | 7.10 | 6.39 | 8.81 | `pump` (limit 40) |
+| Vdiff drift with UP = DN = 0 (uV/ns) | -0.0015 | -0.034 | -0.0010 | `pump` |
+| CPU of the pump bench (s) | 277 | 264 | 318 | `pump` |
+| common mode after a 5.2 us lock, from vdd/2 (mV) | -3.4 | +1.3 | -3.0 | `cp_lock_cm` |
+| common-mode correction (mS) | 0.68 | 0.42 | 0.95 | `cp_gcm` (plan: 3) |
+| PFD reset overlap (ps) | 36.75 | 49.9 | 27.75 | `pfd_reset` (plan: 30 to 50) |
+| Vdiff under preset and hold, both clocks running | within 0.12 uV of 0 | within 0.12 uV | within 0.12 uV | `cp_preset_hold` |
+| Vdiff drift in hold after the reference stops (uV/ns) | 0.019 | 0.47 | 0.0003 | `cp_refloss` |
+| common-mode drift in hold after the reference stops (uV/ns) | 0.14 | 19.1 | -0.08 | `cp_refloss` |
+
+The static phase error is the reference-to-divided offset at which the net differential
+pump charge per cycle is zero, with every FinFET given a threshold shift of 15 mV over the
+square root of its fins from a seeded generator. In hold, the common-mode drift at ss
+125 C sets the holdover: about 1.2 us from lock to vdd/2 + 25 mV.
+
+### Other blocks
+
+| block figure | value | bench, corner |
+|---|---|---|
+| pump current at icp = 32, UP and DN | 16.27 uA | `cp_current`, tt |
+| bias output to the pump | 5.14, 4.17, 5.87 uA | `bias_tc`, tt, ss, ff |
+| oscillator, band 4 at Vdiff = 0 | 4.750 GHz, 1.53 mW with its bias | `vco_tune`, tt |
+| lock detector sample delay | 151.1 ps | `lockdet_delay`, tt |
+| c2c duty cycle at 4.79 GHz | 50.8 % | `c2c_duty`, tt |
+| divider at m = 3 to 7 | period exactly 2 (m + 1) clocks, delay 62.4 to 63.3 ps (tt), 84.8 to 85.9 (ss), 47.4 to 48.3 (ff) | `divider_ratio`, tt, ss, ff |
+| div2 toggling | divides at 1.1, 4.8 and 10 GHz | `div2_range --at fclk=1.1e9,4.8e9,10e9`, tt, ss, ff |
+| narrowest output pulse over 16 switching phases | 102.58 ps | `outbuf_switch --at phase=0,...,15`, tt |
+| output edges into 10 fF and a kit BUFx4 | rise 9.86 ps, fall 9.73 ps | `outbuf_drive`, tt |
+
+These block figures come from `signoff sim` runs of the benches on the cells as they stand
+in commit c7cc00d, and the pump, vco and model figures above likewise.
+
 ## Using it
 
-The project needs `ngspice` (45, with OSDI), the ASAP7 kit under `$PDK_ROOT`, Python 3.11
-and GNU make, and the sign-off command `signoff`. `signoff` judges every figure against
-the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list,
-`signoff/pending`.
+The project needs `ngspice` (45, with OSDI), the ASAP7 kit under `$PDK_ROOT`, Python 3.11,
+Icarus Verilog and GNU make, and the sign-off command `signoff`. `signoff` judges every
+figure against the specification's limits. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on
+the pending list, `signoff/pending`.
 
 ```
-make lock    # the whole loop at tt: lock time, spur, power, and doc/plots/lock_tt_0p70v_25c.png
 make test    # what CI runs: unit tests, then signoff run on signoff/pll.toml
+make lock    # the whole loop at one corner (CORNER=...), and doc/plots/lock_CORNER.png
+make plots   # the vco bench at three corners with doc/plots/vco_tuning.png, and the Bode plot at tt
+make tables  # the kit's FinFET sweeps into sizing/tables (generated, committed with sizing/sweep.py)
 ```
 
-`make lock` takes about an hour of CPU (see the table). `make test` takes about as
-long on eight cores, because the three corners run side by side. Both targets first make
-a virtual environment in `build/venv` with the pinned packages of `requirements.txt`
-(numpy, matplotlib, pytest). Every package that the project uses is served by PyPI or is
-on the machine, so nothing stands in for one. `make tables` sweeps the kit's FinFETs
-again into `sizing/tables` (generated files, committed with their generator
-`sizing/sweep.py`).
+The targets first make a virtual environment in `build/venv` with the pinned packages of
+`requirements.txt` (numpy, matplotlib, pytest, cocotb). Every package that the project
+uses is served by PyPI or is on the machine, so nothing stands in for one.
+
+| bench | CPU a corner (min) | corners |
+|---|---|---|
+| loop | 36 to 53 | tt, ss, ff |
+| model | 5.4 to 6.9 | tt, ss, ff |
+| pump | 4.4 to 5.3 | tt, ss, ff |
+| vco | 2.7 to 4.0 | tt, ss, ff |
+| logic | 0.7 | tt |
+
+The whole `signoff run` runs the benches above that hold a row, about 170 to 210 CPU
+minutes in all from these design runs, against a budget of 200. The loop bench takes most
+of it, because each FinFET instance costs about 6 us a Newton iteration and the whole loop
+has 487 of them.
 
 ## Layout of the repository
 
@@ -89,12 +197,13 @@ again into `sizing/tables` (generated files, committed with their generator
 | cells/ | one subcircuit a block: the leaves bias, pfd, lockdet, cp, lpf, vco_bias, vco_cell, c2c, outbuf, div2, divm, and the parents vco, divider, pll_top |
 | sizing/ | the kit sweeps, their tables, and one sizing script a block |
 | benches/ | plain ngspice decks of each block, and the behavioural stand-ins used while closing the loop |
-| model/ | the loop testbench (`pll.py`) and its measurements (`measure.py`) |
+| model/ | the loop and model benches (`pll.py`), the loop model, its linear analysis and block measurements, the vco and pump benches, and the measurements |
+| rtl/, tb/ | `pll_ctrl` and its cocotb testbench and Icarus reset test; `tb/README.md` has the register map and the start-up timing |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review table, design notes and plots |
-| tests/ | unit tests of the measurements and of the netlists against their sizing scripts |
+| tests/ | unit tests of the measurements, the model and the netlists, and their inputs in cases/ |
 
-## Top-level ports
+## Top-level ports of the analog macro
 
 | port | direction | function |
 |---|---|---|
@@ -104,7 +213,8 @@ again into `sizing/tables` (generated files, committed with their generator
 | early, late | out | lock detector flags: the divided edge leads or lags by more than the window |
 | pd | in | power-down of the bias, 1 = off |
 | preset | in | ties FST and SLW to vdd/2 |
-| icp0 to icp5 | in | pump current, icp × 0.5 uA (icp = 2N by default) |
+| hold | in | keeps the PFD clear, so the pump idles and the control holds |
+| icp0 to icp5 | in | pump current, icp × 0.5 uA |
 | band0 to band2 | in | oscillator band |
 | m0 to m2 | in | divider setting, N = 2 (m + 1) |
 | div_rst | in | holds the divider in reset |
@@ -112,8 +222,8 @@ again into `sizing/tables` (generated files, committed with their generator
 
 ## Open items
 
-What is not met or not built yet stands in `signoff/pending`, which CI prints: the logic
-and its benches, the loop model, the vco, pump, noise, duty and flow benches, the
-wire-load study, the integration package, the four faults and the crossings run, and the
-rows that wait for them. The design review table is in `doc/design_review.rst` and the
-design notes, one a failure with its cause and fix, are in `doc/design-notes/`.
+What is not met or not built yet stands in `signoff/pending`, which CI prints. The noise,
+duty and flow benches, the wire-load study, the crossings run, power-down, the
+integration package and the four faults are still to come. The design review table is in
+`doc/design_review.rst`, and the design notes, one a failure with its cause and fix and
+each attempt at a missed figure, are in `doc/design-notes/`.
