@@ -37,18 +37,19 @@ ff_0p735v_m40c).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| lock time from a 1 ns phase error (ns) | 253.3 | 360.0 | 176.7 | at most 2000 |
-| output frequency error over the last 300 ns (ppm) | 0.07 | 0.02 | -0.81 | lock needs at most 100 |
-| reference spur, last 300 ns (dBc) | -96.89 | -86.21 | -91.83 | at most -32, judged at ss |
-| supply power, last 300 ns (mW) | 1.846 | 1.668 | 2.237 | at most 12.5, judged at tt |
-| largest gap to the loop model, share of the step (%) | 5.06 | 2.17 | 5.14 | at most 20 |
+| lock time from a 1 ns phase error (ns) | 253.3 | 333.3 | 176.7 | at most 2000 |
+| output frequency error over the last 300 ns (ppm) | 1.69 | 9.11 | -2.44 | lock needs at most 100 |
+| reference spur, last 300 ns (dBc) | -93.82 | -94.25 | -81.82 | at most -32, judged at ss |
+| supply power, last 300 ns (mW) | 1.846 | 1.576 | 2.237 | at most 12.5, judged at tt |
+| largest gap to the loop model, share of the step (%) | 5.06 | 2.18 | 5.14 | at most 20 |
 | common mode of FST and SLW, min to max (V) | 0.342 to 0.349 | 0.326 to 0.335 | 0.357 to 0.366 | not a row |
-| CPU of the loop bench (min) | 39 | 53 | 36 | the specification aims at 30 |
+| preset band, Vdiff and Kvco found by the bench | 4, +18.2 mV, 3.41 GHz/V | 6, -32.9 mV, 2.66 GHz/V | 4, -42.5 mV, 4.10 GHz/V | |
+| length of the run from the first reference edge (ns) | 650 | 720 | 546 | |
+| CPU of the loop bench (s) | 1,740 | 1,826 | 1,566 | the specification aims at 1,800 |
 
-These come from `signoff sim signoff/pll.toml loop --corner C` runs made while the cells
-reached their present state (tt and ff on the cells of 06:27 UTC, ss on those of 05:14,
-before the last oscillator and pump edits), with the run ending 90 reference cycles plus
-300 ns after the lock edge.
+These come from the loop bench in the sign-off run of a whole `.ci/run` in a clean clone
+of commit ac89ead (`signoff run -j 8 signoff/pll.toml`, verdict SIGNOFF OPEN, 17 of 21
+rows passed, every failure on the pending list).
 
 The run starts from the band and Vdiff that the bench's own oscillator measurement gives
 for 4.8 GHz, with the divided edge 1 ns ahead of the reference edge. The run ends 110
@@ -177,18 +178,19 @@ The targets first make a virtual environment in `build/venv` with the pinned pac
 `requirements.txt` (numpy, matplotlib, pytest, cocotb). Every package that the project
 uses is served by PyPI or is on the machine, so nothing stands in for one.
 
-| bench | CPU a corner (min) | corners |
-|---|---|---|
-| loop | 36 to 53 | tt, ss, ff |
-| model | 5.4 to 6.9 | tt, ss, ff |
-| pump | 4.4 to 5.3 | tt, ss, ff |
-| vco | 2.7 to 4.0 | tt, ss, ff |
-| logic | 0.7 | tt |
+| bench | tt | ss | ff |
+|---|---|---|---|
+| loop | 1,740 | 1,826 | 1,566 |
+| model | 293 | 291 | 311 |
+| pump | 251 | 233 | 254 |
+| vco | 190 | 164 | 242 |
+| logic | 34 | | |
 
-The whole `signoff run` runs the benches above that hold a row, about 170 to 210 CPU
-minutes in all from these design runs, against a budget of 200. The loop bench takes most
-of it, because each FinFET instance costs about 6 us a Newton iteration and the whole loop
-has 487 of them.
+CPU seconds of each bench that holds a row, from the sign-off run of commit ac89ead: about
+123 CPU minutes in all, against a budget of 200. That `.ci/run` took 32 minutes on eight
+cores, of which 31 were the sign-off. The loop bench takes most of the CPU, because each
+FinFET instance costs about 6 us a Newton iteration and the whole loop has 487 of them.
+On two cores the sign-off would take about an hour.
 
 ## Layout of the repository
 

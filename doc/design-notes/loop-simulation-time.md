@@ -67,6 +67,7 @@ analysis with KLU and 42.8 s with the sparse solver in a first pair of runs, but
 | the same | ss | `signoff sim signoff/pll.toml loop --corner ss_0p665v_125c` | 3,203 s (980 ns run, lock 360.0 ns) |
 | the same, cells of 06:27 UTC (497 instances with the kit buffer) | tt | `signoff sim signoff/pll.toml loop --corner tt_0p70v_25c` | 2,351 s (880 ns run, lock 253.3 ns) |
 | the same, cells of 06:27 UTC (497 instances with the kit buffer) | ff | `signoff sim signoff/pll.toml loop --corner ff_0p735v_m40c` | 2,178 s (777 ns run, lock 176.7 ns) |
+| run ends 110 reference cycles after the lock edge, spur and power window inside the hold | tt, ss, ff | `.ci/run` on commit ac89ead | 1,740 s, 1,826 s, 1,566 s (650, 720 and 546 ns runs) |
 
 The run length came down from 1.5 us to 0.88 and 0.98 us, and the preset from about
 9 minutes to under half a minute, but the CPU a time point went up. The first 503 ns of
@@ -84,3 +85,14 @@ size sets the cost. Every recorded run therefore stays over 30 minutes a corner,
 the specification's pair of runs (a settling run with the behavioural oscillator
 and dividers fitted at the corner, and ten reference cycles on transistors started in
 lock) is the way to bring the loop check under 30 minutes.
+
+## Fourth attempt
+
+The 90 held cycles and the 300 ns spur and power window are both 300 ns long, so the
+window can lie inside the hold instead of after it. The run now stops 110 reference cycles
+after the lock edge that the partial run finds. The 20 spare cycles cover a lock edge that
+the whole run places a little later, and the lock test on the whole run still extends the
+run if the edge has moved. In the sign-off run of commit ac89ead, with the machine running
+little else, a time point cost about 9 ms again, and the loop bench took 1,740 s at tt,
+1,826 s at ss and 1,566 s at ff. ss stays 26 s over 30 minutes, so the item stays listed.
+The three corners' lock, spur, power and agreement figures all held.
