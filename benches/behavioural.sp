@@ -1,7 +1,7 @@
 * Behavioural stand-ins for closing the loop before the transistor vco and divider (bench-only)
 
 * vco: quadrature oscillator fitted at tt to the transistor vco bench (band 5 at 4.82 GHz, 0.45 GHz a band, 2.4 GHz/V)
-.subckt vco vdd vss fst slw band0 band1 band2 iref outp outn
+.subckt vco vdd vss pd fst slw band0 band1 band2 iref outp outn
 .param f_base=2.57e9 f_band=0.45e9 kvco=2.4e9 swing=0.21
 Bband code vss V = (v(band0) > v(vdd) / 2) + 2 * (v(band1) > v(vdd) / 2) + 4 * (v(band2) > v(vdd) / 2)
 Bomega omega vss V = 6.2832 * (f_base + f_band * v(code) + kvco * (v(fst) - v(slw)))

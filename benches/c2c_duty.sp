@@ -10,6 +10,7 @@ c2c duty cycle and power, driven by the vco near 4.8 GHz
 
 * supplies, the measured converter alone on Vdd
 Vdd vdd 0 {vdd}
+Vpd pd 0 0
 Vaux vaux 0 {vdd}
 
 * control and band inputs through 1 kOhm
@@ -28,7 +29,7 @@ Rband2 band2_in band2 1k
 Xbias vaux 0 0 iref_cp iref bias
 Vcp iref_cp_in 0 {vdd/2}
 Rcp iref_cp_in iref_cp 1k
-Xvco vaux 0 fst slw band0 band1 band2 iref outp outn vco
+Xvco vaux 0 pd fst slw band0 band1 band2 iref outp outn vco
 
 * converters, each loaded by a 4-fin inverter
 Xc2c vdd 0 outp outn clk c2c

@@ -7,6 +7,7 @@ vco bias bandwidth: Vdiff to the tail bias and to the load gate
 .param bit2='floor(band/4)' bit1='floor(band/2)-2*floor(band/4)' bit0='band-2*floor(band/2)'
 
 Vdd vdd 0 {vdd}
+Vpd pd 0 0
 
 * control through 1 kOhm, the small signal split between FST and SLW
 Vfst fst_in 0 dc {vdd/2} ac 0.5
@@ -23,7 +24,7 @@ Rband2 band2_in band2 1k
 Xbias vdd 0 0 iref_cp iref bias
 Vcp iref_cp_in 0 {vdd/2}
 Rcp iref_cp_in iref_cp 1k
-Xvco_bias vdd 0 fst slw band0 band1 band2 iref pbias pband0 pband1 pband2 tail vco_bias
+Xvco_bias vdd 0 pd fst slw band0 band1 band2 iref pbias pband0 pband1 pband2 tail vco_bias
 
 * Six stages held steered stand in for the ring, which has no stable operating point.
 Vhigh high_in 0 {vdd}

@@ -10,6 +10,7 @@ vco tuning point: one band and one Vdiff, loaded by both c2c copies
 
 * supplies, the oscillator alone on Vdd
 Vdd vdd 0 {vdd}
+Vpd pd 0 0
 Vaux vaux 0 {vdd}
 
 * control and band inputs through 1 kOhm
@@ -28,7 +29,7 @@ Rband2 band2_in band2 1k
 Xbias vaux 0 0 iref_cp iref bias
 Vcp iref_cp_in 0 {vdd/2}
 Rcp iref_cp_in iref_cp 1k
-Xvco vdd 0 fst slw band0 band1 band2 iref outp outn vco
+Xvco vdd 0 pd fst slw band0 band1 band2 iref outp outn vco
 
 * converters and their next stages
 Xc2c_div vaux 0 outp outn clk_div c2c

@@ -1,5 +1,5 @@
 * differential Type II charge pump, 6-bit current code, common-mode correction and preset
-.subckt cp vdd vss up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset iref fst slw
+.subckt cp vdd vss pd up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset iref fst slw
 
 * reference input and code DAC
 Nin iref iref vdd vdd pmos_rvt l=20n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=3.38e-07 pdej=3.38e-07 $ 10 fins: 5 uA at 0.5 uA a fin, the DAC unit density

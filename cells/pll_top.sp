@@ -8,11 +8,11 @@ xpfd vdd vss ref_in div_out hold up upb dn dnb pfd
 xlockdet vdd vss ref_in div_out up dn early late lockdet
 
 * pump and filter
-xcp vdd vss up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset iref_cp fst slw cp
+xcp vdd vss pd up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset iref_cp fst slw cp
 xlpf vdd vss fst slw lpf
 
 * oscillator and its two converters
-xvco vdd vss fst slw band0 band1 band2 iref_vco vco_p vco_n vco
+xvco vdd vss pd fst slw band0 band1 band2 iref_vco vco_p vco_n vco
 xc2c_div vdd vss vco_p vco_n clk_div c2c
 xc2c_out vdd vss vco_p vco_n clk_vco c2c
 

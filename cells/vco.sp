@@ -1,7 +1,7 @@
 * Six-stage ring and its bias, tapped at the last stage for the two c2c copies
-.subckt vco vdd vss fst slw band0 band1 band2 iref outp outn
+.subckt vco vdd vss pd fst slw band0 band1 band2 iref outp outn
 
-Xbias vdd vss fst slw band0 band1 band2 iref pbias pband0 pband1 pband2 tail vco_bias
+Xbias vdd vss pd fst slw band0 band1 band2 iref pbias pband0 pband1 pband2 tail vco_bias
 
 * ring, crossed once from the tapped stage back to the first
 Xstage1 vdd vss outn outp p1 n1 pbias tail pband0 pband1 pband2 vco_cell

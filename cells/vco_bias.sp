@@ -1,5 +1,5 @@
 * Oscillator bias: band DAC, V2I on FST and SLW, band finger gates, replica load control
-.subckt vco_bias vdd vss fst slw band0 band1 band2 iref pbias pband0 pband1 pband2 tail
+.subckt vco_bias vdd vss pd fst slw band0 band1 band2 iref pbias pband0 pband1 pband2 tail
 
 * reference mirror
 Nref iref iref vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 20 uA at gm/ID 11

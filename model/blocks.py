@@ -49,7 +49,7 @@ def band_deck(corner, band, points, res_factor, step, windows):
     lines += [
         "xbias vdd 0 pd iref_cp iref_vco bias",
         "Rcp_load vdd iref_cp 20k",
-        "xvco vdd 0 fst slw band0 band1 band2 iref_vco vco_p vco_n vco",
+        "xvco vdd 0 pd fst slw band0 band1 band2 iref_vco vco_p vco_n vco",
         "xc2c_div vdd 0 vco_p vco_n clk_div c2c",
         "xc2c_out vdd 0 vco_p vco_n clk_vco c2c",
         "xdiv2 vdd 0 clk_div rst div_q div_qb div2",
@@ -142,7 +142,7 @@ def pump_deck(corner, res_factor):
     lines += [
         "xbias vdd 0 pd iref_cp iref_vco bias",
         "Nvco_ref iref_vco iref_vco vdd vdd pmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07",
-        "xcp vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset iref_cp fst slw cp",
+        "xcp vdd 0 pd up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset iref_cp fst slw cp",
         # Vdiff held at 0 by a floating source, so the common mode settles under the pump's own correction
         "Vhold fst slw 0",
         "xlpf vdd 0 fst slw lpf",
@@ -288,7 +288,7 @@ def divider_deck(corner, band, m, step):
     lines += [
         "xbias vdd 0 pd iref_cp iref_vco bias",
         "Rcp_load vdd iref_cp 20k",
-        "xvco vdd 0 fst slw band0 band1 band2 iref_vco vco_p vco_n vco",
+        "xvco vdd 0 pd fst slw band0 band1 band2 iref_vco vco_p vco_n vco",
         "xc2c_div vdd 0 vco_p vco_n clk_div c2c",
         "xc2c_out vdd 0 vco_p vco_n clk_vco c2c",
         "xdivider vdd 0 clk_div rst m0 m1 m2 div_out divider",
@@ -338,7 +338,7 @@ def v2i_deck(corner, band):
               f"Vhigh high_in 0 {vdd}", "Rhigh high_in high 1k", f"Vlow low_in 0 {vdd - 0.25}", "Rlow low_in low 1k"]
     lines += bits("band", band, 3, vdd)
     lines += ["xbias vdd 0 pd iref_cp iref_vco bias", "Rcp_load vdd iref_cp 20k",
-              "xvco_bias vdd 0 fst slw band0 band1 band2 iref_vco pbias pband0 pband1 pband2 tail vco_bias"]
+              "xvco_bias vdd 0 pd fst slw band0 band1 band2 iref_vco pbias pband0 pband1 pband2 tail vco_bias"]
     lines += [f"xstage{k} vdd 0 high low p{k} n{k} pbias tail pband0 pband1 pband2 vco_cell" for k in range(1, 7)]
     lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("iref_cp", "iref_vco", "fst", "slw", "pbias", "tail", "pband0",
                                                          "pband1", "pband2", "high", "low")]

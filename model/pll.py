@@ -201,7 +201,7 @@ def vco_deck(corner, band, vdiff, stop):
     lines += [
         "xbias vdd 0 pd iref_cp iref_vco bias",
         "Rcp_load vdd iref_cp 20k",
-        "xvco vdd 0 fst slw band0 band1 band2 iref_vco vco_p vco_n vco",
+        "xvco vdd 0 pd fst slw band0 band1 band2 iref_vco vco_p vco_n vco",
         "xc2c_div vdd 0 vco_p vco_n clk_div c2c",
         "xc2c_out vdd 0 vco_p vco_n clk_vco c2c",
         "xdiv2 vdd 0 clk_div rst div_q div_qb div2",

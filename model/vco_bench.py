@@ -194,7 +194,7 @@ def deck(corner, band, points, step):
     lines += [
         "xbias vdd 0 pd iref_cp iref_vco bias",
         f"Npump_ref iref_cp iref_cp vpump vpump pmos_rvt l=20n nfin={PUMP_REFERENCE_FINS} {fet.junction_text(PUMP_REFERENCE_FINS)}",
-        "xvco vring 0 fst slw band0 band1 band2 iref_vco outp outn vco",
+        "xvco vring 0 pd fst slw band0 band1 band2 iref_vco outp outn vco",
         "xc2c_div vdd 0 outp outn clk_div c2c",
         "xc2c_out vdd 0 outp outn clk_out c2c",
         "xdiv2 vdd 0 clk_div rst div_q div_qb div2",
