@@ -35,7 +35,7 @@ Ndn_discharge fst dn dnn vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 p
 Ndn_sink dnn nb vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: copy of the sink reference
 
 * mid-supply reference
-Nmid_high vdd vdd vmid vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: symmetric diode pair gives vdd/2
+Nmid_high vdd pdb vmid vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: symmetric pair gives vdd/2, gate on pdb so the pair stops in power-down
 Nmid_low vmid vmid vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: symmetric diode pair gives vdd/2
 
 * common-mode sense, gates only on FST and SLW
@@ -50,6 +50,11 @@ Nfold_diode srn srn vss vss nmos_rvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 ps
 * correction into the source reference, always on, reaching FST and SLW only through the pump switches
 Nadd_source pb sl vdd vdd pmos_lvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07 $ 8 fins: twice the sum side
 Nadd_sink pb srn vss vss nmos_rvt l=20n nfin=12 asej=1.1e-14 adej=1.1e-14 psej=3.92e-07 pdej=3.92e-07 $ 12 fins: twice the mid side
+
+* power-down
+Npd_inv_p pdb pd vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: static control
+Npd_inv_n pdb pd vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: static control
+Npark_vmid vmid pd vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: grounds vmid, and through preset FST and SLW, so the sense stops
 
 * preset to mid-supply
 Npreset_inv_p presetb preset vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: static control
@@ -78,4 +83,5 @@ Cw_sl sl vss {cwire}
 Cw_sr sr vss {cwire}
 Cw_srn srn vss {cwire}
 Cw_presetb presetb vss {cwire}
+Cw_pdb pdb vss {cwire}
 .ends cp

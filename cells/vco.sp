@@ -27,6 +27,12 @@ Ncap5n vss n5 vss vss nmos_slvt l=20n nfin=434 asej=3.98e-13 adej=3.98e-13 psej=
 Ncap6p vss outp vss vss nmos_slvt l=20n nfin=410 asej=3.76e-13 adej=3.76e-13 psej=1.11e-05 pdej=1.11e-05 $ 410 fins: band 5 centred on 5.2 GHz
 Ncap6n vss outn vss vss nmos_slvt l=20n nfin=410 asej=3.76e-13 adej=3.76e-13 psej=1.11e-05 pdej=1.11e-05 $ 410 fins: band 5 centred on 5.2 GHz
 
+* power-down
+* With the loads and tails off, outp held low and outn left high stop both c2c pairs. Holding n5
+* low as well turns off the pair device that would pull outn down through outp.
+Npark_outp outp pd vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: against load leakage only
+Npark_n5 n5 pd vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: against load leakage only
+
 * wire load
 Cp1 p1 vss {cwire}
 Cn1 n1 vss {cwire}

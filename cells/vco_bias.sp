@@ -45,7 +45,7 @@ Nrload1 replica pband1 vdd vdd pmos_slvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-1
 Nrload2 replica pband2 vdd vdd pmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: a sixth of a cell's bit 2 finger
 
 * swing reference near vdd - 0.25 V
-Nupper vref vss vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: divider top
+Nupper vref pd vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: divider top, off in power-down
 Nlower0 vref vdd lower vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: divider bottom, two in series
 Nlower1 lower vdd vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: divider bottom, two in series
 
@@ -55,6 +55,12 @@ Notan pbias vref otatail vss nmos_lvt l=20n nfin=19 asej=1.74e-14 adej=1.74e-14 
 Notamirror otamirror otamirror vdd vdd pmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 20 uA at gm/ID 11, slvt so the pair keeps its Vds
 Notaload pbias otamirror vdd vdd pmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 20 uA at gm/ID 11, slvt so the pair keeps its Vds
 Notatail otatail nbias vss vss nmos_rvt l=20n nfin=14 asej=1.29e-14 adej=1.29e-14 psej=4.46e-07 pdej=4.46e-07 $ 14 fins: 40 uA, twice the bias diode
+
+* power-down
+Npd_inv_p pdb pd vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: static control
+Npd_inv_n pdb pd vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: static control
+Npark_pbias pbias pdb vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: holds every ring load off, against leakage only
+Npark_tail tail pd vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: holds every ring tail off, against leakage only
 
 * wire load
 Cnbias nbias vss {cwire}
@@ -71,4 +77,5 @@ Cvref vref vss {cwire}
 Clower lower vss {cwire}
 Cotamirror otamirror vss {cwire}
 Cotatail otatail vss {cwire}
+Cpdb pdb vss {cwire}
 .ends vco_bias

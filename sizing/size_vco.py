@@ -26,6 +26,8 @@ def sizes():
     for stage in range(1, STAGES + 1):
         fins = capacitor if stage == STAGES else capacitor + c2c_gates
         rows += [(f"Ncap{stage}p", fins), (f"Ncap{stage}n", fins)]
+    # power-down: outp and n5 held low against leakage only
+    rows += [("Npark_outp", 1), ("Npark_n5", 1)]
     return rows
 
 

@@ -30,6 +30,9 @@ RING_STAGES = 6
 # which gave a tap near vdd - 0.25 V at every corner in an operating-point sweep
 DIVIDER = [("Nupper", 1), ("Nlower0", 1), ("Nlower1", 1)]
 
+# power-down: an inverter for pdb, and the loads and tails held off against leakage only
+POWER_DOWN = [("Npd_inv_p", 1), ("Npd_inv_n", 1), ("Npark_pbias", 1), ("Npark_tail", 1)]
+
 
 def sizes():
     cell_sizes = dict(cell.sizes())
@@ -73,6 +76,7 @@ def sizes():
         ("Notamirror", ota_load), ("Notaload", ota_load),
         ("Notatail", round(diode * 2 * OTA_CURRENT / IREF)),
     ]
+    rows += POWER_DOWN
     return rows
 
 
