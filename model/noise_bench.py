@@ -1,0 +1,931 @@
+#!/usr/bin/env python3
+"""pohaku-ring noise testbench: an estimate of the loop's rms jitter from the ring's ISF and .noise of each block."""
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import pll  # noqa: E402
+import blocks  # noqa: E402
+import linear  # noqa: E402
+import measure  # noqa: E402
+import model_bench  # noqa: E402
+from pll import FAILED, ROOT, SimulationFailed, bits  # noqa: E402
+from pump_bench import read_columns  # noqa: E402
+from vco_bench import frequency  # noqa: E402
+
+F_REF = 300e6
+N = 16
+F_OUT = N * F_REF
+BAND_LOW = 10e3
+BAND_HIGH = 150e6
+BOLTZMANN = 1.380649e-23
+PARALLEL = 3
+RESULTS = "noise.json"
+
+# ISF run: kicks into the ring's tapped output, each four cycles after the last
+KICK_WIDTH = 3e-12
+KICK_CHARGE = 1e-16
+KICK_SPACING = 4
+RECOVERY = 1.5
+SETTLE_CYCLES = 10
+QUIET_CYCLES = 3
+POINTS_PER_CYCLE = 200
+MAIN_KICKS = 20
+CHECK_KICKS = 6
+# (node, charge multiple) of each kick group; outn kicks check the half-period symmetry
+GROUPS = (("main", "vco_p", 1.0, MAIN_KICKS), ("negative", "vco_p", -1.0, CHECK_KICKS),
+          ("double", "vco_p", 2.0, CHECK_KICKS), ("other_side", "vco_n", 1.0, CHECK_KICKS))
+LINEARITY_LIMIT = 0.25
+SYMMETRY_LIMIT = 0.35
+
+# bias points over the cycle and the .noise sweep
+BIAS_POINTS = 12
+NOISE_SWEEP = "dec 4 1e3 1e8"
+# .noise needs an input source with an AC value; this one drives nothing
+NOISE_INPUT = "Vnoise_in noise_in 0 dc 0 ac 1"
+RING_NODES = ["vco_p", "vco_n"] + [f"xvco.{side}{stage}" for stage in range(1, 6) for side in "pn"]
+BIAS_NETS = ("xvco.tail", "xvco.pbias", "xvco.pband0", "xvco.pband1", "xvco.pband2", "xvco.xstage6.source")
+STAGES = 6
+
+# frequency sensitivities: threshold shifts on one vco_cell device (every stage at once) and currents into bias nets
+SHIFT = 5e-3
+CURRENT_STEP = 0.5e-6
+SENSITIVITY_SETTLE = 2e-9
+SENSITIVITY_CYCLES = 12
+SENSITIVITY_POINTS = 100
+CURRENT_NODES = {"tail": "xvco.tail", "pbias": "xvco.pbias", "iref": "iref_vco"}
+
+# divider and PFD edges
+DIVIDER_M = N // 2 - 1
+SOURCES = ("vco", "bias", "pump", "resistor", "divider", "reference")
+
+
+class NoiseCorner(pll.Corner):
+    """pll's corner with a pool of ngspice runs, at most PARALLEL at a time."""
+
+    def simulate_many(self, jobs):
+        """Run (name, deck, outputs) jobs; returns each log's text by name, and fails as simulate does."""
+        texts, pending, running = {}, list(jobs), []
+        before = os.times()
+        while pending or running:
+            while pending and len(running) < PARALLEL:
+                name, deck, outputs = pending.pop(0)
+                (self.folder / f"{name}.sp").write_text(deck)
+                for output in outputs:
+                    (self.folder / output).unlink(missing_ok=True)
+                process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, stdout=subprocess.PIPE,
+                                           stderr=subprocess.STDOUT, text=True)
+                running.append((name, outputs, process))
+            name, outputs, process = running.pop(0)
+            text, _ = process.communicate()
+            (self.folder / f"{name}.log").write_text(text)
+            if process.returncode != 0 or FAILED.search(past_gmin_warnings(text)):
+                match = FAILED.search(past_gmin_warnings(text))
+                for _, _, other in running:
+                    other.kill()
+                    other.wait()
+                raise SimulationFailed(f"{name}: ngspice failed ({match[0].strip() if match else f'exit {process.returncode}'}); "
+                                       f"see {self.folder / (name + '.log')}")
+            missing = [output for output in outputs if not (self.folder / output).exists()]
+            if missing:
+                raise SimulationFailed(f"{name}: ngspice wrote no {', '.join(missing)}; see {self.folder / (name + '.log')}")
+            texts[name] = text
+        after = os.times()
+        self.cpu += (after.children_user - before.children_user) + (after.children_system - before.children_system)
+        return texts
+
+
+def past_gmin_warnings(text):
+    """The log without its singular-matrix warnings if gmin stepping then completed.
+
+    A frozen deck holds every node of a block, which leaves the internal nodes of a device between two held
+    nets (the power-down park devices, a finger gate behind an off switch) without a conductance; gmin
+    stepping settles them and the noise is read as usual. Any other sign of a failed run still fails.
+    """
+    if "gmin stepping completed" not in text:
+        return text
+    return re.sub(r"(?m)^Warning: singular matrix:.*$", "", text)
+
+
+# measurements
+
+def phase_steps(rises, falls, kicks, recovery=RECOVERY):
+    """Period, the crossing delay that each kick leaves (s, later is positive) and the phase of each kick (rad).
+
+    Every rising and falling crossing of the differential output is fitted at once as a line in its cycle
+    count plus a step at each kick, so the unkicked period and the steps come from one least-squares fit.
+    Crossings less than recovery cycles after a kick are left out while the amplitude recovers.
+    """
+    rises, falls, kicks = (np.asarray(values, dtype=float) for values in (rises, falls, kicks))
+    for name, values in (("rises", rises), ("falls", falls), ("kicks", kicks)):
+        if values.ndim != 1 or not np.all(np.isfinite(values)):
+            raise ValueError(f"{name} must be a 1-D array of finite times")
+    if len(kicks) < 3 or np.any(np.diff(kicks) <= 0):
+        raise ValueError("need three or more kicks in time order")
+    if len(rises) < 4 or len(falls) < 4:
+        raise ValueError("too few crossings to fit a period")
+    for name, values in (("rises", rises), ("falls", falls)):
+        gaps = np.diff(values)
+        if np.any(gaps <= 0) or np.any(np.abs(gaps / np.median(gaps) - 1) > 0.2):
+            raise ValueError(f"{name} are not one crossing a cycle: gaps from {gaps.min():.3g} to {gaps.max():.3g} s")
+    period = float(np.median(np.diff(rises)))
+
+    rows, times = [], []
+    for column, edges in ((0, rises), (1, falls)):
+        for index, edge in enumerate(edges):
+            before = kicks[kicks < edge]
+            if len(before) and edge - before[-1] < recovery * period:
+                continue
+            row = np.zeros(3 + len(kicks))
+            row[column], row[2] = 1.0, index
+            row[3:3 + len(before)] = 1.0
+            rows.append(row)
+            times.append(edge)
+    matrix, times = np.array(rows), np.array(times)
+    kicked = matrix[:, 3:].sum(axis=1)
+    if min(np.count_nonzero(kicked == count) for count in range(len(kicks) + 1)) < 2:
+        raise ValueError("a kick is followed by fewer than two usable crossings before the next")
+    if kicks[0] < min(rises[0], falls[0]) or kicks[-1] > max(rises[-1], falls[-1]):
+        raise ValueError("a kick lies outside the crossings")
+    solution, *_ = np.linalg.lstsq(matrix, times, rcond=None)
+    start, period, steps = solution[0], solution[2], solution[3:]
+    residual = float(np.sqrt(np.mean((matrix @ solution - times) ** 2)))
+
+    shifts = np.concatenate(([0.0], np.cumsum(steps)[:-1]))
+    phases = 2 * np.pi * np.mod((kicks - start - shifts) / period, 1.0)
+    return float(period), steps, phases, residual
+
+
+def sensitivity(steps, period, charges):
+    """Phase change per injected charge (rad/C): a later crossing is a phase lag."""
+    steps, charges = np.asarray(steps, dtype=float), np.asarray(charges, dtype=float)
+    if steps.shape != charges.shape or np.any(charges == 0) or not period > 0:
+        raise ValueError("need one nonzero charge a step and a positive period")
+    return -2 * np.pi * steps / period / charges
+
+
+def periodic_interpolation(phases, values, at):
+    """Linear interpolation of a function of phase (rad) that wraps at 2 pi."""
+    phases, values = np.asarray(phases, dtype=float), np.asarray(values, dtype=float)
+    if phases.shape != values.shape or len(phases) < 3:
+        raise ValueError("need three or more points of one function")
+    order = np.argsort(phases)
+    return np.interp(np.mod(at, 2 * np.pi), phases[order], values[order], period=2 * np.pi)
+
+
+def isf_checks(main_phases, main_values, check_phases, check_values, shift=0.0):
+    """Spread of a check group about the main ISF (shifted by shift rad), as a share of the main ISF's rms, and
+    the slope of check against main (1 for a linear, correctly signed response)."""
+    expected = periodic_interpolation(main_phases, main_values, np.asarray(check_phases) + shift)
+    check_values = np.asarray(check_values, dtype=float)
+    scale = float(np.sqrt(np.mean(np.square(main_values))))
+    if not scale > 0:
+        raise ValueError("the main ISF is zero")
+    slope = float(np.dot(expected, check_values) / np.dot(expected, expected))
+    return float(np.sqrt(np.mean((check_values - expected) ** 2)) / scale), slope
+
+
+def white_and_flicker(frequencies, density):
+    """White level A and flicker coefficient B of a one-sided noise PSD fitted as A + B/f, in relative terms."""
+    frequencies, density = np.asarray(frequencies, dtype=float), np.asarray(density, dtype=float)
+    if frequencies.shape != density.shape or len(frequencies) < 4:
+        raise ValueError("need four or more points of a spectrum")
+    if not (np.all(np.isfinite(density)) and np.all(density > 0) and np.all(frequencies > 0)):
+        raise ValueError("a noise spectrum must be positive and finite")
+    matrix = np.column_stack((1 / density, 1 / (frequencies * density)))
+    (white, flicker), *_ = np.linalg.lstsq(matrix, np.ones(len(density)), rcond=None)
+    return max(float(white), 0.0), max(float(flicker), 0.0)
+
+
+def edge_jitter(current_density, capacitance, slew, swing):
+    """rms timing error (s) of one switching node: the white noise charge gathered while the node swings
+    half its swing, over the charging current."""
+    if not (current_density >= 0 and capacitance > 0 and slew > 0 and swing > 0):
+        raise ValueError("edge jitter needs a noise density, a capacitance, a slew and a swing")
+    window = swing / 2 / slew
+    return math.sqrt(current_density / 2 * window) / (capacitance * slew)
+
+
+def sampled_phase_noise(jitter, rate):
+    """One-sided phase PSD (rad^2/Hz) at rate of white edge jitter (s rms) sampled once a cycle."""
+    return (2 * np.pi * rate) ** 2 * 2 * jitter ** 2 / rate
+
+
+def output_phase_noise(frequencies, open_loop, reference_side, vco_side, n):
+    """One-sided output phase PSD: reference_side (rad^2/Hz at the PFD) through N G/(1+G), vco_side through 1/(1+G)."""
+    gain = open_loop(frequencies)
+    low_pass = np.abs(n * gain / (1 + gain)) ** 2
+    high_pass = np.abs(1 / (1 + gain)) ** 2
+    return low_pass * reference_side + high_pass * vco_side
+
+
+def rms_jitter(frequencies, phase_psd, carrier, low=BAND_LOW, high=BAND_HIGH):
+    """rms jitter (s) of a one-sided phase PSD (rad^2/Hz) integrated from low to high."""
+    frequencies, phase_psd = np.asarray(frequencies, dtype=float), np.asarray(phase_psd, dtype=float)
+    if frequencies.shape != phase_psd.shape or not np.all(np.diff(frequencies) > 0):
+        raise ValueError("phase noise needs rising frequencies, one value each")
+    if frequencies[0] > low or frequencies[-1] < high:
+        raise ValueError(f"the spectrum from {frequencies[0]:g} to {frequencies[-1]:g} Hz does not cover {low:g} to {high:g} Hz")
+    if not np.all(np.isfinite(phase_psd)) or np.any(phase_psd < 0):
+        raise ValueError("a phase PSD must be finite and not negative")
+    inside = (frequencies >= low) & (frequencies <= high)
+    grid = np.concatenate(([low], frequencies[inside], [high]))
+    # piecewise power law between the points, which integrates 1/f^2 slopes exactly
+    values = np.exp(np.interp(np.log(grid), np.log(frequencies), np.log(np.maximum(phase_psd, 1e-300))))
+    total = 0.0
+    for f1, f2, s1, s2 in zip(grid[:-1], grid[1:], values[:-1], values[1:]):
+        if f2 <= f1:
+            continue
+        exponent = math.log(s2 / s1) / math.log(f2 / f1) if s1 > 0 and s2 > 0 else 0.0
+        if abs(exponent + 1) < 1e-9:
+            total += s1 * f1 * math.log(f2 / f1)
+        else:
+            total += s1 * f1 / (exponent + 1) * ((f2 / f1) ** (exponent + 1) - 1)
+    return math.sqrt(total) / (2 * np.pi * carrier)
+
+
+def worst_run(results, key="jitter_ps"):
+    """The result (a dict) with the greatest key; one without it fails."""
+    return linear.worst(results, key, max)
+
+
+# decks
+
+def control_sources(vdd, vdiff):
+    return [f"Vfst fst 0 {vdd / 2 + vdiff / 2:.6f}", f"Vslw slw 0 {vdd / 2 - vdiff / 2:.6f}",
+            "Vpd pd_drive 0 0", "Rpd pd_drive pd 2k", "Vrst rst 0 0"]
+
+
+def ring_lines(corner, band, vdiff, netlist=None):
+    """Bias, vco and the ring's own loads (both converters, div2 on one, the output buffer's clock gate)."""
+    vdd = corner.vdd
+    includes = [f'.include "{corner.header}"', f'.include "{netlist or corner.netlist}"',
+                f'.include "{ROOT / "cells" / "vco.sp"}"']
+    lines = includes + [f"Vdd vdd 0 {vdd}"] + control_sources(vdd, vdiff) + bits("band", band, 3, vdd)
+    lines += [
+        "xbias vdd 0 pd iref_cp iref_vco bias",
+        "Rcp_load vdd iref_cp 20k",
+        "xvco vdd 0 pd fst slw band0 band1 band2 iref_vco vco_p vco_n vco",
+        "xc2c_div vdd 0 vco_p vco_n clk_div c2c",
+        "xc2c_out vdd 0 vco_p vco_n clk_vco c2c",
+        "xdiv2 vdd 0 clk_div rst div_q div_qb div2",
+        blocks.inverter("clock_load", "clk_vco", "clock_gate", 4),
+    ]
+    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("iref_cp", "iref_vco", "vco_p", "vco_n", "clk_div", "clk_vco",
+                                                         "div_q", "div_qb", "clock_gate", "fst", "slw")]
+    return lines
+
+
+def kick_schedule(start, period):
+    """Kick times, their charges and nodes: each group spreads its kicks evenly over one cycle."""
+    kicks, slot = [], 0
+    for group, node, multiple, count in GROUPS:
+        for index in range(count):
+            slot += 1
+            at = start + slot * KICK_SPACING * period + (index + 0.5) / count * period
+            kicks.append({"group": group, "node": node, "charge": multiple * KICK_CHARGE, "time": at})
+    return kicks
+
+
+def kick_source(name, node, kicks):
+    """A PWL current source of triangular pulses into node, KICK_WIDTH wide at the base."""
+    points = ["0 0"]
+    for kick in kicks:
+        peak = 2 * kick["charge"] / KICK_WIDTH
+        begin = kick["time"] - KICK_WIDTH / 2
+        points += [f"{begin:.6e} 0", f"{kick['time']:.6e} {peak:.6e}", f"{begin + KICK_WIDTH:.6e} 0"]
+    return f"I{name} 0 {node} pwl({' '.join(points)})"
+
+
+def isf_deck(corner, band, vdiff, kicks, stop, period):
+    vdd = corner.vdd
+    step = period / POINTS_PER_CYCLE
+    lines = [f"* ring ISF at band {band}, Vdiff {vdiff:+.4f} V, {len(kicks)} kicks"] + ring_lines(corner, band, vdiff)
+    for node in ("vco_p", "vco_n"):
+        lines.append(kick_source(f"kick_{node}", node, [kick for kick in kicks if kick["node"] == node]))
+    saved = [f"v({node})" for node in RING_NODES + list(BIAS_NETS)]
+    lines += [
+        f".ic v(vco_p)={vdd} v(vco_n)={vdd - 0.25}",
+        f".save {' '.join(saved)}",
+        f".tran {step:.4e} {stop:.4e} 0 {step:.4e} uic",
+        ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata isf.txt {' '.join(saved)}", ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def shifted_netlist(corner, device, shift):
+    """A copy of the cells' netlist with a threshold shift on one device line of vco_cell."""
+    text, inside, found = [], False, 0
+    for line in corner.netlist.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "vco_cell"]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0] == device:
+            body, mark, comment = line.partition(" $ ")
+            line = f"{body} delvtrand={shift:.4e}{mark}{comment}"
+            found += 1
+        text.append(line)
+    if found != 1:
+        raise SimulationFailed(f"vco_cell has {found} lines for {device}, not one")
+    path = corner.folder / f"cells_{device.lower()}_{'p' if shift > 0 else 'm'}.spice"
+    path.write_text("\n".join(text) + "\n")
+    return path
+
+
+def sensitivity_deck(corner, name, band, vdiff, period, netlist=None, injection=None):
+    """The ring at the lock point, with one vco_cell device shifted or a DC current into one net."""
+    vdd = corner.vdd
+    stop = SENSITIVITY_SETTLE + SENSITIVITY_CYCLES * period
+    step = period / SENSITIVITY_POINTS
+    lines = [f"* frequency sensitivity {name}"] + ring_lines(corner, band, vdiff, netlist)
+    if injection:
+        node, current = injection
+        lines.append(f"Iinject 0 {node} dc {current:.4e}")
+    lines += [
+        f".ic v(vco_p)={vdd} v(vco_n)={vdd - 0.25}",
+        ".save v(vco_p) v(vco_n)",
+        f".tran {step:.4e} {stop:.4e} 0 {step:.4e} uic",
+        ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}.txt v(vco_p) v(vco_n)", ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def held_lines(voltages, prefix="Vh"):
+    """A voltage source on every net of voltages, named after the net."""
+    return [f"{prefix}_{net.replace('.', '_')} {net} 0 dc {value:.6f}" for net, value in voltages.items()]
+
+
+def ring_noise_deck(corner, band, vdiff, index, voltages, weights, gains):
+    """The ring frozen at one bias point: every ring node, tail, pbias, the finger gates and iref held.
+
+    obs_ring is the ISF-weighted noise current into the tapped stage's outputs (rad/s), obs_vco_bias and
+    obs_iref the frequency noise (Hz) that the currents into tail and pbias, and into iref, would give.
+    """
+    # the band finger gates are held too: at ff and -40 C a finger gate with its pass gate nearly off left the
+    # operating point singular
+    held = {net: voltages[net] for net in RING_NODES + ["xvco.tail", "xvco.pbias", "xvco.pband0", "xvco.pband1",
+                                                        "xvco.pband2"]}
+    held["iref_vco"] = voltages["iref_vco"]
+    lines = [f"* ring noise at bias point {index}"] + ring_lines(corner, band, vdiff)[:3]
+    lines += [f"Vdd vdd 0 {corner.vdd}"] + control_sources(corner.vdd, vdiff) + bits("band", band, 3, corner.vdd)
+    lines += ["xbias vdd 0 pd iref_cp iref_vco bias", "Rcp_load vdd iref_cp 20k",
+              "xvco vdd 0 pd fst slw band0 band1 band2 iref_vco vco_p vco_n vco"]
+    lines += held_lines(held)
+    lines[-len(held):] = [line + (" ac 1" if line.startswith("Vh_vco_p ") else "") for line in lines[-len(held):]]
+    lines += [
+        NOISE_INPUT,
+        f"Hring_p obs_ring ring_mid Vh_vco_p {weights[0]:.6e}", f"Hring_n ring_mid 0 Vh_vco_n {weights[1]:.6e}",
+        f"Hbias_tail obs_vco_bias bias_mid Vh_xvco_tail {gains['tail']:.6e}",
+        f"Hbias_pbias bias_mid 0 Vh_xvco_pbias {gains['pbias']:.6e}",
+        f"Hiref obs_iref 0 Vh_iref_vco {gains['iref']:.6e}",
+        ".control", "set wr_singlescale", "set wr_vecnames",
+    ]
+    for plot, output in enumerate(("obs_ring", "obs_vco_bias", "obs_iref")):
+        lines += [f"noise v({output}) Vnoise_in {NOISE_SWEEP}", f"setplot noise{2 * plot + 1}",
+                  f"wrdata ring{index}_{output}.txt onoise_spectrum"]
+    lines += ["ac lin 1 1e9 1e9", "let node_c = -imag(i(vh_vco_p))/(2*pi*1e9)", "print node_c", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+CELL_LINE = re.compile(r"^(N\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*?)\s*(\$.*)?$")
+
+
+def cell_devices(netlist, cell="vco_cell"):
+    """(name, drain, gate, source, bulk, model, parameters) of each FinFET line of a subcircuit."""
+    devices, inside, ports = [], False, []
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            inside, ports = True, words[2:]
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0].startswith("N"):
+            match = CELL_LINE.match(line)
+            if not match:
+                raise SimulationFailed(f"{cell}: cannot read the device line {line!r}")
+            devices.append(match.groups()[:7])
+    if not devices:
+        raise SimulationFailed(f"no FinFETs under {cell} in {netlist}")
+    return devices, ports
+
+
+def lone_device_deck(corner, points):
+    """Every stage-6 device of the ring alone at its terminal voltages of each bias point; noise of its drain current."""
+    devices, ports = cell_devices(corner.netlist)
+    lines = ["* ring devices alone at the cycle's bias points", f'.include "{corner.header}"']
+    runs = []
+    for index, voltages in enumerate(points):
+        nets = dict(zip(ports, [corner.vdd, 0.0, voltages["xvco.p5"], voltages["xvco.n5"], voltages["vco_p"],
+                                voltages["vco_n"], voltages["xvco.pbias"], voltages["xvco.tail"],
+                                voltages["xvco.pband0"], voltages["xvco.pband1"], voltages["xvco.pband2"]]))
+        nets["source"] = voltages["xvco.xstage6.source"]
+        for name, drain, gate, source, bulk, model, parameters in devices:
+            values = [nets[drain], nets[gate], nets[source], nets[bulk]]
+            tag = f"{name.lower()}_{index}"
+            lines += [f"N{tag} d_{tag} g_{tag} s_{tag} b_{tag} {model} {parameters}",
+                      f"Vd_{tag} d_{tag} 0 dc {values[0]:.6f}", f"Vg_{tag} g_{tag} 0 dc {values[1]:.6f} ac 1",
+                      f"Vs_{tag} s_{tag} 0 dc {values[2]:.6f}", f"Vb_{tag} b_{tag} 0 dc {values[3]:.6f}",
+                      f"H_{tag} sense_{tag} 0 Vd_{tag} 1"]
+            runs.append((name, index, tag))
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    for plot, (_, _, tag) in enumerate(runs):
+        lines += [f"noise v(sense_{tag}) Vg_{tag} {NOISE_SWEEP}", f"setplot noise{2 * plot + 1}",
+                  f"wrdata lone_{tag}.txt onoise_spectrum inoise_spectrum"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", runs
+
+
+def pump_noise_deck(corner, code, vdiff):
+    """bias and cp with UP and DN both held on, FST and SLW held at the lock point; the differential noise current."""
+    vdd = corner.vdd
+    lines = [f"* pump noise at code {code}, UP and DN on", corner.includes()]
+    lines += [f"Vdd vdd 0 {vdd}", "Vpd pd_drive 0 0", "Rpd pd_drive pd 2k", "Vpreset preset_drive 0 0",
+              "Rpreset preset_drive preset 2k", f"Von on_drive 0 {vdd}", "Voff off_drive 0 0"]
+    lines += bits("icp", code, 6, vdd)
+    # UP and DN from the PFD's output inverters, held in their reset-overlap state
+    lines += [blocks.inverter("up_drive", "off_drive", "up", 2), blocks.inverter("upb_drive", "on_drive", "upb", 2),
+              blocks.inverter("dn_drive", "off_drive", "dn", 2), blocks.inverter("dnb_drive", "on_drive", "dnb", 2)]
+    lines += [
+        "xbias vdd 0 pd iref_cp iref_vco bias",
+        "Nvco_ref iref_vco iref_vco vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07",
+        "xcp vdd 0 pd up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset iref_cp fst slw cp",
+        f"Vh_fst fst 0 dc {vdd / 2 + vdiff / 2:.6f}", f"Vh_slw slw 0 dc {vdd / 2 - vdiff / 2:.6f}",
+        # differential current into the filter, (into FST - into SLW) / 2
+        NOISE_INPUT,
+        "Hfst obs_pump pump_mid Vh_fst 0.5", "Hslw pump_mid 0 Vh_slw -0.5",
+    ]
+    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("iref_cp", "iref_vco", "up", "upb", "dn", "dnb")]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"noise v(obs_pump) Vnoise_in {NOISE_SWEEP}",
+              "setplot noise1", "wrdata pump_noise.txt onoise_spectrum", "op", "print i(vh_fst) i(vh_slw)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def edge_circuit(corner, band, vdiff, reset, hold_ref):
+    """vco, both converters, the divider at N = 16 and a PFD on the reference and div_out, each output loaded."""
+    vdd = corner.vdd
+    lines = [corner.includes("vco", "divider"), f"Vdd vdd 0 {vdd}"] + control_sources(vdd, vdiff)[:4]
+    lines += [f"Vrst rst_drive 0 {reset}", "Rrst rst_drive rst 2k", "Vhold hold_drive 0 0", "Rhold hold_drive hold 2k"]
+    lines += bits("band", band, 3, vdd) + bits("m", DIVIDER_M, 3, vdd)
+    lines += [
+        "xbias vdd 0 pd iref_cp iref_vco bias",
+        "Rcp_load vdd iref_cp 20k",
+        "xvco vdd 0 pd fst slw band0 band1 band2 iref_vco vco_p vco_n vco",
+        "xc2c_div vdd 0 vco_p vco_n clk_div c2c",
+        "xc2c_out vdd 0 vco_p vco_n clk_vco c2c",
+        "xdivider vdd 0 clk_div rst m0 m1 m2 div_out divider",
+        blocks.inverter("clock_load", "clk_vco", "clock_gate", 4),
+        "xpfd vdd 0 ref div_out hold up upb dn dnb pfd",
+    ]
+    if not hold_ref:
+        lines.append(blocks.inverter("ref_drive", "ref_src", "ref", 4))
+    lines += [blocks.inverter(f"{net}_load", net, f"{net}_gate", 4) for net in ("up", "upb", "dn", "dnb")]
+    return lines
+
+
+def edge_deck(corner, band, vdiff, stop, step):
+    """The edge circuit from a divider reset, with the reference through an inverter; every node saved."""
+    vdd = corner.vdd
+    release = 0.5e-9
+    first_ref = release + 1.5e-9
+    reset = f"pwl(0 {vdd} {release:.4e} {vdd} {release + 20e-12:.4e} 0)"
+    lines = [f"* divider and PFD edges at band {band}"] + edge_circuit(corner, band, vdiff, reset, hold_ref=False)
+    lines.append(f"Vref ref_src 0 pulse({vdd} 0 {first_ref:.4e} 20p 20p {0.5 / F_REF - 20e-12:.4e} {1 / F_REF:.4e})")
+    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("iref_cp", "iref_vco", "vco_p", "vco_n", "clk_div", "clk_vco",
+                                                         "div_out", "clock_gate", "ref", "up", "upb", "dn", "dnb",
+                                                         "up_gate", "upb_gate", "dn_gate", "dnb_gate", "rst", "hold")]
+    lines += [
+        f".ic v(vco_p)={vdd} v(vco_n)={vdd - 0.25}",
+        f".tran {step:.4e} {stop:.4e} 0 {step:.4e} uic",
+        ".control", "set wr_singlescale", "set wr_vecnames", "run", "wrdata edges.txt all", ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n", first_ref
+
+
+def frozen_deck(corner, band, vdiff, name, voltages, node):
+    """The edge circuit at one instant with every node held; the noise current into node and its capacitance."""
+    lines = [f"* {name}: {node} at its switching point"] + edge_circuit(corner, band, vdiff, 0, hold_ref=True)
+    lines += held_lines(voltages)
+    target = f"Vh_{node.replace('.', '_')}"
+    lines = [line + " ac 1" if line.startswith(target + " ") else line for line in lines]
+    lines += [NOISE_INPUT, f"Hsense obs_edge 0 {target} 1", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"noise v(obs_edge) Vnoise_in {NOISE_SWEEP}", "setplot noise1", f"wrdata {name}.txt onoise_spectrum",
+              "ac lin 1 1e9 1e9", f"let node_c = -imag(i({target.lower()}))/(2*pi*1e9)", "print node_c", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# steps of the bench
+
+def isf_run(corner, band, vdiff, period):
+    start = SETTLE_CYCLES * period + QUIET_CYCLES * period
+    kicks = kick_schedule(start, period)
+    stop = kicks[-1]["time"] + (KICK_SPACING + 1) * period
+    corner.simulate_many([("isf", isf_deck(corner, band, vdiff, kicks, stop, period), ["isf.txt"])])
+    waves = measure.read_waveforms(corner.folder / "isf.txt")
+    difference = waves["v(vco_p)"] - waves["v(vco_n)"]
+    begin = SETTLE_CYCLES * period
+    rises = measure.crossings(waves["time"], difference, 0.0, "rise")
+    falls = measure.crossings(waves["time"], difference, 0.0, "fall")
+    rises, falls = rises[rises > begin], falls[falls > begin]
+    times = np.array([kick["time"] for kick in kicks])
+    try:
+        measured, steps, phases, residual = phase_steps(rises, falls, times)
+    except ValueError as error:
+        raise SimulationFailed(f"isf: {error}") from None
+    values = sensitivity(steps, measured, [kick["charge"] for kick in kicks])
+    groups = {group: (phases[mask], values[mask]) for group in {kick["group"] for kick in kicks}
+              for mask in [np.array([kick["group"] == group for kick in kicks])]}
+    return waves, measured, groups, residual, rises
+
+
+def bias_points(waves, rises, count=BIAS_POINTS):
+    """Node voltages at count evenly spread phases of the last quiet cycle before the first kick."""
+    first, second = rises[QUIET_CYCLES - 2], rises[QUIET_CYCLES - 1]
+    points = []
+    for index in range(count):
+        at = first + (second - first) * index / count
+        point = {net: float(np.interp(at, waves["time"], waves[f"v({net})"])) for net in RING_NODES + list(BIAS_NETS)}
+        point["phase"] = 2 * np.pi * index / count
+        points.append(point)
+    return points
+
+
+def read_spectrum(path, names=("onoise_spectrum",)):
+    try:
+        columns = read_columns(path, ["frequency", *names])
+    except (OSError, ValueError) as error:
+        raise SimulationFailed(f"{path.name}: {error}") from None
+    return [columns["frequency"]] + [columns[name] ** 2 for name in names]
+
+
+def read_capacitance(text, name):
+    found = re.findall(r"(?m)^node_c\s*=\s*(\S+)", text)
+    if len(found) != 1 or not float(found[0]) > 0:
+        raise SimulationFailed(f"{name}: no positive node capacitance in the log")
+    return float(found[0])
+
+
+def frequency_sensitivities(corner, band, vdiff, period, set_bits):
+    """df/dVt (Hz/V) of each conducting vco_cell device, one stage's share, and df/dI (Hz/A) into tail, pbias and iref."""
+    devices = ["Ntail", "Ninp", "Nloadp"] + [f"Nload{bit}p" for bit in set_bits]
+    jobs = []
+    for device in devices:
+        for sign, tag in ((+1, "p"), (-1, "m")):
+            name = f"shift_{device.lower()}_{tag}"
+            jobs.append((name, sensitivity_deck(corner, name, band, vdiff, period,
+                                                netlist=shifted_netlist(corner, device, sign * SHIFT)), [f"{name}.txt"]))
+    for key, node in CURRENT_NODES.items():
+        for sign, tag in ((+1, "p"), (-1, "m")):
+            name = f"inject_{key}_{tag}"
+            jobs.append((name, sensitivity_deck(corner, name, band, vdiff, period,
+                                                injection=(node, sign * CURRENT_STEP)), [f"{name}.txt"]))
+    corner.simulate_many(jobs)
+
+    def measured(name):
+        waves = measure.read_waveforms(corner.folder / f"{name}.txt")
+        try:
+            return frequency(waves["time"], waves["v(vco_p)"] - waves["v(vco_n)"], SENSITIVITY_SETTLE, waves["time"][-1])
+        except ValueError as error:
+            raise SimulationFailed(f"{name}: {error}") from None
+
+    shifts = {device: (measured(f"shift_{device.lower()}_p") - measured(f"shift_{device.lower()}_m")) / (2 * SHIFT) / STAGES
+              for device in devices}
+    currents = {key: (measured(f"inject_{key}_p") - measured(f"inject_{key}_m")) / (2 * CURRENT_STEP) for key in CURRENT_NODES}
+    return shifts, currents
+
+
+def ring_noise(corner, band, vdiff, points, groups, currents):
+    """White frequency noise of the ring (one-sided, (rad/s)^2/Hz) and the bias lines' frequency noise spectra."""
+    main_phases, main_values = groups["main"]
+    jobs = []
+    for index, point in enumerate(points):
+        weights = (float(periodic_interpolation(main_phases, main_values, point["phase"])),
+                   float(periodic_interpolation(main_phases, main_values, point["phase"] + np.pi)))
+        point["weights"] = weights
+        jobs.append((f"ring{index}", ring_noise_deck(corner, band, vdiff, index, point, weights, currents),
+                     [f"ring{index}_{output}.txt" for output in ("obs_ring", "obs_vco_bias", "obs_iref")]))
+    texts = corner.simulate_many(jobs)
+    whites, capacitances, bias_lines = [], [], []
+    for index, point in enumerate(points):
+        frequencies, ring = read_spectrum(corner.folder / f"ring{index}_obs_ring.txt")
+        whites.append(white_and_flicker(frequencies, ring)[0])
+        capacitances.append(read_capacitance(texts[f"ring{index}"], f"ring{index}"))
+        if index == 0:
+            bias_lines = [frequencies, read_spectrum(corner.folder / "ring0_obs_vco_bias.txt")[1],
+                          read_spectrum(corner.folder / "ring0_obs_iref.txt")[1]]
+    return np.array(whites), np.array(capacitances), bias_lines
+
+
+def ring_flicker(corner, points, shifts):
+    """Flicker frequency noise of the ring (Hz^2/Hz at 1 Hz): each device's gate-referred flicker times its df/dVt."""
+    deck, runs = lone_device_deck(corner, points)
+    corner.simulate_many([("lone", deck, [f"lone_{tag}.txt" for _, _, tag in runs])])
+    per_device = {}
+    for name, index, tag in runs:
+        frequencies, output, referred = read_spectrum(corner.folder / f"lone_{tag}.txt", ("onoise_spectrum", "inoise_spectrum"))
+        _, flicker = white_and_flicker(frequencies, output)
+        gain = float(np.median(output / referred))
+        entry = per_device.setdefault(name, [0.0, 0.0])
+        entry[0] += flicker
+        entry[1] += gain
+    total, shares = 0.0, {}
+    for name, (flicker, gain) in per_device.items():
+        # the n side of each pair and load takes its p twin's sensitivity; fingers that are off have none
+        twin = name[:-1] + "p"
+        key = name if name in shifts else twin if name.endswith("n") and twin in shifts else None
+        if key is None or gain <= 0:
+            continue
+        referred = flicker / gain
+        share = STAGES * shifts[key] ** 2 * referred
+        shares[name] = share
+        total += share
+    return total, shares
+
+
+def divider_and_reference(corner, band, vdiff):
+    """Edge jitter (s rms) of the divided edge (converter, div2, divm, PFD DN side) and of the PFD's UP side."""
+    vco_period = 1 / F_OUT
+    step = vco_period / 50
+    stop = 2.0e-9 + 2 / F_REF + 0.3e-9
+    deck, first_ref = edge_deck(corner, band, vdiff, stop, step)
+    corner.simulate_many([("edges", deck, ["edges.txt"])])
+    waves = measure.read_waveforms(corner.folder / "edges.txt")
+    vdd = corner.vdd
+    time_points = waves["time"]
+    # wrdata all names node voltages bare; device-internal nodes carry a #
+    nets = [key for key in waves if key != "time" and "#" not in key and "(" not in key]
+    driven = {"vdd", "fst", "slw", "pd", "pd_drive", "rst_drive", "hold_drive", "ref_src", "vdd"}
+    driven |= {net for net in nets if re.fullmatch(r"(band|m)\d(_drive)?", net)}
+    nets = [net for net in nets if net not in driven]
+
+    ref_edges = measure.crossings(time_points, waves["ref"], vdd / 2, "fall")
+    div_edges = measure.crossings(time_points, waves["div_out"], vdd / 2, "rise")
+    ring_rises = measure.crossings(time_points, waves["vco_p"] - waves["vco_n"], 0.0, "rise")
+    if not len(div_edges) or not len(ref_edges):
+        raise SimulationFailed("edges: no divided or reference edge in the run")
+    divided = div_edges[-1]
+    ring_edge = ring_rises[ring_rises < divided][-1]
+    delay = divided - ring_edge
+    up_rises = measure.crossings(time_points, waves["up"], vdd / 2, "rise")
+    dn_rises = measure.crossings(time_points, waves["dn"], vdd / 2, "rise")
+    if not np.any(up_rises > ref_edges[-1]) or not np.any(dn_rises > divided):
+        raise SimulationFailed("edges: the PFD did not answer the last reference or divided edge")
+
+    # The divided edge runs from the ring's crossing through c2c_div, div2 and divm to the PFD's DN side, and
+    # the reference edge through the PFD's UP side. The output converter and the reset path are not on either.
+    windows = {"divider": (ring_edge, dn_rises[dn_rises > divided][0],
+                           lambda net: not net.startswith(("xpfd.", "up", "xc2c_out", "clk_vco", "clock_gate")) or "dn" in net),
+               "reference": (ref_edges[-1], up_rises[up_rises > ref_edges[-1]][0],
+                             lambda net: net.startswith("up") or (net.startswith("xpfd.") and "_up" in net))}
+    nodes = []
+    tail = time_points > time_points[-1] - 2 / F_REF
+    for line, (begin, end, wanted) in windows.items():
+        for net in nets:
+            if not wanted(net) or net.startswith(("xvco.", "xbias.", "vco_", "iref", "ref", "dn_gate", "up_gate",
+                                                  "dnb_gate", "upb_gate")):
+                continue
+            values = waves[net]
+            low, high = float(np.min(values[tail])), float(np.max(values[tail]))
+            if high - low < vdd / 2:
+                continue
+            # each node of the path switches once on the edge; the converter's nodes switch again half a cycle later
+            crossings = np.sort(np.concatenate([measure.crossings(time_points, values, (low + high) / 2, edge)
+                                                for edge in ("rise", "fall")]))
+            crossings = crossings[(crossings >= begin) & (crossings <= end)]
+            if not len(crossings):
+                continue
+            at = float(crossings[0])
+            slope = float(np.interp(at, time_points[1:], np.abs(np.diff(values)) / np.diff(time_points)))
+            # a node that takes longer to swing than the whole path cannot time its edge
+            if (high - low) / slope <= end - begin:
+                nodes.append((line, net, at, slope, high - low))
+    if not any(line == "divider" for line, *_ in nodes) or not any(line == "reference" for line, *_ in nodes):
+        raise SimulationFailed("edges: no switching node found on the divided or the reference edge")
+
+    jobs = []
+    for number, (line, net, at, slope, swing) in enumerate(nodes):
+        voltages = {other: float(np.interp(at, time_points, waves[other])) for other in nets}
+        jobs.append((f"edge{number}", frozen_deck(corner, band, vdiff, f"edge{number}", voltages, net), [f"edge{number}.txt"]))
+    texts = corner.simulate_many(jobs)
+    totals = {"divider": 0.0, "reference": 0.0}
+    detail = []
+    for number, (line, net, at, slope, swing) in enumerate(nodes):
+        frequencies, current = read_spectrum(corner.folder / f"edge{number}.txt")
+        white, _ = white_and_flicker(frequencies, current)
+        capacitance = read_capacitance(texts[f"edge{number}"], f"edge{number}")
+        jitter = edge_jitter(white, capacitance, slope, swing)
+        totals[line] += jitter ** 2
+        detail.append((line, net, jitter, capacitance, slope))
+    return math.sqrt(totals["divider"]), math.sqrt(totals["reference"]), delay, detail
+
+
+def estimate(corner):
+    res_factor = float(os.environ["SIGNOFF_RES_FACTOR"])
+    cap_factor = float(os.environ["SIGNOFF_CAP_FACTOR"])
+    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+
+    # lock point, loop parameters
+    band, vdiff, kvco, *_ = pll.preset(corner)
+    period = 1 / F_OUT
+    set_bits = [bit for bit in range(3) if (band >> bit) & 1]
+    print(f"lock point: band {band}, Vdiff {vdiff * 1e3:+.1f} mV, Kvco {kvco / 1e9:.3f} GHz/V; cpu {corner.cpu:.0f} s")
+    codes = model_bench.pump_codes(corner)
+    code = codes[(N, band)]
+    icp_unit = blocks.pump_current(corner)[0]
+    overlap = blocks.pfd_reset(corner)
+    pole = blocks.v2i_pole(corner, band)[0]
+    print(f"icp code {code} at N = {N}, band {band}: {code * icp_unit * 1e6:.2f} uA; reset overlap {overlap * 1e12:.1f} ps; "
+          f"V2I pole {pole / 1e9:.2f} GHz; cpu {corner.cpu:.0f} s")
+
+    # ISF
+    waves, measured_period, groups, residual, rises = isf_run(corner, band, vdiff, period)
+    main_phases, main_values = groups["main"]
+    checks = {group: isf_checks(main_phases, main_values, *groups[group], shift=np.pi if group == "other_side" else 0.0)
+              for group in ("negative", "double", "other_side")}
+    print(f"ISF: period {measured_period * 1e12:.3f} ps ({1 / measured_period / 1e9:.4f} GHz), fit residual "
+          f"{residual * 1e15:.1f} fs; cpu {corner.cpu:.0f} s")
+    for group, (spread, slope) in checks.items():
+        print(f"ISF check {group}: slope {slope:+.3f} against the main kicks, spread {spread:.3f} of the rms")
+    if checks["negative"][1] < 0 or checks["double"][1] < 0:
+        raise SimulationFailed("a kick of the other sign or twice the size moved the phase the wrong way")
+    for group, limit in (("negative", LINEARITY_LIMIT), ("double", LINEARITY_LIMIT), ("other_side", SYMMETRY_LIMIT)):
+        if checks[group][0] > limit:
+            raise SimulationFailed(f"ISF check {group}: spread {checks[group][0]:.3f} of the rms exceeds {limit}")
+
+    # frequency sensitivities
+    shifts, currents = frequency_sensitivities(corner, band, vdiff, measured_period, set_bits)
+    print("df/dVt of one stage's device (MHz/mV): " + ", ".join(f"{name} {value / 1e9:+.3f}" for name, value in shifts.items()))
+    print("df/dI into bias nets (MHz/uA): " + ", ".join(f"{name} {value / 1e12:+.3f}" for name, value in currents.items())
+          + f"; cpu {corner.cpu:.0f} s")
+
+    # ring and bias noise at the cycle's bias points
+    points = bias_points(waves, rises)
+    iref_volts = bias_operating_point(corner, band, vdiff)
+    for point in points:
+        point["iref_vco"] = iref_volts
+    whites, capacitances, bias_lines = ring_noise(corner, band, vdiff, points, groups, currents)
+    ring_white = STAGES * float(np.mean(whites))
+    flicker_total, flicker_shares = ring_flicker(corner, points, shifts)
+    swing = float(np.max(waves["v(vco_p)"]) - np.min(waves["v(vco_p)"]))
+    q_max = float(np.mean(capacitances)) * swing
+    gamma_rms = float(np.sqrt(np.mean(np.square(main_values)))) * q_max
+    print(f"ring: white frequency noise {ring_white:.3e} (rad/s)^2/Hz, flicker {flicker_total:.3e} Hz^2 at 1 Hz "
+          f"({', '.join(f'{name} {share / flicker_total:.0%}' for name, share in flicker_shares.items())}); node "
+          f"{np.mean(capacitances) * 1e15:.2f} fF, swing {swing * 1e3:.0f} mV; cpu {corner.cpu:.0f} s")
+
+    # pump
+    corner.simulate_many([("pump_noise", pump_noise_deck(corner, code, vdiff), ["pump_noise.txt"])])
+    pump_frequencies, pump_density = read_spectrum(corner.folder / "pump_noise.txt")
+    pump_white, pump_flicker = white_and_flicker(pump_frequencies, pump_density)
+    duty = overlap * F_REF
+
+    # dividers and reference input
+    divider_jitter, reference_jitter, delay, detail = divider_and_reference(corner, band, vdiff)
+    print(f"edge jitter: divided edge {divider_jitter * 1e15:.1f} fs over {sum(1 for d in detail if d[0] == 'divider')} "
+          f"switching nodes, PFD reference side {reference_jitter * 1e15:.1f} fs; divider delay {delay * 1e12:.1f} ps; "
+          f"cpu {corner.cpu:.0f} s")
+
+    # closed loop
+    r = model_bench.R_NOMINAL * res_factor
+    c1 = model_bench.C1_NOMINAL * cap_factor
+    gain = linear.LoopGain(icp=code * icp_unit, kvco=kvco, n=N, r=r, c1=c1, c2=c1 / model_bench.SPACING, f_ref=F_REF,
+                           v2i_pole=pole, delay=1 / (2 * F_REF) + delay)
+    fc = gain.unity_gain()
+    frequencies = np.geomspace(1e3, 1e9, 1201)
+    icp = code * icp_unit
+    lines = {}
+    lines["vco"] = ring_white / (2 * np.pi * frequencies) ** 2 + flicker_total / frequencies ** 3
+    bias_white_v, bias_flicker_v = white_and_flicker(bias_lines[0], bias_lines[1])
+    bias_white_i, bias_flicker_i = white_and_flicker(bias_lines[0], bias_lines[2])
+    vco_bias_hz = bias_white_v + bias_flicker_v / frequencies
+    iref_hz = bias_white_i + bias_flicker_i / frequencies
+    lines["bias"] = (vco_bias_hz + iref_hz) / frequencies ** 2
+    pump_current_density = pump_white * duty + pump_flicker * duty ** 2 / frequencies
+    lines["pump"] = (2 * np.pi / icp) ** 2 * pump_current_density
+    s = 2j * np.pi * frequencies
+    filter_share = np.abs((1 / (s * gain.c2)) / (r + 1 / (s * c1) + 1 / (s * gain.c2))) ** 2
+    resistor_open = 4 * BOLTZMANN * kelvin * r * filter_share * kvco ** 2 / frequencies ** 2
+    if pole:
+        resistor_open = resistor_open / np.abs(1 + s / (2 * np.pi * pole)) ** 2
+    lines["resistor"] = resistor_open
+    lines["divider"] = np.full_like(frequencies, sampled_phase_noise(divider_jitter, F_REF))
+    lines["reference"] = np.full_like(frequencies, sampled_phase_noise(reference_jitter, F_REF))
+
+    outputs = {}
+    for key in SOURCES:
+        if key in ("vco", "bias", "resistor"):
+            outputs[key] = output_phase_noise(frequencies, gain.open_loop, 0.0, lines[key], N)
+        else:
+            outputs[key] = output_phase_noise(frequencies, gain.open_loop, lines[key], 0.0, N)
+    shares = {key: rms_jitter(frequencies, outputs[key], F_OUT) for key in SOURCES}
+    bias_split = {name: rms_jitter(frequencies, output_phase_noise(frequencies, gain.open_loop, 0.0, line / frequencies ** 2, N),
+                                   F_OUT) for name, line in (("vco_bias", vco_bias_hz), ("bias_block", iref_hz))}
+    total = math.sqrt(sum(value ** 2 for value in shares.values()))
+    free_running = lines["vco"] + lines["bias"]
+    pn_1mhz = 10 * math.log10(float(np.interp(np.log(1e6), np.log(frequencies), free_running)) / 2)
+
+    (corner.folder / RESULTS).write_text(json.dumps({
+        "corner": corner.name, "band": band, "vdiff": vdiff, "kvco": kvco, "code": code, "icp": icp, "fc": fc,
+        "frequencies": frequencies.tolist(), "sources": {key: outputs[key].tolist() for key in SOURCES},
+        "free_running": free_running.tolist(), "jitter_ps": total * 1e12,
+        "shares_ps": {key: value * 1e12 for key, value in shares.items()},
+        "bias_split_ps": {key: value * 1e12 for key, value in bias_split.items()},
+        "isf": {group: [values[0].tolist(), values[1].tolist()] for group, values in groups.items()},
+        "edges": [list(entry) for entry in detail],
+    }, indent=1))
+
+    print(f"estimated from the schematic's device noise and sensitivities (model), {BAND_LOW / 1e3:.0f} kHz to "
+          f"{BAND_HIGH / 1e6:.0f} MHz at {F_OUT / 1e9:.1f} GHz:")
+    print(f"jitter_ps = {total * 1e12:.4f}")
+    for key in SOURCES:
+        print(f"jitter_{key}_ps = {shares[key] * 1e12:.4f}")
+    print(f"jitter_vco_bias_ps = {bias_split['vco_bias'] * 1e12:.4f}")
+    print(f"jitter_bias_block_ps = {bias_split['bias_block'] * 1e12:.4f}")
+    print(f"gamma_rms = {gamma_rms:.4f}")
+    print(f"pn_vco_1mhz_dbc = {pn_1mhz:.2f}")
+    print(f"fc_mhz = {fc / 1e6:.3f}")
+
+
+def bias_operating_point(corner, band, vdiff):
+    """Voltage of iref_vco, from an operating point of bias and vco_bias with the six stages held steered."""
+    vdd = corner.vdd
+    lines = [f"* bias operating point in band {band}", corner.includes()]
+    lines += [f"Vdd vdd 0 {vdd}"] + control_sources(vdd, vdiff)[:4] + bits("band", band, 3, vdd)
+    lines += [f"Vhigh high 0 {vdd}", f"Vlow low 0 {vdd - 0.25}", "xbias vdd 0 pd iref_cp iref_vco bias",
+              "Rcp_load vdd iref_cp 20k",
+              "xvco_bias vdd 0 pd fst slw band0 band1 band2 iref_vco pbias pband0 pband1 pband2 tail vco_bias"]
+    lines += [f"xstage{k} vdd 0 high low p{k} n{k} pbias tail pband0 pband1 pband2 vco_cell" for k in range(1, 7)]
+    lines += [".control", "op", "print v(iref_vco)", ".endc", ".end"]
+    text = corner.simulate_many([("bias_op", "\n".join(lines) + "\n", [])])["bias_op"]
+    found = re.findall(r"(?m)^v\(iref_vco\)\s*=\s*(\S+)", text)
+    if len(found) != 1:
+        raise SimulationFailed("bias_op: no iref_vco voltage in the log")
+    return float(found[0])
+
+
+def plot(folders, output=None):
+    """Phase noise by source at the worst of the corners saved in the run folders."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    found = []
+    for folder in map(Path, folders):
+        found += [folder / RESULTS] if (folder / RESULTS).is_file() else sorted(folder.glob(f"**/{RESULTS}"))
+    if not found:
+        raise SystemExit(f"no {RESULTS} in {', '.join(folders)}")
+    results = [json.loads(path.read_text()) for path in found]
+    worst = worst_run(results)
+    output = Path(output or ROOT / "doc" / "plots" / f"phase_noise_{worst['corner']}.png")
+    frequencies = np.array(worst["frequencies"])
+    inside = (frequencies >= 1e3) & (frequencies <= 1e9)
+    figure, axis = plt.subplots(figsize=(500 / 72, 350 / 72), dpi=72)
+    total = np.zeros(np.count_nonzero(inside))
+    for key in SOURCES:
+        values = np.array(worst["sources"][key])[inside]
+        total += values
+        axis.semilogx(frequencies[inside], 10 * np.log10(np.maximum(values / 2, 1e-30)), linewidth=1,
+                      label=f"{key} {worst['shares_ps'][key]:.2f} ps")
+    axis.semilogx(frequencies[inside], 10 * np.log10(total / 2), "k", linewidth=1.5, label=f"total {worst['jitter_ps']:.2f} ps")
+    axis.axvspan(BAND_LOW, BAND_HIGH, color="0.93", zorder=0)
+    axis.set_ylim(-200, -60)
+    axis.set_xlabel("offset frequency (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7, loc="lower left")
+    axis.set_title(f"estimated phase noise at 4.8 GHz, {worst['corner']} (schematic noise, model loop)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=72)
+    print(f"wrote {output} from {len(found)} run(s), worst {worst['corner']} at {worst['jitter_ps']:.3f} ps")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--plot", metavar="FOLDER", nargs="+", help="draw the phase noise saved in these run folders")
+    parser.add_argument("--output", help="PNG path; by default doc/plots/phase_noise_<worst corner>.png")
+    arguments = parser.parse_args()
+    if arguments.plot:
+        plot(arguments.plot, arguments.output)
+        return
+    corner = NoiseCorner()
+    started = time.process_time()
+    try:
+        estimate(corner)
+    except (SimulationFailed, ValueError) as error:
+        sys.exit(f"noise bench failed: {error}")
+    print(f"cpu_s = {corner.cpu + time.process_time() - started:.1f}")
+
+
+if __name__ == "__main__":
+    main()
