@@ -1,0 +1,443 @@
+#!/usr/bin/env python3
+"""duty testbench: duty cycle of clk_out at 4.8 GHz through vco, c2c and outbuf over fixed mismatch seeds."""
+
+import argparse
+import os
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
+import measure  # noqa: E402
+import pll  # noqa: E402
+import pump_bench  # noqa: E402
+import vco_bench  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "sizing"))
+import fet  # noqa: E402
+
+F_TARGET = pll.F_TARGET
+# Seed k draws its threshold shifts from numpy's default_rng(k) (PCG64), in netlist order.
+SEEDS = range(1, 31)
+PARALLEL = 2
+POINTS_PER_CYCLE = 50
+FINER = 4
+CYCLES = 11
+MIN_CYCLES = 10
+# A seed's first run gives the ring's frequency alone, from three cycles of a ring down to 1.6 GHz after
+# 0.6 ns. A slow seed is still settling then, which the steps that follow correct.
+SPEED_CYCLES = 3
+SPEED_START = 0.6e-9
+SPEED_STOP = SPEED_START + (SPEED_CYCLES + 0.5) / 1.6e9
+RETUNES = 3
+CURVE_POINTS = (-0.2, 0.0, 0.2)
+TOLERANCE = 0.01
+DRIFT = 0.005
+IRREGULAR = 0.1
+# The bias starts from zero under uic. At tt the period had settled within 0.1 % by 0.8 ns, and duty_cycle
+# checks the drift of every run.
+SETTLE = 1.0e-9
+CONTROL_RESISTANCE = "1k"
+LOGIC_RESISTANCE = "2k"
+REFERENCE_RESISTANCE = 100
+LOAD_C = "10f"
+SAVED = ("v(clk_out)", "v(clk_vco)", "v(vco_p)", "v(vco_n)")
+STAGES = 6
+CONVERTERS = ("c2c_div", "c2c_out")
+
+
+class SimulationFailed(Exception):
+    pass
+
+
+FAILURES = (SimulationFailed, pll.SimulationFailed, ValueError)
+
+
+# measurements
+
+def duty_cycle(time_points, value, level, start, cycles=MIN_CYCLES, drift_limit=DRIFT):
+    """Duty cycle (%) and frequency (Hz) of value over the whole cycles between its first rise after start and its last rise.
+
+    A cycle runs from a rise through level to the next rise, and must hold exactly one fall.
+    """
+    time_points = np.asarray(time_points, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time_points.shape != value.shape or time_points.ndim != 1 or time_points.size < 2:
+        raise ValueError("time and value must be 1-D arrays of equal length")
+    if not (np.all(np.isfinite(time_points)) and np.all(np.isfinite(value))):
+        raise ValueError("the waveform holds a value that is not finite")
+    inside = time_points >= start
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"no samples after {start:g} s")
+    if value[inside].max() <= level or value[inside].min() >= level:
+        raise ValueError(f"the output does not cross {level:.3f} V after {start:g} s: it does not toggle")
+
+    rises = measure.crossings(time_points, value, level, "rise")
+    falls = measure.crossings(time_points, value, level, "fall")
+    rises = rises[rises >= start]
+    if rises.size < cycles + 1:
+        raise ValueError(f"{max(rises.size - 1, 0)} whole cycles after {start:g} s, {cycles} were needed")
+
+    # the fall inside each cycle, checked to be the only one
+    first = np.searchsorted(falls, rises[:-1], "right")
+    last = np.searchsorted(falls, rises[1:], "left")
+    if np.any(last - first != 1):
+        bad = int(np.flatnonzero(last - first != 1)[0])
+        raise ValueError(f"cycle from {rises[bad]:g} s holds {last[bad] - first[bad]} falls, not one")
+    periods = np.diff(rises)
+    odd = np.flatnonzero(np.abs(periods / np.median(periods) - 1) > IRREGULAR)
+    if odd.size:
+        raise ValueError(f"the cycle from {rises[odd[0]]:g} s lasts {periods[odd[0]] / np.median(periods):.2f} of the median period")
+    half = periods.size // 2
+    drift = np.mean(periods[half:]) / np.mean(periods[:half]) - 1
+    if abs(drift) > drift_limit:
+        raise ValueError(f"the period moves by {drift * 100:+.2f} % over the window: the ring has not settled")
+    high = falls[first] - rises[:-1]
+    span = rises[-1] - rises[0]
+    return float(100 * np.sum(high) / span), float((rises.size - 1) / span)
+
+
+def output_duty(path, vdd, start, cycles=MIN_CYCLES, drift_limit=DRIFT):
+    """Duty cycle (%) and frequency (Hz) of clk_out in one run's waveform file, at vdd/2."""
+    waves = measure.read_waveforms(path)
+    if "v(clk_out)" not in waves:
+        raise ValueError(f"{path}: no v(clk_out) column")
+    return duty_cycle(waves["time"], waves["v(clk_out)"], vdd / 2, start, cycles, drift_limit)
+
+
+def extremes(duties):
+    """Seeds of the least and the greatest duty cycle, from {seed: duty}."""
+    if not duties:
+        raise ValueError("no seeds to take the extremes of")
+    if not all(np.isfinite(value) for value in duties.values()):
+        raise ValueError("a seed's duty cycle is not finite")
+    low = min(duties, key=lambda seed: (duties[seed], seed))
+    high = max(duties, key=lambda seed: (duties[seed], -seed))
+    return low, high
+
+
+# netlists
+
+def subcircuit(text, name):
+    """The text of one subcircuit definition, from .subckt to its .ends."""
+    found = re.search(rf"(?ms)^\.subckt {re.escape(name)}\s.*?^\.ends\b[^\n]*$", text)
+    if not found:
+        raise ValueError(f"no subcircuit {name} in the netlist")
+    return found
+
+
+def renamed(block, old, new):
+    lines = block.splitlines()
+    lines[0] = re.sub(rf"^(\.subckt ){re.escape(old)}\b", rf"\g<1>{new}", lines[0])
+    lines[-1] = f".ends {new}"
+    return "\n".join(lines)
+
+
+def expanded_netlist(cells, vco):
+    """The cells and the vco with one copy of vco_cell for each ring stage and one of c2c for each converter.
+
+    ngspice gives every instance of a subcircuit the same delvtrand, so each instance that must mismatch on
+    its own gets its own copy.
+    """
+    for name, copies in (("vco_cell", [f"vco_cell_{stage}" for stage in range(1, STAGES + 1)]), ("c2c", list(CONVERTERS))):
+        found = subcircuit(cells, name)
+        block = "\n".join(renamed(found[0], name, copy) for copy in copies)
+        cells = cells[:found.start()] + block + cells[found.end():]
+    vco, count = re.subn(r"(?m)^(Xstage(\d)\s.*\s)vco_cell\s*$", r"\1vco_cell_\2", vco)
+    if count != STAGES:
+        raise ValueError(f"the vco names {count} ring stages, not {STAGES}")
+    return cells.rstrip("\n") + "\n\n" + vco.rstrip("\n") + "\n"
+
+
+# decks
+
+class Corner(pll.Corner):
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_SIGMA_VT1")
+                   if name not in os.environ]
+        if missing:
+            sys.exit(f"duty_bench.py runs as a signoff command bench; {', '.join(missing)} not set")
+        super().__init__()
+        self.sigma = float(os.environ["SIGNOFF_SIGMA_VT1"])
+
+
+def deck(corner, name, netlist, buffer, band, vdiff, stop, step):
+    """vco with its bias, both converters with div2 on one and outbuf on the other, outbuf into 10 fF and a BUFx4."""
+    vdd = corner.vdd
+    fst, slw = vdd / 2 + vdiff / 2, vdd / 2 - vdiff / 2
+    lines = [f"* duty at band {band}, Vdiff {vdiff * 1e3:+.1f} mV", f'.include "{corner.header}"', f'.include "{netlist}"',
+             f'.include "{buffer}"', f"Vdd vdd 0 {vdd}", f"Vload vdd_load 0 {vdd}"]
+
+    # controls, each through the impedance of its driver
+    lines += [f"Vfst fst_drive 0 {fst:.5f}", f"Rfst fst_drive fst {CONTROL_RESISTANCE}", f"Cfst fst 0 {vco_bench.CONTROL_C}",
+              f"Vslw slw_drive 0 {slw:.5f}", f"Rslw slw_drive slw {CONTROL_RESISTANCE}", f"Cslw slw 0 {vco_bench.CONTROL_C}",
+              "Vlow low 0 0", f"Vhigh high 0 {vdd}", f"Rref low ref_in {REFERENCE_RESISTANCE}"]
+    lines += [f"R{name} low {name} {LOGIC_RESISTANCE}" for name in ("pd", "rst", "bypass", "osc_off")]
+    lines += [f"Rout_en high out_en {LOGIC_RESISTANCE}"]
+    lines += pll.bits("band", band, 3, vdd)
+
+    fins = vco_bench.PUMP_REFERENCE_FINS
+    lines += [
+        "xbias vdd 0 pd iref_cp iref_vco bias",
+        f"Npump_ref iref_cp iref_cp vdd vdd pmos_rvt l=20n nfin={fins} {fet.junction_text(fins)}",
+        "xvco vdd 0 pd fst slw band0 band1 band2 iref_vco vco_p vco_n vco",
+        "xc2c_div vdd 0 vco_p vco_n clk_div c2c_div",
+        "xc2c_out vdd 0 vco_p vco_n clk_vco c2c_out",
+        "xdiv2 vdd 0 clk_div rst div_q div_qb div2",
+        "xoutbuf vdd 0 clk_vco ref_in bypass out_en osc_off clk_out outbuf",
+        f"Cload clk_out 0 {LOAD_C}",
+        f"xload 0 vdd_load clk_out load_out {pll.KIT_BUFFER}",
+        "Cload_out load_out 0 1f",
+    ]
+    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("fst", "slw", "iref_cp", "iref_vco", "vco_p", "vco_n", "clk_div",
+                                                         "clk_vco", "div_q", "div_qb", "clk_out", "ref_in", "out_en")]
+
+    # Start the ring a quarter swing apart and outbuf with the VCO clock already selected and enabled,
+    # so the run spends no time on start-up or on the enable's synchronizers.
+    enabled = {"cm1": vdd, "cs1": 0, "cm2": vdd, "cs2": 0, "rm1": 0, "rs1": vdd, "rm2": 0, "rs2": vdd, "ga": vdd, "gb": 0}
+    lines += [
+        f".ic v(vco_p)={vdd} v(vco_n)={vdd - 0.25} v(fst)={fst:.5f} v(slw)={slw:.5f}",
+        ".ic " + " ".join(f"v(xoutbuf.{node})={level}" for node, level in enabled.items()),
+        # no operating point: div2 has none at ff
+        f".tran {step:.4e} {stop:.4e} 0 {step:.4e} uic",
+        ".control", "set wr_singlescale", "set wr_vecnames", "run",
+        f"wrdata {name}.txt {' '.join(SAVED)}", "rusage totiter", ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def only_blocks(text, names):
+    """The mismatched netlist with delvtrand left on the FinFETs of the named subcircuits (or their copies) alone."""
+    lines, inside = [], None
+    for line in text.splitlines():
+        opened = re.match(r"(?i)^\.subckt\s+(\S+)", line)
+        if opened:
+            inside = opened[1]
+        kept = inside is not None and any(inside == name or inside.startswith(name + "_") for name in names)
+        if not kept:
+            line = re.sub(r" delvtrand=\S+", "", line)
+        if re.match(r"(?i)^\.ends\b", line):
+            inside = None
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def run_length(cycles, frequency):
+    return SETTLE + (cycles + 1.5) / frequency
+
+
+FULL_STOP = run_length(CYCLES, F_TARGET)
+
+
+class Bench:
+    def __init__(self, corner, mismatched=None):
+        self.corner = corner
+        self.folder = corner.folder
+        self.mismatched = mismatched
+        self.cells = corner.netlist.read_text()
+        self.vco = (ROOT / "cells" / "vco.sp").read_text()
+        self.buffer = pll.kit_buffer(self.folder)
+        nominal = self.folder / "cells_nominal.spice"
+        nominal.write_text(expanded_netlist(self.cells, self.vco))
+        self.netlists = {None: nominal}
+        self.curves = {}
+
+    def netlist(self, seed):
+        if seed not in self.netlists:
+            path = self.folder / f"cells_seed{seed:02d}.spice"
+            text = pump_bench.mismatch_netlist(expanded_netlist(self.cells, self.vco), self.corner.sigma, np.random.default_rng(seed))
+            path.write_text(only_blocks(text, self.mismatched) if self.mismatched else text)
+            self.netlists[seed] = path
+        return self.netlists[seed]
+
+    def simulate(self, name, seed, band, vdiff, stop, points=POINTS_PER_CYCLE):
+        """One run; the duty cycle (%) and frequency (Hz) of clk_out after SETTLE."""
+        text = deck(self.corner, name, self.netlist(seed), self.buffer, band, vdiff, stop, 1 / (points * F_TARGET))
+        self.corner.simulate(name, text, [f"{name}.txt"])
+        try:
+            return output_duty(self.folder / f"{name}.txt", self.corner.vdd, SETTLE)
+        except ValueError as error:
+            raise SimulationFailed(f"{name}: {error}") from None
+
+    def ring_frequency(self, name, seed, band, vdiff):
+        """Frequency (Hz) of the ring's differential output in a short run, which holds even where the converters stop."""
+        text = deck(self.corner, name, self.netlist(seed), self.buffer, band, vdiff, SPEED_STOP, 1 / (POINTS_PER_CYCLE * F_TARGET))
+        self.corner.simulate(name, text, [f"{name}.txt"])
+        try:
+            waves = measure.read_waveforms(self.folder / f"{name}.txt")
+            return vco_bench.frequency(waves["time"], waves["v(vco_p)"] - waves["v(vco_n)"], SPEED_START, SPEED_STOP)
+        except (KeyError, ValueError) as error:
+            raise SimulationFailed(f"{name}: {error}") from None
+
+    def in_parallel(self, work, items):
+        """work(item) for every item, PARALLEL ngspice runs at a time; the results in item order."""
+        with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+            return list(pool.map(work, items))
+
+    # nominal band curves
+
+    def measure_curves(self):
+        curves = self.in_parallel(lambda band: blocks.band_curve(self.corner, band, CURVE_POINTS), range(blocks.BANDS))
+        self.curves = dict(enumerate(curves))
+        for band, hertz in self.curves.items():
+            print(f"band {band}: " + " ".join(f"{value / 1e9:.3f}" for value in hertz) + " GHz at Vdiff "
+                  + " ".join(f"{volts:+.1f}" for volts in CURVE_POINTS) + " V", flush=True)
+
+    def curve_frequency(self, band, vdiff):
+        return float(np.polyval(np.polyfit(CURVE_POINTS, self.curves[band], 2), vdiff))
+
+    def curve_slope(self, band, vdiff):
+        return vco_bench.slope_at(CURVE_POINTS, self.curves[band], vdiff)
+
+    def point_for(self, target):
+        """Band and Vdiff that give target on the nominal curves, as the band search would pick them, and whether
+        any band reaches it; otherwise the nearest end of the range."""
+        found = [(band, vco_bench.target_point(CURVE_POINTS, hertz, target)) for band, hertz in self.curves.items()]
+        found = [(band, vdiff) for band, vdiff in found if vdiff is not None]
+        if found:
+            return *min(found, key=lambda pair: abs(pair[1])), True
+        if target > max(max(hertz) for hertz in self.curves.values()):
+            return max(self.curves), max(CURVE_POINTS), False
+        return min(self.curves), min(CURVE_POINTS), False
+
+    def nominal(self):
+        """The 4.8 GHz point of the nominal ring, with its duty cycle and frequency there."""
+        band, vdiff, _ = self.point_for(F_TARGET)
+        duty, frequency = self.simulate("nominal", None, band, vdiff, FULL_STOP)
+        if abs(frequency / F_TARGET - 1) > TOLERANCE:
+            vdiff += (F_TARGET - frequency) / self.curve_slope(band, vdiff)
+            duty, frequency = self.simulate("nominal_retuned", None, band, vdiff, FULL_STOP)
+        if abs(frequency / F_TARGET - 1) > TOLERANCE:
+            raise SimulationFailed(f"the nominal ring runs at {frequency / 1e9:.4f} GHz in band {band} at Vdiff {vdiff * 1e3:+.1f} mV")
+        print(f"nominal: band {band}, Vdiff {vdiff * 1e3:+.1f} mV, {frequency / 1e9:.4f} GHz, duty {duty:.3f} %", flush=True)
+        return band, vdiff, duty, frequency
+
+    # one seed at 4.8 GHz
+
+    def tune(self, seed, start):
+        """Duty cycle of one seed at 4.8 GHz, with the band and Vdiff that its own ring needs for it.
+
+        A short run at the nominal point gives the seed's speed against the nominal curves, which places the
+        seed's own point. Steps along the slope then correct what is left, the first on the nominal slope
+        scaled by the speed and the next ones on the secant through the seed's last two runs in the band.
+        """
+        band, vdiff = start
+        frequency = self.ring_frequency(f"seed{seed:02d}_speed", seed, band, vdiff)
+        speed = frequency / self.curve_frequency(band, vdiff)
+        band, vdiff, _ = self.point_for(F_TARGET / speed)
+        history = []
+        for attempt in range(RETUNES + 1):
+            name = f"seed{seed:02d}" + (f"_retune{attempt}" if attempt else "")
+            expected = speed * self.curve_frequency(band, vdiff)
+            duty, frequency = self.simulate(name, seed, band, vdiff, stop=run_length(CYCLES, min(expected, F_TARGET)))
+            history.append((vdiff, frequency))
+            error = F_TARGET - frequency
+            if abs(error) <= TOLERANCE * F_TARGET:
+                return {"seed": seed, "band": band, "vdiff": vdiff, "duty": duty, "f": frequency, "reached": True}
+
+            # at an end of the control range with the target beyond it, the seed cannot reach 4.8 GHz
+            end = max(CURVE_POINTS) if error > 0 else min(CURVE_POINTS)
+            if abs(vdiff - end) < 1e-9:
+                return {"seed": seed, "band": band, "vdiff": vdiff, "duty": duty, "f": frequency, "reached": False}
+
+            if len(history) > 1:
+                (old_vdiff, old_frequency), _ = history[-2:]
+                slope = (frequency - old_frequency) / (vdiff - old_vdiff)
+            else:
+                speed = frequency / self.curve_frequency(band, vdiff)
+                slope = speed * self.curve_slope(band, vdiff)
+            vdiff = float(np.clip(vdiff + error / slope, min(CURVE_POINTS), max(CURVE_POINTS)))
+        raise SimulationFailed(f"{name}: {frequency / 1e9:.4f} GHz after {RETUNES} steps towards {F_TARGET / 1e9:.1f} GHz")
+
+
+def attempt(work, *arguments):
+    """work(*arguments), or the failure it raised, so that one seed's failure leaves the others' figures in the log."""
+    try:
+        return work(*arguments)
+    except FAILURES as failure:
+        return failure
+
+
+def cpu_since(children, own):
+    """CPU (s) of this process since own and of the ngspice runs it reaped since children."""
+    now = os.times()
+    spent = (now.children_user - children.children_user) + (now.children_system - children.children_system)
+    return spent + time.process_time() - own
+
+
+def parse_seeds(text):
+    seeds = []
+    for part in text.split(","):
+        low, _, high = part.partition("-")
+        seeds += range(int(low), int(high or low) + 1)
+    if not seeds:
+        raise argparse.ArgumentTypeError("no seeds")
+    return seeds
+
+
+def report(results):
+    for row in results:
+        note = "" if row["reached"] else ", 4.8 GHz out of reach"
+        print(f"seed {row['seed']:2d}: band {row['band']}, Vdiff {row['vdiff'] * 1e3:+6.1f} mV, {row['f'] / 1e9:.4f} GHz, "
+              f"duty {row['duty']:.3f} %{note}")
+    duties = {row["seed"]: row["duty"] for row in results}
+    low, high = extremes(duties)
+    reached = [row for row in results if row["reached"]]
+    print(f"min_pct = {duties[low]:.3f}")
+    print(f"max_pct = {duties[high]:.3f}")
+    print(f"mean_pct = {np.mean(list(duties.values())):.3f}")
+    print(f"sigma_pct = {np.std(list(duties.values())):.3f}")
+    print(f"min_seed = {low}")
+    print(f"max_seed = {high}")
+    print(f"off_target_seeds = {len(results) - len(reached)}")
+    if reached:
+        print(f"f_error_max_pct = {max(abs(row['f'] / F_TARGET - 1) for row in reached) * 100:.3f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--seeds", type=parse_seeds, default=list(SEEDS), help="bench-only: seeds to run, e.g. 1-5,9")
+    parser.add_argument("--only", help="bench-only: mismatch on these blocks alone, e.g. c2c,outbuf")
+    parser.add_argument("--step-check", action="store_true",
+                        help=f"bench-only: rerun each seed's point at {FINER * POINTS_PER_CYCLE} points a cycle")
+    arguments = parser.parse_args()
+    corner = Corner()
+    started = time.process_time()
+    children = os.times()
+    try:
+        bench = Bench(corner, arguments.only.split(",") if arguments.only else None)
+        bench.measure_curves()
+        band, vdiff, nominal, frequency = bench.nominal()
+        print(f"cpu: {cpu_since(children, started):.0f} s after the band curves and the nominal run", flush=True)
+        outcomes = bench.in_parallel(lambda seed: attempt(bench.tune, seed, (band, vdiff)), arguments.seeds)
+        results = [outcome for outcome in outcomes if isinstance(outcome, dict)]
+        failed = [outcome for outcome in outcomes if not isinstance(outcome, dict)]
+        report(results)
+        if arguments.step_check:
+            fine = bench.in_parallel(lambda row: bench.simulate(f"seed{row['seed']:02d}_fine", row["seed"], row["band"], row["vdiff"],
+                                                                run_length(CYCLES, row["f"]), points=FINER * POINTS_PER_CYCLE), results)
+            shifts = [row["duty"] - duty for row, (duty, _) in zip(results, fine)]
+            for row, (duty, _) in zip(results, fine):
+                print(f"seed {row['seed']:2d}: duty {duty:.3f} % at {FINER * POINTS_PER_CYCLE} points a cycle")
+            print(f"step_shift_max_pct = {max(shifts, key=abs):.4f}")
+        print(f"nominal_pct = {nominal:.3f}")
+        print(f"band = {band}")
+        print(f"vdiff_mv = {vdiff * 1e3:.2f}")
+        print(f"f_ghz = {frequency / 1e9:.4f}")
+        if failed:
+            raise SimulationFailed(f"{len(failed)} of {len(outcomes)} seeds gave no duty cycle: " + "; ".join(map(str, failed)))
+    except FAILURES as failure:
+        print(f"duty bench failed: {failure}", file=sys.stderr)
+        print(f"cpu: {cpu_since(children, started):.1f} s")
+        sys.exit(1)
+    print(f"cpu_s = {cpu_since(children, started):.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,78 @@
+# Output duty cycle over mismatch
+
+The `duty` bench (model/duty_bench.py) measures the duty cycle of clk_out at 4.8 GHz on
+the schematic. It runs the transistor vco with its bias, both c2c copies (c2c_div into
+div2, c2c_out into outbuf) and outbuf, with outbuf loaded by 10 fF and the kit's BUFx4
+as on the chip. FST and SLW come from sources through 1 kOhm with the filter's 100 fF to
+ground on each node, the band bits and the static controls through 2 kOhm, and ref_in is
+held low through 100 Ohm. outbuf runs with bypass = 0, out_en = 1 and osc_off = 0. The
+ring starts a quarter swing apart and outbuf starts with the VCO clock already selected,
+so a run spends no time on start-up.
+
+Every FinFET of the simulated blocks gets delvtrand = sigma_vt1/sqrt(nfin) times a draw
+from numpy's default_rng(seed), seeds 1 to 30, in netlist order (pump_bench's
+mismatch_netlist). ngspice gives every instance of a subcircuit the same parameters, so
+the bench writes one copy of vco_cell for each of the six stages and one copy of c2c for
+each converter, and each draws its own shifts. Note that the draws follow the netlist
+order, so adding a FinFET to a cell reshuffles every seed. Seed 2 at tt read 48.56 % in
+an early run and 53.57 % once the power-down devices had been added to vco_bias and vco.
+A figure belongs to the netlist it was run on.
+
+Each seed is retuned to 4.8 GHz before it is measured (see the note on the duty bench's
+operating point). The duty cycle is the high time over the period at vdd/2, summed over
+the whole cycles between the first rise after 1 ns and the last rise (at least 10
+cycles, 11 in a normal run). A run fails if clk_out does not toggle, if any cycle is
+more than 10 % off the median period, or if the mean period of the second half of the
+window differs from the first half's by more than 0.5 %.
+
+## Figures
+
+| corner | min_pct (seed) | max_pct (seed) | mean_pct | sigma_pct | nominal_pct | seeds out of reach | cpu_s |
+|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 46.507 (9) | 57.520 (29) | 51.199 | 2.373 | 50.760 | 3 | 407.7 |
+| ss_0p665v_125c | 38.646 (24) | 50.747 (29) | 45.245 | 2.796 | 44.578 | 4 | 336.8 |
+| ff_0p735v_m40c | 48.690 (9) | 77.900 (29) | 56.258 | 7.018 | 54.541 | 1 | not printed |
+
+All figures are schematic, from `signoff sim signoff/pll.toml duty --corner C` on the
+cells of the working tree with the power-down devices in vco and vco_bias. The
+specification's window is 48 to 52 % (stretch rows). nominal_pct is the same deck with
+no mismatch at the nominal ring's 4.8 GHz point.
+
+The ff run failed, and its figures cover 27 seeds. Seeds 3 and 21 gave fewer than three
+ring cycles between 0.6 and 2.8 ns at the nominal point (band 4, Vdiff -42.5 mV), so the
+bench could not place them, and seed 13 still drifted by 1.24 % in its measured window.
+Seeds 3 and 21 are the slowest seeds at tt as well, and the bias is weakest when cold
+(open item bias_slow_cold). Seed 29 at ff needs band 1 at Vdiff -0.2 V and reads 77.9 %.
+
+The time step is 1/50 of the 4.8 GHz period (4.2 ps) with trap. The `duty_step` bench
+reran seed 9 at tt at four times as many points: it read 46.471 % against
+46.507 %, so the step moves the figure by 0.036 %.
+
+## Why it misses
+
+Two things set the figure. First, the converter's nominal duty
+cycle moves with the corner, from 44.6 % at ss to 50.8 % at tt and 54.5 % at ff. The
+first inverter's 12 to 1 ratio places its trip point at the amplifier's mid swing at
+tt only (see the note on the converter's duty cycle), and the amplifier's low level and
+the inverter's ratio shift differently at the other corners. Second, mismatch spreads
+the figure by a sigma of 2.4 % at tt and 2.8 % at ss, so even with the nominal figure
+at 50 % about four seeds in ten would fall outside 48 to 52 %. The benches `duty_c2c`,
+`duty_outbuf` and `duty_ring` keep the same draws on one block alone (`--only`), to split
+the spread between the converter, outbuf and the ring with its bias. They have not been
+run yet.
+
+We did not change the cells here. What would fix it is a duty-cycle corrector after
+c2c_out. clk_out and its complement, each averaged by an RC well below 300 MHz, drive a
+small differential pair that trims the first inverter's trip point (for example a
+starved pull-up in parallel with Nfirstp), so the loop holds the average at vdd/2 at
+every corner and seed. A loop gain of 20 would bring a 6 % error to 0.3 %. The other way
+is to take both outputs of the ring through two converters into a cross-coupled pair, so
+that the edges come from the differential zero crossings, which are symmetric by
+construction. The corrector is smaller, because it needs one integrator and no second
+full-rate path into outbuf.
+
+In the first ss run of the bench, seed 12 at the nominal point (band 6, Vdiff -34 mV)
+ran with only 30 mV of differential swing (that deck rerun with the ring's outputs
+saved), too little for either converter to toggle. The same seed ran normally in band 4. The
+ring's swing control should be checked over mismatch with the oscillator's own bench,
+because a part in that state gives no clock at all.
