@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CORNER ?= tt_0p70v_25c
 JOBS ?= $(shell nproc)
 
-.PHONY: setup tables lock plots test signoff pending clean
+.PHONY: setup tables lock plots test signoff wireload crossings pending clean
 
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
@@ -41,9 +41,20 @@ test: $(PYTHON)
 signoff: $(PYTHON)
 	mkdir -p build
 	signoff run -j $(JOBS) signoff/pll.toml | tee build/signoff.log || true
+	mkdir -p build/signoff
+	echo "$$(git rev-parse HEAD)$$(test -z "$$(git status --porcelain)" || echo -dirty)" > build/signoff/pll.commit
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@tail -n 1 build/signoff.log | grep -qE '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "not signed off: $$(tail -n 1 build/signoff.log)" >&2; exit 1; }
+
+# Every row's bench with cwire doubled, against 0.15 fF; doc/wireload.md.
+# WIRELOAD_BASE=build/signoff/pll reads 0.15 fF from a sign-off of the same commit instead.
+wireload: $(PYTHON)
+	$(PYTHON) sweeps/wireload.py --jobs $(JOBS) $(if $(WIRELOAD_BASE),--base $(WIRELOAD_BASE))
+
+# Each block's shortest bench at the corner crossings; doc/crossings.md.
+crossings: $(PYTHON)
+	$(PYTHON) sweeps/crossings.py --jobs $(JOBS)
 
 clean:
 	rm -rf build

@@ -8,3 +8,9 @@ ngspice output with a 15 ps reference edge.
 `divider_output_low.patch` is a deliberate bug for the divider ratio bench: it ties the
 bench's divider output low through 100 Ω. `tests/test_divider_bench.py` applies it to a
 copy of the bench in a temporary folder and requires that run to fail.
+
+`sweeps/` holds two small signoff output folders for the wire-load study, written by
+hand in the form that `signoff sim` gives (`spec/values.csv`, the printed summary in
+`cwire_0p30.stdout`, one run's `command.log`), and a deck run's `run.log` and `post.log`.
+In the 0.3 fF folder the loop fails at ss, so `lock_every_corner` has no line in
+`values.csv` at either corner.
