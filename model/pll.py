@@ -27,10 +27,10 @@ TAIL = 300e-9
 HOLD_CYCLES = 90
 SETTLED_CYCLES = 30
 # The run pauses at FIRST_SEGMENT, then stops AFTER_LOCK past the lock edge found so far. The spur
-# and power window is the last TAIL of the hold, and 20 spare cycles cover a lock edge that the
-# whole run places a little later than the partial run did.
+# and power window is the last TAIL of the hold. Each pause judges the lock edge again on the whole
+# run so far and goes on if it moved, so two spare cycles only cover the rounding of the stop time.
 FIRST_SEGMENT = 500e-9
-SPARE_CYCLES = 20
+SPARE_CYCLES = 2
 AFTER_LOCK = (HOLD_CYCLES + SPARE_CYCLES) * T_REF
 EXTENSION = 150e-9
 MIN_SEGMENT = 30e-9

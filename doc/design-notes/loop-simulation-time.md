@@ -96,3 +96,14 @@ run if the edge has moved. In the sign-off run of commit ac89ead, with the machi
 little else, a time point cost about 9 ms again, and the loop bench took 1,740 s at tt,
 1,826 s at ss and 1,566 s at ff. ss stays 26 s over 30 minutes, so the item stays listed.
 The three corners' lock, spur, power and agreement figures all held.
+
+## Fifth attempt
+
+Each pause already judges the lock edge again on the whole run so far and goes on when the
+edge has moved, so the 20 spare cycles bought nothing but run length. With two spare
+cycles, which only cover the rounding of the stop time, and the power-down devices in the
+cells, `signoff sim signoff/pll.toml loop --corner ss_0p665v_125c` on the working tree of
+commit 9832d47 ran to 659.8 ns in three segments (the lock edge moved once, so the last
+segment was the 30 ns minimum) and took 1,395 s of CPU, with lock at 333.3 ns, the spur at
+-93.08 dBc, 1.576 mW and 2.19 % against the model. The machine ran four other benches at
+the time.
