@@ -31,11 +31,14 @@ FINER = 4
 CYCLES = 11
 MIN_CYCLES = 10
 # A seed's first run gives the ring's frequency alone, from three cycles of a ring down to 1.6 GHz after
-# 0.6 ns. A slow seed is still settling then, which the steps that follow correct.
+# 0.6 ns. A slow seed is still settling then, which the steps that follow correct. A ring slower than that
+# at the nominal point is timed again at the top of the range, in a run long enough for 0.5 GHz.
 SPEED_CYCLES = 3
 SPEED_START = 0.6e-9
-SPEED_STOP = SPEED_START + (SPEED_CYCLES + 0.5) / 1.6e9
-RETUNES = 3
+SPEED_FLOOR = 1.6e9
+SLOWEST = 0.5e9
+RETUNES = 4
+RERUNS = 2
 CURVE_POINTS = (-0.2, 0.0, 0.2)
 TOLERANCE = 0.01
 DRIFT = 0.005
@@ -56,7 +59,23 @@ class SimulationFailed(Exception):
     pass
 
 
-FAILURES = (SimulationFailed, pll.SimulationFailed, ValueError)
+class NoClock(Exception):
+    """clk_out does not toggle at a seed's point, a finding about the seed rather than a failed run."""
+
+
+class NoToggle(ValueError):
+    pass
+
+
+class TooFewCycles(ValueError):
+    pass
+
+
+class NotSettled(ValueError):
+    pass
+
+
+FAILURES = (SimulationFailed, pll.SimulationFailed, NoClock, ValueError)
 
 
 # measurements
@@ -76,13 +95,13 @@ def duty_cycle(time_points, value, level, start, cycles=MIN_CYCLES, drift_limit=
     if np.count_nonzero(inside) < 2:
         raise ValueError(f"no samples after {start:g} s")
     if value[inside].max() <= level or value[inside].min() >= level:
-        raise ValueError(f"the output does not cross {level:.3f} V after {start:g} s: it does not toggle")
+        raise NoToggle(f"the output does not cross {level:.3f} V after {start:g} s: it does not toggle")
 
     rises = measure.crossings(time_points, value, level, "rise")
     falls = measure.crossings(time_points, value, level, "fall")
     rises = rises[rises >= start]
     if rises.size < cycles + 1:
-        raise ValueError(f"{max(rises.size - 1, 0)} whole cycles after {start:g} s, {cycles} were needed")
+        raise TooFewCycles(f"{max(rises.size - 1, 0)} whole cycles after {start:g} s, {cycles} were needed")
 
     # the fall inside each cycle, checked to be the only one
     first = np.searchsorted(falls, rises[:-1], "right")
@@ -97,7 +116,7 @@ def duty_cycle(time_points, value, level, start, cycles=MIN_CYCLES, drift_limit=
     half = periods.size // 2
     drift = np.mean(periods[half:]) / np.mean(periods[:half]) - 1
     if abs(drift) > drift_limit:
-        raise ValueError(f"the period moves by {drift * 100:+.2f} % over the window: the ring has not settled")
+        raise NotSettled(f"the period moves by {drift * 100:+.2f} % over the window: the ring has not settled")
     high = falls[first] - rises[:-1]
     span = rises[-1] - rises[0]
     return float(100 * np.sum(high) / span), float((rises.size - 1) / span)
@@ -167,7 +186,7 @@ class Corner(pll.Corner):
         self.sigma = float(os.environ["SIGNOFF_SIGMA_VT1"])
 
 
-def deck(corner, name, netlist, buffer, band, vdiff, stop, step):
+def deck(corner, name, netlist, buffer, band, vdiff, stop, step, saved=SAVED):
     """vco with its bias, both converters with div2 on one and outbuf on the other, outbuf into 10 fF and a BUFx4."""
     vdd = corner.vdd
     fst, slw = vdd / 2 + vdiff / 2, vdd / 2 - vdiff / 2
@@ -206,21 +225,21 @@ def deck(corner, name, netlist, buffer, band, vdiff, stop, step):
         ".ic " + " ".join(f"v(xoutbuf.{node})={level}" for node, level in enabled.items()),
         # no operating point: div2 has none at ff
         f".tran {step:.4e} {stop:.4e} 0 {step:.4e} uic",
-        ".control", "set wr_singlescale", "set wr_vecnames", "run",
-        f"wrdata {name}.txt {' '.join(SAVED)}", "rusage totiter", ".endc", ".end",
+        ".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saved)}", "run",
+        f"wrdata {name}.txt {' '.join(saved)}", "rusage totiter", ".endc", ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def only_blocks(text, names):
-    """The mismatched netlist with delvtrand left on the FinFETs of the named subcircuits (or their copies) alone."""
+def kept_mismatch(text, keep):
+    """The mismatched netlist with delvtrand left only on the FinFETs for which keep(subcircuit, device) holds."""
     lines, inside = [], None
     for line in text.splitlines():
         opened = re.match(r"(?i)^\.subckt\s+(\S+)", line)
         if opened:
             inside = opened[1]
-        kept = inside is not None and any(inside == name or inside.startswith(name + "_") for name in names)
-        if not kept:
+        device = line.split(maxsplit=1)[0] if line.strip() else ""
+        if inside is None or not keep(inside, device):
             line = re.sub(r" delvtrand=\S+", "", line)
         if re.match(r"(?i)^\.ends\b", line):
             inside = None
@@ -228,18 +247,26 @@ def only_blocks(text, names):
     return "\n".join(lines) + "\n"
 
 
-def run_length(cycles, frequency):
-    return SETTLE + (cycles + 1.5) / frequency
+def in_blocks(names):
+    """keep() for the FinFETs of the named subcircuits and their copies."""
+    return lambda cell, device: any(cell == name or cell.startswith(name + "_") for name in names)
 
 
-FULL_STOP = run_length(CYCLES, F_TARGET)
+def only_blocks(text, names):
+    """The mismatched netlist with delvtrand left on the FinFETs of the named subcircuits (or their copies) alone."""
+    return kept_mismatch(text, in_blocks(names))
+
+
+def speed_stop(lowest):
+    return SPEED_START + (SPEED_CYCLES + 0.5) / lowest
 
 
 class Bench:
-    def __init__(self, corner, mismatched=None):
+    def __init__(self, corner, keep=None, tag=""):
         self.corner = corner
         self.folder = corner.folder
-        self.mismatched = mismatched
+        self.keep = keep
+        self.tag = tag
         self.cells = corner.netlist.read_text()
         self.vco = (ROOT / "cells" / "vco.sp").read_text()
         self.buffer = pll.kit_buffer(self.folder)
@@ -247,33 +274,58 @@ class Bench:
         nominal.write_text(expanded_netlist(self.cells, self.vco))
         self.netlists = {None: nominal}
         self.curves = {}
+        # a seed that needed a later window keeps it for its next runs
+        self.settles = {}
 
     def netlist(self, seed):
         if seed not in self.netlists:
-            path = self.folder / f"cells_seed{seed:02d}.spice"
+            path = self.folder / f"cells{self.tag}_seed{seed:02d}.spice"
             text = pump_bench.mismatch_netlist(expanded_netlist(self.cells, self.vco), self.corner.sigma, np.random.default_rng(seed))
-            path.write_text(only_blocks(text, self.mismatched) if self.mismatched else text)
+            path.write_text(kept_mismatch(text, self.keep) if self.keep else text)
             self.netlists[seed] = path
         return self.netlists[seed]
 
-    def simulate(self, name, seed, band, vdiff, stop, points=POINTS_PER_CYCLE):
-        """One run; the duty cycle (%) and frequency (Hz) of clk_out after SETTLE."""
-        text = deck(self.corner, name, self.netlist(seed), self.buffer, band, vdiff, stop, 1 / (points * F_TARGET))
-        self.corner.simulate(name, text, [f"{name}.txt"])
-        try:
-            return output_duty(self.folder / f"{name}.txt", self.corner.vdd, SETTLE)
-        except ValueError as error:
-            raise SimulationFailed(f"{name}: {error}") from None
+    def simulate(self, name, seed, band, vdiff, expected, points=POINTS_PER_CYCLE):
+        """Duty cycle (%) and frequency (Hz) of clk_out at one point, from a run sized for the expected frequency.
 
-    def ring_frequency(self, name, seed, band, vdiff):
-        """Frequency (Hz) of the ring's differential output in a short run, which holds even where the converters stop."""
-        text = deck(self.corner, name, self.netlist(seed), self.buffer, band, vdiff, SPEED_STOP, 1 / (POINTS_PER_CYCLE * F_TARGET))
+        A run with too few cycles is rerun twice as long, and one still settling is rerun with its window
+        SETTLE later. NoClock where clk_out does not toggle.
+        """
+        settle, length = self.settles.get(seed, SETTLE), (CYCLES + 1.5) / expected
+        for rerun in range(RERUNS + 1):
+            run = name + (f"_rerun{rerun}" if rerun else "")
+            text = deck(self.corner, run, self.netlist(seed), self.buffer, band, vdiff, settle + length, 1 / (points * F_TARGET))
+            self.corner.simulate(run, text, [f"{run}.txt"])
+            try:
+                result = output_duty(self.folder / f"{run}.txt", self.corner.vdd, settle)
+                self.settles[seed] = settle
+                return result
+            except NoToggle as error:
+                raise NoClock(f"{run}: {error}") from None
+            except TooFewCycles:
+                length *= 2
+            except NotSettled:
+                settle += SETTLE
+            except ValueError as error:
+                raise SimulationFailed(f"{run}: {error}") from None
+        raise SimulationFailed(f"{run}: no settled window of {MIN_CYCLES} cycles in {RERUNS} longer runs")
+
+    def ring_frequency(self, name, seed, band, vdiff, stop):
+        """Frequency (Hz) of the ring's differential output after SPEED_START, which holds even where the converters
+        stop; None where the ring gives fewer than three cycles or too little swing."""
+        text = deck(self.corner, name, self.netlist(seed), self.buffer, band, vdiff, stop, 1 / (POINTS_PER_CYCLE * F_TARGET))
         self.corner.simulate(name, text, [f"{name}.txt"])
         try:
             waves = measure.read_waveforms(self.folder / f"{name}.txt")
-            return vco_bench.frequency(waves["time"], waves["v(vco_p)"] - waves["v(vco_n)"], SPEED_START, SPEED_STOP)
+            difference = waves["v(vco_p)"] - waves["v(vco_n)"]
         except (KeyError, ValueError) as error:
             raise SimulationFailed(f"{name}: {error}") from None
+        if waves["time"][-1] < stop * (1 - 1e-6):
+            raise SimulationFailed(f"{name}: the run ends at {waves['time'][-1]:g} s, before {stop:g} s")
+        try:
+            return vco_bench.frequency(waves["time"], difference, SPEED_START, stop)
+        except ValueError:
+            return None
 
     def in_parallel(self, work, items):
         """work(item) for every item, PARALLEL ngspice runs at a time; the results in item order."""
@@ -309,10 +361,10 @@ class Bench:
     def nominal(self):
         """The 4.8 GHz point of the nominal ring, with its duty cycle and frequency there."""
         band, vdiff, _ = self.point_for(F_TARGET)
-        duty, frequency = self.simulate("nominal", None, band, vdiff, FULL_STOP)
+        duty, frequency = self.simulate("nominal", None, band, vdiff, F_TARGET)
         if abs(frequency / F_TARGET - 1) > TOLERANCE:
             vdiff += (F_TARGET - frequency) / self.curve_slope(band, vdiff)
-            duty, frequency = self.simulate("nominal_retuned", None, band, vdiff, FULL_STOP)
+            duty, frequency = self.simulate("nominal_retuned", None, band, vdiff, F_TARGET)
         if abs(frequency / F_TARGET - 1) > TOLERANCE:
             raise SimulationFailed(f"the nominal ring runs at {frequency / 1e9:.4f} GHz in band {band} at Vdiff {vdiff * 1e3:+.1f} mV")
         print(f"nominal: band {band}, Vdiff {vdiff * 1e3:+.1f} mV, {frequency / 1e9:.4f} GHz, duty {duty:.3f} %", flush=True)
@@ -320,31 +372,87 @@ class Bench:
 
     # one seed at 4.8 GHz
 
+    def top(self):
+        return max(self.curves), max(CURVE_POINTS)
+
+    def speed(self, seed, start):
+        """Band, Vdiff and the seed's ring frequency over the nominal curve's there, or None.
+
+        The seed is timed at the nominal point first. A ring slower than SPEED_FLOOR there (or one that does
+        not swing) is timed again at the top of the range in a run long enough for SLOWEST, and a ring that
+        is slower still at the top gives None.
+        """
+        for suffix, (band, vdiff), lowest in (("speed", start, SPEED_FLOOR), ("speed_top", self.top(), SLOWEST)):
+            frequency = self.ring_frequency(f"seed{seed:02d}_{suffix}", seed, band, vdiff, speed_stop(lowest))
+            if frequency is not None:
+                return band, vdiff, frequency / self.curve_frequency(band, vdiff)
+        return None
+
+    def measured_at(self, name):
+        """Duty cycle (%) and frequency (Hz) of clk_out in a run already made, or None where it holds too few
+        settled cycles; NoClock where clk_out does not toggle."""
+        try:
+            return output_duty(self.folder / f"{name}.txt", self.corner.vdd, SETTLE)
+        except NoToggle as error:
+            raise NoClock(f"{name}: {error}") from None
+        except (TooFewCycles, NotSettled):
+            return None
+        except ValueError as error:
+            raise SimulationFailed(f"{name}: {error}") from None
+
     def tune(self, seed, start):
         """Duty cycle of one seed at 4.8 GHz, with the band and Vdiff that its own ring needs for it.
 
-        A short run at the nominal point gives the seed's speed against the nominal curves, which places the
-        seed's own point. Steps along the slope then correct what is left, the first on the nominal slope
-        scaled by the speed and the next ones on the secant through the seed's last two runs in the band.
+        The seed's speed against the nominal curves places its first point. Steps along the slope then
+        correct what is left, the first on the nominal slope scaled by the speed and the next ones on the
+        secant through the seed's last two runs in the band. A seed that ends a band's range short of
+        4.8 GHz moves to the next band, and one beyond the last band is measured there as out of reach.
         """
-        band, vdiff = start
-        frequency = self.ring_frequency(f"seed{seed:02d}_speed", seed, band, vdiff)
-        speed = frequency / self.curve_frequency(band, vdiff)
+        found = self.speed(seed, start)
+        if found is None:
+            band, vdiff = self.top()
+            return {"seed": seed, "band": band, "vdiff": vdiff, "duty": None, "f": None, "state": "stopped",
+                    "why": f"ring below {SLOWEST / 1e9:.1f} GHz at the top of the range"}
+        band, vdiff, speed = found
+
+        # A seed timed at the top and short of 4.8 GHz there is measured in that same run, which is long
+        # enough for ten cycles down to about 1.5 GHz.
+        if (band, vdiff) == self.top() and speed * self.curve_frequency(band, vdiff) < (1 - TOLERANCE) * F_TARGET:
+            try:
+                measured = self.measured_at(f"seed{seed:02d}_speed_top")
+            except NoClock as stop:
+                return {"seed": seed, "band": band, "vdiff": vdiff, "duty": None, "f": None, "state": "stopped", "why": str(stop)}
+            if measured is not None:
+                return {"seed": seed, "band": band, "vdiff": vdiff, "duty": measured[0], "f": measured[1], "state": "off_target"}
         band, vdiff, _ = self.point_for(F_TARGET / speed)
-        history = []
+        history, visited = [], {band}
         for attempt in range(RETUNES + 1):
             name = f"seed{seed:02d}" + (f"_retune{attempt}" if attempt else "")
             expected = speed * self.curve_frequency(band, vdiff)
-            duty, frequency = self.simulate(name, seed, band, vdiff, stop=run_length(CYCLES, min(expected, F_TARGET)))
+            try:
+                duty, frequency = self.simulate(name, seed, band, vdiff, min(max(expected, SLOWEST), F_TARGET))
+            except NoClock as stop:
+                return {"seed": seed, "band": band, "vdiff": vdiff, "duty": None, "f": None, "state": "stopped", "why": str(stop)}
+            row = {"seed": seed, "band": band, "vdiff": vdiff, "duty": duty, "f": frequency, "state": "reached"}
             history.append((vdiff, frequency))
             error = F_TARGET - frequency
             if abs(error) <= TOLERANCE * F_TARGET:
-                return {"seed": seed, "band": band, "vdiff": vdiff, "duty": duty, "f": frequency, "reached": True}
+                return row
 
-            # at an end of the control range with the target beyond it, the seed cannot reach 4.8 GHz
+            # at an end of the control range with the target beyond it, the next band or none
             end = max(CURVE_POINTS) if error > 0 else min(CURVE_POINTS)
             if abs(vdiff - end) < 1e-9:
-                return {"seed": seed, "band": band, "vdiff": vdiff, "duty": duty, "f": frequency, "reached": False}
+                further = band + (1 if error > 0 else -1)
+                if further not in self.curves or further in visited:
+                    return {**row, "state": "off_target"}
+                speed = frequency / self.curve_frequency(band, vdiff)
+                band, history = further, []
+                visited.add(band)
+                scaled = F_TARGET / speed
+                vdiff = vco_bench.target_point(CURVE_POINTS, self.curves[band], scaled)
+                if vdiff is None:
+                    vdiff = max(CURVE_POINTS) if scaled > max(self.curves[band]) else min(CURVE_POINTS)
+                continue
 
             if len(history) > 1:
                 (old_vdiff, old_frequency), _ = history[-2:]
@@ -381,21 +489,34 @@ def parse_seeds(text):
     return seeds
 
 
+def seed_list(rows):
+    return ", ".join(str(row["seed"]) for row in rows) or "none"
+
+
 def report(results):
+    """Each seed's line and the figures over the seeds; a seed with no clock is counted and named, not dropped."""
     for row in results:
-        note = "" if row["reached"] else ", 4.8 GHz out of reach"
+        if row["state"] == "stopped":
+            print(f"seed {row['seed']:2d}: no clock at band {row['band']}, Vdiff {row['vdiff'] * 1e3:+6.1f} mV ({row['why']})")
+            continue
+        note = ", 4.8 GHz out of reach" if row["state"] == "off_target" else ""
         print(f"seed {row['seed']:2d}: band {row['band']}, Vdiff {row['vdiff'] * 1e3:+6.1f} mV, {row['f'] / 1e9:.4f} GHz, "
               f"duty {row['duty']:.3f} %{note}")
-    duties = {row["seed"]: row["duty"] for row in results}
+    off_target = [row for row in results if row["state"] == "off_target"]
+    stopped = [row for row in results if row["state"] == "stopped"]
+    reached = [row for row in results if row["state"] == "reached"]
+    print(f"off-target seeds: {seed_list(off_target)}")
+    print(f"seeds with no clock: {seed_list(stopped)}")
+    duties = {row["seed"]: row["duty"] for row in results if row["duty"] is not None}
     low, high = extremes(duties)
-    reached = [row for row in results if row["reached"]]
     print(f"min_pct = {duties[low]:.3f}")
     print(f"max_pct = {duties[high]:.3f}")
     print(f"mean_pct = {np.mean(list(duties.values())):.3f}")
     print(f"sigma_pct = {np.std(list(duties.values())):.3f}")
     print(f"min_seed = {low}")
     print(f"max_seed = {high}")
-    print(f"off_target_seeds = {len(results) - len(reached)}")
+    print(f"off_target_seeds = {len(off_target)}")
+    print(f"stopped_seeds = {len(stopped)}")
     if reached:
         print(f"f_error_max_pct = {max(abs(row['f'] / F_TARGET - 1) for row in reached) * 100:.3f}")
 
@@ -411,7 +532,7 @@ def main():
     started = time.process_time()
     children = os.times()
     try:
-        bench = Bench(corner, arguments.only.split(",") if arguments.only else None)
+        bench = Bench(corner, in_blocks(arguments.only.split(",")) if arguments.only else None)
         bench.measure_curves()
         band, vdiff, nominal, frequency = bench.nominal()
         print(f"cpu: {cpu_since(children, started):.0f} s after the band curves and the nominal run", flush=True)
@@ -420,10 +541,11 @@ def main():
         failed = [outcome for outcome in outcomes if not isinstance(outcome, dict)]
         report(results)
         if arguments.step_check:
+            measured = [row for row in results if row["duty"] is not None]
             fine = bench.in_parallel(lambda row: bench.simulate(f"seed{row['seed']:02d}_fine", row["seed"], row["band"], row["vdiff"],
-                                                                run_length(CYCLES, row["f"]), points=FINER * POINTS_PER_CYCLE), results)
-            shifts = [row["duty"] - duty for row, (duty, _) in zip(results, fine)]
-            for row, (duty, _) in zip(results, fine):
+                                                                row["f"], points=FINER * POINTS_PER_CYCLE), measured)
+            shifts = [row["duty"] - duty for row, (duty, _) in zip(measured, fine)]
+            for row, (duty, _) in zip(measured, fine):
                 print(f"seed {row['seed']:2d}: duty {duty:.3f} % at {FINER * POINTS_PER_CYCLE} points a cycle")
             print(f"step_shift_max_pct = {max(shifts, key=abs):.4f}")
         print(f"nominal_pct = {nominal:.3f}")
@@ -434,7 +556,7 @@ def main():
             raise SimulationFailed(f"{len(failed)} of {len(outcomes)} seeds gave no duty cycle: " + "; ".join(map(str, failed)))
     except FAILURES as failure:
         print(f"duty bench failed: {failure}", file=sys.stderr)
-        print(f"cpu: {cpu_since(children, started):.1f} s")
+        print(f"cpu_s = {cpu_since(children, started):.1f}")
         sys.exit(1)
     print(f"cpu_s = {cpu_since(children, started):.1f}")
 

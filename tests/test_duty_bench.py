@@ -206,3 +206,106 @@ def test_mismatch_on_one_block_alone():
     kept = duty_bench.only_blocks(shifted, ["c2c"])
     lines = [line for line in kept.splitlines() if line.startswith("N")]
     assert [("delvtrand=" in line) for line in lines] == [False] * 6 + [True, True, False]
+
+
+def test_mismatch_on_chosen_devices_alone():
+    text = duty_bench.expanded_netlist(CELLS, VCO)
+    shifted = duty_bench.pump_bench.mismatch_netlist(text, 0.015, np.random.default_rng(1))
+    kept = duty_bench.kept_mismatch(shifted, lambda cell, device: cell == "vco_cell_2" or device == "Ndrive")
+    lines = [line for line in kept.splitlines() if line.startswith("N")]
+    assert [("delvtrand=" in line) for line in lines] == [False, True] + [False] * 6 + [True]
+
+
+# what a failed measurement tells the bench
+
+def test_measurement_failures_are_told_apart():
+    time = np.linspace(0, 3e-9, 1000)
+    with pytest.raises(duty_bench.NoToggle):
+        duty_bench.duty_cycle(time, np.zeros(time.size), VDD / 2, 1e-9)
+    with pytest.raises(duty_bench.TooFewCycles):
+        duty_bench.duty_cycle(*square(50.0, cycles=6), VDD / 2, 0.5e-9)
+    time, value = square(50.0)
+    with pytest.raises(duty_bench.NotSettled):
+        duty_bench.duty_cycle(time * (1 + 0.04 * time / time[-1]), value, VDD / 2, 0.5e-9)
+
+
+# retuning a seed, on a ring that runs at a fixed fraction of the nominal curves
+
+CURVES = {band: [(3.0 + 0.5 * band) * 1e9 * factor for factor in (0.8, 1.0, 1.15)] for band in range(8)}
+
+
+class FakeBench(duty_bench.Bench):
+    def __init__(self, speed, clock=True):
+        self.curves = CURVES
+        self.speed_factor = speed
+        self.clock = clock
+        self.runs = []
+
+    def ring(self, band, vdiff):
+        return self.speed_factor * self.curve_frequency(band, vdiff)
+
+    def ring_frequency(self, name, seed, band, vdiff, stop):
+        self.runs.append(name)
+        frequency = self.ring(band, vdiff)
+        return frequency if frequency * (stop - duty_bench.SPEED_START) >= duty_bench.SPEED_CYCLES + 0.5 else None
+
+    def measured_at(self, name):
+        self.runs.append(f"{name} read")
+        band, vdiff = self.top()
+        return (50.0 + band, self.ring(band, vdiff)) if self.ring(band, vdiff) > 1.5e9 else None
+
+    def simulate(self, name, seed, band, vdiff, expected, points=duty_bench.POINTS_PER_CYCLE):
+        self.runs.append(name)
+        if not self.clock:
+            raise duty_bench.NoClock(f"{name}: it does not toggle")
+        return 50.0 + band, self.ring(band, vdiff)
+
+
+def tuned(speed, clock=True):
+    bench = FakeBench(speed, clock)
+    start = bench.point_for(duty_bench.F_TARGET)[:2]
+    return bench.tune(7, start), bench
+
+
+def test_a_fast_seed_is_placed_in_a_lower_band_and_reaches_the_target():
+    row, bench = tuned(1.3)
+    assert row["state"] == "reached"
+    assert row["f"] == pytest.approx(4.8e9, rel=duty_bench.TOLERANCE)
+    assert row["band"] < 3
+    assert bench.runs[0] == "seed07_speed"
+
+
+def test_a_slow_seed_is_timed_at_the_top_and_measured_there_out_of_reach():
+    row, bench = tuned(0.25)
+    # the top run is long enough to be measured itself
+    assert bench.runs == ["seed07_speed", "seed07_speed_top", "seed07_speed_top read"]
+    assert row["state"] == "off_target"
+    assert (row["band"], row["vdiff"]) == (7, 0.2)
+    assert row["f"] == pytest.approx(0.25 * CURVES[7][2])
+
+
+def test_a_seed_too_slow_for_the_top_run_is_measured_in_a_run_of_its_own():
+    row, bench = tuned(0.15)
+    assert bench.runs == ["seed07_speed", "seed07_speed_top", "seed07_speed_top read", "seed07"]
+    assert row["state"] == "off_target" and row["f"] == pytest.approx(0.15 * CURVES[7][2])
+
+
+def test_a_ring_below_the_slowest_is_reported_without_a_clock():
+    row, _ = tuned(0.05)
+    assert row["state"] == "stopped" and row["duty"] is None
+
+
+def test_a_seed_whose_output_stops_is_reported_without_a_clock():
+    row, _ = tuned(1.0, clock=False)
+    assert row["state"] == "stopped" and "toggle" in row["why"]
+
+
+def test_report_counts_and_names_seeds_without_a_clock(capsys):
+    rows = [{"seed": 4, "band": 3, "vdiff": 0.01, "duty": 51.0, "f": 4.8e9, "state": "reached"},
+            {"seed": 9, "band": 7, "vdiff": 0.2, "duty": 47.0, "f": 4.1e9, "state": "off_target"},
+            {"seed": 2, "band": 7, "vdiff": 0.2, "duty": None, "f": None, "state": "stopped", "why": "ring below 0.5 GHz"}]
+    duty_bench.report(rows)
+    printed = capsys.readouterr().out
+    assert "off-target seeds: 9\n" in printed and "seeds with no clock: 2\n" in printed
+    assert "min_pct = 47.000" in printed and "max_pct = 51.000" in printed
+    assert "off_target_seeds = 1" in printed and "stopped_seeds = 1" in printed

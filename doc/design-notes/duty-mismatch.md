@@ -27,22 +27,27 @@ window differs from the first half's by more than 0.5 %.
 
 ## Figures
 
-| corner | min_pct (seed) | max_pct (seed) | mean_pct | sigma_pct | nominal_pct | seeds out of reach | cpu_s |
-|---|---|---|---|---|---|---|---|
-| tt_0p70v_25c | 46.507 (9) | 57.520 (29) | 51.199 | 2.373 | 50.760 | 3 | 407.7 |
-| ss_0p665v_125c | 38.646 (24) | 50.747 (29) | 45.245 | 2.796 | 44.578 | 4 | 336.8 |
-| ff_0p735v_m40c | 48.690 (9) | 77.900 (29) | 56.258 | 7.018 | 54.541 | 1 | not printed |
+| corner | min_pct (seed) | max_pct (seed) | mean_pct | sigma_pct | nominal_pct | off-target seeds | seeds with no clock | cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| tt_0p70v_25c | 46.507 (9) | 57.520 (29) | 51.199 | 2.373 | 50.760 | 3, 6, 21 | none | 421.5 |
+| ss_0p665v_125c | 38.646 (24) | 50.747 (29) | 45.245 | 2.796 | 44.578 | 3, 20, 21, 23 | none | 340.2 |
+| ff_0p735v_m40c | 48.690 (9) | 77.900 (29) | 56.068 | 6.769 | 54.541 | 3, 6, 21 | none | 495.2 |
 
 All figures are schematic, from `signoff sim signoff/pll.toml duty --corner C` on the
-cells of the working tree with the power-down devices in vco and vco_bias. The
-specification's window is 48 to 52 % (stretch rows). nominal_pct is the same deck with
-no mismatch at the nominal ring's 4.8 GHz point.
+committed cells. The specification's window is 48 to 52 % (stretch rows). nominal_pct is
+the same deck with no mismatch at the nominal ring's 4.8 GHz point. An off-target seed is
+measured at the top of its range (band 7, Vdiff +0.2 V) and counts in the extremes.
+The tt and ss figures are the same as in the bench's first runs, because the cells had
+not changed between them.
 
-The ff run failed, and its figures cover 27 seeds. Seeds 3 and 21 gave fewer than three
-ring cycles between 0.6 and 2.8 ns at the nominal point (band 4, Vdiff -42.5 mV), so the
-bench could not place them, and seed 13 still drifted by 1.24 % in its measured window.
-Seeds 3 and 21 are the slowest seeds at tt as well, and the bias is weakest when cold
-(open item bias_slow_cold). Seed 29 at ff needs band 1 at Vdiff -0.2 V and reads 77.9 %.
+The first ff run failed on seeds 3, 13 and 21 (see the note on the duty bench's operating
+point). In the final run seeds 3 and 21 ran at about 0.9 GHz at the nominal point, were
+timed again at the top of the range and were measured there (2.623 and 1.725 GHz), and
+seed 13 was measured with its window 1 ns later. No seed lost its clock at any corner.
+At ff the high extreme comes from seeds 29, 24 and 12 (77.9, 75.3 and 70.4 %), which the
+retune placed low in their ranges (band 1 at Vdiff -200 mV, band 5 at -136 mV, band 2
+at -83 mV). The bench's CPU is over the 8 minutes we aim for at ff (495 s), because the
+slow seeds need long runs.
 
 The time step is 1/50 of the 4.8 GHz period (4.2 ps) with trap. The `duty_step` bench
 reran seed 9 at tt at four times as many points: it read 46.471 % against
@@ -73,6 +78,7 @@ full-rate path into outbuf.
 
 In the first ss run of the bench, seed 12 at the nominal point (band 6, Vdiff -34 mV)
 ran with only 30 mV of differential swing (that deck rerun with the ring's outputs
-saved), too little for either converter to toggle. The same seed ran normally in band 4. The
-ring's swing control should be checked over mismatch with the oscillator's own bench,
-because a part in that state gives no clock at all.
+saved), too little for either converter to toggle. The same seed ran normally in band 4,
+where the final ss run measured it (41.009 %). The replica tail Nrtail carries that
+collapse (see the note on the oscillator range under mismatch), and a part in that
+state gives no clock in the upper bands.
