@@ -6,12 +6,13 @@ PFD driving the lock detector, flags for a divided edge early, late or near
 .param period=3.333n offset=-500p
 * start puts both flags at 0 or 1 before the first edge, so a run shows each flag being written
 .param start=0
-.param tfirst=1n tsample={tfirst+4.5*period}
-* The shunt lets the operating point converge at ff -40 C, where the latches and the
-* models' internal nodes leave gmin stepping without a path. Coincident source edges
-* aborted on a tiny time step without minbreak.
-.option method=trap minbreak=1e-15 rshunt=1e12
-Vdd vdd 0 {vdd}
+.param tfirst=2.5n tsample={tfirst+4.5*period}
+* Coincident source edges aborted on a tiny time step without minbreak.
+.option method=trap minbreak=1e-15
+
+* Newton finds no operating point at -40 C from its zero start, although one exists, so
+* the run powers up from zero (uic) with the supply ramped over 1 ns, as the chip does.
+Vdd vdd 0 pwl(0 0 1n {vdd})
 
 * clock sources behind inverters
 Vref ref_src 0 pulse({vdd} 0 {tfirst} 15p 15p {period/2-15p} {period})
@@ -47,10 +48,14 @@ Nlate_ln 0 late 0 0 nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e
 * flag latches before the first edge
 .ic v(early)={start*vdd} v(xlock.early_flagb)={(1-start)*vdd} v(late)={start*vdd} v(xlock.late_flagb)={(1-start)*vdd}
 
-.tran 1p {tsample+10p} 0 5p
+.tran 1p {tsample+10p} 0 5p uic
 
 * flags as a fraction of the supply, half a period after the fourth reference edge
 .meas tran early find par('v(early)/vdd') at={tsample}
 .meas tran late find par('v(late)/vdd') at={tsample}
+
+* flags before the first edge, still at start after the ramp
+.meas tran early_before find par('v(early)/vdd') at={tfirst-550p}
+.meas tran late_before find par('v(late)/vdd') at={tfirst-550p}
 
 .end

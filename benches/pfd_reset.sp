@@ -4,11 +4,12 @@ PFD reset overlap, pulse widths and output edge skew
 * offset delays the divided edge after the reference edge
 .param period=3.333n offset=0
 .param tfirst=4n tmeas={tfirst+3*period}
-* The shunt lets the operating point converge at ff -40 C, where the latches and the
-* models' internal nodes leave gmin stepping without a path. Coincident source edges
-* aborted on a tiny time step without minbreak.
-.option method=trap minbreak=1e-15 rshunt=1e12
-Vdd vdd 0 {vdd}
+* Coincident source edges aborted on a tiny time step without minbreak.
+.option method=trap minbreak=1e-15
+
+* Newton finds no operating point at -40 C from its zero start, although one exists, so
+* the run powers up from zero (uic) with the supply ramped over 1 ns, as the chip does.
+Vdd vdd 0 pwl(0 0 1n {vdd})
 
 * clock sources behind inverters
 Vref ref_src 0 pulse({vdd} 0 {tfirst} 15p 15p {period/2-15p} {period})
@@ -40,7 +41,7 @@ Nup_lock_p vdd up vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 pse
 Ndn_lock_n 0 dn 0 0 nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Ndn_lock_p vdd dn vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 
-.tran 1p {tmeas+period}
+.tran 1p {tmeas+period} 0 1p uic
 
 * fourth comparison, one period from each pulse's own edge
 .param half={vdd/2} up_start={tmeas-20p} dn_start={tmeas+offset-20p} both_start={tmeas+max(offset,0)-20p}

@@ -43,7 +43,7 @@ Nload_out_n load_out clk_out 0 0 nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-
 .ic v(xvco.p3)={vdd} v(xvco.n3)={vdd-0.25}
 
 .option method=trap
-.save v(outp) v(outn) v(xvco.pbias) i(Vdd) @n.xvco.xstage6.nloadp[vdssat]
+.save v(outp) v(outn) v(clk_div) v(xvco.pbias) i(Vdd) @n.xvco.xstage6.nloadp[vdssat]
 .tran 2p 7n
 
 .meas tran three_periods trig par('v(outp)-v(outn)') val=0 rise=1 td=3n targ par('v(outp)-v(outn)') val=0 rise=4 td=3n
@@ -56,4 +56,9 @@ Nload_out_n load_out clk_out 0 0 nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-
 .meas tran pbias avg v(xvco.pbias) from=3n to=7n
 .meas tran supply avg i(Vdd) from=3n to=7n
 .meas tran power_mw param='-supply*vdd*1e3'
+
+* converter output as a fraction of the supply, 1 when the ring's swing is enough for it
+.meas tran c2c_high max v(clk_div) from=3n to=7n
+.meas tran c2c_low min v(clk_div) from=3n to=7n
+.meas tran c2c_toggle param='(c2c_high-c2c_low)/vdd'
 .end

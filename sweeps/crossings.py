@@ -88,6 +88,36 @@ def flat(values, spread):
     return mean > 0 and all(abs(value / mean - 1) <= spread for value in values)
 
 
+RING_POINTS = [(band, vdiff) for band in (0, 7) for vdiff in (-0.2, 0.2)]
+SWING_SHARE = 0.5
+TOGGLE_SHARE = 0.9
+
+
+def weakest_swing(run, typical):
+    """(band, vdiff, swing in V, share of tt's swing) at the point where the ring swings least against tt."""
+    shares = []
+    for band, vdiff in RING_POINTS:
+        swing = run.get("swing", band=band, vdiff=vdiff)
+        shares.append((band, vdiff, swing, swing / typical.get("swing", band=band, vdiff=vdiff)))
+    return min(shares, key=lambda share: share[3])
+
+
+def weakest_toggle(run):
+    """(band, vdiff, converter output swing as a share of vdd) at the point where c2c toggles least."""
+    return min(((band, vdiff, run.get("c2c_toggle", band=band, vdiff=vdiff)) for band, vdiff in RING_POINTS),
+               key=lambda toggle: toggle[2])
+
+
+def swing_text(run, typical):
+    band, vdiff, swing, share = weakest_swing(run, typical)
+    return f"{swing * 1e3:.0f} mV in band {band} at {vdiff:+g} V, {share:.2f} of tt"
+
+
+def toggle_text(run):
+    band, vdiff, toggle = weakest_toggle(run)
+    return f"{toggle:.2f} of vdd in band {band} at {vdiff:+g} V"
+
+
 def period_right(run, code):
     clocks = 2 * (code + 1)
     return abs(run.get(f"period_ps_m{code}") * 1e-12 * FCLK - clocks) < 0.01
@@ -113,9 +143,13 @@ BLOCKS = [
         Check("UP and DN within 15 % of their mean over Vdiff 0 and +-0.2 V", lambda run, typical: flat(pump_currents(run), 0.15)),
     ]),
     Block("vco_bias and vco_cell", "vco_tune", ("band=0,7", "vdiff=-0.2,0.2"),
-          "four points of the ring give both ends of the range, where vco_poles is a small-signal run and the vco bench takes 3 CPU minutes", [
+          "four points of the ring give both ends of the range and the swing that the converters see, where vco_poles is a small-signal run and the vco bench takes 3 CPU minutes", [
         Check("band 0 at Vdiff -0.2 V at most 2.4 GHz", lambda run, typical: run.get("f_ghz", band=0, vdiff=-0.2) <= 2.4),
         Check("band 7 at Vdiff +0.2 V at least 4.8 GHz", lambda run, typical: run.get("f_ghz", band=7, vdiff=0.2) >= 4.8),
+        Check(f"ring swing at every point at least {SWING_SHARE:g} of tt's",
+              lambda run, typical: weakest_swing(run, typical)[3] >= SWING_SHARE, swing_text),
+        Check(f"c2c output at every point at least {TOGGLE_SHARE:g} of vdd",
+              lambda run, typical: weakest_toggle(run)[2] >= TOGGLE_SHARE, lambda run, typical: toggle_text(run)),
     ]),
     Block("c2c", "c2c_duty", (), "the only converter bench", [
         Check("duty 48 to 52 %", lambda run, typical: 48 <= run.get("duty_pct") <= 52, lambda run, typical: f"{run.get('duty_pct'):.1f} %"),

@@ -268,3 +268,53 @@ def test_report_is_written_when_rows_fail(tmp_path):
     text = report.read_text()
     assert "| power | tt_0p70v_25c | binding | at most 12.5 | mW | failed | failed |" in text
     assert "signoff sim for cwire_0p15" in text
+
+
+def ring(swings, toggles=None):
+    points = {}
+    for (band, vdiff), swing in swings.items():
+        figures = {"f_ghz": [6.0 if band == 7 else 2.0], "swing": [swing]}
+        if toggles is not False:
+            figures["c2c_toggle"] = [(toggles or {}).get((band, vdiff), 1.0)]
+        points[(("band", float(band)), ("vdiff", vdiff))] = figures
+    return crossings.Run(points, {})
+
+
+EVEN_SWING = {(0, -0.2): 0.17, (0, 0.2): 0.20, (7, -0.2): 0.16, (7, 0.2): 0.16}
+
+
+def test_ring_without_swing_misses_although_it_has_a_frequency():
+    typical = ring(EVEN_SWING)
+    assert crossings.verdict(block("vco_bias and vco_cell"), typical, typical) == "works"
+    flat = ring(EVEN_SWING | {(7, 0.2): 0.008}, {(7, 0.2): 0.0004})
+    found = crossings.verdict(block("vco_bias and vco_cell"), flat, typical)
+    assert "ring swing at every point at least 0.5 of tt's (8 mV in band 7 at +0.2 V, 0.05 of tt)" in found
+    assert "c2c output at every point at least 0.9 of vdd (0.00 of vdd in band 7 at +0.2 V)" in found
+    assert "GHz" not in found
+
+
+@pytest.mark.parametrize("weak", [(0, -0.2), (7, 0.2)])
+def test_weakest_swing_is_taken_against_tt_at_the_same_point(weak):
+    # the other point has the smaller swing in volts but the larger share of its own tt figure
+    other = (7, 0.2) if weak == (0, -0.2) else (0, -0.2)
+    typical = ring(EVEN_SWING | {weak: 0.20, other: 0.10})
+    found = crossings.weakest_swing(ring(EVEN_SWING | {weak: 0.09, other: 0.06}), typical)
+    assert found[:2] == weak and found[3] == pytest.approx(0.45)
+    assert crossings.verdict(block("vco_bias and vco_cell"), ring(EVEN_SWING | {weak: 0.09, other: 0.06}), typical) \
+        .startswith("misses ring swing")
+
+
+def test_half_swing_passes_and_toggle_edge():
+    typical = ring(EVEN_SWING)
+    assert crossings.verdict(block("vco_bias and vco_cell"), ring({point: swing / 2 for point, swing in EVEN_SWING.items()}),
+                             typical) == "works"
+    partial = crossings.verdict(block("vco_bias and vco_cell"), ring(EVEN_SWING, {(7, -0.2): 0.22}), typical)
+    assert partial == "misses c2c output at every point at least 0.9 of vdd (0.22 of vdd in band 7 at -0.2 V)"
+
+
+def test_ring_swing_not_measured_misses():
+    typical = ring(EVEN_SWING)
+    found = crossings.verdict(block("vco_bias and vco_cell"), ring(EVEN_SWING, toggles=False), typical)
+    assert "c2c_toggle not measured at band = 0 at vdiff = -0.2" in found
+    assert "ring swing" not in found
+    assert "swing not measured" in crossings.verdict(block("vco_bias and vco_cell"), ring(EVEN_SWING), crossings.Run({}, {}))
