@@ -142,6 +142,78 @@ pump charge per cycle is zero, with every FinFET given a threshold shift of 15 m
 square root of its fins from a seeded generator. In hold, the common-mode drift at ss
 125 C sets the holdover: about 1.2 us from lock to vdd/2 + 25 mV.
 
+### Jitter, an estimate (bench `noise`)
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the
+jitter is an estimate: the ring's impulse sensitivity function from 38 charge kicks in one
+transient, device noise from `.noise` at twelve frozen bias points over the cycle, and the
+closed loop from the model's linear gain at the corner's own band, Kvco and pump code.
+Integrated from 10 kHz to 150 MHz at 4.8 GHz.
+
+| estimated rms jitter (ps) | tt | ss | ff | limit |
+|---|---|---|---|---|
+| total | 19.19 | 22.36 | 20.81 | at most 5 (stretch 4) |
+| bias and vco_bias current noise | 18.79 | 21.60 | 20.52 | |
+| ring devices | 3.79 | 5.65 | 3.30 | |
+| filter resistor | 0.84 | 0.87 | 0.77 | |
+| dividers and PFD, divided side | 0.57 | 0.76 | 0.60 | |
+| PFD, reference side | 0.18 | 0.30 | 0.11 | |
+| pump | 0.14 | 0.17 | 0.13 | |
+| free-running phase noise at 1 MHz, with its bias (dBc/Hz) | -58.3 | -57.9 | -57.2 | |
+| CPU of the bench (s) | 186 | 190 | 205 | |
+
+From `signoff sim signoff/pll.toml noise --corner C` on the cells of commit 7a26f9d
+(schematic device noise through the model's loop). The estimate misses the
+specification's 5 ps at every corner, and the bias lines carry almost all of it. The ring's
+frequency follows its tail current, which is a 54-fold copy of a 40 uA reference, so the
+few pA/√Hz of each bias device become some 800 Hz/√Hz of white frequency noise, more than
+a loop of 8 to 10 MHz can remove. The note on bias current noise gives the sensitivities
+and the intended fix (a filtered reference for the band DAC and the V2I's sinks, with a
+start-up that waits for it), and the row stays on the pending list.
+
+![Phase noise by source at ss, an estimate](doc/plots/phase_noise_ss_0p665v_125c.png)
+
+### Output duty cycle under mismatch (bench `duty`)
+
+The vco with its bias, both converters (one into div2) and the output buffer into 10 fF and
+a kit BUFx4, at 4.8 GHz, over 30 fixed seeds. Every FinFET gets a threshold shift of
+15 mV over the square root of its fins from numpy's default generator seeded 1 to 30, and
+each seed is retuned to 4.8 GHz before its duty is taken at vdd/2 over 11 cycles.
+
+| figure | tt | ss | ff | stretch limit |
+|---|---|---|---|---|
+| least duty (%) | 46.51 | 38.65 | 48.69 | at least 48 |
+| greatest duty (%) | 57.52 | 50.75 | 77.90 | at most 52 |
+| mean, nominal (%) | 51.20, 50.76 | 45.25, 44.58 | 56.07, 54.54 | |
+| seeds short of 4.8 GHz at the top of band 7 | 3 | 4 | 3 | |
+| CPU of the bench (s) | 422 | 340 | 495 | |
+
+From `signoff sim signoff/pll.toml duty --corner C` on the cells of commit 7a26f9d
+(schematic). Both stretch rows are missed. The converter's own duty moves with the corner,
+and mismatch adds a spread on top. Under mismatch the ring's frequency at a fixed band and
+control spreads with a sigma of about 22 %, carried mostly by the bias core's 4-fin mirrors
+and the replica's tail (`ring_spread`), so about one seed in ten cannot reach 4.8 GHz. The
+notes on duty and on the ring's range under mismatch give the figures and the resizing that
+would bring the spread to about 9 %.
+
+### Power-down (bench `power_down`)
+
+With pd high, the bias, the pump's mid-supply reference and common-mode sense, the swing
+reference, every ring load and tail and both converters are off, and pbias, the ring
+outputs, the converter outputs, vmid, FST and SLW are parked. The bench holds the whole
+macro in the state that `pll_ctrl` leaves in S_OFF (pd, preset, hold, div_rst and osc_off high).
+
+| supply current with pd = 1 (uA) | tt | ss | ff |
+|---|---|---|---|
+| reference held low | 0.760 | 10.90 | 0.377 |
+| reference running at 300 MHz | 3.26 | 13.21 | 3.43 |
+
+From `signoff sim signoff/pll.toml power_down --corner C` on the cells of commit 7a26f9d
+(schematic). Before the change the macro drew 293.9 uA at tt in power-down. What remains
+at ss is leakage at 125 C, most of it in the ring. After pd falls, FST and SLW are back
+within 2 mV of vdd/2 in 13.9, 23.2 and 7.3 ns (`cp_wake`), well inside the controller's
+bias wait.
+
 ### Other blocks
 
 | block figure | value | bench, corner |
@@ -172,6 +244,8 @@ make test    # what CI runs: unit tests, then signoff run on signoff/pll.toml
 make lock    # the whole loop at one corner (CORNER=...), and doc/plots/lock_CORNER.png
 make plots   # the vco bench at three corners with doc/plots/vco_tuning.png, and the Bode plot at tt
 make tables  # the kit's FinFET sweeps into sizing/tables (generated, committed with sizing/sweep.py)
+make wireload   # every row's bench with cwire doubled, into doc/wireload.md (outside CI)
+make crossings  # each block's shortest bench at the corner crossings, into doc/crossings.md (outside CI)
 ```
 
 The targets first make a virtual environment in `build/venv` with the pinned packages of
@@ -199,10 +273,11 @@ On two cores the sign-off would take about an hour.
 | cells/ | one subcircuit a block: the leaves bias, pfd, lockdet, cp, lpf, vco_bias, vco_cell, c2c, outbuf, div2, divm, and the parents vco, divider, pll_top |
 | sizing/ | the kit sweeps, their tables, and one sizing script a block |
 | benches/ | plain ngspice decks of each block, and the behavioural stand-ins used while closing the loop |
-| model/ | the loop and model benches (`pll.py`), the loop model, its linear analysis and block measurements, the vco and pump benches, and the measurements |
+| model/ | the loop and model benches (`pll.py`), the loop model, its linear analysis and block measurements, the vco, pump, noise and duty benches, and the measurements |
 | rtl/, tb/ | `pll_ctrl` and its cocotb testbench and Icarus reset test; `tb/README.md` has the register map and the start-up timing |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table, design notes and plots |
+| sweeps/ | the wire-load study and the corner crossings, two recorded runs outside CI, and the crossing corners |
+| doc/ | the design review table, design notes, plots, and the generated reports of the wire-load study and the crossings |
 | tests/ | unit tests of the measurements, the model and the netlists, and their inputs in cases/ |
 
 ## Top-level ports of the analog macro
@@ -213,7 +288,7 @@ On two cores the sign-off would take about an hour.
 | clk_out | out | output clock, CMOS, for 10 fF and a kit BUFx4 |
 | div_out | out | divided clock, for the logic |
 | early, late | out | lock detector flags: the divided edge leads or lags by more than the window |
-| pd | in | power-down of the bias, 1 = off |
+| pd | in | power-down of the whole macro, 1 = off; FST and SLW are parked through preset, which the controller raises with it |
 | preset | in | ties FST and SLW to vdd/2 |
 | hold | in | keeps the PFD clear, so the pump idles and the control holds |
 | icp0 to icp5 | in | pump current, icp × 0.5 uA |
