@@ -214,6 +214,22 @@ at ss is leakage at 125 C, most of it in the ring. After pd falls, FST and SLW a
 within 2 mV of vdd/2 in 13.9, 23.2 and 7.3 ns (`cp_wake`), well inside the controller's
 bias wait.
 
+### Corner crossings (`make crossings`, outside CI)
+
+Each block's shortest bench also ran at the crossings that the specification's ranges
+allow beside the sign-off corners: ss at 0.665 V and -40 C, ff at 0.665 V and 125 C, ff
+devices with R and C at 1.2, and ss devices with R and C at 0.8. `doc/crossings.md` is
+the generated report of that run on commit 8256699 (schematic, 14.5 CPU minutes), with
+every figure beside tt. The divider, the pump, the lock detector, the output buffer and
+div2 work at every crossing. The misses stand on the pending list:
+
+| block | crossing | figure |
+|---|---|---|
+| bias | ss -40 C; ff with R, C at 1.2; ss with R, C at 0.8 | Icp·R at 0.786, 0.731 and 0.798 of tt (case C2) |
+| vco | ff 0.665 V 125 C | band 7 at Vdiff +0.2 V swings 8 mV, so the converters give no clock |
+| c2c | all four | duty 42.7 to 61.7 % |
+| pfd | ff with R, C at 1.2 | reset overlap 27.75 ps, as at ff |
+
 ### Other blocks
 
 | block figure | value | bench, corner |
