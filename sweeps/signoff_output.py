@@ -119,7 +119,8 @@ def format_number(value, digits=4):
         return ""
     if not math.isfinite(value):
         return "none"
-    return f"{value:.{digits}g}"
+    # adding zero turns a negative zero (a margin of exactly nothing) into 0
+    return f"{value + 0.0:.{digits}g}"
 
 
 def simulate(arguments, folder):

@@ -5,6 +5,7 @@ import argparse
 import dataclasses
 import math
 import os
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -59,6 +60,7 @@ class Column:
     run_faults: dict = dataclasses.field(default_factory=dict)
     fault: str = ""
     cpu_s: float = 0.0
+    no_cpu: list = dataclasses.field(default_factory=list)
 
 
 def read_rows(path=LIMITS):
@@ -97,7 +99,13 @@ def read_column(column, rows, cwire=None):
         runs, row_lines = output.read_sim_output(stdout.read_text())
         column.run_faults = {(bench, corner): fault for (bench, corner, _), fault in runs.items() if fault}
         column.row_faults = {name: text for name, (status, text) in row_lines.items() if status == "not measured"}
-    column.cpu_s = sum(figures.get("cpu_s", [0.0])[-1] for figures in _run_figures(column.folder))
+    column.cpu_s, column.no_cpu = 0.0, []
+    for run in _runs(column.folder):
+        seconds = run_cpu(run)
+        if seconds is None:
+            column.no_cpu.append(f"{run.parent.name}/{run.name}")
+        else:
+            column.cpu_s += seconds
 
     # signoff drops every corner of a row when one corner fails, so a run that did finish is read from its log
     for row in rows:
@@ -114,13 +122,25 @@ def read_column(column, rows, cwire=None):
     return column
 
 
-def _run_figures(folder):
-    for run in sorted((Path(folder) / "spec").glob("*/*")):
-        if run.is_dir():
-            try:
-                yield output.log_figures(run)
-            except output.OutputError:
-                continue
+def _runs(folder):
+    return [run for run in sorted((Path(folder) / "spec").glob("*/*")) if run.is_dir()]
+
+
+# the loop and model benches end with "cpu: N s at CORNER" where the others print cpu_s
+CPU_LINE = re.compile(r"(?m)^cpu: ([0-9.]+) s at ")
+
+
+def run_cpu(run):
+    """CPU seconds that a run printed (its last cpu_s, or the loop and model benches' closing line), or None."""
+    try:
+        printed = output.log_figures(run).get("cpu_s", [])
+    except output.OutputError:
+        return None
+    if printed and math.isfinite(printed[-1]):
+        return printed[-1]
+    log = Path(run) / "command.log"
+    closing = CPU_LINE.findall(log.read_text(errors="replace")) if log.exists() else []
+    return float(closing[-1]) if closing else None
 
 
 def cell(column, row, corner):
@@ -191,7 +211,10 @@ def render(entries, counts, base, doubled, commands):
         lines += ["", "## Failures", "", "A row that gave no figure is listed here with the reason that signoff gave.", "", *failures]
     lines += ["", "## Runs", "",
               f"The 0.15 fF column took {base.cpu_s / 60:.0f} CPU minutes and the 0.3 fF column "
-              f"{doubled.cpu_s / 60:.0f}, summed from the cpu_s figure of each run. The runs were:", ""]
+              f"{doubled.cpu_s / 60:.0f}, summed from the CPU that each run printed"
+              + "".join(f"; {len(column.no_cpu)} runs of the {column.label} column printed none "
+                        f"({', '.join(column.no_cpu)})" for column in (base, doubled) if column.no_cpu)
+              + ". The runs were:", ""]
     lines += [f"    {command}" for command in commands]
     return "\n".join(lines) + "\n"
 

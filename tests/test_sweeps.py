@@ -195,6 +195,25 @@ def test_run_without_log_fails(tmp_path):
         output.log_figures(tmp_path)
 
 
+def test_run_cpu_reads_cpu_s_and_the_loop_closing_line(tmp_path):
+    deck_run = tmp_path / "vco" / "tt"
+    deck_run.mkdir(parents=True)
+    (deck_run / "command.log").write_text("f_low_ghz = 1.7\ncpu_s = 141.0\n")
+    loop_run = tmp_path / "loop" / "tt"
+    loop_run.mkdir(parents=True)
+    (loop_run / "command.log").write_text("cpu: 27 s after the preset\nlock_ns = 253.3\ncpu: 1647 s at tt_0p70v_25c\n")
+    assert wireload.run_cpu(deck_run) == 141.0
+    assert wireload.run_cpu(loop_run) == 1647.0
+
+
+def test_run_cpu_of_a_run_that_printed_none_is_none(tmp_path):
+    run = tmp_path / "pump" / "tt"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("spe_max_ps = 7.1\ncpu: 27 s after the preset\n")
+    assert wireload.run_cpu(run) is None
+    assert wireload.run_cpu(tmp_path / "missing") is None
+
+
 def test_run_folder_name():
     assert output.run_folder("out", "div2_range", "ss_0p665v_m40c", (("fclk", 1.1e9),)).name == "ss_0p665v_m40c_fclk_1100000000.0"
 
