@@ -107,3 +107,11 @@ commit 9832d47 ran to 659.8 ns in three segments (the lock edge moved once, so t
 segment was the 30 ns minimum) and took 1,395 s of CPU, with lock at 333.3 ns, the spur at
 -93.08 dBc, 1.576 mW and 2.19 % against the model. The machine ran four other benches at
 the time.
+
+In the sign-off run of a whole `.ci/run` in a clean clone of commit 14c9ce4 the loop bench
+took 1,647 s at tt (run to 589.8 ns), 1,719 s at ss (659.8 ns) and 1,443 s at ff
+(503.1 ns, where the first segment already held the lock and its 92 cycles), so every
+corner is under 30 minutes with every analog block on transistors. The lock times
+(253.3, 333.3 and 176.7 ns), the ss spur (-93.08 dBc), the tt power (1.847 mW) and the
+agreement with the model (4.63, 2.19 and 4.44 %) held, and the output ran within 15.08,
+23.16 and 9.38 ppm of 4.8 GHz over the last 300 ns.
