@@ -39,6 +39,15 @@ of the tail current from the filtered DAC and a V2I that steers a smaller, degen
 current. The replica amplifier's output (pbias) needs the same look. The noise bench
 prints `jitter_vco_bias_ps` and `jitter_bias_block_ps` to follow each part.
 
+Such a filter needs a start-up of its own. A pole near 100 kHz has a time constant of about
+1.6 us, far longer than the controller's bias wait of 32 reference cycles (107 ns), and
+every bench that starts the loop from preset voltages would also have to start the filter
+capacitors charged. So the filter comes with a switch that shorts its resistor during the
+bias wait, driven by the sequencer, or with a longer wait that still fits the 3 us of lock
+from reset. The filter, larger reference currents at a lower mirror ratio, and a longer
+cell tail all move Kvco and the band map, so the per-band pump trims and every loop row
+must be measured again after each of them.
+
 The ring's own share also misses the plan's 2 ps for the oscillator (3.8 ps at tt, 5.6
 ps at ss, 3.3 ps at ff, and more with the finger pass gates counted), with the cell
 tail's flicker as the largest flicker source (45 % at tt, 50 % at ss and ff). The plan's tools for that are to starve the ring lightly, to set its range by
