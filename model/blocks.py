@@ -5,7 +5,7 @@ import re
 import numpy as np
 
 import measure
-from pll import FAILED, SimulationFailed, bits
+from pll import FAILED, OSCILLATOR, SimulationFailed, bits
 
 BANDS = 8
 VDIFF_POINTS = (-0.2, -0.1, 0.0, 0.1, 0.2)
@@ -47,11 +47,7 @@ def band_deck(corner, band, points, res_factor, step, windows):
     lines += [f"Vdd vdd 0 {vdd}", f"Vfst fst 0 {fst}", f"Vslw slw 0 {slw}", "Vpd pd 0 0", "Vrst rst 0 0"]
     lines += bits("band", band, 3, vdd)
     lines += [
-        "xbias vdd 0 pd iref_cp iref_vco bias",
-        "Rcp_load vdd iref_cp 20k",
-        "xvco vdd 0 pd fst slw band0 band1 band2 iref_vco vco_p vco_n vco",
-        "xc2c_div vdd 0 vco_p vco_n clk_div c2c",
-        "xc2c_out vdd 0 vco_p vco_n clk_vco c2c",
+        *OSCILLATOR,
         "xdiv2 vdd 0 clk_div rst div_q div_qb div2",
         # the output buffer's clock input stands as a kit-sized inverter
         f"Nload_p load clk_vco vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07",
@@ -286,11 +282,7 @@ def divider_deck(corner, band, m, step):
               f"Vrst rst_drive 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 20e-12:.4e} 0)", "Rrst rst_drive rst 2k"]
     lines += bits("band", band, 3, vdd) + bits("m", m, 3, vdd)
     lines += [
-        "xbias vdd 0 pd iref_cp iref_vco bias",
-        "Rcp_load vdd iref_cp 20k",
-        "xvco vdd 0 pd fst slw band0 band1 band2 iref_vco vco_p vco_n vco",
-        "xc2c_div vdd 0 vco_p vco_n clk_div c2c",
-        "xc2c_out vdd 0 vco_p vco_n clk_vco c2c",
+        *OSCILLATOR,
         "xdivider vdd 0 clk_div rst m0 m1 m2 div_out divider",
         inverter("out_load", "clk_vco", "load", 4),
         # the PFD's and the lock detector's divided-clock inputs

@@ -273,11 +273,7 @@ def ring_lines(corner, band, vdiff, netlist=None):
                 f'.include "{ROOT / "cells" / "vco.sp"}"']
     lines = includes + [f"Vdd vdd 0 {vdd}"] + control_sources(vdd, vdiff) + bits("band", band, 3, vdd)
     lines += [
-        "xbias vdd 0 pd iref_cp iref_vco bias",
-        "Rcp_load vdd iref_cp 20k",
-        "xvco vdd 0 pd fst slw band0 band1 band2 iref_vco vco_p vco_n vco",
-        "xc2c_div vdd 0 vco_p vco_n clk_div c2c",
-        "xc2c_out vdd 0 vco_p vco_n clk_vco c2c",
+        *pll.OSCILLATOR,
         "xdiv2 vdd 0 clk_div rst div_q div_qb div2",
         blocks.inverter("clock_load", "clk_vco", "clock_gate", 4),
     ]
@@ -479,11 +475,7 @@ def edge_circuit(corner, band, vdiff, reset, hold_ref):
     lines += [f"Vrst rst_drive 0 {reset}", "Rrst rst_drive rst 2k", "Vhold hold_drive 0 0", "Rhold hold_drive hold 2k"]
     lines += bits("band", band, 3, vdd) + bits("m", DIVIDER_M, 3, vdd)
     lines += [
-        "xbias vdd 0 pd iref_cp iref_vco bias",
-        "Rcp_load vdd iref_cp 20k",
-        "xvco vdd 0 pd fst slw band0 band1 band2 iref_vco vco_p vco_n vco",
-        "xc2c_div vdd 0 vco_p vco_n clk_div c2c",
-        "xc2c_out vdd 0 vco_p vco_n clk_vco c2c",
+        *pll.OSCILLATOR,
         "xdivider vdd 0 clk_div rst m0 m1 m2 div_out divider",
         blocks.inverter("clock_load", "clk_vco", "clock_gate", 4),
         "xpfd vdd 0 ref div_out hold up upb dn dnb pfd",

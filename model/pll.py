@@ -49,6 +49,14 @@ VCO_LONG_RUN = 12e-9
 OUTBUF_CLOCK_FINS = 8
 SAVED = ("v(ref_in)", "v(div_out)", "v(clk_out)", "i(vdd)", "v(xpll.fst)", "v(xpll.slw)")
 OUTBUF_JUNCTIONS = "asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07"
+# the bias, the oscillator and its two converters as the chip joins them; each bench adds its own loads
+OSCILLATOR = (
+    "xbias vdd 0 pd iref_cp iref_vco bias",
+    "Rcp_load vdd iref_cp 20k",
+    "xvco vdd 0 pd fst slw band0 band1 band2 iref_vco vco_p vco_n vco",
+    "xc2c_div vdd 0 vco_p vco_n clk_div c2c",
+    "xc2c_out vdd 0 vco_p vco_n clk_vco c2c",
+)
 
 # ngspice's own words for a run that went wrong; an ASAP7 abort can still exit 0
 FAILED = re.compile(r"(?mi)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|singular matrix|"
@@ -199,11 +207,7 @@ def vco_deck(corner, band, vdiff, stop):
              "Vpd pd 0 0", "Vrst rst 0 0"]
     lines += bits("band", band, 3, vdd)
     lines += [
-        "xbias vdd 0 pd iref_cp iref_vco bias",
-        "Rcp_load vdd iref_cp 20k",
-        "xvco vdd 0 pd fst slw band0 band1 band2 iref_vco vco_p vco_n vco",
-        "xc2c_div vdd 0 vco_p vco_n clk_div c2c",
-        "xc2c_out vdd 0 vco_p vco_n clk_vco c2c",
+        *OSCILLATOR,
         "xdiv2 vdd 0 clk_div rst div_q div_qb div2",
         # the output buffer's clock input is 8 NMOS and 8 PMOS fins of gate; one inverter of that size stands for
         # its 130 instances, which would double the cost of each point
