@@ -302,7 +302,10 @@ uses is served by PyPI or is on the machine, so nothing stands in for one.
 | logic | 32 | | |
 
 CPU seconds of each bench that holds a row, from the sign-off run of commit 14c9ce4: about
-150 CPU minutes in all, against a budget of 200. That `.ci/run` took 32 minutes on eight
+150 CPU minutes in all, against a budget of 200. The CPU of a run follows the host: two
+later sign-off runs with the same figures took the loop to 1,556, 1,625 and 1,426 s and
+to 1,806, 1,838 and 1,603 s, so the loop stands near the specification's 30 minutes a
+corner and is listed on the pending list. That `.ci/run` took 32 minutes on eight
 cores, of which 30 were the sign-off. The loop bench takes most of the CPU, because each
 FinFET instance costs about 6 us a Newton iteration and the whole loop has about 500 of
 them. On two cores the sign-off would take about 75 minutes.

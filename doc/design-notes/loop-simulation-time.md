@@ -115,3 +115,11 @@ corner is under 30 minutes with every analog block on transistors. The lock time
 (253.3, 333.3 and 176.7 ns), the ss spur (-93.08 dBc), the tt power (1.847 mW) and the
 agreement with the model (4.63, 2.19 and 4.44 %) held, and the output ran within 15.08,
 23.16 and 9.38 ppm of 4.8 GHz over the last 300 ns.
+
+Two more whole `.ci/run` passes on the same circuits and bench gave the same figures but
+not the same CPU: 1,556, 1,625 and 1,426 s on commit 2e780e1, and 1,806, 1,838 and 1,603 s
+on commit dd86e4d, with nothing else running on the machine that we started. A time point
+costs what the host gives it, so the ss run stands within about 10 % of the
+specification's 30 minutes and went over it once in three sign-off runs. The item stays on
+the pending list with the three runs' figures, and the pair of runs remains the fallback
+if a host cannot hold it.
