@@ -1,0 +1,167 @@
+#!/usr/bin/env python3
+"""Datasheet: doc/datasheet.in.md filled with the figures of one sign-off run, written to doc/datasheet.md."""
+
+import argparse
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import signoff_output as output  # noqa: E402
+import wireload  # noqa: E402
+
+ROOT = output.ROOT
+TEMPLATE = ROOT / "doc" / "datasheet.in.md"
+DATASHEET = ROOT / "doc" / "datasheet.md"
+PENDING = ROOT / "signoff" / "pending"
+RUN = Path("build/signoff/pll")
+CORNERS = wireload.CORNERS
+SHORT = {"tt_0p70v_25c": "tt", "ss_0p665v_125c": "ss", "ff_0p735v_m40c": "ff"}
+SOURCE = re.compile(r"\(([^()]+)\)\s*$")
+PENDING_ROW = re.compile(r"^pll:spec:(\w+)\s")
+PLACES = ("{{run}}", "{{rows}}", "{{cpu}}")
+
+
+def row_sources(path=wireload.LIMITS):
+    """{row: source} from the closing parenthesis of each row's 'about' (schematic, model, logic, layout, ...)."""
+    with open(path, "rb") as stream:
+        entries = tomllib.load(stream)["spec"]
+    sources = {}
+    for entry in entries:
+        match = SOURCE.search(entry.get("about", ""))
+        if not match:
+            raise output.OutputError(f"row {entry['name']}: its 'about' names no source in parentheses")
+        sources[entry["name"]] = match[1]
+    return sources
+
+
+def pending_rows(path=PENDING):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise output.OutputError(f"{path}: {error.strerror}") from None
+    return {match[1] for match in map(PENDING_ROW.match, lines) if match}
+
+
+def worst_values(values):
+    """{(row, corner): value} with the value nearest its limit where a row printed more than one."""
+    found = {}
+    for row, corner, changes, value in values:
+        if changes:
+            raise output.OutputError(f"row {row} at {corner} carries {changes}: a datasheet takes plain corners")
+        found.setdefault((row, corner), []).append(value)
+    return found
+
+
+def judge(row, printed):
+    """(figures by corner, worst margin, status) of one row; printed is {(row, corner): [values]}."""
+    figures, margins, missing = {}, [], []
+    for corner in row.corners:
+        values = printed.get((row.name, corner))
+        if not values:
+            missing.append(corner)
+            continue
+        value = min(values, key=lambda value: output.margin(value, row.low, row.high) or 0)
+        figures[corner] = value
+        distance = output.margin(value, row.low, row.high)
+        if distance is not None:
+            margins.append(distance)
+    worst = min(margins) if margins else None
+    if missing:
+        status = "not measured"
+    elif worst is None:
+        status = "reported"
+    elif worst >= 0:
+        status = "met"
+    else:
+        status = "missed"
+    return figures, worst, status
+
+
+def row_lines(rows, printed, sources, pending):
+    """The row table and the binding rows that have no figure."""
+    lines = ["| row | tt | ss | ff | unit | limit | worst margin | source | status |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    unmeasured = []
+    for row in rows:
+        figures, worst, status = judge(row, printed)
+        if status == "not measured" and not row.stretch:
+            unmeasured.append(row.name)
+        if row.stretch and status in ("met", "missed"):
+            status = f"{status} (stretch)"
+        elif status in ("missed", "not measured") and row.name in pending:
+            status = f"{status}, on the pending list"
+        cells = [output.format_number(figures[corner]) if corner in figures else
+                 ("not judged" if corner not in row.corners else "none") for corner in CORNERS]
+        limit = row.limit if row.limit != "none" else "reported"
+        lines.append(f"| {row.name} | {' | '.join(cells)} | {row.unit} | {limit} | {output.format_number(worst)} | "
+                     f"{sources[row.name]} | {status} |")
+    return lines, unmeasured
+
+
+def cpu_lines(folder):
+    """CPU seconds of every bench that ran in the sign-off, by corner, and their sum."""
+    table, total = {}, 0.0
+    for run in wireload._runs(folder):
+        seconds = wireload.run_cpu(run)
+        if seconds is None:
+            raise output.OutputError(f"{run} printed no CPU")
+        table.setdefault(run.parent.name, {})[run.name] = seconds
+        total += seconds
+    if not table:
+        raise output.OutputError(f"{folder} holds no bench runs")
+    lines = ["| bench | tt | ss | ff |", "|---|---|---|---|"]
+    for bench in sorted(table, key=lambda name: -sum(table[name].values())):
+        cells = [f"{table[bench][corner]:,.0f}" if corner in table[bench] else "" for corner in CORNERS]
+        if set(table[bench]) - set(CORNERS):
+            cells[0] = f"{sum(table[bench].values()):,.0f} (no corner)"
+        lines.append(f"| {bench} | {' | '.join(cells)} |")
+    lines.append(f"| all benches | {total / 60:,.0f} CPU minutes | | |")
+    return lines
+
+
+def run_line(folder):
+    commit = output.recorded_commit(folder)
+    try:
+        report = json.loads((Path(folder) / "report.json").read_text())
+        verdict = report["verdict"]
+        release = report["release"]
+    except (OSError, ValueError, KeyError) as error:
+        raise output.OutputError(f"{folder}/report.json: no verdict ({error})") from None
+    kind = "release sign-off" if release else "sign-off"
+    return f"the {kind} run of commit {commit[:7]} (`signoff run{' --release' if release else ''} signoff/pll.toml`, verdict {verdict})"
+
+
+def render(template, run, rows, cpu):
+    missing = [place for place in PLACES if place not in template]
+    if missing:
+        raise output.OutputError(f"the template has no {', '.join(missing)}")
+    header = f"<!-- generated by sweeps/datasheet.py from doc/datasheet.in.md and {run.split(' (')[0]}; do not edit -->\n"
+    return header + template.replace("{{run}}", run).replace("{{rows}}", "\n".join(rows)).replace("{{cpu}}", "\n".join(cpu))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", type=Path, default=RUN, help="output folder of a whole signoff run")
+    parser.add_argument("--template", type=Path, default=TEMPLATE)
+    parser.add_argument("--output", type=Path, default=DATASHEET)
+    arguments = parser.parse_args(argv)
+    try:
+        rows = wireload.read_rows()
+        printed = worst_values(output.read_values(arguments.run))
+        table, unmeasured = row_lines(rows, printed, row_sources(), pending_rows())
+        text = render(arguments.template.read_text(), run_line(arguments.run), table, cpu_lines(arguments.run))
+    except (output.OutputError, OSError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    arguments.output.write_text(text)
+    if unmeasured:
+        print(f"datasheet: no figure for the binding rows {', '.join(unmeasured)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,7 @@
+# sheet
+
+From {{run}}.
+
+{{rows}}
+
+{{cpu}}
