@@ -113,6 +113,8 @@ class Harness:
         row = {name: value(getattr(dut, name)) for name in OUTPUTS}
         row["cycle"] = self.cycle
         row["us"] = self.now_us()
+        row["rst_n"] = value(dut.rst_n)
+        row["ref_running"] = int(self.ref_running)
         try:
             row["state"] = value(dut.state)
         except Unknown:
@@ -340,7 +342,10 @@ async def scenario_ref_stop(harness):
     lock_us, detail = await acquire(harness, started, cases.Expect(), "from reset")
     details = [detail]
 
+    # count from the first missing reference edge, so that a divided edge of the last running
+    # cycle that rounds onto that instant is not taken as one after the stop
     harness.ref_running = False
+    await harness.advance_to(harness.start_fs + round(harness.cycle * harness.period_fs))
     stop_edges = harness.div_edges_driven
     raised = None
     for _ in range(case.ref_stop_cycles):
