@@ -10,7 +10,7 @@ Rb vdd ps {5.9e3*res_factor}
 
 * outputs
 Nout_cp iref_cp n2 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: 5 uA, a quarter of the NMOS diode
-Nout_vco iref_vco n2 vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 20 uA, copy of the NMOS diode
+Nout_vco iref_vco n2 vss vss nmos_rvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=5e-07 pdej=5e-07 $ 16 fins: 80 uA, four times the NMOS diode, so its own noise counts a quarter at the oscillator
 
 * start-up
 Nst_enable sx1 pd vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: pull-up enable

@@ -2,7 +2,7 @@
 .subckt vco_bias vdd vss pd fst slw band0 band1 band2 iref pbias pband0 pband1 pband2 tail
 
 * reference mirror
-Nref iref iref vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 20 uA at gm/ID 11
+Nref iref iref vdd vdd pmos_rvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=5e-07 pdej=5e-07 $ 16 fins: 80 uA at gm/ID 11, four times the copies' current so its own noise and that of the bias output count a quarter
 Nnsource nbias iref vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 20 uA copy for the NMOS sinks
 Nndiode nbias nbias vss vss nmos_rvt l=20n nfin=7 asej=6.43e-15 adej=6.43e-15 psej=2.57e-07 pdej=2.57e-07 $ 7 fins: 20 uA at gm/ID 18 for sink headroom
 
@@ -36,18 +36,18 @@ Noff1 pband1 band1 vdd vdd pmos_lvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 pse
 Npass2 pband2 band2 pbias vss nmos_lvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=2.3e-07 pdej=2.3e-07 $ 6 fins: one fin for each cell it drives
 Noff2 pband2 band2 vdd vdd pmos_lvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=2.3e-07 pdej=2.3e-07 $ 6 fins: one fin for each cell it drives
 
-* replica of one sixth of a cell, fully steered
-Nrtail rsource tail vss vss nmos_lvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=2.3e-07 pdej=2.3e-07 $ 6 fins: a sixth of a cell tail
-Nrpair replica vdd rsource vss nmos_slvt l=20n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=3.38e-07 pdej=3.38e-07 $ 10 fins: a sixth of a cell pair device
-Nrload replica pbias vdd vdd pmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: a sixth of a cell load
-Nrload0 replica pband0 vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: a sixth of a cell's bit 0 finger
-Nrload1 replica pband1 vdd vdd pmos_slvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ 2 fins: a sixth of a cell's bit 1 finger
-Nrload2 replica pband2 vdd vdd pmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: a sixth of a cell's bit 2 finger
+* replica of a whole cell, fully steered
+Nrtail rsource tail vss vss nmos_lvt l=20n nfin=36 asej=3.3e-14 adej=3.3e-14 psej=1.04e-06 pdej=1.04e-06 $ 36 fins: a whole cell tail, because pbias follows the replica's relative current noise
+Nrpair replica vdd rsource vss nmos_slvt l=20n nfin=60 asej=5.51e-14 adej=5.51e-14 psej=1.69e-06 pdej=1.69e-06 $ 60 fins: a cell pair device
+Nrload replica pbias vdd vdd pmos_slvt l=20n nfin=24 asej=2.2e-14 adej=2.2e-14 psej=7.16e-07 pdej=7.16e-07 $ 24 fins: a cell load
+Nrload0 replica pband0 vdd vdd pmos_slvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=2.3e-07 pdej=2.3e-07 $ 6 fins: a cell's bit 0 finger
+Nrload1 replica pband1 vdd vdd pmos_slvt l=20n nfin=12 asej=1.1e-14 adej=1.1e-14 psej=3.92e-07 pdej=3.92e-07 $ 12 fins: a cell's bit 1 finger
+Nrload2 replica pband2 vdd vdd pmos_slvt l=20n nfin=24 asej=2.2e-14 adej=2.2e-14 psej=7.16e-07 pdej=7.16e-07 $ 24 fins: a cell's bit 2 finger
 
 * swing reference near vdd - 0.25 V
-Nupper vref pd vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: divider top, off in power-down
-Nlower0 vref vdd lower vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: divider bottom, two in series
-Nlower1 lower vdd vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: divider bottom, two in series
+Nupper vref pd vdd vdd pmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07 $ 8 fins: divider top, off in power-down; eight fins a device for a quieter tap
+Nlower0 vref vdd lower vss nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07 $ 8 fins: divider bottom, two in series
+Nlower1 lower vdd vss vss nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07 $ 8 fins: divider bottom, two in series
 
 * replica amplifier
 Notap otamirror replica otatail vss nmos_lvt l=20n nfin=19 asej=1.74e-14 adej=1.74e-14 psej=5.81e-07 pdej=5.81e-07 $ 19 fins: 20 uA at gm/ID 26, lvt so its Vgs keeps the tail 0.1 V under pbias

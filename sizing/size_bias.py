@@ -15,7 +15,7 @@ CORE = 20e-6             # each core branch
 DIODE_FINS = 1
 WIDE_RATIO = 4           # density ratio of the two core PMOS
 MIRROR_GM_ID = 12        # NMOS 1:1 mirror, its density free, so the outputs come in whole fins
-OUTPUTS = {"Nout_cp": 5e-6, "Nout_vco": 20e-6}
+OUTPUTS = {"Nout_cp": 5e-6, "Nout_vco": 80e-6}
 START_SENSE_SHARE = 0.5  # start-up sense against the weak pull-up, as a share of the mirror
 
 

@@ -10,12 +10,14 @@ import size_vco_cell as cell
 
 # currents
 IREF = 20e-6
+# the reference diode takes four times the copies' current, which quarters its noise and that of bias's output
+REFERENCE_CURRENT = 80e-6
 TAIL_RATIO = 9
 V2I_CURRENT = 20e-6
 V2I_PEAK = 20e-6
 FLOOR_STEPS = 0
 OTA_CURRENT = 20e-6
-REPLICA_SCALE = 6
+REPLICA_SCALE = 1
 
 # bias points
 MIRROR_GM_ID = 11
@@ -27,8 +29,10 @@ SWITCH_RATIO = 2
 RING_STAGES = 6
 
 # swing reference: one slvt PMOS over two slvt NMOS in series, all gates fully on,
-# which gave a tap near vdd - 0.25 V at every corner in an operating-point sweep
-DIVIDER = [("Nupper", 1), ("Nlower0", 1), ("Nlower1", 1)]
+# which gave a tap near vdd - 0.25 V at every corner in an operating-point sweep. Eight fins a
+# device keep the ratio and lower the tap's noise, which reaches the ring through the swing.
+DIVIDER_FINS = 8
+DIVIDER = [("Nupper", DIVIDER_FINS), ("Nlower0", DIVIDER_FINS), ("Nlower1", DIVIDER_FINS)]
 
 # power-down: an inverter for pdb, and the loads and tails held off against leakage only
 POWER_DOWN = [("Npd_inv_p", 1), ("Npd_inv_n", 1), ("Npark_pbias", 1), ("Npark_tail", 1)]
@@ -50,7 +54,7 @@ def sizes():
     ota_pair = fet.fins_for("nmos_lvt", OTA_CURRENT, OTA_GM_ID)
     ota_load = fet.fins_for("pmos_slvt", OTA_CURRENT, MIRROR_GM_ID)
 
-    rows = [("Nref", reference), ("Nnsource", reference), ("Nndiode", diode)]
+    rows = [("Nref", round(REFERENCE_CURRENT / step) * unit), ("Nnsource", reference), ("Nndiode", diode)]
     for bit in range(cell.BAND_BITS):
         rows += [(f"Nstep{bit}", unit << bit), (f"Nswitch{bit}", SWITCH_RATIO * (unit << bit))]
     sink = round(diode * V2I_CURRENT / IREF)

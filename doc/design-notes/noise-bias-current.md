@@ -53,3 +53,5 @@ ps at ss, 3.3 ps at ff, and more with the finger pass gates counted), with the c
 tail's flicker as the largest flicker source (45 % at tt, 50 % at ss and ff). The plan's tools for that are to starve the ring lightly, to set its range by
 bands, and to use twice the minimum length (two devices in series) for the tail where
 speed allows.
+
+The note on the jitter attempts records the changes made since this first measurement.

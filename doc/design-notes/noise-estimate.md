@@ -92,26 +92,29 @@ change over the cycle.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| jitter_ps, 10 kHz to 150 MHz (estimate) | 19.19 | 22.36 | 20.81 |
-| ring devices, jitter_vco_ps | 3.79 | 5.65 | 3.30 |
-| bias and vco_bias, jitter_bias_ps | 18.79 | 21.60 | 20.52 |
-| of which vco_bias (tail and pbias) | 14.91 | 19.24 | 13.45 |
-| of which bias (iref_vco) | 11.43 | 9.82 | 15.50 |
+| jitter_ps, 10 kHz to 150 MHz (estimate) | 14.21 | 14.61 | 17.13 |
+| ring devices, jitter_vco_ps | 3.82 | 5.60 | 3.32 |
+| bias and vco_bias, jitter_bias_ps | 13.64 | 13.43 | 16.78 |
+| of which vco_bias (tail and pbias) | 9.03 | 10.81 | 8.01 |
+| of which bias (iref_vco) | 10.23 | 7.97 | 14.75 |
 | pump, jitter_pump_ps | 0.14 | 0.17 | 0.13 |
 | filter resistor, jitter_resistor_ps | 0.84 | 0.87 | 0.77 |
-| dividers and PFD DN side, jitter_divider_ps | 0.57 | 0.76 | 0.60 |
+| dividers and PFD DN side, jitter_divider_ps | 0.57 | 0.76 | 0.61 |
 | PFD reference side, jitter_reference_ps | 0.18 | 0.30 | 0.11 |
-| gamma_rms | 0.482 | 0.774 | 0.446 |
-| free-running vco and bias at 1 MHz, pn_vco_1mhz_dbc | -58.32 | -57.90 | -57.15 |
-| fc (MHz) | 8.79 | 7.70 | 10.01 |
-| band, Vdiff (mV), Kvco (GHz/V) at 4.8 GHz | 4, +18.5, 3.41 | 6, -32.3, 2.65 | 4, -42.2, 4.10 |
+| gamma_rms | 0.518 | 0.697 | 0.456 |
+| free-running vco and bias at 1 MHz, pn_vco_1mhz_dbc | -61.69 | -62.57 | -59.27 |
+| fc (MHz) | 8.80 | 7.70 | 10.02 |
+| band, Vdiff (mV), Kvco (GHz/V) at 4.8 GHz | 4, +18.5, 3.41 | 6, -32.3, 2.65 | 4, -42.3, 4.10 |
 | icp code from pll_ctrl, pump current (uA) | 31, 15.76 | 36, 15.11 | 31, 18.13 |
-| cpu_s | 186 | 190 | 205 |
+| cpu_s | 207 | 236 | 203 |
 
 These come from `signoff sim signoff/pll.toml noise --corner C` on the cells of the
-working tree with the power-down devices in cp, vco_bias and vco (schematic noise, model
-loop). The estimate misses the specification's 5 ps at every corner, and the note on bias
-current noise gives the cause. The worst corner is ss, whose phase noise by source is
-below (`model/noise_bench.py --plot` on the three run folders).
+working tree with the whole-cell replica, the 8-fin swing divider and the 80 uA reference
+copy (schematic noise, model loop; runs `build/work/jitter/a3_tt`, `a3_ss`, `a3_ff`).
+Before those changes the estimate was 19.19 / 22.36 / 20.81 ps, and the note on the
+jitter attempts gives each step. The estimate still misses the specification's 5 ps at
+every corner. The worst corner is now ff, where the bias core's noise reaches the ring
+through iref_vco. The plot below is the phase noise by source at the worst corner
+(`model/noise_bench.py --plot` on the three run folders).
 
-![Phase noise by source at ss](../plots/phase_noise_ss_0p665v_125c.png)
+![Phase noise by source at ff](../plots/phase_noise_ff_0p735v_m40c.png)
