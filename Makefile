@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CORNER ?= tt_0p70v_25c
 JOBS ?= $(shell nproc)
 
-.PHONY: setup tables lock plots test signoff wireload crossings pending clean
+.PHONY: setup tables lock plots test signoff wireload crossings integration flow datasheet pending clean
 
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
@@ -55,6 +55,21 @@ wireload: $(PYTHON)
 # Each block's shortest bench at the corner crossings; doc/crossings.md.
 crossings: $(PYTHON)
 	$(PYTHON) sweeps/crossings.py --jobs $(JOBS)
+
+# The packaged model's corner set and the start-up timing of pll_ctrl around the model; doc/integration/.
+integration: $(PYTHON)
+	$(PYTHON) doc/integration/package_corners.py
+	$(PYTHON) tb/startup_timing.py
+
+# pll_ctrl through the stock ORFS asap7 flow into build/flow, and the picture of the routed block
+flow: $(PYTHON)
+	$(PYTHON) flow/flow.py --work build/flow --cores 2
+	$${PYTHON_EXE:-python3} flow/plot_layout.py build/flow/results/asap7/pll_ctrl/base/6_final.gds
+
+# doc/datasheet.md from its template and a whole sign-off run (DATASHEET_RUN, by default the last one)
+DATASHEET_RUN ?= build/signoff/pll
+datasheet: $(PYTHON)
+	$(PYTHON) sweeps/datasheet.py --run $(DATASHEET_RUN)
 
 clean:
 	rm -rf build
