@@ -173,9 +173,8 @@ state change with its cycle.
 | relock after the reference returns (us) | 0.253 | 0.253 | 0.253 |
 
 These figures are from `tb/startup_timing.py` (`make integration`), which ran `pll_ctrl` in
-Icarus around the loop model with the parameters of `model/parameters/`, on commit 49820c6
-with the trace fields added to `tb/cocotb_cases.py`. The run folder was
-`build/work/integration/startup_timing` and it took 16 CPU seconds. The lock is the rise of the
+Icarus around the loop model with the parameters of `model/parameters/`, on commit f975298.
+The run folder was `build/work/integration/startup_timing` and it took 18 CPU seconds. The lock is the rise of the
 locked pin, one cycle after STATUS shows state 8. At ss the relock after the DIV write steps
 from band 6 to band 5, because band 6 runs no lower than 4.32 GHz there (model, at Vdiff
 -0.2 V) and N = 14 needs 4.2 GHz.
