@@ -110,6 +110,17 @@ class LoopParameters:
         return cls(**data)
 
 
+def read_json(path, what):
+    """The JSON held in a file; a missing or garbled file raises ValueError naming what it should hold."""
+    path = Path(path)
+    try:
+        return json.loads(path.read_text())
+    except OSError as error:
+        raise ValueError(f"no {what}: {path} ({error.strerror})") from None
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path} is not JSON: {error}") from None
+
+
 def nominal(corner):
     """The corner's loop parameters as the model bench last measured them on the present circuits.
 
@@ -120,12 +131,7 @@ def nominal(corner):
     if key not in CORNERS:
         raise ValueError(f"no nominal loop parameters for corner {corner!r}; known: {', '.join(CORNERS)}")
     path = PARAMETER_FOLDER / f"{key}.json"
-    try:
-        data = json.loads(path.read_text())
-    except OSError as error:
-        raise ValueError(f"no loop parameters for {key}: {path} ({error.strerror})") from None
-    except json.JSONDecodeError as error:
-        raise ValueError(f"{path} is not JSON: {error}") from None
+    data = read_json(path, f"loop parameters for {key}")
     if not isinstance(data, dict) or not isinstance(data.get("parameters"), dict) or "run" not in data:
         raise ValueError(f"{path} holds no parameters with their run")
     params = LoopParameters.from_json(json.dumps(data["parameters"]))

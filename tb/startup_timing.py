@@ -9,6 +9,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import loop_model  # noqa: E402
+
 OUT = ROOT / "doc" / "integration" / "startup-timing.md"
 WORK = ROOT / "build" / "work" / "integration" / "startup_timing"
 CORNERS = {"tt": "tt_0p70v_25c", "ss": "ss_0p665v_125c", "ff": "ff_0p735v_m40c"}
@@ -57,13 +60,10 @@ def check_rows(rows, origin):
 
 
 def read_trace(path):
-    path = Path(path)
     try:
-        rows = json.loads(path.read_text())
-    except OSError as error:
-        raise TraceError(f"no trace {path} ({error.strerror})") from None
-    except json.JSONDecodeError as error:
-        raise TraceError(f"{path} is not JSON: {error}") from None
+        rows = loop_model.read_json(path, "trace")
+    except ValueError as error:
+        raise TraceError(str(error)) from None
     return check_rows(rows, str(path))
 
 

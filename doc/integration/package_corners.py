@@ -23,12 +23,7 @@ OUT = HERE / "pohaku_loop" / "corners.json"
 def read_parameter_file(path, key):
     """One corner's file from model/save_parameters.py: its corner name, run and LoopParameters."""
     path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except OSError as error:
-        raise ValueError(f"no parameters for {key}: {path} ({error.strerror})") from None
-    except json.JSONDecodeError as error:
-        raise ValueError(f"{path} is not JSON: {error}") from None
+    data = loop_model.read_json(path, f"parameters for {key}")
     if not isinstance(data, dict) or not isinstance(data.get("parameters"), dict):
         raise ValueError(f"{path} holds no parameters")
     for field in ("generated", "command", "run", "figures"):

@@ -65,12 +65,7 @@ def load(path=CORNER_FILE):
 
 @functools.lru_cache(maxsize=8)
 def _load(path):
-    try:
-        data = json.loads(Path(path).read_text())
-    except OSError as error:
-        raise ValueError(f"no corner set at {path} ({error.strerror})") from None
-    except json.JSONDecodeError as error:
-        raise ValueError(f"{path} is not JSON: {error}") from None
+    data = loop_model.read_json(path, "corner set")
     if not isinstance(data, dict) or not isinstance(data.get("generated"), str):
         raise ValueError(f"{path} is not a generated corner set")
     corners, table = data.get("corners"), data.get("pump_codes")

@@ -12,7 +12,10 @@ counter, and a glitch-free output buffer. The controller `pll_ctrl` (SystemVeril
 the reference clock) starts the loop, searches the band, sets the pump current, declares
 lock and watches for loss of lock and of the reference. A per-reference-cycle loop model
 in Python stands in for the analog part wherever the logic or the integration team need
-long runs.
+long runs. The controller is placed and routed by the stock OpenROAD flow, and the
+integration team gets a guide with the register map and start-up timing, the loop model
+packaged for import and a behavioural model of the macro (`doc/integration/`). The
+datasheet, `doc/datasheet.md`, gives every row of the specification with its source.
 
 ```
  ref_in ──┬──────────────► pfd ──UP,DN──► cp ──FST,SLW──► lpf ──FST,SLW──► vco ──► c2c ──► outbuf ──► clk_out
@@ -29,7 +32,8 @@ long runs.
 Every analog figure below is from the schematic (transistors, no layout), with 0.15 fF of
 wire load on every local net and junction areas on every device. Model figures come from
 the loop model with its parameters measured on the schematic at that corner, and logic
-figures from the RTL in Icarus. Each figure can be repeated with the command beside it,
+figures from the RTL in Icarus. The logic's layout figures come from `pll_ctrl` routed by
+the stock flow. Each figure can be repeated with the command beside it,
 `signoff sim signoff/pll.toml BENCH --corner C` (tt_0p70v_25c, ss_0p665v_125c or
 ff_0p735v_m40c).
 
@@ -37,20 +41,19 @@ ff_0p735v_m40c).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| lock time from a 1 ns phase error (ns) | 253.3 | 333.3 | 176.7 | at most 2000 |
-| output frequency error over the last 300 ns (ppm) | 15.08 | 23.16 | 9.38 | lock needs at most 100 |
-| reference spur, last 300 ns (dBc) | -90.20 | -93.08 | -79.81 | at most -32, judged at ss |
-| supply power, last 300 ns (mW) | 1.847 | 1.576 | 2.238 | at most 12.5, judged at tt |
-| largest gap to the loop model, share of the step (%) | 4.63 | 2.19 | 4.44 | at most 20 |
+| lock time from a 1 ns phase error (ns) | 250.0 | 333.3 | 176.7 | at most 2000 |
+| output frequency error over the last 300 ns (ppm) | 28.71 | 23.20 | 8.12 | lock needs at most 100 |
+| reference spur, last 300 ns (dBc) | -87.62 | -93.54 | -79.67 | at most -32, judged at ss |
+| supply power, last 300 ns (mW) | 2.218 | 1.864 | 2.721 | at most 12.5, judged at tt |
+| largest gap to the loop model, share of the step (%) | 2.17 | 2.32 | 2.13 | at most 20 |
 | common mode of FST and SLW, min to max (V) | 0.342 to 0.349 | 0.326 to 0.335 | 0.357 to 0.366 | not a row |
-| preset band, Vdiff and Kvco found by the bench | 4, +18.5 mV, 3.41 GHz/V | 6, -32.3 mV, 2.65 GHz/V | 4, -42.2 mV, 4.10 GHz/V | |
-| end of the run (ns) | 589.8 | 659.8 | 503.1 | |
-| CPU of the loop bench (s) | 1,647 | 1,719 | 1,443 | the specification aims at 1,800 |
+| preset band, Vdiff and Kvco found by the bench | 4, +18.5 mV, 3.41 GHz/V | 6, -32.3 mV, 2.65 GHz/V | 4, -42.3 mV, 4.10 GHz/V | |
+| end of the run (ns) | 559.8 | 659.8 | 503.1 | |
+| CPU of the loop bench (s) | 1,593 | 1,704 | 1,469 | the specification aims at 1,800 |
 
-These come from the loop bench in the sign-off run of a whole `.ci/run` in a clean clone
-of commit 14c9ce4 (`signoff run -j 8 signoff/pll.toml`, verdict SIGNOFF OPEN, 17 of 21
-rows passed, every failure on the pending list). The tables below name that run as the
-sign-off run of 14c9ce4.
+These come from the loop bench in the release sign-off run of commit 8525941, made in a
+clean clone (`signoff run -j 8 signoff/pll.toml --release`, verdict below under Release).
+The tables below name it as the release run.
 
 The run starts from the band and Vdiff that the bench's own oscillator measurement gives
 for 4.8 GHz, with the divided edge 1 ns ahead of the reference edge. The run ends 92
@@ -68,17 +71,20 @@ trajectories as a share of the 1 ns step.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| least fc over N, band of lock, R and C at 0.8 to 1.2 (MHz) | 7.461 | 6.907 | 6.590 | at least 6 |
-| greatest fc (MHz) | 11.173 | 8.675 | 10.259 | at most 24 |
-| least phase margin, sampling delay included (deg) | 57.68 | 58.94 | 58.99 | at least 55 |
-| worst lock from reset, band search included (us) | 1.237 | 1.270 | 1.147 | at most 3 |
+| least fc over N, band of lock, R and C at 0.8 to 1.2 (MHz) | 7.465 | 6.906 | 6.584 | at least 6 |
+| greatest fc (MHz) | 11.174 | 8.675 | 10.261 | at most 24 |
+| least phase margin, sampling delay included (deg) | 57.66 | 58.93 | 58.97 | at least 55 |
+| worst lock from reset, band search included (us) | 1.240 | 1.270 | 1.147 | at most 3 |
 | worst relock after an N step of 2 (us) | 0.967 | 1.167 | 0.853 | at most 2 |
-| analog area estimate (um²) | 640 | 640 | 640 | reported |
-| CPU of the bench (s) | 232 | 209 | 261 | |
+| analog area estimate (um²) | 641 | 641 | 641 | reported |
+| CPU of the bench (s) | 273 | 260 | 307 | |
 
-These come from the sign-off run of 14c9ce4. The parameters in `model/parameters/`
-were written from `signoff sim signoff/pll.toml model --corner C` runs on commit c7cc00d
-(generated by `model/save_parameters.py`). The least margin lies at N = 12, band 3, R and C at 1.2 (tt),
+These come from the release run. The parameters in `model/parameters/`, which the logic
+bench and the integration package use, were written from `signoff sim signoff/pll.toml
+model --corner C` runs on commit c7cc00d (generated by `model/save_parameters.py`). The
+oscillator's bias has changed since (see Jitter below), but the release run's oscillator
+bench gives the same band, Vdiff and Kvco for 4.8 GHz as the runs before that change,
+within 1 mV and 0.01 GHz/V, and the pump is unchanged. The least margin lies at N = 12, band 3, R and C at 1.2 (tt),
 N = 14, band 3, R and C at 0.8 (ss) and N = 8, band 0, R at 0.8 and C at 1.2 (ff). The
 area counts device footprints at a 27 nm fin pitch and a 54 nm gate pitch, and the
 filter's 6.12 pF at an assumed 10 fF/um².
@@ -98,9 +104,9 @@ around the model at the corner's own parameters.
 | failed cases | 0 | at most 0 |
 | cases run | 23 | at least 6 |
 | unknown output bits after reset in Icarus | 0 | at most 0 |
-| CPU of the bench (s) | 32 | |
+| CPU of the bench (s) | 34 | |
 
-From the sign-off run of 14c9ce4 (`signoff sim signoff/pll.toml logic --corner tt_0p70v_25c`). The
+From the release run (`signoff sim signoff/pll.toml logic --corner tt_0p70v_25c`). The
 cases (lock from reset at three N and three band maps, relock through a band overlap, DIV
 steps, no band fits, band 0 and the top band, band edges just short of the target, lock
 past the counter's wrap, reference stop and return, shutdown with bypass, the register
@@ -112,14 +118,14 @@ the per-band pump trims and the start-up timing.
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | lowest frequency, band 0 at Vdiff -0.2 V (GHz) | 1.764 | 1.641 | 1.769 | at most 2.4 |
-| highest frequency, band 7 at Vdiff +0.2 V (GHz) | 6.664 | 5.698 | 7.018 | at least 4.8 |
+| highest frequency, band 7 at Vdiff +0.2 V (GHz) | 6.663 | 5.698 | 7.018 | at least 4.8 |
 | least overlap of adjacent bands (%) | 64.3 | 62.4 | 69.1 | at least 10 |
 | band for 4.8 GHz, its Vdiff | 4, +18 mV | 6, -33 mV | 4, -43 mV | |
 | Kvco in that band (GHz/V) | 3.44 | 2.66 | 4.19 | |
 | replica amplifier headroom, band 7 (V) | 0.152 | 0.158 | 0.159 | plan: at least 0.1 |
-| CPU of the bench (s) | 141 | 122 | 182 | |
+| CPU of the bench (s) | 187 | 164 | 235 | |
 
-Each figure is the worse of the two common modes vdd/2 - 25 mV and vdd/2 + 25 mV, the
+From the release run. Each figure is the worse of the two common modes vdd/2 - 25 mV and vdd/2 + 25 mV, the
 window that the pump holds. The vco is loaded by both converters and div2, as on the chip.
 
 ![Tuning curves](doc/plots/vco_tuning.png)
@@ -130,7 +136,7 @@ window that the pump holds. The vco is loaded by both converters and div2, as on
 |---|---|---|---|---|
 | static phase error, worst of 30 mismatch seeds, untrimmed (ps) | 7.10 | 6.39 | 8.81 | `pump` (limit 40) |
 | Vdiff drift with UP = DN = 0 (uV/ns) | -0.0015 | -0.034 | -0.0010 | `pump` |
-| CPU of the pump bench (s) | 208 | 197 | 223 | `pump` |
+| CPU of the pump bench (s) | 231 | 217 | 263 | `pump`, release run |
 | common mode after a 5.2 us lock, from vdd/2 (mV) | -3.4 | +1.3 | -3.0 | `cp_lock_cm` |
 | common-mode correction (mS) | 0.68 | 0.42 | 0.95 | `cp_gcm` (plan: 3) |
 | PFD reset overlap (ps) | 36.75 | 49.9 | 27.75 | `pfd_reset` (plan: 30 to 50) |
@@ -153,26 +159,34 @@ Integrated from 10 kHz to 150 MHz at 4.8 GHz.
 
 | estimated rms jitter (ps) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| total | 19.19 | 22.36 | 20.81 | at most 5 (stretch 4) |
-| bias and vco_bias current noise | 18.79 | 21.60 | 20.52 | |
-| ring devices | 3.79 | 5.65 | 3.30 | |
+| total | 14.20 | 14.61 | 17.13 | at most 5 (stretch 4) |
+| bias and vco_bias current noise | 13.64 | 13.43 | 16.78 | |
+| of which vco_bias (noise into the tail and pbias) | 9.03 | 10.81 | 8.01 | |
+| of which bias (noise into iref_vco) | 10.23 | 7.97 | 14.75 | |
+| ring devices | 3.82 | 5.60 | 3.32 | |
 | filter resistor | 0.84 | 0.87 | 0.77 | |
-| dividers and PFD, divided side | 0.57 | 0.76 | 0.60 | |
+| dividers and PFD, divided side | 0.57 | 0.76 | 0.61 | |
 | PFD, reference side | 0.18 | 0.30 | 0.11 | |
 | pump | 0.14 | 0.17 | 0.13 | |
-| free-running phase noise at 1 MHz, with its bias (dBc/Hz) | -58.3 | -57.9 | -57.2 | |
-| CPU of the bench (s) | 193 | 217 | 237 | |
+| free-running phase noise at 1 MHz, with its bias (dBc/Hz) | -61.7 | -62.6 | -59.3 | |
+| CPU of the bench (s) | 250 | 247 | 244 | |
 
-From the sign-off run of 14c9ce4 (schematic device noise through the model's loop; the
-same figures came from `signoff sim signoff/pll.toml noise --corner C` on 7a26f9d). The estimate misses the
-specification's 5 ps at every corner, and the bias lines carry almost all of it. The ring's
-frequency follows its tail current, which is a 54-fold copy of a 40 uA reference, so the
-few pA/√Hz of each bias device become some 800 Hz/√Hz of white frequency noise, more than
-a loop of 8 to 10 MHz can remove. The note on bias current noise gives the sensitivities
-and the intended fix (a filtered reference for the band DAC and the V2I's sinks, with a
-start-up that waits for it), and the row stays on the pending list.
+From the release run (schematic device noise through the model's loop). The estimate
+misses the specification's 5 ps at every corner, and the bias lines carry most of it. The
+ring's frequency follows its tail current, a large copy of a small reference, so the few
+pA/√Hz of each bias device become hundreds of Hz/√Hz of white frequency noise, more than a
+loop of 7 to 11 MHz can remove. Three recorded attempts (the note on the jitter attempts)
+took the estimate from 19.19 / 22.36 / 20.81 ps to 14.20 / 14.61 / 17.13 ps: the replica
+that sets pbias became a whole cell instead of a sixth, the swing divider 8 fins a device
+instead of 1, and the reference copy into vco_bias 80 uA instead of 20 uA. RC filters on
+the lines that carry no fine control gave 10.31 / 12.78 / 9.51 ps on a probe deck, but they
+hold about 1.4 us of memory and need a start-up and benches that preset the filtered nodes,
+so they were not kept. What remains is the bias core through iref_vco (worst at ff), the
+replica, the V2I, the tail diode and the ring's own devices. The row stands on the pending
+list as out of reach after those three attempts, with its best figure of 17.13 ps at ff.
+The bias change costs about 0.37 mW at tt, most of it in the larger replica.
 
-![Phase noise by source at ss, an estimate](doc/plots/phase_noise_ss_0p665v_125c.png)
+![Phase noise by source at ff, the worst corner, an estimate](doc/plots/phase_noise_ff_0p735v_m40c.png)
 
 ### Output duty cycle under mismatch (bench `duty`)
 
@@ -183,19 +197,20 @@ each seed is retuned to 4.8 GHz before its duty is taken at vdd/2 over 11 cycles
 
 | figure | tt | ss | ff | stretch limit |
 |---|---|---|---|---|
-| least duty (%) | 46.51 | 38.65 | 48.69 | at least 48 |
-| greatest duty (%) | 57.52 | 50.75 | 77.90 | at most 52 |
-| mean, nominal (%) | 51.20, 50.76 | 45.25, 44.58 | 56.07, 54.54 | |
-| seeds short of 4.8 GHz at the top of band 7 | 3 | 4 | 3 | |
-| CPU of the bench (s) | 528 | 475 | 726 | |
+| least duty (%) | 46.63 | 40.52 | none | at least 48 |
+| greatest duty (%) | 56.15 | 50.43 | none | at most 52 |
+| mean, nominal (%) | 51.45, 50.78 | 45.64, 44.53 | 54.76, 54.46 | |
+| seeds short of 4.8 GHz at the top of band 7 | 1 | 0 | 3 | |
+| CPU of the bench (s) | 500 | 382 | 570 | |
 
-From the sign-off run of 14c9ce4 (schematic; `signoff sim signoff/pll.toml duty --corner C`
-on the same cells gave the same figures). Both stretch rows are missed. The converter's own duty moves with the corner,
-and mismatch adds a spread on top. Under mismatch the ring's frequency at a fixed band and
-control spreads with a sigma of about 22 %, carried mostly by the bias core's 4-fin mirrors
-and the replica's tail (`ring_spread`), so about one seed in ten cannot reach 4.8 GHz. The
-notes on duty and on the ring's range under mismatch give the figures and the resizing that
-would bring the spread to about 9 %.
+From the release run (schematic). Both stretch rows are missed. At ff the bench failed, so
+it gave no duty figure: seed 13 showed one cycle 1.17 times the median period, which the
+bench refuses to read as a duty cycle (the other 29 seeds gave 49.3 to 60.9 %). The
+converter's own duty moves with the corner, and mismatch adds a spread on top. Under
+mismatch the ring's frequency at a fixed band and control spreads widely, carried mostly by
+the bias core's 4-fin mirrors and the replica's tail (`ring_spread`, measured before the
+replica became a whole cell), so some seeds cannot reach 4.8 GHz. The notes on duty and on
+the ring's range under mismatch give the figures and the resizing proposed for the bias core.
 
 ### Power-down (bench `power_down`)
 
@@ -206,13 +221,13 @@ macro in the state that `pll_ctrl` leaves in S_OFF (pd, preset, hold, div_rst an
 
 | supply current with pd = 1 (uA) | tt | ss | ff |
 |---|---|---|---|
-| reference held low | 0.760 | 10.90 | 0.377 |
-| reference running at 300 MHz | 3.26 | 13.21 | 3.43 |
+| reference held low | 0.789 | 11.22 | 0.389 |
+| reference running at 300 MHz | 3.28 | 13.52 | 3.44 |
 
-From `signoff sim signoff/pll.toml power_down --corner C` on the cells of commit 7a26f9d
-(schematic). Before the change the macro drew 293.9 uA at tt in power-down. What remains
-at ss is leakage at 125 C, most of it in the ring. After pd falls, FST and SLW are back
-within 2 mV of vdd/2 in 13.9, 23.2 and 7.3 ns (`cp_wake`), well inside the controller's
+From `signoff sim signoff/pll.toml power_down --corner C` on the cells of commit 9ab38a8
+(schematic). Before the power-down devices were added, the macro drew 293.9 uA at tt with
+pd high. What remains at ss is leakage at 125 C, most of it in the ring. After pd falls, FST and SLW are back
+within 2 mV of vdd/2 in 13.9, 23.2 and 7.3 ns (`cp_wake` on the cells of commit 7a26f9d), well inside the controller's
 bias wait.
 
 ### Wire-load study (`make wireload`, outside CI)
@@ -235,6 +250,8 @@ loads, and every row that holds at 0.15 fF still holds at 0.3 fF. The largest mo
 | least phase margin (deg) | ss | 58.94 | 58.83 |
 | greatest duty, stretch (%) | ff | 77.9 | 85.9 |
 
+The study ran before the oscillator's bias change of commit 9ab38a8 and was not run again.
+
 ### Corner crossings (`make crossings`, outside CI)
 
 Each block's shortest bench also ran at the crossings that the specification's ranges
@@ -250,6 +267,8 @@ div2 work at every crossing. The misses stand on the pending list:
 | vco | ff 0.665 V 125 C | band 7 at Vdiff +0.2 V swings 8 mV, so the converters give no clock |
 | c2c | all four | duty 42.7 to 61.7 % |
 | pfd | ff with R, C at 1.2 | reset overlap 27.75 ps, as at ff |
+
+The crossings also ran before the bias change of commit 9ab38a8 and were not run again.
 
 ### Other blocks
 
@@ -268,12 +287,96 @@ div2 work at every crossing. The misses stand on the pending list:
 These block figures come from `signoff sim` runs of the benches on the cells of commit
 c7cc00d. The power-down devices added since then move the ring by about 0.02 % and leave
 the pump's figures as they were (see the power-down note), and the tt runs of `make
-crossings` on 8256699 give the same bias, pump current and PFD figures.
+crossings` on 8256699 give the same bias, pump current and PFD figures. The oscillator's
+power with its bias is from before the bias change of commit 9ab38a8, which added about
+0.37 mW at tt (loop power above).
+
+### Logic layout (bench `flow`)
+
+`pll_ctrl` goes through the stock OpenROAD-flow-scripts asap7 platform by one short script,
+`flow/flow.py`, with the configuration and SDC in `flow/`. Synthesis uses the slow library,
+repair sees the slow and fast corners, and the routed design is timed once a corner with the
+flow's extracted parasitics and a 5 % derate. `doc/flow.md` gives the clocks, the exceptions
+between ref_in and div_out with their reasons, and the input and output delays.
+
+| figure | value | limit |
+|---|---|---|
+| worst setup slack, slow and fast with a 5 % derate (ns) | 0.0389 | at least 0 |
+| worst hold slack (ns) | 0.0174 | at least 0 |
+| detailed-route and DRC violations | 0 | at most 0 |
+| DRC markers in the 13 waived rules of the platform's deck | 108 | not counted |
+| core area (um²) | 484.2 | reported |
+| CPU of the bench (s) | 798 | |
+
+From the release run (layout of the logic). The platform's KLayout deck
+marks 108 places in the kit's own cells, at their abutment, on two M4 spacing rules that the
+technology LEF does not give the router and in the stock supply grid's via arrays. Those 13
+rules are waived by name in `flow/flow.py`, each with its reason, and a marker in any other
+rule counts as a violation (see the note on the flow's DRC markers). The flow's `make lvs`
+fails as installed, because the asap7 platform sets no CDL or LVS deck, so no LVS is run.
+
+![Routed pll_ctrl](doc/plots/pll_ctrl_routed.png)
+
+### Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project. Its
+first lines say that it is a deliberate test bug.
+
+| fault | slip | row that must fail | checked |
+|---|---|---|---|
+| sink_reference_fins | the pump's sink reference diode drawn with twice the fins of its copies, so the pump current halves | bandwidth_low (model) | 4.135, 3.877 and 3.648 MHz at tt, ss and ff (signoff sim model on a patched copy) |
+| band_step_fins | the band DAC's bit 2 source drawn with the fins of its switch, so it steps 40 uA instead of 20 | band_overlap (schematic) | -57.3, -49.2 and -38.9 % at tt, ss and ff (signoff sim vco on a patched copy) |
+| gray_shift_left | the Gray-to-binary conversion of the divided count shifts left | logic_failures (logic) | caught in the release run |
+| flow_ref_period | the reference period typed as 333.3 ps in the flow's SDC | flow_setup_slack (layout) | caught in the release run |
+
+The layout fault reruns the whole flow, which takes about 17 CPU minutes against an
+impossible period, so it is marked to run at a release only and CI's sign-off stays under
+200 CPU minutes. The other three run in every sign-off.
+
+### Integration package
+
+`doc/integration/README.md` is the guide for the team that places the PLL in an SoC: the
+connections between `pll_ctrl` and the macro, the register map with every PSLVERR case, the
+operating modes, and the start-up, relock and reference-loss sequences with their timing at
+each corner. The timing is drawn from a run of the logic around the model
+(`tb/startup_timing.py`, generated into `doc/integration/startup-timing.md` by `make
+integration`): lock from reset at N = 16 takes 1.090, 1.183 and 1.087 us at tt, ss and ff
+(logic and model). `doc/integration/pohaku_loop/` is the loop model packaged for import,
+with its parameters per corner as the model bench measured them (generated by
+`doc/integration/package_corners.py`), and `doc/integration/example.py` runs it from a fresh
+clone. `doc/integration/behavioural/` holds a SystemVerilog model of `pll_top` that runs
+the loop model's equations event by event, with parameter files generated per corner and
+an SoC testbench in which `pll_ctrl` locks it at N = 16 and relocks it at N = 12 in
+Icarus. `tests/test_integration.py` and `tests/test_behavioural.py` run both.
+
+### Datasheet
+
+`doc/datasheet.md` is generated by `make datasheet` (`sweeps/datasheet.py`) from its
+template `doc/datasheet.in.md` and a whole sign-off run: every row of the specification at
+each corner with its limit, margin, source and status, the ports, the operating modes,
+the plots, the power-down current and the area. The committed datasheet is made from the
+release run.
+
+### Release
+
+`signoff run -j 8 signoff/pll.toml --release` in a clean clone of commit 8525941 ended
+with **SIGNOFF FAIL**, so this version is not signed off. The release bars allow nothing
+open. The spec check passed 20 of its 21 items, and the jitter row (14.20, 14.61 and
+17.13 ps against 5 ps, out of reach after three recorded attempts) failed it. The faults
+check passed 2 of its 4 items: the logic and layout faults were caught, but the two
+circuit faults of that commit (the pump DAC's reference diode at twice its fins, and the
+band bus reversed at the tail DAC) stopped a bench at ff instead of failing their row, so
+signoff did not count them. Both were replaced by the slips in the table above, each of
+which fails its row at all three corners without stopping the bench, and CI's sign-off
+checks them. Every other check passed or had nothing to judge. A release needs the jitter
+row met, or its three attempts recorded as out of reach in the locked limits.
+
 
 ## Using it
 
 The project needs `ngspice` (45, with OSDI), the ASAP7 kit under `$PDK_ROOT`, Python 3.11,
-Icarus Verilog and GNU make, and the sign-off command `signoff`. `signoff` judges every
+Icarus Verilog, GNU make, OpenROAD-flow-scripts in `$FLOW_HOME` with `openroad`, `yosys`
+and `klayout`, and the sign-off command `signoff`. `signoff` judges every
 figure against the specification's limits. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on
 the pending list, `signoff/pending`.
@@ -285,6 +388,9 @@ make plots   # the vco bench at three corners with doc/plots/vco_tuning.png, and
 make tables  # the kit's FinFET sweeps into sizing/tables (generated, committed with sizing/sweep.py)
 make wireload   # every row's bench with cwire doubled, into doc/wireload.md (outside CI)
 make crossings  # each block's shortest bench at the corner crossings, into doc/crossings.md (outside CI)
+make flow       # pll_ctrl through the stock ORFS asap7 flow into build/flow, and doc/plots/pll_ctrl_routed.png
+make integration  # the packaged model's corner set and the start-up timing, into doc/integration/
+make datasheet  # doc/datasheet.md from a whole sign-off run (DATASHEET_RUN=..., by default build/signoff/pll)
 ```
 
 The targets first make a virtual environment in `build/venv` with the pinned packages of
@@ -293,22 +399,25 @@ uses is served by PyPI or is on the machine, so nothing stands in for one.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 1,647 | 1,719 | 1,443 |
-| duty | 528 | 475 | 726 |
-| model | 232 | 209 | 261 |
-| noise | 193 | 217 | 237 |
-| pump | 208 | 197 | 223 |
-| vco | 141 | 122 | 182 |
-| logic | 32 | | |
+| loop | 1,593 | 1,704 | 1,469 |
+| duty | 500 | 382 | 570 |
+| flow | 798 (no corner) | | |
+| model | 273 | 260 | 307 |
+| noise | 250 | 247 | 244 |
+| pump | 231 | 217 | 263 |
+| vco | 187 | 164 | 235 |
+| logic | 34 | | |
 
-CPU seconds of each bench that holds a row, from the sign-off run of commit 14c9ce4: about
-150 CPU minutes in all, against a budget of 200. The CPU of a run follows the host: two
-later sign-off runs with the same figures took the loop to 1,556, 1,625 and 1,426 s and
-to 1,806, 1,838 and 1,603 s, so the loop stands near the specification's 30 minutes a
-corner and is listed on the pending list. That `.ci/run` took 32 minutes on eight
-cores, of which 30 were the sign-off. The loop bench takes most of the CPU, because each
-FinFET instance costs about 6 us a Newton iteration and the whole loop has about 500 of
-them. On two cores the sign-off would take about 75 minutes.
+CPU seconds of each bench that holds a row, from the release run: 165 CPU minutes in all.
+The three faults that run in every sign-off rerun their rows at each corner (the model and
+vco benches and the logic bench), about 24 CPU minutes more, so CI's sign-off comes to
+about 190 CPU minutes against a budget of 200. The layout fault reruns the whole flow for
+about 17 CPU minutes and runs at a release only. The CPU of a run follows the host: earlier
+sign-off runs with the same loop figures took the loop from 1,426 to 1,838 s a corner, so
+the loop stands near the specification's 30 minutes a corner and is listed on the pending
+list. The loop bench takes most of the CPU, because each FinFET instance costs about 6 us a
+Newton iteration and the whole loop has about 500 of them. The release run took 41 minutes
+on eight cores; on two cores the sign-off would take about 100 minutes.
 
 ## Layout of the repository
 
@@ -319,10 +428,11 @@ them. On two cores the sign-off would take about 75 minutes.
 | benches/ | plain ngspice decks of each block, and the behavioural stand-ins used while closing the loop |
 | model/ | the loop and model benches (`pll.py`), the loop model, its linear analysis and block measurements, the vco, pump, noise and duty benches, and the measurements |
 | rtl/, tb/ | `pll_ctrl` and its cocotb testbench and Icarus reset test; `tb/README.md` has the register map and the start-up timing |
+| flow/ | the ORFS configuration, SDC and flow script of `pll_ctrl`, its slack script and the routed picture's script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| sweeps/ | the wire-load study and the corner crossings, two recorded runs outside CI, and the crossing corners |
-| doc/ | the design review table, design notes, plots, and the generated reports of the wire-load study and the crossings |
-| tests/ | unit tests of the measurements, the model and the netlists, and their inputs in cases/ |
+| sweeps/ | the wire-load study and the corner crossings, two recorded runs outside CI, the crossing corners, and the datasheet's generator |
+| doc/ | the datasheet and its template, the integration package, the flow's description, the design review table, design notes, plots, and the generated reports of the wire-load study and the crossings |
+| tests/ | unit tests of the measurements, the model, the netlists, the flow's readers, the datasheet and the integration package, their inputs in cases/, and the planted faults in faults/ |
 
 ## Top-level ports of the analog macro
 
@@ -343,9 +453,10 @@ them. On two cores the sign-off would take about 75 minutes.
 
 ## Open items
 
-What is not met or not built yet stands in `signoff/pending`, which CI prints. The flow
-bench, the integration package, the four faults and the datasheet are still to come. Of
-the rows with a bench, the jitter estimate misses the specification's 5 ps at every
-corner, and the duty cycle misses its stretch rows. The design review table is in
+What is not met stands in `signoff/pending`, which CI prints. Every part of the
+specification is built. Of the rows, the jitter estimate misses the specification's 5 ps
+at every corner and stands as out of reach after three recorded attempts, with its best
+figure of 17.13 ps at ff, and the duty cycle misses its stretch rows. The pending list also
+keeps the plan's figures that are not met and the loop's CPU. The design review table is in
 `doc/design_review.rst`, and the design notes, one a failure with its cause and fix and
 each attempt at a missed figure, are in `doc/design-notes/`.

@@ -80,7 +80,12 @@ where BENCH is the part of the row's figure before the dot in `signoff/pll.limit
 {{rows}}
 
 The rows on the pending list are open items, each with its best figure and the design
-notes that give the attempts made on it.
+notes that give the attempts made on it. A release run fails while any row is open, so the
+jitter row alone fails it; the README's section on the release gives that run's verdict in
+full. In that run the duty bench failed at ff (one seed gave a cycle 1.17 times the
+median period, which the bench refuses to read), so no duty figure was recorded; the bench
+printed 46.63 to 56.15 % at tt and 40.52 to 50.43 % at ss, and both duty rows are stretch
+rows.
 
 ## Plots
 
