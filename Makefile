@@ -62,6 +62,7 @@ integration: $(PYTHON)
 	$(PYTHON) tb/startup_timing.py
 
 # pll_ctrl through the stock ORFS asap7 flow into build/flow, and the picture of the routed block
+flow: export FLOW_HOME ?= /opt/orfs/flow
 flow: $(PYTHON)
 	$(PYTHON) flow/flow.py --work build/flow --cores 2
 	$${PYTHON_EXE:-python3} flow/plot_layout.py build/flow/results/asap7/pll_ctrl/base/6_final.gds
