@@ -371,6 +371,13 @@ which fails its row at all three corners without stopping the bench, and CI's si
 checks them. Every other check passed or had nothing to judge. A release needs the jitter
 row met, or its three attempts recorded as out of reach in the locked limits.
 
+CI's `.ci/run` in a clean clone of commit b967972, with an empty HOME, passed: 530 unit
+tests, then `signoff run -j 8 signoff/pll.toml` with SIGNOFF OPEN (spec 20 of 21 items,
+the jitter row open on the pending list; faults 3 of 3, so the two new circuit faults and
+the logic fault were each caught; lock passed). It took 40 minutes on eight cores, with
+152 CPU minutes of benches and about 18 more for the faults, and gave the same figures as
+the release run, the loop's CPU aside (1,551, 1,674 and 1,445 s).
+
 
 ## Using it
 
