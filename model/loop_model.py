@@ -130,14 +130,27 @@ def nominal(corner):
     key = corner.split("_")[0] if isinstance(corner, str) else corner
     if key not in CORNERS:
         raise ValueError(f"no nominal loop parameters for corner {corner!r}; known: {', '.join(CORNERS)}")
-    path = PARAMETER_FOLDER / f"{key}.json"
-    data = read_json(path, f"loop parameters for {key}")
-    if not isinstance(data, dict) or not isinstance(data.get("parameters"), dict) or "run" not in data:
-        raise ValueError(f"{path} holds no parameters with their run")
-    params = LoopParameters.from_json(json.dumps(data["parameters"]))
-    if params.corner != key:
+    return read_parameters(PARAMETER_FOLDER / f"{key}.json", key)[1]
+
+
+def read_parameters(path, key=None):
+    """(file contents, LoopParameters) of a file written by model/save_parameters.py, which must name its run.
+
+    With a key, the parameters must be that corner's. Anything missing or malformed raises ValueError.
+    """
+    path = Path(path)
+    data = read_json(path, f"loop parameters for {key or 'a corner'}")
+    if not isinstance(data, dict) or not isinstance(data.get("parameters"), dict):
+        raise ValueError(f"{path} holds no parameters")
+    if not isinstance(data.get("run"), str) or not data["run"].strip():
+        raise ValueError(f"{path} does not name the run that measured its parameters")
+    try:
+        params = LoopParameters.from_json(json.dumps(data["parameters"]))
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    if key is not None and params.corner != key:
         raise ValueError(f"{path} holds the parameters of corner {params.corner!r}")
-    return params
+    return data, params
 
 
 @dataclass

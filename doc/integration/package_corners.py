@@ -22,17 +22,13 @@ OUT = HERE / "pohaku_loop" / "corners.json"
 
 def read_parameter_file(path, key):
     """One corner's file from model/save_parameters.py: its corner name, run and LoopParameters."""
-    path = Path(path)
-    data = loop_model.read_json(path, f"parameters for {key}")
-    if not isinstance(data, dict) or not isinstance(data.get("parameters"), dict):
-        raise ValueError(f"{path} holds no parameters")
-    for field in ("generated", "command", "run", "figures"):
+    data, params = loop_model.read_parameters(path)
+    for field in ("generated", "command", "figures"):
         if not isinstance(data.get(field), str):
             raise ValueError(f"{path} does not name its {field}")
     match = re.search(r"--corner (\S+)", data["command"])
     if not match or match[1].split("_")[0] != key:
         raise ValueError(f"{path}: the command {data['command']!r} is not a run of the {key} corner")
-    params = loop_model.LoopParameters.from_json(json.dumps(data["parameters"]))
     if params.corner != key:
         raise ValueError(f"{path} holds the parameters of corner {params.corner!r}")
     return {"corner": match[1], "command": data["command"], "run": data["run"], "figures": data["figures"],

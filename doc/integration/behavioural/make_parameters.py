@@ -8,7 +8,6 @@ Without options it writes pll_top_params_{tt,ss,ff}.svh beside this script from 
 """
 
 import argparse
-import json
 import sys
 from pathlib import Path
 
@@ -39,21 +38,7 @@ def display_path(path):
 
 def load(path):
     """The parameter file's run and its LoopParameters; anything missing or malformed raises ValueError."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such parameter file")
-    try:
-        data = json.loads(path.read_text())
-    except (OSError, json.JSONDecodeError) as error:
-        raise ValueError(f"{path}: unreadable parameters ({error})") from None
-    if not isinstance(data, dict) or not isinstance(data.get("parameters"), dict):
-        raise ValueError(f"{path} holds no parameters")
-    if not isinstance(data.get("run"), str) or not data["run"].strip():
-        raise ValueError(f"{path} does not name the run that measured its parameters")
-    try:
-        params = loop_model.LoopParameters.from_json(json.dumps(data["parameters"]))
-    except ValueError as error:
-        raise ValueError(f"{path}: {error}") from None
+    data, params = loop_model.read_parameters(path)
     return data["run"].strip(), params
 
 
