@@ -82,3 +82,12 @@ saved), too little for either converter to toggle. The same seed ran normally in
 where the final ss run measured it (41.009 %). The replica tail Nrtail carries that
 collapse (see the note on the oscillator range under mismatch), and a part in that
 state gives no clock in the upper bands.
+
+## The bench stops at ff after the bias change
+
+In the release run of commit 8525941 and in CI's run of b967972 the duty bench failed at
+ff: seed 13 showed one cycle 1.17 times the median period, which the bench refuses to read
+as a duty cycle, so signoff recorded no duty figure there. The other 29 seeds gave 49.3 to
+60.9 %. The failure came with the whole-cell replica of commit 9ab38a8 (see the note on the
+jitter attempts); the bench's refusal is kept, since an irregular cycle is not a duty cycle.
+We have not found the cause yet. The stretch rows stay on the pending list.
