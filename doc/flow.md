@@ -77,7 +77,9 @@ markers outside the waived rules (see below).
 These come from `signoff sim signoff/pll.toml flow --corner tt_0p70v_25c --out
 build/work/flow/run2` on commit 9ab38a8 with `flow/` added in the working tree
 (`rtl/pll_ctrl.sv` as committed). An earlier run on 723c25c, with the same RTL, gave the
-same figures in 676 s of CPU and 490 s of wall time. The worst setup path runs from the
+same figures in 676 s of CPU and 490 s of wall time, and the flow bench in the release
+sign-off run of commit 8525941 gave the same slacks at both corners, 1,973 cells and
+484.2 um² in 798 s of CPU. Every figure here is from the layout of the logic. The worst setup path runs from the
 falling-edge synchroniser of the divided Gray count through the Gray-to-binary conversion
 and the count arithmetic into the sequencer state (slow). The worst hold path is the
 removal check of the reference-loss detector's reset (fast). Detailed routing took 255 s
