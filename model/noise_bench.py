@@ -32,6 +32,24 @@ BOLTZMANN = 1.380649e-23
 PARALLEL = 3
 RESULTS = "noise.json"
 
+# bias noise lines: (line, pattern on the instance path as ngspice gives it, matched whole and in any case).
+# Every noisy device of the bias deck must match exactly one row. None marks the ring's own devices, which the
+# ring share counts, and {name} takes the pattern's named group, so each filter resistor gets its own line.
+NOISE_GROUPS = (
+    (None, r"xvco\.(?!xbias\.).*"),
+    ("bias_core", r"xbias\..*|rcp_load"),
+    ("logic_drivers", r"r(band\d+|pd)"),
+    ("replica", r"xvco\.xbias\.nr(tail|pair|load\d*)"),
+    ("swing_reference", r"xvco\.xbias\.n(upper|lower\d*)"),
+    ("v2i", r"xvco\.xbias\.(nv2i[pn]|rdegen|nsink[pn]|nmirror|ndump|nfine|nnsource|nndiode)"),
+    ("tail_diode", r"xvco\.xbias\.ntail"),
+    ("band_dac", r"xvco\.xbias\.(nref|nstep\d+|nswitch\d+)"),
+    ("replica_amplifier", r"xvco\.xbias\.nota(p|n|mirror|load|tail)"),
+    ("finger_gates", r"xvco\.xbias\.n(pass|off)\d+"),
+    ("power_down", r"xvco\.xbias\.n(pd_inv_[pn]|park_\w+)"),
+    ("{name}", r"xvco\.xbias\.(?P<name>rf_\w+)"),
+)
+
 # ISF run: kicks into the ring's tapped output, each four cycles after the last
 KICK_WIDTH = 3e-12
 KICK_CHARGE = 1e-16
@@ -48,26 +66,41 @@ GROUPS = (("main", "vco_p", 1.0, MAIN_KICKS), ("negative", "vco_p", -1.0, CHECK_
 LINEARITY_LIMIT = 0.25
 SYMMETRY_LIMIT = 0.35
 
-# bias points over the cycle and the .noise sweep
-BIAS_POINTS = 12
+# bias points over the cycle (k and k + 12 are one point by the ring's symmetry) and the .noise sweeps
+BIAS_POINTS = 24
 NOISE_SWEEP = "dec 4 1e3 1e8"
+# The bias lines are read as spectra rather than fitted, so their sweep is fine enough to follow a filter's pole.
+BIAS_SWEEP = "dec 10 1e3 1e9"
 # .noise needs an input source with an AC value; this one drives nothing
 NOISE_INPUT = "Vnoise_in noise_in 0 dc 0 ac 1"
-RING_NODES = ["vco_p", "vco_n"] + [f"xvco.{side}{stage}" for stage in range(1, 6) for side in "pn"]
-BIAS_NETS = ("xvco.tail", "xvco.pbias", "xvco.pband0", "xvco.pband1", "xvco.pband2", "xvco.xstage6.source")
-STAGES = 6
 
-# frequency sensitivities: threshold shifts on one vco_cell device (every stage at once) and currents into bias nets
+# the ring as vco.sp builds it
+RING_CELL = "vco_cell"
+RING_BIAS = "vco_bias"
+CELL_INPUTS = ("inp", "inn")
+CELL_OUTPUTS = ("outp", "outn")
+SUPPLIES = ("vdd", "vss")
+STEERED_LOW = 0.25
+
+# frequency sensitivities: threshold shifts on one vco_cell device (every stage at once) and steps on the
+# cells' side of each bias net
 SHIFT = 5e-3
-CURRENT_STEP = 0.5e-6
+BIAS_STEP = 2e-3
 SENSITIVITY_SETTLE = 2e-9
 SENSITIVITY_CYCLES = 12
 SENSITIVITY_POINTS = 100
-CURRENT_NODES = {"tail": "xvco.tail", "pbias": "xvco.pbias", "iref": "iref_vco"}
 
 # divider and PFD edges
 DIVIDER_M = N // 2 - 1
-SOURCES = ("vco", "bias", "pump", "resistor", "divider", "reference")
+
+# output path, loaded as the duty bench loads it
+# The local clocks of outbuf's synchronizer and gate latches only clock static data, so they do not time the output.
+OUTPUT_LOAD = "10f"
+OUTPUT_CYCLES = 4
+OUTPUT_OFF_PATH = ("xoutbuf.clkb", "xoutbuf.muxb", "xoutbuf.muxd")
+OUTBUF_ENABLED = {"cm1": 1, "cs1": 0, "cm2": 1, "cs2": 0, "rm1": 0, "rs1": 1, "rm2": 0, "rs2": 1, "ga": 1, "gb": 0}
+
+SOURCES = ("vco", "bias", "pump", "resistor", "divider", "reference", "output")
 
 
 class NoiseCorner(pll.Corner):
@@ -259,6 +292,102 @@ def worst_run(results, key="jitter_ps"):
     return linear.worst(results, key, max)
 
 
+def device_path(vector):
+    """Instance path of a device's noise vector: ngspice writes onoise_r.xvco.xbias.rf_a for xvco.xbias.rf_a."""
+    name = vector[len("onoise_"):]
+    letter, dot, path = name.partition(".")
+    return path if dot and len(letter) == 1 else name
+
+
+def read_contributions(path):
+    """Frequencies and each device's output noise PSD by instance path, from a .noise run with a summary at every point.
+
+    ngspice writes a device's total as onoise_<device> and its parts as onoise_<device>_<part>. The parts must add
+    up to their total and the totals to onoise_spectrum, so a device read twice or not at all fails the run.
+    """
+    path = Path(path)
+    try:
+        rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise SimulationFailed(f"{path.name}: {error}") from None
+    if len(rows) < 5:
+        raise SimulationFailed(f"{path.name}: too few rows for a spectrum")
+    header = rows[0]
+    if "frequency" not in header or "onoise_spectrum" not in header:
+        raise SimulationFailed(f"{path.name}: no frequency or onoise_spectrum column")
+    if any(len(row) != len(header) for row in rows[1:]):
+        raise SimulationFailed(f"{path.name}: a row does not match the header's {len(header)} columns")
+    try:
+        data = np.array([[float(word) for word in row] for row in rows[1:]])
+    except ValueError:
+        raise SimulationFailed(f"{path.name}: a value is not a number") from None
+    if not np.all(np.isfinite(data)) or np.any(data < 0):
+        raise SimulationFailed(f"{path.name}: a value is negative or not finite")
+    frequencies = data[:, header.index("frequency")]
+    if frequencies[0] <= 0 or np.any(np.diff(frequencies) <= 0):
+        raise SimulationFailed(f"{path.name}: frequencies must be positive and rising")
+
+    columns = {}
+    for column, name in enumerate(header):
+        if name.startswith("onoise_") and name != "onoise_spectrum":
+            columns.setdefault(name, []).append(column)
+    totals = [name for name in columns if not any(name.startswith(other + "_") for other in columns if other != name)]
+    scale = float(np.max(data[:, header.index("onoise_spectrum")]))
+    devices, summed = {}, np.zeros(len(frequencies))
+    for name in totals:
+        if len(columns[name]) != 1:
+            raise SimulationFailed(f"{path.name}: {name} appears {len(columns[name])} times")
+        total = data[:, columns[name][0]]
+        parts = [column for other, found in columns.items() if other.startswith(name + "_") for column in found]
+        if parts and not np.allclose(np.sqrt(np.sum(data[:, parts] ** 2, axis=1)), total, rtol=1e-4, atol=1e-9 * scale):
+            raise SimulationFailed(f"{path.name}: the parts of {name} do not add up to it")
+        devices[device_path(name)] = total ** 2
+        summed += total ** 2
+    if not devices or not np.allclose(np.sqrt(summed), data[:, header.index("onoise_spectrum")], rtol=1e-4,
+                                      atol=1e-9 * scale):
+        raise SimulationFailed(f"{path.name}: the devices do not add up to onoise_spectrum")
+    return frequencies, devices
+
+
+def group_spectra(devices, table=NOISE_GROUPS):
+    """Each line's PSD, the sum over its devices, in the table's order; a device that matches no row of the
+    table, or two, fails."""
+    rows = [(line, re.compile(pattern, re.IGNORECASE)) for line, pattern in table]
+    lines, order, unassigned, doubled = {}, {}, [], []
+    for path, density in devices.items():
+        found = [(index, line, match) for index, (line, pattern) in enumerate(rows)
+                 for match in [pattern.fullmatch(path)] if match]
+        if len(found) != 1:
+            (doubled if found else unassigned).append(path)
+            continue
+        index, line, match = found[0]
+        if line is not None:
+            line = line.format(**match.groupdict()).lower()
+            lines[line] = lines.get(line, 0.0) + density
+            order[line] = index
+    if unassigned:
+        raise SimulationFailed(f"no noise line for {', '.join(sorted(unassigned))}; add them to NOISE_GROUPS")
+    if doubled:
+        raise SimulationFailed(f"more than one noise line for {', '.join(sorted(doubled))}")
+    return {line: lines[line] for line in sorted(lines, key=lambda line: (order[line], line))}
+
+
+def frequency_noise_phase(frequencies, density, grid):
+    """One-sided phase PSD (rad^2/Hz) on grid of a one-sided frequency-noise PSD (Hz^2/Hz) read at frequencies.
+
+    Between the measured points the PSD follows a power law, so a pole between two points is followed closely.
+    """
+    frequencies, density, grid = (np.asarray(values, dtype=float) for values in (frequencies, density, grid))
+    if frequencies.shape != density.shape or len(frequencies) < 2 or np.any(np.diff(frequencies) <= 0):
+        raise ValueError("a spectrum needs two or more rising frequencies, one value each")
+    if frequencies[0] > grid[0] * (1 + 1e-9) or frequencies[-1] < grid[-1] * (1 - 1e-9):
+        raise ValueError(f"the spectrum from {frequencies[0]:g} to {frequencies[-1]:g} Hz does not cover the grid")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise ValueError("a noise spectrum must be finite and not negative")
+    values = np.exp(np.interp(np.log(grid), np.log(frequencies), np.log(np.maximum(density, 1e-300))))
+    return values / grid ** 2
+
+
 # decks
 
 def control_sources(vdd, vdiff):
@@ -266,11 +395,111 @@ def control_sources(vdd, vdiff):
             "Vpd pd_drive 0 0", "Rpd pd_drive pd 2k", "Vrst rst 0 0"]
 
 
-def ring_lines(corner, band, vdiff, netlist=None):
+def subcircuit(text, name):
+    """Ports and body lines of one .subckt in a netlist's text."""
+    ports, body = None, []
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if ports is None:
+            if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+                ports = words[2:]
+        elif words[:1] and words[0].lower() == ".ends":
+            return ports, body
+        else:
+            body.append(line)
+    raise SimulationFailed(f"no .subckt {name} in the netlist")
+
+
+class Ring:
+    """The ring as vco.sp builds it: its cells, the nets they share with the oscillator's bias and the ring's nodes.
+
+    Nets are named as a deck's top level sees them (vco_p, xvco.p1, xvco.tail).
+    """
+
+    def __init__(self, netlist):
+        self.text = (ROOT / "cells" / "vco.sp").read_text()
+        ports, body = subcircuit(self.text, "vco")
+        self.cell_ports, cell_body = subcircuit(Path(netlist).read_text(), RING_CELL)
+        line = next(line.split() for line in pll.OSCILLATOR if line.split()[-1] == "vco")
+        self.instance = line[0].lower()
+        self.outside = dict(zip(ports, line[1:-1]))
+        self.cells, bias = [], None
+        for text in body:
+            words = text.split("$")[0].split()
+            if not words or not words[0].lower().startswith("x"):
+                continue
+            if words[-1] == RING_CELL:
+                if len(words) - 2 != len(self.cell_ports):
+                    raise SimulationFailed(f"vco.sp: {words[0]} does not match the ports of {RING_CELL}")
+                self.cells.append((words[0].lower(), dict(zip(self.cell_ports, words[1:-1]))))
+            elif words[-1] == RING_BIAS:
+                self.bias_instance, bias = words[0].lower(), set(words[1:-1])
+        if not self.cells or bias is None:
+            raise SimulationFailed(f"vco.sp: no {RING_CELL} or no {RING_BIAS} instance")
+
+        first = self.cells[0][1]
+        self.bias_local = {port: first[port] for port in self.cell_ports if port not in SUPPLIES and first[port] in bias}
+        # a cell pin fed from anything but vco_bias would have no sensitivity and no noise line
+        loose = set(self.cell_ports) - set(SUPPLIES) - set(CELL_INPUTS) - set(CELL_OUTPUTS) - set(self.bias_local)
+        if loose:
+            raise SimulationFailed(f"vco.sp: the cells' {', '.join(sorted(loose))} do not come from {RING_BIAS}")
+        for name, nets in self.cells:
+            if any(nets[port] != net for port, net in self.bias_local.items()):
+                raise SimulationFailed(f"vco.sp: {name} takes other bias nets than {self.cells[0][0]}")
+        self.bias_nets = {port: self.top(net) for port, net in self.bias_local.items()}
+        self.nodes = [self.top(nets[port]) for _, nets in self.cells for port in CELL_OUTPUTS]
+        tapped = [(name, nets) for name, nets in self.cells if nets[CELL_OUTPUTS[0]] in self.outside]
+        if len(tapped) != 1:
+            raise SimulationFailed(f"vco.sp: {len(tapped)} cells drive the vco's outputs, not one")
+        self.tapped, self.tapped_nets = tapped[0]
+        self.outputs = [self.top(self.tapped_nets[port]) for port in CELL_OUTPUTS]
+
+        # nets inside the tapped cell that the lone devices need
+        internal = set()
+        for text in cell_body:
+            words = text.split("$")[0].split()
+            if words and words[0].startswith("N"):
+                internal |= set(words[1:5]) - set(self.cell_ports)
+        self.internal = {net: f"{self.instance}.{self.tapped}.{net}".lower() for net in sorted(internal)}
+
+    @property
+    def stages(self):
+        return len(self.cells)
+
+    def top(self, net):
+        return self.outside.get(net, f"{self.instance}.{net}").lower()
+
+    def saved(self):
+        return self.nodes + list(self.bias_nets.values()) + list(self.internal.values())
+
+    def variant(self, path, rewire):
+        """A copy of vco.sp at path in which every cell takes rewire[port] on those of its ports."""
+        lines, inside = [], False
+        for line in self.text.splitlines():
+            words = line.split("$")[0].split()
+            if words[:2] == [".subckt", "vco"]:
+                inside = True
+            elif words[:1] == [".ends"]:
+                inside = False
+            elif inside and words and words[-1] == RING_CELL:
+                nets = [rewire.get(port, net) for port, net in zip(self.cell_ports, words[1:-1])]
+                line = " ".join([words[0], *nets, words[-1]])
+            lines.append(line)
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+
+def bias_and_vco(ring):
+    """The oscillator's lines without the converters on the ring's outputs."""
+    return [line for line in pll.OSCILLATOR
+            if line.split()[0].lower() == ring.instance or not set(line.split()[1:-1]) & set(ring.outputs)]
+
+
+def ring_lines(corner, band, vdiff, netlist=None, vco=None):
     """Bias, vco and the ring's own loads (both converters, div2 on one, the output buffer's clock gate)."""
     vdd = corner.vdd
     includes = [f'.include "{corner.header}"', f'.include "{netlist or corner.netlist}"',
-                f'.include "{ROOT / "cells" / "vco.sp"}"']
+                f'.include "{vco or ROOT / "cells" / "vco.sp"}"']
     lines = includes + [f"Vdd vdd 0 {vdd}"] + control_sources(vdd, vdiff) + bits("band", band, 3, vdd)
     lines += [
         *pll.OSCILLATOR,
@@ -303,13 +532,14 @@ def kick_source(name, node, kicks):
     return f"I{name} 0 {node} pwl({' '.join(points)})"
 
 
-def isf_deck(corner, band, vdiff, kicks, stop, period):
+def isf_deck(corner, ring, band, vdiff, kicks, stop, period, preset):
     vdd = corner.vdd
     step = period / POINTS_PER_CYCLE
     lines = [f"* ring ISF at band {band}, Vdiff {vdiff:+.4f} V, {len(kicks)} kicks"] + ring_lines(corner, band, vdiff)
+    lines += preset
     for node in ("vco_p", "vco_n"):
         lines.append(kick_source(f"kick_{node}", node, [kick for kick in kicks if kick["node"] == node]))
-    saved = [f"v({node})" for node in RING_NODES + list(BIAS_NETS)]
+    saved = [f"v({node})" for node in ring.saved()]
     lines += [
         f".ic v(vco_p)={vdd} v(vco_n)={vdd - 0.25}",
         f".save {' '.join(saved)}",
@@ -340,15 +570,12 @@ def shifted_netlist(corner, device, shift):
     return path
 
 
-def sensitivity_deck(corner, name, band, vdiff, period, netlist=None, injection=None):
-    """The ring at the lock point, with one vco_cell device shifted or a DC current into one net."""
+def sensitivity_deck(corner, name, band, vdiff, period, preset, netlist=None, vco=None, sources=()):
+    """The ring at the lock point, with one vco_cell device shifted or the cells' bias nets driven by sources."""
     vdd = corner.vdd
     stop = SENSITIVITY_SETTLE + SENSITIVITY_CYCLES * period
     step = period / SENSITIVITY_POINTS
-    lines = [f"* frequency sensitivity {name}"] + ring_lines(corner, band, vdiff, netlist)
-    if injection:
-        node, current = injection
-        lines.append(f"Iinject 0 {node} dc {current:.4e}")
+    lines = [f"* frequency sensitivity {name}"] + ring_lines(corner, band, vdiff, netlist, vco) + list(sources) + preset
     lines += [
         f".ic v(vco_p)={vdd} v(vco_n)={vdd - 0.25}",
         ".save v(vco_p) v(vco_n)",
@@ -363,35 +590,62 @@ def held_lines(voltages, prefix="Vh"):
     return [f"{prefix}_{net.replace('.', '_')} {net} 0 dc {value:.6f}" for net, value in voltages.items()]
 
 
-def ring_noise_deck(corner, band, vdiff, index, voltages, weights, gains):
-    """The ring frozen at one bias point: every ring node, tail, pbias, the finger gates and iref held.
+def ring_noise_deck(corner, ring, band, vdiff, index, voltages, weights):
+    """The ring frozen at one bias point, every ring node and the cells' bias nets held.
 
-    obs_ring is the ISF-weighted noise current into the tapped stage's outputs (rad/s), obs_vco_bias and
-    obs_iref the frequency noise (Hz) that the currents into tail and pbias, and into iref, would give.
+    obs_ring is the ISF-weighted noise current into the tapped stage's outputs (rad/s).
     """
     # the band finger gates are held too: at ff and -40 C a finger gate with its pass gate nearly off left the
     # operating point singular
-    held = {net: voltages[net] for net in RING_NODES + ["xvco.tail", "xvco.pbias", "xvco.pband0", "xvco.pband1",
-                                                        "xvco.pband2"]}
-    held["iref_vco"] = voltages["iref_vco"]
+    held = {net: voltages[net] for net in ring.nodes + list(ring.bias_nets.values())}
+    sense = [f"Vh_{net.replace('.', '_')}" for net in ring.outputs]
     lines = [f"* ring noise at bias point {index}"] + ring_lines(corner, band, vdiff)[:3]
     lines += [f"Vdd vdd 0 {corner.vdd}"] + control_sources(corner.vdd, vdiff) + bits("band", band, 3, corner.vdd)
-    lines += ["xbias vdd 0 pd iref_cp iref_vco bias", "Rcp_load vdd iref_cp 20k",
-              "xvco vdd 0 pd fst slw band0 band1 band2 iref_vco vco_p vco_n vco"]
-    lines += held_lines(held)
-    lines[-len(held):] = [line + (" ac 1" if line.startswith("Vh_vco_p ") else "") for line in lines[-len(held):]]
+    lines += bias_and_vco(ring)
+    lines += [line + (" ac 1" if line.startswith(sense[0] + " ") else "") for line in held_lines(held)]
     lines += [
         NOISE_INPUT,
-        f"Hring_p obs_ring ring_mid Vh_vco_p {weights[0]:.6e}", f"Hring_n ring_mid 0 Vh_vco_n {weights[1]:.6e}",
-        f"Hbias_tail obs_vco_bias bias_mid Vh_xvco_tail {gains['tail']:.6e}",
-        f"Hbias_pbias bias_mid 0 Vh_xvco_pbias {gains['pbias']:.6e}",
-        f"Hiref obs_iref 0 Vh_iref_vco {gains['iref']:.6e}",
+        f"Hring_p obs_ring ring_mid {sense[0]} {weights[0]:.6e}", f"Hring_n ring_mid 0 {sense[1]} {weights[1]:.6e}",
         ".control", "set wr_singlescale", "set wr_vecnames",
+        f"noise v(obs_ring) Vnoise_in {NOISE_SWEEP}", "setplot noise1", f"wrdata ring{index}.txt onoise_spectrum",
+        "ac lin 1 1e9 1e9", f"let node_c = -imag(i({sense[0].lower()}))/(2*pi*1e9)", "print node_c", ".endc", ".end",
     ]
-    for plot, output in enumerate(("obs_ring", "obs_vco_bias", "obs_iref")):
-        lines += [f"noise v({output}) Vnoise_in {NOISE_SWEEP}", f"setplot noise{2 * plot + 1}",
-                  f"wrdata ring{index}_{output}.txt onoise_spectrum"]
-    lines += ["ac lin 1 1e9 1e9", "let node_c = -imag(i(vh_vco_p))/(2*pi*1e9)", "print node_c", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def steered_lines(corner, ring, band, vdiff, vco):
+    """bias and vco_bias with every node free, loaded by the cells held steered.
+
+    Each cell's inputs sit at vdd and vdd - 0.25 V, so the cells load the bias lines as in oscillation without
+    oscillating.
+    """
+    vdd = corner.vdd
+    lines = [f'.include "{corner.header}"', f'.include "{corner.netlist}"', f'.include "{vco}"', f"Vdd vdd 0 {vdd}"]
+    lines += control_sources(vdd, vdiff) + bits("band", band, 3, vdd) + bias_and_vco(ring)
+    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("iref_cp", "iref_vco", *ring.outputs)]
+    lines += [f"Vring_high {ring.instance}.ring_high 0 {vdd}", f"Vring_low {ring.instance}.ring_low 0 {vdd - STEERED_LOW}"]
+    return lines
+
+
+def preset_lines(voltages):
+    """.ic lines that start a transient with these nodes at their operating point."""
+    items = [f"v({net})={value:.6f}" for net, value in voltages.items()]
+    return [".ic " + " ".join(items[start:start + 8]) for start in range(0, len(items), 8)]
+
+
+def bias_noise_deck(corner, ring, band, vdiff, vco, slopes, means):
+    """The steered bias deck whose obs_frequency is the ring's frequency (Hz), the sum of df/dV times each bias
+    net, so every correlation between the nets is kept."""
+    total = "+".join(f"({slopes[port]:.6e})*(v({net})-{means[port]:.6f})" for port, net in ring.bias_nets.items())
+    probes = " ".join(f"v({net})" for net in ring.bias_nets.values())
+    lines = [f"* bias noise at band {band}, the cells steered"] + steered_lines(corner, ring, band, vdiff, vco)
+    lines += [
+        NOISE_INPUT, f"Bfrequency obs_frequency 0 v={total}",
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        # a summary at every point keeps each device's own spectrum
+        f"noise v(obs_frequency) Vnoise_in {BIAS_SWEEP} 1", "setplot noise1", "wrdata bias_noise.txt all",
+        "op", f"print {probes}", ".endc", ".end",
+    ]
     return "\n".join(lines) + "\n"
 
 
@@ -417,16 +671,17 @@ def cell_devices(netlist, cell="vco_cell"):
     return devices, ports
 
 
-def lone_device_deck(corner, points):
-    """Every stage-6 device of the ring alone at its terminal voltages of each bias point; noise of its drain current."""
+def lone_device_deck(corner, ring, points):
+    """Every device of the tapped cell alone at its terminal voltages of each bias point; noise of its drain current."""
     devices, ports = cell_devices(corner.netlist)
     lines = ["* ring devices alone at the cycle's bias points", f'.include "{corner.header}"']
     runs = []
     for index, voltages in enumerate(points):
-        nets = dict(zip(ports, [corner.vdd, 0.0, voltages["xvco.p5"], voltages["xvco.n5"], voltages["vco_p"],
-                                voltages["vco_n"], voltages["xvco.pbias"], voltages["xvco.tail"],
-                                voltages["xvco.pband0"], voltages["xvco.pband1"], voltages["xvco.pband2"]]))
-        nets["source"] = voltages["xvco.xstage6.source"]
+        nets = {}
+        for port in ports:
+            net = ring.top(ring.tapped_nets[port])
+            nets[port] = corner.vdd if net == "vdd" else 0.0 if net == "0" else voltages[net]
+        nets.update({net: voltages[top] for net, top in ring.internal.items()})
         for name, drain, gate, source, bulk, model, parameters in devices:
             values = [nets[drain], nets[gate], nets[source], nets[bulk]]
             tag = f"{name.lower()}_{index}"
@@ -486,7 +741,7 @@ def edge_circuit(corner, band, vdiff, reset, hold_ref):
     return lines
 
 
-def edge_deck(corner, band, vdiff, stop, step):
+def edge_deck(corner, band, vdiff, stop, step, preset):
     """The edge circuit from a divider reset, with the reference through an inverter; every node saved."""
     vdd = corner.vdd
     release = 0.5e-9
@@ -497,7 +752,7 @@ def edge_deck(corner, band, vdiff, stop, step):
     lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("iref_cp", "iref_vco", "vco_p", "vco_n", "clk_div", "clk_vco",
                                                          "div_out", "clock_gate", "ref", "up", "upb", "dn", "dnb",
                                                          "up_gate", "upb_gate", "dn_gate", "dnb_gate", "rst", "hold")]
-    lines += [
+    lines += preset + [
         f".ic v(vco_p)={vdd} v(vco_n)={vdd - 0.25}",
         f".tran {step:.4e} {stop:.4e} 0 {step:.4e} uic",
         ".control", "set wr_singlescale", "set wr_vecnames", "run", "wrdata edges.txt all", ".endc", ".end",
@@ -505,9 +760,9 @@ def edge_deck(corner, band, vdiff, stop, step):
     return "\n".join(lines) + "\n", first_ref
 
 
-def frozen_deck(corner, band, vdiff, name, voltages, node):
-    """The edge circuit at one instant with every node held; the noise current into node and its capacitance."""
-    lines = [f"* {name}: {node} at its switching point"] + edge_circuit(corner, band, vdiff, 0, hold_ref=True)
+def frozen_deck(circuit, name, voltages, node):
+    """circuit at one instant with every node held; the noise current into node and its capacitance."""
+    lines = [f"* {name}: {node} at its switching point"] + circuit
     lines += held_lines(voltages)
     target = f"Vh_{node.replace('.', '_')}"
     lines = [line + " ac 1" if line.startswith(target + " ") else line for line in lines]
@@ -517,13 +772,78 @@ def frozen_deck(corner, band, vdiff, name, voltages, node):
     return "\n".join(lines) + "\n"
 
 
+def outbuf_source(corner):
+    """None where the corner's netlist holds outbuf; its schematic where the bench's cell list leaves it out."""
+    if re.search(r"(?mi)^\.subckt\s+outbuf\s", corner.netlist.read_text()):
+        return None
+    print("outbuf is not in this bench's netlist, so it is read from cells/outbuf.sp")
+    return ROOT / "cells" / "outbuf.sp"
+
+
+def output_circuit(corner, band, vdiff, buffer, outbuf):
+    """vco with both converters, div2 on one and outbuf on the other, outbuf into 10 fF and a kit BUFx4."""
+    vdd = corner.vdd
+    lines = [corner.includes("vco")] + ([f'.include "{outbuf}"'] if outbuf else []) + [f'.include "{buffer}"']
+    lines += [f"Vdd vdd 0 {vdd}"] + control_sources(vdd, vdiff) + bits("band", band, 3, vdd)
+    lines += ["Vref_in ref_in 0 0", "Vbypass bypass 0 0", f"Vout_en out_en 0 {vdd}", "Vosc_off osc_off 0 0"]
+    lines += [
+        *pll.OSCILLATOR,
+        "xdiv2 vdd 0 clk_div rst div_q div_qb div2",
+        "xoutbuf vdd 0 clk_vco ref_in bypass out_en osc_off clk_out outbuf",
+        f"Cload clk_out 0 {OUTPUT_LOAD}",
+        f"xload 0 vdd clk_out load_out {pll.KIT_BUFFER}",
+        "Cload_out load_out 0 1f",
+    ]
+    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("iref_cp", "iref_vco", "vco_p", "vco_n", "clk_div", "clk_vco",
+                                                         "div_q", "div_qb", "clk_out")]
+    return lines
+
+
+def output_deck(corner, band, circuit, stop, step, preset):
+    """The output circuit from a preset ring, outbuf started with the VCO clock selected and enabled; every node saved."""
+    vdd = corner.vdd
+    lines = [f"* output path at band {band}"] + circuit + preset
+    lines += [
+        f".ic v(vco_p)={vdd} v(vco_n)={vdd - 0.25}",
+        ".ic " + " ".join(f"v(xoutbuf.{node})={level * vdd}" for node, level in OUTBUF_ENABLED.items()),
+        f".tran {step:.4e} {stop:.4e} 0 {step:.4e} uic",
+        ".control", "set wr_singlescale", "set wr_vecnames", "run", "wrdata output.txt all", ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 # steps of the bench
 
-def isf_run(corner, band, vdiff, period):
+def bias_operating_point(corner, ring, band, vdiff):
+    """Every node voltage of bias and vco_bias, and of the nets between them and the cells, with the cells steered.
+
+    Every transient of the bench starts from these, because a filtered bias node would otherwise spend many
+    microseconds charging from zero under uic.
+    """
+    vco = ring.variant(corner.folder / "vco_steered.sp", dict(zip(CELL_INPUTS, ("ring_high", "ring_low"))))
+    lines = [f"* bias operating point at band {band}, the cells steered"] + steered_lines(corner, ring, band, vdiff, vco)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "op", "wrdata bias_op.txt all", ".endc", ".end"]
+    corner.simulate_many([("bias_op", "\n".join(lines) + "\n", ["bias_op.txt"])])
+    rows = [line.split() for line in (corner.folder / "bias_op.txt").read_text().splitlines() if line.strip()]
+    if len(rows) != 2 or len(rows[0]) != len(rows[1]):
+        raise SimulationFailed("bias_op.txt: not one row of node voltages under its header")
+    try:
+        values = dict(zip(rows[0], map(float, rows[1])))
+    except ValueError:
+        raise SimulationFailed("bias_op.txt: a node voltage is not a number") from None
+    inside = ("xbias.", f"{ring.instance}.{ring.bias_instance}.")
+    kept = {net: value for net, value in values.items() if "#" not in net and
+            (net.startswith(inside) or net in ("iref_cp", "iref_vco", *ring.bias_nets.values()))}
+    if not all(net in kept for net in ring.bias_nets.values()) or not all(map(math.isfinite, kept.values())):
+        raise SimulationFailed("bias_op.txt: no finite voltage for every bias net")
+    return vco, kept
+
+
+def isf_run(corner, ring, band, vdiff, period, preset):
     start = SETTLE_CYCLES * period + QUIET_CYCLES * period
     kicks = kick_schedule(start, period)
     stop = kicks[-1]["time"] + (KICK_SPACING + 1) * period
-    corner.simulate_many([("isf", isf_deck(corner, band, vdiff, kicks, stop, period), ["isf.txt"])])
+    corner.simulate_many([("isf", isf_deck(corner, ring, band, vdiff, kicks, stop, period, preset), ["isf.txt"])])
     waves = measure.read_waveforms(corner.folder / "isf.txt")
     difference = waves["v(vco_p)"] - waves["v(vco_n)"]
     begin = SETTLE_CYCLES * period
@@ -541,13 +861,13 @@ def isf_run(corner, band, vdiff, period):
     return waves, measured, groups, residual, rises
 
 
-def bias_points(waves, rises, count=BIAS_POINTS):
+def bias_points(waves, rises, nets, count=BIAS_POINTS):
     """Node voltages at count evenly spread phases of the last quiet cycle before the first kick."""
     first, second = rises[QUIET_CYCLES - 2], rises[QUIET_CYCLES - 1]
     points = []
     for index in range(count):
         at = first + (second - first) * index / count
-        point = {net: float(np.interp(at, waves["time"], waves[f"v({net})"])) for net in RING_NODES + list(BIAS_NETS)}
+        point = {net: float(np.interp(at, waves["time"], waves[f"v({net})"])) for net in nets}
         point["phase"] = 2 * np.pi * index / count
         points.append(point)
     return points
@@ -568,20 +888,28 @@ def read_capacitance(text, name):
     return float(found[0])
 
 
-def frequency_sensitivities(corner, band, vdiff, period, set_bits):
-    """df/dVt (Hz/V) of each conducting vco_cell device, one stage's share, and df/dI (Hz/A) into tail, pbias and iref."""
+def frequency_sensitivities(corner, ring, band, vdiff, period, set_bits, means, preset):
+    """df/dVt (Hz/V) of each conducting vco_cell device, one stage's share; df/dV (Hz/V) of each bias net as the
+    cells see it; and the ring's frequency with those nets held at their means."""
     devices = ["Ntail", "Ninp", "Nloadp"] + [f"Nload{bit}p" for bit in set_bits]
     jobs = []
     for device in devices:
         for sign, tag in ((+1, "p"), (-1, "m")):
             name = f"shift_{device.lower()}_{tag}"
-            jobs.append((name, sensitivity_deck(corner, name, band, vdiff, period,
+            jobs.append((name, sensitivity_deck(corner, name, band, vdiff, period, preset,
                                                 netlist=shifted_netlist(corner, device, sign * SHIFT)), [f"{name}.txt"]))
-    for key, node in CURRENT_NODES.items():
+
+    # Only the cells' side of each bias net is cut and driven, so the replica and the tail diode on the bias
+    # side do not follow the step. Their answer to the bias's own noise is in the bias deck.
+    apart = ring.variant(corner.folder / "vco_cells_apart.sp", {port: f"cell_{net}" for port, net in ring.bias_local.items()})
+    for port in ring.bias_local:
         for sign, tag in ((+1, "p"), (-1, "m")):
-            name = f"inject_{key}_{tag}"
-            jobs.append((name, sensitivity_deck(corner, name, band, vdiff, period,
-                                                injection=(node, sign * CURRENT_STEP)), [f"{name}.txt"]))
+            name = f"step_{port}_{tag}"
+            sources = [f"Vcell_{net} {ring.instance}.cell_{net} 0 dc "
+                       f"{means[other] + (sign * BIAS_STEP if other == port else 0.0):.6f}"
+                       for other, net in ring.bias_local.items()]
+            jobs.append((name, sensitivity_deck(corner, name, band, vdiff, period, preset, vco=apart, sources=sources),
+                         [f"{name}.txt"]))
     corner.simulate_many(jobs)
 
     def measured(name):
@@ -591,75 +919,99 @@ def frequency_sensitivities(corner, band, vdiff, period, set_bits):
         except ValueError as error:
             raise SimulationFailed(f"{name}: {error}") from None
 
-    shifts = {device: (measured(f"shift_{device.lower()}_p") - measured(f"shift_{device.lower()}_m")) / (2 * SHIFT) / STAGES
+    shifts = {device: (measured(f"shift_{device.lower()}_p") - measured(f"shift_{device.lower()}_m")) / (2 * SHIFT) / ring.stages
               for device in devices}
-    currents = {key: (measured(f"inject_{key}_p") - measured(f"inject_{key}_m")) / (2 * CURRENT_STEP) for key in CURRENT_NODES}
-    return shifts, currents
+    steps = {port: (measured(f"step_{port}_p"), measured(f"step_{port}_m")) for port in ring.bias_local}
+    slopes = {port: (high - low) / (2 * BIAS_STEP) for port, (high, low) in steps.items()}
+    held = float(np.mean([sum(pair) / 2 for pair in steps.values()]))
+    return shifts, slopes, held
 
 
-def ring_noise(corner, band, vdiff, points, groups, currents):
-    """White frequency noise of the ring (one-sided, (rad/s)^2/Hz) and the bias lines' frequency noise spectra."""
+def ring_noise(corner, ring, band, vdiff, points, groups):
+    """ISF-weighted white noise of the tapped stage at each bias point ((rad/s)^2/Hz) and its output capacitance."""
     main_phases, main_values = groups["main"]
     jobs = []
     for index, point in enumerate(points):
         weights = (float(periodic_interpolation(main_phases, main_values, point["phase"])),
                    float(periodic_interpolation(main_phases, main_values, point["phase"] + np.pi)))
         point["weights"] = weights
-        jobs.append((f"ring{index}", ring_noise_deck(corner, band, vdiff, index, point, weights, currents),
-                     [f"ring{index}_{output}.txt" for output in ("obs_ring", "obs_vco_bias", "obs_iref")]))
+        jobs.append((f"ring{index}", ring_noise_deck(corner, ring, band, vdiff, index, point, weights), [f"ring{index}.txt"]))
     texts = corner.simulate_many(jobs)
-    whites, capacitances, bias_lines = [], [], []
-    for index, point in enumerate(points):
-        frequencies, ring = read_spectrum(corner.folder / f"ring{index}_obs_ring.txt")
-        whites.append(white_and_flicker(frequencies, ring)[0])
+    whites, capacitances = [], []
+    for index in range(len(points)):
+        frequencies, density = read_spectrum(corner.folder / f"ring{index}.txt")
+        whites.append(white_and_flicker(frequencies, density)[0])
         capacitances.append(read_capacitance(texts[f"ring{index}"], f"ring{index}"))
-        if index == 0:
-            bias_lines = [frequencies, read_spectrum(corner.folder / "ring0_obs_vco_bias.txt")[1],
-                          read_spectrum(corner.folder / "ring0_obs_iref.txt")[1]]
-    return np.array(whites), np.array(capacitances), bias_lines
+    return np.array(whites), np.array(capacitances)
 
 
-def ring_flicker(corner, points, shifts):
-    """Flicker frequency noise of the ring (Hz^2/Hz at 1 Hz): each device's gate-referred flicker times its df/dVt."""
-    deck, runs = lone_device_deck(corner, points)
+def ring_flicker(corner, ring, points, shifts):
+    """Flicker frequency noise of the ring (Hz^2/Hz at 1 Hz): each device's gate-referred flicker times its df/dVt.
+
+    Returns the total over every point, each device's share, and the total over every other point.
+    """
+    deck, runs = lone_device_deck(corner, ring, points)
     corner.simulate_many([("lone", deck, [f"lone_{tag}.txt" for _, _, tag in runs])])
     per_device = {}
     for name, index, tag in runs:
         frequencies, output, referred = read_spectrum(corner.folder / f"lone_{tag}.txt", ("onoise_spectrum", "inoise_spectrum"))
         _, flicker = white_and_flicker(frequencies, output)
-        gain = float(np.median(output / referred))
-        entry = per_device.setdefault(name, [0.0, 0.0])
-        entry[0] += flicker
-        entry[1] += gain
-    total, shares = 0.0, {}
-    for name, (flicker, gain) in per_device.items():
+        per_device.setdefault(name, np.zeros((len(points), 2)))[index] = flicker, float(np.median(output / referred))
+    totals, shares = [0.0, 0.0], {}
+    for name, values in per_device.items():
         # the n side of each pair and load takes its p twin's sensitivity; fingers that are off have none
         twin = name[:-1] + "p"
         key = name if name in shifts else twin if name.endswith("n") and twin in shifts else None
-        if key is None or gain <= 0:
+        if key is None:
             continue
-        referred = flicker / gain
-        share = STAGES * shifts[key] ** 2 * referred
-        shares[name] = share
-        total += share
-    return total, shares
+        for slot, rows in enumerate((values, values[::2])):
+            if rows[:, 1].sum() <= 0:
+                continue
+            share = ring.stages * shifts[key] ** 2 * rows[:, 0].sum() / rows[:, 1].sum()
+            totals[slot] += share
+            if slot == 0:
+                shares[name] = share
+    return totals[0], shares, totals[1]
 
 
-def divider_and_reference(corner, band, vdiff):
+def bias_noise(corner, ring, band, vdiff, vco, slopes, means):
+    """Frequency-noise PSD (Hz^2/Hz) of each bias line and of vco_bias's devices, and the bias nets' voltages."""
+    deck = bias_noise_deck(corner, ring, band, vdiff, vco, slopes, means)
+    text = corner.simulate_many([("bias_noise", deck, ["bias_noise.txt"])])["bias_noise"]
+    frequencies, devices = read_contributions(corner.folder / "bias_noise.txt")
+    lines = group_spectra(devices)
+    clash = set(lines) & (set(SOURCES) | {"vco_bias"})
+    if clash:
+        raise SimulationFailed(f"the bias line names {', '.join(sorted(clash))} are taken by other lines")
+    inside = f"{ring.instance}.{ring.bias_instance}."
+    vco_bias = sum((density for path, density in devices.items() if path.startswith(inside)), np.zeros(len(frequencies)))
+    voltages = {}
+    for port, net in ring.bias_nets.items():
+        found = re.findall(rf"(?m)^v\({re.escape(net)}\)\s*=\s*(\S+)", text)
+        if len(found) != 1:
+            raise SimulationFailed(f"bias_noise: no operating point of {net} in the log")
+        voltages[port] = float(found[0])
+    return frequencies, lines, vco_bias, voltages
+
+
+def switching_nets(waves, driven):
+    """Node names of a wrdata all run, without branch currents, device-internal nodes and the driven nets."""
+    return [key for key in waves if key != "time" and "#" not in key and "(" not in key and key not in driven]
+
+
+def divider_and_reference(corner, band, vdiff, preset):
     """Edge jitter (s rms) of the divided edge (converter, div2, divm, PFD DN side) and of the PFD's UP side."""
     vco_period = 1 / F_OUT
     step = vco_period / 50
     stop = 2.0e-9 + 2 / F_REF + 0.3e-9
-    deck, first_ref = edge_deck(corner, band, vdiff, stop, step)
+    deck, first_ref = edge_deck(corner, band, vdiff, stop, step, preset)
     corner.simulate_many([("edges", deck, ["edges.txt"])])
     waves = measure.read_waveforms(corner.folder / "edges.txt")
     vdd = corner.vdd
     time_points = waves["time"]
-    # wrdata all names node voltages bare; device-internal nodes carry a #
-    nets = [key for key in waves if key != "time" and "#" not in key and "(" not in key]
-    driven = {"vdd", "fst", "slw", "pd", "pd_drive", "rst_drive", "hold_drive", "ref_src", "vdd"}
-    driven |= {net for net in nets if re.fullmatch(r"(band|m)\d(_drive)?", net)}
-    nets = [net for net in nets if net not in driven]
+    driven = {"vdd", "fst", "slw", "pd", "pd_drive", "rst_drive", "hold_drive", "ref_src"}
+    driven |= {net for net in waves if re.fullmatch(r"(band|m)\d(_drive)?", net)}
+    nets = switching_nets(waves, driven)
 
     ref_edges = measure.crossings(time_points, waves["ref"], vdd / 2, "fall")
     div_edges = measure.crossings(time_points, waves["div_out"], vdd / 2, "rise")
@@ -673,7 +1025,6 @@ def divider_and_reference(corner, band, vdiff):
     dn_rises = measure.crossings(time_points, waves["dn"], vdd / 2, "rise")
     if not np.any(up_rises > ref_edges[-1]) or not np.any(dn_rises > divided):
         raise SimulationFailed("edges: the PFD did not answer the last reference or divided edge")
-
     # The divided edge runs from the ring's crossing through c2c_div, div2 and divm to the PFD's DN side, and
     # the reference edge through the PFD's UP side. The output converter and the reset path are not on either.
     windows = {"divider": (ring_edge, dn_rises[dn_rises > divided][0],
@@ -705,10 +1056,11 @@ def divider_and_reference(corner, band, vdiff):
     if not any(line == "divider" for line, *_ in nodes) or not any(line == "reference" for line, *_ in nodes):
         raise SimulationFailed("edges: no switching node found on the divided or the reference edge")
 
+    circuit = edge_circuit(corner, band, vdiff, 0, hold_ref=True)
     jobs = []
     for number, (line, net, at, slope, swing) in enumerate(nodes):
         voltages = {other: float(np.interp(at, time_points, waves[other])) for other in nets}
-        jobs.append((f"edge{number}", frozen_deck(corner, band, vdiff, f"edge{number}", voltages, net), [f"edge{number}.txt"]))
+        jobs.append((f"edge{number}", frozen_deck(circuit, f"edge{number}", voltages, net), [f"edge{number}.txt"]))
     texts = corner.simulate_many(jobs)
     totals = {"divider": 0.0, "reference": 0.0}
     detail = []
@@ -722,10 +1074,66 @@ def divider_and_reference(corner, band, vdiff):
     return math.sqrt(totals["divider"]), math.sqrt(totals["reference"]), delay, detail
 
 
+def output_path(corner, band, vdiff, preset):
+    """White edge jitter (s rms) that the output converter and outbuf add to an output edge."""
+    period = 1 / F_OUT
+    step = period / 50
+    stop = SENSITIVITY_SETTLE + OUTPUT_CYCLES * period
+    vdd = corner.vdd
+    circuit = output_circuit(corner, band, vdiff, pll.kit_buffer(corner.folder), outbuf_source(corner))
+    corner.simulate_many([("output", output_deck(corner, band, circuit, stop, step, preset), ["output.txt"])])
+    waves = measure.read_waveforms(corner.folder / "output.txt")
+    time_points = waves["time"]
+    driven = {"vdd", "fst", "slw", "pd", "pd_drive", "rst", "ref_in", "bypass", "out_en", "osc_off"}
+    driven |= {net for net in waves if re.fullmatch(r"band\d(_drive)?", net)}
+    nets = switching_nets(waves, driven)
+
+    # Each node of the path switches once a cycle each way. We take its last rise and its last fall, one on the
+    # path of an output rise and the other on that of an output fall, whichever way the path inverts.
+    tail = time_points >= time_points[-1] - 3 * period
+    cutoff = time_points[-1] - period / 4
+    transitions = []
+    for net in nets:
+        if net in OUTPUT_OFF_PATH or not (net in ("clk_vco", "clk_out") or net.startswith(("xc2c_out.", "xoutbuf."))):
+            continue
+        values = waves[net]
+        low, high = float(np.min(values[tail])), float(np.max(values[tail]))
+        if high - low < vdd / 2:
+            continue
+        for edge in ("rise", "fall"):
+            found = measure.crossings(time_points[tail], values[tail], (low + high) / 2, edge)
+            found = found[found < cutoff]
+            if len(found) < 2:
+                continue
+            at = float(found[-1])
+            slope = float(np.interp(at, time_points[1:], np.abs(np.diff(values)) / np.diff(time_points)))
+            if (high - low) / slope <= period / 2:
+                transitions.append((net, edge, at, slope, high - low))
+    if {edge for net, edge, *_ in transitions if net == "clk_out"} != {"rise", "fall"}:
+        raise SimulationFailed("output: clk_out does not switch each way once a cycle at the end of the run")
+
+    jobs = []
+    for number, (net, edge, at, slope, swing) in enumerate(transitions):
+        voltages = {other: float(np.interp(at, time_points, waves[other])) for other in nets}
+        jobs.append((f"out{number}", frozen_deck(circuit, f"out{number}", voltages, net), [f"out{number}.txt"]))
+    texts = corner.simulate_many(jobs)
+    total, detail = 0.0, []
+    for number, (net, edge, at, slope, swing) in enumerate(transitions):
+        frequencies, current = read_spectrum(corner.folder / f"out{number}.txt")
+        white, _ = white_and_flicker(frequencies, current)
+        capacitance = read_capacitance(texts[f"out{number}"], f"out{number}")
+        jitter = edge_jitter(white, capacitance, slope, swing)
+        total += jitter ** 2
+        detail.append(("output", f"{net} {edge}", jitter, capacitance, slope))
+    # an output rise and an output fall each take one transition of every node
+    return math.sqrt(total / 2), detail
+
+
 def estimate(corner):
     res_factor = float(os.environ["SIGNOFF_RES_FACTOR"])
     cap_factor = float(os.environ["SIGNOFF_CAP_FACTOR"])
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    ring = Ring(corner.netlist)
 
     # lock point, loop parameters
     band, vdiff, kvco, *_ = pll.preset(corner)
@@ -740,8 +1148,10 @@ def estimate(corner):
     print(f"icp code {code} at N = {N}, band {band}: {code * icp_unit * 1e6:.2f} uA; reset overlap {overlap * 1e12:.1f} ps; "
           f"V2I pole {pole / 1e9:.2f} GHz; cpu {corner.cpu:.0f} s")
 
-    # ISF
-    waves, measured_period, groups, residual, rises = isf_run(corner, band, vdiff, period)
+    # bias operating point, ISF
+    steered, operating_point = bias_operating_point(corner, ring, band, vdiff)
+    preset = preset_lines(operating_point)
+    waves, measured_period, groups, residual, rises = isf_run(corner, ring, band, vdiff, period, preset)
     main_phases, main_values = groups["main"]
     checks = {group: isf_checks(main_phases, main_values, *groups[group], shift=np.pi if group == "other_side" else 0.0)
               for group in ("negative", "double", "other_side")}
@@ -755,26 +1165,32 @@ def estimate(corner):
         if checks[group][0] > limit:
             raise SimulationFailed(f"ISF check {group}: spread {checks[group][0]:.3f} of the rms exceeds {limit}")
 
-    # frequency sensitivities
-    shifts, currents = frequency_sensitivities(corner, band, vdiff, measured_period, set_bits)
+    # bias points, frequency sensitivities
+    points = bias_points(waves, rises, ring.saved())
+    means = {port: float(np.mean([point[net] for point in points])) for port, net in ring.bias_nets.items()}
+    shifts, slopes, held = frequency_sensitivities(corner, ring, band, vdiff, measured_period, set_bits, means, preset)
     print("df/dVt of one stage's device (MHz/mV): " + ", ".join(f"{name} {value / 1e9:+.3f}" for name, value in shifts.items()))
-    print("df/dI into bias nets (MHz/uA): " + ", ".join(f"{name} {value / 1e12:+.3f}" for name, value in currents.items())
-          + f"; cpu {corner.cpu:.0f} s")
+    print("df/dV of the cells' bias nets (MHz/mV): " + ", ".join(f"{port} {value / 1e9:+.3f}" for port, value in slopes.items())
+          + f"; the ring runs at {held / 1e9:.4f} GHz with them held at their cycle means; cpu {corner.cpu:.0f} s")
 
-    # ring and bias noise at the cycle's bias points
-    points = bias_points(waves, rises)
-    iref_volts = bias_operating_point(corner, band, vdiff)
-    for point in points:
-        point["iref_vco"] = iref_volts
-    whites, capacitances, bias_lines = ring_noise(corner, band, vdiff, points, groups, currents)
-    ring_white = STAGES * float(np.mean(whites))
-    flicker_total, flicker_shares = ring_flicker(corner, points, shifts)
-    swing = float(np.max(waves["v(vco_p)"]) - np.min(waves["v(vco_p)"]))
+    # ring noise at the cycle's bias points
+    whites, capacitances = ring_noise(corner, ring, band, vdiff, points, groups)
+    ring_white = ring.stages * float(np.mean(whites))
+    flicker_total, flicker_shares, flicker_half = ring_flicker(corner, ring, points, shifts)
+    # swing over the quiet cycles before the first kick, clear of the start-up from the preset
+    quiet = (waves["time"] >= rises[0]) & (waves["time"] <= rises[QUIET_CYCLES - 1])
+    swing = float(np.ptp(waves["v(vco_p)"][quiet]))
     q_max = float(np.mean(capacitances)) * swing
     gamma_rms = float(np.sqrt(np.mean(np.square(main_values)))) * q_max
     print(f"ring: white frequency noise {ring_white:.3e} (rad/s)^2/Hz, flicker {flicker_total:.3e} Hz^2 at 1 Hz "
           f"({', '.join(f'{name} {share / flicker_total:.0%}' for name, share in flicker_shares.items())}); node "
           f"{np.mean(capacitances) * 1e15:.2f} fF, swing {swing * 1e3:.0f} mV; cpu {corner.cpu:.0f} s")
+
+    # bias lines
+    bias_frequencies, bias_groups, vco_bias_density, voltages = bias_noise(corner, ring, band, vdiff, steered, slopes, means)
+    print("bias nets with the cells steered, against their cycle means (mV): "
+          + ", ".join(f"{port} {voltages[port] * 1e3:.1f}/{means[port] * 1e3:.1f}" for port in ring.bias_nets)
+          + f"; cpu {corner.cpu:.0f} s")
 
     # pump
     corner.simulate_many([("pump_noise", pump_noise_deck(corner, code, vdiff), ["pump_noise.txt"])])
@@ -782,11 +1198,13 @@ def estimate(corner):
     pump_white, pump_flicker = white_and_flicker(pump_frequencies, pump_density)
     duty = overlap * F_REF
 
-    # dividers and reference input
-    divider_jitter, reference_jitter, delay, detail = divider_and_reference(corner, band, vdiff)
+    # dividers, reference input, output path
+    divider_jitter, reference_jitter, delay, detail = divider_and_reference(corner, band, vdiff, preset)
     print(f"edge jitter: divided edge {divider_jitter * 1e15:.1f} fs over {sum(1 for d in detail if d[0] == 'divider')} "
           f"switching nodes, PFD reference side {reference_jitter * 1e15:.1f} fs; divider delay {delay * 1e12:.1f} ps; "
           f"cpu {corner.cpu:.0f} s")
+    output_jitter, output_detail = output_path(corner, band, vdiff, preset)
+    print(f"edge jitter: output path {output_jitter * 1e15:.1f} fs over {len(output_detail)} transitions; cpu {corner.cpu:.0f} s")
 
     # closed loop
     r = model_bench.R_NOMINAL * res_factor
@@ -796,74 +1214,58 @@ def estimate(corner):
     fc = gain.unity_gain()
     frequencies = np.geomspace(1e3, 1e9, 1201)
     icp = code * icp_unit
-    lines = {}
-    lines["vco"] = ring_white / (2 * np.pi * frequencies) ** 2 + flicker_total / frequencies ** 3
-    bias_white_v, bias_flicker_v = white_and_flicker(bias_lines[0], bias_lines[1])
-    bias_white_i, bias_flicker_i = white_and_flicker(bias_lines[0], bias_lines[2])
-    vco_bias_hz = bias_white_v + bias_flicker_v / frequencies
-    iref_hz = bias_white_i + bias_flicker_i / frequencies
-    lines["bias"] = (vco_bias_hz + iref_hz) / frequencies ** 2
-    pump_current_density = pump_white * duty + pump_flicker * duty ** 2 / frequencies
-    lines["pump"] = (2 * np.pi / icp) ** 2 * pump_current_density
     s = 2j * np.pi * frequencies
+
+    vco_side = {"vco": ring_white / (2 * np.pi * frequencies) ** 2 + flicker_total / frequencies ** 3}
+    vco_side.update({group: frequency_noise_phase(bias_frequencies, density, frequencies)
+                     for group, density in bias_groups.items()})
     filter_share = np.abs((1 / (s * gain.c2)) / (r + 1 / (s * c1) + 1 / (s * gain.c2))) ** 2
     resistor_open = 4 * BOLTZMANN * kelvin * r * filter_share * kvco ** 2 / frequencies ** 2
     if pole:
         resistor_open = resistor_open / np.abs(1 + s / (2 * np.pi * pole)) ** 2
-    lines["resistor"] = resistor_open
-    lines["divider"] = np.full_like(frequencies, sampled_phase_noise(divider_jitter, F_REF))
-    lines["reference"] = np.full_like(frequencies, sampled_phase_noise(reference_jitter, F_REF))
+    vco_side["resistor"] = resistor_open
+    pump_current_density = pump_white * duty + pump_flicker * duty ** 2 / frequencies
+    reference_side = {"pump": (2 * np.pi / icp) ** 2 * pump_current_density,
+                      "divider": np.full_like(frequencies, sampled_phase_noise(divider_jitter, F_REF)),
+                      "reference": np.full_like(frequencies, sampled_phase_noise(reference_jitter, F_REF))}
 
-    outputs = {}
-    for key in SOURCES:
-        if key in ("vco", "bias", "resistor"):
-            outputs[key] = output_phase_noise(frequencies, gain.open_loop, 0.0, lines[key], N)
-        else:
-            outputs[key] = output_phase_noise(frequencies, gain.open_loop, lines[key], 0.0, N)
-    shares = {key: rms_jitter(frequencies, outputs[key], F_OUT) for key in SOURCES}
-    bias_split = {name: rms_jitter(frequencies, output_phase_noise(frequencies, gain.open_loop, 0.0, line / frequencies ** 2, N),
-                                   F_OUT) for name, line in (("vco_bias", vco_bias_hz), ("bias_block", iref_hz))}
-    total = math.sqrt(sum(value ** 2 for value in shares.values()))
-    free_running = lines["vco"] + lines["bias"]
+    outputs = {key: output_phase_noise(frequencies, gain.open_loop, 0.0, line, N) for key, line in vco_side.items()}
+    outputs.update({key: output_phase_noise(frequencies, gain.open_loop, line, 0.0, N) for key, line in reference_side.items()})
+    # The output path is outside the loop and nothing shapes it. Its white edge jitter, sampled once a 4.8 GHz cycle,
+    # spreads flat from 0 to 2.4 GHz, so 10 kHz to 150 MHz holds about a sixteenth of its variance.
+    outputs["output"] = np.full_like(frequencies, sampled_phase_noise(output_jitter, F_OUT))
+    shares = {key: rms_jitter(frequencies, value, F_OUT) for key, value in outputs.items()}
+    shares["bias"] = math.sqrt(sum(shares[group] ** 2 for group in bias_groups))
+    vco_bias_phase = frequency_noise_phase(bias_frequencies, vco_bias_density, frequencies)
+    shares["vco_bias"] = rms_jitter(frequencies, output_phase_noise(frequencies, gain.open_loop, 0.0, vco_bias_phase, N), F_OUT)
+    total = math.sqrt(sum(value ** 2 for key, value in shares.items() if key in outputs))
+    free_running = sum(vco_side[key] for key in ["vco", *bias_groups])
     pn_1mhz = 10 * math.log10(float(np.interp(np.log(1e6), np.log(frequencies), free_running)) / 2)
+
+    # the ring's share from every other bias point, as twelve points gave it
+    half_line = ring.stages * float(np.mean(whites[::2])) / (2 * np.pi * frequencies) ** 2 + flicker_half / frequencies ** 3
+    vco_half = rms_jitter(frequencies, output_phase_noise(frequencies, gain.open_loop, 0.0, half_line, N), F_OUT)
+    print(f"ring share over {len(points)} bias points {shares['vco'] * 1e12:.3f} ps, over every other point "
+          f"{vco_half * 1e12:.3f} ps")
 
     (corner.folder / RESULTS).write_text(json.dumps({
         "corner": corner.name, "band": band, "vdiff": vdiff, "kvco": kvco, "code": code, "icp": icp, "fc": fc,
-        "frequencies": frequencies.tolist(), "sources": {key: outputs[key].tolist() for key in SOURCES},
+        "frequencies": frequencies.tolist(), "sources": {key: value.tolist() for key, value in outputs.items()},
         "free_running": free_running.tolist(), "jitter_ps": total * 1e12,
-        "shares_ps": {key: value * 1e12 for key, value in shares.items()},
-        "bias_split_ps": {key: value * 1e12 for key, value in bias_split.items()},
+        "shares_ps": {key: value * 1e12 for key, value in shares.items()}, "bias_lines": list(bias_groups),
+        "bias_slopes": slopes, "bias_means": means, "ring_whites": whites.tolist(),
         "isf": {group: [values[0].tolist(), values[1].tolist()] for group, values in groups.items()},
-        "edges": [list(entry) for entry in detail],
+        "edges": [list(entry) for entry in detail + output_detail],
     }, indent=1))
 
     print(f"estimated from the schematic's device noise and sensitivities (model), {BAND_LOW / 1e3:.0f} kHz to "
           f"{BAND_HIGH / 1e6:.0f} MHz at {F_OUT / 1e9:.1f} GHz:")
     print(f"jitter_ps = {total * 1e12:.4f}")
-    for key in SOURCES:
+    for key in [*SOURCES, "vco_bias", *bias_groups]:
         print(f"jitter_{key}_ps = {shares[key] * 1e12:.4f}")
-    print(f"jitter_vco_bias_ps = {bias_split['vco_bias'] * 1e12:.4f}")
-    print(f"jitter_bias_block_ps = {bias_split['bias_block'] * 1e12:.4f}")
     print(f"gamma_rms = {gamma_rms:.4f}")
     print(f"pn_vco_1mhz_dbc = {pn_1mhz:.2f}")
     print(f"fc_mhz = {fc / 1e6:.3f}")
-
-
-def bias_operating_point(corner, band, vdiff):
-    """Voltage of iref_vco, from an operating point of bias and vco_bias with the six stages held steered."""
-    vdd = corner.vdd
-    lines = [f"* bias operating point in band {band}", corner.includes()]
-    lines += [f"Vdd vdd 0 {vdd}"] + control_sources(vdd, vdiff)[:4] + bits("band", band, 3, vdd)
-    lines += [f"Vhigh high 0 {vdd}", f"Vlow low 0 {vdd - 0.25}", "xbias vdd 0 pd iref_cp iref_vco bias",
-              "Rcp_load vdd iref_cp 20k",
-              "xvco_bias vdd 0 pd fst slw band0 band1 band2 iref_vco pbias pband0 pband1 pband2 tail vco_bias"]
-    lines += [f"xstage{k} vdd 0 high low p{k} n{k} pbias tail pband0 pband1 pband2 vco_cell" for k in range(1, 7)]
-    lines += [".control", "op", "print v(iref_vco)", ".endc", ".end"]
-    text = corner.simulate_many([("bias_op", "\n".join(lines) + "\n", [])])["bias_op"]
-    found = re.findall(r"(?m)^v\(iref_vco\)\s*=\s*(\S+)", text)
-    if len(found) != 1:
-        raise SimulationFailed("bias_op: no iref_vco voltage in the log")
-    return float(found[0])
 
 
 def plot(folders, output=None):
@@ -882,20 +1284,21 @@ def plot(folders, output=None):
     output = Path(output or ROOT / "doc" / "plots" / f"phase_noise_{worst['corner']}.png")
     frequencies = np.array(worst["frequencies"])
     inside = (frequencies >= 1e3) & (frequencies <= 1e9)
-    figure, axis = plt.subplots(figsize=(500 / 72, 350 / 72), dpi=72)
+    figure, axis = plt.subplots(figsize=(560 / 72, 400 / 72), dpi=72)
+    colours = plt.get_cmap("tab20").colors
     total = np.zeros(np.count_nonzero(inside))
-    for key in SOURCES:
-        values = np.array(worst["sources"][key])[inside]
+    for index, (key, values) in enumerate(worst["sources"].items()):
+        values = np.array(values)[inside]
         total += values
         axis.semilogx(frequencies[inside], 10 * np.log10(np.maximum(values / 2, 1e-30)), linewidth=1,
-                      label=f"{key} {worst['shares_ps'][key]:.2f} ps")
+                      color=colours[index % len(colours)], label=f"{key} {worst['shares_ps'][key]:.2f} ps")
     axis.semilogx(frequencies[inside], 10 * np.log10(total / 2), "k", linewidth=1.5, label=f"total {worst['jitter_ps']:.2f} ps")
     axis.axvspan(BAND_LOW, BAND_HIGH, color="0.93", zorder=0)
     axis.set_ylim(-200, -60)
     axis.set_xlabel("offset frequency (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
     axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=7, loc="lower left")
+    axis.legend(fontsize=6, loc="lower left", ncol=2)
     axis.set_title(f"estimated phase noise at 4.8 GHz, {worst['corner']} (schematic noise, model loop)", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=72)

@@ -10,6 +10,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import noise_bench as nb  # noqa: E402
 
+# pytest.approx keeps an absolute tolerance of 1e-12 beside any rel, which would pass every jitter in seconds,
+# so each comparison of a small quantity sets abs=0.
 PERIOD = 208e-12
 
 
@@ -33,7 +35,7 @@ def test_phase_steps_recover_known_steps_and_period():
     steps = np.array([0.3, -0.2, 0.5, 0.1, -0.4, 0.25, 0.0, 0.15]) * 1e-12
     rises, falls = synthetic_crossings(steps, kicks, cycles=40)
     period, found, phases, residual = nb.phase_steps(rises, falls, kicks)
-    assert period == pytest.approx(PERIOD, rel=1e-9)
+    assert period == pytest.approx(PERIOD, rel=1e-9, abs=0)
     assert np.allclose(found, steps, atol=1e-17)
     # each kick's phase is read against the crossings as the earlier kicks left them
     earlier = np.concatenate(([0.0], np.cumsum(steps)[:-1]))
@@ -89,8 +91,8 @@ def test_isf_checks_see_sign_and_scale():
 def test_white_and_flicker_fit():
     frequencies = np.geomspace(1e3, 1e8, 21)
     white, flicker = nb.white_and_flicker(frequencies, 4e-24 + 2e-19 / frequencies)
-    assert white == pytest.approx(4e-24, rel=1e-6)
-    assert flicker == pytest.approx(2e-19, rel=1e-6)
+    assert white == pytest.approx(4e-24, rel=1e-6, abs=0)
+    assert flicker == pytest.approx(2e-19, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         nb.white_and_flicker(frequencies, np.full(21, np.nan))
     with pytest.raises(ValueError):
@@ -100,7 +102,7 @@ def test_white_and_flicker_fit():
 def test_edge_jitter_known_answer():
     # 1e-24 A^2/Hz for 5 ps (0.35 V at 0.07 V/ps) is a charge of sqrt(0.5e-24 * 5e-12) C on 1 fF slewing at 7e10 V/s
     expected = math.sqrt(0.5e-24 * 5e-12) / (1e-15 * 7e10)
-    assert nb.edge_jitter(1e-24, 1e-15, 7e10, 0.7) == pytest.approx(expected)
+    assert nb.edge_jitter(1e-24, 1e-15, 7e10, 0.7) == pytest.approx(expected, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         nb.edge_jitter(1e-24, 0.0, 7e10, 0.7)
 
@@ -110,7 +112,7 @@ def test_sampled_edge_jitter_integrates_back():
     frequencies = np.geomspace(1, 150e6, 2001)
     jitter = 1e-12
     psd = np.full_like(frequencies, nb.sampled_phase_noise(jitter, 300e6))
-    assert nb.rms_jitter(frequencies, psd, 300e6, low=1, high=150e6) == pytest.approx(jitter, rel=1e-3)
+    assert nb.rms_jitter(frequencies, psd, 300e6, low=1, high=150e6) == pytest.approx(jitter, rel=1e-3, abs=0)
 
 
 def type_two(fn, zeta):
@@ -128,7 +130,7 @@ def test_white_fm_through_a_type_two_loop(fn, zeta):
     psd = nb.output_phase_noise(frequencies, type_two(fn, zeta), 0.0, 2 * a / frequencies ** 2, 16)
     expected = math.sqrt(2 * a * math.pi / (4 * zeta * fn)) / (2 * math.pi * carrier)
     found = nb.rms_jitter(frequencies, psd, carrier, low=1, high=1e13)
-    assert found == pytest.approx(expected, rel=0.01)
+    assert found == pytest.approx(expected, rel=0.01, abs=0)
 
 
 def test_reference_side_gains_n_inside_the_loop():
@@ -159,3 +161,175 @@ def test_gmin_warnings_pass_only_when_gmin_stepping_completed():
     assert not nb.FAILED.search(nb.past_gmin_warnings(settled))
     assert nb.FAILED.search(nb.past_gmin_warnings("Warning: singular matrix:  check nodes a and b\n"))
     assert nb.FAILED.search(nb.past_gmin_warnings(settled + "Error: timestep too small\n"))
+
+
+# bias lines: per-device spectra, the group table and the spectrum's integration
+
+CASES = Path(__file__).resolve().parent / "cases"
+KELVIN = 300.15
+SENSITIVITY = 2e9
+RESISTANCE = 1e6
+CORNER = 100e3
+LOOP = 10e6
+
+
+def filtered_white(frequencies, sensitivity=SENSITIVITY, corner=CORNER, resistance=RESISTANCE):
+    """Frequency-noise PSD of 4kT/R through R parallel C into sensitivity (Hz/V), as noise_rc.sp builds it."""
+    return sensitivity ** 2 * 4 * nb.BOLTZMANN * KELVIN * resistance / (1 + (np.asarray(frequencies) / corner) ** 2)
+
+
+def type_one(f):
+    return LOOP / (1j * np.asarray(f))
+
+
+def filtered_white_jitter(low, high, sensitivity=SENSITIVITY, corner=CORNER, carrier=4.8e9):
+    """Closed form: S_f / f^2 through |1/(1+G)|^2 = f^2 / (f^2 + fL^2), integrated from low to high."""
+    def span(pole):
+        return (math.atan(high / pole) - math.atan(low / pole)) / pole
+
+    level = sensitivity ** 2 * 4 * nb.BOLTZMANN * KELVIN * RESISTANCE
+    variance = level * corner ** 2 / (LOOP ** 2 - corner ** 2) * (span(corner) - span(LOOP))
+    return math.sqrt(variance) / (2 * math.pi * carrier)
+
+
+def loop_jitter(frequencies, density):
+    grid = np.geomspace(1e3, 1e9, 1201)
+    phase = nb.frequency_noise_phase(frequencies, density, grid)
+    return nb.rms_jitter(grid, nb.output_phase_noise(grid, type_one, 0.0, phase, 16), 4.8e9)
+
+
+def test_known_answer_is_sharp_to_a_factor_of_two():
+    expected = filtered_white_jitter(nb.BAND_LOW, nb.BAND_HIGH)
+    for other in (filtered_white_jitter(nb.BAND_LOW, nb.BAND_HIGH, corner=2 * CORNER),
+                  filtered_white_jitter(nb.BAND_LOW, nb.BAND_HIGH, sensitivity=2 * SENSITIVITY)):
+        assert abs(other / expected - 1) > 0.3
+
+
+def test_filtered_white_noise_integrates_to_the_closed_form():
+    # ngspice's dec 10 points from 1 kHz to 1 GHz, a power law between them
+    frequencies = np.logspace(3, 9, 61)
+    found = loop_jitter(frequencies, filtered_white(frequencies))
+    assert found == pytest.approx(filtered_white_jitter(nb.BAND_LOW, nb.BAND_HIGH), rel=0.01, abs=0)
+
+
+def test_ngspice_rc_gives_the_known_spectrum_and_jitter():
+    frequencies, devices = nb.read_contributions(CASES / "noise_rc.txt")
+    assert set(devices) == {"xvco.xbias.rf_one", "xvco.rstage", "xbias.rb"}
+    lines = nb.group_spectra(devices)
+    assert set(lines) == {"rf_one", "bias_core"}
+    assert np.allclose(lines["rf_one"], filtered_white(frequencies), rtol=0.005)
+    core = filtered_white(frequencies, sensitivity=1e8, corner=1 / (2 * math.pi * 20e3 * 1e-12), resistance=20e3)
+    assert np.allclose(lines["bias_core"], core, rtol=0.005)
+    found = loop_jitter(frequencies, lines["rf_one"])
+    assert found == pytest.approx(filtered_white_jitter(nb.BAND_LOW, nb.BAND_HIGH), rel=0.01, abs=0)
+
+
+def test_device_paths():
+    assert nb.device_path("onoise_r.xvco.xbias.rf_ref") == "xvco.xbias.rf_ref"
+    assert nb.device_path("onoise_n.xbias.nb_load") == "xbias.nb_load"
+    assert nb.device_path("onoise_rcp_load") == "rcp_load"
+
+
+@pytest.mark.parametrize("path, line", [
+    ("xvco.xbias.nrtail", "replica"), ("xvco.xbias.nrload2", "replica"), ("xvco.xbias.nlower1", "swing_reference"),
+    ("xvco.xbias.nfine", "v2i"), ("xvco.xbias.ntail", "tail_diode"), ("xvco.xbias.nstep2", "band_dac"),
+    ("xvco.xbias.notatail", "replica_amplifier"), ("xvco.xbias.npass0", "finger_gates"),
+    ("xvco.xbias.npark_tail", "power_down"), ("xbias.nb_load", "bias_core"), ("xvco.xbias.rf_iref", "rf_iref"),
+    ("rband2", "logic_drivers")])
+def test_group_table_places_each_device(path, line):
+    assert set(nb.group_spectra({path: np.ones(3)})) == {line}
+
+
+def test_ring_devices_leave_the_bias_lines():
+    lines = nb.group_spectra({"xvco.xstage4.ntail": np.ones(3), "xvco.ncap1p": np.ones(3), "xvco.xbias.ntail": np.ones(3)})
+    assert list(lines) == ["tail_diode"]
+
+
+def test_lines_add_their_devices():
+    lines = nb.group_spectra({"xvco.xbias.nrtail": np.full(3, 2.0), "xvco.xbias.nrpair": np.full(3, 3.0),
+                              "xvco.xbias.rf_a": np.full(3, 1.0), "xvco.xbias.rf_b": np.full(3, 4.0)})
+    assert np.allclose(lines["replica"], 5.0)
+    assert np.allclose(lines["rf_a"], 1.0) and np.allclose(lines["rf_b"], 4.0)
+
+
+def test_an_unassigned_device_fails():
+    with pytest.raises(nb.SimulationFailed, match="xvco.xbias.nsettle"):
+        nb.group_spectra({"xvco.xbias.nrtail": np.ones(3), "xvco.xbias.nsettle": np.ones(3)})
+
+
+def test_a_device_in_two_lines_fails():
+    table = nb.NOISE_GROUPS + (("extra", r"xvco\.xbias\.nr\w+"),)
+    with pytest.raises(nb.SimulationFailed, match="more than one"):
+        nb.group_spectra({"xvco.xbias.nrtail": np.ones(3)}, table)
+
+
+def damaged(tmp_path, change):
+    lines = (CASES / "noise_rc.txt").read_text().splitlines()
+    path = tmp_path / "noise.txt"
+    path.write_text("\n".join(change(lines)) + "\n")
+    return path
+
+
+def scaled_column(lines, name, factor):
+    column = lines[0].split().index(name)
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[column] = f"{float(row[column]) * factor:.10e}"
+    return [lines[0]] + ["  ".join(row) for row in rows]
+
+
+@pytest.mark.parametrize("change", [
+    lambda lines: lines[:-20] + [lines[-20][:30]],
+    lambda lines: lines[:10] + [lines[10].replace("e+02", "e+0x", 1)] + lines[11:],
+    lambda lines: lines[:10] + [lines[10].rsplit(None, 1)[0] + "  nan"] + lines[11:],
+    lambda lines: [lines[0].replace("onoise_spectrum", "onoise_total")] + lines[1:],
+    lambda lines: lines[:3],
+    lambda lines: scaled_column(lines, "onoise_r.xvco.xbias.rf_one", 1.1),
+    lambda lines: scaled_column(lines, "onoise_r.xbias.rb_thermal", 0.5),
+], ids=["truncated row", "not a number", "nan", "no total", "too short", "devices miss the total", "parts miss a device"])
+def test_a_garbled_spectrum_fails(tmp_path, change):
+    with pytest.raises(nb.SimulationFailed):
+        nb.read_contributions(damaged(tmp_path, change))
+
+
+def test_a_missing_spectrum_fails(tmp_path):
+    with pytest.raises(nb.SimulationFailed):
+        nb.read_contributions(tmp_path / "bias_noise.txt")
+
+
+def test_a_spectrum_short_of_the_grid_fails():
+    frequencies = np.logspace(3, 8, 51)
+    with pytest.raises(ValueError):
+        nb.frequency_noise_phase(frequencies, filtered_white(frequencies), np.geomspace(1e3, 1e9, 100))
+
+
+def test_output_edge_jitter_counts_its_share_of_the_band():
+    # white edge jitter sampled at 4.8 GHz spreads over 0 to 2.4 GHz; 10 kHz to 150 MHz holds (150 MHz - 10 kHz) / 2.4 GHz
+    frequencies = np.geomspace(1e3, 1e9, 1201)
+    psd = np.full_like(frequencies, nb.sampled_phase_noise(1e-12, nb.F_OUT))
+    expected = 1e-12 * math.sqrt((nb.BAND_HIGH - nb.BAND_LOW) / (nb.F_OUT / 2))
+    assert nb.rms_jitter(frequencies, psd, nb.F_OUT) == pytest.approx(expected, rel=1e-6, abs=0)
+
+
+def test_ring_structure_from_the_cells():
+    ring = nb.Ring(nb.ROOT / "cells" / "vco_cell.sp")
+    assert ring.stages == 6 and ring.outputs == ["vco_p", "vco_n"]
+    assert {"xvco.tail", "xvco.pbias"} <= set(ring.bias_nets.values())
+    assert not set(ring.bias_nets.values()) & set(ring.nodes)
+    assert "xvco.p1" in ring.nodes and len(ring.nodes) == 2 * ring.stages
+
+
+def test_ring_variant_cuts_only_the_cells(tmp_path):
+    ring = nb.Ring(nb.ROOT / "cells" / "vco_cell.sp")
+    text = ring.variant(tmp_path / "vco.sp", {port: f"cell_{net}" for port, net in ring.bias_local.items()}).read_text()
+    cells = [line.split() for line in text.splitlines() if line.split()[-1:] == [nb.RING_CELL]]
+    assert len(cells) == ring.stages
+    assert all(f"cell_{net}" in words and net not in words for words in cells for net in ring.bias_local.values())
+    bias = next(line.split() for line in text.splitlines() if line.split()[-1:] == [nb.RING_BIAS])
+    assert set(ring.bias_local.values()) <= set(bias)
+
+
+def test_lines_follow_the_table_order():
+    devices = {"xvco.xbias.rf_b": np.ones(3), "xvco.xbias.ntail": np.ones(3), "xbias.rb": np.ones(3),
+               "xvco.xbias.rf_a": np.ones(3)}
+    assert list(nb.group_spectra(devices)) == ["bias_core", "tail_diode", "rf_a", "rf_b"]
