@@ -30,13 +30,6 @@ POINTS_PER_CYCLE = 50
 FINER = 4
 CYCLES = 11
 MIN_CYCLES = 10
-# A seed's first run gives the ring's frequency alone, from three cycles of a ring down to 1.6 GHz after
-# 0.6 ns. A slow seed is still settling then, which the steps that follow correct. A ring slower than that
-# at the nominal point is timed again at the top of the range, in a run long enough for 0.5 GHz.
-SPEED_CYCLES = 3
-SPEED_START = 0.6e-9
-SPEED_FLOOR = 1.6e9
-SLOWEST = 0.5e9
 RETUNES = 4
 RERUNS = 2
 CURVE_POINTS = (-0.2, 0.0, 0.2)
@@ -46,11 +39,27 @@ IRREGULAR = 0.1
 # The bias starts from zero under uic. At tt the period had settled within 0.1 % by 0.8 ns, and duty_cycle
 # checks the drift of every run.
 SETTLE = 1.0e-9
+# A seed's first run times the ring alone, over the last three cycles before 3.2 ns, which holds a ring down
+# to 1.6 GHz. A ring slower than that at the nominal point is timed again at the top of the range, in a run
+# long enough for 0.5 GHz.
+SPEED_CYCLES = 3
+SPEED_START = SETTLE
+SPEED_FLOOR = 1.6e9
+SLOWEST = 0.5e9
+# The ends of the range are timed in one run of the ring alone, band 7 at +0.2 V from the start and then
+# band 0 at -0.2 V, over the last two cycles of each step. After the band switch the ring settled within
+# 1 % in 0.66 ns at ff (seed 14), so each step holds one cycle more than it measures.
+RANGE_CYCLES = 2
+RANGE_MARGIN = 0.8
+SWITCH_SETTLE = 0.5e-9
+F_TOP = F_TARGET
+F_BOTTOM = F_TARGET / 2
 CONTROL_RESISTANCE = "1k"
 LOGIC_RESISTANCE = "2k"
 REFERENCE_RESISTANCE = 100
 LOAD_C = "10f"
 SAVED = ("v(clk_out)", "v(clk_vco)", "v(vco_p)", "v(vco_n)")
+RING_SAVED = ("v(vco_p)", "v(vco_n)")
 STAGES = 6
 CONVERTERS = ("c2c_div", "c2c_out")
 
@@ -111,6 +120,12 @@ def duty_cycle(time_points, value, level, start, cycles=MIN_CYCLES, drift_limit=
         raise ValueError(f"cycle from {rises[bad]:g} s holds {last[bad] - first[bad]} falls, not one")
     periods = np.diff(rises)
     odd = np.flatnonzero(np.abs(periods / np.median(periods) - 1) > IRREGULAR)
+    # Odd cycles that open the window and nowhere else are the ring still starting, so the window moves
+    # later. Anywhere else they fail the run.
+    if odd.size and np.array_equal(odd, np.arange(odd.size)):
+        worst = np.max(np.abs(periods[odd] / np.median(periods) - 1))
+        raise NotSettled(f"the first {odd.size} cycles from {rises[0]:g} s are up to {worst * 100:.0f} % off the median period: "
+                         "the ring is still starting")
     if odd.size:
         raise ValueError(f"the cycle from {rises[odd[0]]:g} s lasts {periods[odd[0]] / np.median(periods):.2f} of the median period")
     half = periods.size // 2
@@ -128,6 +143,75 @@ def output_duty(path, vdd, start, cycles=MIN_CYCLES, drift_limit=DRIFT):
     if "v(clk_out)" not in waves:
         raise ValueError(f"{path}: no v(clk_out) column")
     return duty_cycle(waves["time"], waves["v(clk_out)"], vdd / 2, start, cycles, drift_limit)
+
+
+def ring_cycles(time_points, difference, start, stop, cycles):
+    """Frequency (Hz) of the ring's differential output over its last whole cycles between start and stop, at most
+    cycles of them, and the change of the last of those periods over the first; None where it gives fewer than two
+    cycles or too little swing there."""
+    time_points = np.asarray(time_points, dtype=float)
+    difference = np.asarray(difference, dtype=float)
+    if time_points.shape != difference.shape or time_points.ndim != 1:
+        raise ValueError("time and value must be 1-D arrays of equal length")
+    if not (np.all(np.isfinite(time_points)) and np.all(np.isfinite(difference))):
+        raise ValueError("the waveform holds a value that is not finite")
+    if cycles < 2 or stop <= start:
+        raise ValueError(f"need two cycles or more in a window that ends after it starts, not {cycles} in {start:g} to {stop:g} s")
+    inside = (time_points >= start) & (time_points <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"no samples between {start:g} and {stop:g} s")
+    if time_points[-1] < stop * (1 - 1e-6):
+        raise ValueError(f"the run ends at {time_points[-1]:g} s, before {stop:g} s")
+    if np.ptp(difference[inside]) < vco_bench.MIN_SWING:
+        return None
+    rises = measure.crossings(time_points[inside], difference[inside], 0.0, "rise")
+    if rises.size < 3:
+        return None
+    periods = np.diff(rises[-cycles - 1:])
+    return float(periods.size / np.sum(periods)), float(periods[-1] / periods[0] - 1)
+
+
+def range_figures(rings, nominal):
+    """Figures of the ring's range over the seeds, from {seed: {"nominal", "top", "bottom": Hz}} with 0 for a ring
+    that gives no clock there, and the nominal ring's frequency at the nominal point.
+
+    The sigma (over n - 1) leaves out the seeds that give no clock at the nominal point and names them. A seed is
+    short where its top is below F_TOP or its bottom gives no clock or stays above F_BOTTOM.
+    """
+    if not rings:
+        raise ValueError("no seeds to take the ring's range over")
+    if not (np.isfinite(nominal) and nominal > 0):
+        raise ValueError(f"the nominal ring's frequency {nominal!r} is not a frequency")
+    for seed, ring in rings.items():
+        if set(ring) != {"nominal", "top", "bottom"}:
+            raise ValueError(f"seed {seed}: need the ring's frequency at the nominal point, the top and the bottom")
+        if not all(isinstance(value, (int, float)) and np.isfinite(value) and value >= 0 for value in ring.values()):
+            raise ValueError(f"seed {seed}: a frequency that is not finite or is negative")
+
+    running = {seed: ring["nominal"] for seed, ring in rings.items() if ring["nominal"] > 0}
+    if len(running) < 2:
+        raise ValueError(f"{len(running)} seeds run at the nominal point, the sigma needs two")
+    short = {}
+    for seed, ring in sorted(rings.items()):
+        ends = []
+        if ring["top"] < F_TOP:
+            ends.append("top" if ring["top"] > 0 else "no clock at the top")
+        if ring["bottom"] == 0:
+            ends.append("no clock at the bottom")
+        elif ring["bottom"] > F_BOTTOM:
+            ends.append("bottom")
+        if ends:
+            short[seed] = ends
+    top_seed = min(rings, key=lambda seed: (rings[seed]["top"], seed))
+    bottom_seed = max(rings, key=lambda seed: (rings[seed]["bottom"], -seed))
+    return {
+        "ring_sigma_pct": float(100 * np.std(list(running.values()), ddof=1) / nominal),
+        "sigma_seeds": sorted(running),
+        "stopped_nominal": sorted(set(rings) - set(running)),
+        "short": short,
+        "f_top_min": rings[top_seed]["top"], "top_seed": top_seed,
+        "f_bottom_max": rings[bottom_seed]["bottom"], "bottom_seed": bottom_seed,
+    }
 
 
 def extremes(duties):
@@ -186,20 +270,46 @@ class Corner(pll.Corner):
         self.sigma = float(os.environ["SIGNOFF_SIGMA_VT1"])
 
 
-def deck(corner, name, netlist, buffer, band, vdiff, stop, step, saved=SAVED):
-    """vco with its bias, both converters with div2 on one and outbuf on the other, outbuf into 10 fF and a BUFx4."""
+def staircase(start, switches):
+    """PWL text from value start at time 0 through each (time, value) of switches, each step 10 ps long."""
+    pairs = [(0.0, start)]
+    for moment, value in switches:
+        pairs += [(moment, pairs[-1][1]), (moment + 10e-12, value)]
+    return "pwl(" + " ".join(f"{moment:.4e} {value:.5f}" for moment, value in pairs) + ")"
+
+
+def deck(corner, name, netlist, buffer, band, vdiff, stop, step, saved=SAVED, switches=(), presets=(), outbuf=True):
+    """vco with its bias, both converters with div2 on one and outbuf on the other, outbuf into 10 fF and a BUFx4.
+
+    switches moves band and Vdiff to each (time, band, vdiff) in turn. presets are extra (node, volts) pairs
+    for the .ic line. Without outbuf, c2c_out drives a kit-sized inverter as in the vco bench, which costs
+    half as much a time point and leaves the ring's load as it is.
+    """
     vdd = corner.vdd
-    fst, slw = vdd / 2 + vdiff / 2, vdd / 2 - vdiff / 2
-    lines = [f"* duty at band {band}, Vdiff {vdiff * 1e3:+.1f} mV", f'.include "{corner.header}"', f'.include "{netlist}"',
-             f'.include "{buffer}"', f"Vdd vdd 0 {vdd}", f"Vload vdd_load 0 {vdd}"]
+    halves = lambda volts: (vdd / 2 + volts / 2, vdd / 2 - volts / 2)
+    fst, slw = halves(vdiff)
+    lines = [f"* {'duty' if outbuf else 'ring'} at band {band}, Vdiff {vdiff * 1e3:+.1f} mV" + "".join(
+                 f", then band {later} at {volts * 1e3:+.1f} mV from {moment * 1e9:.2f} ns" for moment, later, volts in switches),
+             f'.include "{corner.header}"', f'.include "{netlist}"']
+    if outbuf:
+        lines.append(f'.include "{buffer}"')
+    lines += [f"Vdd vdd 0 {vdd}", f"Vload vdd_load 0 {vdd}"]
 
     # controls, each through the impedance of its driver
-    lines += [f"Vfst fst_drive 0 {fst:.5f}", f"Rfst fst_drive fst {CONTROL_RESISTANCE}", f"Cfst fst 0 {vco_bench.CONTROL_C}",
-              f"Vslw slw_drive 0 {slw:.5f}", f"Rslw slw_drive slw {CONTROL_RESISTANCE}", f"Cslw slw 0 {vco_bench.CONTROL_C}",
+    if switches:
+        fst_drive = staircase(fst, [(moment, halves(volts)[0]) for moment, _, volts in switches])
+        slw_drive = staircase(slw, [(moment, halves(volts)[1]) for moment, _, volts in switches])
+    else:
+        fst_drive, slw_drive = f"{fst:.5f}", f"{slw:.5f}"
+    lines += [f"Vfst fst_drive 0 {fst_drive}", f"Rfst fst_drive fst {CONTROL_RESISTANCE}", f"Cfst fst 0 {vco_bench.CONTROL_C}",
+              f"Vslw slw_drive 0 {slw_drive}", f"Rslw slw_drive slw {CONTROL_RESISTANCE}", f"Cslw slw 0 {vco_bench.CONTROL_C}",
               "Vlow low 0 0", f"Vhigh high 0 {vdd}", f"Rref low ref_in {REFERENCE_RESISTANCE}"]
     lines += [f"R{name} low {name} {LOGIC_RESISTANCE}" for name in ("pd", "rst", "bypass", "osc_off")]
     lines += [f"Rout_en high out_en {LOGIC_RESISTANCE}"]
-    lines += pll.bits("band", band, 3, vdd)
+    for bit in range(3):
+        level = lambda code: vdd * ((code >> bit) & 1)
+        drive = staircase(level(band), [(moment, level(later)) for moment, later, _ in switches]) if switches else level(band)
+        lines += [f"Vband{bit} band{bit}_drive 0 {drive}", f"Rband{bit} band{bit}_drive band{bit} {LOGIC_RESISTANCE}"]
 
     fins = vco_bench.PUMP_REFERENCE_FINS
     lines += [
@@ -209,22 +319,32 @@ def deck(corner, name, netlist, buffer, band, vdiff, stop, step, saved=SAVED):
         "xc2c_div vdd 0 vco_p vco_n clk_div c2c_div",
         "xc2c_out vdd 0 vco_p vco_n clk_vco c2c_out",
         "xdiv2 vdd 0 clk_div rst div_q div_qb div2",
-        "xoutbuf vdd 0 clk_vco ref_in bypass out_en osc_off clk_out outbuf",
-        f"Cload clk_out 0 {LOAD_C}",
-        f"xload 0 vdd_load clk_out load_out {pll.KIT_BUFFER}",
-        "Cload_out load_out 0 1f",
     ]
-    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("fst", "slw", "iref_cp", "iref_vco", "vco_p", "vco_n", "clk_div",
-                                                         "clk_vco", "div_q", "div_qb", "clk_out", "ref_in", "out_en")]
+    if outbuf:
+        lines += [
+            "xoutbuf vdd 0 clk_vco ref_in bypass out_en osc_off clk_out outbuf",
+            f"Cload clk_out 0 {LOAD_C}",
+            f"xload 0 vdd_load clk_out load_out {pll.KIT_BUFFER}",
+            "Cload_out load_out 0 1f",
+        ]
+    else:
+        lines += [f"Nload_{kind} load clk_vco {rail} {rail} {kind}mos_rvt l=20n nfin=4 {fet.junction_text(4)}"
+                  for kind, rail in (("p", "vdd"), ("n", "0"))]
+    wired = ("fst", "slw", "iref_cp", "iref_vco", "vco_p", "vco_n", "clk_div", "clk_vco", "div_q", "div_qb")
+    wired += ("clk_out", "ref_in", "out_en") if outbuf else ("load",)
+    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in wired]
 
     # Start the ring a quarter swing apart and outbuf with the VCO clock already selected and enabled,
     # so the run spends no time on start-up or on the enable's synchronizers.
-    enabled = {"cm1": vdd, "cs1": 0, "cm2": vdd, "cs2": 0, "rm1": 0, "rs1": vdd, "rm2": 0, "rs2": vdd, "ga": vdd, "gb": 0}
+    lines.append(f".ic v(vco_p)={vdd} v(vco_n)={vdd - 0.25} v(fst)={fst:.5f} v(slw)={slw:.5f}")
+    if outbuf:
+        enabled = {"cm1": vdd, "cs1": 0, "cm2": vdd, "cs2": 0, "rm1": 0, "rs1": vdd, "rm2": 0, "rs2": vdd, "ga": vdd, "gb": 0}
+        lines.append(".ic " + " ".join(f"v(xoutbuf.{node})={level}" for node, level in enabled.items()))
+    if presets:
+        lines.append(".ic " + " ".join(f"v({node})={volts:.5f}" for node, volts in presets))
     lines += [
-        f".ic v(vco_p)={vdd} v(vco_n)={vdd - 0.25} v(fst)={fst:.5f} v(slw)={slw:.5f}",
-        ".ic " + " ".join(f"v(xoutbuf.{node})={level}" for node, level in enabled.items()),
         # no operating point: div2 has none at ff
-        f".tran {step:.4e} {stop:.4e} 0 {step:.4e} uic",
+        f".tran {step:.4e} {stop:.6e} 0 {step:.4e} uic",
         ".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saved)}", "run",
         f"wrdata {name}.txt {' '.join(saved)}", "rusage totiter", ".endc", ".end",
     ]
@@ -276,6 +396,11 @@ class Bench:
         self.curves = {}
         # a seed that needed a later window keeps it for its next runs
         self.settles = {}
+        # every frequency of a seed's ring that a run measured, by (seed, band, Vdiff), for the range
+        self.known = {}
+        self.speeds = {}
+        # (seed, label): the period change over the last cycles of a ring that still moved in its longest run
+        self.drifts = {}
 
     def netlist(self, seed):
         if seed not in self.netlists:
@@ -299,6 +424,7 @@ class Bench:
             try:
                 result = output_duty(self.folder / f"{run}.txt", self.corner.vdd, settle)
                 self.settles[seed] = settle
+                self.known[point_key(seed, band, vdiff)] = result[1]
                 return result
             except NoToggle as error:
                 raise NoClock(f"{run}: {error}") from None
@@ -310,22 +436,19 @@ class Bench:
                 raise SimulationFailed(f"{run}: {error}") from None
         raise SimulationFailed(f"{run}: no settled window of {MIN_CYCLES} cycles in {RERUNS} longer runs")
 
-    def ring_frequency(self, name, seed, band, vdiff, stop):
-        """Frequency (Hz) of the ring's differential output after SPEED_START, which holds even where the converters
-        stop; None where the ring gives fewer than three cycles or too little swing."""
-        text = deck(self.corner, name, self.netlist(seed), self.buffer, band, vdiff, stop, 1 / (POINTS_PER_CYCLE * F_TARGET))
+    def ring_frequency(self, name, seed, band, vdiff, stop, outbuf=False):
+        """Frequency (Hz) of the ring's differential output over its last SPEED_CYCLES cycles after SPEED_START, which
+        holds even where the converters stop; None where the ring gives fewer than two cycles or too little swing."""
+        saved = SAVED if outbuf else RING_SAVED
+        text = deck(self.corner, name, self.netlist(seed), self.buffer, band, vdiff, stop, 1 / (POINTS_PER_CYCLE * F_TARGET),
+                    saved, outbuf=outbuf)
         self.corner.simulate(name, text, [f"{name}.txt"])
         try:
             waves = measure.read_waveforms(self.folder / f"{name}.txt")
-            difference = waves["v(vco_p)"] - waves["v(vco_n)"]
+            found = ring_cycles(waves["time"], waves["v(vco_p)"] - waves["v(vco_n)"], SPEED_START, stop, SPEED_CYCLES)
         except (KeyError, ValueError) as error:
             raise SimulationFailed(f"{name}: {error}") from None
-        if waves["time"][-1] < stop * (1 - 1e-6):
-            raise SimulationFailed(f"{name}: the run ends at {waves['time'][-1]:g} s, before {stop:g} s")
-        try:
-            return vco_bench.frequency(waves["time"], difference, SPEED_START, stop)
-        except ValueError:
-            return None
+        return None if found is None else found[0]
 
     def in_parallel(self, work, items):
         """work(item) for every item, PARALLEL ngspice runs at a time; the results in item order."""
@@ -382,10 +505,15 @@ class Bench:
         not swing) is timed again at the top of the range in a run long enough for SLOWEST, and a ring that
         is slower still at the top gives None.
         """
-        for suffix, (band, vdiff), lowest in (("speed", start, SPEED_FLOOR), ("speed_top", self.top(), SLOWEST)):
-            frequency = self.ring_frequency(f"seed{seed:02d}_{suffix}", seed, band, vdiff, speed_stop(lowest))
+        # The top run may be measured for its duty cycle, so it alone carries outbuf.
+        for suffix, (band, vdiff), lowest, outbuf in (("speed", start, SPEED_FLOOR, False), ("speed_top", self.top(), SLOWEST, True)):
+            frequency = self.ring_frequency(f"seed{seed:02d}_{suffix}", seed, band, vdiff, speed_stop(lowest), outbuf)
+            if frequency is None and suffix == "speed_top":
+                self.known[point_key(seed, band, vdiff)] = 0.0
             if frequency is not None:
-                return band, vdiff, frequency / self.curve_frequency(band, vdiff)
+                self.known[point_key(seed, band, vdiff)] = frequency
+                self.speeds[seed] = frequency / self.curve_frequency(band, vdiff)
+                return band, vdiff, self.speeds[seed]
         return None
 
     def measured_at(self, name):
@@ -463,6 +591,76 @@ class Bench:
             vdiff = float(np.clip(vdiff + error / slope, min(CURVE_POINTS), max(CURVE_POINTS)))
         raise SimulationFailed(f"{name}: {frequency / 1e9:.4f} GHz after {RETUNES} steps towards {F_TARGET / 1e9:.1f} GHz")
 
+    # the ring's range
+
+    def bottom(self):
+        return min(self.curves), min(CURVE_POINTS)
+
+    def ring_range(self, seed, start):
+        """The seed's ring frequency (Hz) at the nominal point, at the top and at the bottom of the range, each 0
+        where the ring gives no clock above SLOWEST. Points that earlier runs settled at are not run again."""
+        if point_key(seed, *start) not in self.known:
+            self.known[point_key(seed, *start)] = self.alone(seed, "nominal_long", start)
+        ends = {"top": self.top(), "bottom": self.bottom()}
+        needed = {label: point for label, point in ends.items() if point_key(seed, *point) not in self.known}
+        if needed:
+            self.time_range(seed, needed)
+        return {"nominal": self.known[point_key(seed, *start)], **{label: self.known[point_key(seed, *point)] for label, point in ends.items()}}
+
+    def time_range(self, seed, needed):
+        """One run of the ring alone through the points of {label: point}, each held for one cycle more than it
+        measures at the seed's speed. A point that gives no settled cycles there gets a run of its own, unless its
+        window was already sized for SLOWEST."""
+        speed = self.speeds.get(seed, 1.0)
+        switches, windows, moment = [], [], 0.0
+        for index, (band, vdiff) in enumerate(needed.values()):
+            begin = SETTLE if index == 0 else moment + SWITCH_SETTLE
+            if index:
+                switches.append((moment, band, vdiff))
+            expected = max(RANGE_MARGIN * speed * self.curve_frequency(band, vdiff), SLOWEST)
+            windows.append((begin, begin + (RANGE_CYCLES + 1) / expected))
+            moment = windows[-1][1]
+        name = f"seed{seed:02d}_range"
+        text = deck(self.corner, name, self.netlist(seed), self.buffer, *next(iter(needed.values())), moment,
+                    1 / (POINTS_PER_CYCLE * F_TARGET), RING_SAVED, switches, outbuf=False)
+        self.corner.simulate(name, text, [f"{name}.txt"])
+        for (label, point), window in zip(needed.items(), windows):
+            longest = window[1] - window[0] >= (RANGE_CYCLES + 1) / SLOWEST * (1 - 1e-9)
+            found = self.timed(seed, label, point, name, window, final=longest)
+            self.known[point_key(seed, *point)] = found if found is not None else self.alone(seed, f"{label}_long", point)
+
+    def alone(self, seed, label, point):
+        """The ring's frequency (Hz) at one point in a run long enough for SLOWEST, or 0 where it gives no clock."""
+        name = f"seed{seed:02d}_{label}"
+        stop = SETTLE + (RANGE_CYCLES + 1) / SLOWEST
+        text = deck(self.corner, name, self.netlist(seed), self.buffer, *point, stop, 1 / (POINTS_PER_CYCLE * F_TARGET), RING_SAVED,
+                    outbuf=False)
+        self.corner.simulate(name, text, [f"{name}.txt"])
+        return self.timed(seed, label.removesuffix("_long"), point, name, (SETTLE, stop), final=True)
+
+    def timed(self, seed, label, point, name, window, final):
+        """The ring's frequency (Hz) over its last RANGE_CYCLES cycles in window of run name, or None where it gives no
+        settled cycles there. A final window gives 0 where the ring gives no clock and keeps a frequency that still
+        moves, noting its drift."""
+        try:
+            waves = measure.read_waveforms(self.folder / f"{name}.txt")
+            found = ring_cycles(waves["time"], waves["v(vco_p)"] - waves["v(vco_n)"], *window, RANGE_CYCLES)
+        except (KeyError, ValueError) as error:
+            raise SimulationFailed(f"{name}: {error}") from None
+        if found is None:
+            return 0.0 if final else None
+        frequency, drift = found
+        if abs(drift) <= DRIFT:
+            return frequency
+        if not final:
+            return None
+        self.drifts[seed, label] = drift
+        return frequency
+
+
+def point_key(seed, band, vdiff):
+    return seed, band, round(vdiff, 6)
+
 
 def attempt(work, *arguments):
     """work(*arguments), or the failure it raised, so that one seed's failure leaves the others' figures in the log."""
@@ -521,6 +719,40 @@ def report(results):
         print(f"f_error_max_pct = {max(abs(row['f'] / F_TARGET - 1) for row in reached) * 100:.3f}")
 
 
+def ghz(frequency):
+    return f"{frequency / 1e9:.3f} GHz" if frequency > 0 else "no clock"
+
+
+def report_range(rings, nominal, top, bottom, drifts=None):
+    """Each seed's ring at the three points and the range figures over the seeds; a seed left out of the sigma is
+    named, and so is a frequency that still moved in its longest run, with its drift from drifts[seed, label]."""
+    drifts = drifts or {}
+    timed = lambda seed, label: ghz(rings[seed][label]) + (f" (still moving, {drifts[seed, label] * 100:+.1f} % a cycle)"
+                                                          if (seed, label) in drifts else "")
+    for seed in sorted(rings):
+        print(f"seed {seed:2d} ring: {timed(seed, 'nominal')} at the nominal point, {timed(seed, 'top')} at band {top[0]} "
+              f"{top[1]:+.1f} V, {timed(seed, 'bottom')} at band {bottom[0]} {bottom[1]:+.1f} V")
+    figures = range_figures(rings, nominal)
+    short = figures["short"]
+    print("short seeds: " + (", ".join(str(seed) for seed in short) or "none"))
+    for seed, ends in short.items():
+        print(f"seed {seed:2d} short: {', '.join(ends)}")
+    if figures["stopped_nominal"]:
+        print(f"ring sigma over {len(figures['sigma_seeds'])} seeds, leaving out seeds "
+              f"{', '.join(map(str, figures['stopped_nominal']))} with no clock at the nominal point")
+    print(f"ring_nominal_ghz = {nominal / 1e9:.4f}")
+    print(f"ring_sigma_pct = {figures['ring_sigma_pct']:.2f}")
+    print(f"ring_sigma_seeds = {len(figures['sigma_seeds'])}")
+    print(f"seeds_short = {len(short)}")
+    print(f"seeds_short_top = {sum(1 for ends in short.values() if any('top' in end for end in ends))}")
+    print(f"seeds_short_bottom = {sum(1 for ends in short.values() if any('bottom' in end for end in ends))}")
+    print(f"f_top_min_ghz = {figures['f_top_min'] / 1e9:.3f}")
+    print(f"f_top_min_seed = {figures['top_seed']}")
+    print(f"f_bottom_max_ghz = {figures['f_bottom_max'] / 1e9:.3f}")
+    print(f"f_bottom_max_seed = {figures['bottom_seed']}")
+    print(f"ring_points_still_moving = {len(drifts)}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--seeds", type=parse_seeds, default=list(SEEDS), help="bench-only: seeds to run, e.g. 1-5,9")
@@ -535,11 +767,17 @@ def main():
         bench = Bench(corner, in_blocks(arguments.only.split(",")) if arguments.only else None)
         bench.measure_curves()
         band, vdiff, nominal, frequency = bench.nominal()
-        print(f"cpu: {cpu_since(children, started):.0f} s after the band curves and the nominal run", flush=True)
-        outcomes = bench.in_parallel(lambda seed: attempt(bench.tune, seed, (band, vdiff)), arguments.seeds)
-        results = [outcome for outcome in outcomes if isinstance(outcome, dict)]
-        failed = [outcome for outcome in outcomes if not isinstance(outcome, dict)]
+        ring_nominal = bench.ring_frequency("nominal_speed", None, band, vdiff, speed_stop(SPEED_FLOOR))
+        if ring_nominal is None:
+            raise SimulationFailed(f"the nominal ring gives no clock at band {band}, Vdiff {vdiff * 1e3:+.1f} mV in nominal_speed")
+        print(f"cpu: {cpu_since(children, started):.0f} s after the band curves and the nominal runs", flush=True)
+        outcomes = bench.in_parallel(lambda seed: (attempt(bench.tune, seed, (band, vdiff)), attempt(bench.ring_range, seed, (band, vdiff))),
+                                     arguments.seeds)
+        results = [row for row, _ in outcomes if isinstance(row, dict)]
+        rings = {seed: ring for seed, (_, ring) in zip(arguments.seeds, outcomes) if isinstance(ring, dict)}
+        failed = [outcome for pair in outcomes for outcome in pair if not isinstance(outcome, dict)]
         report(results)
+        report_range(rings, ring_nominal, bench.top(), bench.bottom(), bench.drifts)
         if arguments.step_check:
             measured = [row for row in results if row["duty"] is not None]
             fine = bench.in_parallel(lambda row: bench.simulate(f"seed{row['seed']:02d}_fine", row["seed"], row["band"], row["vdiff"],
@@ -553,7 +791,7 @@ def main():
         print(f"vdiff_mv = {vdiff * 1e3:.2f}")
         print(f"f_ghz = {frequency / 1e9:.4f}")
         if failed:
-            raise SimulationFailed(f"{len(failed)} of {len(outcomes)} seeds gave no duty cycle: " + "; ".join(map(str, failed)))
+            raise SimulationFailed(f"{len(failed)} measurements of {len(outcomes)} seeds failed: " + "; ".join(map(str, failed)))
     except FAILURES as failure:
         print(f"duty bench failed: {failure}", file=sys.stderr)
         print(f"cpu_s = {cpu_since(children, started):.1f}")

@@ -240,11 +240,13 @@ class FakeBench(duty_bench.Bench):
         self.speed_factor = speed
         self.clock = clock
         self.runs = []
+        self.known = {}
+        self.speeds = {}
 
     def ring(self, band, vdiff):
         return self.speed_factor * self.curve_frequency(band, vdiff)
 
-    def ring_frequency(self, name, seed, band, vdiff, stop):
+    def ring_frequency(self, name, seed, band, vdiff, stop, outbuf=False):
         self.runs.append(name)
         frequency = self.ring(band, vdiff)
         return frequency if frequency * (stop - duty_bench.SPEED_START) >= duty_bench.SPEED_CYCLES + 0.5 else None
@@ -309,3 +311,220 @@ def test_report_counts_and_names_seeds_without_a_clock(capsys):
     assert "off-target seeds: 9\n" in printed and "seeds with no clock: 2\n" in printed
     assert "min_pct = 47.000" in printed and "max_pct = 51.000" in printed
     assert "off_target_seeds = 1" in printed and "stopped_seeds = 1" in printed
+
+
+# a ring that is still starting
+
+def stretched(cycle, share=0.17, duty=50.0):
+    """The clock of square() with one cycle lasting 1 + share periods."""
+    time, value = square(duty, cycles=16)
+    begin = 0.3e-9 + cycle * PERIOD
+    return time + share * PERIOD * np.clip((time - begin) / PERIOD, 0, 1), value
+
+
+def test_odd_cycles_that_open_the_window_read_as_still_starting():
+    # the first cycle in the window lasts 1.17 periods, as seed 13 did at ff
+    with pytest.raises(duty_bench.NotSettled, match="still starting"):
+        duty_bench.duty_cycle(*stretched(3), VDD / 2, 0.3e-9 + 2.8 * PERIOD)
+
+
+def test_an_odd_cycle_inside_the_window_still_fails():
+    with pytest.raises(ValueError, match="median period") as failure:
+        duty_bench.duty_cycle(*stretched(8), VDD / 2, 0.3e-9 + 2.8 * PERIOD)
+    assert not isinstance(failure.value, duty_bench.NotSettled)
+
+
+CASES = ROOT / "tests" / "cases" / "duty"
+
+
+def test_seed_13_at_ff_is_still_starting_at_1_ns_and_regular_later():
+    path = CASES / "seed13_ff_start.txt"
+    with pytest.raises(duty_bench.NotSettled, match="still starting"):
+        duty_bench.output_duty(path, 0.735, 1.0e-9)
+    duty, frequency = duty_bench.output_duty(path, 0.735, 1.25e-9)
+    assert frequency == pytest.approx(4.739e9, rel=1e-3)
+    assert 45 < duty < 60
+
+
+# the ring's own frequency
+
+def ring(period=PERIOD, stop=4e-9, start_period=None, settle=0.0, points=80):
+    """A differential ring output of 0.3 V amplitude; its period runs from start_period to period by settle."""
+    time = np.arange(0, stop, period / points)
+    if start_period is None:
+        phase = time / period
+    else:
+        early = np.minimum(time, settle)
+        # the period moves linearly from start_period to period over the first settle seconds
+        rate = lambda t: 1 / (start_period + (period - start_period) * t / settle)
+        grid = np.linspace(0, settle, 4001)
+        integral = np.concatenate([[0], np.cumsum((rate(grid[1:]) + rate(grid[:-1])) / 2 * np.diff(grid))])
+        phase = np.interp(early, grid, integral) + np.maximum(time - settle, 0) / period
+    return time, 0.3 * np.sin(2 * np.pi * phase)
+
+
+def test_ring_known_answer():
+    frequency, drift = duty_bench.ring_cycles(*ring(), 1e-9, 4e-9, 3)
+    assert frequency == pytest.approx(4.8e9, rel=1e-3) and abs(drift) < 1e-3
+    assert duty_bench.ring_cycles(*ring(2 * PERIOD), 1e-9, 4e-9, 3)[0] == pytest.approx(2.4e9, rel=1e-3)
+
+
+def test_ring_takes_its_last_cycles():
+    time, value = ring(start_period=1.5 * PERIOD, settle=1.6e-9)
+    frequency, drift = duty_bench.ring_cycles(time, value, 0.5e-9, 4e-9, 3)
+    assert frequency == pytest.approx(4.8e9, rel=1e-3) and abs(drift) < 1e-3
+    # the same ring timed while it starts, its period shrinking
+    _, drift = duty_bench.ring_cycles(time, value, 0.2e-9, 1.3e-9, 3)
+    assert drift < -0.05
+
+
+@pytest.mark.parametrize("value", [lambda t: np.zeros(t.size), lambda t: 0.02 * np.sin(2 * np.pi * 4.8e9 * t)])
+def test_a_ring_that_does_not_swing_gives_none(value):
+    time = np.linspace(0, 4e-9, 4000)
+    assert duty_bench.ring_cycles(time, value(time), 1e-9, 4e-9, 3) is None
+
+
+def test_a_ring_with_one_cycle_in_the_window_gives_none():
+    assert duty_bench.ring_cycles(*ring(2e-9), 1e-9, 3.9e-9, 3) is None
+
+
+def test_ring_garbled_or_short_input_fails():
+    time, value = ring()
+    value[200] = np.nan
+    with pytest.raises(ValueError):
+        duty_bench.ring_cycles(time, value, 1e-9, 4e-9, 3)
+    time, value = ring()
+    with pytest.raises(ValueError):
+        duty_bench.ring_cycles(time[:-1], value, 1e-9, 4e-9, 3)
+    with pytest.raises(ValueError, match="ends"):
+        duty_bench.ring_cycles(time, value, 1e-9, 5e-9, 3)
+    with pytest.raises(ValueError):
+        duty_bench.ring_cycles(time, value, 1e-9, 4e-9, 1)
+
+
+# the range over the seeds
+
+def rings(*triples):
+    return {seed: {"nominal": nominal * 1e9, "top": top * 1e9, "bottom": bottom * 1e9}
+            for seed, (nominal, top, bottom) in enumerate(triples, start=1)}
+
+
+def test_ring_sigma_known_answer():
+    # 0.8, 1.0 and 1.2 of nominal have a sigma of exactly 20 % over n - 1
+    figures = duty_bench.range_figures(rings((3.84, 6.0, 1.7), (4.8, 6.5, 1.8), (5.76, 7.0, 1.9)), 4.8e9)
+    assert figures["ring_sigma_pct"] == pytest.approx(20.0, rel=1e-9)
+    assert figures["sigma_seeds"] == [1, 2, 3] and figures["stopped_nominal"] == []
+    assert figures["short"] == {}
+
+
+def test_ring_sigma_is_over_the_nominal_ring():
+    figures = duty_bench.range_figures(rings((3.84, 6.0, 1.7), (4.8, 6.5, 1.8), (5.76, 7.0, 1.9)), 2.4e9)
+    assert figures["ring_sigma_pct"] == pytest.approx(40.0, rel=1e-9)
+
+
+def test_short_seeds_at_either_end():
+    figures = duty_bench.range_figures(rings((4.8, 6.5, 1.8), (3.0, 4.7, 1.2), (6.5, 8.0, 3.07), (3.2, 4.74, 0.0),
+                                             (4.8, 4.8, 2.4)), 4.8e9)
+    assert figures["short"] == {2: ["top"], 3: ["bottom"], 4: ["top", "no clock at the bottom"]}
+
+
+def test_top_and_bottom_extremes_in_both_orders():
+    first = duty_bench.range_figures(rings((4.8, 4.7, 2.5), (4.8, 6.0, 1.9)), 4.8e9)
+    second = duty_bench.range_figures(rings((4.8, 6.0, 1.9), (4.8, 4.7, 2.5)), 4.8e9)
+    assert (first["f_top_min"], first["top_seed"], first["f_bottom_max"], first["bottom_seed"]) == (4.7e9, 1, 2.5e9, 1)
+    assert (second["f_top_min"], second["top_seed"], second["f_bottom_max"], second["bottom_seed"]) == (4.7e9, 2, 2.5e9, 2)
+
+
+def test_a_ring_with_no_clock_at_the_top_is_short_and_the_least_top():
+    figures = duty_bench.range_figures(rings((4.8, 6.5, 1.8), (4.9, 0.0, 1.8)), 4.8e9)
+    assert figures["short"] == {2: ["no clock at the top"]}
+    assert figures["f_top_min"] == 0.0 and figures["top_seed"] == 2
+
+
+def test_a_seed_with_no_clock_at_the_nominal_point_is_named_and_left_out_of_the_sigma():
+    figures = duty_bench.range_figures(rings((3.84, 6.0, 1.7), (0.0, 4.0, 1.0), (4.8, 6.5, 1.8), (5.76, 7.0, 1.9)), 4.8e9)
+    assert figures["stopped_nominal"] == [2] and figures["sigma_seeds"] == [1, 3, 4]
+    assert figures["ring_sigma_pct"] == pytest.approx(20.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("rows, nominal", [
+    ({}, 4.8e9),
+    (rings((4.8, 6.5, 1.8), (4.8, 6.5, 1.8)), 0.0),
+    (rings((4.8, 6.5, 1.8), (4.8, 6.5, 1.8)), float("nan")),
+    (rings((4.8, 6.5, 1.8), (4.8, float("nan"), 1.8)), 4.8e9),
+    (rings((4.8, 6.5, 1.8), (4.8, -6.5, 1.8)), 4.8e9),
+    ({1: {"nominal": 4.8e9, "top": 6.5e9}, 2: {"nominal": 4.8e9, "top": 6.5e9, "bottom": 1.8e9}}, 4.8e9),
+    ({1: {"nominal": 4.8e9, "top": None, "bottom": 1.8e9}, 2: {"nominal": 4.8e9, "top": 6.5e9, "bottom": 1.8e9}}, 4.8e9),
+    (rings((4.8, 6.5, 1.8), (0.0, 6.5, 1.8)), 4.8e9),
+])
+def test_range_of_garbled_or_missing_input_fails(rows, nominal):
+    with pytest.raises(ValueError):
+        duty_bench.range_figures(rows, nominal)
+
+
+def test_range_report_names_the_short_seeds(capsys):
+    duty_bench.report_range(rings((4.8, 6.5, 1.8), (3.0, 4.7, 1.2), (6.5, 8.0, 3.07)), 4.8e9, (7, 0.2), (0, -0.2))
+    printed = capsys.readouterr().out
+    assert "short seeds: 2, 3\n" in printed and "ring_points_still_moving = 0\n" in printed
+    assert "seed  2 ring: 3.000 GHz at the nominal point, 4.700 GHz at band 7 +0.2 V, 1.200 GHz at band 0 -0.2 V" in printed
+    for line in ("seeds_short = 2", "seeds_short_top = 1", "seeds_short_bottom = 1", "f_top_min_ghz = 4.700",
+                 "f_top_min_seed = 2", "f_bottom_max_ghz = 3.070", "f_bottom_max_seed = 3"):
+        assert line + "\n" in printed
+
+
+# which points a seed's range runs
+
+class RangeBench(FakeBench):
+    def time_range(self, seed, needed):
+        self.runs.append(("range", tuple(needed.items())))
+        for point in needed.values():
+            self.known[duty_bench.point_key(seed, *point)] = self.ring(*point)
+
+    def alone(self, seed, label, point):
+        self.runs.append((label, point))
+        return self.ring(*point)
+
+
+def ranged(speed):
+    bench = RangeBench(speed)
+    start = bench.point_for(duty_bench.F_TARGET)[:2]
+    bench.tune(7, start)
+    bench.runs = []
+    return bench.ring_range(7, start), bench, start
+
+
+def test_a_seed_in_reach_runs_both_ends_in_one_run():
+    found, bench, _ = ranged(1.0)
+    assert bench.runs == [("range", (("top", (7, 0.2)), ("bottom", (0, -0.2))))]
+    assert found["top"] == pytest.approx(CURVES[7][2]) and found["bottom"] == pytest.approx(CURVES[0][0])
+    assert found["nominal"] == pytest.approx(duty_bench.F_TARGET, rel=1e-6)
+
+
+def test_a_slow_seed_reuses_its_top_run():
+    found, bench, start = ranged(0.25)
+    # its nominal point was never timed, because the ring is below 1.6 GHz there
+    assert bench.runs == [("nominal_long", start), ("range", (("bottom", (0, -0.2)),))]
+    assert found["top"] == pytest.approx(0.25 * CURVES[7][2])
+
+
+def test_staircase_text():
+    assert duty_bench.staircase(0.7, [(1e-9, 0.0)]) == "pwl(0.0000e+00 0.70000 1.0000e-09 0.70000 1.0100e-09 0.00000)"
+
+
+def test_deck_takes_presets_and_runs_the_ring_alone():
+    class Corner:
+        vdd, header = 0.7, "header.spice"
+    text = duty_bench.deck(Corner, "x", "cells.spice", "buffer.sp", 7, 0.2, 3e-9, 4e-12, duty_bench.RING_SAVED,
+                           [(1.6e-9, 0, -0.2)], [("xvco.pbias", 0.41)], outbuf=False)
+    assert ".ic v(xvco.pbias)=0.41000\n" in text
+    assert "xoutbuf" not in text and "buffer.sp" not in text and "Nload_n load clk_vco 0 0 nmos_rvt" in text
+    assert "Vband2 band2_drive 0 pwl(0.0000e+00 0.70000 1.6000e-09 0.70000 1.6100e-09 0.00000)" in text
+    full = duty_bench.deck(Corner, "x", "cells.spice", "buffer.sp", 4, 0.0177, 3e-9, 4e-12)
+    assert "xoutbuf" in full and "pwl" not in full and "Vband2 band2_drive 0 0.7" in full
+
+
+def test_range_report_notes_a_ring_that_still_moves(capsys):
+    duty_bench.report_range(rings((4.8, 6.5, 1.8), (3.5, 5.9, 0.734)), 4.8e9, (7, 0.2), (0, -0.2), {(2, "bottom"): -0.0282})
+    printed = capsys.readouterr().out
+    assert "0.734 GHz (still moving, -2.8 % a cycle) at band 0 -0.2 V" in printed
+    assert "ring_points_still_moving = 1\n" in printed

@@ -14,3 +14,8 @@ hand in the form that `signoff sim` gives (`spec/values.csv`, the printed summar
 `cwire_0p30.stdout`, one run's `command.log`), and a deck run's `run.log` and `post.log`.
 In the 0.3 fF folder the loop fails at ss, so `lock_every_corner` has no line in
 `values.csv` at either corner.
+
+`duty/seed13_ff_start.txt` is the duty bench's run of seed 13 at ff_0p735v_m40c (band 7,
+Vdiff +0.2 V, from uic) as ngspice wrote it, with clk_vco left out. Its ring is still
+starting at 1 ns, so the duty measurement must read it as not settled there and give
+4.739 GHz from 1.25 ns.
