@@ -314,14 +314,17 @@ def first_divided_edge(corner, band, vdiff):
     return edges[0]
 
 
-def plot(path, ref_times, errors, waves, start, lock, corner):
+def plot(path, ref_times, errors, waves, start, lock, corner, model_times=None, model_errors=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
-    upper.plot((ref_times - start) * 1e9, errors * 1e12, ".", markersize=2)
+    upper.plot((ref_times - start) * 1e9, errors * 1e12, ".", markersize=2, label="transistors")
+    if model_errors is not None:
+        upper.plot((model_times - start) * 1e9, model_errors * 1e12, linewidth=1, label="loop model")
     upper.set_ylabel("divided - reference (ps)")
+    upper.legend(fontsize=8, markerscale=4)
     if lock is not None:
         for axis in (upper, lower):
             axis.axvline((lock - start) * 1e9, color="grey", linestyle=":")
@@ -329,7 +332,8 @@ def plot(path, ref_times, errors, waves, start, lock, corner):
     lower.plot((waves["time"][::step] - start) * 1e9, (waves["v(xpll.fst)"] - waves["v(xpll.slw)"])[::step] * 1e3)
     lower.set_ylabel("Vdiff (mV)")
     lower.set_xlabel("time from the first reference edge (ns)")
-    upper.set_title(f"pohaku-ring lock at N = {N}, {corner} (schematic)", fontsize=9)
+    source = "schematic" if model_errors is None else "schematic and loop model"
+    upper.set_title(f"pohaku-ring lock at N = {N}, {corner} ({source})", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)
@@ -425,7 +429,10 @@ def report(corner, waves, model=None):
     held = time_points >= start
     spur = measure.spur_dbc(time_points, waves["v(clk_out)"], F_REF, end - TAIL, end)
     power = measure.average_power(time_points, waves["i(vdd)"], vdd, end - TAIL, end)
-    plot(corner.folder / "lock.png", ref_times, errors, waves, start, lock, corner.name)
+    measured = measure.edge_errors(ref_edges, div_edges, end)
+    predicted = None if model is None else model(measured.size)
+    plot(corner.folder / "lock.png", ref_times, errors, waves, start, lock, corner.name,
+         ref_edges[:measured.size], predicted)
     print(f"run: {(end - start) * 1e9:.0f} ns from the first reference edge")
     print(f"cpu: {corner.cpu:.0f} s at {corner.name}")
 
@@ -442,8 +449,6 @@ def report(corner, waves, model=None):
     if model is None:
         print("model: loop_model is not importable, so no step_error_pct")
         return
-    measured = measure.edge_errors(ref_edges, div_edges, end)
-    predicted = model(measured.size)
     try:
         gap = measure.step_error_pct(measured, predicted, PHASE_STEP)
     except ValueError as failure:

@@ -1,21 +1,12 @@
 # pohaku-ring
 
 pohaku-ring is an integer-N charge-pump PLL for ASAP7 at 0.7 V that multiplies a 300 MHz
-reference by an even N from 8 to 16, giving 2.4 to 4.8 GHz. It is designed at transistor
-level in ngspice on the kit's predictive FinFET models, before layout. Its pump is the
-self-biased differential Type II pump of "A New Charge Pump PLL with Reduced Jitter"
-(section 2): with UP and DN both low every pump branch is off, so the control nodes FST
-and SLW have no leakage path while the loop is locked. Around it sit a tristate PFD with
-a reset delay and a hold input, a differential passive filter, a six-stage differential
-ring with eight bands, two CML-to-CMOS converters, a TSPC divide-by-2 and a programmable
-counter, and a glitch-free output buffer. The controller `pll_ctrl` (SystemVerilog, on
-the reference clock) starts the loop, searches the band, sets the pump current, declares
-lock and watches for loss of lock and of the reference. A per-reference-cycle loop model
-in Python stands in for the analog part wherever the logic or the integration team need
-long runs. The controller is placed and routed by the stock OpenROAD flow, and the
-integration team gets a guide with the register map and start-up timing, the loop model
-packaged for import and a behavioural model of the macro (`doc/integration/`). The
-datasheet, `doc/datasheet.md`, gives every row of the specification with its source.
+reference by an even N from 8 to 16, giving 2.4 to 4.8 GHz. The analog macro `pll_top` is
+designed at transistor level in ngspice on the kit's predictive FinFET models, before layout,
+and the controller `pll_ctrl` (SystemVerilog, on the reference clock) starts the loop, picks
+the band and pump current, and watches lock and the reference. A per-reference-cycle loop
+model in Python stands in for the analog part wherever the logic or the integration team
+need long runs.
 
 ```
  ref_in ──┬──────────────► pfd ──UP,DN──► cp ──FST,SLW──► lpf ──FST,SLW──► vco ──► c2c ──► outbuf ──► clk_out
@@ -27,15 +18,78 @@ datasheet, `doc/datasheet.md`, gives every row of the specification with its sou
                bias supplies the pump and the oscillator
 ```
 
+## Quick start
+
+The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Python 3.11,
+Icarus Verilog, GNU make, OpenROAD-flow-scripts in `$FLOW_HOME` with `openroad`, `yosys`
+and `klayout` on the path, and the sign-off command `signoff`. The make targets first
+build a virtual environment in `build/venv` from the pinned packages of `requirements.txt`
+(numpy, matplotlib, pytest, cocotb). Every package that the project uses is served by PyPI
+or is on the machine, so nothing stands in for one.
+
+Two commands cover the normal work:
+
+| command | what it runs | CPU | wall time |
+|---|---|---|---|
+| `make lock` | the virtual environment, then the whole loop on transistors at tt (`signoff sim signoff/pll.toml loop --corner tt_0p70v_25c`), and its lock plot copied to `doc/plots/lock_tt_0p70v_25c.png` | about 1,600 s | about 27 minutes, since its simulations run one after another |
+| `make test` | the unit tests, then the whole sign-off (`signoff run -j JOBS signoff/pll.toml`, with JOBS from nproc) | about 165 CPU minutes of benches, and the planted faults on top | 40 minutes on eight cores, about 100 on two |
+
+The loop's CPU and the benches' 165 CPU minutes come from the release run, and the 40
+minutes from CI's run (both under Release below). The two-core time is an estimate. The
+loop bench runs at another corner with `make lock CORNER=ss_0p665v_125c` (or
+`ff_0p735v_m40c`), and `make signoff` runs the sign-off without the unit tests. CI's
+`.ci/run` checks the tools, reruns `make tables` and compares the sizing tables with the
+committed ones, and then runs `make test`.
+
+The unit tests alone take under two minutes on one core (about 590 tests):
+
+```
+make setup
+build/venv/bin/python -m pytest -q tests
+```
+
+One bench at one corner runs with `signoff sim signoff/pll.toml BENCH --corner C`, where C is
+tt_0p70v_25c, ss_0p665v_125c or ff_0p735v_m40c, and its output is written under
+`build/signoff/pll.sim.BENCH`. The benches and their CPU are listed under Running the
+benches below.
+
+`signoff` judges every figure against the specification's limits. Its last line is the
+verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed stands on the pending list, `signoff/pending`. `make test` succeeds on either, and
+it fails on any other verdict.
+
+## Terms
+
+| term | meaning |
+|---|---|
+| FST, SLW | The two control nodes of the loop, which the pump drives through the differential filter (UP charges FST and discharges SLW, which raises the frequency). |
+| Vdiff | The fine control of the oscillator, V(FST) − V(SLW), used over ±0.2 V within a band. |
+| V2I | The pair in vco_bias that turns Vdiff into a current (20 uA a side, about ±7.5 uA over ±0.2 V) added to the band DAC's current in the tail diode that sets every ring stage's tail. |
+| pbias | The gate voltage of the ring's PMOS triode loads, which the replica amplifier in vco_bias sets so that a replica cell swings down to the swing reference near vdd − 0.25 V. |
+| iref_cp, iref_vco | The two outputs of the constant-gm bias cell, nominally 5 uA into the pump's code DAC and 80 uA into the oscillator bias, set on a resistor of the filter resistor's type so that the pump current and the fine gain follow R. |
+| band map | The frequency of each of the eight bands against Vdiff, as the loop model holds it for a corner, which the logic cases scale or shift to test the band search. |
+| cwire | The wire load that every local net of the cells carries in place of layout, 0.15 fF at sign-off and 0.3 fF in the wire-load study. |
+| Kvco | The oscillator's fine gain, df/dVdiff in GHz/V, in the band and at the Vdiff of lock. |
+| fc | The unity-gain frequency of the loop's open-loop gain in the model's linear analysis. |
+| icp | The 6-bit pump code, which gives icp × 0.5 uA of pump current and which `pll_ctrl` sets from N and the band. |
+| preset | The macro input that ties FST and SLW to vdd/2 while the controller is off, waiting for the bias, searching or in cal_fail (the loop bench's preset band and Vdiff are instead the starting point that it measures for 4.8 GHz). |
+
+## Specification
+
+The specification's limits are locked in `signoff/pll.limits.toml`, an unchanged copy of the
+customer's limits. `signoff/pll.toml` includes it and adds the benches, cells and planted
+faults of this design. Each row names its figure as BENCH.NAME and says whether the figure
+comes from the schematic, the model or the logic's flow. The datasheet (pohaku-ring
+datasheet) gives every row at each corner with its limit, margin and source.
+
 ## Results
 
 Every analog figure below is from the schematic (transistors, no layout), with 0.15 fF of
 wire load on every local net and junction areas on every device. Model figures come from
 the loop model with its parameters measured on the schematic at that corner, and logic
 figures from the RTL in Icarus. The logic's layout figures come from `pll_ctrl` routed by
-the stock flow. Each figure can be repeated with the command beside it,
-`signoff sim signoff/pll.toml BENCH --corner C` (tt_0p70v_25c, ss_0p665v_125c or
-ff_0p735v_m40c).
+the stock flow. Each figure can be repeated with the bench and corner beside it, as in the
+quick start.
 
 ### Whole loop on transistors (bench `loop`, N = 16)
 
@@ -58,12 +112,16 @@ The tables below name it as the release run.
 The run starts from the band and Vdiff that the bench's own oscillator measurement gives
 for 4.8 GHz, with the divided edge 1 ns ahead of the reference edge. The run ends 92
 reference cycles after the lock edge (it pauses and judges the lock edge again until that
-holds), and spur and power are taken over the last 300 ns, which lie inside the hold. Lock is the first reference edge after which the divided edge
-stays within 10 ps of its settled offset for at least 90 reference cycles, with exactly
-one divided edge at every reference edge and the output within 100 ppm of 4.8 GHz. The
-lock time counts from the first reference edge. The loop model is started from the same
-state, and the agreement figure is the largest gap between the two phase-error
-trajectories as a share of the 1 ns step.
+holds), and spur and power are taken over the last 300 ns, which lie inside the hold. Lock
+is the first reference edge after which the divided edge stays within 10 ps of its settled
+offset for at least 90 reference cycles, with exactly one divided edge at every reference
+edge and the output within 100 ppm of 4.8 GHz. The lock time counts from the first
+reference edge. The loop model is started from the same state, and the agreement figure is
+the largest gap between the two phase-error trajectories as a share of the 1 ns step.
+
+The lock plot shows the phase error at each reference edge on transistors and in the loop
+model from the same start, with Vdiff below. The picture here is the release run's, drawn
+before the plot carried the model's trajectory, and `make lock` draws it again with both.
 
 ![Lock transient at tt](doc/plots/lock_tt_0p70v_25c.png)
 
@@ -110,8 +168,9 @@ From the release run (`signoff sim signoff/pll.toml logic --corner tt_0p70v_25c`
 cases (lock from reset at three N and three band maps, relock through a band overlap, DIV
 steps, no band fits, band 0 and the top band, band edges just short of the target, lock
 past the counter's wrap, reference stop and return, shutdown with bypass, the register
-map) are the files in `tests/cases/logic/`, and `tb/README.md` gives the register map,
-the per-band pump trims and the start-up timing.
+map) are the files in `tests/cases/logic/`, described with the bench in Logic testbench of
+pll_ctrl. The register map, the per-band pump trims and the start-up timing are in the
+integration guide (Integrating pohaku-ring, sections Registers and Start-up).
 
 ### Oscillator (bench `vco`)
 
@@ -296,8 +355,9 @@ power with its bias is from before the bias change of commit 9ab38a8, which adde
 `pll_ctrl` goes through the stock OpenROAD-flow-scripts asap7 platform by one short script,
 `flow/flow.py`, with the configuration and SDC in `flow/`. Synthesis uses the slow library,
 repair sees the slow and fast corners, and the routed design is timed once a corner with the
-flow's extracted parasitics and a 5 % derate. `doc/flow.md` gives the clocks, the exceptions
-between ref_in and div_out with their reasons, and the input and output delays.
+flow's extracted parasitics and a 5 % derate. The flow's description (Layout of pll_ctrl)
+gives the clocks, the exceptions between ref_in and div_out with their reasons, and the
+input and output delays.
 
 | figure | value | limit |
 |---|---|---|
@@ -335,27 +395,28 @@ impossible period, so it is marked to run at a release only and CI's sign-off st
 
 ### Integration package
 
-`doc/integration/README.md` is the guide for the team that places the PLL in an SoC: the
-connections between `pll_ctrl` and the macro, the register map with every PSLVERR case, the
-operating modes, and the start-up, relock and reference-loss sequences with their timing at
-each corner. The timing is drawn from a run of the logic around the model
-(`tb/startup_timing.py`, generated into `doc/integration/startup-timing.md` by `make
-integration`): lock from reset at N = 16 takes 1.090, 1.183 and 1.087 us at tt, ss and ff
-(logic and model). `doc/integration/pohaku_loop/` is the loop model packaged for import,
-with its parameters per corner as the model bench measured them (generated by
-`doc/integration/package_corners.py`), and `doc/integration/example.py` runs it from a fresh
-clone. `doc/integration/behavioural/` holds a SystemVerilog model of `pll_top` that runs
-the loop model's equations event by event, with parameter files generated per corner and
-an SoC testbench in which `pll_ctrl` locks it at N = 16 and relocks it at N = 12 in
-Icarus. `tests/test_integration.py` and `tests/test_behavioural.py` run both.
+The integration guide (Integrating pohaku-ring, in `doc/integration/`) is written for the
+team that places the PLL in an SoC. It gives the connections between `pll_ctrl` and the
+macro, the register map with every PSLVERR case, the operating modes, and the start-up,
+relock and reference-loss sequences with their timing at each corner. The timing is drawn
+from a run of the logic around the model (`tb/startup_timing.py`, generated into
+`doc/integration/startup-timing.md` by `make integration`): lock from reset at N = 16 takes
+1.090, 1.183 and 1.087 us at tt, ss and ff (logic and model). `doc/integration/pohaku_loop/`
+is the loop model packaged for import, with its parameters per corner as the model bench
+measured them (generated by `doc/integration/package_corners.py`), and
+`doc/integration/example.py` runs it from a fresh clone. `doc/integration/behavioural/`
+holds a SystemVerilog model of `pll_top` that runs the loop model's equations event by
+event, with parameter files generated per corner and an SoC testbench in which `pll_ctrl`
+locks it at N = 16 and relocks it at N = 12 in Icarus. `tests/test_integration.py` and
+`tests/test_behavioural.py` run both.
 
 ### Datasheet
 
-`doc/datasheet.md` is generated by `make datasheet` (`sweeps/datasheet.py`) from its
-template `doc/datasheet.in.md` and a whole sign-off run: every row of the specification at
-each corner with its limit, margin, source and status, the ports, the operating modes,
-the plots, the power-down current and the area. The committed datasheet is made from the
-release run.
+The datasheet (pohaku-ring datasheet) is generated by `make datasheet`
+(`sweeps/datasheet.py`) from its template and a whole sign-off run into `doc/datasheet.md`.
+It gives every row of the specification at each corner with its limit, margin, source and
+status, the ports, the operating modes, the plots, the power-down current and the area. The
+committed datasheet is made from the release run.
 
 ### Release
 
@@ -378,19 +439,12 @@ the logic fault were each caught; lock passed). It took 40 minutes on eight core
 152 CPU minutes of benches and about 18 more for the faults, and gave the same figures as
 the release run, the loop's CPU aside (1,551, 1,674 and 1,445 s).
 
+## Running the benches
 
-## Using it
-
-The project needs `ngspice` (45, with OSDI), the ASAP7 kit under `$PDK_ROOT`, Python 3.11,
-Icarus Verilog, GNU make, OpenROAD-flow-scripts in `$FLOW_HOME` with `openroad`, `yosys`
-and `klayout`, and the sign-off command `signoff`. `signoff` judges every
-figure against the specification's limits. Its last line is the verdict, and only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on
-the pending list, `signoff/pending`.
+Beside `make lock` and `make test`, these targets make the generated parts of the
+repository:
 
 ```
-make test    # what CI runs: unit tests, then signoff run on signoff/pll.toml
-make lock    # the whole loop at one corner (CORNER=...), and doc/plots/lock_CORNER.png
 make plots   # the vco bench at three corners with doc/plots/vco_tuning.png, and the Bode plot at tt
 make tables  # the kit's FinFET sweeps into sizing/tables (generated, committed with sizing/sweep.py)
 make wireload   # every row's bench with cwire doubled, into doc/wireload.md (outside CI)
@@ -399,10 +453,6 @@ make flow       # pll_ctrl through the stock ORFS asap7 flow into build/flow, an
 make integration  # the packaged model's corner set and the start-up timing, into doc/integration/
 make datasheet  # doc/datasheet.md from a whole sign-off run (DATASHEET_RUN=..., by default build/signoff/pll)
 ```
-
-The targets first make a virtual environment in `build/venv` with the pinned packages of
-`requirements.txt` (numpy, matplotlib, pytest, cocotb). Every package that the project
-uses is served by PyPI or is on the machine, so nothing stands in for one.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
@@ -417,14 +467,29 @@ uses is served by PyPI or is on the machine, so nothing stands in for one.
 
 CPU seconds of each bench that holds a row, from the release run: 165 CPU minutes in all.
 The three faults that run in every sign-off rerun their rows at each corner (the model and
-vco benches and the logic bench), about 24 CPU minutes more, so CI's sign-off comes to
-about 190 CPU minutes against a budget of 200. The layout fault reruns the whole flow for
-about 17 CPU minutes and runs at a release only. The CPU of a run follows the host: earlier
-sign-off runs with the same loop figures took the loop from 1,426 to 1,838 s a corner, so
-the loop stands near the specification's 30 minutes a corner and is listed on the pending
-list. The loop bench takes most of the CPU, because each FinFET instance costs about 6 us a
-Newton iteration and the whole loop has about 500 of them. The release run took 41 minutes
-on eight cores; on two cores the sign-off would take about 100 minutes.
+vco benches and the logic bench), which by this table adds about 24 CPU minutes, and CI's
+run measured about 18 on top of its 152 minutes of benches, against a budget of 200. The
+layout fault reruns the whole flow for about 17 CPU minutes and runs at a release only.
+The release run took 41 minutes on eight cores, and on two cores the sign-off would take
+about 100 minutes.
+
+The loop bench takes most of the CPU, because each FinFET instance costs about 6 us a
+Newton iteration and the whole loop has about 500 of them. The CPU of a run follows the
+host. Earlier sign-off runs with the same loop figures took the loop from 1,426 to 1,838 s
+a corner, so the loop stands near the specification's 30 minutes a corner and is listed on
+the pending list.
+
+## Design
+
+The pump is the self-biased differential Type II pump of "A New Charge Pump PLL with
+Reduced Jitter" (section 2). With UP and DN both low every pump branch is off, so FST and
+SLW have no leakage path while the loop is locked. Around it sit a tristate PFD with a reset
+delay and a hold input, a differential passive filter, a six-stage differential ring with
+eight bands, two CML-to-CMOS converters, a TSPC divide-by-2 and a programmable counter, and
+a glitch-free output buffer. `pll_ctrl` runs on the reference clock with an APB slave, and
+is placed and routed by the stock OpenROAD flow. The integration team gets a guide with the
+register map and start-up timing, the loop model packaged for import and a behavioural
+model of the macro, all in `doc/integration/`.
 
 ## Layout of the repository
 
@@ -434,7 +499,7 @@ on eight cores; on two cores the sign-off would take about 100 minutes.
 | sizing/ | the kit sweeps, their tables, and one sizing script a block |
 | benches/ | plain ngspice decks of each block, and the behavioural stand-ins used while closing the loop |
 | model/ | the loop and model benches (`pll.py`), the loop model, its linear analysis and block measurements, the vco, pump, noise and duty benches, and the measurements |
-| rtl/, tb/ | `pll_ctrl` and its cocotb testbench and Icarus reset test; `tb/README.md` has the register map and the start-up timing |
+| rtl/, tb/ | `pll_ctrl`, its cocotb testbench and Icarus reset test, and the start-up timing run |
 | flow/ | the ORFS configuration, SDC and flow script of `pll_ctrl`, its slack script and the routed picture's script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | sweeps/ | the wire-load study and the corner crossings, two recorded runs outside CI, the crossing corners, and the datasheet's generator |
@@ -458,12 +523,15 @@ on eight cores; on two cores the sign-off would take about 100 minutes.
 | div_rst | in | holds the divider in reset |
 | bypass, out_en, osc_off | in | output select, output enable, and the stopped-oscillator clear of the output switch |
 
+`pll_ctrl`'s own ports and registers are in the integration guide (Integrating pohaku-ring,
+sections Connections and Registers).
+
 ## Open items
 
 What is not met stands in `signoff/pending`, which CI prints. Every part of the
 specification is built. Of the rows, the jitter estimate misses the specification's 5 ps
 at every corner and stands as out of reach after three recorded attempts, with its best
 figure of 17.13 ps at ff, and the duty cycle misses its stretch rows. The pending list also
-keeps the plan's figures that are not met and the loop's CPU. The design review table is in
-`doc/design_review.rst`, and the design notes, one a failure with its cause and fix and
-each attempt at a missed figure, are in `doc/design-notes/`.
+keeps the plan's figures that are not met and the loop's CPU. The design review table
+(Design review findings) and the design notes, one a failure with its cause and fix and
+each attempt at a missed figure, are in `doc/` and `doc/design-notes/`.

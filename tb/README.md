@@ -1,96 +1,12 @@
-# pll_ctrl and its testbench
+# Logic testbench of pll_ctrl
 
-`rtl/pll_ctrl.sv` runs on ref_in (300 MHz) with an active-low asynchronous reset. Its APB
-slave uses ref_in as PCLK, has no wait states (PREADY is tied high), and registers PRDATA
-and PSLVERR in the setup phase. A write takes effect at the end of its access phase.
+The logic bench runs `pll_ctrl` (`rtl/pll_ctrl.sv`) in Icarus with cocotb around the loop
+model, one reference cycle at a time, through start-up, band search, relock, reference
+loss and shutdown. The registers, the pump codes and the start-up timing that the cases
+check are described in the integration guide (Integrating pohaku-ring, sections Registers
+and Start-up).
 
-## Register map
-
-Addresses are byte addresses on PADDR[7:0]. An address outside the four below, or one that
-is not word aligned, answers PSLVERR on read and write. A write that sets a reserved bit,
-or a DIV value outside 4 to 8, answers PSLVERR and changes nothing.
-
-| address | register | bits | field | access | reset |
-|---|---|---|---|---|---|
-| 0x00 | CTRL | 0 | enable | RW | 1 |
-| | | 1 | bypass | RW | 0 |
-| | | 2 | out_en | RW | 0 |
-| | | 3 | band override enable | RW | 0 |
-| | | 6:4 | band override value | RW | 0 |
-| | | 31:7 | reserved | | 0 |
-| 0x04 | DIV | 3:0 | N/2, 4 to 8 (m = N/2 − 1 on the divider) | RW | 8 |
-| | | 31:4 | reserved | | 0 |
-| 0x08 | PUMP | 5:0 | icp used when auto is clear | RW | 32 |
-| | | 6 | auto: icp = round(2N × trim(band) / 32 × scale / 16), at most 63 | RW | 1 |
-| | | 7 | reserved | | 0 |
-| | | 12:8 | scale, in sixteenths | RW | 16 |
-| | | 31:13 | reserved | | 0 |
-| 0x0C | STATUS | 0 | lock | RO | 0 |
-| | | 1 | loss of lock, sticky | W1C | 0 |
-| | | 2 | cal_fail, sticky | W1C | 0 |
-| | | 3 | ref_lost, sticky | W1C | 0 |
-| | | 6:4 | band in use | RO | 0 |
-| | | 13:8 | icp in use | RO | 23 |
-| | | 19:16 | state | RO | 0 |
-
-A write to STATUS may set only bits 3:1; a one clears that sticky bit.
-
-In auto mode the pump code follows N and the band on the pins. The trim of each band, in
-32nds, is fixed in the RTL, because the oscillator's fine gain falls from band 0 to band 7
-and the trims keep Icp·Kvco nearly flat over the bands. Halves are rounded up, and the
-scale field is the hook for a start-up loop-gain trim on top (16 is unity).
-
-| band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
-|---|---|---|---|---|---|---|---|---|
-| trim (32nds) | 23 | 27 | 27 | 30 | 31 | 33 | 36 | 38 |
-| icp at N = 8, scale 16 | 12 | 14 | 14 | 15 | 16 | 17 | 18 | 19 |
-| icp at N = 16, scale 16 | 23 | 27 | 27 | 30 | 31 | 33 | 36 | 38 |
-
-For example, N = 12 in band 3 gives round(24 × 30 / 32) = 23. The `registers` case holds
-the same table (`icp_trim`) and checks the code on the pins and in STATUS at every N and
-band, at scale 16, 24 and 31 (which saturates the top bands at N = 16).
-
-| state | name | preset | hold | div_rst | pd | osc_off |
-|---|---|---|---|---|---|---|
-| 0 | off | 1 | 1 | 1 | 1 | 1 |
-| 1 | bias wait | 1 | 1 | 1 | 0 | 1 |
-| 2, 3, 4 | band search (settle, count, choose) | 1 | 1 | 0 | 0 | 0 |
-| 6, 7 | slew, fit test | 0 | 0 | 0 | 0 | 0 |
-| 8 | locked | 0 | 0 | 0 | 0 | 0 |
-| 9 | cal_fail | 1 | 1 | 0 | 0 | 0 |
-| 10, 5 | reference return, divider start | 0 | 1 | 1, 0 | 0 | 0 |
-| 11 | shutdown | 1 | 1 | 0 | 0 | 1 |
-
-Outputs follow the state one reference cycle later, because every control line is taken
-from a flop. hold is also raised at once by the reference-loss detector in the div_out
-domain, and the `locked` port drops with it.
-
-## Start-up timing
-
-All times are reference cycles of 3.33 ns.
-
-| step | cycles |
-|---|---|
-| bias wait after enable | 32 |
-| each of the three search bits: settle, then count | 8 + 64 |
-| slew wait after the loop closes, a band step or a DIV write | 150 |
-| same lock detector flag for a band that does not fit, or for loss of lock | 16 |
-| lock: D within ±1 and no flag | 64 and 32 |
-| fit test time-out without lock | 600 |
-| enable cleared: osc_off ahead of pd | 4 |
-
-The search keeps a bit when fewer than 64 divided edges are counted in 64 cycles. It takes
-band 0 when it ends there, band 7 when it ends there, and otherwise the nearer of the last
-kept band and the band above it by their counts. A band that does not fit is stepped once
-in the direction of the flag (late steps up). After two steps, or when no step is possible,
-the full search runs once more, and after that cal_fail is set and preset is held. A DIV
-write that moves N by 2 keeps the band and closes the loop at the new N. A larger move, or
-a write after cal_fail, runs the full search.
-
-The flag run tolerates gaps of up to 7 quiet cycles, because a loop that cannot reach the
-target slips a cycle every few periods and drops its flag for a cycle each time.
-
-## Testbench
+## The bench
 
 `tb/logic_bench.py` is the `logic` command bench. It runs every case in
 `tests/cases/logic/` around the loop model of `model/loop_model.py` in Icarus with cocotb,
@@ -130,9 +46,11 @@ cannot run.
 | run_us, hold_us, dwell_us, ref_stop_cycles, override_band, seed | limits and options |
 | icp_trim | the expected trim table, which a registers case must give |
 
-A pump_codes case reads the icp in use from STATUS under the band override at every even N
-and band, and returns it as `icp_table` ({N: [code of band 0 to 7]}) in results.json. The
-model bench takes its linear analysis from that table.
+A registers case holds the expected trim table (`icp_trim`) and checks the pump code on the
+pins and in STATUS at every N and band, at scale 16, 24 and 31 (31 saturates the top bands
+at N = 16). A pump_codes case reads the icp in use from STATUS under the band override at
+every even N and band, and returns it as `icp_table` ({N: [code of band 0 to 7]}) in
+results.json. The model bench takes its linear analysis from that table.
 
 With the reference stopped the model is run with hold set, so the pump's drift before hold
 rises is not modelled. The bench checks the logic's answer (hold within 8 divided edges,

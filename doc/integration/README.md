@@ -66,7 +66,7 @@ phase, and a write takes effect at the end of its access phase.
 | | | 2 | out_en | RW | 0 |
 | | | 3 | band override enable | RW | 0 |
 | | | 6:4 | band override value | RW | 0 |
-| 0x04 | DIV | 3:0 | N/2, 4 to 8 | RW | 8 |
+| 0x04 | DIV | 3:0 | N/2, 4 to 8 (m = N/2 − 1 on the divider) | RW | 8 |
 | 0x08 | PUMP | 5:0 | manual icp | RW | 32 |
 | | | 6 | auto | RW | 1 |
 | | | 12:8 | scale, in sixteenths | RW | 16 |
@@ -93,7 +93,9 @@ A write of a one to STATUS bits 3:1 clears that sticky bit. A flag that is set i
 wins over the clear.
 
 In auto mode the pump code is icp = round(N × trim(band) / 16 × scale / 16), at most 63, where
-N is the divide ratio and the trim of each band is fixed in the RTL. At scale 16 it is:
+N is the divide ratio, halves are rounded up and scale 16 is unity. The trim of each band is
+fixed in the RTL. The oscillator's fine gain falls from band 0 to band 7, and the trims keep
+Icp·Kvco nearly flat over the bands. At scale 16 the codes are:
 
 | band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
@@ -101,8 +103,9 @@ N is the divide ratio and the trim of each band is fixed in the RTL. At scale 16
 | icp at N = 8 | 12 | 14 | 14 | 15 | 16 | 17 | 18 | 19 |
 | icp at N = 16 | 23 | 27 | 27 | 30 | 31 | 33 | 36 | 38 |
 
-The code follows the band on the pins and the DIV register at once. Clearing auto puts the
-manual code on icp and ignores the scale.
+For example, N = 12 in band 3 gives round(12 × 30 / 16) = 23. The code follows the band on the
+pins and the DIV register at once. Clearing auto puts the manual code on icp and ignores the
+scale.
 
 ## Operating modes
 
@@ -133,8 +136,9 @@ the whole start-up from the bias wait.
 
 ## Start-up
 
-After reset release the sequencer runs the steps below. The outputs follow the state one
-reference cycle later, because each is taken from a flop.
+After reset release the sequencer runs the steps below, counted in reference cycles of
+3.33 ns. The outputs follow the state one reference cycle later, because each is taken from
+a flop.
 
 | step | state | cycles | preset | hold | div_rst | pd | osc_off |
 |---|---|---|---|---|---|---|---|
@@ -149,15 +153,18 @@ reference cycle later, because each is taken from a flop.
 | shutdown | 11 | 4 | 1 | 1 | 0 | 0 | 1 |
 
 During the search, preset holds the control at vdd/2 with the pump idle, and the divided edges
-are counted over 64 reference cycles for each of the three band bits, starting at band 4. A bit
-is kept when fewer than 64 edges are counted. The sequencer then takes the nearer of the last
-kept band and the band above it, and releases preset. Lock is declared when the running
-difference of divided and reference counts stays within ±1 for 64 cycles and the lock detector
-is quiet for 32, so lock can come before the slew time is over. If one flag persists for 16
-cycles in the fit test, or 600 cycles pass from the slew's start without lock, the band does
-not fit. The sequencer then steps one
-band toward the flag, at most twice, runs the full search once more, and after that sets
-cal_fail and holds preset.
+are counted over 64 reference cycles for each of the three band bits, starting at band 4. One
+more cycle takes the result, so state 3 lasts 65 cycles. A bit is kept when fewer than 64 edges
+are counted. A search that ends at band 0 or band 7 takes that band. Otherwise the sequencer
+takes whichever of the last kept band and the band above it counted nearer to 64. Preset is
+then released. Lock is declared when the running difference of divided and reference counts stays
+within ±1 for 64 cycles and the lock detector is quiet for 32, so lock can come before the slew
+time is over. If one flag persists for 16 cycles in the fit test, or 600 cycles pass from the
+slew's start without lock, the band does not fit. The sequencer then steps one band toward the
+flag (late steps up) and waits a whole slew again. After two steps, or when no step is
+possible, it runs the full search once more, and after that it sets cal_fail and holds preset.
+The flag run tolerates gaps of up to 7 quiet cycles, because a loop that cannot reach the
+target slips a cycle every few periods and drops its flag for a cycle each time.
 
 The bias wait and the search always take 252 cycles (0.840 us) from reset release. The times below come from
 the logic around the model at each corner's parameters, and `startup-timing.md` lists every
