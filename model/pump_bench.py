@@ -112,6 +112,17 @@ def worst_magnitude(values):
     return max(values, key=abs)
 
 
+def sigma_pct(values, reference=None):
+    """Standard deviation of the values in % of the reference, by default of their own mean."""
+    values = np.asarray(values, dtype=float)
+    if len(values) < 2 or not np.all(np.isfinite(values)):
+        raise ValueError("need two or more finite values for a spread")
+    reference = float(np.mean(values)) if reference is None else float(reference)
+    if not math.isfinite(reference) or reference <= 0:
+        raise ValueError(f"the reference {reference:g} is not a positive number")
+    return float(100 * np.std(values) / reference)
+
+
 def slope_between(time, value, start, stop):
     """Mean slope of a waveform between two instants."""
     time = np.asarray(time, dtype=float)
@@ -300,6 +311,7 @@ def main():
                   f"(charge {charges[0] * 1e15:+.3f} fC at {OFFSETS[0] * 1e12:+.0f} ps, {charges[1] * 1e15:+.3f} fC at {OFFSETS[1] * 1e12:+.0f} ps)",
                   flush=True)
         drift, common_drift = idle_drift(corner)
+        spread = sigma_pct(currents)
     except (SimulationFailed, ValueError) as failure:
         print(f"pump: {failure}", file=sys.stderr)
         sys.exit(1)
@@ -309,7 +321,7 @@ def main():
     print(f"spe_sigma_ps = {np.std(errors) * 1e12:.3f}")
     print(f"icp_min_ua = {min(currents) * 1e6:.3f}")
     print(f"icp_max_ua = {max(currents) * 1e6:.3f}")
-    print(f"icp_sigma_pct = {100 * np.std(currents) / np.mean(currents):.2f}")
+    print(f"icp_sigma_pct = {spread:.2f}")
     print(f"hold_drift_uv_per_ns = {drift * 1e6 / 1e9:.5f}")
     print(f"hold_cm_drift_uv_per_ns = {common_drift * 1e6 / 1e9:.5f}")
     print(f"cpu_s = {corner.cpu + time.process_time() - started:.1f}")

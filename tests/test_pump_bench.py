@@ -135,6 +135,32 @@ def test_worst_magnitude_of_bad_input_fails(values):
         pump_bench.worst_magnitude(values)
 
 
+# spread of the pump current over seeds
+
+def test_sigma_of_the_mean_in_both_orders():
+    # 15 and 17 uA: sigma 1 uA on a mean of 16 uA
+    assert pump_bench.sigma_pct([15e-6, 17e-6]) == pytest.approx(6.25)
+    assert pump_bench.sigma_pct([17e-6, 15e-6]) == pytest.approx(6.25)
+
+
+def test_sigma_against_a_given_reference():
+    assert pump_bench.sigma_pct([15e-6, 17e-6], 20e-6) == pytest.approx(5.0)
+    assert pump_bench.sigma_pct([16e-6, 16e-6, 16e-6]) == 0.0
+
+
+@pytest.mark.parametrize("values, reference", [
+    ([], None),
+    ([16e-6], None),
+    ([16e-6, float("nan")], None),
+    ([16e-6, 17e-6], 0.0),
+    ([-16e-6, -17e-6], None),
+    ([16e-6, 17e-6], float("inf")),
+])
+def test_sigma_of_bad_input_fails(values, reference):
+    with pytest.raises(ValueError):
+        pump_bench.sigma_pct(values, reference)
+
+
 # idle drift
 
 def test_slope_between_two_instants():

@@ -14,3 +14,7 @@ hand in the form that `signoff sim` gives (`spec/values.csv`, the printed summar
 `cwire_0p30.stdout`, one run's `command.log`), and a deck run's `run.log` and `post.log`.
 In the 0.3 fF folder the loop fails at ss, so `lock_every_corner` has no line in
 `values.csv` at either corner.
+
+`bias_mismatch_seed01.log` is the ngspice log of seed 1 of the bias mismatch bench at tt,
+copied unchanged from `signoff sim signoff/pll.toml bias_mismatch --corner tt_0p70v_25c`.
+The reader's tests take its two printed currents as the known answer.
