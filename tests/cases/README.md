@@ -19,3 +19,7 @@ In the 0.3 fF folder the loop fails at ss, so `lock_every_corner` has no line in
 Vdiff +0.2 V, from uic) as ngspice wrote it, with clk_vco left out. Its ring is still
 starting at 1 ns, so the duty measurement must read it as not settled there and give
 4.739 GHz from 1.25 ns.
+
+`bias_mismatch_seed01.log` is the ngspice log of seed 1 of the bias mismatch bench at tt,
+copied unchanged from `signoff sim signoff/pll.toml bias_mismatch --corner tt_0p70v_25c`.
+The reader's tests take its two printed currents as the known answer.
