@@ -14,18 +14,18 @@ Xstage6 vdd vss p5 n5 outp outn pbias tail pband0 pband1 pband2 vco_cell
 * load capacitors
 * Every untapped output also carries the gates of the two c2c inputs that the tapped stage
 * drives, folded into its capacitor, so that all six stages see the same load.
-Ncap1p vss p1 vss vss nmos_slvt l=20n nfin=434 asej=3.98e-13 adej=3.98e-13 psej=1.18e-05 pdej=1.18e-05 $ 434 fins: band 5 centred on 5.2 GHz, plus two c2c input gates
-Ncap1n vss n1 vss vss nmos_slvt l=20n nfin=434 asej=3.98e-13 adej=3.98e-13 psej=1.18e-05 pdej=1.18e-05 $ 434 fins: band 5 centred on 5.2 GHz, plus two c2c input gates
-Ncap2p vss p2 vss vss nmos_slvt l=20n nfin=434 asej=3.98e-13 adej=3.98e-13 psej=1.18e-05 pdej=1.18e-05 $ 434 fins: band 5 centred on 5.2 GHz, plus two c2c input gates
-Ncap2n vss n2 vss vss nmos_slvt l=20n nfin=434 asej=3.98e-13 adej=3.98e-13 psej=1.18e-05 pdej=1.18e-05 $ 434 fins: band 5 centred on 5.2 GHz, plus two c2c input gates
-Ncap3p vss p3 vss vss nmos_slvt l=20n nfin=434 asej=3.98e-13 adej=3.98e-13 psej=1.18e-05 pdej=1.18e-05 $ 434 fins: band 5 centred on 5.2 GHz, plus two c2c input gates
-Ncap3n vss n3 vss vss nmos_slvt l=20n nfin=434 asej=3.98e-13 adej=3.98e-13 psej=1.18e-05 pdej=1.18e-05 $ 434 fins: band 5 centred on 5.2 GHz, plus two c2c input gates
-Ncap4p vss p4 vss vss nmos_slvt l=20n nfin=434 asej=3.98e-13 adej=3.98e-13 psej=1.18e-05 pdej=1.18e-05 $ 434 fins: band 5 centred on 5.2 GHz, plus two c2c input gates
-Ncap4n vss n4 vss vss nmos_slvt l=20n nfin=434 asej=3.98e-13 adej=3.98e-13 psej=1.18e-05 pdej=1.18e-05 $ 434 fins: band 5 centred on 5.2 GHz, plus two c2c input gates
-Ncap5p vss p5 vss vss nmos_slvt l=20n nfin=434 asej=3.98e-13 adej=3.98e-13 psej=1.18e-05 pdej=1.18e-05 $ 434 fins: band 5 centred on 5.2 GHz, plus two c2c input gates
-Ncap5n vss n5 vss vss nmos_slvt l=20n nfin=434 asej=3.98e-13 adej=3.98e-13 psej=1.18e-05 pdej=1.18e-05 $ 434 fins: band 5 centred on 5.2 GHz, plus two c2c input gates
-Ncap6p vss outp vss vss nmos_slvt l=20n nfin=410 asej=3.76e-13 adej=3.76e-13 psej=1.11e-05 pdej=1.11e-05 $ 410 fins: band 5 centred on 5.2 GHz
-Ncap6n vss outn vss vss nmos_slvt l=20n nfin=410 asej=3.76e-13 adej=3.76e-13 psej=1.11e-05 pdej=1.11e-05 $ 410 fins: band 5 centred on 5.2 GHz
+Ncap1p vss p1 vss vss nmos_slvt l=20n nfin=1314 asej=1.21e-12 adej=1.21e-12 psej=3.55e-05 pdej=3.55e-05 $ 1314 fins: the ring's speed with the cells 4 units wide, plus two c2c input gates
+Ncap1n vss n1 vss vss nmos_slvt l=20n nfin=1314 asej=1.21e-12 adej=1.21e-12 psej=3.55e-05 pdej=3.55e-05 $ 1314 fins: the ring's speed with the cells 4 units wide, plus two c2c input gates
+Ncap2p vss p2 vss vss nmos_slvt l=20n nfin=1314 asej=1.21e-12 adej=1.21e-12 psej=3.55e-05 pdej=3.55e-05 $ 1314 fins: the ring's speed with the cells 4 units wide, plus two c2c input gates
+Ncap2n vss n2 vss vss nmos_slvt l=20n nfin=1314 asej=1.21e-12 adej=1.21e-12 psej=3.55e-05 pdej=3.55e-05 $ 1314 fins: the ring's speed with the cells 4 units wide, plus two c2c input gates
+Ncap3p vss p3 vss vss nmos_slvt l=20n nfin=1314 asej=1.21e-12 adej=1.21e-12 psej=3.55e-05 pdej=3.55e-05 $ 1314 fins: the ring's speed with the cells 4 units wide, plus two c2c input gates
+Ncap3n vss n3 vss vss nmos_slvt l=20n nfin=1314 asej=1.21e-12 adej=1.21e-12 psej=3.55e-05 pdej=3.55e-05 $ 1314 fins: the ring's speed with the cells 4 units wide, plus two c2c input gates
+Ncap4p vss p4 vss vss nmos_slvt l=20n nfin=1314 asej=1.21e-12 adej=1.21e-12 psej=3.55e-05 pdej=3.55e-05 $ 1314 fins: the ring's speed with the cells 4 units wide, plus two c2c input gates
+Ncap4n vss n4 vss vss nmos_slvt l=20n nfin=1314 asej=1.21e-12 adej=1.21e-12 psej=3.55e-05 pdej=3.55e-05 $ 1314 fins: the ring's speed with the cells 4 units wide, plus two c2c input gates
+Ncap5p vss p5 vss vss nmos_slvt l=20n nfin=1314 asej=1.21e-12 adej=1.21e-12 psej=3.55e-05 pdej=3.55e-05 $ 1314 fins: the ring's speed with the cells 4 units wide, plus two c2c input gates
+Ncap5n vss n5 vss vss nmos_slvt l=20n nfin=1314 asej=1.21e-12 adej=1.21e-12 psej=3.55e-05 pdej=3.55e-05 $ 1314 fins: the ring's speed with the cells 4 units wide, plus two c2c input gates
+Ncap6p vss outp vss vss nmos_slvt l=20n nfin=1290 asej=1.18e-12 adej=1.18e-12 psej=3.49e-05 pdej=3.49e-05 $ 1290 fins: the ring's speed with the cells 4 units wide
+Ncap6n vss outn vss vss nmos_slvt l=20n nfin=1290 asej=1.18e-12 adej=1.18e-12 psej=3.49e-05 pdej=3.49e-05 $ 1290 fins: the ring's speed with the cells 4 units wide
 
 * power-down
 * With the loads and tails off, outp held low and outn left high stop both c2c pairs. Holding n5

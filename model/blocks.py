@@ -5,7 +5,7 @@ import re
 import numpy as np
 
 import measure
-from pll import FAILED, OSCILLATOR, SimulationFailed, bits
+from pll import FAILED, OSCILLATOR, SimulationFailed, bias_preset, bits
 
 BANDS = 8
 VDIFF_POINTS = (-0.2, -0.1, 0.0, 0.1, 0.2)
@@ -58,6 +58,7 @@ def band_deck(corner, band, points, res_factor, step, windows):
     name = f"band{band}_{'r' if res_factor is None else f'r{res_factor:.2f}'}"
     lines += [
         f".ic v(vco_p)={vdd} v(vco_n)={vdd - 0.25}",
+        bias_preset(corner, band=band, vdiff=points[0], params=parameter_lines(res_factor)),
         # no operating point, as in the loop run: div2 has none at ff
         f".tran {step:.3e} {stop:.4e} 0 {step:.3e} uic",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
@@ -292,6 +293,7 @@ def divider_deck(corner, band, m, step):
                                                          "div_out", "load", "div_gate", "rst")]
     lines += [
         f".ic v(vco_p)={vdd} v(vco_n)={vdd - 0.25}",
+        bias_preset(corner, band=band),
         f".tran {step:.3e} {stop:.4e} 0 {step:.3e} uic",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
         "wrdata divider.txt v(vco_p) v(vco_n) v(div_out)", ".endc", ".end",

@@ -278,12 +278,14 @@ def staircase(start, switches):
     return "pwl(" + " ".join(f"{moment:.4e} {value:.5f}" for moment, value in pairs) + ")"
 
 
-def deck(corner, name, netlist, buffer, band, vdiff, stop, step, saved=SAVED, switches=(), presets=(), outbuf=True):
+def deck(corner, name, netlist, buffer, band, vdiff, stop, step, saved=SAVED, switches=(), presets=(), outbuf=True,
+         bias_ic=""):
     """vco with its bias, both converters with div2 on one and outbuf on the other, outbuf into 10 fF and a BUFx4.
 
     switches moves band and Vdiff to each (time, band, vdiff) in turn. presets are extra (node, volts) pairs
-    for the .ic line. Without outbuf, c2c_out drives a kit-sized inverter as in the vco bench, which costs
-    half as much a time point and leaves the ring's load as it is.
+    for the .ic line, and bias_ic the .ic line of the oscillator bias's filtered nodes. Without outbuf, c2c_out
+    drives a kit-sized inverter as in the vco bench, which costs half as much a time point and leaves the
+    ring's load as it is.
     """
     vdd = corner.vdd
     halves = lambda volts: (vdd / 2 + volts / 2, vdd / 2 - volts / 2)
@@ -342,6 +344,8 @@ def deck(corner, name, netlist, buffer, band, vdiff, stop, step, saved=SAVED, sw
         lines.append(".ic " + " ".join(f"v(xoutbuf.{node})={level}" for node, level in enabled.items()))
     if presets:
         lines.append(".ic " + " ".join(f"v({node})={volts:.5f}" for node, volts in presets))
+    if bias_ic:
+        lines.append(bias_ic)
     lines += [
         # no operating point: div2 has none at ff
         f".tran {step:.4e} {stop:.6e} 0 {step:.4e} uic",
@@ -402,6 +406,11 @@ class Bench:
         # (seed, label): the period change over the last cycles of a ring that still moved in its longest run
         self.drifts = {}
 
+    def bias_ic(self, seed, band, vdiff):
+        """The seed's own operating point of bias and vco_bias at the run's first band and Vdiff, as .ic lines."""
+        return pll.bias_preset(self.corner, "", self.netlist(seed), cells=[f"vco_cell_{stage}" for stage in range(1, STAGES + 1)],
+                               band=band, vdiff=vdiff)
+
     def netlist(self, seed):
         if seed not in self.netlists:
             path = self.folder / f"cells{self.tag}_seed{seed:02d}.spice"
@@ -419,7 +428,8 @@ class Bench:
         settle, length = self.settles.get(seed, SETTLE), (CYCLES + 1.5) / expected
         for rerun in range(RERUNS + 1):
             run = name + (f"_rerun{rerun}" if rerun else "")
-            text = deck(self.corner, run, self.netlist(seed), self.buffer, band, vdiff, settle + length, 1 / (points * F_TARGET))
+            text = deck(self.corner, run, self.netlist(seed), self.buffer, band, vdiff, settle + length, 1 / (points * F_TARGET),
+                        bias_ic=self.bias_ic(seed, band, vdiff))
             self.corner.simulate(run, text, [f"{run}.txt"])
             try:
                 result = output_duty(self.folder / f"{run}.txt", self.corner.vdd, settle)
@@ -441,7 +451,7 @@ class Bench:
         holds even where the converters stop; None where the ring gives fewer than two cycles or too little swing."""
         saved = SAVED if outbuf else RING_SAVED
         text = deck(self.corner, name, self.netlist(seed), self.buffer, band, vdiff, stop, 1 / (POINTS_PER_CYCLE * F_TARGET),
-                    saved, outbuf=outbuf)
+                    saved, outbuf=outbuf, bias_ic=self.bias_ic(seed, band, vdiff))
         self.corner.simulate(name, text, [f"{name}.txt"])
         try:
             waves = measure.read_waveforms(self.folder / f"{name}.txt")
@@ -622,7 +632,8 @@ class Bench:
             moment = windows[-1][1]
         name = f"seed{seed:02d}_range"
         text = deck(self.corner, name, self.netlist(seed), self.buffer, *next(iter(needed.values())), moment,
-                    1 / (POINTS_PER_CYCLE * F_TARGET), RING_SAVED, switches, outbuf=False)
+                    1 / (POINTS_PER_CYCLE * F_TARGET), RING_SAVED, switches, outbuf=False,
+                    bias_ic=self.bias_ic(seed, *next(iter(needed.values()))))
         self.corner.simulate(name, text, [f"{name}.txt"])
         for (label, point), window in zip(needed.items(), windows):
             longest = window[1] - window[0] >= (RANGE_CYCLES + 1) / SLOWEST * (1 - 1e-9)
@@ -634,7 +645,7 @@ class Bench:
         name = f"seed{seed:02d}_{label}"
         stop = SETTLE + (RANGE_CYCLES + 1) / SLOWEST
         text = deck(self.corner, name, self.netlist(seed), self.buffer, *point, stop, 1 / (POINTS_PER_CYCLE * F_TARGET), RING_SAVED,
-                    outbuf=False)
+                    outbuf=False, bias_ic=self.bias_ic(seed, *point))
         self.corner.simulate(name, text, [f"{name}.txt"])
         return self.timed(seed, label.removesuffix("_long"), point, name, (SETTLE, stop), final=True)
 

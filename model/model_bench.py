@@ -152,6 +152,15 @@ def analog_area():
             capacitance += eval(match[2], {"__builtins__": {}}, {"cap_factor": 1.0})
     if capacitance < 5e-12:
         raise ValueError(f"the filter's capacitors add up to {capacitance * 1e12:.2f} pF; lpf.sp was not read")
+    # the oscillator bias's filter capacitors, written as {5p*cap_factor}
+    filters = 0.0
+    for line in (ROOT / "cells" / "vco_bias.sp").read_text().splitlines():
+        match = re.match(r"^Cf_\w+\s+\S+\s+\S+\s+\{([0-9.]+)p\*cap_factor\}", line)
+        if match:
+            filters += float(match[1]) * 1e-12
+    if filters <= 0:
+        raise ValueError("vco_bias.sp has no bias filter capacitor")
+    capacitance += filters
     return device_area(ANALOG_TOP, devices, children), capacitance / CAP_DENSITY
 
 
@@ -342,7 +351,7 @@ def measure_and_analyse(corner):
 
     # area
     devices, capacitors = analog_area()
-    print(f"analog area: devices {devices:.1f} um2, filter capacitors {capacitors:.1f} um2 at "
+    print(f"analog area: devices {devices:.1f} um2, loop and bias filter capacitors {capacitors:.1f} um2 at "
           f"{CAP_DENSITY * 1e15:.0f} fF/um2")
     print(f"analog_area_um2 = {devices + capacitors:.1f}")
 

@@ -40,19 +40,22 @@ NOISE_GROUPS = (
     ("bias_core", r"xbias\..*|rcp_load"),
     ("logic_drivers", r"r(band\d+|pd)"),
     ("replica", r"xvco\.xbias\.nr(tail|pair|load\d*)"),
-    ("swing_reference", r"xvco\.xbias\.n(upper|lower\d*)"),
+    ("swing_reference", r"xvco\.xbias\.(nupper|nlower\d*|rupper|rlower)"),
     ("v2i", r"xvco\.xbias\.(nv2i[pn]|rdegen|nsink[pn]|nmirror|ndump|nfine|nnsource|nndiode)"),
     ("tail_diode", r"xvco\.xbias\.ntail"),
     ("band_dac", r"xvco\.xbias\.(nref|nstep\d+|nswitch\d+)"),
     ("replica_amplifier", r"xvco\.xbias\.nota(p|n|mirror|load|tail)"),
     ("finger_gates", r"xvco\.xbias\.n(pass|off)\d+"),
     ("power_down", r"xvco\.xbias\.n(pd_inv_[pn]|park_\w+)"),
+    ("filter_switches", r"xvco\.xbias\.(nshort_\w+|nsettle_\w+|rsettle)"),
     ("{name}", r"xvco\.xbias\.(?P<name>rf_\w+)"),
 )
 
 # ISF run: kicks into the ring's tapped output, each four cycles after the last
 KICK_WIDTH = 3e-12
-KICK_CHARGE = 1e-16
+# 0.4 fC on a node of about 100 fF: the ring four units wide needs four times the kick of one unit, so the
+# phase step stays well above the fit's few fs of residual
+KICK_CHARGE = 4e-16
 KICK_SPACING = 4
 RECOVERY = 1.5
 SETTLE_CYCLES = 10
@@ -605,6 +608,8 @@ def ring_noise_deck(corner, ring, band, vdiff, index, voltages, weights):
     lines += [line + (" ac 1" if line.startswith(sense[0] + " ") else "") for line in held_lines(held)]
     lines += [
         NOISE_INPUT,
+        # with the ring's nodes and the bias nets held, the operating point of the rest failed at ff without it
+        ".option rshunt=1e12",
         f"Hring_p obs_ring ring_mid {sense[0]} {weights[0]:.6e}", f"Hring_n ring_mid 0 {sense[1]} {weights[1]:.6e}",
         ".control", "set wr_singlescale", "set wr_vecnames",
         f"noise v(obs_ring) Vnoise_in {NOISE_SWEEP}", "setplot noise1", f"wrdata ring{index}.txt onoise_spectrum",

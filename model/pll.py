@@ -58,6 +58,10 @@ OSCILLATOR = (
     "xc2c_out vdd 0 vco_p vco_n clk_vco c2c",
 )
 
+# Nodes behind the oscillator bias's filters. A run from uic would take microseconds to charge them, so each
+# run starts them from an operating point of the bias (bias_preset).
+FILTERED_NODES = ("irefl", "nbias_raw", "nbias", "timer")
+
 # ngspice's own words for a run that went wrong; an ASAP7 abort can still exit 0
 FAILED = re.compile(r"(?mi)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|singular matrix|"
                     r"too (few|many) parameters|unable to open|no such (vector|command)|is not a valid")
@@ -189,6 +193,52 @@ def kit_buffer(folder):
     return path
 
 
+_PRESETS = {}
+
+
+def bias_preset(corner, parent="", netlist=None, cells=("vco_cell",) * 6, band=0, vdiff=0.0, common=None, params=()):
+    """.ic of every node of bias and vco_bias, and of the nets between them and the cells, at their operating point.
+
+    parent is the path of the level that holds xbias and xvco (empty at the top, "xpll." in the whole loop).
+    The operating point is of bias and vco_bias at the run's first band and Vdiff (common mode vdd/2 unless
+    given), with the six stages held steered; cells names the stages' subcircuits, for a netlist that gives
+    each stage its own copy, and params the run's own .param lines (a res_factor apart from the corner's). The filtered lines would take microseconds to charge from zero under uic, the
+    bias core's large mirrors about 10 ns, and the V2I's wide pair would couple its source's charging into
+    FST and SLW, so a run from uic starts every one of these nodes here.
+    """
+    netlist = Path(netlist or corner.netlist)
+    common = corner.vdd / 2 if common is None else common
+    key = (netlist, tuple(cells), band, round(vdiff, 6), round(common, 6), tuple(params))
+    if key not in _PRESETS:
+        vdd = corner.vdd
+        lines = [f"* operating point of the oscillator bias at band {band}, Vdiff {vdiff * 1e3:+.1f} mV",
+                 f'.include "{corner.header}"', f'.include "{netlist}"', *params,
+                 f"Vdd vdd 0 {vdd}", f"Vfst fst 0 {common + vdiff / 2:.6f}", f"Vslw slw 0 {common - vdiff / 2:.6f}",
+                 "Vpd pd 0 0", f"Vhigh high 0 {vdd}", f"Vlow low 0 {vdd - 0.25}"]
+        lines += bits("band", band, 3, vdd)
+        lines += ["xbias vdd 0 pd iref_cp iref_vco bias", "Rcp_load vdd iref_cp 20k",
+                  "xvco_bias vdd 0 pd fst slw band0 band1 band2 iref_vco pbias pband0 pband1 pband2 tail vco_bias"]
+        lines += [f"xstage{k} vdd 0 high low p{k} n{k} pbias tail pband0 pband1 pband2 {cell}"
+                  for k, cell in enumerate(cells, start=1)]
+        lines += [".control", "op", "print all", ".endc", ".end"]
+        name = f"bias_preset_{len(_PRESETS)}"
+        text = corner.simulate(name, "\n".join(lines) + "\n")
+        found = {node: float(value) for node, value in
+                 re.findall(r"(?m)^((?:xbias|xvco_bias)\.\w+|iref_vco|tail|pbias|pband\d) = (\S+)$", text)}
+        wanted = [f"xvco_bias.{node}" for node in FILTERED_NODES] + ["iref_vco", "tail", "pbias"]
+        missing = [node for node in wanted if node not in found]
+        if missing or not any(node.startswith("xbias.") for node in found):
+            raise SimulationFailed(f"{name}: no operating point for {', '.join(missing) or 'the bias core'}")
+        _PRESETS[key] = found
+    renamed = {"xvco_bias.": f"{parent}xvco.xbias.", "xbias.": f"{parent}xbias.", "iref_vco": f"{parent}iref_vco",
+               "tail": f"{parent}xvco.tail", "pbias": f"{parent}xvco.pbias", "pband": f"{parent}xvco.pband"}
+    values = []
+    for node, value in _PRESETS[key].items():
+        prefix = next(key for key in renamed if node.startswith(key))
+        values.append(f"v({renamed[prefix]}{node[len(prefix):]})={value:.6f}")
+    return "\n".join(".ic " + " ".join(values[start:start + 8]) for start in range(0, len(values), 8))
+
+
 def bits(name, value, width, vdd):
     """Logic-held codes: each bit from a rail through the output resistance of a flip-flop."""
     lines = []
@@ -218,6 +268,7 @@ def vco_deck(corner, band, vdiff, stop):
                                                           "div_q", "div_qb", "clk_load")]
     lines += [
         f".ic v(vco_p)={vdd} v(vco_n)={vdd - 0.25}",
+        bias_preset(corner, band=band, vdiff=vdiff),
         # no operating point, as in the loop run: div2 has none at ff
         f".tran 1p {stop} 0 {STEP} uic",
         f".meas tran t_first when v(vco_p)=v(vco_n) rise={VCO_FIRST_RISE}",
@@ -290,6 +341,7 @@ def loop_deck(corner, band, vdiff, first_ref, stop, save=None):
     lines += [
         f".ic v(xpll.fst)={fst} v(xpll.slw)={slw} v(xpll.xlpf.zero)={fst} v(xpll.up)=0 v(xpll.dn)=0",
         f".ic v(xpll.vco_p)={vdd} v(xpll.vco_n)={vdd - 0.25}",
+        bias_preset(corner, "xpll.", band=band, vdiff=vdiff),
         # The ring and the logic it clocks have no DC state that ngspice can find (gmin and source stepping fail),
         # so the run starts from the preset voltages above, as after a power-up, with no operating point.
         f".save {' '.join(SAVED)}",

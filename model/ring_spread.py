@@ -31,6 +31,7 @@ GROUPS = {
     "amplifier": (("vco_bias", r"Nota\w+"),),
     "swing_reference": (("vco_bias", r"Nupper|Nlower\d"),),
     "power_down": (("vco_bias", r"Npd_\w+|Npark_\w+"), ("vco", r"Npark_\w+")),
+    "filter_switches": (("vco_bias", r"Nshort_\w+|Nsettle_\w+"),),
     "ring_cells": ((r"vco_cell_\d", r".*"),),
     "ring_capacitors": (("vco", r"Ncap\w+"),),
     "converters": ((r"c2c_div|c2c_out|div2|outbuf", r".*"),),
@@ -117,7 +118,7 @@ class Spread:
         for rerun in range(2):
             name = f"spread_{label}" + ("_long" if rerun else "")
             text = duty_bench.deck(self.corner, name, bench.netlist(seed), bench.buffer, band, vdiff, stop,
-                                   1 / (duty_bench.POINTS_PER_CYCLE * duty_bench.F_TARGET), SAVED)
+                                   1 / (duty_bench.POINTS_PER_CYCLE * duty_bench.F_TARGET), SAVED, bias_ic=bench.bias_ic(seed, band, vdiff))
             self.corner.simulate(name, text, [f"{name}.txt"])
             try:
                 figures = ring_figures(measure.read_waveforms(self.corner.folder / f"{name}.txt"), START)

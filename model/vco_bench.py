@@ -14,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+from pll import bias_preset  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "sizing"))
@@ -130,6 +131,19 @@ class Corner:
             sys.exit(f"vco_bench.py runs as a signoff command bench; {missing} is not set")
         self.cpu = 0.0
 
+    def simulate(self, name, deck):
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        before = os.times()
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
+        after = os.times()
+        self.cpu += (after.children_user - before.children_user) + (after.children_system - before.children_system)
+        text = done.stdout + done.stderr
+        (self.folder / f"{name}.log").write_text(text)
+        if done.returncode != 0 or FAILED.search(text):
+            raise SimulationFailed(f"{name}: ngspice failed; see {self.folder / (name + '.log')}")
+        return text
+
     def start(self, name, deck):
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
@@ -207,6 +221,7 @@ def deck(corner, band, points, step):
     vectors = "v(outp) v(outn) v(xvco.pbias) v(xvco.xbias.otatail) i(vring) i(vpump) @n.xvco.xstage6.nloadp[vdssat]"
     lines += [
         f".ic v(outp)={vdd} v(outn)={vdd - 0.25}",
+        bias_preset(corner, band=band, vdiff=points[0][1], common=vdd / 2 + points[0][0]),
         ".control",
         f"save {vectors}",
         f"tran {step:.4e} {stop:.4e} 0 {step:.4e} uic",

@@ -38,7 +38,9 @@ module pll_ctrl (
     output logic        locked
 );
 
-    localparam int BIAS_CYCLES    = 32;
+    // The oscillator bias's filters are shorted for about 150 ns after pd falls (200 ns at ss), and its large
+    // mirrors settle behind them, so the wait is 64 cycles (213 ns).
+    localparam int BIAS_CYCLES    = 64;
     localparam int OFF_CYCLES     = 4;
     localparam int SETTLE_CYCLES  = 8;
     localparam int COUNT_CYCLES   = 64;
@@ -603,20 +605,22 @@ module pll_ctrl (
         end
 
     // Auto pump code: icp = round(2N x trim[band] / 32 x scale / 16), at most 63. The trims hold Icp x Kvco
-    // nearly flat over the bands, since the fine gain falls from band 0 to band 7 (see the model notes).
+    // nearly flat over the bands, since the fine gain falls from band 0 to band 7 (see the model notes). Bands 0
+    // to 4 hold trim x Kvco near 116 (32nds x GHz/V) on the tt band curves of the four-unit ring; bands 5 to 7
+    // reach 4.8 GHz only at the slow corner, whose band curves they follow instead.
     logic [5:0]  icp_trim;
     logic [13:0] icp_product, icp_sum;
 
     always_comb
         case (band_out_q)
-            3'd0:    icp_trim = 6'd23;
-            3'd1:    icp_trim = 6'd27;
-            3'd2:    icp_trim = 6'd27;
-            3'd3:    icp_trim = 6'd30;
-            3'd4:    icp_trim = 6'd31;
-            3'd5:    icp_trim = 6'd33;
-            3'd6:    icp_trim = 6'd36;
-            default: icp_trim = 6'd38;
+            3'd0:    icp_trim = 6'd26;
+            3'd1:    icp_trim = 6'd29;
+            3'd2:    icp_trim = 6'd31;
+            3'd3:    icp_trim = 6'd33;
+            3'd4:    icp_trim = 6'd35;
+            3'd5:    icp_trim = 6'd40;
+            3'd6:    icp_trim = 6'd42;
+            default: icp_trim = 6'd44;
         endcase
 
     assign icp_product = half_q * icp_trim * icp_scale_q;

@@ -6,6 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import size_c2c
+import size_vco_cell as cell
 
 STAGES = 6
 C2C_COPIES = 2
@@ -16,10 +17,14 @@ C2C_COPIES = 2
 FIT_FINS = 450
 FIT_GHZ = 4.79
 TARGET_GHZ = 5.2
+# The oscillator bias's base is a step under the cells' base, so the capacitor is cut to 0.78 of that
+# fit to keep the top of band 7 at ss four sigma of mismatch above 4.8 GHz.
+SPEED_MARGIN = 0.78
 
 
 def sizes():
-    capacitor = round(FIT_FINS * FIT_GHZ / TARGET_GHZ / 10) * 10
+    # the capacitor scales with the cell's width, so the ring keeps its frequency
+    capacitor = round(cell.WIDTH * SPEED_MARGIN * FIT_FINS * FIT_GHZ / TARGET_GHZ / 10) * 10
     # untapped stages carry the c2c input gates of the tapped stage as extra capacitor fins
     c2c_gates = C2C_COPIES * dict(size_c2c.sizes())["Ninp"]
     rows = []

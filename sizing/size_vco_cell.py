@@ -13,6 +13,8 @@ STEP_CURRENT = 45e-6
 CENTRE_STEPS = 8
 BASE_STEPS = 4
 BAND_BITS = 3
+# four unit rings side by side: a quarter of the noise power at the same frequency
+WIDTH = 4
 
 # devices
 PAIR_GM_ID = 18
@@ -41,7 +43,7 @@ def sizes():
     ]
     for bit in range(BAND_BITS):
         rows += [(f"Nload{bit}p", unit << bit), (f"Nload{bit}n", unit << bit)]
-    return rows
+    return [(device, WIDTH * fins) for device, fins in rows]
 
 
 if __name__ == "__main__":

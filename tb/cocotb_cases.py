@@ -480,7 +480,8 @@ async def scenario_registers(harness):
     if await harness.read(CTRL) != 0x6:
         raise CaseFailed("CTRL does not read back")
     await harness.write(CTRL, 0x1 | 0x8 | (6 << 4))
-    await harness.run(cycles=40)
+    # past the 64-cycle bias wait
+    await harness.run(cycles=72)
     if value(dut.band) != 6:
         raise CaseFailed(f"band override 6 gives band {value(dut.band)} after the bias wait")
     checks.append("CTRL fields and band override")

@@ -153,7 +153,7 @@ switches stop the outputs' leakage from reaching the consumers, and the macro is
 The new core carries about 0.2 pF of gate on nodes of several kilohms, so from a supply
 step with every node at zero it reaches its current after 1 ns, overshoots by 8 % at tt
 (17 to 20 % at 125 C) near 2 ns, and is within 1 % after 6 ns and 0.1 % after 10 ns. The
-old core settled within 0.5 ns. On the chip the sequencer's bias wait is 107 ns, and
+old core settled within 0.5 ns. On the chip the sequencer's bias wait was 107 ns (now 213 ns), and
 bias_tc shows iref_cp within 1 % 3.6 ns after the supply ramp and 5.1 ns after pd falls at
 ss -40 C. Benches that start the oscillator with `uic` and measure within the first
 nanoseconds read the core while it settles. With this core the noise bench at tt stops at
@@ -166,3 +166,9 @@ at N = 14, band 4, R and C at 1.2, where the old core gave 8.00 MHz). Those benc
 preset the bias from an operating point, as the oscillator's filtered nodes will need
 anyway. A core of a quarter of the fins settles within 0.4 % after 1 ns, but its outputs
 spread twice as much.
+
+Fix: every bench that starts the oscillator with `uic` now presets bias's own nodes, iref_vco and
+the oscillator bias's filtered nodes from one operating point of bias and vco_bias with the stages
+held steered (`bias_preset` in `model/pll.py`; the noise bench takes its own operating point of
+every bias node). The core then starts at its settled current, and the band curves and the noise
+bench's checks read as before the change (see the note on the oscillator bias for the figures).

@@ -32,8 +32,10 @@ instead of spending microseconds charging from zero under `uic`.
 
 **Ring ISF.** One transient of the vco with its bias, both c2c copies and div2 (trap, 200
 points a cycle) carries 38 triangular charge kicks of 3 ps, four cycles apart: 20 of
-+0.1 fC into vco_p spread over one cycle, 6 of −0.1 fC, 6 of +0.2 fC and 6 of +0.1 fC into
-vco_n. Every rising and falling crossing of vco_p − vco_n is fitted at once as a line in
++0.4 fC into vco_p spread over one cycle, 6 of −0.4 fC, 6 of +0.8 fC and 6 of +0.4 fC into
+vco_n. The kicks were 0.1 fC on the ring one unit wide; on the ring four units wide that
+left the negative kicks' spread at 0.31 of the rms at tt against the 0.25 check, because the
+phase step fell toward the fit's few fs of residual. Every rising and falling crossing of vco_p − vco_n is fitted at once as a line in
 the cycle count plus one step a kick, leaving out 1.5 cycles after each kick while the
 amplitude recovers. The step gives the phase change a charge, and Γ(θ) = 2π Δt/T ·
 q_max/q with q_max the node capacitance times the single-ended swing. The bench fails if

@@ -97,7 +97,8 @@ the change.
 ## Waking up
 
 FST and SLW now start from ground, so preset must bring them back to vdd/2 before the
-band search counts. S_BIAS lasts 32 reference cycles (107 ns). The `cp_wake` bench drops
+band search counts. S_BIAS lasted 32 reference cycles (107 ns) when this was measured; it is 64
+(213 ns) since the oscillator bias gained its filters. The `cp_wake` bench drops
 pd with preset and hold set and the V2I gates as load. FST is within 2 mV of vdd/2
 13.9 ns after pd falls at tt, 23.2 ns at ss and 7.3 ns at ff, and at the end of S_BIAS
 it is within 0.08 mV of vdd/2 and Vdiff within 1 uV at every corner.

@@ -95,22 +95,23 @@ wins over the clear.
 In auto mode the pump code is icp = round(N × trim(band) / 16 × scale / 16), at most 63, where
 N is the divide ratio, halves are rounded up and scale 16 is unity. The trim of each band is
 fixed in the RTL. The oscillator's fine gain falls from band 0 to band 7, and the trims keep
-Icp·Kvco nearly flat over the bands. At scale 16 the codes are:
+Icp·Kvco nearly flat over the bands. Bands 5 to 7 reach 4.8 GHz only at the slow corner, so
+their trims follow the slow band curves. At scale 16 the codes are:
 
 | band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| trim (32nds) | 23 | 27 | 27 | 30 | 31 | 33 | 36 | 38 |
-| icp at N = 8 | 12 | 14 | 14 | 15 | 16 | 17 | 18 | 19 |
-| icp at N = 16 | 23 | 27 | 27 | 30 | 31 | 33 | 36 | 38 |
+| trim (32nds) | 26 | 29 | 31 | 33 | 35 | 40 | 42 | 44 |
+| icp at N = 8 | 13 | 15 | 16 | 17 | 18 | 20 | 21 | 22 |
+| icp at N = 16 | 26 | 29 | 31 | 33 | 35 | 40 | 42 | 44 |
 
-For example, N = 12 in band 3 gives round(12 × 30 / 16) = 23. The code follows the band on the
+For example, N = 12 in band 3 gives round(12 × 33 / 16) = 25. The code follows the band on the
 pins and the DIV register at once. Clearing auto puts the manual code on icp and ignores the
 scale.
 
 ## Operating modes
 
 **Normal operation.** enable is set at reset, so the loop starts by itself at N = 16 as soon as
-rst_n is released. To start at another N, write DIV within the 32-cycle bias wait (107 ns).
+rst_n is released. To start at another N, write DIV within the 64-cycle bias wait (213 ns).
 A later write only restarts the sequence. clk_out stays low until out_en is set, and firmware
 normally sets it after STATUS shows lock.
 
@@ -166,7 +167,7 @@ possible, it runs the full search once more, and after that it sets cal_fail and
 The flag run tolerates gaps of up to 7 quiet cycles, because a loop that cannot reach the
 target slips a cycle every few periods and drops its flag for a cycle each time.
 
-The bias wait and the search always take 252 cycles (0.840 us) from reset release. The times below come from
+The bias wait and the search always take 284 cycles (0.947 us) from reset release. The times below come from
 the logic around the model at each corner's parameters, and `startup-timing.md` lists every
 state change with its cycle.
 

@@ -98,7 +98,7 @@ runs). The figures in the table are for the next 300 ns. A block that needs clk_
 
 - rst_n must fall after time zero. An asynchronous reset that starts low at time zero gives
   no edge in Icarus, and pll_ctrl's flops stay unknown.
-- DIV is written during the 32-cycle bias wait. A DIV write during the band search starts the
+- DIV is written during the 64-cycle bias wait. A DIV write during the band search starts the
   search again.
 - The PFD counts the reference edge on which pll_ctrl releases hold, as the loop model does.
   A gate-level pll_ctrl whose hold output falls after the edge loses that first UP pulse, and
