@@ -37,6 +37,8 @@ MIN_SEGMENT = 30e-9
 RUN_LIMIT = 2e-6
 PHASE_STEP = 1e-9
 DIV_RELEASE = 2e-9
+# the bench's hold on FST and SLW opens here, before the divider leaves reset
+HOLD_RELEASE = 1.5e-9
 FIRST_EDGE_RUN = 8e-9
 VDIFF_LIMIT = 0.2
 KIT_BUFFER = "BUFx4_ASAP7_75t_R"
@@ -338,6 +340,15 @@ def loop_deck(corner, band, vdiff, first_ref, stop, save=None):
     ]
     lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("ref_in", "div_out", "clk_out", "early", "late", "div_rst")]
     fst, slw = vdd / 2 + vdiff / 2, vdd / 2 - vdiff / 2
+    # The V2I's wide input pair has internal nodes that .ic cannot reach, and their first steps from zero under
+    # uic kick FST and SLW by up to 0.2 V. The bench therefore holds both at the preset through 1 ohm until
+    # HOLD_RELEASE, before the divider leaves reset, and then opens the hold to 1 Tohm.
+    lines += [
+        f"Vhold_fst hold_fst 0 {fst:.6f}", f"Vhold_slw hold_slw 0 {slw:.6f}",
+        f"Vhold_gate hold_gate 0 pwl(0 1 {HOLD_RELEASE:.4e} 1 {HOLD_RELEASE + 20e-12:.4e} 0)",
+        "Shold_fst hold_fst xpll.fst hold_gate 0 hold_switch", "Shold_slw hold_slw xpll.slw hold_gate 0 hold_switch",
+        ".model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12",
+    ]
     lines += [
         f".ic v(xpll.fst)={fst} v(xpll.slw)={slw} v(xpll.xlpf.zero)={fst} v(xpll.up)=0 v(xpll.dn)=0",
         f".ic v(xpll.vco_p)={vdd} v(xpll.vco_n)={vdd - 0.25}",

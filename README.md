@@ -64,14 +64,15 @@ it fails on any other verdict.
 |---|---|
 | FST, SLW | The two control nodes of the loop, which the pump drives through the differential filter (UP charges FST and discharges SLW, which raises the frequency). |
 | Vdiff | The fine control of the oscillator, V(FST) − V(SLW), used over ±0.2 V within a band. |
-| V2I | The pair in vco_bias that turns Vdiff into a current (20 uA a side, about ±7.5 uA over ±0.2 V) added to the band DAC's current in the tail diode that sets every ring stage's tail. |
+| V2I | The degenerated pair in vco_bias that turns Vdiff into a current (338 uA a side, about ±152 uA over ±0.2 V) added to the band DAC's current in the tail diode that sets every ring stage's tail. |
 | pbias | The gate voltage of the ring's PMOS triode loads, which the replica amplifier in vco_bias sets so that a replica cell swings down to the swing reference near vdd − 0.25 V. |
-| iref_cp, iref_vco | The two outputs of the constant-gm bias cell, nominally 5 uA into the pump's code DAC and 80 uA into the oscillator bias, set on a resistor of the filter resistor's type so that the pump current and the fine gain follow R. |
+| iref_cp, iref_vco | The two outputs of the bias cell, nominally 5 uA into the pump's code DAC and 80 uA into the oscillator bias. They are a voltage nearly flat over temperature across a resistor of the filter resistor's type, so the pump current follows 1/R and Icp·R holds. |
 | band map | The frequency of each of the eight bands against Vdiff, as the loop model holds it for a corner, which the logic cases scale or shift to test the band search. |
 | cwire | The wire load that every local net of the cells carries in place of layout, 0.15 fF at sign-off and 0.3 fF in the wire-load study. |
 | Kvco | The oscillator's fine gain, df/dVdiff in GHz/V, in the band and at the Vdiff of lock. |
 | fc | The unity-gain frequency of the loop's open-loop gain in the model's linear analysis. |
 | icp | The 6-bit pump code, which gives icp × 0.5 uA of pump current and which `pll_ctrl` sets from N and the band. |
+| settle | A node inside vco_bias, high with pd and for about 140 ns after pd falls, that shorts the resistors of the bias filters on the iref line and nbias so they charge within the sequencer's 64-cycle bias wait. |
 | preset | The macro input that ties FST and SLW to vdd/2 while the controller is off, waiting for the bias, searching or in cal_fail (the loop bench's preset band and Vdiff are instead the starting point that it measures for 4.8 GHz). |
 
 ## Specification

@@ -136,3 +136,6 @@ diode, and the ring's own devices (5.6 ps at ss, the tail's flicker half of thei
 Reaching 5 ps needs the filters of attempt 2 with their start-up and bench support, which
 take the iref line to under 0.5 ps at every corner, a quieter V2I that steers a smaller
 degenerated current, and a longer cell tail for the ring.
+
+The second round took these paths further with a wider ring and a larger unfiltered chain;
+its attempts and figures are in the note on the oscillator bias for noise and matching.

@@ -37,7 +37,7 @@ mirror. The V2I's mirror and Nfine carry the loop's fine control and cannot be f
 so their noise has to fall relative to the tail current, for example with a larger share
 of the tail current from the filtered DAC and a V2I that steers a smaller, degenerated
 current. The replica amplifier's output (pbias) needs the same look. The noise bench
-prints `jitter_vco_bias_ps` and `jitter_bias_block_ps` to follow each part.
+prints `jitter_vco_bias_ps` and `jitter_bias_block_ps` to follow each part (since replaced by one line a device group, `jitter_bias_core_ps` among them).
 
 Such a filter needs a start-up of its own. A pole near 100 kHz has a time constant of about
 1.6 us, far longer than the controller's bias wait of 32 reference cycles (107 ns), and
