@@ -2,6 +2,7 @@
 """pohaku-ring loop testbench: find the preset for 4.8 GHz on the corner's own VCO, then run the whole PLL."""
 
 import argparse
+import itertools
 import os
 import re
 import subprocess
@@ -196,6 +197,8 @@ def kit_buffer(folder):
 
 
 _PRESETS = {}
+# run names, unique across the threads of a bench that simulates seeds side by side
+_PRESET_NAMES = itertools.count()
 
 
 def bias_preset(corner, parent="", netlist=None, cells=("vco_cell",) * 6, band=0, vdiff=0.0, common=None, params=()):
@@ -222,8 +225,9 @@ def bias_preset(corner, parent="", netlist=None, cells=("vco_cell",) * 6, band=0
                   "xvco_bias vdd 0 pd fst slw band0 band1 band2 iref_vco pbias pband0 pband1 pband2 tail vco_bias"]
         lines += [f"xstage{k} vdd 0 high low p{k} n{k} pbias tail pband0 pband1 pband2 {cell}"
                   for k, cell in enumerate(cells, start=1)]
-        lines += [".control", "op", "print all", ".endc", ".end"]
-        name = f"bias_preset_{len(_PRESETS)}"
+        # some mismatch seeds at ff found no operating point without the shunts, which move no node by a uV
+        lines += [".option rshunt=1e12", ".control", "op", "print all", ".endc", ".end"]
+        name = f"bias_preset_{next(_PRESET_NAMES)}"
         text = corner.simulate(name, "\n".join(lines) + "\n")
         found = {node: float(value) for node, value in
                  re.findall(r"(?m)^((?:xbias|xvco_bias)\.\w+|iref_vco|tail|pbias|pband\d) = (\S+)$", text)}

@@ -293,17 +293,21 @@ def report(corner, rows):
     band = min(BANDS, key=lambda key: abs(figures[f"centre_b{key}_ghz"] * 1e9 - F_TARGET))
     mean_curve = np.mean([curves[cm][band] for cm in CM_OFFSETS], axis=0)
     vdiff = target_point(VDIFFS, mean_curve, F_TARGET)
-    if vdiff is None:
-        raise SimulationFailed(f"band {band} does not reach {F_TARGET / 1e9:.1f} GHz within the control range")
-    kvco = slope_at(VDIFFS, mean_curve, vdiff)
     iref_cp = float(np.mean([row["iref_cp"] for row in rows]))
-    pump = PUMP_CODE * iref_cp / PUMP_REFERENCE_FINS
-    figures.update({
-        "band_4g8": band, "vdiff_4g8_v": vdiff, "kvco_4g8_ghz_per_v": kvco / 1e9,
-        "iref_cp_ua": iref_cp * 1e6,
-        "icp_r_kvco_ghz": pump * FILTER_R * corner.res_factor * kvco / 1e9,
-        "ring_power_mw": float(np.mean([row["ring_mw"] for row in rows if row["band"] == band and row["vdiff"] == 0.0])),
-    })
+    figures["iref_cp_ua"] = iref_cp * 1e6
+    if vdiff is None:
+        # The rows (range and overlap) stand on their own, so they are still printed; only the 4.8 GHz point
+        # and the figures taken there are missing, and the bench says so.
+        print(f"band {band}, whose centre lies nearest {F_TARGET / 1e9:.1f} GHz, does not reach it within the "
+              "control range, so there is no band_4g8, kvco_4g8_ghz_per_v, icp_r_kvco_ghz or ring_power_mw")
+    else:
+        kvco = slope_at(VDIFFS, mean_curve, vdiff)
+        pump = PUMP_CODE * iref_cp / PUMP_REFERENCE_FINS
+        figures.update({
+            "band_4g8": band, "vdiff_4g8_v": vdiff, "kvco_4g8_ghz_per_v": kvco / 1e9,
+            "icp_r_kvco_ghz": pump * FILTER_R * corner.res_factor * kvco / 1e9,
+            "ring_power_mw": float(np.mean([row["ring_mw"] for row in rows if row["band"] == band and row["vdiff"] == 0.0])),
+        })
     (corner.folder / RESULTS).write_text(json.dumps({"corner": corner.name, "vdiffs": VDIFFS, "rows": rows, "figures": figures}, indent=1))
 
     for band in BANDS:

@@ -16,3 +16,12 @@ We waive exactly these 13 rules in `flow/flow.py`, each with its reason, and the
 prints their markers as `drc_waived_markers`. Any marker in another rule counts as a
 violation, and the bench fails when the report lacks one of the waived rules, so a deck
 that did not run cannot pass. No rule of the deck is changed or left out of the run.
+
+## A signal marker after the pump-trim change
+
+With the pump trims and the 64-cycle bias wait of the oscillator's second round, the flow at a
+placement density of 0.60 left one marker outside the waived rules, M1.S.4-5 (spacing of two
+narrow M1 edges) on a pin access in the top cell (sign-off run of commit 4366692). At a density
+of 0.55 the router leaves none, with setup slack 0.0746 ns and hold slack 0.0192 ns
+(`signoff sim signoff/pll.toml flow` on the working tree after that commit). The density is a
+placement setting; the rule stays counted as a violation.
