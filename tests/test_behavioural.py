@@ -172,7 +172,7 @@ def close_loop(folder, out, corner, band, n, icp, cycles, lead=250e-12):
                  release_ps=f"{start * 1e12:.3f}", first_edge=FIRST_EDGE)
 
 
-@pytest.mark.parametrize("corner, band, icp", [("tt", 4, 31), ("tt", 3, 30), ("ss", 6, 36), ("ff", 4, 31)])
+@pytest.mark.parametrize("corner, band, icp", [("tt", 4, 35), ("tt", 3, 33), ("ss", 5, 40), ("ff", 3, 33)])
 def test_settling_follows_loop_model(tmp_path, corner, band, icp):
     text = close_loop(BEHAVIOURAL, tmp_path, corner, band, 16, icp, 300)
     errors = phase_errors(text)
@@ -238,7 +238,8 @@ def soc(tmp_path_factory):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_soc_lock_and_relock(soc, corner):
     result = soc(corner)
-    assert result["corner"] == corner and f"model_{corner}/" in result["run"]
+    saved = json.loads((ROOT / "model" / "parameters" / f"{corner}.json").read_text())
+    assert result["corner"] == corner and result["run"] == saved["run"]
     first, second = result["steps"][16], result["steps"][12]
     assert 0 < first["lock_us"] <= 3.0
     assert abs(first["clk_out_hz"] / 4.8e9 - 1) <= 100e-6
@@ -273,7 +274,8 @@ def damaged(text, damage):
     if damage == "garbled number":
         return text.replace("= 5.7e-12;", "= 5.7e-1 2;")
     if damage == "negative frequency":
-        return text.replace("return 4739938391.190384;", "return -4739938391.190384;")
+        # the frequency of band 4 at Vdiff 0 (entry 22 of the band curve table)
+        return re.sub(r"(?m)^(\s*22: return )(\d)", r"\1-\2", text, count=1)
     return text
 
 

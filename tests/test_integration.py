@@ -20,7 +20,7 @@ import package_corners  # noqa: E402
 import pohaku_loop  # noqa: E402
 import startup_timing  # noqa: E402
 
-KNOWN = json.loads((CASES / "model_bench_c7cc00d.json").read_text())
+KNOWN = json.loads((CASES / "model_bench_4366692.json").read_text())
 ROW = re.compile(r"^(\w+_\w+_\w+)\s+(\d)\s+(\d+)\s+([-+][\d.]+)\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)\s+(\S+)$")
 PERIOD_US = 1 / 300
 
@@ -89,8 +89,9 @@ def test_package_follows_the_bench_analysis_at_every_n(corner):
 
 def test_more_pump_current_raises_fc():
     nominal = pohaku_loop.loop_gain("tt", 16)
-    doubled = pohaku_loop.loop_gain("tt", 16, icp=2 * nominal.icp)
-    assert doubled.fc > 1.5 * nominal.fc
+    # 1.8 times the code at tt, since twice it would pass the largest code of 63
+    raised = pohaku_loop.loop_gain("tt", 16, icp=63)
+    assert nominal.icp == 35 and raised.fc > 1.5 * nominal.fc
 
 
 def test_lock_transient_is_the_loop_model_trajectory():

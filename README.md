@@ -31,17 +31,17 @@ Two commands cover the normal work:
 
 | command | what it runs | CPU | wall time |
 |---|---|---|---|
-| `make lock` | the virtual environment, then the whole loop on transistors at tt (`signoff sim signoff/pll.toml loop --corner tt_0p70v_25c`), and its lock plot copied to `doc/plots/lock_tt_0p70v_25c.png` | about 1,600 s | about 27 minutes, since its simulations run one after another |
-| `make test` | the unit tests, then the whole sign-off (`signoff run -j JOBS signoff/pll.toml`, with JOBS from nproc) | about 165 CPU minutes of benches, and the planted faults on top | 40 minutes on eight cores, about 100 on two |
+| `make lock` | the virtual environment, then the whole loop on transistors at tt (`signoff sim signoff/pll.toml loop --corner tt_0p70v_25c`), and its lock plot copied to `doc/plots/lock_tt_0p70v_25c.png` | about 1,700 s | about 29 minutes, since its simulations run one after another |
+| `make test` | the unit tests, then the whole sign-off (`signoff run -j JOBS signoff/pll.toml`, with JOBS from nproc) | about 184 CPU minutes of benches, and about 22 for the planted faults | about 55 minutes on eight cores, over 100 on two |
 
-The loop's CPU and the benches' 165 CPU minutes come from the release run, and the 40
-minutes from CI's run (both under Release below). The two-core time is an estimate. The
-loop bench runs at another corner with `make lock CORNER=ss_0p665v_125c` (or
-`ff_0p735v_m40c`), and `make signoff` runs the sign-off without the unit tests. CI's
-`.ci/run` checks the tools, reruns `make tables` and compares the sizing tables with the
-committed ones, and then runs `make test`.
+The CPU and the eight-core time come from the sign-off run of commit 4366692 (under
+Release and CI below), and the two-core time is an estimate from the CPU. The loop bench
+runs at another corner with `make lock CORNER=ss_0p665v_125c` (or `ff_0p735v_m40c`), and
+`make signoff` runs the sign-off without the unit tests. CI's `.ci/run` checks the tools,
+reruns `make tables` and compares the sizing tables with the committed ones, and then runs
+`make test`.
 
-The unit tests alone take under two minutes on one core (about 590 tests):
+The unit tests alone take under two minutes on one core (615 tests):
 
 ```
 make setup
@@ -89,40 +89,45 @@ Every analog figure below is from the schematic (transistors, no layout), with 0
 wire load on every local net and junction areas on every device. Model figures come from
 the loop model with its parameters measured on the schematic at that corner, and logic
 figures from the RTL in Icarus. The logic's layout figures come from `pll_ctrl` routed by
-the stock flow. Each figure can be repeated with the bench and corner beside it, as in the
-quick start.
+the stock flow. Unless a section names another run, the figures come from the sign-off run
+of commit 4366692, made by `.ci/run` in a clean clone (`signoff run -j 8 signoff/pll.toml`,
+verdict under Release and CI below), which the sections call this run. Each figure can be
+repeated with the bench and corner beside it, as in the quick start.
 
 ### Whole loop on transistors (bench `loop`, N = 16)
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| lock time from a 1 ns phase error (ns) | 250.0 | 333.3 | 176.7 | at most 2000 |
-| output frequency error over the last 300 ns (ppm) | 28.71 | 23.20 | 8.12 | lock needs at most 100 |
-| reference spur, last 300 ns (dBc) | -87.62 | -93.54 | -79.67 | at most -32, judged at ss |
-| supply power, last 300 ns (mW) | 2.218 | 1.864 | 2.721 | at most 12.5, judged at tt |
-| largest gap to the loop model, share of the step (%) | 2.17 | 2.32 | 2.13 | at most 20 |
-| common mode of FST and SLW, min to max (V) | 0.342 to 0.349 | 0.326 to 0.335 | 0.357 to 0.366 | not a row |
-| preset band, Vdiff and Kvco found by the bench | 4, +18.5 mV, 3.41 GHz/V | 6, -32.3 mV, 2.65 GHz/V | 4, -42.3 mV, 4.10 GHz/V | |
-| end of the run (ns) | 559.8 | 659.8 | 503.1 | |
-| CPU of the loop bench (s) | 1,593 | 1,704 | 1,469 | the specification aims at 1,800 |
+| lock time from a 1 ns phase error (ns) | 253.3 | 330.0 | 180.0 | at most 2000 |
+| output frequency error over the last 300 ns (ppm) | 15.81 | 22.90 | 13.40 | lock needs at most 100 |
+| reference spur, last 300 ns (dBc) | -87.55 | -91.85 | -76.91 | at most -32, judged at ss |
+| supply power, last 300 ns (mW) | 8.794 | 7.372 | 11.064 | at most 12.5, judged at tt |
+| largest gap to the loop model, share of the step (%) | 1.91 | 2.58 | 1.43 | at most 20 |
+| common mode of FST and SLW, min to max (V) | 0.3401 to 0.3484 | 0.3230 to 0.3335 | 0.3588 to 0.3653 | not a row |
+| preset band, Vdiff and Kvco found by the bench | 4, -35.6 mV, 3.35 GHz/V | 5, -70.9 mV, 2.75 GHz/V | 3, +27.2 mV, 3.82 GHz/V | |
+| end of the run (ns) | 589.8 | 656.5 | 503.1 | |
+| CPU of the loop bench (s) | 1,711 | 1,831 | 1,486 | the specification aims at 1,800 |
 
-These come from the loop bench in the release sign-off run of commit 8525941, made in a
-clean clone (`signoff run -j 8 signoff/pll.toml --release`, verdict below under Release).
-The tables below name it as the release run.
+These come from the loop bench in this run. The ring, four unit cells wide, and its bias
+draw most of the supply power, which is 8.79 mW at tt against the specification's 12.5 mW
+and 11.06 mW at ff, where the row is not judged. The CPU at ss is over the specification's
+1,800 s (see Running the benches).
 
 The run starts from the band and Vdiff that the bench's own oscillator measurement gives
-for 4.8 GHz, with the divided edge 1 ns ahead of the reference edge. The run ends 92
-reference cycles after the lock edge (it pauses and judges the lock edge again until that
-holds), and spur and power are taken over the last 300 ns, which lie inside the hold. Lock
-is the first reference edge after which the divided edge stays within 10 ps of its settled
-offset for at least 90 reference cycles, with exactly one divided edge at every reference
-edge and the output within 100 ppm of 4.8 GHz. The lock time counts from the first
-reference edge. The loop model is started from the same state, and the agreement figure is
-the largest gap between the two phase-error trajectories as a share of the 1 ns step.
+for 4.8 GHz, with the divided edge 1 ns ahead of the reference edge. Every bias node, the
+filtered lines included, starts from an operating point of bias and vco_bias. FST and SLW
+are held at the preset through 1 Ω until 1.5 ns, before the divider leaves reset, because
+the V2I's wide input pair kicks them at a `uic` start. The run ends at least 92 reference
+cycles after the lock edge (it pauses and judges the lock edge again until that holds), and
+spur and power are taken over the last 300 ns, which lie inside the hold. Lock is the first
+reference edge after which the divided edge stays within 10 ps of its settled offset for at
+least 90 reference cycles, with exactly one divided edge at every reference edge and the
+output within 100 ppm of 4.8 GHz. The lock time counts from the first reference edge. The
+loop model is started from the same state, and the agreement figure is the largest gap
+between the two phase-error trajectories as a share of the 1 ns step.
 
-The lock plot shows the phase error at each reference edge on transistors and in the loop
-model from the same start, with Vdiff below. The picture here is the release run's, drawn
-before the plot carried the model's trajectory, and `make lock` draws it again with both.
+The lock plot of this run shows the phase error at each reference edge on transistors and
+in the loop model from the same start, with Vdiff below.
 
 ![Lock transient at tt](doc/plots/lock_tt_0p70v_25c.png)
 
@@ -130,23 +135,20 @@ before the plot carried the model's trajectory, and `make lock` draws it again w
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| least fc over N, band of lock, R and C at 0.8 to 1.2 (MHz) | 7.465 | 6.906 | 6.584 | at least 6 |
-| greatest fc (MHz) | 11.174 | 8.675 | 10.261 | at most 24 |
-| least phase margin, sampling delay included (deg) | 57.66 | 58.93 | 58.97 | at least 55 |
-| worst lock from reset, band search included (us) | 1.240 | 1.270 | 1.147 | at most 3 |
-| worst relock after an N step of 2 (us) | 0.967 | 1.167 | 0.853 | at most 2 |
-| analog area estimate (um²) | 641 | 641 | 641 | reported |
-| CPU of the bench (s) | 273 | 260 | 307 | |
+| least fc over N, band of lock, R and C at 0.8 to 1.2 (MHz) | 8.787 | 7.283 | 8.685 | at least 6 |
+| greatest fc (MHz) | 11.548 | 10.892 | 11.859 | at most 24 |
+| least phase margin, sampling delay included (deg) | 56.18 | 57.15 | 56.67 | at least 55 |
+| worst lock from reset, band search included (us) | 1.400 | 1.447 | 1.243 | at most 3 |
+| worst relock after an N step of 2 (us) | 0.973 | 1.103 | 0.863 | at most 2 |
+| analog area estimate (um²) | 2,224.9 | 2,224.9 | 2,224.9 | reported |
+| CPU of the bench (s) | 346 | 319 | 331 | |
 
-These come from the release run. The parameters in `model/parameters/`, which the logic
-bench and the integration package use, were written from `signoff sim signoff/pll.toml
-model --corner C` runs on commit c7cc00d (generated by `model/save_parameters.py`). The
-oscillator's bias has changed since (see Jitter below), but the release run's oscillator
-bench gives the same band, Vdiff and Kvco for 4.8 GHz as the runs before that change,
-within 1 mV and 0.01 GHz/V, and the pump is unchanged. The least margin lies at N = 12, band 3, R and C at 1.2 (tt),
-N = 14, band 3, R and C at 0.8 (ss) and N = 8, band 0, R at 0.8 and C at 1.2 (ff). The
-area counts device footprints at a 27 nm fin pitch and a 54 nm gate pitch, and the
-filter's 6.12 pF at an assumed 10 fF/um².
+These come from this run. The least margin lies at N = 16, band 5, R and C at 1.2 (tt and
+ss) and at N = 8, band 1, R and C at 1.2 (ff). The area counts device footprints at a 27 nm
+fin pitch and a 54 nm gate pitch (112.8 um²), and the loop filter's 6.12 pF and the bias
+filters' 15 pF at an assumed 10 fF/um² (2,112.1 um²), so the capacitors make up almost all
+of it. The parameters in `model/parameters/`, which the logic bench and the integration
+package use, are written from this run's model bench by `model/save_parameters.py`.
 
 The linear analysis covers every even N from 8 to 16, the band that lock uses at that N,
 and R and C each at 0.8, 1.0 and 1.2 of nominal with the pump current and the fine gain
@@ -163,30 +165,50 @@ around the model at the corner's own parameters.
 | failed cases | 0 | at most 0 |
 | cases run | 23 | at least 6 |
 | unknown output bits after reset in Icarus | 0 | at most 0 |
-| CPU of the bench (s) | 34 | |
+| CPU of the bench (s) | 36 | |
 
-From the release run (`signoff sim signoff/pll.toml logic --corner tt_0p70v_25c`). The
-cases (lock from reset at three N and three band maps, relock through a band overlap, DIV
+From this run (`signoff sim signoff/pll.toml logic --corner tt_0p70v_25c`). The cases
+(lock from reset at three N and three band maps, relock through a band overlap, DIV
 steps, no band fits, band 0 and the top band, band edges just short of the target, lock
 past the counter's wrap, reference stop and return, shutdown with bypass, the register
 map) are the files in `tests/cases/logic/`, described with the bench in Logic testbench of
-pll_ctrl. The register map, the per-band pump trims and the start-up timing are in the
-integration guide (Integrating pohaku-ring, sections Registers and Start-up).
+pll_ctrl. The register map, the per-band pump trims and the start-up timing, with the
+sequencer's bias wait of 64 reference cycles (213 ns), are in the integration guide
+(Integrating pohaku-ring, sections Registers and Start-up).
 
 ### Oscillator (bench `vco`)
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| lowest frequency, band 0 at Vdiff -0.2 V (GHz) | 1.764 | 1.641 | 1.769 | at most 2.4 |
-| highest frequency, band 7 at Vdiff +0.2 V (GHz) | 6.663 | 5.698 | 7.018 | at least 4.8 |
-| least overlap of adjacent bands (%) | 64.3 | 62.4 | 69.1 | at least 10 |
-| band for 4.8 GHz, its Vdiff | 4, +18 mV | 6, -33 mV | 4, -43 mV | |
-| Kvco in that band (GHz/V) | 3.44 | 2.66 | 4.19 | |
-| replica amplifier headroom, band 7 (V) | 0.152 | 0.158 | 0.159 | plan: at least 0.1 |
-| CPU of the bench (s) | 187 | 164 | 235 | |
+| lowest frequency, band 0 at Vdiff -0.2 V (GHz) | 1.332 | 1.372 | 1.376 | at most 2.4 |
+| highest frequency, band 7 at Vdiff +0.2 V (GHz) | 7.071 | 6.396 | 7.685 | at least 4.8 |
+| least overlap of adjacent bands (%) | 54.1 | 49.1 | 57.4 | at least 10 |
+| band for 4.8 GHz, its Vdiff | 4, -36 mV | 5, -72 mV | 3, +25 mV | |
+| Kvco in that band (GHz/V) | 3.37 | 2.74 | 3.87 | |
+| oscillator power with its bias, that band at Vdiff 0 (mW) | 8.73 | 7.46 | 10.40 | |
+| replica amplifier headroom, band 7 (V) | 0.193 | 0.179 | 0.207 | plan: at least 0.1 |
+| CPU of the bench (s) | 208 | 199 | 263 | |
 
-From the release run. Each figure is the worse of the two common modes vdd/2 - 25 mV and vdd/2 + 25 mV, the
-window that the pump holds. The vco is loaded by both converters and div2, as on the chip.
+From this run. Each figure is the worse of the two common modes vdd/2 - 25 mV and
+vdd/2 + 25 mV, the window that the pump holds. The vco is loaded by both converters and
+div2, as on the chip.
+
+Since the oscillator's second round (commit 05a69e6) the ring is six differential cells,
+each four unit cells wide (pair 240 fins, tail 144 fins), and a cell carries 1440 uA in
+band 4. Its frequency follows the tail current, so every bias device that sets the tail or
+pbias carries a large current of its own, which keeps its relative noise small. The tail
+diode is three quarters of a cell tail, the band DAC steps 135 uA, the V2I carries 338 uA a
+side, and a replica of three cells with its amplifier sets pbias. The swing reference is a
+resistor divider, which has no flicker noise. The two lines that carry no fine control are
+RC filtered: the iref line into the DAC and the nbias copy (640 kΩ, 5 pF) and nbias itself
+(320 kΩ, 10 pF). The `settle` timer shorts both filter resistors while pd is high and for
+about 140 ns after it falls (see Power-down).
+
+The bias core (`bias`) sums a rising weak-inversion term and a falling source-gate term,
+each across a resistor of the filter's type, so the pump current follows 1/R and Icp·R
+holds within 2 % of tt over the corners and the crossings. In this run the oscillator
+bench reads 5.21, 4.31 and 6.56 uA from iref_cp at tt, ss and ff, which puts Icp·R at
+0.993 (ss) and 1.007 (ff) of tt.
 
 ![Tuning curves](doc/plots/vco_tuning.png)
 
@@ -194,9 +216,10 @@ window that the pump holds. The vco is loaded by both converters and div2, as on
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| static phase error, worst of 30 mismatch seeds, untrimmed (ps) | 7.10 | 6.39 | 8.81 | `pump` (limit 40) |
+| static phase error, worst of 30 mismatch seeds, untrimmed (ps) | 7.70 | 7.58 | 6.84 | `pump` (limit 40) |
+| pump current at icp = 32 over the 30 seeds, sigma (%) and extremes (uA) | 24.03, 8.82 to 25.24 | 22.07, 8.26 to 20.04 | 23.40, 11.40 to 31.37 | `pump` (icp_sigma_pct) |
 | Vdiff drift with UP = DN = 0 (uV/ns) | -0.0015 | -0.034 | -0.0010 | `pump` |
-| CPU of the pump bench (s) | 231 | 217 | 263 | `pump`, release run |
+| CPU of the pump bench (s) | 262 | 251 | 263 | `pump` |
 | common mode after a 5.2 us lock, from vdd/2 (mV) | -3.4 | +1.3 | -3.0 | `cp_lock_cm` |
 | common-mode correction (mS) | 0.68 | 0.42 | 0.95 | `cp_gcm` (plan: 3) |
 | PFD reset overlap (ps) | 36.75 | 49.9 | 27.75 | `pfd_reset` (plan: 30 to 50) |
@@ -204,139 +227,174 @@ window that the pump holds. The vco is loaded by both converters and div2, as on
 | Vdiff drift in hold after the reference stops (uV/ns) | 0.019 | 0.47 | 0.0003 | `cp_refloss` |
 | common-mode drift in hold after the reference stops (uV/ns) | 0.14 | 19.1 | -0.08 | `cp_refloss` |
 
+The rows of the pump bench come from this run. The block benches below them ran before the
+present bias core (commit bbb5e5d) and were not run again with it. The PFD cell has not
+changed since, and the crossings report on commit 05a69e6 gives the same 36.75 ps of reset
+overlap at tt.
+
 The static phase error is the reference-to-divided offset at which the net differential
 pump charge per cycle is zero, with every FinFET given a threshold shift of 15 mV over the
-square root of its fins from a seeded generator. In hold, the common-mode drift at ss
-125 C sets the holdover: about 1.2 us from lock to vdd/2 + 25 mV.
+square root of its fins from a seeded generator. Over the same seeds the pump current at
+icp = 32 spreads with a sigma of 22 to 24 %, which stands on the pending list. In hold,
+the common-mode drift at ss 125 C sets the holdover: about 1.2 us from lock to
+vdd/2 + 25 mV.
 
 ### Jitter, an estimate (bench `noise`)
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the
-jitter is an estimate: the ring's impulse sensitivity function from 38 charge kicks in one
-transient, device noise from `.noise` at twelve frozen bias points over the cycle, and the
-closed loop from the model's linear gain at the corner's own band, Kvco and pump code.
-Integrated from 10 kHz to 150 MHz at 4.8 GHz.
+jitter is an estimate from the schematic's device noise and simulated sensitivities,
+carried through the loop model. The ring's impulse sensitivity function comes from 38
+charge kicks in one transient, and its device noise from `.noise` at 24 frozen bias points
+over the cycle. The bias lines come from one `.noise` of the whole bias with every node
+free, through the ring's simulated df/dV of each bias net. The dividers, the PFD and the
+output path add their edge jitter. The closed loop is the model's linear gain at the
+corner's own band, Kvco and pump code, and the phase noise is integrated from 10 kHz to
+150 MHz at 4.8 GHz.
 
 | estimated rms jitter (ps) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| total | 14.20 | 14.61 | 17.13 | at most 5 (stretch 4) |
-| bias and vco_bias current noise | 13.64 | 13.43 | 16.78 | |
-| of which vco_bias (noise into the tail and pbias) | 9.03 | 10.81 | 8.01 | |
-| of which bias (noise into iref_vco) | 10.23 | 7.97 | 14.75 | |
-| ring devices | 3.82 | 5.60 | 3.32 | |
-| filter resistor | 0.84 | 0.87 | 0.77 | |
-| dividers and PFD, divided side | 0.57 | 0.76 | 0.61 | |
-| PFD, reference side | 0.18 | 0.30 | 0.11 | |
-| pump | 0.14 | 0.17 | 0.13 | |
-| free-running phase noise at 1 MHz, with its bias (dBc/Hz) | -61.7 | -62.6 | -59.3 | |
-| CPU of the bench (s) | 250 | 247 | 244 | |
+| total | 3.30 | 3.94 | 2.91 | at most 5 (stretch 4) |
+| ring devices | 2.19 | 2.84 | 1.83 | |
+| bias of the oscillator, in all | 2.24 | 2.41 | 2.06 | |
+| of which the replica | 1.65 | 1.72 | 1.55 | |
+| of which the swing reference | 0.37 | 0.54 | 0.30 | |
+| of which the V2I | 0.87 | 0.89 | 0.84 | |
+| of which the tail diode | 0.82 | 0.91 | 0.70 | |
+| of which the band DAC | 0.56 | 0.64 | 0.45 | |
+| of which the replica amplifier | 0.35 | 0.57 | 0.26 | |
+| of which the iref line's filter resistor | 0.42 | 0.36 | 0.41 | |
+| of which the nbias filter resistor | 0.29 | 0.23 | 0.35 | |
+| of which the bias core | 0.05 | 0.06 | 0.04 | |
+| loop filter resistor | 0.79 | 0.84 | 0.69 | |
+| dividers and PFD, divided side | 0.60 | 0.80 | 0.57 | |
+| PFD, reference side | 0.19 | 0.33 | 0.12 | |
+| pump | 0.14 | 0.17 | 0.12 | |
+| output converter and outbuf, edge jitter | 0.26 | 0.38 | 0.23 | |
+| free-running phase noise at 1 MHz, with its bias (dBc/Hz) | -74.10 | -74.40 | -73.19 | |
+| fc at the band of lock (MHz) | 9.671 | 8.814 | 10.833 | |
+| CPU of the bench (s) | 354 | 343 | 390 | |
 
-From the release run (schematic device noise through the model's loop). The estimate
-misses the specification's 5 ps at every corner, and the bias lines carry most of it. The
-ring's frequency follows its tail current, a large copy of a small reference, so the few
-pA/√Hz of each bias device become hundreds of Hz/√Hz of white frequency noise, more than a
-loop of 7 to 11 MHz can remove. Three recorded attempts (the note on the jitter attempts)
-took the estimate from 19.19 / 22.36 / 20.81 ps to 14.20 / 14.61 / 17.13 ps: the replica
-that sets pbias became a whole cell instead of a sixth, the swing divider 8 fins a device
-instead of 1, and the reference copy into vco_bias 80 uA instead of 20 uA. RC filters on
-the lines that carry no fine control gave 10.31 / 12.78 / 9.51 ps on a probe deck, but they
-hold about 1.4 us of memory and need a start-up and benches that preset the filtered nodes,
-so they were not kept. What remains is the bias core through iref_vco (worst at ff), the
-replica, the V2I, the tail diode and the ring's own devices. The row stands on the pending
-list as out of reach after those three attempts, with its best figure of 17.13 ps at ff.
-The bias change costs about 0.37 mW at tt, most of it in the larger replica.
+From this run (schematic device noise and simulated sensitivities through the loop model).
+The estimate meets the specification's 5 ps and its 4 ps stretch at every corner, and the
+worst corner is ss with 3.94 ps. The ring's own devices and the oscillator's bias now
+carry similar shares. The replica leads the bias lines, because its relative current noise
+reaches every load through pbias. The bias core's noise reaches the ring only through the
+filtered iref line, so it adds almost nothing. The lines are independent and add in
+quadrature. The bench also prints bias lines too small to list (finger gates, power-down
+switches, filter switches and logic drivers), each under 0.06 ps. The design note
+Oscillator bias for noise and matching gives the steps that led here.
 
-![Phase noise by source at ff, the worst corner, an estimate](doc/plots/phase_noise_ff_0p735v_m40c.png)
+![Phase noise by source at ss, the worst corner, an estimate](doc/plots/phase_noise_ss_0p665v_125c.png)
 
 ### Output duty cycle under mismatch (bench `duty`)
 
 The vco with its bias, both converters (one into div2) and the output buffer into 10 fF and
 a kit BUFx4, at 4.8 GHz, over 30 fixed seeds. Every FinFET gets a threshold shift of
 15 mV over the square root of its fins from numpy's default generator seeded 1 to 30, and
-each seed is retuned to 4.8 GHz before its duty is taken at vdd/2 over 11 cycles.
+each seed is retuned to 4.8 GHz before its duty is taken at vdd/2 over 11 cycles. The bench
+also reads each seed's ring at the nominal band and Vdiff, at the top of band 7 (Vdiff
++0.2 V) and at the bottom of band 0 (Vdiff -0.2 V).
 
 | figure | tt | ss | ff | stretch limit |
 |---|---|---|---|---|
-| least duty (%) | 46.63 | 40.52 | none | at least 48 |
-| greatest duty (%) | 56.15 | 50.43 | none | at most 52 |
-| mean, nominal (%) | 51.45, 50.78 | 45.64, 44.53 | 54.76, 54.46 | |
-| seeds short of 4.8 GHz at the top of band 7 | 1 | 0 | 3 | |
-| CPU of the bench (s) | 500 | 382 | 570 | |
+| least duty (%) | 45.07 | 38.74 | none (49.96 printed, bench failed) | at least 48 |
+| greatest duty (%) | 55.11 | 48.93 | none (59.33 printed, bench failed) | at most 52 |
+| mean, nominal (%) | 50.77, 50.87 | 44.48, 44.70 | 54.21, 53.85 | |
+| ring's frequency at the nominal point, sigma over the seeds (%) | 3.64 | 2.55 | 5.32 (28 seeds) | |
+| seeds whose ring misses 2.4 or 4.8 GHz at the ends of its range | 0 | 0 | 0 | |
+| least frequency at the top of band 7 (GHz) | 6.527 | 6.009 | 6.958 | |
+| greatest frequency at the bottom of band 0 (GHz) | 1.741 | 1.630 | 1.965 | |
+| CPU of the bench (s) | 562 | 505 | 642 | |
 
-From the release run (schematic). Both stretch rows are missed. At ff the bench failed, so
-it gave no duty figure: seed 13 showed one cycle 1.17 times the median period, which the
-bench refuses to read as a duty cycle (the other 29 seeds gave 49.3 to 60.9 %). The
-converter's own duty moves with the corner, and mismatch adds a spread on top. Under
-mismatch the ring's frequency at a fixed band and control spreads widely, carried mostly by
-the bias core's 4-fin mirrors and the replica's tail (`ring_spread`, measured before the
-replica became a whole cell), so some seeds cannot reach 4.8 GHz. The notes on duty and on
-the ring's range under mismatch give the figures and the resizing proposed for the bias core.
+From this run (schematic). Both stretch rows are missed at tt and ss. At ff the bench
+failed, so sign-off took no duty figure there: three of its bias operating points found no
+solution in ngspice (time step too small), it printed the duty of 29 seeds (seed 18 is
+missing) and the ring of 28, and the ff column gives those printed figures unjudged. The
+converter's own duty moves with the corner (nominal 44.70 % at ss, 50.87 % at tt and
+53.85 % at ff), and mismatch adds a spread of 2.2 to 2.3 points sigma on top. The ring's
+frequency at a fixed band and control now spreads by 2.6 to 5.3 % sigma, and every seed
+that the bench read reaches both ends of the range. The notes on duty and on the ring's
+range under mismatch give the figures behind this.
 
 ### Power-down (bench `power_down`)
 
 With pd high, the bias, the pump's mid-supply reference and common-mode sense, the swing
 reference, every ring load and tail and both converters are off, and pbias, the ring
-outputs, the converter outputs, vmid, FST and SLW are parked. The bench holds the whole
-macro in the state that `pll_ctrl` leaves in S_OFF (pd, preset, hold, div_rst and osc_off high).
+outputs, the converter outputs, vmid, FST, SLW and the filtered iref and nbias lines are
+parked. The bench holds the whole macro in the state that `pll_ctrl` leaves in S_OFF (pd,
+preset, hold, div_rst and osc_off high).
 
 | supply current with pd = 1 (uA) | tt | ss | ff |
 |---|---|---|---|
-| reference held low | 0.789 | 11.22 | 0.389 |
-| reference running at 300 MHz | 3.28 | 13.52 | 3.44 |
+| reference held low | 3.49 | 76.09 | 1.14 |
+| reference running at 300 MHz | 5.45 | 69.35 | 4.04 |
 
-From `signoff sim signoff/pll.toml power_down --corner C` on the cells of commit 9ab38a8
-(schematic). Before the power-down devices were added, the macro drew 293.9 uA at tt with
-pd high. What remains at ss is leakage at 125 C, most of it in the ring. After pd falls, FST and SLW are back
-within 2 mV of vdd/2 in 13.9, 23.2 and 7.3 ns (`cp_wake` on the cells of commit 7a26f9d), well inside the controller's
-bias wait.
+From `signoff sim signoff/pll.toml power_down --corner C` on commit 4366692 (schematic),
+which the sign-off does not run. The ring four units wide and the larger bias devices leak
+more than the cells of commit 9ab38a8 did (0.789, 11.22 and 0.389 uA with the reference
+held low), and what remains at ss is leakage at 125 C. At ss the figure with the reference
+running, which is read later in the same run, lies below the one with it held low, so the
+macro may still be settling when the first is read. Before the power-down devices were
+added, the macro drew 293.9 uA at tt with pd high. After pd falls, FST and SLW are back
+within 2 mV of vdd/2 in 13.9, 23.2 and 7.3 ns at tt, ss and ff (`cp_wake` on commit
+4366692), well inside the controller's bias wait.
+
+Each bias filter has a time constant of about 3.2 us, far longer than the bias wait, so
+`settle` shorts both filter resistors while pd is high and until a timer of 5 MΩ and 40 fF
+runs out after pd falls. The `bias_settle` bench starts one copy of bias and vco_bias from
+power-down and one from a supply ramp, with six stages held steered. The timer releases
+the filters 142.5 ns after pd falls at tt, 198.8 ns at ss and 94.1 ns at ff
+(settle_off_ns). At the end of the sequencer's 64-cycle bias wait, 213 ns after pd falls,
+the largest error over the filtered nodes (the iref line, nbias, the swing reference, the
+tail line and pbias) is 0.054 mV at tt, 0.106 mV at ss and 0.042 mV at ff, in each case on
+the iref line (`signoff sim signoff/pll.toml bias_settle --corner C` on commit 4366692,
+schematic).
 
 ### Wire-load study (`make wireload`, outside CI)
 
 Nothing analog is drawn on ASAP7, so the study of wire load stands in for layout: every
 row's bench reran with cwire doubled to 0.3 fF on every local net, at each corner where
 the row is judged. `doc/wireload.md` is the generated table of each figure at 0.15 fF and
-0.3 fF with its margin. Both columns ran on commit 14c9ce4 (schematic, and the model
-with parameters measured on it): the 0.15 fF column is that commit's CI sign-off and the
-0.3 fF column took 140 CPU minutes. All 18 binding rows with a bench were read at both
-loads, and every row that holds at 0.15 fF still holds at 0.3 fF. The largest moves:
+0.3 fF with its margin. Both columns are of commit 4366692 (schematic, and the model with
+parameters measured on it): the 0.15 fF column is the CI sign-off run above and the 0.3 fF
+column took 170 CPU minutes. Of 21 binding rows read at both loads, 19 hold at 0.3 fF. The
+model's worst relock at ss goes from 1.10 to 2.95 us against 2 us, and flow_violations reads
+the one marker of that run at both loads (the logic has no wire load). The duty bench at ff
+failed at 0.3 fF on the operating point that was mended after that commit. The largest moves
+of rows that hold:
 
 | row | corner | at 0.15 fF | at 0.3 fF |
 |---|---|---|---|
-| reference spur (dBc) | ss | -93.08 | -83.36 |
-| static phase error (ps) | ss | 6.39 | 7.83 |
-| lock time (ns) | ss | 333.3 | 340.0 |
-| highest frequency (GHz) | ss | 5.698 | 5.672 |
-| least fc (MHz) | ss | 6.907 | 6.841 |
-| least phase margin (deg) | ss | 58.94 | 58.83 |
-| greatest duty, stretch (%) | ff | 77.9 | 85.9 |
-
-The study ran before the oscillator's bias change of commit 9ab38a8 and was not run again.
+| reference spur (dBc) | ss | -91.85 | -82.11 |
+| static phase error (ps) | ff | 6.84 | 9.41 |
+| lock time (ns) | ss | 330.0 | 333.3 |
+| jitter, an estimate (ps) | ss | 3.94 | 3.95 |
+| least phase margin (deg) | ss | 57.15 | 57.11 |
 
 ### Corner crossings (`make crossings`, outside CI)
 
 Each block's shortest bench also ran at the crossings that the specification's ranges
 allow beside the sign-off corners: ss at 0.665 V and -40 C, ff at 0.665 V and 125 C, ff
 devices with R and C at 1.2, and ss devices with R and C at 0.8. `doc/crossings.md` is
-the generated report of that run on commit 8256699 (schematic, 14.5 CPU minutes), with
-every figure beside tt. The divider, the pump, the lock detector, the output buffer and
-div2 work at every crossing. The misses stand on the pending list:
+the generated report of that run on commit 05a69e6, whose cells are those of commit
+4366692 (schematic, 12.9 CPU minutes), with every figure beside tt. The bias, the lock
+detector, the pump, the oscillator with its bias, the output buffer, div2 and the divider
+work at every crossing. Icp·R now stays within 2 % of tt at all four, and at ff 0.665 V
+125 C band 7 swings 133 mV at Vdiff +0.2 V (180 mV at tt), so the converters toggle there.
+Two blocks miss, and both misses stand on the pending list:
 
 | block | crossing | figure |
 |---|---|---|
-| bias | ss -40 C; ff with R, C at 1.2; ss with R, C at 0.8 | Icp·R at 0.786, 0.731 and 0.798 of tt (case C2) |
-| vco | ff 0.665 V 125 C | band 7 at Vdiff +0.2 V swings 8 mV, so the converters give no clock |
-| c2c | all four | duty 42.7 to 61.7 % |
-| pfd | ff with R, C at 1.2 | reset overlap 27.75 ps, as at ff |
-
-The crossings also ran before the bias change of commit 9ab38a8 and were not run again.
+| c2c | all four | duty 44.1 to 59.2 % against 48 to 52 % |
+| pfd | ff with R, C at 1.2 | reset overlap 27.75 ps against 30 to 50 ps, as at ff |
 
 ### Other blocks
 
 | block figure | value | bench, corner |
 |---|---|---|
 | pump current at icp = 32, UP and DN | 16.27 uA | `cp_current`, tt |
-| bias output to the pump | 5.14, 4.17, 5.87 uA | `bias_tc`, tt, ss, ff |
-| oscillator, band 4 at Vdiff = 0 | 4.750 GHz, 1.53 mW with its bias | `vco_tune`, tt |
+| bias output to the pump | 5.21, 4.31, 6.56 uA | `vco`, tt, ss, ff (this run) |
+| oscillator with its bias, band 4 at Vdiff = 0 | 4.919 GHz, 8.73 mW | `vco`, tt (this run) |
 | lock detector sample delay | 151.1 ps | `lockdet_delay`, tt |
 | c2c duty cycle at 4.79 GHz | 50.8 % | `c2c_duty`, tt |
 | divider at m = 3 to 7 | period exactly 2 (m + 1) clocks, delay 62.4 to 63.3 ps (tt), 84.8 to 85.9 (ss), 47.4 to 48.3 (ff) | `divider_ratio`, tt, ss, ff |
@@ -344,12 +402,12 @@ The crossings also ran before the bias change of commit 9ab38a8 and were not run
 | narrowest output pulse over 16 switching phases | 102.58 ps | `outbuf_switch --at phase=0,...,15`, tt |
 | output edges into 10 fF and a kit BUFx4 | rise 9.86 ps, fall 9.73 ps | `outbuf_drive`, tt |
 
-These block figures come from `signoff sim` runs of the benches on the cells of commit
-c7cc00d. The power-down devices added since then move the ring by about 0.02 % and leave
-the pump's figures as they were (see the power-down note), and the tt runs of `make
-crossings` on 8256699 give the same bias, pump current and PFD figures. The oscillator's
-power with its bias is from before the bias change of commit 9ab38a8, which added about
-0.37 mW at tt (loop power above).
+The bias and oscillator rows come from the oscillator bench of this run, which loads the
+bias output with a copy of the pump's reference diode. The other rows come from `signoff
+sim` runs of the block benches on the cells of commit c7cc00d. Those blocks have changed
+since only by the power-down devices, which leave the pump's figures as they were (see the
+power-down note), and the tt column of the crossings report on commit 05a69e6 gives the
+same pump current, output edges and divider delays.
 
 ### Logic layout (bench `flow`)
 
@@ -362,19 +420,22 @@ input and output delays.
 
 | figure | value | limit |
 |---|---|---|
-| worst setup slack, slow and fast with a 5 % derate (ns) | 0.0389 | at least 0 |
-| worst hold slack (ns) | 0.0174 | at least 0 |
-| detailed-route and DRC violations | 0 | at most 0 |
-| DRC markers in the 13 waived rules of the platform's deck | 108 | not counted |
-| core area (um²) | 484.2 | reported |
-| CPU of the bench (s) | 798 | |
+| worst setup slack, slow and fast with a 5 % derate (ns) | 0.0718 | at least 0 |
+| worst hold slack (ns) | 0.0185 | at least 0 |
+| detailed-route and DRC violations | 1 (router 0, DRC 1) | at most 0 |
+| DRC markers in the 13 waived rules of the platform's deck | 111 | not counted |
+| core area (um²) | 485.38 | reported |
+| CPU of the bench (s) | 706 | |
 
-From the release run (layout of the logic). The platform's KLayout deck
-marks 108 places in the kit's own cells, at their abutment, on two M4 spacing rules that the
-technology LEF does not give the router and in the stock supply grid's via arrays. Those 13
-rules are waived by name in `flow/flow.py`, each with its reason, and a marker in any other
-rule counts as a violation (see the note on the flow's DRC markers). The flow's `make lvs`
-fails as installed, because the asap7 platform sets no CDL or LVS deck, so no LVS is run.
+From this run (layout of the logic), whose RTL has the 64-cycle bias wait and the new pump
+trims. The violations row fails: the platform's KLayout deck marked one place in rule
+M1.S.4-5, which is not among the waived rules (see the note on the flow's DRC markers). At a
+placement density of 0.55 the router leaves none, and the flow's configuration now uses it.
+The deck also marks 111 places in the kit's own cells, at their abutment, on two M4
+spacing rules that the technology LEF does not give the router and in the stock supply
+grid's via arrays. Those 13 rules are waived by name in `flow/flow.py`, each with its
+reason, and a marker in any other rule counts as a violation. The flow's `make lvs` fails
+as installed, because the asap7 platform sets no CDL or LVS deck, so no LVS is run.
 
 ![Routed pll_ctrl](doc/plots/pll_ctrl_routed.png)
 
@@ -385,14 +446,15 @@ first lines say that it is a deliberate test bug.
 
 | fault | slip | row that must fail | checked |
 |---|---|---|---|
-| sink_reference_fins | the pump's sink reference diode drawn with twice the fins of its copies, so the pump current halves | bandwidth_low (model) | 4.135, 3.877 and 3.648 MHz at tt, ss and ff (signoff sim model on a patched copy) |
-| band_step_fins | the band DAC's bit 2 source drawn with the fins of its switch, so it steps 40 uA instead of 20 | band_overlap (schematic) | -57.3, -49.2 and -38.9 % at tt, ss and ff (signoff sim vco on a patched copy) |
-| gray_shift_left | the Gray-to-binary conversion of the divided count shifts left | logic_failures (logic) | caught in the release run |
-| flow_ref_period | the reference period typed as 333.3 ps in the flow's SDC | flow_setup_slack (layout) | caught in the release run |
+| sink_reference_fins | the pump's sink reference diode drawn with twice the fins of its copies, so the pump current halves | bandwidth_low (model) | caught in this run: 4.888, 4.066 and 4.837 MHz at tt, ss and ff |
+| band_step_fins | the band DAC's bit 2 source drawn with the fins of its switch, so it steps 1080 uA instead of 540 | band_overlap (schematic) | not counted in this run: -122.8 and -112.2 % at tt and ff, but the vco bench stopped at ss (band 3 does not reach 4.8 GHz within the control range) |
+| gray_shift_left | the Gray-to-binary conversion of the divided count shifts left | logic_failures (logic) | caught in this run: 20 cases failed |
+| flow_ref_period | the reference period typed as 333.3 ps in the flow's SDC | flow_setup_slack (layout) | caught in the release run of commit 8525941 |
 
-The layout fault reruns the whole flow, which takes about 17 CPU minutes against an
-impossible period, so it is marked to run at a release only and CI's sign-off stays under
-200 CPU minutes. The other three run in every sign-off.
+Because the ss run of band_step_fins gave no value, signoff judged its row an error rather
+than a failure and did not count the fault, although the row missed at tt and ff. The
+layout fault reruns the whole flow, which takes about 17 CPU minutes against an impossible
+period, so it is marked to run at a release only. The other three run in every sign-off.
 
 ### Integration package
 
@@ -402,14 +464,14 @@ macro, the register map with every PSLVERR case, the operating modes, and the st
 relock and reference-loss sequences with their timing at each corner. The timing is drawn
 from a run of the logic around the model (`tb/startup_timing.py`, generated into
 `doc/integration/startup-timing.md` by `make integration`): lock from reset at N = 16 takes
-1.090, 1.183 and 1.087 us at tt, ss and ff (logic and model). `doc/integration/pohaku_loop/`
-is the loop model packaged for import, with its parameters per corner as the model bench
-measured them (generated by `doc/integration/package_corners.py`), and
-`doc/integration/example.py` runs it from a fresh clone. `doc/integration/behavioural/`
-holds a SystemVerilog model of `pll_top` that runs the loop model's equations event by
-event, with parameter files generated per corner and an SoC testbench in which `pll_ctrl`
-locks it at N = 16 and relocks it at N = 12 in Icarus. `tests/test_integration.py` and
-`tests/test_behavioural.py` run both.
+1.257, 1.337 and 1.167 us at tt, ss and ff (logic and model, with the parameters of this
+run). `doc/integration/pohaku_loop/` is the loop model packaged for import, with its
+parameters per corner as the model bench measured them (generated by
+`doc/integration/package_corners.py`), and `doc/integration/example.py` runs it from a
+fresh clone. `doc/integration/behavioural/` holds a SystemVerilog model of `pll_top` that
+runs the loop model's equations event by event, with parameter files generated per corner
+and an SoC testbench in which `pll_ctrl` locks it at N = 16 and relocks it at N = 12 in
+Icarus. `tests/test_integration.py` and `tests/test_behavioural.py` run both.
 
 ### Datasheet
 
@@ -417,28 +479,50 @@ The datasheet (pohaku-ring datasheet) is generated by `make datasheet`
 (`sweeps/datasheet.py`) from its template and a whole sign-off run into `doc/datasheet.md`.
 It gives every row of the specification at each corner with its limit, margin, source and
 status, the ports, the operating modes, the plots, the power-down current and the area. The
-committed datasheet is made from the release run.
+committed datasheet is made from the release run of commit 8525941, before the oscillator's
+second round, and has not been made again from this run.
 
-### Release
+### Release and CI
 
-`signoff run -j 8 signoff/pll.toml --release` in a clean clone of commit 8525941 ended
-with **SIGNOFF FAIL**, so this version is not signed off. The release bars allow nothing
-open. The spec check passed 20 of its 21 items, and the jitter row (14.20, 14.61 and
-17.13 ps against 5 ps, out of reach after three recorded attempts) failed it. The faults
-check passed 2 of its 4 items: the logic and layout faults were caught, but the two
-circuit faults of that commit (the pump DAC's reference diode at twice its fins, and the
-band bus reversed at the tail DAC) stopped a bench at ff instead of failing their row, so
-signoff did not count them. Both were replaced by the slips in the table above, each of
-which fails its row at all three corners without stopping the bench, and CI's sign-off
-checks them. Every other check passed or had nothing to judge. A release needs the jitter
-row met, or its three attempts recorded as out of reach in the locked limits.
+CI's `.ci/run` in a clean clone of commit 4366692 gave this run and ended with exit 2. The
+615 unit tests passed in 117 s, and `signoff run -j 8 signoff/pll.toml` ended with
+**SIGNOFF FAIL pll (not signed off): 1 passed; failed: spec, faults; not applicable: logic,
+liberty, arcs, reference, rebuilt, goals**, so this version is not signed off. The lock
+check passed. The spec check passed 20 of its 22 items and failed two:
 
-CI's `.ci/run` in a clean clone of commit b967972, with an empty HOME, passed: 530 unit
-tests, then `signoff run -j 8 signoff/pll.toml` with SIGNOFF OPEN (spec 20 of 21 items,
-the jitter row open on the pending list; faults 3 of 3, so the two new circuit faults and
-the logic fault were each caught; lock passed). It took 40 minutes on eight cores, with
-152 CPU minutes of benches and about 18 more for the faults, and gave the same figures as
-the release run, the loop's CPU aside (1,551, 1,674 and 1,445 s).
+- flow_violations, with one DRC marker in rule M1.S.4-5 outside the waived rules (see Logic layout)
+- pending/jitter, because the jitter row now passes and its entry on the pending list must go
+
+The faults check passed 2 of its 3 items. sink_reference_fins and gray_shift_left were
+caught, and band_step_fins was not counted because its vco bench stopped at ss (see Planted
+faults). The duty stretch rows had no value at ff, because the duty bench failed there (see
+Output duty cycle). Every other check passed or had nothing to judge.
+
+The benches took 183.5 CPU minutes and the faults' runs print 21.7 more (see Running the
+benches). The run log prints no total wall time. By signoff's own count the spec check took
+2,451 s and the faults 691 s, and the file times of the clone and the log put the whole run
+at about 55 minutes on eight cores. The host ran other simulations beside it for part of
+that time.
+
+Each of these failures was mended after that run, on the working tree that follows commit
+4366692, and checked with the bench alone rather than with a second whole CI run: the flow at a
+placement density of 0.55 leaves no marker outside the waived rules (setup slack 0.0746 ns,
+hold slack 0.0192 ns, `signoff sim signoff/pll.toml flow`); the bias operating point that the
+benches start from takes shunts of 1 Tohm, and the duty bench then runs at ff (47.79 to 59.33 %,
+ring sigma 5.17 %, no seed short of the range); the oscillator bench prints its rows before it
+looks for 4.8 GHz, so the band-step fault fails band_overlap at ss (−134.2 %) instead of
+stopping the bench; and the jitter entry has left the pending list. The CPU of that run came
+near the 200 CPU minutes that CI allows, on a host shared with the wire-load study.
+
+Before the oscillator's second round, `signoff run -j 8 signoff/pll.toml --release` in a
+clean clone of commit 8525941 ended with **SIGNOFF FAIL**, so that version was not signed
+off either. The release bars allow nothing open. The spec check passed 20 of its 21 items,
+and the jitter row (14.20, 14.61 and 17.13 ps against 5 ps) failed it. The faults check
+passed 2 of its 4 items: the logic and layout faults were caught, but the two circuit
+faults of that commit (the pump DAC's reference diode at twice its fins, and the band bus
+reversed at the tail DAC) stopped a bench at ff instead of failing their row, so signoff
+did not count them. Both were replaced by the two circuit slips in the table above. Every
+other check passed or had nothing to judge.
 
 ## Running the benches
 
@@ -457,40 +541,41 @@ make datasheet  # doc/datasheet.md from a whole sign-off run (DATASHEET_RUN=...,
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 1,593 | 1,704 | 1,469 |
-| duty | 500 | 382 | 570 |
-| flow | 798 (no corner) | | |
-| model | 273 | 260 | 307 |
-| noise | 250 | 247 | 244 |
-| pump | 231 | 217 | 263 |
-| vco | 187 | 164 | 235 |
-| logic | 34 | | |
+| loop | 1,711 | 1,831 | 1,486 |
+| duty | 562 | 505 | 642 |
+| flow | 706 (no corner) | | |
+| model | 346 | 319 | 331 |
+| noise | 354 | 343 | 390 |
+| pump | 262 | 251 | 263 |
+| vco | 208 | 199 | 263 |
+| logic | 36 | | |
 
-CPU seconds of each bench that holds a row, from the release run: 165 CPU minutes in all.
-The three faults that run in every sign-off rerun their rows at each corner (the model and
-vco benches and the logic bench), which by this table adds about 24 CPU minutes, and CI's
-run measured about 18 on top of its 152 minutes of benches, against a budget of 200. The
-layout fault reruns the whole flow for about 17 CPU minutes and runs at a release only.
-The release run took 41 minutes on eight cores, and on two cores the sign-off would take
-about 100 minutes.
+CPU seconds of each bench that holds a row, from this run: 11,009 s, or 183.5 CPU minutes,
+in all. The three faults that run in every sign-off rerun their rows at each corner (the
+model and vco benches and the logic bench). Their runs print 1,302 s, about 22 CPU minutes,
+with nothing from the vco run that stopped at ss, so the benches and faults of this run
+came to at least 205 CPU minutes against CI's budget of 200. The report itself gives no
+CPU for the faults. The layout fault reruns the whole flow for about 17 CPU minutes and
+runs at a release only. On two cores the sign-off would take over 100 minutes.
 
 The loop bench takes most of the CPU, because each FinFET instance costs about 6 us a
 Newton iteration and the whole loop has about 500 of them. The CPU of a run follows the
-host. Earlier sign-off runs with the same loop figures took the loop from 1,426 to 1,838 s
-a corner, so the loop stands near the specification's 30 minutes a corner and is listed on
+host. The loop took 1,831 s at
+ss in this run, over the specification's 30 minutes a corner, and the loop's CPU stands on
 the pending list.
 
 ## Design
 
 The pump is the self-biased differential Type II pump of "A New Charge Pump PLL with
 Reduced Jitter" (section 2). With UP and DN both low every pump branch is off, so FST and
-SLW have no leakage path while the loop is locked. Around it sit a tristate PFD with a reset
-delay and a hold input, a differential passive filter, a six-stage differential ring with
-eight bands, two CML-to-CMOS converters, a TSPC divide-by-2 and a programmable counter, and
-a glitch-free output buffer. `pll_ctrl` runs on the reference clock with an APB slave, and
-is placed and routed by the stock OpenROAD flow. The integration team gets a guide with the
-register map and start-up timing, the loop model packaged for import and a behavioural
-model of the macro, all in `doc/integration/`.
+SLW have no leakage path while the loop is locked. Around it sit a tristate PFD with a
+reset delay and a hold input, a differential passive filter, a six-stage differential ring
+four unit cells wide with eight bands and a filtered bias, two CML-to-CMOS converters, a
+TSPC divide-by-2 and a programmable counter, and a glitch-free output buffer. `pll_ctrl`
+runs on the reference clock with an APB slave, and is placed and routed by the stock
+OpenROAD flow. The integration team gets a guide with the register map and start-up timing,
+the loop model packaged for import and a behavioural model of the macro, all in
+`doc/integration/`.
 
 ## Layout of the repository
 
@@ -529,10 +614,10 @@ sections Connections and Registers).
 
 ## Open items
 
-What is not met stands in `signoff/pending`, which CI prints. Every part of the
-specification is built. Of the rows, the jitter estimate misses the specification's 5 ps
-at every corner and stands as out of reach after three recorded attempts, with its best
-figure of 17.13 ps at ff, and the duty cycle misses its stretch rows. The pending list also
-keeps the plan's figures that are not met and the loop's CPU. The design review table
-(Design review findings) and the design notes, one a failure with its cause and fix and
-each attempt at a missed figure, are in `doc/` and `doc/design-notes/`.
+What is not met stands in `signoff/pending`, which CI prints. Of the specification's rows,
+the jitter estimate now meets its 5 ps and the 4 ps stretch at every corner in the sign-off
+run of commit 4366692 (see Jitter above), and the duty cycle still misses its stretch rows. The plan's figures that are not met stay on the pending
+list, as does the loop's CPU. Three parts are not built yet: the calibration of the loop
+gain, the logic repairs and the fractional mode. The design review table (Design review
+findings) and the design notes, one a failure with its cause and fix and each attempt at a
+missed figure, are in `doc/` and `doc/design-notes/`.

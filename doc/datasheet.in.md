@@ -80,12 +80,14 @@ where BENCH is the part of the row's figure before the dot in `signoff/pll.limit
 {{rows}}
 
 The rows on the pending list are open items, each with its best figure and the design
-notes that give the attempts made on it. A release run fails while any row is open, so the
-jitter row alone fails it; the README's section on the release gives that run's verdict in
-full. In that run the duty bench failed at ff (one seed gave a cycle 1.17 times the
-median period, which the bench refuses to read), so no duty figure was recorded; the bench
-printed 46.63 to 56.15 % at tt and 40.52 to 50.43 % at ss, and both duty rows are stretch
-rows.
+notes that give the attempts made on it. This run's verdict was SIGNOFF FAIL for three
+reasons that were mended after it, on the working tree that follows its commit: the flow's
+layout had one DRC marker outside the waived rules (none at a placement density of 0.55), the
+duty bench stopped at ff because the bias operating point of three mismatch seeds found no
+solution (it ran once the operating point took shunts of 1 Tohm, 47.79 to 59.33 %), and the
+jitter row, met at every corner, still stood on the pending list. The band-step fault also
+stopped the oscillator bench at ss instead of failing its row; the bench now prints its rows
+before it looks for 4.8 GHz.
 
 ## Plots
 
@@ -97,9 +99,7 @@ routed block from the flow bench's GDS.
 
 ![Lock transient at tt, transistors against the loop model](plots/lock_tt_0p70v_25c.png)
 
-![Phase noise by source at ss, an estimate](plots/phase_noise_ss_0p665v_125c.png)
-
-![Phase noise by source at ff, the worst corner, an estimate](plots/phase_noise_ff_0p735v_m40c.png)
+![Phase noise by source at ss, the worst corner, an estimate](plots/phase_noise_ss_0p665v_125c.png)
 
 ![pll_ctrl routed by the flow](plots/pll_ctrl_routed.png)
 
@@ -107,21 +107,28 @@ routed block from the flow bench's GDS.
 
 With pd high the bias, the pump's mid-supply reference and common-mode sense, the swing
 reference, every ring load and tail and both converters are off, and pbias, the ring
-outputs, vmid, FST and SLW are parked. The controller raises pd, preset, hold, div_rst and
+outputs, vmid, FST and SLW, the oscillator bias's iref line and nbias are parked. The controller raises pd, preset, hold, div_rst and
 osc_off together in its off state, and the bench `power_down` holds the whole macro there.
 
 | supply current with pd = 1 (uA, schematic) | tt | ss | ff |
 |---|---|---|---|
-| reference held low | 0.789 | 11.22 | 0.389 |
-| reference running at 300 MHz | 3.28 | 13.52 | 3.44 |
+| reference held low | 3.49 | 76.1 | 1.14 |
+| reference running at 300 MHz | 5.45 | 69.4 | 4.04 |
 
-From `signoff sim signoff/pll.toml power_down --corner C` on the cells of commit 9ab38a8.
-What remains at ss is leakage at 125 C, most of it in the ring.
+From `signoff sim signoff/pll.toml power_down --corner C` on commit 4366692. What remains
+is leakage, most of it at 125 C in the ring four units wide and the oscillator's larger bias
+devices (0.789 / 11.22 / 0.389 uA before they were widened).
+
+When pd falls, the oscillator bias's filter resistors stay shorted for about 140 ns (200 ns at
+ss), and the sequencer's bias wait of 64 reference cycles (213 ns) covers it. The bench
+`bias_settle` finds every filtered node within 0.11 mV of its operating point at the end of
+the wait at every corner, after a power-down and after a supply ramp.
 
 ## Area
 
 Area is reported and never binding. The analog estimate counts device footprints at a
-27 nm fin pitch and a 54 nm gate pitch, and the filter's 6.12 pF at an assumed 10 fF/um²
+27 nm fin pitch and a 54 nm gate pitch, and the loop filter's 6.12 pF and the oscillator
+bias's 15 pF of filter capacitors at an assumed 10 fF/um²
 (row area_analog above). The core area of `pll_ctrl` is the flow's routed core
 (row area_logic above).
 

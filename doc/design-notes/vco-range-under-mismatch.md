@@ -159,3 +159,14 @@ reference current raised with the mirror ratio lowered: 16 fins carrying four ti
 current (about 148 uA in band 4), so that a cell tail is 2.25 times the diode rather than
 nine, at the cost of 110 uA. The reference mirror takes the same step, and the swing
 divider needs four fins a device.
+
+## After the second round
+
+The bias core now runs its mirrors at low gm/ID with many fins and copies near 1:1 (about
+1.7 % of spread on its own outputs), the tail diode is three quarters of a cell tail, and the
+replica is three cells wide. The duty bench's mismatch run prints the ring's sigma at the
+nominal point and the seeds that cannot reach the range: a sigma of 3.64 / 2.55 / 5.17 % at tt / ss / ff and no
+seed short of 2.4 or 4.8 GHz (sign-off run of commit 4366692 at tt and ss, the duty bench on the
+working tree after it at ff; schematic). The band 0 bottom needed a change of its own: with the band's
+base at 3 steps of the DAC one seed of 30 at ff stopped at 2.41 GHz at band 0, Vdiff −0.2 V,
+so the base is now 2.5 steps (see the note on the oscillator bias for noise and matching).
