@@ -14,6 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import pll  # noqa: E402
 from pll import bias_preset  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -131,18 +132,8 @@ class Corner:
             sys.exit(f"vco_bench.py runs as a signoff command bench; {missing} is not set")
         self.cpu = 0.0
 
-    def simulate(self, name, deck):
-        path = self.folder / f"{name}.sp"
-        path.write_text(deck)
-        before = os.times()
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
-        after = os.times()
-        self.cpu += (after.children_user - before.children_user) + (after.children_system - before.children_system)
-        text = done.stdout + done.stderr
-        (self.folder / f"{name}.log").write_text(text)
-        if done.returncode != 0 or FAILED.search(text):
-            raise SimulationFailed(f"{name}: ngspice failed; see {self.folder / (name + '.log')}")
-        return text
+    # the operating-point runs of bias_preset, as the other command benches run them
+    simulate = pll.Corner.simulate
 
     def start(self, name, deck):
         path = self.folder / f"{name}.sp"
@@ -363,7 +354,7 @@ def main():
     started = time.process_time()
     try:
         report(corner, run(corner))
-    except (SimulationFailed, ValueError) as error:
+    except (SimulationFailed, pll.SimulationFailed, ValueError) as error:
         sys.exit(f"vco bench failed: {error}")
     print(f"cpu_s = {corner.cpu + time.process_time() - started:.1f}")
 
