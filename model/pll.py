@@ -225,17 +225,8 @@ def bias_preset(corner, parent="", netlist=None, cells=("vco_cell",) * 6, band=0
                   "xvco_bias vdd 0 pd fst slw band0 band1 band2 iref_vco pbias pband0 pband1 pband2 tail vco_bias"]
         lines += [f"xstage{k} vdd 0 high low p{k} n{k} pbias tail pband0 pband1 pband2 {cell}"
                   for k, cell in enumerate(cells, start=1)]
-        # some mismatch seeds at ff found no operating point without the shunts, which move no node by a uV
-        lines += [".option rshunt=1e12", ".control", "op", "print all", ".endc", ".end"]
-        name = f"bias_preset_{next(_PRESET_NAMES)}"
-        text = corner.simulate(name, "\n".join(lines) + "\n")
-        found = {node: float(value) for node, value in
-                 re.findall(r"(?m)^((?:xbias|xvco_bias)\.\w+|iref_vco|tail|pbias|pband\d) = (\S+)$", text)}
-        wanted = [f"xvco_bias.{node}" for node in FILTERED_NODES] + ["iref_vco", "tail", "pbias"]
-        missing = [node for node in wanted if node not in found]
-        if missing or not any(node.startswith("xbias.") for node in found):
-            raise SimulationFailed(f"{name}: no operating point for {', '.join(missing) or 'the bias core'}")
-        _PRESETS[key] = found
+        lines += [".control", "op", "print all", ".endc", ".end"]
+        _PRESETS[key] = _solve_preset(corner, key, lines)
     renamed = {"xvco_bias.": f"{parent}xvco.xbias.", "xbias.": f"{parent}xbias.", "iref_vco": f"{parent}iref_vco",
                "tail": f"{parent}xvco.tail", "pbias": f"{parent}xvco.pbias", "pband": f"{parent}xvco.pband"}
     values = []
@@ -243,6 +234,54 @@ def bias_preset(corner, parent="", netlist=None, cells=("vco_cell",) * 6, band=0
         prefix = next(key for key in renamed if node.startswith(key))
         values.append(f"v({renamed[prefix]}{node[len(prefix):]})={value:.6f}")
     return "\n".join(".ic " + " ".join(values[start:start + 8]) for start in range(0, len(values), 8))
+
+
+# The ways the preset's operating point is sought, in order. The bias core and the V2I have high-impedance
+# nodes whose Newton steps at ff sometimes find no solution from ngspice's own start (gmin and source
+# stepping fail too). Any of these that converges gives the same point to within a few uV, since shunts of
+# 1 Gohm or more carry less than a pA and a nodeset only chooses where Newton starts; a nodeset from a
+# point solved before comes first, as it also takes about a fifth of the Newton iterations.
+PRESET_ATTEMPTS = (
+    ("a nodeset from the nearest point solved before, shunts of 1 Tohm", "nodeset"),
+    ("shunts of 1 Tohm", [".option rshunt=1e12"]),
+    ("no shunts", []),
+    ("shunts of 1 Gohm", [".option rshunt=1e9"]),
+)
+PRESET_NODE = re.compile(r"(?m)^((?:xbias|xvco_bias)\.\w+|iref_vco|tail|pbias|pband\d) = (\S+)$")
+
+
+def _solve_preset(corner, key, lines):
+    """The operating point of one preset deck, by the first of PRESET_ATTEMPTS that converges."""
+    netlist, _, band, vdiff = key[:4]
+    failures = []
+    for how, options in PRESET_ATTEMPTS:
+        if options == "nodeset":
+            # solved points at the same corner, this netlist first, then the nearest band and Vdiff
+            solved = [(other[0] != netlist, abs(other[2] - band), abs(other[3] - vdiff), index, values)
+                      for index, (other, values) in enumerate(list(_PRESETS.items())) if values]
+            if not solved:
+                continue
+            values = min(solved)[-1]
+            nodes = [f"v({node})={value:.6f}" for node, value in values.items()]
+            options = [".option rshunt=1e12"] + [".nodeset " + " ".join(nodes[start:start + 8])
+                                                 for start in range(0, len(nodes), 8)]
+        name = f"bias_preset_{next(_PRESET_NAMES)}"
+        deck = lines[:-5] + options + lines[-5:]
+        try:
+            text = corner.simulate(name, "\n".join(deck) + "\n")
+        except SimulationFailed as failure:
+            failures.append(f"{how}: {failure}")
+            continue
+        found = {node: float(value) for node, value in PRESET_NODE.findall(text)}
+        wanted = [f"xvco_bias.{node}" for node in FILTERED_NODES] + ["iref_vco", "tail", "pbias"]
+        missing = [node for node in wanted if node not in found]
+        if missing or not any(node.startswith("xbias.") for node in found):
+            raise SimulationFailed(f"{name}: no operating point for {', '.join(missing) or 'the bias core'}")
+        if failures:
+            print(f"{name}: bias operating point at band {band}, Vdiff {vdiff * 1e3:+.1f} mV found with {how} "
+                  f"(before: {'; '.join(failures)})", flush=True)
+        return found
+    raise SimulationFailed("no bias operating point: " + "; ".join(failures))
 
 
 def bits(name, value, width, vdd):

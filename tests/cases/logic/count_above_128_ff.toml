@@ -1,4 +1,4 @@
-# Fast band map scaled by 1.25 at N = 8: the first trial counts about 166 edges, which a 7-bit total would wrap
+# Fast band map scaled by 1.25 at N = 8: the first trial counts about 178 edges, which a 7-bit total would wrap
 name = "count_above_128_ff"
 scenario = "lock"
 corner = "ff"

@@ -58,21 +58,24 @@ the divider reset on return, relock and ref_lost).
 
 ## Results
 
-The logic bench at tt_0p70v_25c (logic, model band maps from `loop_model.nominal`, which
-loads the model bench's measured parameters of each corner): 23 cases, no failures.
+The logic bench at tt_0p70v_25c on the band maps of model/parameters/ (the model bench's
+measurements in the sign-off run of commit 4366692, loaded by `loop_model.nominal`): 23
+cases, no failures. Every figure comes from the logic around the loop model, not from
+transistors. The unit test of the cases' premises checks that each lock case's band still
+reaches its target on those maps (see the design note on logic cases on measured maps).
 
 | case | covers | result |
 |---|---|---|
-| lock_n8/n12/n16 at tt, ss, ff | lock from reset | pass, 1.06 to 1.27 us |
-| lock_n8_ss | lock from reset at 2.4 GHz, slow map | pass, band 0, 1.17 us |
+| lock_n8/n12/n16 at tt, ss, ff | lock from reset | pass, 1.17 to 1.45 us |
+| lock_n8_ss | lock from reset at 2.4 GHz, slow map | pass, band 0, 1.45 us |
 | lock_n8_ff | R10, band 0 without a count | pass, band 0, no step |
-| relock_n14_n16_ss | R5, first band fails | pass, bands 4, 5, relock 1.02 us |
+| relock_n14_n16_ss | R5, first band fails | pass, bands 3, 4, relock 0.98 us |
 | div_n8_n16_n8_tt | C5 | pass, full search each way |
-| no_band_fits_tt | cal_fail, 1 % short, count jitter | pass, cal_fail after 2.69 us |
-| top_band_ff, count_above_128_ff | R11 | pass, band 7; band 0 after a first count of about 166 |
+| no_band_fits_tt | cal_fail, 1 % short, count jitter | pass, cal_fail after 2.81 us |
+| top_band_ff, count_above_128_ff | R11 | pass, band 7; band 0 after a first count of about 178 |
 | band_top_short_0p4_tt, band_top_short_1p3_tt, band_bottom_short_1p3_tt | R4 with count jitter | pass, band step, never locked in the short band |
 | lock_past_wrap_tt | C4, 3 us held | pass |
-| ref_stop_tt | D3 | pass, hold after 8 divided edges, relock 0.25 us |
+| ref_stop_tt | D3 | pass, hold after 7 divided edges, relock 0.25 us |
 | shutdown_bypass_tt | C6 | pass, osc_off 4 cycles before pd |
-| registers, override_band5_tt | register map, R1, trim table, PSLVERR, override | pass |
+| registers, override_band3_tt | register map, R1, trim table, PSLVERR, override | pass |
 | reset test | unknown outputs after reset | pass, 0 bits (14 unknown before reset) |

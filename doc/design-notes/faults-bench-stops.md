@@ -24,3 +24,13 @@ every corner, and CI's sign-off of commit b967972 counted all three faults that 
 A slip in the pump's source reference (Npref at 4 fins) was tried as well and not kept:
 the common-mode correction makes up most of the lost source current, and bandwidth_low
 stayed met at 7.447, 6.873 and 6.573 MHz.
+
+## The band-step fault at ss with the second-round oscillator
+
+In the sign-off run of commit 4366692 band_step_fins stopped the vco bench at ss instead of
+failing band_overlap: with bit 2's source at 8 fins no band reached 4.8 GHz at ss, and the
+bench's search for the 4.8 GHz point raised before it printed its rows. The fault was
+right to leave 4.8 GHz out of reach; the bench was wrong to print nothing. The vco bench
+now prints every row of its band sweep before it looks for 4.8 GHz, so a missing 4.8 GHz
+point fails its own row. On a patched copy at ss band_overlap was then -134 % (schematic,
+`signoff sim` of the vco bench at ss on commit 319bc1d).

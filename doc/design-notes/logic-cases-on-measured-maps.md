@@ -22,3 +22,24 @@ N = 12 to 14, band 3 for the relock from N = 14 to 12), with the same shortfalls
 and 1.3 %, and top_band_ff scales the ff map by 0.72, which puts band 7's centre at
 4.59 GHz and its top at 5.06 GHz. The same run then passed all 23 cases. The count in
 count_above_128_ff's first trial is now about 166 edges, still past a 7-bit total.
+
+## The second-round oscillator's maps
+
+The model parameters regenerated from the sign-off run of commit 4366692 carry the
+oscillator four unit cells wide, and two cases failed in the next sign-off (logic bench,
+tt, 2 failures of 23): override_band5_tt found no lock within 6 us in band 5, and
+top_band_ff ended in band 6. Again neither was the logic's fault. On the new tt map band 5
+runs from 4.83 GHz at -0.2 V, above the 4.8 GHz target, so an override to it cannot lock;
+at ff a scale of 0.72 left band 7's centre at 5.12 GHz, farther from 4.8 GHz than band 6's
+4.72 GHz, and the search rightly chose band 6.
+
+The override case now takes band 3, the band below the one the search takes at N = 16
+(3.57 to 4.95 GHz at tt), and top_band_ff scales the ff map by 0.65, which puts band 7's
+centre at 4.62 GHz and its top at 5.00 GHz. The logic bench at tt then passed all 23 cases.
+
+Cause of the repeat: nothing tied a case's band number to the map it runs on. The unit
+test of the cases' premises (tests/test_logic_case_premises.py) now checks, on the
+committed maps, that every lock case's expected band holds its target between the control
+limits, and that for a searched band its centre lies nearest the target. Both old cases
+fail it, so a regenerated map that moves the bands under a case now fails the unit tests,
+naming the case, before any sign-off runs.
