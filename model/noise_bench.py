@@ -593,14 +593,20 @@ def held_lines(voltages, prefix="Vh"):
     return [f"{prefix}_{net.replace('.', '_')} {net} 0 dc {value:.6f}" for net, value in voltages.items()]
 
 
-def ring_noise_deck(corner, ring, band, vdiff, index, voltages, weights):
+def ring_noise_deck(corner, ring, band, vdiff, index, voltages, weights, start=None):
     """The ring frozen at one bias point, every ring node and the cells' bias nets held.
 
-    obs_ring is the ISF-weighted noise current into the tapped stage's outputs (rad/s).
+    obs_ring is the ISF-weighted noise current into the tapped stage's outputs (rad/s). start, the steered
+    bias operating point, becomes a nodeset of every free bias node.
     """
     # the band finger gates are held too: at ff and -40 C a finger gate with its pass gate nearly off left the
     # operating point singular
     held = {net: voltages[net] for net in ring.nodes + list(ring.bias_nets.values())}
+    # The bias core and vco_bias barely move between bias points, but from ngspice's own start their operating
+    # point failed at some points at ff (singular at the V2I's pass devices); a nodeset at the steered point
+    # only chooses where Newton starts.
+    free = [f"v({net})={value:.6f}" for net, value in (start or {}).items() if net not in held]
+    nodeset = [".nodeset " + " ".join(free[first:first + 8]) for first in range(0, len(free), 8)]
     sense = [f"Vh_{net.replace('.', '_')}" for net in ring.outputs]
     lines = [f"* ring noise at bias point {index}"] + ring_lines(corner, band, vdiff)[:3]
     lines += [f"Vdd vdd 0 {corner.vdd}"] + control_sources(corner.vdd, vdiff) + bits("band", band, 3, corner.vdd)
@@ -609,7 +615,7 @@ def ring_noise_deck(corner, ring, band, vdiff, index, voltages, weights):
     lines += [
         NOISE_INPUT,
         # with the ring's nodes and the bias nets held, the operating point of the rest failed at ff without it
-        ".option rshunt=1e12",
+        ".option rshunt=1e12", *nodeset,
         f"Hring_p obs_ring ring_mid {sense[0]} {weights[0]:.6e}", f"Hring_n ring_mid 0 {sense[1]} {weights[1]:.6e}",
         ".control", "set wr_singlescale", "set wr_vecnames",
         f"noise v(obs_ring) Vnoise_in {NOISE_SWEEP}", "setplot noise1", f"wrdata ring{index}.txt onoise_spectrum",
@@ -638,12 +644,14 @@ def preset_lines(voltages):
     return [".ic " + " ".join(items[start:start + 8]) for start in range(0, len(items), 8)]
 
 
-def bias_noise_deck(corner, ring, band, vdiff, vco, slopes, means):
+def bias_noise_deck(corner, ring, band, vdiff, vco, slopes, means, start=None):
     """The steered bias deck whose obs_frequency is the ring's frequency (Hz), the sum of df/dV times each bias
-    net, so every correlation between the nets is kept."""
+    net, so every correlation between the nets is kept. start, the steered operating point, becomes a nodeset."""
     total = "+".join(f"({slopes[port]:.6e})*(v({net})-{means[port]:.6f})" for port, net in ring.bias_nets.items())
     probes = " ".join(f"v({net})" for net in ring.bias_nets.values())
     lines = [f"* bias noise at band {band}, the cells steered"] + steered_lines(corner, ring, band, vdiff, vco)
+    items = [f"v({net})={value:.6f}" for net, value in (start or {}).items()]
+    lines += [".nodeset " + " ".join(items[first:first + 8]) for first in range(0, len(items), 8)]
     lines += [
         NOISE_INPUT, f"Bfrequency obs_frequency 0 v={total}",
         ".control", "set wr_singlescale", "set wr_vecnames",
@@ -827,6 +835,8 @@ def bias_operating_point(corner, ring, band, vdiff):
     """
     vco = ring.variant(corner.folder / "vco_steered.sp", dict(zip(CELL_INPUTS, ("ring_high", "ring_low"))))
     lines = [f"* bias operating point at band {band}, the cells steered"] + steered_lines(corner, ring, band, vdiff, vco)
+    # Newton starts at the loop benches' preset of this band and Vdiff, as ngspice's own start fails at ff
+    lines += [line.replace(".ic ", ".nodeset ", 1) for line in pll.bias_preset(corner, band=band, vdiff=vdiff).splitlines()]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "op", "wrdata bias_op.txt all", ".endc", ".end"]
     corner.simulate_many([("bias_op", "\n".join(lines) + "\n", ["bias_op.txt"])])
     rows = [line.split() for line in (corner.folder / "bias_op.txt").read_text().splitlines() if line.strip()]
@@ -932,7 +942,7 @@ def frequency_sensitivities(corner, ring, band, vdiff, period, set_bits, means, 
     return shifts, slopes, held
 
 
-def ring_noise(corner, ring, band, vdiff, points, groups):
+def ring_noise(corner, ring, band, vdiff, points, groups, start=None):
     """ISF-weighted white noise of the tapped stage at each bias point ((rad/s)^2/Hz) and its output capacitance."""
     main_phases, main_values = groups["main"]
     jobs = []
@@ -940,7 +950,8 @@ def ring_noise(corner, ring, band, vdiff, points, groups):
         weights = (float(periodic_interpolation(main_phases, main_values, point["phase"])),
                    float(periodic_interpolation(main_phases, main_values, point["phase"] + np.pi)))
         point["weights"] = weights
-        jobs.append((f"ring{index}", ring_noise_deck(corner, ring, band, vdiff, index, point, weights), [f"ring{index}.txt"]))
+        jobs.append((f"ring{index}", ring_noise_deck(corner, ring, band, vdiff, index, point, weights, start),
+                     [f"ring{index}.txt"]))
     texts = corner.simulate_many(jobs)
     whites, capacitances = [], []
     for index in range(len(points)):
@@ -979,9 +990,9 @@ def ring_flicker(corner, ring, points, shifts):
     return totals[0], shares, totals[1]
 
 
-def bias_noise(corner, ring, band, vdiff, vco, slopes, means):
+def bias_noise(corner, ring, band, vdiff, vco, slopes, means, start=None):
     """Frequency-noise PSD (Hz^2/Hz) of each bias line and of vco_bias's devices, and the bias nets' voltages."""
-    deck = bias_noise_deck(corner, ring, band, vdiff, vco, slopes, means)
+    deck = bias_noise_deck(corner, ring, band, vdiff, vco, slopes, means, start)
     text = corner.simulate_many([("bias_noise", deck, ["bias_noise.txt"])])["bias_noise"]
     frequencies, devices = read_contributions(corner.folder / "bias_noise.txt")
     lines = group_spectra(devices)
@@ -1179,7 +1190,7 @@ def estimate(corner):
           + f"; the ring runs at {held / 1e9:.4f} GHz with them held at their cycle means; cpu {corner.cpu:.0f} s")
 
     # ring noise at the cycle's bias points
-    whites, capacitances = ring_noise(corner, ring, band, vdiff, points, groups)
+    whites, capacitances = ring_noise(corner, ring, band, vdiff, points, groups, operating_point)
     ring_white = ring.stages * float(np.mean(whites))
     flicker_total, flicker_shares, flicker_half = ring_flicker(corner, ring, points, shifts)
     # swing over the quiet cycles before the first kick, clear of the start-up from the preset
@@ -1192,7 +1203,8 @@ def estimate(corner):
           f"{np.mean(capacitances) * 1e15:.2f} fF, swing {swing * 1e3:.0f} mV; cpu {corner.cpu:.0f} s")
 
     # bias lines
-    bias_frequencies, bias_groups, vco_bias_density, voltages = bias_noise(corner, ring, band, vdiff, steered, slopes, means)
+    bias_frequencies, bias_groups, vco_bias_density, voltages = bias_noise(
+        corner, ring, band, vdiff, steered, slopes, means, operating_point)
     print("bias nets with the cells steered, against their cycle means (mV): "
           + ", ".join(f"{port} {voltages[port] * 1e3:.1f}/{means[port] * 1e3:.1f}" for port in ring.bias_nets)
           + f"; cpu {corner.cpu:.0f} s")
