@@ -220,17 +220,17 @@ bench reads 5.21, 4.31 and 6.56 uA from iref_cp at tt, ss and ff, which puts Icp
 | pump current at icp = 32 over the 30 seeds, sigma (%) and extremes (uA) | 24.03, 8.82 to 25.24 | 22.07, 8.26 to 20.04 | 23.40, 11.40 to 31.37 | `pump` (icp_sigma_pct) |
 | Vdiff drift with UP = DN = 0 (uV/ns) | -0.0015 | -0.034 | -0.0010 | `pump` |
 | CPU of the pump bench (s) | 262 | 251 | 263 | `pump` |
-| common mode after a 5.2 us lock, from vdd/2 (mV) | -3.4 | +1.3 | -3.0 | `cp_lock_cm` |
-| common-mode correction (mS) | 0.68 | 0.42 | 0.95 | `cp_gcm` (plan: 3) |
+| common mode after a 5.2 us lock, from vdd/2 (mV) | -3.4 | +1.1 | -3.7 | `cp_lock_cm` |
+| common-mode correction (mS) | 0.68 | 0.42 | 0.97 | `cp_gcm` (plan: 3) |
 | PFD reset overlap (ps) | 36.75 | 49.9 | 27.75 | `pfd_reset` (plan: 30 to 50) |
-| Vdiff under preset and hold, both clocks running | within 0.12 uV of 0 | within 0.12 uV | within 0.12 uV | `cp_preset_hold` |
-| Vdiff drift in hold after the reference stops (uV/ns) | 0.019 | 0.47 | 0.0003 | `cp_refloss` |
-| common-mode drift in hold after the reference stops (uV/ns) | 0.14 | 19.1 | -0.08 | `cp_refloss` |
+| Vdiff under preset and hold, both clocks running | within 0.11 uV of 0 | within 0.11 uV | within 0.09 uV | `cp_preset_hold` |
+| Vdiff drift in hold after the reference stops (uV/ns) | 0.019 | 0.48 | 0.0003 | `cp_refloss` |
+| common-mode drift in hold after the reference stops (uV/ns) | 0.14 | 19.1 | -0.07 | `cp_refloss` |
 
-The rows of the pump bench come from this run. The block benches below them ran before the
-present bias core (commit bbb5e5d) and were not run again with it. The PFD cell has not
-changed since, and the crossings report on commit 05a69e6 gives the same 36.75 ps of reset
-overlap at tt.
+The rows of the pump bench come from this run. The pump's block benches below them come from
+`signoff sim signoff/pll.toml BENCH --corner C` on commit 3a80df9, whose cells are those of
+this run (schematic). The PFD cell has not changed since `pfd_reset` ran, and the crossings
+report on commit 05a69e6 gives the same 36.75 ps of reset overlap at tt.
 
 The static phase error is the reference-to-divided offset at which the net differential
 pump charge per cycle is zero, with every FinFET given a threshold shift of 15 mV over the

@@ -28,11 +28,11 @@ the lock detector's inputs on UP and DN and the V2I pair's gates on FST and SLW,
 
 | corner | common mode after 10 cycles | final common mode (last 0.5 us) | from vdd/2 | drift over the last 1 us | CPU |
 |---|---|---|---|---|---|
-| tt | 336.1 mV | 346.6 mV | -3.4 mV | -0.00005 mV/us | 980 s |
-| ss | 314.0 mV | 333.8 mV | +1.3 mV | -0.00002 mV/us | 842 s |
-| ff | 355.8 mV | 364.6 mV | -3.0 mV | +0.000005 mV/us | 923 s |
+| tt | 336.0 mV | 346.6 mV | -3.4 mV | -0.00003 mV/us | 915 s |
+| ss | 313.9 mV | 333.6 mV | +1.1 mV | -0.00002 mV/us | 874 s |
+| ff | 355.3 mV | 363.8 mV | -3.7 mV | -0.000009 mV/us | 881 s |
 
 Over the last microsecond the common mode moves by less than 0.6 mV peak to peak and
 holds within 4 mV of vdd/2 at every corner (`signoff sim signoff/pll.toml cp_lock_cm
---corner C`, schematic), where the first loop's rose from 308 to 364 mV over 1.1 us at tt
+--corner C` on commit 3a80df9, schematic, with the present bias core), where the first loop's rose from 308 to 364 mV over 1.1 us at tt
 and was still rising.
