@@ -32,16 +32,16 @@ Two commands cover the normal work:
 | command | what it runs | CPU | wall time |
 |---|---|---|---|
 | `make lock` | the virtual environment, then the whole loop on transistors at tt (`signoff sim signoff/pll.toml loop --corner tt_0p70v_25c`), and its lock plot copied to `doc/plots/lock_tt_0p70v_25c.png` | about 1,700 s | about 29 minutes, since its simulations run one after another |
-| `make test` | the unit tests, then the whole sign-off (`signoff run -j JOBS signoff/pll.toml`, with JOBS from nproc) | about 184 CPU minutes of benches, and about 22 for the planted faults | about 55 minutes on eight cores, over 100 on two |
+| `make test` | the unit tests, then the whole sign-off (`signoff run -j JOBS signoff/pll.toml`, with JOBS from nproc) | about 171 CPU minutes of benches, and about 22 for the planted faults | about 42 minutes on eight cores, about 100 on two |
 
-The CPU and the eight-core time come from the sign-off run of commit 4366692 (under
+The CPU and the eight-core time come from the sign-off run of commit ee6ff65 (under
 Release and CI below), and the two-core time is an estimate from the CPU. The loop bench
 runs at another corner with `make lock CORNER=ss_0p665v_125c` (or `ff_0p735v_m40c`), and
 `make signoff` runs the sign-off without the unit tests. CI's `.ci/run` checks the tools,
 reruns `make tables` and compares the sizing tables with the committed ones, and then runs
 `make test`.
 
-The unit tests alone take under two minutes on one core (615 tests):
+The unit tests alone take about two minutes on one core (630 tests):
 
 ```
 make setup
@@ -90,7 +90,7 @@ wire load on every local net and junction areas on every device. Model figures c
 the loop model with its parameters measured on the schematic at that corner, and logic
 figures from the RTL in Icarus. The logic's layout figures come from `pll_ctrl` routed by
 the stock flow. Unless a section names another run, the figures come from the sign-off run
-of commit 4366692, made by `.ci/run` in a clean clone (`signoff run -j 8 signoff/pll.toml`,
+of commit ee6ff65, made by `.ci/run` in a clean clone (`signoff run -j 8 signoff/pll.toml`,
 verdict under Release and CI below), which the sections call this run. Each figure can be
 repeated with the bench and corner beside it, as in the quick start.
 
@@ -99,19 +99,19 @@ repeated with the bench and corner beside it, as in the quick start.
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | lock time from a 1 ns phase error (ns) | 253.3 | 330.0 | 180.0 | at most 2000 |
-| output frequency error over the last 300 ns (ppm) | 15.81 | 22.90 | 13.40 | lock needs at most 100 |
-| reference spur, last 300 ns (dBc) | -87.55 | -91.85 | -76.91 | at most -32, judged at ss |
+| output frequency error over the last 300 ns (ppm) | 15.81 | 22.89 | 13.44 | lock needs at most 100 |
+| reference spur, last 300 ns (dBc) | -87.32 | -91.86 | -76.92 | at most -32, judged at ss |
 | supply power, last 300 ns (mW) | 8.794 | 7.372 | 11.064 | at most 12.5, judged at tt |
-| largest gap to the loop model, share of the step (%) | 1.91 | 2.58 | 1.43 | at most 20 |
+| largest gap to the loop model, share of the step (%) | 1.92 | 2.58 | 1.43 | at most 20 |
 | common mode of FST and SLW, min to max (V) | 0.3401 to 0.3484 | 0.3230 to 0.3335 | 0.3588 to 0.3653 | not a row |
 | preset band, Vdiff and Kvco found by the bench | 4, -35.6 mV, 3.35 GHz/V | 5, -70.9 mV, 2.75 GHz/V | 3, +27.2 mV, 3.82 GHz/V | |
 | end of the run (ns) | 589.8 | 656.5 | 503.1 | |
-| CPU of the loop bench (s) | 1,711 | 1,831 | 1,486 | the specification aims at 1,800 |
+| CPU of the loop bench (s) | 1,536 | 1,662 | 1,426 | the specification aims at 1,800 |
 
 These come from the loop bench in this run. The ring, four unit cells wide, and its bias
 draw most of the supply power, which is 8.79 mW at tt against the specification's 12.5 mW
-and 11.06 mW at ff, where the row is not judged. The CPU at ss is over the specification's
-1,800 s (see Running the benches).
+and 11.06 mW at ff, where the row is not judged. The CPU stays under the specification's
+1,800 s a corner in this run, with 138 s to spare at ss (see Running the benches).
 
 The run starts from the band and Vdiff that the bench's own oscillator measurement gives
 for 4.8 GHz, with the divided edge 1 ns ahead of the reference edge. Every bias node, the
@@ -135,20 +135,22 @@ in the loop model from the same start, with Vdiff below.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| least fc over N, band of lock, R and C at 0.8 to 1.2 (MHz) | 8.787 | 7.283 | 8.685 | at least 6 |
+| least fc over N, band of lock, R and C at 0.8 to 1.2 (MHz) | 8.787 | 7.283 | 8.686 | at least 6 |
 | greatest fc (MHz) | 11.548 | 10.892 | 11.859 | at most 24 |
 | least phase margin, sampling delay included (deg) | 56.18 | 57.15 | 56.67 | at least 55 |
 | worst lock from reset, band search included (us) | 1.400 | 1.447 | 1.243 | at most 3 |
 | worst relock after an N step of 2 (us) | 0.973 | 1.103 | 0.863 | at most 2 |
 | analog area estimate (um²) | 2,224.9 | 2,224.9 | 2,224.9 | reported |
-| CPU of the bench (s) | 346 | 319 | 331 | |
+| CPU of the bench (s) | 317 | 283 | 292 | |
 
 These come from this run. The least margin lies at N = 16, band 5, R and C at 1.2 (tt and
 ss) and at N = 8, band 1, R and C at 1.2 (ff). The area counts device footprints at a 27 nm
 fin pitch and a 54 nm gate pitch (112.8 um²), and the loop filter's 6.12 pF and the bias
 filters' 15 pF at an assumed 10 fF/um² (2,112.1 um²), so the capacitors make up almost all
 of it. The parameters in `model/parameters/`, which the logic bench and the integration
-package use, are written from this run's model bench by `model/save_parameters.py`.
+package use, were written by `model/save_parameters.py` from the model bench of the
+sign-off run of commit 4366692. No cell has changed since, and this run's model bench gives
+the same figures to the third digit (8.686 against 8.685 MHz at ff is the only change).
 
 The linear analysis covers every even N from 8 to 16, the band that lock uses at that N,
 and R and C each at 0.8, 1.0 and 1.2 of nominal with the pump current and the fine gain
@@ -165,7 +167,7 @@ around the model at the corner's own parameters.
 | failed cases | 0 | at most 0 |
 | cases run | 23 | at least 6 |
 | unknown output bits after reset in Icarus | 0 | at most 0 |
-| CPU of the bench (s) | 36 | |
+| CPU of the bench (s) | 34 | |
 
 From this run (`signoff sim signoff/pll.toml logic --corner tt_0p70v_25c`). The cases
 (lock from reset at three N and three band maps, relock through a band overlap, DIV
@@ -187,7 +189,7 @@ sequencer's bias wait of 64 reference cycles (213 ns), are in the integration gu
 | Kvco in that band (GHz/V) | 3.37 | 2.74 | 3.87 | |
 | oscillator power with its bias, that band at Vdiff 0 (mW) | 8.73 | 7.46 | 10.40 | |
 | replica amplifier headroom, band 7 (V) | 0.193 | 0.179 | 0.207 | plan: at least 0.1 |
-| CPU of the bench (s) | 208 | 199 | 263 | |
+| CPU of the bench (s) | 214 | 200 | 266 | |
 
 From this run. Each figure is the worse of the two common modes vdd/2 - 25 mV and
 vdd/2 + 25 mV, the window that the pump holds. The vco is loaded by both converters and
@@ -219,7 +221,7 @@ bench reads 5.21, 4.31 and 6.56 uA from iref_cp at tt, ss and ff, which puts Icp
 | static phase error, worst of 30 mismatch seeds, untrimmed (ps) | 7.70 | 7.58 | 6.84 | `pump` (limit 40) |
 | pump current at icp = 32 over the 30 seeds, sigma (%) and extremes (uA) | 24.03, 8.82 to 25.24 | 22.07, 8.26 to 20.04 | 23.40, 11.40 to 31.37 | `pump` (icp_sigma_pct) |
 | Vdiff drift with UP = DN = 0 (uV/ns) | -0.0015 | -0.034 | -0.0010 | `pump` |
-| CPU of the pump bench (s) | 262 | 251 | 263 | `pump` |
+| CPU of the pump bench (s) | 249 | 256 | 264 | `pump` |
 | common mode after a 5.2 us lock, from vdd/2 (mV) | -3.4 | +1.1 | -3.7 | `cp_lock_cm` |
 | common-mode correction (mS) | 0.68 | 0.42 | 0.97 | `cp_gcm` (plan: 3) |
 | PFD reset overlap (ps) | 36.75 | 49.9 | 27.75 | `pfd_reset` (plan: 30 to 50) |
@@ -266,13 +268,13 @@ corner's own band, Kvco and pump code, and the phase noise is integrated from 10
 | of which the nbias filter resistor | 0.29 | 0.23 | 0.35 | |
 | of which the bias core | 0.05 | 0.06 | 0.04 | |
 | loop filter resistor | 0.79 | 0.84 | 0.69 | |
-| dividers and PFD, divided side | 0.60 | 0.80 | 0.57 | |
+| dividers and PFD, divided side | 0.60 | 0.80 | 0.55 | |
 | PFD, reference side | 0.19 | 0.33 | 0.12 | |
 | pump | 0.14 | 0.17 | 0.12 | |
 | output converter and outbuf, edge jitter | 0.26 | 0.38 | 0.23 | |
 | free-running phase noise at 1 MHz, with its bias (dBc/Hz) | -74.10 | -74.40 | -73.19 | |
-| fc at the band of lock (MHz) | 9.671 | 8.814 | 10.833 | |
-| CPU of the bench (s) | 354 | 343 | 390 | |
+| fc at the band of lock (MHz) | 9.671 | 8.814 | 10.831 | |
+| CPU of the bench (s) | 336 | 309 | 343 | |
 
 From this run (schematic device noise and simulated sensitivities through the loop model).
 The estimate meets the specification's 5 ps and its 4 ps stretch at every corner, and the
@@ -297,23 +299,22 @@ also reads each seed's ring at the nominal band and Vdiff, at the top of band 7 
 
 | figure | tt | ss | ff | stretch limit |
 |---|---|---|---|---|
-| least duty (%) | 45.07 | 38.74 | none (49.96 printed, bench failed) | at least 48 |
-| greatest duty (%) | 55.11 | 48.93 | none (59.33 printed, bench failed) | at most 52 |
-| mean, nominal (%) | 50.77, 50.87 | 44.48, 44.70 | 54.21, 53.85 | |
-| ring's frequency at the nominal point, sigma over the seeds (%) | 3.64 | 2.55 | 5.32 (28 seeds) | |
+| least duty (%) | 45.07 | 38.74 | 47.79 | at least 48 |
+| greatest duty (%) | 55.11 | 48.93 | 59.33 | at most 52 |
+| mean, nominal (%) | 50.77, 50.87 | 44.48, 44.70 | 54.01, 53.85 | |
+| ring's frequency at the nominal point, sigma over the seeds (%) | 3.65 | 2.55 | 5.17 | |
 | seeds whose ring misses 2.4 or 4.8 GHz at the ends of its range | 0 | 0 | 0 | |
 | least frequency at the top of band 7 (GHz) | 6.527 | 6.009 | 6.958 | |
 | greatest frequency at the bottom of band 0 (GHz) | 1.741 | 1.630 | 1.965 | |
-| CPU of the bench (s) | 562 | 505 | 642 | |
+| CPU of the bench (s) | 516 | 460 | 614 | |
 
-From this run (schematic). Both stretch rows are missed at tt and ss. At ff the bench
-failed, so sign-off took no duty figure there: three of its bias operating points found no
-solution in ngspice (time step too small), it printed the duty of 29 seeds (seed 18 is
-missing) and the ring of 28, and the ff column gives those printed figures unjudged. The
+From this run (schematic). Both stretch rows are missed at every corner. Three of the ff
+seeds' bias operating points found no solution from a nodeset and were solved by the plain
+operating point (see the note on the bias preset's operating point at ff). The
 converter's own duty moves with the corner (nominal 44.70 % at ss, 50.87 % at tt and
 53.85 % at ff), and mismatch adds a spread of 2.2 to 2.3 points sigma on top. The ring's
-frequency at a fixed band and control now spreads by 2.6 to 5.3 % sigma, and every seed
-that the bench read reaches both ends of the range. The notes on duty and on the ring's
+frequency at a fixed band and control now spreads by 2.6 to 5.2 % sigma, and every seed
+reaches both ends of the range at every corner. The notes on duty and on the ring's
 range under mismatch give the figures behind this.
 
 ### Power-down (bench `power_down`)
@@ -484,35 +485,24 @@ second round, and has not been made again from this run.
 
 ### Release and CI
 
-CI's `.ci/run` in a clean clone of commit 4366692 gave this run and ended with exit 2. The
-615 unit tests passed in 117 s, and `signoff run -j 8 signoff/pll.toml` ended with
-**SIGNOFF FAIL pll (not signed off): 1 passed; failed: spec, faults; not applicable: logic,
-liberty, arcs, reference, rebuilt, goals**, so this version is not signed off. The lock
-check passed. The spec check passed 20 of its 22 items and failed two:
+CI's `.ci/run` in a clean clone of commit ee6ff65, with an empty HOME, gave this run and
+ended with exit 0. The 630 unit tests passed in 138 s, and `signoff run -j 8
+signoff/pll.toml` ended with **SIGNOFF PASS pll: 3 passed; not applicable: logic, liberty,
+arcs, reference, rebuilt, goals**, so this version is signed off. The lock check passed 2
+of 2 items, the spec check 21 of 21 and the faults check 3 of 3. The stretch rows of the
+duty cycle were missed and gate nothing. The whole `.ci/run` took about 42 minutes on
+eight cores, and signoff's own count gives 1,794 s to the spec check and 534 s to the
+faults.
 
-- flow_violations, with one DRC marker in rule M1.S.4-5 outside the waived rules (see Logic layout)
-- pending/jitter, because the jitter row now passes and its entry on the pending list must go
+The two runs before it failed, and what they found is mended in this version:
 
-The faults check passed 2 of its 3 items. sink_reference_fins and gray_shift_left were
-caught, and band_step_fins was not counted because its vco bench stopped at ss (see Planted
-faults). The duty stretch rows had no value at ff, because the duty bench failed there (see
-Output duty cycle). Every other check passed or had nothing to judge.
+| run | verdict | cause | mend |
+|---|---|---|---|
+| CI of commit 4366692 | SIGNOFF FAIL (spec 20 of 22, faults 2 of 3) | one DRC marker in rule M1.S.4-5 after a logic change; the met jitter row still on the pending list; the band-step fault stopped the vco bench at ss; three bias operating points of the duty bench at ff found no solution | placement density 0.55; the jitter entry removed; the vco bench prints its rows before it looks for 4.8 GHz; shunts of 1 Tohm on the bias preset |
+| CI of commit 5804dc3 | SIGNOFF FAIL (spec 17 of 21, faults failed) | two logic cases written for the band maps before the oscillator's second round, so the logic fault's row failed without it too; the bias preset at ff band 3 (loop and noise benches) and one ring noise point at ff found no operating point | the cases moved to the present maps, with a unit test of every lock case's premise; the preset and the noise bench's operating points start Newton from a point solved before |
 
-The benches took 183.5 CPU minutes and the faults' runs print 21.7 more (see Running the
-benches). The run log prints no total wall time. By signoff's own count the spec check took
-2,451 s and the faults 691 s, and the file times of the clone and the log put the whole run
-at about 55 minutes on eight cores. The host ran other simulations beside it for part of
-that time.
-
-Each of these failures was mended after that run, on the working tree that follows commit
-4366692, and checked with the bench alone rather than with a second whole CI run: the flow at a
-placement density of 0.55 leaves no marker outside the waived rules (setup slack 0.0746 ns,
-hold slack 0.0192 ns, `signoff sim signoff/pll.toml flow`); the bias operating point that the
-benches start from takes shunts of 1 Tohm, and the duty bench then runs at ff (47.79 to 59.33 %,
-ring sigma 5.17 %, no seed short of the range); the oscillator bench prints its rows before it
-looks for 4.8 GHz, so the band-step fault fails band_overlap at ss (−134.2 %) instead of
-stopping the bench; and the jitter entry has left the pending list. The CPU of that run came
-near the 200 CPU minutes that CI allows, on a host shared with the wire-load study.
+The design notes on logic cases on measured maps, on the bias preset's operating point at
+ff and on circuit faults that stopped a bench give the details.
 
 Before the oscillator's second round, `signoff run -j 8 signoff/pll.toml --release` in a
 clean clone of commit 8525941 ended with **SIGNOFF FAIL**, so that version was not signed
@@ -541,28 +531,28 @@ make datasheet  # doc/datasheet.md from a whole sign-off run (DATASHEET_RUN=...,
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 1,711 | 1,831 | 1,486 |
-| duty | 562 | 505 | 642 |
-| flow | 706 (no corner) | | |
-| model | 346 | 319 | 331 |
-| noise | 354 | 343 | 390 |
-| pump | 262 | 251 | 263 |
-| vco | 208 | 199 | 263 |
-| logic | 36 | | |
+| loop | 1,536 | 1,662 | 1,426 |
+| duty | 516 | 460 | 614 |
+| flow | 685 (no corner) | | |
+| model | 317 | 283 | 292 |
+| noise | 336 | 309 | 343 |
+| pump | 249 | 256 | 264 |
+| vco | 214 | 200 | 266 |
+| logic | 34 | | |
 
-CPU seconds of each bench that holds a row, from this run: 11,009 s, or 183.5 CPU minutes,
-in all. The three faults that run in every sign-off rerun their rows at each corner (the
-model and vco benches and the logic bench). Their runs print 1,302 s, about 22 CPU minutes,
-with nothing from the vco run that stopped at ss, so the benches and faults of this run
-came to at least 205 CPU minutes against CI's budget of 200. The report itself gives no
-CPU for the faults. The layout fault reruns the whole flow for about 17 CPU minutes and
-runs at a release only. On two cores the sign-off would take over 100 minutes.
+CPU seconds of each bench that holds a row, from this run: 10,261 s, or 171.0 CPU minutes,
+in all. The three faults that run in every sign-off rerun their rows (the model and vco
+benches at each corner and the logic bench), and their runs print 1,346 s, or 22.4 CPU
+minutes, so the benches and faults of this run came to 193.4 CPU minutes against CI's
+budget of 200. The report itself gives no CPU for the faults. The layout fault reruns the
+whole flow for about 17 CPU minutes and runs at a release only. On two cores the sign-off
+would take about 100 minutes.
 
 The loop bench takes most of the CPU, because each FinFET instance costs about 6 us a
 Newton iteration and the whole loop has about 500 of them. The CPU of a run follows the
-host. The loop took 1,831 s at
-ss in this run, over the specification's 30 minutes a corner, and the loop's CPU stands on
-the pending list.
+host: the same loop took 1,711 to 1,831 s in the sign-off run of commit 4366692, on a host
+that ran the wire-load study beside it. In this run it stays under the specification's 30
+minutes a corner, with 138 s to spare at ss.
 
 ## Design
 
@@ -614,10 +604,10 @@ sections Connections and Registers).
 
 ## Open items
 
-What is not met stands in `signoff/pending`, which CI prints. Of the specification's rows,
-the jitter estimate now meets its 5 ps and the 4 ps stretch at every corner in the sign-off
-run of commit 4366692 (see Jitter above), and the duty cycle still misses its stretch rows. The plan's figures that are not met stay on the pending
-list, as does the loop's CPU. Three parts are not built yet: the calibration of the loop
-gain, the logic repairs and the fractional mode. The design review table (Design review
+What is not met stands in `signoff/pending`, which CI prints. Every binding row of the
+specification is met at every corner in this run, the jitter estimate within its 4 ps
+stretch too, and the duty cycle still misses its stretch rows. The plan's figures that are
+not met stay on the pending list. Four parts are not built yet: the calibration of the loop
+gain, the logic repairs, the start-up from reset on transistors and the fractional mode. The design review table (Design review
 findings) and the design notes, one a failure with its cause and fix and each attempt at a
 missed figure, are in `doc/` and `doc/design-notes/`.

@@ -80,14 +80,10 @@ where BENCH is the part of the row's figure before the dot in `signoff/pll.limit
 {{rows}}
 
 The rows on the pending list are open items, each with its best figure and the design
-notes that give the attempts made on it. This run's verdict was SIGNOFF FAIL for three
-reasons that were mended after it, on the working tree that follows its commit: the flow's
-layout had one DRC marker outside the waived rules (none at a placement density of 0.55), the
-duty bench stopped at ff because the bias operating point of three mismatch seeds found no
-solution (it ran once the operating point took shunts of 1 Tohm, 47.79 to 59.33 %), and the
-jitter row, met at every corner, still stood on the pending list. The band-step fault also
-stopped the oscillator bench at ss instead of failing its row; the bench now prints its rows
-before it looks for 4.8 GHz.
+notes that give the attempts made on it. This run's verdict was SIGNOFF PASS: every binding
+row met at every corner where it is judged, and the three planted faults that run in every
+sign-off were caught. The duty rows are stretch rows, missed at every corner, and gate
+nothing.
 
 ## Plots
 

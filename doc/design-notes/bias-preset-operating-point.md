@@ -31,3 +31,8 @@ takes about a fifth of the Newton iterations. A bench prints which way found eac
 when the first did not, and a point that no way solves stops the bench with every attempt's
 log. The unit tests of the preset check the order of the attempts, the choice of the
 nearest point and the failure.
+
+In CI's sign-off of commit ee6ff65 every bench that starts from the preset ran at every
+corner. At ff three points of the duty bench's mismatch seeds found no solution from the
+nodeset of another seed and were solved by the plain operating point with shunts of 1 Tohm,
+and the noise bench's 24 ring points and steered bias all solved from their nodesets.
