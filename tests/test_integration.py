@@ -20,7 +20,7 @@ import package_corners  # noqa: E402
 import pohaku_loop  # noqa: E402
 import startup_timing  # noqa: E402
 
-KNOWN = json.loads((CASES / "model_bench_4366692.json").read_text())
+KNOWN = json.loads((CASES / "model_bench_ee6ff65.json").read_text())
 ROW = re.compile(r"^(\w+_\w+_\w+)\s+(\d)\s+(\d+)\s+([-+][\d.]+)\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)\s+(\S+)$")
 PERIOD_US = 1 / 300
 

@@ -8,7 +8,7 @@ localparam real ICP_UNIT           = 6.4184609375e-07;  // pump current of one i
 localparam real R_FILTER           = 14000.0;  // filter series resistor (ohm)
 localparam real C1                 = 4.560000000000001e-12;  // filter series capacitor (F)
 localparam real C2                 = 2.171428571428572e-13;  // capacitor across FST and SLW (F)
-localparam real DIV_DELAY          = 7.804145623199288e-11;  // oscillator edge to divided edge (s)
+localparam real DIV_DELAY          = 7.804975549462274e-11;  // oscillator edge to divided edge (s)
 localparam real PFD_RESET          = 2.7375e-11;  // both states high to both clear (s)
 localparam real VDIFF_LIMIT        = 0.2;  // control range is +-this (V)
 localparam real PRESET_RESISTANCE  = 3500.0;  // each preset switch to vdd/2 (ohm)
@@ -38,47 +38,47 @@ function automatic real band_freq(input int band, input int point);
         3: return 2938167387.4126406;
         4: return 3348741903.7244277;
         // band 1
-        5: return 2241716710.869844;
-        6: return 2787259357.38373;
-        7: return 3265012593.6094103;
-        8: return 3692674888.123812;
-        9: return 4075681407.4632115;
+        5: return 2241751689.242764;
+        6: return 2787291091.9611707;
+        7: return 3265006292.572771;
+        8: return 3692685760.9968605;
+        9: return 4075687032.7608695;
         // band 2
-        10: return 3072247584.794152;
-        11: return 3563937743.5811405;
-        12: return 4003052146.2040176;
-        13: return 4401968466.302068;
-        14: return 4762648202.961343;
+        10: return 3072343544.2971907;
+        11: return 3564028930.966779;
+        12: return 4003074977.639949;
+        13: return 4402333602.975516;
+        14: return 4762506940.008931;
         // band 3
-        15: return 3834443115.9532843;
-        16: return 4286492243.9369955;
-        17: return 4695244342.891341;
-        18: return 5070098053.168447;
-        19: return 5410793666.09832;
+        15: return 3834475632.446849;
+        16: return 4286414517.9067836;
+        17: return 4695334733.830861;
+        18: return 5070137553.424879;
+        19: return 5410796022.939869;
         // band 4
-        20: return 4543737940.270516;
-        21: return 4963794308.398369;
-        22: return 5347377285.932296;
-        23: return 5700948513.610366;
-        24: return 6023004423.657866;
+        20: return 4543777711.861489;
+        21: return 4963826112.4826565;
+        22: return 5347420998.47428;
+        23: return 5701088697.830152;
+        24: return 6023263361.481796;
         // band 5
-        25: return 5208297417.087059;
-        26: return 5602244765.131044;
-        27: return 5963919485.664998;
-        28: return 6298392781.107886;
-        29: return 6605765106.014865;
+        25: return 5208338679.359187;
+        26: return 5602289669.1189165;
+        27: return 5963951195.479598;
+        28: return 6298439836.102724;
+        29: return 6605819667.413529;
         // band 6
-        30: return 5835157028.418569;
-        31: return 6206429844.825304;
-        32: return 6548747025.496062;
-        33: return 6867169427.107347;
-        34: return 7159529989.686442;
+        30: return 5835157028.058917;
+        31: return 6206429842.732931;
+        32: return 6548747028.761875;
+        33: return 6867169426.97583;
+        34: return 7159529993.11328;
         // band 7
-        35: return 6429009125.954664;
-        36: return 6780942812.303776;
-        37: return 7106435793.738475;
-        38: return 7410315478.255648;
-        39: return 7690596477.657305;
+        35: return 6429009125.86017;
+        36: return 6780942812.114534;
+        37: return 7106435793.955131;
+        38: return 7410315478.552326;
+        39: return 7690596477.34939;
         default: return 0.0;
     endcase
 endfunction

@@ -8,7 +8,7 @@ localparam real ICP_UNIT           = 4.2355890625e-07;  // pump current of one i
 localparam real R_FILTER           = 21000.0;  // filter series resistor (ohm)
 localparam real C1                 = 6.84e-12;  // filter series capacitor (F)
 localparam real C2                 = 3.257142857142857e-13;  // capacitor across FST and SLW (F)
-localparam real DIV_DELAY          = 1.348651608963076e-10;  // oscillator edge to divided edge (s)
+localparam real DIV_DELAY          = 1.3486497573014418e-10;  // oscillator edge to divided edge (s)
 localparam real PFD_RESET          = 4.9874999999999996e-11;  // both states high to both clear (s)
 localparam real VDIFF_LIMIT        = 0.2;  // control range is +-this (V)
 localparam real PRESET_RESISTANCE  = 3500.0;  // each preset switch to vdd/2 (ohm)
@@ -32,53 +32,53 @@ endfunction
 function automatic real band_freq(input int band, input int point);
     case (band * VDIFF_POINTS + point)
         // band 0
-        0: return 1328992030.636379;
-        1: return 1761003049.1628807;
-        2: return 2150540315.8381577;
-        3: return 2501613690.1179156;
-        4: return 2811883912.2832007;
+        0: return 1328992037.264867;
+        1: return 1761003062.1495407;
+        2: return 2150540333.743257;
+        3: return 2501613712.2328734;
+        4: return 2811883933.308821;
         // band 1
-        5: return 2051098001.285624;
-        6: return 2435073459.1174912;
-        7: return 2789684577.2894554;
-        8: return 3113583523.54087;
-        9: return 3401614632.079821;
+        5: return 2051103847.8949938;
+        6: return 2435079470.662305;
+        7: return 2789689310.711529;
+        8: return 3113585818.8944297;
+        9: return 3401621641.3298144;
         // band 2
-        10: return 2707678593.1720243;
-        11: return 3058498507.8471084;
-        12: return 3387109705.4295335;
-        13: return 3688615633.883199;
-        14: return 3958043499.889375;
+        10: return 2707688824.927651;
+        11: return 3058509631.207483;
+        12: return 3387115838.929618;
+        13: return 3688627079.3408704;
+        14: return 3958049240.129152;
         // band 3
-        15: return 3317329889.575822;
-        16: return 3642661917.3264523;
-        17: return 3949195822.0161605;
-        18: return 4231755537.471309;
-        19: return 4484615641.652712;
+        15: return 3317340826.6371107;
+        16: return 3642669468.931029;
+        17: return 3949200294.099424;
+        18: return 4231759951.6108003;
+        19: return 4484617974.524168;
         // band 4
-        20: return 3891076221.1009984;
-        21: return 4195599986.421819;
-        22: return 4483314687.858194;
-        23: return 4748876762.096603;
-        24: return 4986835078.724463;
+        20: return 3891093450.7872925;
+        21: return 4195613991.9376636;
+        22: return 4483329515.957099;
+        23: return 4748891207.570639;
+        24: return 4986850767.675733;
         // band 5
-        25: return 4435507951.63889;
-        26: return 4721937399.290132;
-        27: return 4993437881.294426;
-        28: return 5244131774.768249;
-        29: return 5468941543.952381;
+        25: return 4435492065.003596;
+        26: return 4721920512.996949;
+        27: return 4993418999.850247;
+        28: return 5244118873.127097;
+        29: return 5468924385.429528;
         // band 6
-        30: return 4958685182.739041;
-        31: return 5230379297.518608;
-        32: return 5487861990.076308;
-        33: return 5725888691.133773;
-        34: return 5939382311.719899;
+        30: return 4958705827.045398;
+        31: return 5230402490.319346;
+        32: return 5487879068.583148;
+        33: return 5725899655.627804;
+        34: return 5939391457.131188;
         // band 7
-        35: return 5469073931.455786;
-        36: return 5728500926.911712;
-        37: return 5974858101.807588;
-        38: return 6202847438.04739;
-        39: return 6406908059.832999;
+        35: return 5469096766.171102;
+        36: return 5728523124.1001625;
+        37: return 5974877192.393682;
+        38: return 6202865067.747647;
+        39: return 6406927184.026321;
         default: return 0.0;
     endcase
 endfunction

@@ -8,7 +8,7 @@ localparam real ICP_UNIT           = 5.082284374999999e-07;  // pump current of 
 localparam real R_FILTER           = 17500.0;  // filter series resistor (ohm)
 localparam real C1                 = 5.7e-12;  // filter series capacitor (F)
 localparam real C2                 = 2.7142857142857144e-13;  // capacitor across FST and SLW (F)
-localparam real DIV_DELAY          = 1.003199248497628e-10;  // oscillator edge to divided edge (s)
+localparam real DIV_DELAY          = 1.0031992492483912e-10;  // oscillator edge to divided edge (s)
 localparam real PFD_RESET          = 3.4874999999999996e-11;  // both states high to both clear (s)
 localparam real VDIFF_LIMIT        = 0.2;  // control range is +-this (V)
 localparam real PRESET_RESISTANCE  = 3500.0;  // each preset switch to vdd/2 (ohm)
@@ -32,53 +32,53 @@ endfunction
 function automatic real band_freq(input int band, input int point);
     case (band * VDIFF_POINTS + point)
         // band 0
-        0: return 1276615145.8964012;
-        1: return 1812592959.6847398;
-        2: return 2276153904.7221437;
-        3: return 2687759011.7133427;
-        4: return 3051995241.140903;
+        0: return 1276615161.108494;
+        1: return 1812592988.0551116;
+        2: return 2276153937.7651844;
+        3: return 2687759054.2528124;
+        4: return 3051995293.6424575;
         // band 1
-        5: return 2116020119.224097;
-        6: return 2583678209.252553;
-        7: return 3002878489.162056;
-        8: return 3382041407.2251115;
-        9: return 3721817282.3474092;
+        5: return 2116028146.5737598;
+        6: return 2583685474.6499867;
+        7: return 3002881544.886906;
+        8: return 3382044962.2019143;
+        9: return 3721821447.888721;
         // band 2
-        10: return 2870040994.9186354;
-        11: return 3294156954.059805;
-        12: return 3681267690.317948;
-        13: return 4034873564.8642654;
-        14: return 4354100033.24749;
+        10: return 2870058109.6511197;
+        11: return 3294173100.0239644;
+        12: return 3681282937.735289;
+        13: return 4034885839.6624284;
+        14: return 4354114313.705071;
         // band 3
-        15: return 3565662990.9550743;
-        16: return 3957630648.0375156;
-        17: return 4318554789.20798;
-        18: return 4650625552.408001;
-        19: return 4951652882.972415;
+        15: return 3565662982.087961;
+        16: return 3957630644.620896;
+        17: return 4318554776.616097;
+        18: return 4650625578.370195;
+        19: return 4951652891.93412;
         // band 4
-        20: return 4215974783.1889186;
-        21: return 4581887910.352845;
-        22: return 4921111289.907871;
-        23: return 5234439545.936273;
-        24: return 5519648781.117824;
+        20: return 4215974782.972163;
+        21: return 4581887910.3228245;
+        22: return 4921111289.464766;
+        23: return 5234439545.791613;
+        24: return 5519648780.908792;
         // band 5
-        25: return 4828958678.391985;
-        26: return 5173075133.963775;
-        27: return 5493433938.44979;
-        28: return 5790519176.683341;
-        29: return 6061456907.842781;
+        25: return 4828991686.865979;
+        26: return 5173107888.030418;
+        27: return 5493460831.171954;
+        28: return 5790545570.906008;
+        29: return 6061494697.834589;
         // band 6
-        30: return 5411263222.376892;
-        31: return 5736807577.690927;
-        32: return 6040750059.549242;
-        33: return 6323846767.530146;
-        34: return 6581679728.998397;
+        30: return 5411263240.755003;
+        31: return 5736807566.493125;
+        32: return 6040750047.876698;
+        33: return 6323846766.7296715;
+        34: return 6581679728.284914;
         // band 7
-        35: return 5968770110.165095;
-        36: return 6278324228.679256;
-        37: return 6568652866.554482;
-        38: return 6838745935.659039;
-        39: return 7086323484.212322;
+        35: return 5968770108.639098;
+        36: return 6278324238.031449;
+        37: return 6568652872.402358;
+        38: return 6838745942.890207;
+        39: return 7086323463.978319;
         default: return 0.0;
     endcase
 endfunction

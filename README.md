@@ -148,9 +148,8 @@ ss) and at N = 8, band 1, R and C at 1.2 (ff). The area counts device footprints
 fin pitch and a 54 nm gate pitch (112.8 um²), and the loop filter's 6.12 pF and the bias
 filters' 15 pF at an assumed 10 fF/um² (2,112.1 um²), so the capacitors make up almost all
 of it. The parameters in `model/parameters/`, which the logic bench and the integration
-package use, were written by `model/save_parameters.py` from the model bench of the
-sign-off run of commit 4366692. No cell has changed since, and this run's model bench gives
-the same figures to the third digit (8.686 against 8.685 MHz at ff is the only change).
+package use, are written from this run's model bench by `model/save_parameters.py`, and
+the integration package (`make integration`) is made from them.
 
 The linear analysis covers every even N from 8 to 16, the band that lock uses at that N,
 and R and C each at 0.8, 1.0 and 1.2 of nominal with the pump current and the fine gain

@@ -59,7 +59,7 @@ the divider reset on return, relock and ref_lost).
 ## Results
 
 The logic bench at tt_0p70v_25c on the band maps of model/parameters/ (the model bench's
-measurements in the sign-off run of commit 4366692, loaded by `loop_model.nominal`): 23
+measurements in the sign-off run of commit ee6ff65, loaded by `loop_model.nominal`): 23
 cases, no failures. Every figure comes from the logic around the loop model, not from
 transistors. The unit test of the cases' premises checks that each lock case's band still
 reaches its target on those maps (see the design note on logic cases on measured maps).

@@ -1,6 +1,6 @@
 # Integration test inputs
 
-`model_bench_4366692.json` holds figures typed from the model bench's linear analysis table,
+`model_bench_ee6ff65.json` holds figures typed from the model bench's linear analysis table,
 as its `about` field says, for the known answers of `tests/test_integration.py`.
 
 `trace_lock.json` and `trace_ref_stop.json` are short traces written by hand in the form that
