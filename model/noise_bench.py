@@ -605,8 +605,7 @@ def ring_noise_deck(corner, ring, band, vdiff, index, voltages, weights, start=N
     # The bias core and vco_bias barely move between bias points, but from ngspice's own start their operating
     # point failed at some points at ff (singular at the V2I's pass devices); a nodeset at the steered point
     # only chooses where Newton starts.
-    free = [f"v({net})={value:.6f}" for net, value in (start or {}).items() if net not in held]
-    nodeset = [".nodeset " + " ".join(free[first:first + 8]) for first in range(0, len(free), 8)]
+    nodeset = pll.node_lines(".nodeset", {net: value for net, value in (start or {}).items() if net not in held})
     sense = [f"Vh_{net.replace('.', '_')}" for net in ring.outputs]
     lines = [f"* ring noise at bias point {index}"] + ring_lines(corner, band, vdiff)[:3]
     lines += [f"Vdd vdd 0 {corner.vdd}"] + control_sources(corner.vdd, vdiff) + bits("band", band, 3, corner.vdd)
@@ -640,8 +639,7 @@ def steered_lines(corner, ring, band, vdiff, vco):
 
 def preset_lines(voltages):
     """.ic lines that start a transient with these nodes at their operating point."""
-    items = [f"v({net})={value:.6f}" for net, value in voltages.items()]
-    return [".ic " + " ".join(items[start:start + 8]) for start in range(0, len(items), 8)]
+    return pll.node_lines(".ic", voltages)
 
 
 def bias_noise_deck(corner, ring, band, vdiff, vco, slopes, means, start=None):
@@ -650,8 +648,7 @@ def bias_noise_deck(corner, ring, band, vdiff, vco, slopes, means, start=None):
     total = "+".join(f"({slopes[port]:.6e})*(v({net})-{means[port]:.6f})" for port, net in ring.bias_nets.items())
     probes = " ".join(f"v({net})" for net in ring.bias_nets.values())
     lines = [f"* bias noise at band {band}, the cells steered"] + steered_lines(corner, ring, band, vdiff, vco)
-    items = [f"v({net})={value:.6f}" for net, value in (start or {}).items()]
-    lines += [".nodeset " + " ".join(items[first:first + 8]) for first in range(0, len(items), 8)]
+    lines += pll.node_lines(".nodeset", start or {})
     lines += [
         NOISE_INPUT, f"Bfrequency obs_frequency 0 v={total}",
         ".control", "set wr_singlescale", "set wr_vecnames",
@@ -836,7 +833,7 @@ def bias_operating_point(corner, ring, band, vdiff):
     vco = ring.variant(corner.folder / "vco_steered.sp", dict(zip(CELL_INPUTS, ("ring_high", "ring_low"))))
     lines = [f"* bias operating point at band {band}, the cells steered"] + steered_lines(corner, ring, band, vdiff, vco)
     # Newton starts at the loop benches' preset of this band and Vdiff, as ngspice's own start fails at ff
-    lines += [line.replace(".ic ", ".nodeset ", 1) for line in pll.bias_preset(corner, band=band, vdiff=vdiff).splitlines()]
+    lines += pll.node_lines(".nodeset", pll.preset_voltages(corner, band=band, vdiff=vdiff))
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "op", "wrdata bias_op.txt all", ".endc", ".end"]
     corner.simulate_many([("bias_op", "\n".join(lines) + "\n", ["bias_op.txt"])])
     rows = [line.split() for line in (corner.folder / "bias_op.txt").read_text().splitlines() if line.strip()]

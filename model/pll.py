@@ -201,8 +201,19 @@ _PRESETS = {}
 _PRESET_NAMES = itertools.count()
 
 
+def node_lines(card, voltages):
+    """.ic or .nodeset lines (card) that put each node of voltages at its value, eight to a line."""
+    items = [f"v({node})={value:.6f}" for node, value in voltages.items()]
+    return [f"{card} " + " ".join(items[start:start + 8]) for start in range(0, len(items), 8)]
+
+
 def bias_preset(corner, parent="", netlist=None, cells=("vco_cell",) * 6, band=0, vdiff=0.0, common=None, params=()):
-    """.ic of every node of bias and vco_bias, and of the nets between them and the cells, at their operating point.
+    """.ic lines of preset_voltages, for a run that starts with uic."""
+    return "\n".join(node_lines(".ic", preset_voltages(corner, parent, netlist, cells, band, vdiff, common, params)))
+
+
+def preset_voltages(corner, parent="", netlist=None, cells=("vco_cell",) * 6, band=0, vdiff=0.0, common=None, params=()):
+    """Every node of bias and vco_bias, and the nets between them and the cells, at their operating point (V).
 
     parent is the path of the level that holds xbias and xvco (empty at the top, "xpll." in the whole loop).
     The operating point is of bias and vco_bias at the run's first band and Vdiff (common mode vdd/2 unless
@@ -225,15 +236,14 @@ def bias_preset(corner, parent="", netlist=None, cells=("vco_cell",) * 6, band=0
                   "xvco_bias vdd 0 pd fst slw band0 band1 band2 iref_vco pbias pband0 pband1 pband2 tail vco_bias"]
         lines += [f"xstage{k} vdd 0 high low p{k} n{k} pbias tail pband0 pband1 pband2 {cell}"
                   for k, cell in enumerate(cells, start=1)]
-        lines += [".control", "op", "print all", ".endc", ".end"]
         _PRESETS[key] = _solve_preset(corner, key, lines)
     renamed = {"xvco_bias.": f"{parent}xvco.xbias.", "xbias.": f"{parent}xbias.", "iref_vco": f"{parent}iref_vco",
                "tail": f"{parent}xvco.tail", "pbias": f"{parent}xvco.pbias", "pband": f"{parent}xvco.pband"}
-    values = []
+    values = {}
     for node, value in _PRESETS[key].items():
         prefix = next(key for key in renamed if node.startswith(key))
-        values.append(f"v({renamed[prefix]}{node[len(prefix):]})={value:.6f}")
-    return "\n".join(".ic " + " ".join(values[start:start + 8]) for start in range(0, len(values), 8))
+        values[f"{renamed[prefix]}{node[len(prefix):]}"] = value
+    return values
 
 
 # The ways the preset's operating point is sought, in order. The bias core and the V2I have high-impedance
@@ -250,23 +260,20 @@ PRESET_ATTEMPTS = (
 PRESET_NODE = re.compile(r"(?m)^((?:xbias|xvco_bias)\.\w+|iref_vco|tail|pbias|pband\d) = (\S+)$")
 
 
-def _solve_preset(corner, key, lines):
-    """The operating point of one preset deck, by the first of PRESET_ATTEMPTS that converges."""
+def _solve_preset(corner, key, circuit):
+    """The operating point of one preset circuit, by the first of PRESET_ATTEMPTS that converges."""
     netlist, _, band, vdiff = key[:4]
     failures = []
     for how, options in PRESET_ATTEMPTS:
         if options == "nodeset":
             # solved points at the same corner, this netlist first, then the nearest band and Vdiff
             solved = [(other[0] != netlist, abs(other[2] - band), abs(other[3] - vdiff), index, values)
-                      for index, (other, values) in enumerate(list(_PRESETS.items())) if values]
+                      for index, (other, values) in enumerate(list(_PRESETS.items()))]
             if not solved:
                 continue
-            values = min(solved)[-1]
-            nodes = [f"v({node})={value:.6f}" for node, value in values.items()]
-            options = [".option rshunt=1e12"] + [".nodeset " + " ".join(nodes[start:start + 8])
-                                                 for start in range(0, len(nodes), 8)]
+            options = [".option rshunt=1e12"] + node_lines(".nodeset", min(solved)[-1])
         name = f"bias_preset_{next(_PRESET_NAMES)}"
-        deck = lines[:-5] + options + lines[-5:]
+        deck = circuit + options + [".control", "op", "print all", ".endc", ".end"]
         try:
             text = corner.simulate(name, "\n".join(deck) + "\n")
         except SimulationFailed as failure:
