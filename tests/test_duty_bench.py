@@ -334,11 +334,12 @@ def test_an_odd_cycle_inside_the_window_still_fails():
     assert not isinstance(failure.value, duty_bench.NotSettled)
 
 
-CASES = ROOT / "tests" / "cases" / "duty"
-
-
-def test_seed_13_at_ff_is_still_starting_at_1_ns_and_regular_later():
-    path = CASES / "seed13_ff_start.txt"
+def test_a_run_still_starting_at_1_ns_is_regular_later(tmp_path):
+    # as seed 13 did at ff: the cycle that opens the window from 1.0 ns lasts 1.17 periods, the rest are regular
+    period = 1 / 4.739e9
+    time, value = square(52.0, cycles=16, period=period)
+    time = time + 0.17 * period * np.clip((time - (0.3e-9 + 4 * period)) / period, 0, 1)
+    path = write_waves(tmp_path / "start.txt", time, value * 0.735 / VDD)
     with pytest.raises(duty_bench.NotSettled, match="still starting"):
         duty_bench.output_duty(path, 0.735, 1.0e-9)
     duty, frequency = duty_bench.output_duty(path, 0.735, 1.25e-9)

@@ -9,7 +9,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 from measure import (average_power, carrier_frequency, crossings, divided_edge_counts, edge_errors,  # noqa: E402
                      frequency_error_ppm, lock_time, phase_errors, read_waveforms, spur_dbc, step_error_pct)
 
-CASES = Path(__file__).resolve().parent / "cases"
 F_REF = 300e6
 F_CARRIER = 4.8e9
 
@@ -23,8 +22,8 @@ def ngspice_grid(stop, points, seed=1):
 
 # read_waveforms
 
-def test_read_ngspice_wrdata():
-    waves = read_waveforms(CASES / "wrdata_rc.txt")
+def test_read_ngspice_wrdata(ngspice_outputs):
+    waves = read_waveforms(ngspice_outputs / "wrdata_rc.txt")
     assert list(waves) == ["time", "v(ref)", "v(div)", "i(vref)"]
     assert len(waves["time"]) == 40
     assert waves["time"][-1] == pytest.approx(290e-12)

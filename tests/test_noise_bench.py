@@ -165,7 +165,6 @@ def test_gmin_warnings_pass_only_when_gmin_stepping_completed():
 
 # bias lines: per-device spectra, the group table and the spectrum's integration
 
-CASES = Path(__file__).resolve().parent / "cases"
 KELVIN = 300.15
 SENSITIVITY = 2e9
 RESISTANCE = 1e6
@@ -212,8 +211,8 @@ def test_filtered_white_noise_integrates_to_the_closed_form():
     assert found == pytest.approx(filtered_white_jitter(nb.BAND_LOW, nb.BAND_HIGH), rel=0.01, abs=0)
 
 
-def test_ngspice_rc_gives_the_known_spectrum_and_jitter():
-    frequencies, devices = nb.read_contributions(CASES / "noise_rc.txt")
+def test_ngspice_rc_gives_the_known_spectrum_and_jitter(ngspice_outputs):
+    frequencies, devices = nb.read_contributions(ngspice_outputs / "noise_rc.txt")
     assert set(devices) == {"xvco.xbias.rf_one", "xvco.rstage", "xbias.rb"}
     lines = nb.group_spectra(devices)
     assert set(lines) == {"rf_one", "bias_core"}
@@ -263,8 +262,8 @@ def test_a_device_in_two_lines_fails():
         nb.group_spectra({"xvco.xbias.nrtail": np.ones(3)}, table)
 
 
-def damaged(tmp_path, change):
-    lines = (CASES / "noise_rc.txt").read_text().splitlines()
+def damaged(folder, tmp_path, change):
+    lines = (folder / "noise_rc.txt").read_text().splitlines()
     path = tmp_path / "noise.txt"
     path.write_text("\n".join(change(lines)) + "\n")
     return path
@@ -287,9 +286,9 @@ def scaled_column(lines, name, factor):
     lambda lines: scaled_column(lines, "onoise_r.xvco.xbias.rf_one", 1.1),
     lambda lines: scaled_column(lines, "onoise_r.xbias.rb_thermal", 0.5),
 ], ids=["truncated row", "not a number", "nan", "no total", "too short", "devices miss the total", "parts miss a device"])
-def test_a_garbled_spectrum_fails(tmp_path, change):
+def test_a_garbled_spectrum_fails(ngspice_outputs, tmp_path, change):
     with pytest.raises(nb.SimulationFailed):
-        nb.read_contributions(damaged(tmp_path, change))
+        nb.read_contributions(damaged(ngspice_outputs, tmp_path, change))
 
 
 def test_a_missing_spectrum_fails(tmp_path):

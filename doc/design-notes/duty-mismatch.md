@@ -104,9 +104,9 @@ The bench now reads odd cycles that open the window, with every later cycle regu
 ring that has not settled, and reruns with the window 1 ns later. An odd cycle anywhere
 else still fails the run, and the rerun must be regular over its whole window. Seed 13
 then gives 4.739 GHz and 56.607 % from 2 ns, short of 4.8 GHz by 1.3 %, so it is an
-off-target seed. The rerun costs one run of 4.68 ns at ff. The unit tests keep this
-seed's waveform (`tests/cases/duty/seed13_ff_start.txt`), which must read as still
-starting from 1 ns and give 4.739 GHz from 1.25 ns.
+off-target seed. The rerun costs one run of 4.68 ns at ff. The unit tests build a
+clock of that shape (4.739 GHz, the cycle that opens the window from 1 ns lasting 1.17
+periods), which must read as still starting from 1 ns and give 4.739 GHz from 1.25 ns.
 
 ## The ring's range over the seeds
 

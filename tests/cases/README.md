@@ -1,9 +1,9 @@
 # Test inputs
 
-`wrdata_rc.txt` is generated: it holds the header and the first 40 rows that ngspice
-writes when it runs `wrdata_rc.sp` (`ngspice -b wrdata_rc.sp`, then
-`head -n 41 wrdata_full.txt > wrdata_rc.txt`). The reader's tests use it as a real
-ngspice output with a 15 ps reference edge.
+`wrdata_rc.sp` and `noise_rc.sp` are small decks whose ngspice output the readers' tests
+take as real ngspice output: the `ngspice_outputs` fixture in `tests/conftest.py` runs both
+once a session, with ten digits as the benches write them, and keeps the header and first
+40 rows of the transient (a 15 ps reference edge) and the whole noise spectrum.
 
 `divider_output_low.patch` is a deliberate bug for the divider ratio bench: it ties the
 bench's divider output low through 100 Ω. `tests/test_divider_bench.py` applies it to a
@@ -14,11 +14,6 @@ hand in the form that `signoff sim` gives (`spec/values.csv`, the printed summar
 `cwire_0p30.stdout`, one run's `command.log`), and a deck run's `run.log` and `post.log`.
 In the 0.3 fF folder the loop fails at ss, so `lock_every_corner` has no line in
 `values.csv` at either corner.
-
-`duty/seed13_ff_start.txt` is the duty bench's run of seed 13 at ff_0p735v_m40c (band 7,
-Vdiff +0.2 V, from uic) as ngspice wrote it, with clk_vco left out. Its ring is still
-starting at 1 ns, so the duty measurement must read it as not settled there and give
-4.739 GHz from 1.25 ns.
 
 `bias_mismatch_seed01.log` is the ngspice log of seed 1 of the bias mismatch bench at tt,
 copied unchanged from `signoff sim signoff/pll.toml bias_mismatch --corner tt_0p70v_25c`.
