@@ -32,5 +32,5 @@ failing band_overlap: with bit 2's source at 8 fins no band reached 4.8 GHz at s
 bench's search for the 4.8 GHz point raised before it printed its rows. The fault was
 right to leave 4.8 GHz out of reach; the bench was wrong to print nothing. The vco bench
 now prints every row of its band sweep before it looks for 4.8 GHz, so a missing 4.8 GHz
-point fails its own row. On a patched copy at ss band_overlap was then -134 % (schematic,
-`signoff sim` of the vco bench at ss on commit 319bc1d).
+point fails its own row. In CI's sign-off of commit ee6ff65 the fault was counted, with
+band_overlap at -112.2 to -134.2 % over the three corners (schematic).

@@ -26,8 +26,8 @@ count_above_128_ff's first trial is now about 166 edges, still past a 7-bit tota
 ## The second-round oscillator's maps
 
 The model parameters regenerated from the sign-off run of commit 4366692 carry the
-oscillator four unit cells wide, and two cases failed in the next sign-off (logic bench,
-tt, 2 failures of 23): override_band5_tt found no lock within 6 us in band 5, and
+oscillator four unit cells wide, and two cases failed in the next sign-off (CI's sign-off
+of commit 5804dc3, logic bench, 2 failures of 23): override_band5_tt found no lock within 6 us in band 5, and
 top_band_ff ended in band 6. Again neither was the logic's fault. On the new tt map band 5
 runs from 4.83 GHz at -0.2 V, above the 4.8 GHz target, so an override to it cannot lock;
 at ff a scale of 0.72 left band 7's centre at 5.12 GHz, farther from 4.8 GHz than band 6's
@@ -35,7 +35,8 @@ at ff a scale of 0.72 left band 7's centre at 5.12 GHz, farther from 4.8 GHz tha
 
 The override case now takes band 3, the band below the one the search takes at N = 16
 (3.57 to 4.95 GHz at tt), and top_band_ff scales the ff map by 0.65, which puts band 7's
-centre at 4.62 GHz and its top at 5.00 GHz. The logic bench at tt then passed all 23 cases.
+centre at 4.62 GHz and its top at 5.00 GHz. The logic bench then passed all 23 cases (`signoff sim signoff/pll.toml logic --corner
+tt_0p70v_25c` on commit 3a80df9, logic around the model).
 
 Cause of the repeat: nothing tied a case's band number to the map it runs on. The unit
 test of the cases' premises (tests/test_logic_case_premises.py) now checks, on the
