@@ -22,6 +22,10 @@ SHORT = {"tt_0p70v_25c": "tt", "ss_0p665v_125c": "ss", "ff_0p735v_m40c": "ff"}
 SOURCE = re.compile(r"\(([^()]+)\)\s*$")
 PENDING_ROW = re.compile(r"^pll:spec:(\w+)\s")
 PLACES = ("{{run}}", "{{rows}}", "{{cpu}}")
+# figures of one run with no analog corner, given their own column
+ONE_RUN_SOURCES = {"logic", "layout"}
+# rows whose figure is computed from simulated sensitivities and device noise
+ESTIMATES = {"jitter", "jitter_stretch"}
 
 
 def row_sources(path=wireload.LIMITS):
@@ -82,8 +86,8 @@ def judge(row, printed):
 
 def row_lines(rows, printed, sources, pending):
     """The row table and the binding rows that have no figure."""
-    lines = ["| row | tt | ss | ff | unit | limit | worst margin | source | status |",
-             "|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| row | tt | ss | ff | logic or layout | unit | limit | worst margin | source | status |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     unmeasured = []
     for row in rows:
         figures, worst, status = judge(row, printed)
@@ -95,9 +99,17 @@ def row_lines(rows, printed, sources, pending):
             status = f"{status}, on the pending list"
         cells = [output.format_number(figures[corner]) if corner in figures else
                  ("not judged" if corner not in row.corners else "none") for corner in CORNERS]
+        source = sources[row.name]
+        if source in ONE_RUN_SOURCES and len(row.corners) == 1:
+            only = row.corners[0]
+            cells = ["", "", "", output.format_number(figures[only]) if only in figures else "none"]
+        else:
+            cells.append("")
+        if row.name in ESTIMATES:
+            source = f"estimate ({source})"
         limit = row.limit if row.limit != "none" else "reported"
         lines.append(f"| {row.name} | {' | '.join(cells)} | {row.unit} | {limit} | {output.format_number(worst)} | "
-                     f"{sources[row.name]} | {status} |")
+                     f"{source} | {status} |")
     return lines, unmeasured
 
 

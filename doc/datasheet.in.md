@@ -70,9 +70,11 @@ Every row of the specification at each corner where it is judged, from {{run}}. 
 source says where the figure comes from: the schematic is the transistors before layout;
 the model is the loop model with its parameters measured on the schematic at that corner;
 the logic is the RTL in Icarus; the layout is `pll_ctrl` routed by the flow; an estimate
-is computed from device footprints. Jitter is an estimate from simulated sensitivities and
-device noise, because ngspice has no periodic noise analysis and its devices are silent in
-transient. A stretch row is printed and gates nothing, and a reported row has no limit.
+is computed from device footprints. The logic and layout figures come from one run each,
+with no analog corner, so they stand in a column of their own. Jitter is an estimate from
+simulated sensitivities and device noise, because ngspice has no periodic noise analysis
+and its devices are silent in transient. A stretch row is printed and gates nothing, and a
+reported row has no limit.
 The margin is the distance inside the limit at the worst corner, negative where the row is
 missed. Any figure can be repeated with `signoff sim signoff/pll.toml BENCH --corner C`,
 where BENCH is the part of the row's figure before the dot in `signoff/pll.limits.toml`.
@@ -82,14 +84,16 @@ where BENCH is the part of the row's figure before the dot in `signoff/pll.limit
 The rows on the pending list are open items, each with its best figure and the design
 notes that give the attempts made on it. This run's verdict was SIGNOFF PASS: every binding
 row met at every corner where it is judged, and the three planted faults that run in every
-sign-off were caught. The duty rows are stretch rows, missed at every corner, and gate
-nothing.
+sign-off were caught. The duty rows are stretch rows and gate nothing. They are missed at
+every corner. Each is the worst of 30 mismatch seeds at the output converter, whose nominal
+duty moves with the corner (low at ss, high at ff) and whose input pair adds a spread under
+mismatch, as the design note on duty under mismatch explains.
 
 ## Plots
 
 The tuning curves (vco bench), the lock transient (loop bench, tt) and the phase noise by
-source (noise bench, an estimate) were drawn from the runs of the same sign-off, and the
-routed block from the flow bench's GDS.
+source (noise bench, an estimate) were drawn from the runs of {{run}}, and the routed block
+from that run's flow bench GDS.
 
 ![Tuning curves at the three corners (schematic)](plots/vco_tuning.png)
 

@@ -71,54 +71,58 @@ Every row of the specification at each corner where it is judged, from the sign-
 source says where the figure comes from: the schematic is the transistors before layout;
 the model is the loop model with its parameters measured on the schematic at that corner;
 the logic is the RTL in Icarus; the layout is `pll_ctrl` routed by the flow; an estimate
-is computed from device footprints. Jitter is an estimate from simulated sensitivities and
-device noise, because ngspice has no periodic noise analysis and its devices are silent in
-transient. A stretch row is printed and gates nothing, and a reported row has no limit.
+is computed from device footprints. The logic and layout figures come from one run each,
+with no analog corner, so they stand in a column of their own. Jitter is an estimate from
+simulated sensitivities and device noise, because ngspice has no periodic noise analysis
+and its devices are silent in transient. A stretch row is printed and gates nothing, and a
+reported row has no limit.
 The margin is the distance inside the limit at the worst corner, negative where the row is
 missed. Any figure can be repeated with `signoff sim signoff/pll.toml BENCH --corner C`,
 where BENCH is the part of the row's figure before the dot in `signoff/pll.limits.toml`.
 
-| row | tt | ss | ff | unit | limit | worst margin | source | status |
-|---|---|---|---|---|---|---|---|---|
-| lock_typical | 253.3 | not judged | not judged | ns | at most 2000 | 1747 | schematic | met |
-| lock_every_corner | 253.3 | 330 | 180 | ns | at most 2000 | 1670 | schematic | met |
-| vco_low_end | 1.332 | 1.372 | 1.376 | GHz | at most 2.4 | 1.024 | schematic | met |
-| vco_high_end | 7.071 | 6.396 | 7.685 | GHz | at least 4.8 | 1.596 | schematic | met |
-| band_overlap | 54.07 | 49.09 | 57.39 | % | at least 10 | 39.09 | schematic | met |
-| bandwidth_low | 8.787 | 7.283 | 8.686 | MHz | at least 6 | 1.283 | model | met |
-| bandwidth_high | 11.55 | 10.89 | 11.86 | MHz | at most 24 | 12.14 | model | met |
-| phase_margin | 56.18 | 57.15 | 56.67 | deg | at least 55 | 1.18 | model | met |
-| ref_spur | not judged | -91.86 | not judged | dBc | at most -32 | 59.86 | schematic | met |
-| static_phase_error | 7.697 | 7.584 | 6.841 | ps | at most 40 | 32.3 | schematic | met |
-| jitter | 3.303 | 3.939 | 2.908 | ps | at most 5 | 1.061 | model | met |
-| lock_from_reset | 1.4 | 1.447 | 1.243 | us | at most 3 | 1.553 | model | met |
-| relock | 0.973 | 1.103 | 0.863 | us | at most 2 | 0.897 | model | met |
-| power | 8.794 | not judged | not judged | mW | at most 12.5 | 3.706 | schematic | met |
-| jitter_stretch | 3.303 | 3.939 | 2.908 | ps | at most 4 | 0.0614 | model | met (stretch) |
-| duty_low | 45.06 | 38.74 | 47.79 | % | at least 48 | -9.256 | schematic | missed (stretch) |
-| duty_high | 55.11 | 48.93 | 59.33 | % | at most 52 | -7.327 | schematic | missed (stretch) |
-| model_agreement | 1.92 | 2.58 | 1.43 | % | at most 20 | 17.42 | model against schematic | met |
-| logic_failures | 0 | not judged | not judged |  | at most 0 | 0 | logic | met |
-| logic_cases | 23 | not judged | not judged |  | at least 6 | 17 | logic | met |
-| logic_reset_unknown | 0 | not judged | not judged |  | at most 0 | 0 | logic | met |
-| flow_setup_slack | 0.0746 | not judged | not judged | ns | at least 0 | 0.0746 | layout | met |
-| flow_hold_slack | 0.0192 | not judged | not judged | ns | at least 0 | 0.0192 | layout | met |
-| flow_violations | 0 | not judged | not judged |  | at most 0 | 0 | layout | met |
-| area_logic | 485.4 | not judged | not judged | um2 | reported |  | layout | reported |
-| area_analog | 2225 | 2225 | 2225 | um2 | reported |  | estimate | reported |
-| pump_hold_drift | -0.00149 | -0.0342 | -0.00102 | uV/ns | reported |  | schematic | reported |
+| row | tt | ss | ff | logic or layout | unit | limit | worst margin | source | status |
+|---|---|---|---|---|---|---|---|---|---|
+| lock_typical | 253.3 | not judged | not judged |  | ns | at most 2000 | 1747 | schematic | met |
+| lock_every_corner | 253.3 | 330 | 180 |  | ns | at most 2000 | 1670 | schematic | met |
+| vco_low_end | 1.332 | 1.372 | 1.376 |  | GHz | at most 2.4 | 1.024 | schematic | met |
+| vco_high_end | 7.071 | 6.396 | 7.685 |  | GHz | at least 4.8 | 1.596 | schematic | met |
+| band_overlap | 54.07 | 49.09 | 57.39 |  | % | at least 10 | 39.09 | schematic | met |
+| bandwidth_low | 8.787 | 7.283 | 8.686 |  | MHz | at least 6 | 1.283 | model | met |
+| bandwidth_high | 11.55 | 10.89 | 11.86 |  | MHz | at most 24 | 12.14 | model | met |
+| phase_margin | 56.18 | 57.15 | 56.67 |  | deg | at least 55 | 1.18 | model | met |
+| ref_spur | not judged | -91.86 | not judged |  | dBc | at most -32 | 59.86 | schematic | met |
+| static_phase_error | 7.697 | 7.584 | 6.841 |  | ps | at most 40 | 32.3 | schematic | met |
+| jitter | 3.303 | 3.939 | 2.908 |  | ps | at most 5 | 1.061 | estimate (model) | met |
+| lock_from_reset | 1.4 | 1.447 | 1.243 |  | us | at most 3 | 1.553 | model | met |
+| relock | 0.973 | 1.103 | 0.863 |  | us | at most 2 | 0.897 | model | met |
+| power | 8.794 | not judged | not judged |  | mW | at most 12.5 | 3.706 | schematic | met |
+| jitter_stretch | 3.303 | 3.939 | 2.908 |  | ps | at most 4 | 0.0614 | estimate (model) | met (stretch) |
+| duty_low | 45.06 | 38.74 | 47.79 |  | % | at least 48 | -9.256 | schematic | missed (stretch) |
+| duty_high | 55.11 | 48.93 | 59.33 |  | % | at most 52 | -7.327 | schematic | missed (stretch) |
+| model_agreement | 1.92 | 2.58 | 1.43 |  | % | at most 20 | 17.42 | model against schematic | met |
+| logic_failures |  |  |  | 0 |  | at most 0 | 0 | logic | met |
+| logic_cases |  |  |  | 23 |  | at least 6 | 17 | logic | met |
+| logic_reset_unknown |  |  |  | 0 |  | at most 0 | 0 | logic | met |
+| flow_setup_slack |  |  |  | 0.0746 | ns | at least 0 | 0.0746 | layout | met |
+| flow_hold_slack |  |  |  | 0.0192 | ns | at least 0 | 0.0192 | layout | met |
+| flow_violations |  |  |  | 0 |  | at most 0 | 0 | layout | met |
+| area_logic |  |  |  | 485.4 | um2 | reported |  | layout | reported |
+| area_analog | 2225 | 2225 | 2225 |  | um2 | reported |  | estimate | reported |
+| pump_hold_drift | -0.00149 | -0.0342 | -0.00102 |  | uV/ns | reported |  | schematic | reported |
 
 The rows on the pending list are open items, each with its best figure and the design
 notes that give the attempts made on it. This run's verdict was SIGNOFF PASS: every binding
 row met at every corner where it is judged, and the three planted faults that run in every
-sign-off were caught. The duty rows are stretch rows, missed at every corner, and gate
-nothing.
+sign-off were caught. The duty rows are stretch rows and gate nothing. They are missed at
+every corner. Each is the worst of 30 mismatch seeds at the output converter, whose nominal
+duty moves with the corner (low at ss, high at ff) and whose input pair adds a spread under
+mismatch, as the design note on duty under mismatch explains.
 
 ## Plots
 
 The tuning curves (vco bench), the lock transient (loop bench, tt) and the phase noise by
-source (noise bench, an estimate) were drawn from the runs of the same sign-off, and the
-routed block from the flow bench's GDS.
+source (noise bench, an estimate) were drawn from the runs of the sign-off run of commit ee6ff65 (`signoff run signoff/pll.toml`, verdict PASS), and the routed block
+from that run's flow bench GDS.
 
 ![Tuning curves at the three corners (schematic)](plots/vco_tuning.png)
 
