@@ -368,3 +368,233 @@ def minus_3db(frequency, magnitude):
     k = below[0]
     share = (magnitude[k - 1] - level) / (magnitude[k - 1] - magnitude[k])
     return float(np.exp(np.log(frequency[k - 1]) + share * np.log(frequency[k] / frequency[k - 1])))
+
+
+# mismatch seeds of the pump and of the oscillator
+
+# The pump bench draws each seed over bias, pfd, cp and lpf in this order, and the duty bench over the
+# oscillator's cells with one copy of vco_cell a stage and of c2c a converter, so each seed here is built
+# from the same cells in the same order to get the same threshold shifts.
+PUMP_ORDER = ("bias", "pfd", "cp", "lpf")
+OSCILLATOR_ORDER = ("bias", "vco_bias", "vco_cell", "c2c", "outbuf", "div2")
+STAGES = 6
+STAGE_CELLS = tuple(f"vco_cell_{stage}" for stage in range(1, STAGES + 1))
+TAIL_PROBES = tuple(f"@n.xstage{stage}.ntail[ids]" for stage in range(1, STAGES + 1))
+CP_NETS = {"vdd": "vdd", "vss": "0", "pd": "pd", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "preset": "preset",
+           "iref": "iref_cp", "fst": "fst", "slw": "slw", **{f"icp{bit}": f"icp{bit}" for bit in range(6)}}
+RING_SETTLE = 0.6e-9
+RING_CYCLES = 4
+RING_POINTS = 25
+
+
+def subcircuit_text(text, name):
+    """One subcircuit of a netlist, from its .subckt line to its .ends."""
+    found = re.search(rf"(?msi)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*$", text)
+    if not found:
+        raise ValueError(f"no subcircuit {name} in the netlist")
+    return found[0]
+
+
+def ports(text, name):
+    found = re.search(rf"(?mi)^\.subckt\s+{re.escape(name)}\s+(.*)$", text)
+    if not found:
+        raise ValueError(f"no subcircuit {name} in the netlist")
+    return found[1].split()
+
+
+def instance(label, name, text, nets):
+    """The X line of subcircuit name with each port on nets[port]; taps that the bench leaves alone are tied low."""
+    wired = []
+    for port in ports(text, name):
+        if port in nets:
+            wired.append(nets[port])
+        elif port.startswith("tap"):
+            wired.append("0")
+        else:
+            raise ValueError(f"{name} has a port {port} that the bench does not know")
+    return f"{label} {' '.join(wired)} {name}"
+
+
+def renamed(text, names, suffix):
+    """The netlist with each subcircuit of names, and every instance of it, renamed with suffix."""
+    for name in names:
+        text = re.sub(rf"(?mi)^(\.subckt\s+){re.escape(name)}\b", rf"\g<1>{name}{suffix}", text)
+        text = re.sub(rf"(?mi)^(\.ends\s+){re.escape(name)}\b", rf"\g<1>{name}{suffix}", text)
+    return text
+
+
+def pump_seeds_deck(corner, netlist, text, labels, nodesets=(), print_all=False):
+    """One copy of bias, cp and lpf for each label (subcircuits bias_LABEL and cp_LABEL in netlist), all at their
+    operating point with UP held high, then DN, Vdiff of each held at 0 by a floating source.
+
+    One DC sweep moves the shared drive from UP to DN, so that the second point starts Newton from the first.
+    """
+    vdd = corner.vdd
+    lines = [f"* pump current at code {CODE} at its operating point, {len(labels)} copies", f'.include "{corner.header}"',
+             f'.include "{netlist}"']
+    lines += [".option rshunt=1e12", f"Vdd vdd 0 {vdd}", "Vpd pd_drive 0 0", "Rpd pd_drive pd 2k", "Vpreset preset_drive 0 0",
+              "Rpreset preset_drive preset 2k", "Vsweep sweep 0 0", f"Bup_drive up_drive 0 v={vdd}*(1-v(sweep))",
+              f"Bdn_drive dn_drive 0 v={vdd}*v(sweep)"]
+    lines += bits("icp", CODE, 6, vdd)
+    for signal in ("up", "dn"):
+        lines += [inverter(f"{signal}b", f"{signal}_drive", f"{signal}b", 4), inverter(signal, f"{signal}b", signal, 4)]
+    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("up", "upb", "dn", "dnb")]
+    for label in labels:
+        nets = {**CP_NETS, "iref": f"iref_cp_{label}", "fst": f"fst_{label}", "slw": f"slw_{label}"}
+        lines += [
+            f"xbias_{label} vdd 0 pd iref_cp_{label} iref_vco_{label} bias_{label}",
+            f"Nvco_ref_{label} iref_vco_{label} iref_vco_{label} vdd vdd pmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 "
+            "psej=2.84e-07 pdej=2.84e-07",
+            instance(f"xcp_{label}", "cp", text, nets).replace(" cp", f" cp_{label}"),
+            f"Vhold_{label} fst_{label} slw_{label} 0",
+            f"xlpf_{label} vdd 0 fst_{label} slw_{label} lpf",
+        ]
+        lines += [f"Cw_{net}_{label} {net}_{label} 0 {{cwire}}" for net in ("iref_cp", "iref_vco", "fst", "slw")]
+        if not nodesets:
+            lines.append(f".nodeset v(fst_{label})={vdd / 2} v(slw_{label})={vdd / 2}")
+    lines += list(nodesets)
+    currents = " ".join(f"i(vhold_{label})" for label in labels)
+    lines += [".control"] + (["op", "print all"] if print_all else [])
+    lines += ["dc vsweep 0 1 1", "set wr_singlescale", "set wr_vecnames", f"wrdata pump.txt {currents}",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_seed_currents(corner, name, netlist, text, labels, nodesets=(), print_all=False):
+    """Pump current per code step (A) of each label's copy at its operating point, the mean of UP and DN at code 32,
+    and the run's log."""
+    path = corner.folder / f"{name}.txt"
+    path.unlink(missing_ok=True)
+    deck = pump_seeds_deck(corner, netlist, text, labels, nodesets, print_all).replace("pump.txt", path.name)
+    log = simulate_past_gmin_warning(corner, name, deck)
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()] if path.exists() else []
+    try:
+        table = np.array([[float(word) for word in row] for row in rows[1:]])
+    except ValueError:
+        table = np.zeros((0, 0))
+    if (table.ndim != 2 or table.shape[1] != len(labels) + 1 or len(table) < 2 or table[0, 0] != 0
+            or table[-1, 0] != 1):
+        raise SimulationFailed(f"{name}: the pump currents were not measured; see {corner.folder / (name + '.log')}")
+    units = {}
+    for column, label in enumerate(labels, start=1):
+        # UP drives current into FST, through the holding source and out of SLW
+        up, dn = table[0, column], -table[-1, column]
+        if up <= 0 or dn <= 0:
+            raise SimulationFailed(f"{name}: pump current of {label} has the wrong sign (UP {up:.3e} A, DN {dn:.3e} A)")
+        units[label] = (up + dn) / 2 / CODE
+    return units, log
+
+
+def ramps(values, rise=0.5):
+    """pwl() of the sweep variable that holds values[k] around k and ramps to the next over the last rise of each step."""
+    if len(values) == 1:
+        return f"{values[0]:.6g}"
+    pairs = []
+    for k, value in enumerate(values):
+        if k:
+            pairs.append((k - rise, values[k - 1]))
+        pairs.append((k, value))
+    return "pwl(v(sweep), " + ", ".join(f"{point:g}, {value:.6g}" for point, value in pairs) + ")"
+
+
+def tail_deck(corner, netlist, schedule, step=0.5, nodesets=(), print_point=None):
+    """bias and vco_bias with the six stages held steered, the stages' summed tail current at each (band, Vdiff)
+    of schedule, common mode vdd/2. One DC sweep walks through the schedule with the band bits and Vdiff ramped
+    between points, so that every point starts Newton from its neighbour. With print_point, the operating point at
+    that point of the schedule is printed first, for the nodesets of later runs."""
+    vdd = corner.vdd
+    lines = [f"* ring tail currents at {len(schedule)} points of band and Vdiff", f'.include "{corner.header}"',
+             f'.include "{netlist}"', ".option rshunt=1e12", f"Vdd vdd 0 {vdd}", "Vsweep sweep 0 0",
+             f"Bvd vd 0 v={ramps([volts for _, volts in schedule])}", f"Vcm cm 0 {vdd / 2}",
+             "Efst fst cm vd 0 0.5", "Eslw slw cm vd 0 -0.5", "Vpd pd 0 0", f"Vhigh high 0 {vdd}", f"Vlow low 0 {vdd - 0.25}"]
+    for bit in range(3):
+        levels = [vdd if (band >> bit) & 1 else 0.0 for band, _ in schedule]
+        lines += [f"Bband{bit} band{bit}_drive 0 v={ramps(levels)}", f"Rband{bit} band{bit}_drive band{bit} 2k"]
+    lines += ["xbias vdd 0 pd iref_cp iref_vco bias", "Rcp_load vdd iref_cp 20k",
+              "xvco_bias vdd 0 pd fst slw band0 band1 band2 iref_vco pbias pband0 pband1 pband2 tail vco_bias"]
+    lines += [f"xstage{k} vdd 0 high low p{k} n{k} pbias tail pband0 pband1 pband2 {cell}"
+              for k, cell in enumerate(STAGE_CELLS, start=1)]
+    lines += list(nodesets)
+    lines += [".control"]
+    if print_point is not None:
+        lines += [f"alter vsweep dc={print_point}", "op", "print all", "alter vsweep dc=0"]
+    if len(schedule) == 1:
+        return "\n".join(lines + [".endc", ".end"]) + "\n"
+    lines += [f"save {' '.join(TAIL_PROBES)} pbias", f"dc vsweep 0 {len(schedule) - 1} {step}",
+              "let tail_sum = " + " + ".join(TAIL_PROBES), "set wr_singlescale", "set wr_vecnames",
+              "wrdata tails.txt tail_sum v(pbias)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def operating_point_log(corner, netlist, name, band, vdiff, nodesets=()):
+    """The log of the operating point of tail_deck's circuit at one band and Vdiff, with every node printed."""
+    return simulate_past_gmin_warning(corner, name, tail_deck(corner, netlist, [(band, vdiff)], nodesets=nodesets,
+                                                              print_point=0))
+
+
+def tail_currents(corner, netlist, name, schedule, step=0.5, nodesets=(), print_point=None):
+    """Summed stage tail current (A) and pbias (V) at each (band, Vdiff) of schedule, and the run's log."""
+    (corner.folder / f"{name}.txt").unlink(missing_ok=True)
+    deck = tail_deck(corner, netlist, schedule, step, nodesets, print_point).replace("tails.txt", f"{name}.txt")
+    log = simulate_past_gmin_warning(corner, name, deck)
+    path = corner.folder / f"{name}.txt"
+    if not path.exists():
+        raise SimulationFailed(f"{name}: ngspice wrote no {name}.txt; see {corner.folder / (name + '.log')}")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    try:
+        table = np.array([[float(word) for word in row] for row in rows[1:]])
+    except ValueError:
+        raise SimulationFailed(f"{name}: unreadable DC output") from None
+    if table.ndim != 2 or table.shape[1] != 3 or len(table) < len(schedule):
+        raise SimulationFailed(f"{name}: the DC sweep did not reach every point; see {corner.folder / (name + '.log')}")
+    tails, gates = [], []
+    for k in range(len(schedule)):
+        row = np.flatnonzero(np.abs(table[:, 0] - k) < 1e-6)
+        if len(row) != 1 or not table[row[0], 1] > 0 or not 0 < table[row[0], 2] < corner.vdd:
+            raise SimulationFailed(f"{name}: no tail current or pbias at point {k} of the sweep")
+        tails.append(float(table[row[0], 1]))
+        gates.append(float(table[row[0], 2]))
+    return tails, gates, log
+
+
+def ring_deck(corner, netlist, name, band, vdiff, step, stop):
+    """The ring of a seed's netlist (its own copies of vco_cell and c2c) at one band and Vdiff, loaded as in the
+    band curves, from the seed's own bias operating point."""
+    vdd = corner.vdd
+    lines = [f"* ring speed at band {band}, Vdiff {vdiff * 1e3:+.1f} mV", f'.include "{corner.header}"', f'.include "{netlist}"',
+             f"Vdd vdd 0 {vdd}", f"Vfst fst 0 {vdd / 2 + vdiff / 2:.5f}", f"Vslw slw 0 {vdd / 2 - vdiff / 2:.5f}", "Vpd pd 0 0",
+             "Vrst rst 0 0"]
+    lines += bits("band", band, 3, vdd)
+    lines += [
+        "xbias vdd 0 pd iref_cp iref_vco bias",
+        "Rcp_load vdd iref_cp 20k",
+        "xvco vdd 0 pd fst slw band0 band1 band2 iref_vco vco_p vco_n vco",
+        "xc2c_div vdd 0 vco_p vco_n clk_div c2c_div",
+        "xc2c_out vdd 0 vco_p vco_n clk_vco c2c_out",
+        "xdiv2 vdd 0 clk_div rst div_q div_qb div2",
+        inverter("load", "clk_vco", "load", 4),
+    ]
+    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("iref_cp", "iref_vco", "vco_p", "vco_n", "clk_div", "clk_vco",
+                                                         "div_q", "div_qb", "load")]
+    lines += [
+        f".ic v(vco_p)={vdd} v(vco_n)={vdd - 0.25}",
+        bias_preset(corner, netlist=netlist, cells=STAGE_CELLS, band=band, vdiff=vdiff),
+        f".tran {step:.3e} {stop:.4e} 0 {step:.3e} uic",
+        ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}.txt v(vco_p) v(vco_n)", ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def ring_speed(corner, netlist, name, band, vdiff, expected):
+    """Frequency (Hz) of the ring over its last RING_CYCLES cycles after RING_SETTLE, in a run sized for expected."""
+    # windows sized for a ring a tenth slower than expected
+    stop = RING_SETTLE + (RING_CYCLES + 1.5) / (0.9 * expected)
+    corner.simulate(name, ring_deck(corner, netlist, name, band, vdiff, 1 / (RING_POINTS * expected), stop), [f"{name}.txt"])
+    waves = measure.read_waveforms(corner.folder / f"{name}.txt")
+    edges = measure.crossings(waves["time"], waves["v(vco_p)"] - waves["v(vco_n)"], 0.0, "rise")
+    edges = edges[edges >= RING_SETTLE]
+    if len(edges) < RING_CYCLES + 1:
+        raise SimulationFailed(f"{name}: {max(len(edges) - 1, 0)} ring cycles after {RING_SETTLE * 1e9:.1f} ns, "
+                               f"{RING_CYCLES} were needed")
+    periods = np.diff(edges[-RING_CYCLES - 1:])
+    return float(len(periods) / np.sum(periods)), float(periods[-1] / periods[0] - 1)

@@ -35,14 +35,8 @@ class LoopGain:
         return series / (1 + s * self.c2 * series)
 
     def open_loop(self, frequency):
-        s = 2j * np.pi * np.asarray(frequency, dtype=float)
-        # Icp/(2 pi) A/rad into Z, 2 pi Kvco/s rad/V, divided by N
-        gain = self.icp * self.kvco * self.impedance(s) / (self.n * s)
-        delay = 1 / (2 * self.f_ref) if self.delay is None else self.delay
-        gain = gain * np.exp(-s * delay)
-        if self.v2i_pole:
-            gain = gain / (1 + s / (2 * np.pi * self.v2i_pole))
-        return gain
+        return open_loop(frequency, self.icp, self.kvco, self.n, self.r, self.c1, self.c2, self.f_ref, self.v2i_pole,
+                         self.delay)
 
     def unity_gain(self):
         """fc (Hz): the magnitude falls through 1 once, found by bisection on a log scale."""
@@ -60,6 +54,43 @@ class LoopGain:
     def phase_margin(self):
         """Degrees above -180 at fc: the angle of -L, which starts near 0 for a type II loop."""
         return float(np.degrees(np.angle(-self.open_loop(self.unity_gain()))))
+
+
+def open_loop(frequency, icp, kvco, n, r, c1, c2, f_ref=300e6, v2i_pole=1.5e9, delay=None):
+    """Open-loop gain at frequency; every argument may be an array of the same shape."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    # Icp/(2 pi) A/rad into Z, 2 pi Kvco/s rad/V, divided by N
+    series = r + 1 / (s * c1)
+    impedance = series / (1 + s * c2 * series)
+    gain = icp * kvco * impedance / (n * s)
+    gain = gain * np.exp(-s * (1 / (2 * f_ref) if delay is None else delay))
+    if v2i_pole:
+        gain = gain / (1 + s / (2 * np.pi * v2i_pole))
+    return gain
+
+
+def margins(icp, kvco, n, r, c1, c2, f_ref=300e6, v2i_pole=1.5e9, delay=None):
+    """fc (Hz) and phase margin (deg) of many loops at once, by bisection on a log scale between 1 kHz and f_ref.
+
+    Arrays of equal shape, or scalars; a loop whose gain does not fall through 1 in that span fails.
+    """
+    values = [np.asarray(value, dtype=float) for value in (icp, kvco, n, r, c1, c2)]
+    shape = np.broadcast_shapes(*(value.shape for value in values))
+    values = [np.broadcast_to(value, shape) for value in values]
+    if not all(np.all(np.isfinite(value)) and np.all(value > 0) for value in values):
+        raise ValueError("icp, kvco, n, r, c1 and c2 must be positive numbers")
+    gain = lambda frequency: open_loop(frequency, *values, f_ref, v2i_pole, delay)
+    low, high = np.full(shape, 1e3), np.full(shape, float(f_ref))
+    bad = (np.abs(gain(low)) < 1) | (np.abs(gain(high)) > 1)
+    if np.any(bad):
+        raise ValueError(f"{int(np.count_nonzero(bad))} loops have no unity-gain crossing between 1 kHz and the reference")
+    # 64 halvings of a span of 3e5 leave it within 1e-15 of its width
+    for _ in range(64):
+        middle = np.sqrt(low * high)
+        above = np.abs(gain(middle)) > 1
+        low, high = np.where(above, middle, low), np.where(above, high, middle)
+    fc = np.sqrt(low * high)
+    return fc, np.degrees(np.angle(-gain(fc)))
 
 
 def worst(cases, key, pick):

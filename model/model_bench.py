@@ -9,9 +9,11 @@ import sys
 import numpy as np
 
 import blocks
+import calibration
 import linear
 import loop_model
-from pll import ROOT, SimulationFailed
+import pump_bench
+from pll import ROOT, SimulationFailed, node_lines
 
 F_REF = 300e6
 N_VALUES = range(8, 17, 2)
@@ -19,8 +21,12 @@ SPREAD = (0.8, 1.0, 1.2)
 R_NOMINAL = 17.5e3
 C1_NOMINAL = 5.7e-12
 SPACING = 21
-KVCO_REFERENCE = 3e9
 VDIFF_LIMIT = 0.2
+SCALE = 16
+JITTER = (-1, 0, 1)
+SEEDS = range(1, 31)
+NOMINAL_GRID = tuple(round(-0.3 + 0.05 * k, 2) for k in range(13))
+SEED_POINTS = (-0.2, -0.1, 0.0, 0.1, 0.2)
 RUNNER = ROOT / "tb" / "run.py"
 PYTHON = ROOT / "build" / "venv" / "bin" / "python"
 
@@ -49,13 +55,9 @@ def lock_band(centres, target):
     return min(range(len(centres)), key=lambda band: abs(centres[band] - target))
 
 
-def loop_cases(maps, icp_units, div_delay, pole, codes=None, kvco_reference=None):
-    """fc and phase margin at every even N, its band of lock, and R and C each at 0.8, 1.0 and 1.2 of nominal.
-
-    icp is codes[(N, band)], the logic's own pump code, or 2N without codes. With kvco_reference it is the
-    code that a start-up loop-gain measurement would set: 2N scaled by kvco_reference over the band's Kvco at
-    the lock point, rounded, at most 63.
-    """
+def loop_cases(maps, icp_units, div_delay, pole, codes=None):
+    """fc and phase margin at every even N, its band of lock, and R and C at 0.8, 1.0 and 1.2 of nominal, with
+    icp = codes[(N, band)], the logic's auto pump code, or 2N without codes."""
     cases = []
     for res_factor in SPREAD:
         table = np.array(maps[res_factor])
@@ -66,12 +68,7 @@ def loop_cases(maps, icp_units, div_delay, pole, codes=None, kvco_reference=None
                 band = lock_band(centres, target)
                 vdiff, kvco, reaches = lock_point(np.array(blocks.VDIFF_POINTS), table[band], target)
                 c1 = C1_NOMINAL * cap_factor
-                if kvco_reference is not None:
-                    code = min(63, round(2 * n * kvco_reference / kvco))
-                elif codes is not None:
-                    code = codes[(n, band)]
-                else:
-                    code = 2 * n
+                code = codes[(n, band)] if codes is not None else 2 * n
                 gain = linear.LoopGain(icp=code * icp_units[res_factor], kvco=kvco, n=n, r=R_NOMINAL * res_factor,
                                        c1=c1, c2=c1 / SPACING, f_ref=F_REF, v2i_pole=pole,
                                        delay=1 / (2 * F_REF) + div_delay)
@@ -82,6 +79,282 @@ def loop_cases(maps, icp_units, div_delay, pole, codes=None, kvco_reference=None
                     "fc": gain.unity_gain(), "pm": gain.phase_margin(),
                 })
     return cases
+
+
+# calibrated analysis
+
+def trims_from_codes(codes):
+    """Each band's trim from the logic's auto codes at scale 16: the code at N = 16 is the trim itself. Every other
+    N must then give round(N x trim / 16), so a table that is not the auto code fails."""
+    trims = []
+    for band in range(blocks.BANDS):
+        trim = codes[(16, band)]
+        if not 0 < trim < 63:
+            raise SimulationFailed(f"band {band}: the code {trim} at N = 16 is no trim (it may be clamped)")
+        for n in N_VALUES:
+            expected = min(63, (n // 2 * trim * SCALE + 64) >> 7)
+            if codes[(n, band)] != expected:
+                raise SimulationFailed(f"N = {n}, band {band}: the logic's code {codes[(n, band)]} is not the auto code "
+                                       f"{expected} of trim {trim}")
+        trims.append(trim)
+    return trims
+
+
+def start_up_count(table, band):
+    """Count difference between the taps at +0.1 and -0.1 V in one band of a table at blocks.VDIFF_POINTS, from the
+    band's own points, with the first edge of each window at phase 0."""
+    high = table[band][blocks.VDIFF_POINTS.index(calibration.TAP_VOLTS)]
+    low = table[band][blocks.VDIFF_POINTS.index(-calibration.TAP_VOLTS)]
+    return calibration.count_difference(high, low, F_REF)
+
+
+def calibrated_cases(table, trims, res_factor, cap_factor, jitter=JITTER, ideal=False):
+    """Every start-up at an even N (its band of lock measured there) followed by every even N (the measured ratio
+    reused in that N's band of lock), each count difference with its jitter added: a list of dicts with the pump
+    code, Kvco at the lock point and the loop's passives, fc and pm still to be computed.
+
+    With ideal, the difference is the exact (f(+0.1) - f(-0.1)) / count_hz with no rounding of the code's ratio,
+    which leaves out the count's quantization.
+    """
+    table = np.asarray(table, dtype=float)
+    if table.shape != (blocks.BANDS, len(blocks.VDIFF_POINTS)) or not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise ValueError(f"a band table must be {blocks.BANDS} x {len(blocks.VDIFF_POINTS)} positive frequencies")
+    if len(trims) != blocks.BANDS:
+        raise ValueError(f"{len(trims)} trims for {blocks.BANDS} bands")
+    centres = table[:, blocks.VDIFF_POINTS.index(0.0)]
+    locks = {}
+    for n in N_VALUES:
+        band = lock_band(centres, n * F_REF)
+        locks[n] = (band, *lock_point(np.array(blocks.VDIFF_POINTS), table[band], n * F_REF))
+    cases = []
+    for start in N_VALUES:
+        measured = locks[start][0]
+        exact = (table[measured][blocks.VDIFF_POINTS.index(calibration.TAP_VOLTS)]
+                 - table[measured][blocks.VDIFF_POINTS.index(-calibration.TAP_VOLTS)]) / calibration.count_hz(F_REF)
+        counted = start_up_count(table, measured)
+        for extra in ((0,) if ideal else jitter):
+            difference = exact if ideal else counted + extra
+            for n in N_VALUES:
+                band, vdiff, kvco, reaches = locks[n]
+                if ideal:
+                    code = min(63.0, max(1.0, n // 2 * trims[band] * SCALE * calibration.TARGET_QUARTERS[measured]
+                                         / (512 * difference)))
+                    clamped = code in (1.0, 63.0)
+                else:
+                    code, clamped = calibration.calibrated_icp(n // 2, trims[band], SCALE, measured, difference)
+                cases.append({"n": n, "start": start, "band": band, "measured": measured, "difference": difference,
+                              "jitter": extra,
+                              "code": code, "clamped": clamped, "vdiff": vdiff, "kvco": kvco, "reaches": reaches,
+                              "res_factor": res_factor, "cap_factor": cap_factor})
+    return cases
+
+
+def solve_cases(cases, div_delay, pole):
+    """fc and pm of every case (its icp in A already set), computed together; each case gains fc and pm."""
+    if not cases:
+        raise ValueError("no cases to solve")
+    c1 = np.array([C1_NOMINAL * case["cap_factor"] for case in cases])
+    fc, pm = linear.margins(np.array([case["icp"] for case in cases]), np.array([case["kvco"] for case in cases]),
+                            np.array([case["n"] for case in cases]),
+                            np.array([R_NOMINAL * case["res_factor"] for case in cases]), c1, c1 / SPACING, F_REF, pole,
+                            1 / (2 * F_REF) + div_delay)
+    for case, frequency, margin in zip(cases, fc, pm):
+        case["fc"], case["pm"] = float(frequency), float(margin)
+    return cases
+
+
+def case_name(case):
+    seeds = []
+    if case.get("pump_seed"):
+        seeds.append(f"pump seed {case['pump_seed']}")
+    if case.get("oscillator_seed"):
+        seeds.append(f"oscillator seed {case['oscillator_seed']}")
+    jitter = "" if "jitter" not in case else f"{case['jitter']:+d} count"
+    start = f"started at N {case['start']} (band {case['measured']}, difference {case['difference']:g}{', ' + jitter if jitter else ''})"
+    return (f"N {case['n']}, band {case['band']}, R x{case['res_factor']:.1f}, C x{case['cap_factor']:.1f}, {start}, "
+            f"icp {case['code']:g}" + (", " + ", ".join(seeds) if seeds else ", no mismatch"))
+
+
+def spread(cases):
+    """Greatest fc over least, and the two cases."""
+    low, high = linear.worst(cases, "fc", min), linear.worst(cases, "fc", max)
+    return high["fc"] / low["fc"], low, high
+
+
+def chord(table, band):
+    """Slope (Hz/V) of a band between the taps at -0.1 and +0.1 V."""
+    high = table[band][blocks.VDIFF_POINTS.index(calibration.TAP_VOLTS)]
+    low = table[band][blocks.VDIFF_POINTS.index(-calibration.TAP_VOLTS)]
+    return (high - low) / (2 * calibration.TAP_VOLTS)
+
+
+def with_gain(case, div_delay, pole):
+    c1 = C1_NOMINAL * case["cap_factor"]
+    gain = linear.LoopGain(icp=case["icp"], kvco=case["kvco"], n=case["n"], r=R_NOMINAL * case["res_factor"], c1=c1,
+                           c2=c1 / SPACING, f_ref=F_REF, v2i_pole=pole, delay=1 / (2 * F_REF) + div_delay)
+    return {**case, "gain": gain}
+
+
+def report_spreads(cases, maps, tables, trims, own, band_48, icp_units, delay, pole):
+    """Where the spread of fc comes from: each source on its own, the count's quantization and the curvature."""
+    groups = [
+        ("no mismatch, started at the same N", lambda case: not case["pump_seed"] and not case["oscillator_seed"]
+         and case["start"] == case["n"]),
+        ("no mismatch, with N moves after start-up", lambda case: not case["pump_seed"] and not case["oscillator_seed"]),
+        ("pump seeds alone", lambda case: not case["oscillator_seed"]),
+        ("oscillator seeds alone", lambda case: not case["pump_seed"]),
+        ("everything", lambda case: True),
+    ]
+    for label, keep in groups:
+        chosen = [case for case in cases if keep(case)]
+        ratio, low, high = spread(chosen)
+        print(f"fc spread, {label}: {ratio:.3f} ({low['fc'] / 1e6:.2f} to {high['fc'] / 1e6:.2f} MHz)")
+
+    # the same without the count's quantization and jitter
+    ideal = []
+    for factor in SPREAD:
+        for cap_factor in SPREAD:
+            for case in calibrated_cases(maps[factor], trims, factor, cap_factor, ideal=True):
+                ideal.append({**case, "pump_seed": 0, "oscillator_seed": 0,
+                              "icp": case["code"] * icp_units[factor]})
+    solve_cases(ideal, delay, pole)
+    for label, keep in (("started at the same N", lambda case: case["start"] == case["n"]), ("with N moves", lambda case: True)):
+        ratio, low, high = spread([case for case in ideal if keep(case)])
+        print(f"fc spread with the exact difference and no rounding, no mismatch, {label}: {ratio:.3f} "
+              f"({low['fc'] / 1e6:.2f} to {high['fc'] / 1e6:.2f} MHz)")
+
+    # what the count sees against what the loop sees
+    table = np.array(maps[own])
+    centres = table[:, blocks.VDIFF_POINTS.index(0.0)]
+    for n in N_VALUES:
+        band = lock_band(centres, n * F_REF)
+        vdiff, kvco, _ = lock_point(np.array(blocks.VDIFF_POINTS), table[band], n * F_REF)
+        print(f"N {n:2d}, band {band}: slope at the lock point ({vdiff * 1e3:+.0f} mV) {kvco / 1e9:.3f} GHz/V, chord "
+              f"{chord(table, band) / 1e9:.3f} GHz/V, slope over chord {kvco / chord(table, band):.3f}; trim x target "
+              f"{trims[band] * calibration.TARGET_QUARTERS[band]}")
+
+
+# mismatch seeds
+
+def pump_order_text(cells):
+    return "\n\n".join(blocks.subcircuit_text(cells, name) for name in blocks.PUMP_ORDER) + "\n"
+
+
+def oscillator_order_text(cells, outbuf, vco):
+    """The duty bench's netlist as it draws its seeds: its cells in order, with a copy of vco_cell a stage and of
+    c2c a converter, and the vco after them. outbuf is only there for its draws."""
+    import duty_bench
+    parts = [outbuf if name == "outbuf" else blocks.subcircuit_text(cells, name) for name in blocks.OSCILLATOR_ORDER]
+    return duty_bench.expanded_netlist("\n\n".join(parts), vco)
+
+
+def without(text, name):
+    block = blocks.subcircuit_text(text, name)
+    return text.replace(block, "")
+
+
+def node_voltages(log, skip):
+    """Node voltages from an operating point's 'print all', leaving out branch currents, internal device nodes and skip."""
+    voltages = {}
+    for node, value in re.findall(r"(?m)^(\S+) = (\S+)$", log):
+        if "#" in node or "(" in node or node in skip:
+            continue
+        voltages[node] = float(value)
+    if not voltages:
+        raise SimulationFailed("the operating point printed no node voltages")
+    return voltages
+
+
+def pump_seeds(corner, cells, seeds=SEEDS):
+    """Pump current per code (A) at code 32 for the nominal pump and each seed, each from its operating point."""
+    text = pump_order_text(cells)
+    units, nodesets = {}, []
+    for seed in [None, *seeds]:
+        label = "nominal" if seed is None else f"seed{seed:02d}"
+        drawn = text if seed is None else pump_bench.mismatch_netlist(text, corner_sigma(), np.random.default_rng(seed))
+        path = corner.folder / f"cells_pump_{label}.spice"
+        path.write_text(blocks.renamed(drawn, ("bias", "cp"), f"_{label}"))
+        found, log = blocks.pump_seed_currents(corner, f"pump_op_{label}", path, text, [label],
+                                               [line.replace("_nominal", f"_{label}") for line in nodesets], seed is None)
+        units[seed] = found[label]
+        if seed is None:
+            # each seed's Newton starts from the nominal pump
+            nodesets = node_lines(".nodeset", node_voltages(log, {"sweep", "vdd", "up_drive", "dn_drive", "pd_drive",
+                                                                  "preset_drive"} | {f"icp{b}_drive" for b in range(6)}))
+    return units.pop(None), units
+
+
+def corner_sigma():
+    sigma = float(os.environ.get("SIGNOFF_SIGMA_VT1", "nan"))
+    if not np.isfinite(sigma) or sigma <= 0:
+        raise SimulationFailed("SIGNOFF_SIGMA_VT1 must be set by signoff")
+    return sigma
+
+
+def inverse(values, grid, targets):
+    """Points of grid at which a monotonic curve values reaches each target, linear between points and beyond the ends."""
+    values, grid = np.asarray(values, dtype=float), np.asarray(grid, dtype=float)
+    if len(values) != len(grid) or len(grid) < 2:
+        raise ValueError("a curve needs two or more points on its grid")
+    steps = np.diff(values)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise ValueError("the curve is not monotonic over its grid")
+    if steps[0] < 0:
+        values, grid = values[::-1], grid[::-1]
+    targets = np.asarray(targets, dtype=float)
+    inside = np.interp(targets, values, grid)
+    below = grid[0] + (targets - values[0]) * (grid[1] - grid[0]) / (values[1] - values[0])
+    above = grid[-1] + (targets - values[-1]) * (grid[-1] - grid[-2]) / (values[-1] - values[-2])
+    return np.where(targets < values[0], below, np.where(targets > values[-1], above, inside))
+
+
+def seed_table(table, nominal_gates, seed_gates):
+    """A seed's band table at blocks.VDIFF_POINTS: at each band and Vdiff the seed's pbias is found on the nominal
+    pbias curve of that band, and the nominal band curve (a cubic through its points) is read at that Vdiff.
+
+    nominal_gates[band] is pbias over NOMINAL_GRID, seed_gates[band] pbias over SEED_POINTS.
+    """
+    if tuple(SEED_POINTS) != tuple(blocks.VDIFF_POINTS):
+        raise ValueError("the seeds' points must be the band table's")
+    rows, equivalent = [], []
+    for band, hertz in enumerate(table):
+        fit = np.polyfit(blocks.VDIFF_POINTS, hertz, 3)
+        volts = inverse(nominal_gates[band], NOMINAL_GRID, seed_gates[band])
+        rows.append([float(value) for value in np.polyval(fit, volts)])
+        equivalent.append(volts)
+    return rows, equivalent
+
+
+def oscillator_seeds(corner, cells, seeds=SEEDS):
+    """pbias and the summed stage tail current of the nominal oscillator bias over NOMINAL_GRID in every band, and of
+    each seed over SEED_POINTS, each seed's Newton started from the nominal point of its band."""
+    vco = (ROOT / "cells" / "vco.sp").read_text()
+    outbuf = blocks.subcircuit_text((ROOT / "cells" / "outbuf.sp").read_text(), "outbuf")
+    text = oscillator_order_text(cells, outbuf, vco)
+    nominal_path = corner.folder / "cells_oscillator_nominal.spice"
+    nominal_path.write_text(without(text, "outbuf"))
+    nominal, nominal_tails, nodesets = {}, {}, {}
+    held = {"sweep", "vd", "cm", "fst", "slw", "vdd", "high", "low", "band0_drive", "band1_drive", "band2_drive"}
+    for band in range(blocks.BANDS):
+        # A DC sweep solves its first point from scratch, so the nominal point that starts every seed's sweep (and
+        # this band's own) is solved once on its own.
+        name = f"oscillator_op_nominal_b{band}"
+        log = blocks.operating_point_log(corner, nominal_path, f"{name}_start", band, SEED_POINTS[0])
+        nodesets[band] = node_lines(".nodeset", node_voltages(log, held))
+        schedule = [(band, volts) for volts in NOMINAL_GRID]
+        nominal_tails[band], nominal[band], _ = blocks.tail_currents(corner, nominal_path, name, schedule,
+                                                                     nodesets=nodesets[band])
+    gates, tails, paths = {}, {}, {}
+    for seed in seeds:
+        path = corner.folder / f"cells_oscillator_seed{seed:02d}.spice"
+        path.write_text(without(pump_bench.mismatch_netlist(text, corner_sigma(), np.random.default_rng(seed)), "outbuf"))
+        paths[seed] = path
+        gates[seed], tails[seed] = {}, {}
+        for band in range(blocks.BANDS):
+            schedule = [(band, volts) for volts in SEED_POINTS]
+            tails[seed][band], gates[seed][band], _ = blocks.tail_currents(
+                corner, path, f"oscillator_op_seed{seed:02d}_b{band}", schedule, nodesets=nodesets[band])
+    return {"pbias": nominal, "tail": nominal_tails}, {"pbias": gates, "tail": tails}, paths, nominal_path
 
 
 def bode_plot(path, cases, corner_name):
@@ -319,35 +592,116 @@ def measure_and_analyse(corner):
     print(f"lock detector flags late above {windows['late'] * 1e12:.1f} ps and early above "
           f"{windows['early'] * 1e12:.1f} ps (within 12.5 ps); cpu {corner.cpu:.0f} s")
 
-    # linear analysis at the pump code that the logic sets for each N and band
+    # the logic's auto codes, without calibration, and the trims they hold
     codes = pump_codes(corner)
     for n in N_VALUES:
-        print(f"icp from the logic at N = {n:2d}, bands 0 to 7: " + " ".join(f"{codes[(n, band)]:2d}"
-                                                                         for band in range(blocks.BANDS)))
-    cases = loop_cases(maps, icp_units, delay, pole, codes)
-    print("N  band  R     C     Vdiff(mV)  Kvco(GHz/V)  icp  Icp(uA)  fc(MHz)  pm(deg)")
-    for case in cases:
-        print(f"{case['n']:2d}  {case['band']}     x{case['res_factor']:.1f}  x{case['cap_factor']:.1f}  "
-              f"{case['vdiff'] * 1e3:+7.1f}{'' if case['reaches'] else '!'}   {case['kvco'] / 1e9:6.3f}       "
-              f"{case['code']:2d}  {case['icp'] * 1e6:6.2f}   {case['fc'] / 1e6:6.2f}   {case['pm']:5.1f}")
-    short = [case["name"] for case in cases if not case["reaches"]]
+        print(f"auto icp from the logic at N = {n:2d}, bands 0 to 7: " + " ".join(f"{codes[(n, band)]:2d}"
+                                                                              for band in range(blocks.BANDS)))
+    trims = trims_from_codes(codes)
+    print("trims from the logic's codes at N = 16, bands 0 to 7: " + " ".join(map(str, trims)))
+    plain = loop_cases(maps, icp_units, delay, pole, codes)
+    print(f"without calibration (auto codes, no mismatch; not a row): fc {linear.worst(plain, 'fc', min)['fc'] / 1e6:.3f} to "
+          f"{linear.worst(plain, 'fc', max)['fc'] / 1e6:.3f} MHz, least phase margin {linear.worst(plain, 'pm', min)['pm']:.2f} deg")
+
+    # mismatch seeds
+    print("pump seeds: bias, pfd, cp and lpf drawn as the pump bench draws them; Icp at code 32 from the operating "
+          "point with UP and then DN held high, Vdiff held at 0 and the common mode left to the pump's correction, at "
+          "the corner's R; each seed's ratio to nominal is assumed to hold at R x0.8 and x1.2")
+    print("oscillator seeds: drawn as the duty bench draws them; pbias from operating points of bias and vco_bias with "
+          "the six stages held steered, at Vdiff -0.2 to +0.2 V in every band; a seed's band table is the nominal band "
+          "curve read where the nominal pbias equals the seed's, which assumes that the ring's own devices, the "
+          "converters and div2 move the frequency at a given pbias by little (checked on transistors below), and the "
+          "same reading is assumed to hold at R x0.8 and x1.2")
+    own = SPREAD[min(range(len(SPREAD)), key=lambda k: abs(SPREAD[k] - own_res))]
+    before = corner.cpu
+    cells = corner.netlist.read_text()
+    pump_nominal, pump_units = pump_seeds(corner, cells)
+    ratios = {0: 1.0, **{seed: unit / pump_nominal for seed, unit in pump_units.items()}}
+    print(f"pump seeds, Icp at code {blocks.CODE} from each seed's operating point (nominal "
+          f"{pump_nominal * blocks.CODE * 1e6:.2f} uA): " + ", ".join(f"{seed} {unit * blocks.CODE * 1e6:.2f}"
+                                                                       for seed, unit in pump_units.items()) + " uA")
+    print(f"pump seeds: sigma {pump_bench.sigma_pct(list(pump_units.values())):.2f} %, {min(ratios.values()):.3f} to "
+          f"{max(ratios.values()):.3f} of nominal; cpu {corner.cpu - before:.1f} s")
+    middle = blocks.VDIFF_POINTS.index(0.0)
+    nominal_bias, seed_bias, paths, nominal_path = oscillator_seeds(corner, cells)
+    gates_nominal, gates = nominal_bias["pbias"], seed_bias["pbias"]
+    tables = {factor: {0: maps[factor]} for factor in SPREAD}
+    for seed in SEEDS:
+        for factor in SPREAD:
+            tables[factor][seed], volts = seed_table(maps[factor], gates_nominal, gates[seed])
+            if factor == own:
+                print(f"oscillator seed {seed:2d}: pbias gives Vdiff " + " ".join(f"{value * 1e3:+.0f}" for value in volts[band_48])
+                      + f" mV in band {band_48} for " + " ".join(f"{value * 1e3:+.0f}" for value in blocks.VDIFF_POINTS)
+                      + f"; {tables[factor][seed][band_48][middle] / maps[factor][band_48][middle]:.4f} of the nominal "
+                      f"frequency at Vdiff 0, chord {chord(tables[factor][seed], band_48) / chord(maps[factor], band_48):.4f} of "
+                      "nominal")
+    predicted = {seed: tables[own][seed][band_48][middle] / maps[own][band_48][middle] for seed in SEEDS}
+    checked = [min(predicted, key=predicted.get), max(predicted, key=predicted.get)]
+    expected = maps[own][band_48][middle]
+    reference, _ = blocks.ring_speed(corner, nominal_path, "ring_check_nominal", band_48, 0.0, expected)
+    for seed in checked:
+        speed, drift = blocks.ring_speed(corner, paths[seed], f"ring_check_seed{seed:02d}", band_48, 0.0,
+                                         expected * predicted[seed])
+        by_tail = seed_table(maps[own], nominal_bias["tail"], seed_bias["tail"][seed])[0][band_48][middle] / expected
+        print(f"oscillator seed {seed:2d} on transistors, band {band_48} at Vdiff 0: {speed / reference:.4f} of the nominal "
+              f"ring, {predicted[seed]:.4f} from its pbias, {by_tail:.4f} from its tail current (period drift "
+              f"{drift * 100:+.2f} % over the window)")
+    print(f"cpu of the seeds' measurements: {corner.cpu - before:.1f} s")
+
+    # calibrated analysis
+    print("calibration: at each start-up N its band of lock is counted at the taps from the band table's points at "
+          "+-0.1 V (first edges at phase 0, then one count more and one less), and every N then runs in its own band "
+          "of lock with the measured ratio reused; R and C at 0.8 to 1.2 with the pump current per code and the band "
+          "curves measured at each R, since the bias follows R")
+    print("seeds together: each pump seed with the nominal oscillator, and each oscillator seed with the nominal pump "
+          "and with the pump seeds of least and greatest current, which give the ends because fc rises with Icp")
+    low_pump, high_pump = min(pump_units, key=pump_units.get), max(pump_units, key=pump_units.get)
+    combinations = [(0, 0)] + [(seed, 0) for seed in SEEDS] + [(pump, seed) for seed in SEEDS
+                                                               for pump in (0, low_pump, high_pump)]
+    base = {}
+    for factor in SPREAD:
+        for cap_factor in SPREAD:
+            for seed in [0, *SEEDS]:
+                base[factor, cap_factor, seed] = calibrated_cases(tables[factor][seed], trims, factor, cap_factor)
+    cases = []
+    for pump, seed in combinations:
+        for factor in SPREAD:
+            for cap_factor in SPREAD:
+                for case in base[factor, cap_factor, seed]:
+                    cases.append({**case, "pump_seed": pump, "oscillator_seed": seed,
+                                  "icp": case["code"] * icp_units[factor] * ratios[pump]})
+    solve_cases(cases, delay, pole)
+    nominal_cases = [case for case in cases if not case["pump_seed"] and not case["oscillator_seed"]]
+    print("calibrated, no mismatch, started at the same N, difference as counted:")
+    print("N  band  R     C     Vdiff(mV)  Kvco(GHz/V)  difference  icp  Icp(uA)  fc(MHz)  pm(deg)")
+    for case in nominal_cases:
+        if case["start"] == case["n"] and case["jitter"] == 0:
+            print(f"{case['n']:2d}  {case['band']}     x{case['res_factor']:.1f}  x{case['cap_factor']:.1f}  "
+                  f"{case['vdiff'] * 1e3:+7.1f}{'' if case['reaches'] else '!'}   {case['kvco'] / 1e9:6.3f}       "
+                  f"{case['difference']:3d}        {case['code']:2d}  {case['icp'] * 1e6:6.2f}   {case['fc'] / 1e6:6.2f}   "
+                  f"{case['pm']:5.1f}")
+    short = sorted({f"N {case['n']}, band {case['band']}, R x{case['res_factor']:.1f}" for case in nominal_cases
+                    if not case["reaches"]})
     if short:
         print("bands of lock that do not reach the target within Vdiff +-0.2 V (marked !): " + "; ".join(short))
+    clamped = [case for case in cases if case["clamped"]]
+    if clamped:
+        print(f"{len(clamped)} of {len(cases)} cases clamp icp, e.g. {case_name(clamped[0])}")
+    report_spreads(cases, maps, tables, trims, own, band_48, icp_units, delay, pole)
     low = linear.worst(cases, "fc", min)
     high = linear.worst(cases, "fc", max)
     margin = linear.worst(cases, "pm", min)
-    print(f"least fc at {low['name']}, greatest fc at {high['name']}, least phase margin at {margin['name']}")
+    print(f"least fc at {case_name(low)}")
+    print(f"greatest fc at {case_name(high)}")
+    print(f"least phase margin at {case_name(margin)}")
+    print(f"bw_spread = {high['fc'] / low['fc']:.3f}")
     print(f"bw_min_mhz = {low['fc'] / 1e6:.3f}")
     print(f"bw_max_mhz = {high['fc'] / 1e6:.3f}")
     print(f"pm_min_deg = {margin['pm']:.2f}")
-    scaled = loop_cases(maps, icp_units, delay, pole, kvco_reference=KVCO_REFERENCE)
-    print(f"with icp scaled at start-up to a {KVCO_REFERENCE / 1e9:.0f} GHz/V reference (not a row): fc "
-          f"{linear.worst(scaled, 'fc', min)['fc'] / 1e6:.2f} to {linear.worst(scaled, 'fc', max)['fc'] / 1e6:.2f} MHz, "
-          f"least phase margin {linear.worst(scaled, 'pm', min)['pm']:.2f} deg at {linear.worst(scaled, 'pm', min)['name']}")
-    nominal_case = next(case for case in cases if case["n"] == 16 and case["res_factor"] == 1.0
-                        and case["cap_factor"] == 1.0)
-    bode_plot(corner.folder / "bode.png", [("N 16, R and C nominal", nominal_case),
-                                           (f"least margin: {margin['name']}", margin)], corner.name)
+    nominal_case = next(case for case in nominal_cases if case["n"] == 16 and case["start"] == 16 and case["jitter"] == 0
+                        and case["res_factor"] == 1.0 and case["cap_factor"] == 1.0)
+    bode_plot(corner.folder / "bode.png", [("N 16, R and C nominal", with_gain(nominal_case, delay, pole)),
+                                           ("least margin", with_gain(margin, delay, pole))], corner.name)
 
     # area
     devices, capacitors = analog_area()
