@@ -671,6 +671,12 @@ def measure_and_analyse(corner):
                     cases.append({**case, "pump_seed": pump, "oscillator_seed": seed,
                                   "icp": case["code"] * icp_units[factor] * ratios[pump]})
     solve_cases(cases, delay, pole)
+    # the analysis's inputs, so that a change of trims, counts or seeds can be studied on this run's blocks
+    (corner.folder / "analysis.json").write_text(json.dumps({
+        "trims": trims, "icp_units": {str(factor): unit for factor, unit in icp_units.items()},
+        "pump_ratios": {str(seed): ratio for seed, ratio in ratios.items()}, "div_delay": delay, "v2i_pole": pole,
+        "tables": {str(factor): {str(seed): [list(map(float, row)) for row in table] for seed, table in by_seed.items()}
+                   for factor, by_seed in tables.items()}}) + "\n")
     nominal_cases = [case for case in cases if not case["pump_seed"] and not case["oscillator_seed"]]
     print("calibrated, no mismatch, started at the same N, difference as counted:")
     print("N  band  R     C     Vdiff(mV)  Kvco(GHz/V)  difference  icp  Icp(uA)  fc(MHz)  pm(deg)")
