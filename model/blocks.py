@@ -589,7 +589,18 @@ def ring_speed(corner, netlist, name, band, vdiff, expected):
     """Frequency (Hz) of the ring over its last RING_CYCLES cycles after RING_SETTLE, in a run sized for expected."""
     # windows sized for a ring a tenth slower than expected
     stop = RING_SETTLE + (RING_CYCLES + 1.5) / (0.9 * expected)
-    corner.simulate(name, ring_deck(corner, netlist, name, band, vdiff, 1 / (RING_POINTS * expected), stop), [f"{name}.txt"])
+    step = min(1 / (RING_POINTS * expected), LONGEST_STEP)
+    for _ in range(3):
+        try:
+            corner.simulate(name, ring_deck(corner, netlist, name, band, vdiff, step, stop), [f"{name}.txt"])
+            break
+        except SimulationFailed as failure:
+            # as in the band curves, ff can stop on a time step too small at the longest step
+            if "imestep too small" not in str(failure):
+                raise
+            step /= 2
+    else:
+        raise SimulationFailed(f"{name}: time step too small down to {step * 2e12:.2f} ps")
     waves = measure.read_waveforms(corner.folder / f"{name}.txt")
     edges = measure.crossings(waves["time"], waves["v(vco_p)"] - waves["v(vco_n)"], 0.0, "rise")
     edges = edges[edges >= RING_SETTLE]
