@@ -7,6 +7,7 @@ export DESIGN_NAME = pll_ctrl
 export VERILOG_FILES      = $(FLOW_DIR)/../rtl/pll_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
+export PDN_TCL            = $(FLOW_DIR)/pdn.tcl
 
 # ABC aims at the divided clock, the shortest period in the design.
 export ABC_CLOCK_PERIOD_IN_PS = 1100
@@ -28,3 +29,16 @@ export PLACE_DENSITY     = 0.55
 # margins, in ps
 export SETUP_SLACK_MARGIN = 20
 export HOLD_SLACK_MARGIN  = 20
+
+# Vias of the detailed router must sit inside the M1 pins. A via pad that ran past a pin's
+# end left an M1.S.2 notch for the KLayout deck, a rule that the technology LEF lacks.
+export VIA_IN_PIN_MIN_LAYER = M1
+export VIA_IN_PIN_MAX_LAYER = M1
+
+# No half adders: the platform maps them to HAxp5, a cell that its own list excludes, and
+# two vias on its pins break V1.S.4.
+export ADDER_MAP_FILE =
+
+# The router lands V1 at the end of one pin of these cells, 19 nm corner to corner from the
+# next pin (M1.S.6, 20 nm). The platform sets the list with "=", so ours overrides it whole.
+override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* OAI21x1_ASAP7* AOI21x1_ASAP7* AO31x2_ASAP7*

@@ -7,6 +7,13 @@ create_clock -name ref_in -period $ref_period [get_ports ref_in]
 # The reference's Gray count and the synchronisers run on the falling edge of ref_in, so
 # their paths to and from the rest of the logic get half a period.
 
+# The flow bench also times the routed block with the reference's high time at 45 % and
+# 55 % of the period (FLOW_REF_DUTY), because the SoC does not promise a 50 % duty.
+if {[info exists ::env(FLOW_REF_DUTY)]} {
+    set ref_high [expr {$::env(FLOW_REF_DUTY) * $ref_period}]
+    create_clock -name ref_in -period $ref_period -waveform [list 0 $ref_high] [get_ports ref_in]
+}
+
 # The oscillator reaches 7.02 GHz in band 7 at the fast corner and the band search can
 # divide it by 8, so div_out can run at 877 MHz. We time its domain at 909 MHz.
 set div_period 1100
@@ -54,8 +61,11 @@ set_max_delay -ignore_clock_latency $div_period -from [get_clocks div_out] -to [
 set_false_path -hold -from [get_clocks ref_in] -to [get_clocks div_out]
 set_false_path -hold -from [get_clocks div_out] -to [get_clocks ref_in]
 
-# In the div_out domain rst_n only clears the two reset synchronisers.
-set_false_path -from [get_ports rst_n] -to [get_clocks div_out]
+# rst_n is asynchronous. Each clock domain, and the reference-loss detector, releases its
+# flops from a two-flop reset synchroniser, so rst_n is cut into those synchronisers only.
+# A flop that rst_n reached directly would still be timed against the APB input delay.
+set reset_synchronisers [get_cells -quiet {ref_reset_meta* ref_reset_n* div_reset_meta* div_reset_n* detector_meta* detector_reset_n*}]
+set_false_path -from [get_ports rst_n] -to [get_pins -of_objects $reset_synchronisers -filter "direction == input"]
 
 # The reference-loss flag reaches hold and locked through a gate. It rises only after the
 # reference has stopped and falls while the sequencer still holds hold high and locked low,

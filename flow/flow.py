@@ -1,4 +1,4 @@
-"""pll_ctrl through the stock ORFS asap7 flow, then its slack, violations and area."""
+"""pll_ctrl through the stock ORFS asap7 flow, then its slack at three reference duties, violations and area."""
 
 import argparse
 import math
@@ -21,27 +21,25 @@ REPORTS = "reports/asap7/pll_ctrl/base"
 LOGS = "logs/asap7/pll_ctrl/base"
 CORNERS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES"}
 
-# Waived rules of the platform's KLayout deck, each with its reason. These are the rules in which
-# the deck marked this block although the router ended clean; a marker in any other rule counts
-# as a violation. See the note on the flow's DRC markers.
-WAIVED_RULES = {
-    # the kit's own cells, their abutment and the vias onto their pins
-    "GATE.ACTIVE.S.4": "inside the kit's cells",
-    "GATE.S.1": "inside the kit's cells and at their abutment",
-    "LIG.LISD.S.7": "inside the kit's cells",
-    "LIG.SDT.S.8": "inside the kit's cells",
-    "M1.S.2": "inside the kit's cells and at their abutment",
-    "M1.S.6": "inside the kit's cells",
-    "V0.S.1": "vias onto the kit's cell pins",
-    "V1.S.4": "vias onto the kit's cell pins",
-    # spacing rules that the technology LEF does not give the router
-    "M4.S.3": "not in the technology LEF",
-    "M4.S.5": "not in the technology LEF",
-    # the platform's supply grid
-    "V2.M3.AUX.2": "via arrays of the stock supply grid",
-    "V4.M5.AUX.2": "via arrays of the stock supply grid",
-    "V5.M6.AUX.2": "via arrays of the stock supply grid",
+# The deck reports a marker in the cell where it arises. A marker in the layout of one of these
+# kit cells is listed with its reason and not counted; every other marker is a violation, also
+# one in the top cell above a kit cell, because a route, a grid or a neighbour takes part in it.
+KIT_CELLS = {
+    "AO211x2_ASAP7_75t_R": "GATE.ACTIVE.S.4, gate to active spacing in the cell's own layout",
+    "DFFASRHQNx1_ASAP7_75t_R": "LIG.SDT.S.8, V0.S.1 and V1.S.4 between the cell's own shapes",
+    "TIEHIx1_ASAP7_75t_R": "LIG.LISD.S.7 and V0.S.1 between the cell's own shapes",
+    "TIELOx1_ASAP7_75t_R": "LIG.LISD.S.7 and V0.S.1 between the cell's own shapes",
 }
+
+# rules from each part of the deck, which a report of a deck that ran to its end lists
+DECK_RULES = ("GATE.S.1", "LIG.LISD.S.7", "V0.S.1", "M1.S.2", "M1.S.6", "V1.S.4", "V2.M3.AUX.2",
+              "M4.S.3", "M4.S.5", "V4.M5.AUX.2", "V5.M6.AUX.2")
+
+# reference duties, as the high time over the period
+DUTIES = {"50/50": 0.50, "45/55": 0.45, "55/45": 0.55}
+
+# KLayout's names of a cell variant against DEF orientations
+VARIANTS = {"r0": "N", "m0": "FS", "r180": "S", "m90": "FN"}
 
 
 class FlowError(Exception):
@@ -114,8 +112,24 @@ def rule_name(category):
     return name[:half] if name == name[:half] * 2 else name
 
 
+def marker_box(value):
+    """Bounding box (x0, y0, x1, y1) in um of a marker's polygon, box, edge or edge pair."""
+    kind, _, points = value.partition(":")
+    if kind.strip() not in ("polygon", "box", "edge", "edge-pair"):
+        raise FlowError(f"unknown DRC marker shape: {value!r}")
+    numbers = re.findall(r"[^(),;/\s]+", points)
+    try:
+        numbers = [float(number) for number in numbers]
+    except ValueError:
+        raise FlowError(f"unreadable DRC marker: {value!r}") from None
+    if len(numbers) < 4 or len(numbers) % 2 or not all(map(math.isfinite, numbers)):
+        raise FlowError(f"unreadable DRC marker: {value!r}")
+    xs, ys = numbers[0::2], numbers[1::2]
+    return min(xs), min(ys), max(xs), max(ys)
+
+
 def drc_markers(text):
-    """Markers of a KLayout report database, as (outside the waived rules, waived, by rule)."""
+    """Markers of a KLayout report database, as (rule, cell, bounding box)."""
     try:
         database = ElementTree.fromstring(text)
     except ElementTree.ParseError as error:
@@ -125,19 +139,86 @@ def drc_markers(text):
     if database.tag != "report-database" or categories is None or items is None:
         raise FlowError("the KLayout DRC report has no categories or items")
     rules = {rule_name(category.findtext("name", "")) for category in categories}
-    missing = set(WAIVED_RULES) - rules
+    missing = set(DECK_RULES) - rules
     if missing:
         raise FlowError(f"the deck did not run the rules {', '.join(sorted(missing))}")
-    by_rule = {}
+    markers = []
     for item in items:
-        category = item.findtext("category")
-        if category is None:
-            raise FlowError("a DRC marker has no category")
-        rule = rule_name(category)
-        by_rule[rule] = by_rule.get(rule, 0) + 1
-    beyond = sum(count for rule, count in by_rule.items() if rule not in WAIVED_RULES)
-    waived = sum(count for rule, count in by_rule.items() if rule in WAIVED_RULES)
-    return beyond, waived, by_rule
+        category, cell, value = item.findtext("category"), item.findtext("cell"), item.findtext("values/value")
+        if not category or not cell or not value:
+            raise FlowError("a DRC marker has no category, cell or shape")
+        markers.append((rule_name(category), cell.strip(), marker_box(value)))
+    return markers
+
+
+def cell_sizes(text):
+    """Width and height in um of each macro of a LEF library."""
+    sizes = {}
+    for name, body in re.findall(r"^MACRO (\S+)\s*$(.*?)^END \1\s*$", text, re.M | re.S):
+        size = re.search(r"^\s*SIZE (\S+) BY (\S+) ;", body, re.M)
+        if size:
+            sizes[name] = (float(size.group(1)), float(size.group(2)))
+    if not sizes:
+        raise FlowError("no cell sizes in the LEF library")
+    return sizes
+
+
+def placements(text, sizes):
+    """Placed kit cells of a DEF as (instance, cell, orientation, box in um)."""
+    units = re.findall(r"^UNITS DISTANCE MICRONS (\d+) ;", text, re.M)
+    section = re.search(r"^COMPONENTS (\d+) ;(.*?)^END COMPONENTS", text, re.M | re.S)
+    if len(units) != 1 or section is None:
+        raise FlowError("no units or components in the DEF")
+    scale = int(units[0])
+    placed = []
+    for entry in section.group(2).split(";"):
+        found = re.search(r"-\s+(\S+)\s+(\S+)\s.*?\+\s+(?:PLACED|FIXED)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\w+)", entry, re.S)
+        if not found:
+            if entry.strip():
+                raise FlowError(f"unreadable DEF component: {entry.strip()[:60]!r}")
+            continue
+        instance, cell, x, y, orientation = found.groups()
+        if cell not in sizes:
+            continue
+        width, height = sizes[cell]
+        if orientation in ("E", "W", "FE", "FW"):
+            width, height = height, width
+        x, y = int(x) / scale, int(y) / scale
+        placed.append((instance, cell, orientation, (x, y, x + width, y + height)))
+    if int(section.group(1)) and not placed:
+        raise FlowError("no placed kit cell in the DEF")
+    return placed
+
+
+def within(inner, outer, tolerance=1e-6):
+    """Whether box inner lies in box outer; a shared edge counts as inside."""
+    return (inner[0] >= outer[0] - tolerance and inner[1] >= outer[1] - tolerance
+            and inner[2] <= outer[2] + tolerance and inner[3] <= outer[3] + tolerance)
+
+
+def placed_cell_under(box, placed):
+    """The one placed kit cell whose outline holds box, or None."""
+    holders = [place for place in placed if within(box, place[3])]
+    return holders[0] if len(holders) == 1 else None
+
+
+def sort_markers(markers, top, placed, sizes):
+    """Markers counted as violations, and those inside kit cells by cell with their count in
+    every placement of the cell (a marker in a cell variant counts in that orientation)."""
+    counted, inside = [], {}
+    for rule, cell, box in markers:
+        master, _, variant = cell.partition(":")
+        if cell != top and master in KIT_CELLS and within(box, (0.0, 0.0) + sizes[master]):
+            if variant and variant not in VARIANTS:
+                raise FlowError(f"unknown cell variant {cell}")
+            copies = sum(1 for place in placed if place[1] == master
+                         and (not variant or place[2] == VARIANTS[variant]))
+            markers_here, placed_here = inside.get(master, (0, 0))
+            inside[master] = (markers_here + 1, placed_here + copies)
+        else:
+            under = placed_cell_under(box, placed) if cell == top else None
+            counted.append((rule, cell if under is None else f"{top} over {under[1]}", box))
+    return counted, inside
 
 
 # running
@@ -153,7 +234,7 @@ def run(command, log, env=None):
 def make_environment():
     """Our environment without the settings of a make that called us, which would reach the flow."""
     return {name: value for name, value in os.environ.items()
-            if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+            if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES", "FLOW_REF_DUTY")}
 
 
 def make_command(flow_home, work, cores, *targets):
@@ -168,6 +249,15 @@ def library_lists(flow_home, work, cores):
     if printed.returncode != 0 or any(not lists.get(name, "").split() for name in CORNERS.values()):
         raise FlowError("the flow gave no slow or fast Liberty list")
     return {corner: lists[name].split() for corner, name in CORNERS.items()}
+
+
+def library_file(flow_home, work, cores):
+    printed = subprocess.run(make_command(flow_home, work, cores, "print-SC_LEF"),
+                             capture_output=True, text=True, cwd=ROOT, env=make_environment())
+    found = re.findall(r"^SC_LEF: (\S+)\s*$", printed.stdout, re.M)
+    if printed.returncode != 0 or len(found) != 1:
+        raise FlowError("the flow gave no LEF library of the kit cells")
+    return found[0]
 
 
 def read(path, what):
@@ -206,35 +296,53 @@ def main():
     run(make_command(flow_home, work, args.cores, "finish"), work / "flow.log", make_environment())
     run(make_command(flow_home, work, args.cores, "drc"), work / "drc.log", make_environment())
 
-    # slack at each corner, one session each
+    # slack at each corner and reference duty, one session each
     libraries = library_lists(flow_home, work, args.cores)
     results = work / RESULTS
     figures = {}
-    for corner, files in libraries.items():
-        env = dict(os.environ, FLOW_LIBS=" ".join(files), FLOW_ODB=str(results / "6_final.odb"),
-                   FLOW_SDC=str(SDC), FLOW_SPEF=str(results / "6_final.spef"))
-        log = work / f"sta_{corner}.log"
-        run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(SLACK_TCL)], log, env)
-        text = read(log, "STA report")
-        figures[corner] = worst_slacks(text)
-        if corner == "slow":
-            area, cells = design_size(text)
-    (setup, setup_corner), (hold, hold_corner) = worst_over_corners(figures)
+    for duty_name, duty in DUTIES.items():
+        for corner, files in libraries.items():
+            env = dict(os.environ, FLOW_LIBS=" ".join(files), FLOW_ODB=str(results / "6_final.odb"),
+                       FLOW_SDC=str(SDC), FLOW_SPEF=str(results / "6_final.spef"), FLOW_REF_DUTY=str(duty))
+            log = work / f"sta_{corner}_{duty_name.replace('/', '_')}.log"
+            run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(SLACK_TCL)], log, env)
+            text = read(log, "STA report")
+            figures[corner, duty_name] = worst_slacks(text)
+            if (corner, duty) == ("slow", 0.50):
+                area, cells = design_size(text)
+    (setup, setup_case), (hold, hold_case) = worst_over_corners(figures)
 
+    # router count, then the deck's markers outside the kit cells
     routed = router_violations(read(work / LOGS / "5_2_route.log", "detailed route log"))
-    drc, waived, by_rule = drc_markers(read(work / REPORTS / "6_drc.lyrdb", "KLayout DRC report"))
+    markers = drc_markers(read(work / REPORTS / "6_drc.lyrdb", "KLayout DRC report"))
+    sizes = cell_sizes(read(Path(library_file(flow_home, work, args.cores)), "LEF library of the kit cells"))
+    placed = placements(read(results / "6_final.def", "routed DEF"), sizes)
+    counted, inside = sort_markers(markers, "pll_ctrl", placed, sizes)
 
-    for corner, (corner_setup, corner_hold) in figures.items():
-        print(f"setup_slack_{corner}_ns = {corner_setup:.4f}")
-        print(f"hold_slack_{corner}_ns = {corner_hold:.4f}")
-    print(f"# worst setup at {setup_corner}, worst hold at {hold_corner}")
+    for (corner, duty_name), (case_setup, case_hold) in figures.items():
+        if duty_name == "50/50":
+            print(f"setup_slack_{corner}_ns = {case_setup:.4f}")
+            print(f"hold_slack_{corner}_ns = {case_hold:.4f}")
+    for duty_name in DUTIES:
+        (duty_setup, setup_at), (duty_hold, hold_at) = worst_over_corners(
+            {corner: figures[corner, name] for corner, name in figures if name == duty_name})
+        key = duty_name.split("/")[0]
+        print(f"# reference duty {duty_name}: setup {duty_setup:.4f} ns ({setup_at}), hold {duty_hold:.4f} ns ({hold_at})")
+        print(f"setup_slack_duty{key}_ns = {duty_setup:.4f}")
+        print(f"hold_slack_duty{key}_ns = {duty_hold:.4f}")
+    print(f"# worst setup at {' '.join(setup_case)}, worst hold at {' '.join(hold_case)}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"router_violations = {routed}")
-    print(f"drc_violations = {drc}")
-    print(f"drc_waived_markers = {waived}")
-    print(f"# DRC markers by rule: {', '.join(f'{rule} {count}' for rule, count in sorted(by_rule.items())) or 'none'}")
-    print(f"violations = {routed + drc}")
+    print(f"drc_violations = {len(counted)}")
+    by_rule = {}
+    for rule, cell, _ in counted:
+        by_rule[rule, cell] = by_rule.get((rule, cell), 0) + 1
+    print(f"# DRC markers counted: {', '.join(f'{rule} {count} in {cell}' for (rule, cell), count in sorted(by_rule.items())) or 'none'}")
+    print(f"kit_cell_markers = {sum(flat for _, flat in inside.values())}")
+    print(f"# DRC markers inside kit cells (in the cell, over its placements): "
+          f"{', '.join(f'{cell} {own}, {flat}' for cell, (own, flat) in sorted(inside.items())) or 'none'}")
+    print(f"violations = {routed + len(counted)}")
     print(f"core_area_um2 = {area:.2f}")
     print(f"cells = {cells}")
     own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)

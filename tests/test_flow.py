@@ -34,6 +34,16 @@ def test_worst_corner_in_both_orders():
         assert setup == pytest.approx(0.0389) and hold == pytest.approx(0.017422)
 
 
+def test_worst_duty_in_both_orders():
+    slow, fast = flow.worst_slacks(case("sta_slow.log")), flow.worst_slacks(case("sta_fast.log"))
+    negative = flow.worst_slacks(case("sta_negative_ns.log"))
+    cases = {("slow", "50/50"): slow, ("fast", "50/50"): fast, ("slow", "55/45"): negative, ("fast", "55/45"): fast}
+    for figures in (cases, dict(reversed(list(cases.items())))):
+        (setup, setup_case), (hold, hold_case) = flow.worst_over_corners(figures)
+        assert (setup_case, hold_case) == (("slow", "55/45"), ("slow", "55/45"))
+        assert setup == pytest.approx(-2.384) and hold == pytest.approx(0.012)
+
+
 def test_negative_slack_wins():
     fast = flow.worst_slacks(case("sta_fast.log"))
     negative = flow.worst_slacks(case("sta_negative_ns.log"))
@@ -105,23 +115,46 @@ def test_rule_names():
     assert flow.rule_name("M4.S.5") == "M4.S.5"
 
 
+def test_marker_boxes():
+    assert flow.marker_box("polygon: (1.3,2.05;1.3,2.1;1.35,2.1;1.35,2.05)") == (1.3, 2.05, 1.35, 2.1)
+    assert flow.marker_box("edge-pair: (0.108,0.068;0.0905,0.068)/(0.096,0.054;0.1135,0.054)") == (0.0905, 0.054, 0.1135, 0.068)
+    assert flow.marker_box("edge: (0.2,0.12;0.2,0.1)") == (0.2, 0.1, 0.2, 0.12)
+    assert flow.marker_box("polygon: (-0.041,-0.012;-0.041,0.012;-0.017,0.012)") == (-0.041, -0.012, -0.017, 0.012)
+
+
+@pytest.mark.parametrize("value", [
+    "polygon: (1.3,2.05;1.3,x;1.35,2.1)",
+    "polygon: (1.3,2.05;1.3)",
+    "polygon: ()",
+    "text: 'M1'",
+    "polygon: (1.3,nan;1.3,2.1)",
+])
+def test_garbled_marker_fails(value):
+    with pytest.raises(flow.FlowError):
+        flow.marker_box(value)
+
+
 def test_drc_markers():
-    beyond, waived, by_rule = flow.drc_markers(case("drc.lyrdb"))
-    assert (beyond, waived) == (2, 4)
-    assert by_rule == {"GATE.S.1": 2, "M1.S.2": 1, "LIG.LISD.S.7": 1, "M2.S.1": 2}
+    markers = flow.drc_markers(case("drc.lyrdb"))
+    assert len(markers) == 9
+    assert markers[0] == ("M1.S.2", "pll_ctrl", (1.1, 2.1, 1.12, 2.12))
+    assert markers[3][:2] == ("LIG.LISD.S.7", "TIEHIx1_ASAP7_75t_R:r0")
 
 
 def test_drc_with_no_markers():
     text = case("drc.lyrdb")
     empty = text[:text.index(" <items>")] + " <items>\n </items>\n</report-database>\n"
-    assert flow.drc_markers(empty)[:2] == (0, 0)
+    assert flow.drc_markers(empty) == []
 
 
 @pytest.mark.parametrize("change", [
     ("<name>GATE.S.1</name>", "<name>GATE.S.9</name>"),
     (" <categories>\n", " <kinds>\n"),
     ("</report-database>", ""),
-    ("<category>'M2.S.1'</category>", ""),
+    ("<category>'M4.S.5'</category>", ""),
+    ("<cell>pll_ctrl</cell>\n   <visited>", "<visited>"),
+    ("<value>edge: (0.2,0.1;0.2,0.12)</value>", ""),
+    ("(1.1,2.1;1.1,2.12;", "(1.1,2.1;1.1,two;"),
 ])
 def test_drc_report_that_fails(change):
     text = case("drc.lyrdb")
@@ -133,3 +166,77 @@ def test_drc_report_that_fails(change):
 def test_missing_report_fails(tmp_path):
     with pytest.raises(flow.FlowError):
         flow.read(tmp_path / "6_drc.lyrdb", "KLayout DRC report")
+
+
+# kit cells and their placements
+
+def sizes():
+    return flow.cell_sizes(case("cells.lef"))
+
+
+def placed():
+    return flow.placements(case("placed.def"), sizes())
+
+
+def test_cell_sizes():
+    assert sizes() == {"AND3x1_ASAP7_75t_R": (0.324, 0.27), "BUFx2_ASAP7_75t_R": (0.324, 0.27),
+                       "DFFASRHQNx1_ASAP7_75t_R": (1.404, 0.27), "TIEHIx1_ASAP7_75t_R": (0.162, 0.27)}
+
+
+def test_placements():
+    places = {instance: (cell, orientation, box) for instance, cell, orientation, box in placed()}
+    assert len(places) == 6
+    assert places["buffer"] == ("BUFx2_ASAP7_75t_R", "N", pytest.approx((1.324, 2.0, 1.648, 2.27)))
+    assert places["tie_mirrored"] == ("TIEHIx1_ASAP7_75t_R", "FS", pytest.approx((2.0, 2.27, 2.162, 2.54)))
+    assert places["\\flop[0]$_DFF_PN0_"][2] == pytest.approx((3.0, 2.0, 4.404, 2.27))
+
+
+@pytest.mark.parametrize("change", [
+    ("UNITS DISTANCE MICRONS 1000 ;\n", ""),
+    ("END COMPONENTS", "END"),
+    ("+ PLACED ( 1324 2000 ) N", "+ PLACED ( 1324 ) N"),
+])
+def test_def_that_fails(change):
+    with pytest.raises(flow.FlowError):
+        flow.placements(case("placed.def").replace(*change), sizes())
+
+
+def test_lef_without_sizes_fails():
+    with pytest.raises(flow.FlowError):
+        flow.cell_sizes(case("cells.lef").replace("SIZE", "AREA"))
+
+
+def test_within():
+    cell = (1.0, 2.0, 1.324, 2.27)
+    assert flow.within((1.1, 2.1, 1.12, 2.12), cell)
+    assert flow.within((1.3, 2.1, 1.324, 2.27), cell)
+    assert not flow.within((1.3, 2.05, 1.35, 2.1), cell)
+    assert not flow.within((0.9, 2.1, 0.95, 2.12), cell)
+    assert not flow.within(cell, (1.1, 2.1, 1.12, 2.12))
+
+
+def test_placed_cell_under():
+    places = placed()
+    assert flow.placed_cell_under((1.1, 2.1, 1.12, 2.12), places)[0] == "and_gate"
+    assert flow.placed_cell_under((1.6, 2.1, 1.648, 2.12), places)[0] == "buffer"
+    assert flow.placed_cell_under((1.3, 2.05, 1.35, 2.1), places) is None
+    assert flow.placed_cell_under((0.1, 0.1, 0.2, 0.2), places) is None
+
+
+def test_markers_sorted_by_kit_cell():
+    counted, inside = flow.sort_markers(flow.drc_markers(case("drc.lyrdb")), "pll_ctrl", placed(), sizes())
+    assert inside == {"TIEHIx1_ASAP7_75t_R": (2, 3), "DFFASRHQNx1_ASAP7_75t_R": (1, 1)}
+    assert [(rule, cell) for rule, cell, _ in counted] == [
+        ("M1.S.2", "pll_ctrl over AND3x1_ASAP7_75t_R"),
+        ("GATE.S.1", "pll_ctrl"),
+        ("M4.S.5", "pll_ctrl over BUFx2_ASAP7_75t_R"),
+        ("V0.S.1", "TIEHIx1_ASAP7_75t_R:r0"),
+        ("V4.M5.AUX.2", "VIA_VIA45_1_2_58_58"),
+        ("M1.S.6", "AND3x1_ASAP7_75t_R:r0"),
+    ]
+
+
+def test_unknown_variant_fails():
+    markers = [("V0.S.1", "TIEHIx1_ASAP7_75t_R:r45", (0.05, 0.05, 0.1, 0.1))]
+    with pytest.raises(flow.FlowError):
+        flow.sort_markers(markers, "pll_ctrl", placed(), sizes())
