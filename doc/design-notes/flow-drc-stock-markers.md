@@ -1,27 +1,61 @@
-# Flow: the KLayout deck marks the stock cells
+# Flow: markers of the KLayout deck on the routed block
 
-The first routed pll_ctrl had no violation left by the detailed router, but `make drc` with
-the platform's KLayout deck gave 108 markers on `6_final.gds` (run `build/work/flow/try1`,
-the same layout as the final run). Counted as they stand, they fail `flow_violations`.
+The first routed pll_ctrl had no violation left by the detailed router, but the platform's
+KLayout deck marked 108 places on `6_final.gds` in 13 rules, and those rules were waived by
+name. The deck runs hierarchically, so a marker in a cell or a via array stands for every
+placement of it, and flat the 108 were 3,116. Most of them were not the kit's. On
+commit a8dbd1e (`signoff sim signoff/pll.toml flow --out build/signoff/i14flow.flow.base`)
+the 96 markers were 30 in the layout of four kit cells and 66 elsewhere: 5 in the supply
+grid's via arrays, 11 GATE.S.1 in the top cell and 50 on signal routes.
 
-Every one lies in a rule that stock ASAP7 blocks break too. Per rule, as the deck names
-them: M1.S.2 28 (the deck leaves this rule's name blank), GATE.S.1 22, M4.S.5 16,
-LIG.LISD.S.7 16, V1.S.4 6, V0.S.1 6, M1.S.6 4, M4.S.3 2, V4.M5.AUX.2 2, V5.M6.AUX.2 2,
-LIG.SDT.S.8 2, V2.M3.AUX.2 1 and GATE.ACTIVE.S.4 1. The deck runs hierarchically, so the
-markers inside DFFASRHQNx1, TIEHIx1, TIELOx1 and AO211x2 are the cells' own layout and
-count once a cell orientation. The via rules are the supply grid's via arrays, and the
-wire rules on M4 are spacing rules that the technology LEF does not give the router.
+We now count every marker as a violation unless the deck reports it in the layout of a kit
+cell that `flow/flow.py` lists with its reason (`KIT_CELLS`), and its box lies inside that
+cell's outline. A marker in the top cell counts even when it lies over one kit cell, because
+a route, the grid or a neighbouring cell takes part in it. The deck, its rules and its run
+are unchanged.
 
-We waive exactly these 13 rules in `flow/flow.py`, each with its reason, and the bench
-prints their markers as `drc_waived_markers`. Any marker in another rule counts as a
-violation, and the bench fails when the report lacks one of the waived rules, so a deck
-that did not run cannot pass. No rule of the deck is changed or left out of the run.
+## Supply grid
 
-## A signal marker after the pump-trim change
+The deck wants a via cut as wide as the wire above it, across that wire (V2.M3.AUX.2,
+V4.M5.AUX.2, V5.M6.AUX.2). The platform's grid put two 24 nm V4 cuts in the middle of a
+120 nm M5 stripe and three V2 cuts on a 90 nm M3 pad, of which only the two at the pad's
+ends pass. `flow/pdn.tcl`, the project's copy of the platform's grid script, fixes both:
 
-With the pump trims and the 64-cycle bias wait of the oscillator's second round, the flow at a
-placement density of 0.60 left one marker outside the waived rules, M1.S.4-5 (spacing of two
-narrow M1 edges) on a pin access in the top cell (sign-off run of commit 4366692). At a density
-of 0.55 the router leaves none, with setup slack 0.0746 ns and hold slack 0.0192 ns
-(`signoff sim signoff/pll.toml flow` on the working tree after that commit). The density is a
-placement setting; the rule stays counted as a violation.
+- M5 stripes of 216 nm, the width of the kit's bar via (M5_M4widePWR0p864), whose one cut
+  spans the stripe.
+- `add_pdn_connect -layers {M2 M5} -cut_pitch {0.180 0.180}`, which leaves one V2 cut at
+  each end of the 198 nm M3 pad.
+- No M6. The deck looks for V5 on a vertical edge of M6, and a horizontal M6 stripe has one
+  only at its ends, so it marks every V5 of the grid, the kit's own wide via
+  (M6_M5widePWR1p152) included. The block's supply pins are its M5 stripes.
+
+On the floorplan of that run, pdngen with this script and the deck gave no grid marker
+(the grid alone, streamed with the cells and checked by the full deck).
+
+## Signal routes
+
+Each attempt was run by `flow/flow.py --work <folder>` on the working tree with the new grid
+and the RTL of a8dbd1e. Markers counted, by rule:
+
+| run | settings added | GATE.S.1 | M1.S.2 | M1.S.6 | V1.S.4 | M4.S.3/4/5 | V5.M6.AUX.2 | total |
+|---|---|---|---|---|---|---|---|---|
+| A1 | grid only | 11 | 15 | 9 | 4 | 16 | 0 | 55 |
+| A2 | vias inside the M1 pins | 11 | 0 | 7 | 7 | 16 | 0 | 41 |
+| B1 | A2, no half adders, OAI21x1, AOI21x1 and AO31x2 kept out | 0 | 0 | 0 | 1 | 16 | 1 | 18 |
+| B2 | B1, M4 capacity at half in global routing | 0 | 0 | 0 | 1 | 14 | 1 | 16 |
+| C1 | B2, routing up to M5 | 0 | 0 | 0 | 6 | 32 | 0 | 38 |
+| C2 | B1, routing up to M4 | 0 | 0 | 0 | 2 | 16 | 0 | 18 |
+
+M1.S.2 came from V1 pads that ran past a pin's end and left a notch, which the via-in-pin
+setting stops. M1.S.6 came from V1 at the end of one pin of OAI21x1, AOI21x1 and AO31x2,
+19 nm corner to corner from the next pin. The V1.S.4 pairs were mostly on HAxp5, which the
+platform's adder map uses although its own list excludes `*xp*` cells. Without the adder
+map the worst setup slack rose from 0.0785 to 0.2813 ns (A2 and B1, slow, 50/50) and the
+core from 485.4 to 567.1 um² at the same 40 % utilisation. The 11 GATE.S.1 markers were one
+FILLERxp5 between two BUFx2 in the top row, and went with the placement of B1.
+
+The flow keeps the settings of B1. What is left are M4 pads of stacked vias (VIA34 and VIA45,
+40 and 46 nm long) that overlap a wire end on the next track by 1 to 20 nm. M4.S.5 asks for
+44 nm of parallel run there, and the technology LEF gives the router no such rule, so no
+router setting tried here removes them. One or two V1.S.4 pairs stay on NAND2x1 pins. These
+markers fail `flow_violations`.
