@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CORNER ?= tt_0p70v_25c
 JOBS ?= $(shell nproc)
 
-.PHONY: setup tables lock plots test signoff wireload crossings integration flow datasheet pending clean
+.PHONY: setup tables lock plots test signoff wireload crossings integration flow datasheet startup pending clean
 
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
@@ -71,6 +71,20 @@ flow: $(PYTHON)
 DATASHEET_RUN ?= build/signoff/pll
 datasheet: $(PYTHON)
 	$(PYTHON) sweeps/datasheet.py --run $(DATASHEET_RUN)
+
+# pll_top on transistors from power-up with pll_ctrl's RTL through d_cosim, tt and ss side by side, one ngspice
+# each; a recorded release run outside CI, about two CPU hours a corner. Logs go to $(STARTUP_OUT).startup.CORNER.log.
+STARTUP_CORNERS := tt_0p70v_25c ss_0p665v_125c
+STARTUP_OUT ?= build/signoff/pll
+startup: $(PYTHON)
+	mkdir -p $(dir $(STARTUP_OUT))
+	pids=""; for corner in $(STARTUP_CORNERS); do \
+	  signoff sim signoff/pll.toml startup --corner $$corner --out $(STARTUP_OUT).startup.$$corner \
+	    > $(STARTUP_OUT).startup.$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(STARTUP_CORNERS); do echo "== $$corner"; tail -n 30 $(STARTUP_OUT).startup.$$corner.log; done; \
+	exit $$status
 
 clean:
 	rm -rf build
