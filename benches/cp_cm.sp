@@ -46,7 +46,7 @@ Ndn_n dn lowd 0 0 nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-0
 Ndnb_p dnb highd vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07
 Ndnb_n dnb highd 0 0 nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07
 
-Xcp vdd_cp 0 pd up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset iref fst slw cp
+Xcp vdd_cp 0 pd up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset 0 0 iref fst slw cp
 Xlpf vdd 0 fst slw lpf
 
 * start at mid-supply with the filter settled at Vdiff = -0.1 V

@@ -51,7 +51,7 @@ Vhold fst slw pwl(0 0 20n 0 {20n+e} 0.2 40n 0.2 {40n+e} -0.2)
 .ic v(fst)={m} v(slw)={m}
 Xlpf vdd 0 fst slw lpf
 
-Xcp vdd 0 pd up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset iref fst_pin slw_pin cp
+Xcp vdd 0 pd up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset 0 0 iref fst_pin slw_pin cp
 Vfst_pin fst_pin fst 0
 Vslw_pin slw_pin slw 0
 

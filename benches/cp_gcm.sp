@@ -46,7 +46,7 @@ Ndnb_n dnb highd 0 0 nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22
 Vfst fst 0 pwl(0 {m+2m} 10n {m+2m} {10n+e} {m-2m})
 Vslw slw 0 pwl(0 {m+2m} 10n {m+2m} {10n+e} {m-2m})
 
-Xcp vdd 0 pd up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset iref fst slw cp
+Xcp vdd 0 pd up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset 0 0 iref fst slw cp
 
 .tran 5p 20n
 

@@ -44,7 +44,7 @@ Ndiv_p div div_in vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej
 Ndiv_n div div_in 0 0 nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07
 
 Xpfd vdd 0 ref div hold up upb dn dnb pfd
-Xcp vdd 0 pd up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset iref fst slw cp
+Xcp vdd 0 pd up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset 0 0 iref fst slw cp
 Xlpf vdd 0 fst slw lpf
 
 * lock detector data inverters on UP and DN

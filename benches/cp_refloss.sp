@@ -51,7 +51,7 @@ Vhold hold_src 0 pwl(0 0 {traise} 0 {traise+20p} {vdd})
 Rhold hold_src hold 2k
 
 Xpfd vdd 0 ref div hold up upb dn dnb pfd
-Xcp vdd 0 pd up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset iref fst slw cp
+Xcp vdd 0 pd up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset 0 0 iref fst slw cp
 Xlpf vdd 0 fst slw lpf
 Xlock vdd 0 ref div up dn early late lockdet
 

@@ -25,7 +25,7 @@ Ricp5 high icp5 2k
 * bias with the oscillator's reference diode as its second load
 Xbias vdd 0 pd iref iref_vco bias
 Nvco_ref iref_vco iref_vco vdd vdd pmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07
-Xcp vdd 0 pd up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset iref fst slw cp
+Xcp vdd 0 pd up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset 0 0 iref fst slw cp
 Xlpf vdd 0 fst slw lpf
 
 * V2I input pair as gate load on FST and SLW

@@ -70,7 +70,7 @@ Rm2 m2_drive m2 2k
 Vref ref_drive 0 pulse(0 {vdd} {tfirst} 20p 20p {period/2-20p} {period})
 Rref ref_drive ref_in 100
 
-Xpll vdd 0 ref_in pd preset hold icp0 icp1 icp2 icp3 icp4 icp5 band0 band1 band2 m0 m1 m2
+Xpll vdd 0 ref_in pd preset 0 0 hold icp0 icp1 icp2 icp3 icp4 icp5 band0 band1 band2 m0 m1 m2
 + div_rst bypass out_en osc_off clk_out div_out early late pll_top
 
 * output into 10 fF and a buffer input, the flags and div_out into one logic input each

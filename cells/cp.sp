@@ -1,5 +1,5 @@
 * differential Type II charge pump, 6-bit current code, common-mode correction and preset
-.subckt cp vdd vss pd up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset iref fst slw
+.subckt cp vdd vss pd up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset tapp tapn iref fst slw
 
 * reference input and code DAC
 Nin iref iref vdd vdd pmos_rvt l=20n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=3.38e-07 pdej=3.38e-07 $ 10 fins: 5 uA at 0.5 uA a fin, the DAC unit density
@@ -56,13 +56,34 @@ Npd_inv_p pdb pd vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=
 Npd_inv_n pdb pd vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: static control
 Npark_vmid vmid pd vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: grounds vmid, and through preset FST and SLW, so the sense stops
 
-* preset to mid-supply
-Npreset_inv_p presetb preset vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: static control
-Npreset_inv_n presetb preset vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: static control
-Npreset_fst_n fst preset vmid vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 3.5 kOhm with the PMOS half
-Npreset_fst_p fst presetb vmid vdd pmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 3.5 kOhm with the NMOS half
-Npreset_slw_n slw preset vmid vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 3.5 kOhm with the PMOS half
-Npreset_slw_p slw presetb vmid vdd pmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 3.5 kOhm with the NMOS half
+* preset to mid-supply, or to the taps
+Npreset_inv_p presetb preset vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: drives the preset gates and the tap head
+Npreset_inv_n presetb preset vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: drives the preset gates and the tap head
+Npreset_fst_n fst preset fst_ref vss nmos_lvt l=20n nfin=64 asej=5.88e-14 adej=5.88e-14 psej=1.8e-06 pdej=1.8e-06 $ 64 fins: 0.2 kOhm with the PMOS half for a fast tap step, 0.3 nA open at ss 125 C
+Npreset_fst_p fst presetb fst_ref vdd pmos_lvt l=20n nfin=64 asej=5.88e-14 adej=5.88e-14 psej=1.8e-06 pdej=1.8e-06 $ 64 fins: 0.2 kOhm with the NMOS half for a fast tap step, 0.3 nA open at ss 125 C
+Npreset_slw_n slw preset slw_ref vss nmos_lvt l=20n nfin=64 asej=5.88e-14 adej=5.88e-14 psej=1.8e-06 pdej=1.8e-06 $ 64 fins: 0.2 kOhm with the PMOS half for a fast tap step, 0.3 nA open at ss 125 C
+Npreset_slw_p slw presetb slw_ref vdd pmos_lvt l=20n nfin=64 asej=5.88e-14 adej=5.88e-14 psej=1.8e-06 pdej=1.8e-06 $ 64 fins: 0.2 kOhm with the NMOS half for a fast tap step, 0.3 nA open at ss 125 C
+
+* Kvco taps on the preset references
+* The step is a ratio of resistors of the filter's type, so it moves with neither R nor mismatch and
+* the count sees Kvco alone (the bias already holds Icp*R). It is vdd/7, so it follows the supply.
+Rtap_fst_mid fst_ref vmid {0.3125e3*res_factor} $ low, for a fast step into C1 through the filter resistor
+Rtap_slw_mid slw_ref vmid {0.3125e3*res_factor} $ low, for a fast step into C1 through the filter resistor
+Ntap_awake tap_supply pd vdd vdd pmos_lvt l=20n nfin=64 asej=5.88e-14 adej=5.88e-14 psej=1.8e-06 pdej=1.8e-06 $ 64 fins: opens in power-down, where preset is high, so the open raising switches leak nothing
+Ntap_head tap_high presetb tap_supply vdd pmos_lvt l=20n nfin=64 asej=5.88e-14 adej=5.88e-14 psej=1.8e-06 pdej=1.8e-06 $ 64 fins: 0.12 kOhm, opens with preset so the taps draw nothing without it
+Ntap_foot tap_low preset vss vss nmos_lvt l=20n nfin=64 asej=5.88e-14 adej=5.88e-14 psej=1.8e-06 pdej=1.8e-06 $ 64 fins: 0.09 kOhm, opens with preset so the taps draw nothing without it
+Ntapp_inv_p tappb tapp vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: static control
+Ntapp_inv_n tappb tapp vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: static control
+Ntapn_inv_p tapnb tapn vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: static control
+Ntapn_inv_n tapnb tapn vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: static control
+Ntap_fst_raise fst_raise tappb tap_high vdd pmos_lvt l=20n nfin=64 asej=5.88e-14 adej=5.88e-14 psej=1.8e-06 pdej=1.8e-06 $ 64 fins: as the head
+Ntap_fst_lower fst_lower tapn tap_low vss nmos_lvt l=20n nfin=64 asej=5.88e-14 adej=5.88e-14 psej=1.8e-06 pdej=1.8e-06 $ 64 fins: as the foot
+Ntap_slw_raise slw_raise tapnb tap_high vdd pmos_lvt l=20n nfin=64 asej=5.88e-14 adej=5.88e-14 psej=1.8e-06 pdej=1.8e-06 $ 64 fins: as the head
+Ntap_slw_lower slw_lower tapp tap_low vss nmos_lvt l=20n nfin=64 asej=5.88e-14 adej=5.88e-14 psej=1.8e-06 pdej=1.8e-06 $ 64 fins: as the foot
+Rtap_fst_raise fst_raise fst_ref {1.52e3*res_factor} $ with its three PMOS 6 times the arm to vmid, 190 Ohm under the lowering arm, so vmid takes no current
+Rtap_fst_lower fst_ref fst_lower {1.71e3*res_factor} $ with foot and switch 6 times the arm to vmid
+Rtap_slw_raise slw_raise slw_ref {1.52e3*res_factor} $ with its three PMOS 6 times the arm to vmid, 190 Ohm under the lowering arm, so vmid takes no current
+Rtap_slw_lower slw_ref slw_lower {1.71e3*res_factor} $ with foot and switch 6 times the arm to vmid
 
 * wire load
 Cw_dac0 dac0 vss {cwire}
@@ -84,4 +105,15 @@ Cw_sr sr vss {cwire}
 Cw_srn srn vss {cwire}
 Cw_presetb presetb vss {cwire}
 Cw_pdb pdb vss {cwire}
+Cw_fst_ref fst_ref vss {cwire}
+Cw_slw_ref slw_ref vss {cwire}
+Cw_tap_supply tap_supply vss {cwire}
+Cw_tap_high tap_high vss {cwire}
+Cw_tap_low tap_low vss {cwire}
+Cw_tappb tappb vss {cwire}
+Cw_tapnb tapnb vss {cwire}
+Cw_fst_raise fst_raise vss {cwire}
+Cw_fst_lower fst_lower vss {cwire}
+Cw_slw_raise slw_raise vss {cwire}
+Cw_slw_lower slw_lower vss {cwire}
 .ends cp

@@ -1,5 +1,5 @@
 * pohaku-ring top level
-.subckt pll_top vdd vss ref_in pd preset hold icp0 icp1 icp2 icp3 icp4 icp5 band0 band1 band2 m0 m1 m2
+.subckt pll_top vdd vss ref_in pd preset tapp tapn hold icp0 icp1 icp2 icp3 icp4 icp5 band0 band1 band2 m0 m1 m2
 + div_rst bypass out_en osc_off clk_out div_out early late
 
 * bias and phase detection
@@ -8,7 +8,7 @@ xpfd vdd vss ref_in div_out hold up upb dn dnb pfd
 xlockdet vdd vss ref_in div_out up dn early late lockdet
 
 * pump and filter
-xcp vdd vss pd up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset iref_cp fst slw cp
+xcp vdd vss pd up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset tapp tapn iref_cp fst slw cp
 xlpf vdd vss fst slw lpf
 
 * oscillator and its two converters

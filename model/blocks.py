@@ -139,7 +139,7 @@ def pump_deck(corner, res_factor):
     lines += [
         "xbias vdd 0 pd iref_cp iref_vco bias",
         "Nvco_ref iref_vco iref_vco vdd vdd pmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07",
-        "xcp vdd 0 pd up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset iref_cp fst slw cp",
+        "xcp vdd 0 pd up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset 0 0 iref_cp fst slw cp",
         # Vdiff held at 0 by a floating source, so the common mode settles under the pump's own correction
         "Vhold fst slw 0",
         "xlpf vdd 0 fst slw lpf",

@@ -721,7 +721,7 @@ def pump_noise_deck(corner, code, vdiff):
     lines += [
         "xbias vdd 0 pd iref_cp iref_vco bias",
         "Nvco_ref iref_vco iref_vco vdd vdd pmos_rvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=5e-07 pdej=5e-07",
-        "xcp vdd 0 pd up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset iref_cp fst slw cp",
+        "xcp vdd 0 pd up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset 0 0 iref_cp fst slw cp",
         f"Vh_fst fst 0 dc {vdd / 2 + vdiff / 2:.6f}", f"Vh_slw slw 0 dc {vdd / 2 - vdiff / 2:.6f}",
         # differential current into the filter, (into FST - into SLW) / 2
         NOISE_INPUT,

@@ -382,7 +382,7 @@ def loop_deck(corner, band, vdiff, first_ref, stop, save=None):
         lines += [f"V{name} {name}_drive 0 {level}", f"R{name} {name}_drive {name} 2k"]
     lines += bits("icp", 2 * N, 6, vdd) + bits("band", band, 3, vdd) + bits("m", N // 2 - 1, 3, vdd)
     lines += [
-        "xpll vdd 0 ref_in pd preset hold icp0 icp1 icp2 icp3 icp4 icp5 band0 band1 band2 m0 m1 m2 div_rst bypass out_en osc_off "
+        "xpll vdd 0 ref_in pd preset 0 0 hold icp0 icp1 icp2 icp3 icp4 icp5 band0 band1 band2 m0 m1 m2 div_rst bypass out_en osc_off "
         "clk_out div_out early late pll_top",
         "Cload clk_out 0 10f",
         f"xload 0 vdd_load clk_out load_out {KIT_BUFFER}",

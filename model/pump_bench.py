@@ -192,7 +192,7 @@ def deck(corner, netlist, name, offset, clocks=True, vdiff=0.0, stop=None, step=
     lines += ["Xbias vdd 0 pd iref iref_vco bias",
               "Nvco_ref iref_vco iref_vco vdd vdd pmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07",
               "Xpfd vdd 0 ref div hold up upb dn dnb pfd",
-              "Xcp vdd 0 pd up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset iref fst_pin slw_pin cp",
+              "Xcp vdd 0 pd up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset 0 0 iref fst_pin slw_pin cp",
               "Vfst_pin fst_pin fst 0", "Vslw_pin slw_pin slw 0",
               "Xlpf vdd 0 fst slw lpf"]
 

@@ -20,7 +20,8 @@ LOAD_GM_ID = 10          # common-mode sense loads
 FOLD_GM_ID = 15          # fold diode, near the adder drain voltage
 ADDER_RATIO = 2          # correction adders against the sense sides
 SOURCE_RATIO = 4         # branch sources against the source reference, the correction's gain
-PRESET_OHMS = 3.5e3      # each preset transmission gate
+PRESET_OHMS = 0.205e3    # each preset transmission gate, small against the filter resistor for the tap steps
+TAP_SWITCH = 64          # tap rails and switches, a small share of their 1.9 kOhm arms
 
 
 def switch_fins(device, vgs, current, drop):
@@ -67,8 +68,13 @@ def main():
     # preset gates, NMOS and PMOS halves at mid-supply
     pair = sum(fet.at_vgs(device, VDD / 2, CORNER, 0.1)["id_per_fin"] / 0.1 for device in ("nmos_lvt", "pmos_lvt"))
     gate = math.ceil(1 / (PRESET_OHMS * pair))
-    fins.update(Npreset_inv_p=1, Npreset_inv_n=1, Npreset_fst_n=gate, Npreset_fst_p=gate,
+    fins.update(Npreset_inv_p=4, Npreset_inv_n=4, Npreset_fst_n=gate, Npreset_fst_p=gate,
                 Npreset_slw_n=gate, Npreset_slw_p=gate)
+
+    # Kvco taps, resistor arms with switches and rails opened by preset
+    fins.update(Ntap_awake=TAP_SWITCH, Ntap_head=TAP_SWITCH, Ntap_foot=TAP_SWITCH, Ntapp_inv_p=1, Ntapp_inv_n=1, Ntapn_inv_p=1,
+                Ntapn_inv_n=1, Ntap_fst_raise=TAP_SWITCH, Ntap_fst_lower=TAP_SWITCH, Ntap_slw_raise=TAP_SWITCH,
+                Ntap_slw_lower=TAP_SWITCH)
 
     for name, count in fins.items():
         print(f"cp {name} nfin={count}")
