@@ -11,6 +11,7 @@ BANDS = 8
 CORNERS = ("tt", "ss", "ff")
 PARAMETER_FOLDER = Path(__file__).resolve().parent / "parameters"
 PRESET_RESISTANCE = 3.5e3
+TAP_VOLTS = 0.1
 # Gauss-Legendre nodes for the VCO phase integral; the filter response is smooth within a piece
 GAUSS_NODES, GAUSS_WEIGHTS = np.polynomial.legendre.leggauss(4)
 PIECE = 200e-12
@@ -214,6 +215,10 @@ class Loop:
         self.output_edges = []
         self.samples = []
         self.previous_edges = []
+        self.tap_current = 0.0
+        self.vco_phase = 0.0
+        self.vco_running = True
+        self.phase_known = False
         self.late_window = params.lockdet_late or params.lockdet_window
         self.early_window = params.lockdet_early or params.lockdet_window
 
@@ -233,14 +238,30 @@ class Loop:
     def vdiff(self):
         return float(self.x[0])
 
-    def cycle(self, *, n, band, icp, preset, hold, div_reset=False):
-        """Advance by one reference period, from a reference rising edge at t = 0."""
+    def cycle(self, *, n, band, icp, preset, hold, div_reset=False, tap=0, osc_off=None):
+        """Advance by one reference period, from a reference rising edge at t = 0.
+
+        With preset, tap = +1 or -1 moves the preset's reference to +0.1 or -0.1 V (the pump's tapp and
+        tapn); without preset the taps do nothing. osc_off = True stops the oscillator's phase, which
+        restarts at 0 on the first reference edge without it; the divider released after a reset counts
+        from the next rising oscillator edge (phase k + 1/2). Left as None, the divider counts from the
+        reference edge itself.
+        """
         self.params._band(band)
+        if isinstance(tap, bool) or tap not in (-1, 0, 1):
+            raise ValueError(f"preset tap must be -1, 0 or +1, not {tap!r}")
         if isinstance(n, bool) or not isinstance(n, (int, np.integer)) or n < 1:
             raise ValueError(f"divide ratio must be a positive integer, not {n!r}")
         if isinstance(icp, bool) or not isinstance(icp, (int, np.integer)) or not 0 <= icp < 64:
             raise ValueError(f"pump code must be 0 to 63, not {icp!r}")
+        # a new ratio is compared with the count so far, so the count in progress ends at the new N
+        if int(n) != self.n and not self.divider_held:
+            self.remaining += int(n) - self.n
         self.n, self.band = int(n), int(band)
+        if osc_off is not None:
+            self.vco_phase = 0.0 if osc_off else self.vco_phase
+            self.phase_known = True
+        self.vco_running = not osc_off
 
         # divider reset and release on this reference edge
         if div_reset:
@@ -250,6 +271,11 @@ class Loop:
         elif self.divider_held:
             self.divider_held = False
             self.remaining = float(self.n)
+            if self.phase_known:
+                late = self.vco_phase - 0.5
+                self.remaining += math.floor(late) - late
+        # the preset's conductance towards its tap is a constant current into the filter
+        self.tap_current = tap * TAP_VOLTS / (2 * self.params.preset_resistance) if preset else 0.0
 
         # the first call also runs the start's lead, from the counter edge before the first reference edge
         if self.lead is not None:
@@ -311,6 +337,7 @@ class Loop:
 
             # net differential pump current: UP charges FST and discharges SLW
             current = current_unit * (int(self.up and not self.dn) - int(self.dn and not self.up))
+            current += self.tap_current
             duration = next_event - t
             counter_edge = self._counter_edge(filter_, current, duration) if counting else None
             if counter_edge is not None:
@@ -323,6 +350,8 @@ class Loop:
             t = next_event if counter_edge is None else t + duration
             if counting:
                 self.remaining -= cycles
+            if self.vco_running:
+                self.vco_phase += cycles
             if counter_edge is not None:
                 self.remaining = float(self.n)
                 self.output_edges.append(t + params.div_delay)

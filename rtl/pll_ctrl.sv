@@ -1,11 +1,15 @@
+`timescale 1ps / 1fs
+
 // pll_ctrl: start-up, band calibration and lock supervision of the pohaku-ring PLL.
 // After enable the sequencer waits for the bias, presets the control nodes with the pump
 // idle and picks the band by a binary search that counts divided edges against the
-// reference. It then closes the loop and declares lock from the running difference of the
-// two counts and the lock detector's flags, stepping the band or searching again when a
+// reference. With the pump still idle it then moves the preset to +0.1 V and -0.1 V, counts
+// divided edges at N = 8 at each tap, and scales the pump code by the band's target over the
+// measured difference. It closes the loop and declares lock from the running difference of
+// the two counts and the lock detector's flags, stepping the band or searching again when a
 // flag shows that the band cannot reach the target. A counter on div_out raises hold when
 // the reference stops, and the loop relocks when it returns.
-// The register map and the start-up timing are kept in the logic testbench's README.
+// The register map and the start-up timing are kept in the integration guide.
 
 module pll_ctrl (
     input  logic        ref_in,
@@ -27,6 +31,8 @@ module pll_ctrl (
     input  logic        late,
     output logic        pd,
     output logic        preset,
+    output logic        tap_p,
+    output logic        tap_n,
     output logic        hold,
     output logic [5:0]  icp,
     output logic [2:0]  band,
@@ -53,6 +59,9 @@ module pll_ctrl (
     localparam int QUIET_CYCLES   = 32;
     localparam int MISS_CYCLES    = 4;
     localparam int MAX_STEPS      = 2;
+    // covers the preset taps' settling until the pump's own figure is known
+    localparam int CAL_SETTLE_CYCLES = 32;
+    localparam int CAL_COUNT_CYCLES  = 128;
 
     localparam logic [1:0] ADDR_CTRL   = 2'd0;
     localparam logic [1:0] ADDR_DIV    = 2'd1;
@@ -72,6 +81,9 @@ module pll_ctrl (
     localparam logic [3:0] S_CAL_FAIL   = 4'd9;
     localparam logic [3:0] S_REF_RETURN = 4'd10;
     localparam logic [3:0] S_SHUTDOWN   = 4'd11;
+    localparam logic [3:0] S_CAL_HIGH   = 4'd12;
+    localparam logic [3:0] S_CAL_LOW    = 4'd13;
+    localparam logic [3:0] S_CAL_END    = 4'd14;
 
     // ------------------------------------------------------------------
     // divided clock domain
@@ -138,31 +150,58 @@ module pll_ctrl (
         end
 
     // ------------------------------------------------------------------
+    // reference domain reset release
+
+    logic ref_reset_meta, ref_reset_n;
+
+    always_ff @(posedge ref_in or negedge rst_n)
+        if (!rst_n) begin
+            ref_reset_meta <= 1'b0;
+            ref_reset_n    <= 1'b0;
+        end else begin
+            ref_reset_meta <= 1'b1;
+            ref_reset_n    <= ref_reset_meta;
+        end
+
+    // ------------------------------------------------------------------
     // reference falling edge: Gray count of the reference, synchronisers
 
     logic [2:0] ref_count;
-    logic [5:0] gray_meta, gray_sync;
-    logic       early_meta, early_sync, late_meta, late_sync;
+    logic [5:0] gray_meta, gray_fall, gray_sync;
+    logic       early_meta, early_fall, early_sync, late_meta, late_fall, late_sync;
 
-    always_ff @(negedge ref_in or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(negedge ref_in or negedge ref_reset_n)
+        if (!ref_reset_n) begin
             ref_count  <= '0;
             ref_gray   <= '0;
             gray_meta  <= '0;
-            gray_sync  <= '0;
+            gray_fall  <= '0;
             early_meta <= 1'b0;
-            early_sync <= 1'b0;
+            early_fall <= 1'b0;
             late_meta  <= 1'b0;
-            late_sync  <= 1'b0;
+            late_fall  <= 1'b0;
         end else begin
             ref_count  <= ref_count + 3'd1;
             ref_gray   <= (ref_count + 3'd1) ^ ((ref_count + 3'd1) >> 1);
             gray_meta  <= div_gray;
-            gray_sync  <= gray_meta;
+            gray_fall  <= gray_meta;
             early_meta <= early;
-            early_sync <= early_meta;
+            early_fall <= early_meta;
             late_meta  <= late;
-            late_sync  <= late_meta;
+            late_fall  <= late_meta;
+        end
+
+    // Taken again on the rising edge before any logic, so that the Gray conversion and the
+    // sequencer have a whole period whatever the reference's duty.
+    always_ff @(posedge ref_in or negedge ref_reset_n)
+        if (!ref_reset_n) begin
+            gray_sync  <= '0;
+            early_sync <= 1'b0;
+            late_sync  <= 1'b0;
+        end else begin
+            gray_sync  <= gray_fall;
+            early_sync <= early_fall;
+            late_sync  <= late_fall;
         end
 
     // ------------------------------------------------------------------
@@ -174,7 +213,10 @@ module pll_ctrl (
     logic [5:0] icp_manual_q;
     logic       icp_auto_q;
     logic [4:0] icp_scale_q;
-    logic       lost_sticky, cal_fail_sticky, ref_lost_sticky;
+    logic       calibrate_q;
+    logic       lost_sticky, cal_fail_sticky, ref_lost_sticky, clamp_sticky;
+    logic       calibrated;
+    logic signed [9:0] difference;
     logic [3:0] state;
     logic [2:0] band_q;
     logic [5:0] icp_in_use;
@@ -191,8 +233,8 @@ module pll_ctrl (
     logic ctrl_error, div_error, pump_error, status_error;
     assign ctrl_error   = |PWDATA[31:7];
     assign div_error    = (|PWDATA[31:4]) || (PWDATA[3:0] < 4'd4) || (PWDATA[3:0] > 4'd8);
-    assign pump_error   = PWDATA[7] || (|PWDATA[31:13]);
-    assign status_error = PWDATA[0] || (|PWDATA[31:4]);
+    assign pump_error   = PWDATA[7] || (|PWDATA[31:14]);
+    assign status_error = PWDATA[0] || (|PWDATA[6:4]) || (|PWDATA[31:8]);
     assign write_error  = address == ADDR_CTRL ? ctrl_error :
                           address == ADDR_DIV  ? div_error  :
                           address == ADDR_PUMP ? pump_error : status_error;
@@ -204,14 +246,14 @@ module pll_ctrl (
         case (address)
             ADDR_CTRL:   read_value = {25'd0, override_band_q, override_q, out_en_q, bypass_q, enable_q};
             ADDR_DIV:    read_value = {28'd0, half_q};
-            ADDR_PUMP:   read_value = {19'd0, icp_scale_q, 1'b0, icp_auto_q, icp_manual_q};
-            default:     read_value = {12'd0, state, 2'd0, icp_in_use, 1'b0, band_q,
+            ADDR_PUMP:   read_value = {18'd0, calibrate_q, icp_scale_q, 1'b0, icp_auto_q, icp_manual_q};
+            default:     read_value = {2'd0, difference, state, 1'b0, calibrated, icp_in_use, clamp_sticky, band_q,
                                        ref_lost_sticky, cal_fail_sticky, lost_sticky, state == S_LOCKED};
         endcase
 
     // PRDATA and PSLVERR are taken at the setup phase so that they are flop outputs
-    always_ff @(posedge ref_in or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge ref_in or negedge ref_reset_n)
+        if (!ref_reset_n) begin
             PRDATA  <= '0;
             PSLVERR <= 1'b0;
         end else if (setup_phase) begin
@@ -230,8 +272,8 @@ module pll_ctrl (
     assign write_pump   = write_ok && address == ADDR_PUMP;
     assign write_status = write_ok && address == ADDR_STATUS;
 
-    always_ff @(posedge ref_in or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge ref_in or negedge ref_reset_n)
+        if (!ref_reset_n) begin
             enable_q        <= 1'b1;
             bypass_q        <= 1'b0;
             out_en_q        <= 1'b0;
@@ -241,6 +283,7 @@ module pll_ctrl (
             icp_manual_q    <= 6'd32;
             icp_auto_q      <= 1'b1;
             icp_scale_q     <= 5'd16;
+            calibrate_q     <= 1'b1;
         end else begin
             if (write_ctrl) begin
                 enable_q        <= PWDATA[0];
@@ -255,6 +298,7 @@ module pll_ctrl (
                 icp_manual_q <= PWDATA[5:0];
                 icp_auto_q   <= PWDATA[6];
                 icp_scale_q  <= PWDATA[12:8];
+                calibrate_q  <= PWDATA[13];
             end
         end
 
@@ -267,8 +311,8 @@ module pll_ctrl (
         for (int i = 5; i >= 0; i--)
             gray_binary[i] = ^(gray_sync >> i);
 
-    always_ff @(posedge ref_in or negedge rst_n)
-        if (!rst_n) binary_last <= '0;
+    always_ff @(posedge ref_in or negedge ref_reset_n)
+        if (!ref_reset_n) binary_last <= '0;
         else        binary_last <= gray_binary;
 
     assign delta = gray_binary - binary_last;
@@ -288,9 +332,11 @@ module pll_ctrl (
     logic [5:0] quiet;
     logic [4:0] flag_run;
     logic       flag_up;
+    logic [2:0] band_measured;
+    logic       use_calibration, gain_clamped, clamp_last;
 
-    always_ff @(posedge ref_in or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge ref_in or negedge ref_reset_n)
+        if (!ref_reset_n) begin
             lost_meta <= 1'b0;
             lost_sync <= 1'b0;
         end else begin
@@ -319,8 +365,20 @@ module pll_ctrl (
 
     logic active, in_search, tracking;
     assign active    = !(state == S_OFF || state == S_BIAS || state == S_SHUTDOWN);
-    assign in_search = state == S_SETTLE || state == S_COUNT || state == S_CHOOSE;
+    assign in_search = state == S_SETTLE || state == S_COUNT || state == S_CHOOSE ||
+                       state == S_CAL_HIGH || state == S_CAL_LOW || state == S_CAL_END;
     assign tracking  = state == S_SLEW || state == S_TRACK || state == S_LOCKED;
+
+    // the loop closes through the tap count when no measurement is held
+    logic [3:0] close_state;
+    assign close_state = (calibrate_q && !calibrated) ? S_CAL_HIGH : S_SLEW;
+
+    logic       cal_counting, cal_done;
+    logic [9:0] cal_difference;
+    assign cal_counting   = timer >= 10'(CAL_SETTLE_CYCLES) &&
+                            timer != 10'(CAL_SETTLE_CYCLES + CAL_COUNT_CYCLES);
+    assign cal_done       = timer == 10'(CAL_SETTLE_CYCLES + CAL_COUNT_CYCLES);
+    assign cal_difference = {1'b0, high_count} - {1'b0, count};
 
     logic override_changed;
     assign override_changed = write_ctrl &&
@@ -338,8 +396,8 @@ module pll_ctrl (
     assign can_step = fit_direction_known && steps < 2'(MAX_STEPS) &&
                       (flag_up ? band_q != 3'd7 : band_q != 3'd0);
 
-    always_ff @(posedge ref_in or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge ref_in or negedge ref_reset_n)
+        if (!ref_reset_n) begin
             state            <= S_OFF;
             timer            <= '0;
             bit_index        <= 2'd2;
@@ -355,6 +413,11 @@ module pll_ctrl (
             lost_sticky      <= 1'b0;
             cal_fail_sticky  <= 1'b0;
             ref_lost_sticky  <= 1'b0;
+            clamp_sticky     <= 1'b0;
+            clamp_last       <= 1'b0;
+            calibrated       <= 1'b0;
+            band_measured    <= '0;
+            difference       <= '0;
             drift            <= '0;
             stable           <= '0;
             quiet            <= '0;
@@ -368,7 +431,10 @@ module pll_ctrl (
                 if (PWDATA[1]) lost_sticky     <= 1'b0;
                 if (PWDATA[2]) cal_fail_sticky <= 1'b0;
                 if (PWDATA[3]) ref_lost_sticky <= 1'b0;
+                if (PWDATA[7]) clamp_sticky    <= 1'b0;
             end
+            clamp_last <= use_calibration && gain_clamped;
+            if (use_calibration && gain_clamped && !clamp_last) clamp_sticky <= 1'b1;
 
             // lock detector counters
             if (tracking) begin
@@ -424,7 +490,7 @@ module pll_ctrl (
                 flag_run       <= '0;
                 if (write_ctrl ? PWDATA[3] : override_q) begin
                     band_q <= write_ctrl ? PWDATA[6:4] : override_band_q;
-                    state  <= S_SLEW;
+                    state  <= close_state;
                 end else if (write_div && half_move <= 4'd1 && tracking) begin
                     state <= S_SLEW;
                 end else begin
@@ -437,11 +503,13 @@ module pll_ctrl (
 
             end else begin
                 case (state)
-                    S_OFF:
+                    S_OFF: begin
+                        calibrated <= 1'b0;
                         if (enable_q) begin
                             state <= S_BIAS;
                             timer <= '0;
                         end
+                    end
 
                     S_SHUTDOWN:
                         if (timer == 10'(OFF_CYCLES - 1)) state <= S_OFF;
@@ -453,7 +521,7 @@ module pll_ctrl (
                             timer          <= '0;
                             if (override_q) begin
                                 band_q <= override_band_q;
-                                state  <= S_SLEW;
+                                state  <= close_state;
                             end else begin
                                 bit_index <= 2'd2;
                                 result    <= '0;
@@ -498,8 +566,37 @@ module pll_ctrl (
                         else
                             band_q <= result + 3'd1;
                         timer <= '0;
-                        state <= S_SLEW;
+                        state <= close_state;
                     end
+
+                    // tap counts at N = 8, each over 128 cycles after the settle wait
+                    S_CAL_HIGH, S_CAL_LOW: begin
+                        if (timer == 10'(CAL_SETTLE_CYCLES - 1)) begin
+                            count <= '0;
+                        end else if (cal_counting) begin
+                            if ({3'd0, delta} > 9'd511 - count) count <= 9'd511;
+                            else                                count <= count + {3'd0, delta};
+                        end else if (cal_done) begin
+                            timer <= '0;
+                            if (state == S_CAL_HIGH) begin
+                                high_count <= count;
+                                state      <= S_CAL_LOW;
+                            end else begin
+                                difference    <= cal_difference;
+                                band_measured <= band_q;
+                                calibrated    <= 1'b1;
+                                state         <= S_CAL_END;
+                            end
+                        end
+                    end
+
+                    // Vdiff settles back to 0 with the divider at the programmed N, so the loop closes as
+                    // it does after the search
+                    S_CAL_END:
+                        if (timer == 10'(CAL_SETTLE_CYCLES - 1)) begin
+                            timer <= '0;
+                            state <= S_SLEW;
+                        end
 
                     // a band step keeps the control where it is and waits a whole slew again
                     S_SLEW, S_TRACK: begin
@@ -582,62 +679,151 @@ module pll_ctrl (
     // ------------------------------------------------------------------
     // outputs, all from flops
 
-    logic pd_q, preset_q, hold_q, osc_off_q, locked_q;
-    logic [2:0] band_out_q;
+    logic pd_q, preset_q, tap_p_q, tap_n_q, hold_q, osc_off_q, locked_q;
+    logic [2:0] band_out_q, m_q;
+    logic [5:0] icp_q;
+    logic       calibrating;
 
-    always_ff @(posedge ref_in or negedge rst_n)
-        if (!rst_n) begin
+    assign calibrating = state == S_CAL_HIGH || state == S_CAL_LOW;
+
+    always_ff @(posedge ref_in or negedge ref_reset_n)
+        if (!ref_reset_n) begin
             pd_q       <= 1'b1;
             preset_q   <= 1'b1;
+            tap_p_q    <= 1'b0;
+            tap_n_q    <= 1'b0;
             hold_q     <= 1'b1;
             div_rst_q  <= 1'b1;
             osc_off_q  <= 1'b1;
             locked_q   <= 1'b0;
             band_out_q <= '0;
+            m_q        <= 3'd7;
+            icp_q      <= '0;
         end else begin
             pd_q       <= state == S_OFF;
             osc_off_q  <= state == S_OFF || state == S_SHUTDOWN || state == S_BIAS;
             preset_q   <= !(tracking || state == S_REF_RETURN || state == S_REF_START);
+            tap_p_q    <= state == S_CAL_HIGH;
+            tap_n_q    <= state == S_CAL_LOW;
             hold_q     <= !tracking;
-            div_rst_q  <= state == S_OFF || state == S_BIAS || state == S_REF_RETURN;
+            div_rst_q  <= state == S_OFF || state == S_BIAS || state == S_REF_RETURN ||
+                          (state == S_CAL_HIGH && timer == '0);
             locked_q   <= state == S_LOCKED;
             band_out_q <= band_q;
+            m_q        <= calibrating ? 3'd3 : half_q[2:0] - 3'd1;
+            icp_q      <= icp_in_use;
         end
 
-    // Auto pump code: icp = round(2N x trim[band] / 32 x scale / 16), at most 63. The trims hold Icp x Kvco
-    // nearly flat over the bands, since the fine gain falls from band 0 to band 7 (see the model notes). Bands 0
-    // to 4 hold trim x Kvco near 116 (32nds x GHz/V) on the tt band curves of the four-unit ring; bands 5 to 7
-    // reach 4.8 GHz only at the slow corner, whose band curves they follow instead.
-    logic [5:0]  icp_trim;
-    logic [13:0] icp_product, icp_sum;
+    // pump code
+    logic [5:0] auto_code, calibrated_code;
 
-    always_comb
-        case (band_out_q)
-            3'd0:    icp_trim = 6'd26;
-            3'd1:    icp_trim = 6'd29;
-            3'd2:    icp_trim = 6'd31;
-            3'd3:    icp_trim = 6'd33;
-            3'd4:    icp_trim = 6'd35;
-            3'd5:    icp_trim = 6'd40;
-            3'd6:    icp_trim = 6'd42;
-            default: icp_trim = 6'd44;
-        endcase
+    pll_ctrl_gain gain (
+        .half            (half_q),
+        .band            (band_out_q),
+        .scale           (icp_scale_q),
+        .band_measured   (band_measured),
+        .difference      (difference),
+        .auto_code       (auto_code),
+        .calibrated_code (calibrated_code),
+        .clamped         (gain_clamped)
+    );
 
-    assign icp_product = half_q * icp_trim * icp_scale_q;
-    assign icp_sum     = icp_product + 14'd64;
-    assign icp_in_use  = !icp_auto_q      ? icp_manual_q :
-                         icp_sum[13]     ? 6'd63 : icp_sum[12:7];
+    assign use_calibration = icp_auto_q && calibrate_q && calibrated;
+    assign icp_in_use      = !icp_auto_q     ? icp_manual_q :
+                             use_calibration ? calibrated_code : auto_code;
 
     assign pd      = pd_q;
     assign preset  = preset_q;
+    assign tap_p   = tap_p_q;
+    assign tap_n   = tap_n_q;
     assign hold    = hold_q | ref_missing;
     assign div_rst = div_rst_q;
     assign osc_off = osc_off_q;
     assign locked  = locked_q & ~ref_missing;
-    assign icp     = icp_in_use;
+    assign icp     = icp_q;
     assign band    = band_out_q;
-    assign m       = half_q[2:0] - 3'd1;
+    assign m       = m_q;
     assign bypass  = bypass_q;
     assign out_en  = out_en_q;
+
+endmodule
+
+
+// Pump code of pll_ctrl. The auto code is round(2N x trim / 32 x scale / 16). The calibrated code scales it by
+// the measured band's target count difference over the measured one, in quarter counts:
+// round(half x trim x scale x target / (512 x difference)), held within 1 to 63, and 63 for a difference of
+// zero or less. The trims hold trim x target near 4865 over the bands.
+module pll_ctrl_gain (
+    input  logic [3:0]        half,
+    input  logic [2:0]        band,
+    input  logic [4:0]        scale,
+    input  logic [2:0]        band_measured,
+    input  logic signed [9:0] difference,
+    output logic [5:0]        auto_code,
+    output logic [5:0]        calibrated_code,
+    output logic              clamped
+);
+
+    logic [5:0] trim;
+    logic [7:0] target;
+
+    always_comb
+        case (band)
+            3'd0:    trim = 6'd26;
+            3'd1:    trim = 6'd29;
+            3'd2:    trim = 6'd31;
+            3'd3:    trim = 6'd33;
+            3'd4:    trim = 6'd35;
+            3'd5:    trim = 6'd37;
+            3'd6:    trim = 6'd39;
+            default: trim = 6'd41;
+        endcase
+
+    always_comb
+        case (band_measured)
+            3'd0:    target = 8'd187;
+            3'd1:    target = 8'd170;
+            3'd2:    target = 8'd158;
+            3'd3:    target = 8'd148;
+            3'd4:    target = 8'd139;
+            3'd5:    target = 8'd132;
+            3'd6:    target = 8'd125;
+            default: target = 8'd120;
+        endcase
+
+    logic [13:0] product, auto_sum;
+
+    assign product   = half * trim * scale;
+    assign auto_sum  = product + 14'd64;
+    assign auto_code = auto_sum[13] ? 6'd63 : auto_sum[12:7];
+
+    // Dividing by 512 x d is a shift by 9 and a division by d, so the quotient needs only six
+    // restoring steps once a quotient of 64 or more has been caught as a clamp.
+    logic        positive, over;
+    logic [8:0]  divisor;
+    logic [21:0] numerator;
+    logic [12:0] scaled;
+    logic [14:0] remainder;
+    logic [5:0]  quotient;
+
+    assign positive  = !difference[9] && difference != '0;
+    assign divisor   = difference[8:0];
+    assign numerator = product * target + {5'd0, divisor, 8'd0};
+    assign scaled    = numerator[21:9];
+    assign over      = {2'd0, scaled} >= {divisor, 6'd0};
+
+    always_comb begin
+        remainder = {2'd0, scaled};
+        for (int i = 5; i >= 0; i--)
+            if (remainder >= ({6'd0, divisor} << i)) begin
+                remainder   = remainder - ({6'd0, divisor} << i);
+                quotient[i] = 1'b1;
+            end else begin
+                quotient[i] = 1'b0;
+            end
+    end
+
+    assign clamped         = !positive || over || quotient == '0;
+    assign calibrated_code = (!positive || over) ? 6'd63 : quotient == '0 ? 6'd1 : quotient;
 
 endmodule

@@ -15,15 +15,23 @@ from cocotb.triggers import Timer
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "tb"))
+import calibration  # noqa: E402
 import loop_model  # noqa: E402
 import logic_cases as cases  # noqa: E402
 
 CTRL, DIV, PUMP, STATUS = 0x00, 0x04, 0x08, 0x0C
 S_CAL_FAIL = 9
+S_CAL_HIGH, S_CAL_LOW = 12, 13
+PUMP_CALIBRATE = 1 << 13
+STATUS_CLAMP = 1 << 7
+STATUS_CALIBRATED = 1 << 14
+STICKY = 0x8E
+TRIM = (26, 29, 31, 33, 35, 37, 39, 41)
 FLAG_DELAY = 150e-12
 DIV_PULSE = 200e-12
 RESET_CYCLES = 4
-OUTPUTS = ("PRDATA", "PREADY", "PSLVERR", "pd", "preset", "hold", "icp", "band", "m", "div_rst", "bypass",
+SYNCHRONISER_CYCLES = 2
+OUTPUTS = ("PRDATA", "PREADY", "PSLVERR", "pd", "preset", "tap_p", "tap_n", "hold", "icp", "band", "m", "div_rst", "bypass",
            "out_en", "osc_off", "locked")
 
 
@@ -64,6 +72,7 @@ class Harness:
         self.rng = np.random.default_rng(case.seed)
         self.loop = loop_model.Loop(params, 16, 0, vdiff=0.0, phase_error=0.0)
         self.reset_done_us = None
+        self.calibration = None
 
         dut.ref_in.value = 0
         dut.div_out.value = 0
@@ -133,8 +142,11 @@ class Harness:
         self.drive_bus(row)
 
         n = 2 * (row["m"] + 1)
+        if row["tap_p"] and row["tap_n"]:
+            raise CaseFailed(f"tap_p and tap_n both high at {row['us']:.3f} us")
         result = self.loop.cycle(n=n, band=row["band"], icp=row["icp"], preset=bool(row["preset"]),
-                                 hold=bool(row["hold"]) or not self.ref_running, div_reset=bool(row["div_rst"]))
+                                 hold=bool(row["hold"]) or not self.ref_running, div_reset=bool(row["div_rst"]),
+                                 tap=row["tap_p"] - row["tap_n"], osc_off=bool(row["osc_off"]))
         row["vdiff"] = result.vdiff
         row["phase_error"] = result.phase_error
         row["early"], row["late"] = result.early, result.late
@@ -213,6 +225,9 @@ class Harness:
             await self.step()
         self.dut.rst_n.value = 1
         self.reset_done_us = self.now_us()
+        # the bus answers once the reset has passed the reference domain's synchroniser
+        for _ in range(SYNCHRONISER_CYCLES):
+            await self.step()
 
     async def run(self, until=None, limit_us=None, cycles=None):
         """Run cycles until a row meets the predicate; returns that row, or None at the limit."""
@@ -255,6 +270,7 @@ async def acquire(harness, started_us, expect, what):
     band = harness.history[-1]["band"]
     bands = releases(phase)
     notes = [f"{what}: closed in bands {bands}"]
+    notes += await check_pump_code(harness, status, expect)
 
     if expect.outcome == "lock":
         if locked_us is None:
@@ -284,9 +300,54 @@ async def acquire(harness, started_us, expect, what):
     return locked_us, "; ".join(notes)
 
 
+def status_difference(status):
+    """The measured count difference in STATUS bits 29:20, two's complement."""
+    raw = (status >> 20) & 0x3FF
+    return raw - 0x400 if raw & 0x200 else raw
+
+
+def measured_band(history):
+    """The band of the last tap count in the trace, or None."""
+    rows = [row for row in history if row["state"] in (S_CAL_HIGH, S_CAL_LOW)]
+    return rows[-1]["band"] if rows else None
+
+
+async def check_pump_code(harness, status, expect):
+    """icp in use against model/calibration.py for the difference and band that the count measured."""
+    pump = await harness.read(PUMP)
+    half = (await harness.read(DIV)) & 0xF
+    band = (status >> 4) & 0x7
+    code = (status >> 8) & 0x3F
+    scale = (pump >> 8) & 0x1F
+    if not pump & 0x40:
+        return []
+    if not (pump & PUMP_CALIBRATE and status & STATUS_CALIBRATED):
+        expected = auto_icp(half, TRIM[band], scale)
+        if code != expected:
+            raise CaseFailed(f"icp {code} in band {band} at N = {2 * half}, auto code {expected}")
+        return []
+    measured = measured_band(harness.history)
+    if measured is None:
+        raise CaseFailed(f"STATUS {status:#x} shows a calibration that the trace never ran")
+    difference = status_difference(status)
+    expected, clamped = calibration.calibrated_icp(half, TRIM[band], scale, measured, difference)
+    if code != expected:
+        raise CaseFailed(f"icp {code} in band {band} at N = {2 * half}, calibrated code {expected} "
+                         f"(difference {difference} measured in band {measured})")
+    flagged = bool(status & STATUS_CLAMP)
+    if clamped and not flagged:
+        raise CaseFailed(f"icp clamped to {code} without the STATUS flag ({status:#x})")
+    if flagged and not expect.clamp:
+        raise CaseFailed(f"icp clamp flagged in STATUS {status:#x}, code {code}")
+    harness.calibration = {"difference": difference, "band": measured,
+                           "target": calibration.TARGET_QUARTERS[measured] / 4, "icp": code}
+    return [f"difference {difference} counts in band {measured} "
+            f"(target {calibration.TARGET_QUARTERS[measured] / 4:.2f}), icp {code}"]
+
+
 async def clear_sticky(harness):
     status = await harness.read(STATUS)
-    sticky = status & 0xE
+    sticky = status & STICKY
     if sticky:
         await harness.write(STATUS, sticky)
         after = await harness.read(STATUS)
@@ -417,13 +478,13 @@ async def scenario_registers(harness):
     dut = harness.dut
     checks = []
 
-    reset_values = {CTRL: 0x1, DIV: 0x8, PUMP: 0x1060}
+    reset_values = {CTRL: 0x1, DIV: 0x8, PUMP: 0x3060}
     for address, expected in reset_values.items():
         got = await harness.read(address)
         if got != expected:
             raise CaseFailed(f"reset value of {address:#04x} is {got:#x}, expected {expected:#x}")
     status = await harness.read(STATUS)
-    if status & 0xF:
+    if status & (0xF | STICKY | STATUS_CALIBRATED | 0x3FF << 20):
         raise CaseFailed(f"STATUS after reset is {status:#x}")
     checks.append("reset values")
 
@@ -449,7 +510,8 @@ async def scenario_registers(harness):
 
     # illegal writes answer PSLVERR and change nothing
     for address, data in ((DIV, 3), (DIV, 9), (DIV, 0x18), (DIV, 0), (CTRL, 0x80), (CTRL, 0x1 << 31),
-                          (PUMP, 0x80), (PUMP, 0x2000), (STATUS, 0x1), (STATUS, 0x10)):
+                          (PUMP, 0x80), (PUMP, 0x4000), (PUMP, 0x1 << 31), (STATUS, 0x1), (STATUS, 0x10),
+                          (STATUS, 0x40), (STATUS, 0x100), (STATUS, 0x1 << 20)):
         before = {a: await harness.read(a) for a in (CTRL, DIV, PUMP)}
         await harness.write(address, data, expect_error=True)
         after = {a: await harness.read(a) for a in (CTRL, DIV, PUMP)}
@@ -461,11 +523,14 @@ async def scenario_registers(harness):
     checks.append("PSLVERR on illegal writes and unknown addresses")
 
     # pump code: manual, and the scale in auto
+    # icp on the pins is a flop, one cycle behind the register
     await harness.write(PUMP, 13)
+    await harness.run(cycles=1)
     if value(dut.icp) != 13:
         raise CaseFailed(f"manual icp 13 reads {value(dut.icp)} on the bus")
     for scale in (24, 31):
         await harness.write(PUMP, (scale << 8) | 0x40)
+        await harness.run(cycles=1)
         expected = auto_icp(8, trim[0], scale)
         if value(dut.icp) != expected:
             raise CaseFailed(f"scale {scale} at N = 16 gives icp {value(dut.icp)}, expected {expected}")
@@ -496,6 +561,28 @@ async def scenario_registers(harness):
                 if code != expected:
                     raise CaseFailed(f"scale {scale}, N = {n}, band {band}: icp {code}, expected {expected}")
     checks.append("icp trim table at every N and band")
+
+    # a tap count in band 6 under the override, then the calibrated code at every N and band
+    await harness.write(CTRL, 0x0)
+    await harness.run(cycles=8)
+    await harness.write(PUMP, (16 << 8) | 0x40 | PUMP_CALIBRATE)
+    await harness.write(CTRL, 0x1 | 0x8 | (6 << 4))
+    if await harness.run(until=lambda r: r["state"] == 6, limit_us=2.0) is None:
+        raise CaseFailed("the tap count under the override did not reach the slew state")
+    status = await harness.read(STATUS)
+    if not status & STATUS_CALIBRATED:
+        raise CaseFailed(f"STATUS {status:#x} does not show the calibration after the tap count")
+    difference = status_difference(status)
+    for scale in (16, 31):
+        await harness.write(PUMP, (scale << 8) | 0x40 | PUMP_CALIBRATE)
+        codes = await pump_codes(harness)
+        for n, row in codes.items():
+            for band, code in enumerate(row):
+                expected, _ = calibration.calibrated_icp(n // 2, trim[band], scale, 6, difference)
+                if code != expected:
+                    raise CaseFailed(f"calibrated, scale {scale}, N = {n}, band {band}: icp {code}, expected "
+                                     f"{expected} (difference {difference} in band 6)")
+    checks.append(f"calibrated icp at every N and band (difference {difference} in band 6)")
     return {"lock_us": None, "relock_us": None, "detail": ", ".join(checks)}
 
 
@@ -526,6 +613,8 @@ async def pump_codes(harness):
 
 async def scenario_pump_codes(harness):
     await harness.reset()
+    # the uncalibrated auto codes, which the model bench scales itself
+    await harness.write(PUMP, (16 << 8) | 0x40)
     # past the bias wait, so that a change of the band override takes effect at once
     if await harness.run(until=lambda r: r["state"] not in (0, 1), limit_us=1.0) is None:
         raise CaseFailed("the sequencer did not leave the bias wait")

@@ -8,7 +8,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
-OUTPUTS = ("PRDATA", "PREADY", "PSLVERR", "pd", "preset", "hold", "icp", "band", "m", "div_rst", "bypass",
+OUTPUTS = ("PRDATA", "PREADY", "PSLVERR", "pd", "preset", "tap_p", "tap_n", "hold", "icp", "band", "m", "div_rst", "bypass",
            "out_en", "osc_off", "locked")
 REF_PS = 3333
 DIV_PS = 3119

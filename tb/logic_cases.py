@@ -14,7 +14,7 @@ BANDS = 8
 
 TOP_KEYS = {"name", "scenario", "corner", "n", "steps", "expect", "band_map", "run_us", "hold_us", "dwell_us",
             "jitter", "seed", "override_band", "ref_stop_cycles", "icp_trim", "about"}
-EXPECT_KEYS = {"outcome", "band", "band_step", "never_locked_band", "max_lock_us", "max_relock_us"}
+EXPECT_KEYS = {"outcome", "band", "band_step", "never_locked_band", "max_lock_us", "max_relock_us", "clamp"}
 BAND_MAP_KEYS = {"scale", "shift_ghz", "edge_band", "edge_side", "edge_short_pct", "top_short_pct"}
 
 
@@ -30,6 +30,7 @@ class Expect:
     never_locked_band: int | None = None
     max_lock_us: float | None = None
     max_relock_us: float | None = None
+    clamp: bool = False
 
 
 @dataclass
@@ -135,10 +136,11 @@ def parse(data, origin="case"):
     for key in ("band", "never_locked_band"):
         if key in expect:
             setattr(case.expect, key, _band(expect[key], f"{origin}: expect.{key}"))
-    if "band_step" in expect:
-        if not isinstance(expect["band_step"], bool):
-            raise CaseError(f"{origin}: expect.band_step must be true or false")
-        case.expect.band_step = expect["band_step"]
+    for key in ("band_step", "clamp"):
+        if key in expect:
+            if not isinstance(expect[key], bool):
+                raise CaseError(f"{origin}: expect.{key} must be true or false")
+            setattr(case.expect, key, expect[key])
     for key in ("max_lock_us", "max_relock_us"):
         if key in expect:
             setattr(case.expect, key, _number(expect[key], f"{origin}: expect.{key}", 0.01, 100.0))

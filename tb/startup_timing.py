@@ -19,7 +19,8 @@ INPUTS = ("model/parameters", "model/loop_model.py", "rtl/pll_ctrl.sv", "tb")
 
 STATES = {0: "off", 1: "bias wait", 2: "search, settle", 3: "search, count", 4: "search, choose",
           5: "divider start", 6: "slew", 7: "fit test", 8: "locked", 9: "cal_fail", 10: "reference return",
-          11: "shutdown"}
+          11: "shutdown", 12: "tap count at +0.1 V", 13: "tap count at -0.1 V",
+          14: "divider start after the tap count"}
 
 # case stem, title, case fields
 SCENARIOS = (
@@ -30,7 +31,7 @@ SCENARIOS = (
 )
 
 FLAGS = ("rst_n", "ref_running", "locked", "hold", "preset", "div_rst")
-RANGES = {"state": range(-1, 12), "m": range(8), "band": range(8), "icp": range(64)}
+RANGES = {"state": range(-1, 15), "m": range(8), "band": range(8), "icp": range(64)}
 
 
 class TraceError(ValueError):
@@ -117,8 +118,10 @@ def timing(rows, scenario, partial=False):
         return phase(rows, release, [(release, "reset released")], partial)
     locked = first(rows, release, lambda row, _: row["locked"] == 1, "lock from reset")
     if scenario == "relock":
-        write = first(rows, locked, lambda row, before: row["m"] != before["m"], "DIV write")
-        return phase(rows, write, [(write, f"DIV write, m = {rows[write]['m']}")], partial)
+        # m is a flop behind the DIV register, so the write is the cycle before m moves
+        moved = first(rows, locked, lambda row, before: row["m"] != before["m"], "DIV write")
+        write = moved - 1
+        return phase(rows, write, [(write, f"DIV write, m = {rows[moved]['m']}")], partial)
     if scenario == "ref_stop":
         stop = first(rows, locked, lambda row, _: row["ref_running"] == 0, "reference stop")
         back = find(rows, stop, lambda row, _: row["ref_running"] == 1, "reference return", partial)

@@ -1,4 +1,5 @@
 import json
+import math
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -181,6 +182,37 @@ def test_preset_pulls_vdiff_to_zero():
     assert result.up == 0 and result.dn == 0
 
 
+@pytest.mark.parametrize("tap, volts", [(1, 0.1), (-1, -0.1)])
+def test_preset_taps_pull_vdiff(tap, volts):
+    params = reference("tt")
+    loop = loop_model.Loop(params, 8, 4, vdiff=0.0)
+    for _ in range(600):
+        result = loop.cycle(n=8, band=4, icp=32, preset=True, hold=True, tap=tap)
+    assert result.vdiff == pytest.approx(volts, abs=1e-4)
+    assert result.frequency == pytest.approx(params.frequency(4, volts), rel=1e-4)
+
+
+def test_taps_do_nothing_without_preset():
+    params, band, _ = tt_start()
+    loop = loop_model.Loop(params, 16, band, vdiff=0.05)
+    for _ in range(50):
+        result = loop.cycle(n=16, band=band, icp=32, preset=False, hold=True, tap=1)
+    assert result.vdiff == pytest.approx(0.05, abs=1e-12)
+
+
+def test_tap_count_follows_the_band_curve():
+    params = reference("tt")
+    loop = loop_model.Loop(params, 8, 4, vdiff=0.0)
+    counts = {}
+    for tap in (1, -1):
+        for _ in range(600):
+            loop.cycle(n=8, band=4, icp=0, preset=True, hold=True, tap=tap)
+        counts[tap] = sum(len(loop.cycle(n=8, band=4, icp=0, preset=True, hold=True, tap=tap).div_edges)
+                          for _ in range(128))
+    expected = (params.frequency(4, 0.1) - params.frequency(4, -0.1)) * 128 / params.f_ref / 8
+    assert counts[1] - counts[-1] == pytest.approx(expected, abs=1.5)
+
+
 def test_hold_keeps_vdiff():
     params, band, _ = tt_start()
     loop = loop_model.Loop(params, 16, band, vdiff=0.1, phase_error=500e-12)
@@ -203,6 +235,43 @@ def test_divider_counts_n_vco_cycles(n):
     # released on the reference edge: first edge N VCO cycles and the divider delay later
     assert edges[0] == pytest.approx(period + params.div_delay, abs=1e-15)
     assert np.diff(edges) == pytest.approx(period, abs=1e-15)
+
+
+def test_a_new_ratio_ends_the_count_in_progress_at_the_new_n():
+    params, band, vdiff = tt_start()
+    loop = loop_model.Loop(params, 10, band, vdiff=vdiff)
+    loop.cycle(n=10, band=band, icp=0, preset=False, hold=True, div_reset=True)
+    edges = []
+    # 16 oscillator cycles a reference period, so the switch comes 8 cycles into a count of 10
+    for k in range(6):
+        n = 10 if k < 3 else 16
+        result = loop.cycle(n=n, band=band, icp=0, preset=False, hold=True)
+        edges += [(k * loop.period + edge, n) for edge in result.div_edges]
+    period = 1 / params.frequency(band, vdiff)
+    gaps = np.diff([edge for edge, _ in edges])
+    switch = next(index for index, (_, n) in enumerate(edges) if n == 16)
+    # the count running at the switch ends after 16 oscillator cycles from its start, not 10
+    assert gaps[switch - 1] == pytest.approx(16 * period, abs=1e-15)
+    assert gaps[switch - 2] == pytest.approx(10 * period, abs=1e-15)
+
+
+def test_divider_starts_on_the_oscillator_edge_after_release():
+    params, band, vdiff = tt_start()
+    loop = loop_model.Loop(params, 16, band, vdiff=vdiff)
+    loop.cycle(n=16, band=band, icp=0, preset=False, hold=True, div_reset=True, osc_off=True)
+    first = loop.cycle(n=16, band=band, icp=0, preset=False, hold=True, osc_off=False)
+    period = 1 / params.frequency(band, vdiff)
+    # the oscillator starts at phase 0 with that edge, so its 16th rising edge is at 15.5 cycles
+    assert first.div_edges[0] == pytest.approx(15.5 * period + params.div_delay, abs=1e-15)
+    # a later reset: the count starts at the next rising edge, a whole number of cycles and a half from the start
+    for _ in range(3):
+        loop.cycle(n=16, band=band, icp=0, preset=False, hold=True, osc_off=False)
+    loop.cycle(n=16, band=band, icp=0, preset=False, hold=True, div_reset=True, osc_off=False)
+    start = 5 * loop.period
+    released = loop.cycle(n=16, band=band, icp=0, preset=False, hold=True, osc_off=False)
+    cycles = (start + released.div_edges[0] - params.div_delay) / period
+    assert cycles - math.floor(cycles) == pytest.approx(0.5, abs=1e-6)
+    assert released.div_edges[0] - params.div_delay <= 16 * period + 1e-15
 
 
 def test_divider_held_in_reset_gives_no_edges():
@@ -254,6 +323,8 @@ def test_bad_cycle_inputs_fail():
         loop.cycle(n=16, band=8, icp=32, preset=False, hold=False)
     with pytest.raises(ValueError):
         loop.cycle(n=16, band=band, icp=64, preset=False, hold=False)
+    with pytest.raises(ValueError):
+        loop.cycle(n=16, band=band, icp=32, preset=True, hold=True, tap=2)
 
 
 @pytest.mark.parametrize("start, early, late", [(100e-12, False, True), (-100e-12, False, False),

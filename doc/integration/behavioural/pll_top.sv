@@ -1,7 +1,8 @@
 // pll_top: behavioural model of the pohaku-ring analog macro, for simulation with pll_ctrl.
 // It runs the loop model's equations event by event: a tristate PFD with its reset delay, a pump of
 // icp steps into the R-C1-C2 filter (solved exactly between events), an oscillator whose phase follows
-// the measured band curve at Vdiff, the divider and the early/late lock detector. The numbers come from
+// the measured band curve at Vdiff, the divider and the early/late lock detector. Under preset, tapp or
+// tapn moves the preset's reference to +0.1 or -0.1 V. The numbers come from
 // one corner's generated include, pll_top_params_tt.svh by default, or _ss or _ff when PLL_TOP_CORNER_SS
 // or PLL_TOP_CORNER_FF is defined. There is no noise, spur, supply or temperature dependence.
 
@@ -13,6 +14,8 @@ module pll_top (
     input  wire ref_in,
     input  wire pd,
     input  wire preset,
+    input  wire tapp,
+    input  wire tapn,
     input  wire hold,
     input  wire icp0,
     input  wire icp1,
@@ -45,6 +48,7 @@ module pll_top (
 `endif
 
     localparam real PS = 1e-12;
+    localparam real TAP_VOLTS = 0.1;
 
     // ------------------------------------------------------------------
     // parameter checks
@@ -163,6 +167,7 @@ module pll_top (
 
     // the controls in force since the last update
     logic       active_q, preset_q, hold_q;
+    real        tap_q;
     logic [5:0] icp_q;
     logic [2:0] band_q;
 
@@ -182,6 +187,7 @@ module pll_top (
         active_q = 1'b0;
         preset_q = 1'b1;
         hold_q = 1'b1;
+        tap_q = 0.0;
         icp_q = '0;
         band_q = '0;
         edge_time = -1.0;
@@ -197,6 +203,11 @@ module pll_top (
         return icp_q * ICP_UNIT * ((up && !dn) ? 1.0 : ((dn && !up) ? -1.0 : 0.0));
     endfunction
 
+    // the pump and, under preset, the tap's pull through the preset conductance
+    function automatic real filter_current();
+        return pump_current() + (preset_q ? tap_q * TAP_VOLTS / (2.0 * PRESET_RESISTANCE) : 0.0);
+    endfunction
+
     function automatic int band_index();
         return $isunknown(band_q) ? 0 : int'(band_q);
     endfunction
@@ -208,7 +219,7 @@ module pll_top (
         int  mode;
         step = now() - updated;
         if (step > 0.0) begin
-            current = pump_current();
+            current = filter_current();
             mode = preset_q ? 1 : 0;
             v_mid = filter_state(0, mode, v, w, current, step / 2.0);
             v_end = filter_state(0, mode, v, w, current, step);
@@ -226,13 +237,16 @@ module pll_top (
     // ------------------------------------------------------------------
     // controls
 
-    always @(powered or pd or preset or hold or icp_pins or band_pins or osc_off) begin
+    always @(powered or pd or preset or tapp or tapn or hold or icp_pins or band_pins or osc_off) begin
         logic was_running, was_holding;
         advance();
         was_running = running;
         was_holding = hold_q;
         active_q = powered && pd === 1'b0;
         preset_q = preset !== 1'b0;
+        if (tapp === 1'b1 && tapn === 1'b1)
+            $error("pll_top: tapp and tapn both high at %t", $realtime);
+        tap_q = (tapp === 1'b1 && tapn !== 1'b1) ? 1.0 : ((tapn === 1'b1 && tapp !== 1'b1) ? -1.0 : 0.0);
         hold_q = hold !== 1'b0 || !active_q;
         icp_q = icp_pins;
         band_q = band_pins;
@@ -314,7 +328,7 @@ module pll_top (
 
             // trapezoidal step over the filter's path with the present pump current
             delay = left > 0.0 ? left / f_now : 0.0;
-            f_next = frequency(band_index(), clamp(filter_state(0, preset_q ? 1 : 0, v, w, pump_current(), delay)));
+            f_next = frequency(band_index(), clamp(filter_state(0, preset_q ? 1 : 0, v, w, filter_current(), delay)));
             delay = left > 0.0 ? 2.0 * left / (f_now + f_next) : 0.0;
             #((delay > 1e-15 ? delay : 1e-15) / PS);
 

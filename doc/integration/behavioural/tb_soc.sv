@@ -18,7 +18,7 @@ module tb_soc;
     wire  [31:0] prdata;
     wire         pready, pslverr;
 
-    wire       pd, preset, hold, div_rst, bypass, out_en, osc_off, locked;
+    wire       pd, preset, tap_p, tap_n, hold, div_rst, bypass, out_en, osc_off, locked;
     wire [5:0] icp;
     wire [2:0] band, m;
     wire       clk_out, div_out, early, late;
@@ -35,14 +35,14 @@ module tb_soc;
         .PSEL(psel), .PENABLE(penable), .PWRITE(pwrite), .PADDR(paddr), .PWDATA(pwdata),
         .PRDATA(prdata), .PREADY(pready), .PSLVERR(pslverr),
         .div_out(div_out), .early(early), .late(late),
-        .pd(pd), .preset(preset), .hold(hold), .icp(icp), .band(band), .m(m), .div_rst(div_rst),
+        .pd(pd), .preset(preset), .tap_p(tap_p), .tap_n(tap_n), .hold(hold), .icp(icp), .band(band), .m(m), .div_rst(div_rst),
         .bypass(bypass), .out_en(out_en), .osc_off(osc_off), .locked(locked)
     );
 
     // buses split onto the macro's single-bit pins, bit 0 first
     pll_top analog (
-        .vdd(1'b1), .vss(1'b0), .ref_in(ref_in), .pd(pd), .preset(preset), .hold(hold),
-        .icp0(icp[0]), .icp1(icp[1]), .icp2(icp[2]), .icp3(icp[3]), .icp4(icp[4]), .icp5(icp[5]),
+        .vdd(1'b1), .vss(1'b0), .ref_in(ref_in), .pd(pd), .preset(preset), .tapp(tap_p), .tapn(tap_n),
+        .hold(hold), .icp0(icp[0]), .icp1(icp[1]), .icp2(icp[2]), .icp3(icp[3]), .icp4(icp[4]), .icp5(icp[5]),
         .band0(band[0]), .band1(band[1]), .band2(band[2]), .m0(m[0]), .m1(m[1]), .m2(m[2]),
         .div_rst(div_rst), .bypass(bypass), .out_en(out_en), .osc_off(osc_off),
         .clk_out(clk_out), .div_out(div_out), .early(early), .late(late)

@@ -14,7 +14,7 @@ module probe;
     wire clk_out, div_out, early, late;
 
     // by position, in the order of the .subckt line
-    pll_top analog (1'b1, 1'b0, ref_in, pd, preset, hold, icp[0], icp[1], icp[2], icp[3], icp[4], icp[5],
+    pll_top analog (1'b1, 1'b0, ref_in, pd, preset, 1'b0, 1'b0, hold, icp[0], icp[1], icp[2], icp[3], icp[4], icp[5],
                     band[0], band[1], band[2], m[0], m[1], m[2], div_rst, bypass, out_en, osc_off,
                     clk_out, div_out, early, late);
 

@@ -9,3 +9,5 @@ run_us = 10.0
 top_short_pct = 1.0
 [expect]
 outcome = "cal_fail"
+# the scaled map's gain is 0.73 of the targets, so the calibrated code clamps at 63
+clamp = true

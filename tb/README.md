@@ -15,8 +15,13 @@ then the reset test, and prints `failures`, `cases` and `reset_unknown`:
     signoff sim signoff/pll.toml logic --corner tt_0p70v_25c
 
 Each reference period the bench reads the RTL's outputs 1 fs after the reference edge,
-calls `Loop.cycle()` with them, and drives the divided edges (200 ps high) and the lock
-detector flags (150 ps after the edge) at the times the model returns. The reset test
+calls `Loop.cycle()` with them (tap_p and tap_n as the preset's tap), and drives the divided
+edges (200 ps high) and the lock detector flags (150 ps after the edge) at the times the
+model returns. Under preset the model pulls Vdiff towards 0, +0.1 or −0.1 V through the
+preset resistance, so the tap counts follow the band curve as the filter settles. The
+model's divider compares its count with a new N at once, and after a reset it counts from
+the oscillator's next rising edge, whose phase restarts when osc_off falls, as in the
+behavioural pll_top. The reset test
 starts with every flop unknown, idles the bus with both clocks running, applies reset and
 counts unknown output bits for 200 cycles after it.
 
@@ -39,6 +44,7 @@ cannot run.
 | expect.outcome | lock or cal_fail, for the last phase |
 | expect.band, band_step, never_locked_band | final band, whether the closed loop changed band, a band that must never show lock |
 | expect.max_lock_us, max_relock_us | time from reset release, or from the DIV write, to the lock bit |
+| expect.clamp | the calibrated code must clamp with the STATUS flag (false: the flag must stay clear) |
 | band_map.scale, shift_ghz | every band scaled, or each band shifted |
 | band_map.top_short_pct | every band scaled so that band 7 at +0.2 V misses the final target by this share |
 | band_map.edge_band, edge_side, edge_short_pct | one band shifted so that its top or bottom misses the final target by this share |
@@ -48,9 +54,18 @@ cannot run.
 
 A registers case holds the expected trim table (`icp_trim`) and checks the pump code on the
 pins and in STATUS at every N and band, at scale 16, 24 and 31 (31 saturates the top bands
-at N = 16). A pump_codes case reads the icp in use from STATUS under the band override at
-every even N and band, and returns it as `icp_table` ({N: [code of band 0 to 7]}) in
-results.json. The model bench takes its linear analysis from that table.
+at N = 16), with the calibration off. It then runs the tap count in band 6 under the
+override and checks the calibrated code at every N and band, at scale 16 and 31, against
+`calibrated_icp` of model/calibration.py. After every lock or cal_fail the bench reads
+STATUS, PUMP and DIV and checks the code in use the same way, with the difference from
+STATUS and the band of the tap count from the trace. A pump_codes case reads the icp in use
+from STATUS under the band override at every even N and band with the calibration off, and
+returns it as `icp_table` ({N: [code of band 0 to 7]}) in results.json. The model bench
+takes its linear analysis from that table.
+
+The pump arithmetic alone is checked over its whole input range by
+tests/test_logic_calibration.py, which builds tb/calibration_grid.sv with Verilator and
+compares every code with model/calibration.py.
 
 With the reference stopped the model is run with hold set, so the pump's drift before hold
 rises is not modelled. The bench checks the logic's answer (hold within 8 divided edges,
@@ -59,23 +74,25 @@ the divider reset on return, relock and ref_lost).
 ## Results
 
 The logic bench at tt_0p70v_25c on the band maps of model/parameters/ (the model bench's
-measurements in the sign-off run of commit ee6ff65, loaded by `loop_model.nominal`): 23
-cases, no failures. Every figure comes from the logic around the loop model, not from
-transistors. The unit test of the cases' premises checks that each lock case's band still
-reaches its target on those maps (see the design note on logic cases on measured maps).
+measurements in the sign-off run of commit ee6ff65, loaded by `loop_model.nominal`),
+`signoff sim signoff/pll.toml logic --corner tt_0p70v_25c` on the working tree of the
+calibration sequence's commit: 23 cases, no failures, 50 CPU seconds. Every figure comes
+from the logic around the loop model, not from transistors. The unit test of the cases'
+premises checks that each lock case's band still reaches its target on those maps (see the
+design note on logic cases on measured maps). Lock times include the tap counts.
 
 | case | covers | result |
 |---|---|---|
-| lock_n8/n12/n16 at tt, ss, ff | lock from reset | pass, 1.17 to 1.45 us |
-| lock_n8_ss | lock from reset at 2.4 GHz, slow map | pass, band 0, 1.45 us |
+| lock_n8/n12/n16 at tt, ss, ff | lock from reset | pass, 2.35 to 2.70 us |
+| lock_n8_ss | lock from reset at 2.4 GHz, slow map | pass, band 0, 2.70 us |
 | lock_n8_ff | R10, band 0 without a count | pass, band 0, no step |
-| relock_n14_n16_ss | R5, first band fails | pass, bands 3, 4, relock 0.98 us |
+| relock_n14_n16_ss | R5, first band fails | pass, bands 3, 4, relock 0.96 us |
 | div_n8_n16_n8_tt | C5 | pass, full search each way |
-| no_band_fits_tt | cal_fail, 1 % short, count jitter | pass, cal_fail after 2.81 us |
+| no_band_fits_tt | cal_fail, 1 % short, count jitter | pass, cal_fail after 3.87 us, code clamped at 63 with the flag |
 | top_band_ff, count_above_128_ff | R11 | pass, band 7; band 0 after a first count of about 178 |
 | band_top_short_0p4_tt, band_top_short_1p3_tt, band_bottom_short_1p3_tt | R4 with count jitter | pass, band step, never locked in the short band |
 | lock_past_wrap_tt | C4, 3 us held | pass |
-| ref_stop_tt | D3 | pass, hold after 7 divided edges, relock 0.25 us |
+| ref_stop_tt | D3 | pass, hold after 8 divided edges, relock 0.32 us |
 | shutdown_bypass_tt | C6 | pass, osc_off 4 cycles before pd |
-| registers, override_band3_tt | register map, R1, trim table, PSLVERR, override | pass |
+| registers, override_band3_tt | register map, R1, trim table, calibrated codes, PSLVERR, override | pass |
 | reset test | unknown outputs after reset | pass, 0 bits (14 unknown before reset) |

@@ -57,7 +57,8 @@ The macro's remaining pins are its supplies and its output.
 ## Registers
 
 Addresses are byte addresses on PADDR[7:0]. PRDATA and PSLVERR are registered in the setup
-phase, and a write takes effect at the end of its access phase.
+phase, and a write takes effect at the end of its access phase. The pins that follow a
+register (icp, m, band) are flops, so they change one reference cycle after the write.
 
 | address | register | bits | field | access | reset |
 |---|---|---|---|---|---|
@@ -70,15 +71,21 @@ phase, and a write takes effect at the end of its access phase.
 | 0x08 | PUMP | 5:0 | manual icp | RW | 32 |
 | | | 6 | auto | RW | 1 |
 | | | 12:8 | scale, in sixteenths | RW | 16 |
+| | | 13 | calibration enable | RW | 1 |
 | 0x0C | STATUS | 0 | lock (state 8) | RO | 0 |
 | | | 1 | loss of lock | W1C, sticky | 0 |
 | | | 2 | cal_fail | W1C, sticky | 0 |
 | | | 3 | ref_lost | W1C, sticky | 0 |
 | | | 6:4 | band chosen by the sequencer | RO | 0 |
-| | | 13:8 | icp in use | RO | 23 |
+| | | 7 | calibrated code clamped | W1C, sticky | 0 |
+| | | 13:8 | icp in use | RO | 26 |
+| | | 14 | calibrated (a tap count is held) | RO | 0 |
 | | | 19:16 | sequencer state | RO | 0 |
+| | | 29:20 | measured count difference, two's complement | RO | 0 |
 
-Every other bit reads 0. The reset values read back as CTRL 0x1, DIV 0x8 and PUMP 0x1060.
+Every other bit reads 0. The reset values read back as CTRL 0x1, DIV 0x8 and PUMP 0x3060.
+The registers answer two reference cycles after rst_n is released (the reset synchroniser
+of the reference domain), and a read before that returns 0.
 PSLVERR is asserted, and no register changes, in these cases:
 
 | access | error |
@@ -86,27 +93,48 @@ PSLVERR is asserted, and no register changes, in these cases:
 | read or write | PADDR[7:4] is not 0, or PADDR[1:0] is not 0 (any address other than 0x00, 0x04, 0x08, 0x0C); a read returns 0 |
 | write CTRL | any of bits 31:7 set |
 | write DIV | any of bits 31:4 set, or a value below 4 or above 8 |
-| write PUMP | bit 7 or any of bits 31:13 set |
-| write STATUS | bit 0 or any of bits 31:4 set |
+| write PUMP | bit 7 or any of bits 31:14 set |
+| write STATUS | bit 0, any of bits 6:4 or any of bits 31:8 set |
 
-A write of a one to STATUS bits 3:1 clears that sticky bit. A flag that is set in the same cycle
-wins over the clear.
+A write of a one to STATUS bit 7 or bits 3:1 clears that sticky bit. A flag that is set in
+the same cycle wins over the clear. The clamp flag is set when the code in use becomes a
+clamped calibrated code, so after a clear it stays clear until a band, N or scale change
+clamps again.
 
-In auto mode the pump code is icp = round(N × trim(band) / 16 × scale / 16), at most 63, where
-N is the divide ratio, halves are rounded up and scale 16 is unity. The trim of each band is
-fixed in the RTL. The oscillator's fine gain falls from band 0 to band 7, and the trims keep
-Icp·Kvco nearly flat over the bands. Bands 5 to 7 reach 4.8 GHz only at the slow corner, so
-their trims follow the slow band curves. At scale 16 the codes are:
+### Pump code
+
+In auto mode without a calibration the pump code is icp = round(N × trim(band) / 16 ×
+scale / 16), at most 63, where N is the divide ratio, halves are rounded up and scale 16 is
+unity. The trim of each band is fixed in the RTL, and trim × target (below) is held near
+4865 over the bands, because the oscillator's fine gain falls from band 0 to band 7. At
+scale 16 the codes are:
 
 | band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| trim (32nds) | 26 | 29 | 31 | 33 | 35 | 40 | 42 | 44 |
-| icp at N = 8 | 13 | 15 | 16 | 17 | 18 | 20 | 21 | 22 |
-| icp at N = 16 | 26 | 29 | 31 | 33 | 35 | 40 | 42 | 44 |
+| trim (32nds) | 26 | 29 | 31 | 33 | 35 | 37 | 39 | 41 |
+| target count difference (quarter counts) | 187 | 170 | 158 | 148 | 139 | 132 | 125 | 120 |
+| icp at N = 8 | 13 | 15 | 16 | 17 | 18 | 19 | 20 | 21 |
+| icp at N = 16 | 26 | 29 | 31 | 33 | 35 | 37 | 39 | 41 |
 
-For example, N = 12 in band 3 gives round(12 × 33 / 16) = 25. The code follows the band on the
-pins and the DIV register at once. Clearing auto puts the manual code on icp and ignores the
-scale.
+For example, N = 12 in band 3 gives round(12 × 33 / 16) = 25. Clearing auto puts the manual
+code on icp and ignores the scale and the calibration.
+
+With calibration enabled (the reset value) the sequencer measures the oscillator's gain once
+after the band search (Start-up, below) and holds the count difference d and the band b_m
+it was measured in. In auto mode the code is then
+
+icp = round(N/2 × trim(band) × scale × target(b_m) / (512 × d)),
+
+held within 1 to 63, and 63 for d of 0 or less. With d equal to the band's target in quarter
+counts this is the uncalibrated code. A later band step, an override change or a DIV write
+keeps d and b_m and takes the new band's trim. For example, d = 32 counts measured in band
+4 at N = 16 gives round(8 × 35 × 16 × 139 / (512 × 32)) = 38, where the uncalibrated code
+is 35. A code that reaches 63 or 1 this way sets the clamp flag, and the code never wraps.
+Clearing the calibration enable returns auto mode to the trimmed code at once. Setting it
+again uses a difference already held, and otherwise waits for the next start-up.
+model/calibration.py holds the same arithmetic in Python, and the RTL gives exactly its
+codes for every N, band, scale, measured band and difference from −4 to 511
+(tests/test_logic_calibration.py).
 
 ## Operating modes
 
@@ -137,55 +165,84 @@ the whole start-up from the bias wait.
 
 ## Start-up
 
+rst_n is asserted asynchronously, and its release is taken through a two-flop synchroniser
+in each clock domain (ref_in and div_out), so the sequencer starts two reference cycles
+after the release. In the SDC rst_n is an asynchronous input whose release is synchronised
+in each domain, with a false path from rst_n to the synchronisers' reset pins.
+
 After reset release the sequencer runs the steps below, counted in reference cycles of
 3.33 ns. The outputs follow the state one reference cycle later, because each is taken from
 a flop.
 
-| step | state | cycles | preset | hold | div_rst | pd | osc_off |
-|---|---|---|---|---|---|---|---|
-| off, in reset or with enable clear | 0 | | 1 | 1 | 1 | 1 | 1 |
-| bias wait | 1 | 32 | 1 | 1 | 1 | 0 | 1 |
-| band search, one bit: settle, then count | 2, 3 | 8 + 65, three times | 1 | 1 | 0 | 0 | 0 |
-| choose the band | 4 | 1 | 1 | 1 | 0 | 0 | 0 |
-| slew, then fit test, with the loop closed | 6, 7 | up to 150, then up to 600 counted from the slew's start | 0 | 0 | 0 | 0 | 0 |
-| locked | 8 | | 0 | 0 | 0 | 0 | 0 |
-| cal_fail | 9 | | 1 | 1 | 0 | 0 | 0 |
-| reference return, divider start | 10, 5 | at least 4, then 1 | 0 | 1 | 1, 0 | 0 | 0 |
-| shutdown | 11 | 4 | 1 | 1 | 0 | 0 | 1 |
+| step | state | cycles | preset | tap_p, tap_n | hold | div_rst | m | pd | osc_off |
+|---|---|---|---|---|---|---|---|---|---|
+| off, in reset or with enable clear | 0 | | 1 | 0, 0 | 1 | 1 | DIV | 1 | 1 |
+| reset synchroniser | 0 | 2 | 1 | 0, 0 | 1 | 1 | DIV | 1 | 1 |
+| bias wait | 1 | 64 | 1 | 0, 0 | 1 | 1 | DIV | 0 | 1 |
+| band search, one bit: settle, then count | 2, 3 | 8 + 65, three times | 1 | 0, 0 | 1 | 0 | DIV | 0 | 0 |
+| choose the band | 4 | 1 | 1 | 0, 0 | 1 | 0 | DIV | 0 | 0 |
+| tap count at +0.1 V: settle, then count | 12 | 32 + 129 | 1 | 1, 0 | 1 | 1 in the first cycle | 3 | 0 | 0 |
+| tap count at −0.1 V: settle, then count | 13 | 32 + 129 | 1 | 0, 1 | 1 | 0 | 3 | 0 | 0 |
+| return to Vdiff = 0 | 14 | 32 | 1 | 0, 0 | 1 | 0 | DIV | 0 | 0 |
+| slew, then fit test, with the loop closed | 6, 7 | up to 150, then up to 600 counted from the slew's start | 0 | 0, 0 | 0 | 0 | DIV | 0 | 0 |
+| locked | 8 | | 0 | 0, 0 | 0 | 0 | DIV | 0 | 0 |
+| cal_fail | 9 | | 1 | 0, 0 | 1 | 0 | DIV | 0 | 0 |
+| reference return, divider start | 10, 5 | at least 4, then 1 | 0 | 0, 0 | 1 | 1, 0 | DIV | 0 | 0 |
+| shutdown | 11 | 4 | 1 | 0, 0 | 1 | 0 | DIV | 0 | 1 |
 
 During the search, preset holds the control at vdd/2 with the pump idle, and the divided edges
 are counted over 64 reference cycles for each of the three band bits, starting at band 4. One
 more cycle takes the result, so state 3 lasts 65 cycles. A bit is kept when fewer than 64 edges
 are counted. A search that ends at band 0 or band 7 takes that band. Otherwise the sequencer
-takes whichever of the last kept band and the band above it counted nearer to 64. Preset is
-then released. Lock is declared when the running difference of divided and reference counts stays
+takes whichever of the last kept band and the band above it counted nearer to 64.
+
+With calibration enabled and no difference held, the sequencer then measures the chosen
+band's gain with the pump still idle. The divider is reset for one cycle and runs at N = 8
+(m = 3). The preset's tap moves Vdiff to +0.1 V (tap_p), and after a settle wait of 32
+cycles the divided edges are counted over 128 cycles. The same is done at −0.1 V (tap_n).
+One count is 18.75 MHz of the oscillator, and the difference of the two counts (about 35
+counts in band 4 at tt) is held with its band for the pump code (Registers, Pump code). The
+divider then returns to the programmed N, the preset brings Vdiff back to 0 for another 32
+cycles, and preset and hold are released as after the search. The measurement is made
+once after each start from state 0, and also under the band override, where it follows the
+bias wait. A band step, a second search or a DIV write reuses it. A reference loss during
+the tap counts runs the search and the counts again when the reference returns.
+
+Lock is declared when the running difference of divided and reference counts stays
 within ±1 for 64 cycles and the lock detector is quiet for 32, so lock can come before the slew
 time is over. If one flag persists for 16 cycles in the fit test, or 600 cycles pass from the
 slew's start without lock, the band does not fit. The sequencer then steps one band toward the
 flag (late steps up) and waits a whole slew again. After two steps, or when no step is
 possible, it runs the full search once more, and after that it sets cal_fail and holds preset.
+The 600-cycle limit is what sends a loop that neither locks nor shows a steady flag (a band
+far off its target with the flags alternating) to a band step or the search.
 The flag run tolerates gaps of up to 7 quiet cycles, because a loop that cannot reach the
 target slips a cycle every few periods and drops its flag for a cycle each time.
 
-The bias wait and the search always take 284 cycles (0.947 us) from reset release. The times below come from
-the logic around the model at each corner's parameters, and `startup-timing.md` lists every
-state change with its cycle.
+The reset synchroniser, the bias wait, the search and the tap counts always take 640
+cycles (2.133 us) from reset release. The times below come from the logic around the
+model at each corner's parameters, and `startup-timing.md` lists every state change with
+its cycle.
 
 | figure (logic and model) | tt | ss | ff |
 |---|---|---|---|
-| lock from reset at N = 16 (us) | 1.090 | 1.183 | 1.087 |
-| band and icp at lock, N = 16 | 4, 31 | 6, 36 | 4, 31 |
-| lock from reset at N = 8 (us) | 1.237 | 1.170 | 1.147 |
-| relock after a DIV write from N = 16 to 14 (us) | 0.393 | 1.057 | 0.297 |
+| lock from reset at N = 16 (us) | 2.353 | 2.353 | 2.380 |
+| band and icp at lock, N = 16 | 4, 38 | 5, 49 | 3, 31 |
+| lock from reset at N = 8 (us) | 2.530 | 2.703 | 2.353 |
+| relock after a DIV write from N = 16 to 14 (us) | 0.973 | 1.030 | 0.293 |
 | hold after the reference stops, as sampled (reference cycles) | 7 | 7 | 8 |
-| relock after the reference returns (us) | 0.253 | 0.253 | 0.253 |
+| relock after the reference returns (us) | 0.317 | 0.317 | 0.253 |
 
 These figures are from `tb/startup_timing.py` (`make integration`), which ran `pll_ctrl` in
-Icarus around the loop model with the parameters of `model/parameters/`, on commit f975298.
-The run folder was `build/work/integration/startup_timing` and it took 18 CPU seconds. The lock is the rise of the
-locked pin, one cycle after STATUS shows state 8. At ss the relock after the DIV write steps
-from band 6 to band 5, because band 6 runs no lower than 4.32 GHz there (model, at Vdiff
--0.2 V) and N = 14 needs 4.2 GHz.
+Icarus around the loop model with the parameters of `model/parameters/`, on the working
+tree of the calibration sequence's commit. The run folder was
+`build/work/integration/startup_timing` and it took 36 CPU seconds. Over lock from reset at every even N and a relock after each
+DIV step of 2 (the model bench's set of cases, run with `tb/run.py` on each corner's
+nominal parameters), the worst lock is 2.633, 2.703 and 2.433 us and the worst relock
+0.973, 1.087 and 0.870 us at tt, ss and ff. The lock is the rise of
+the locked pin, one cycle after STATUS shows state 8. In the model the taps settle through
+the filter's R and C1 (about 140 ns at tt), so the counts after a 32-cycle settle read about
+8 % below a settled ±0.1 V, and icp comes out that much high (38 against 35 in band 4 at tt).
 
 The hold count starts at the first missing reference edge. At ff the model's divided edge lies
 0.03 fs ahead of the reference edge, so the testbench drives every divided edge up to that
