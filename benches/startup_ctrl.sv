@@ -15,9 +15,7 @@ module startup_ctrl (
     wire early   = pins_in[1];
     wire late    = pins_in[0];
 
-    wire        pd, preset, hold, div_rst, bypass, out_en, osc_off, locked;
-    wire        tap_p = 1'b0;
-    wire        tap_n = 1'b0;
+    wire        pd, preset, tap_p, tap_n, hold, div_rst, bypass, out_en, osc_off, locked;
     wire [5:0]  icp;
     wire [2:0]  band, m;
     wire [31:0] prdata;
@@ -33,7 +31,7 @@ module startup_ctrl (
         .PSEL(psel), .PENABLE(penable), .PWRITE(1'b1), .PADDR(paddr), .PWDATA(pwdata),
         .PRDATA(prdata), .PREADY(pready), .PSLVERR(pslverr),
         .div_out(div_out), .early(early), .late(late),
-        .pd(pd), .preset(preset), .hold(hold), .icp(icp), .band(band), .m(m),
+        .pd(pd), .preset(preset), .tap_p(tap_p), .tap_n(tap_n), .hold(hold), .icp(icp), .band(band), .m(m),
         .div_rst(div_rst), .bypass(bypass), .out_en(out_en), .osc_off(osc_off), .locked(locked)
     );
 
@@ -67,6 +65,14 @@ module startup_ctrl (
     always @(dut.state or pins_out)
         if (rst_n === 1'b1) begin
             $fdisplay(log_file, "ctrl %0.1f state=%0d out=%b", $realtime, dut.state, pins_out);
+            $fflush(log_file);
+        end
+
+    // the two tap counts as the sequencer takes them, at the edge that ends the low count
+    always @(posedge ref_in)
+        if (dut.state == dut.S_CAL_LOW && dut.cal_done) begin
+            $fdisplay(log_file, "ctrl %0.1f cal high=%0d low=%0d band=%0d", $realtime, dut.high_count, dut.count,
+                      dut.band_q);
             $fflush(log_file);
         end
 
