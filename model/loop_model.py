@@ -238,14 +238,16 @@ class Loop:
     def vdiff(self):
         return float(self.x[0])
 
-    def cycle(self, *, n, band, icp, preset, hold, div_reset=False, tap=0, osc_off=None):
+    def cycle(self, *, n, band, icp, preset, hold, div_reset=False, tap=0, osc_off=None, ref_edge=True,
+              hold_at=None):
         """Advance by one reference period, from a reference rising edge at t = 0.
 
         With preset, tap = +1 or -1 moves the preset's reference to +0.1 or -0.1 V (the pump's tapp and
         tapn); without preset the taps do nothing. osc_off = True stops the oscillator's phase, which
         restarts at 0 on the first reference edge without it; the divider released after a reset counts
         from the next rising oscillator edge (phase k + 1/2). Left as None, the divider counts from the
-        reference edge itself.
+        reference edge itself. ref_edge = False is a missing reference edge: the PFD gets no UP, so a
+        divided edge leaves DN high until hold, which hold_at (s into the period) raises mid-cycle.
         """
         self.params._band(band)
         if isinstance(tap, bool) or tap not in (-1, 0, 1):
@@ -283,15 +285,29 @@ class Loop:
             self.previous_edges = [edge + self.period for edge in lead_edges]
             self.lead = None
 
+        if hold_at is not None and not 0.0 <= hold_at <= self.period:
+            raise ValueError(f"hold must rise within the period, not at {hold_at!r}")
         if hold:
             self.up = self.dn = False
             self.reset_at = None
-        else:
+        elif ref_edge:
             self._set_up(0.0)
-        self.samples.append(("late", self.late_window))
+        if ref_edge:
+            self.samples.append(("late", self.late_window))
 
-        edges, widths, flags = self._run(0.0, self.period, icp=icp, preset=preset, hold=hold,
-                                         counting=not self.divider_held)
+        counting = not self.divider_held
+        if hold or hold_at is None:
+            edges, widths, flags = self._run(0.0, self.period, icp=icp, preset=preset, hold=hold,
+                                             counting=counting)
+        else:
+            edges, widths, flags = self._run(0.0, hold_at, icp=icp, preset=preset, hold=False, counting=counting)
+            self.up = self.dn = False
+            self.reset_at = None
+            later, held_widths, held_flags = self._run(hold_at, self.period, icp=icp, preset=preset, hold=True,
+                                                       counting=counting)
+            edges += later
+            widths = [widths[0] + held_widths[0], widths[1] + held_widths[1]]
+            flags |= held_flags
         candidates = [edge - self.period for edge in self.previous_edges] + edges
         self.previous_edges = edges
         near = [edge for edge in candidates if abs(edge) < self.period]

@@ -133,8 +133,8 @@ module pll_ctrl (
             ref_gray_meta <= '0;
             ref_gray_sync <= '0;
             ref_gray_last <= '0;
-            miss          <= '0;
-            ref_missing   <= 1'b0;
+            miss           <= '0;
+            ref_missing    <= 1'b0;
         end else begin
             ref_gray_meta <= ref_gray;
             ref_gray_sync <= ref_gray_meta;
@@ -147,6 +147,25 @@ module pll_ctrl (
             end else begin
                 ref_missing <= 1'b1;
             end
+        end
+
+    // Fast hold: a falling divided edge that finds the count of rising reference edges where the
+    // last one left it has seen no reference edge in between. The divided output is high for about
+    // half its period, so in lock this edge lies half a period from the reference edge and samples
+    // a settled count, and hold rises half a period after a missing edge. Out of lock the sample
+    // may go metastable, so the pin is masked until lock.
+    logic [2:0] rise_count, rise_gray, rise_gray_meta;
+    logic       edge_missed, detector_armed;
+
+    always_ff @(negedge div_out or negedge detector_reset_n)
+        if (!detector_reset_n) begin
+            rise_gray_meta <= '0;
+            edge_missed    <= 1'b0;
+            detector_armed <= 1'b0;
+        end else begin
+            rise_gray_meta <= rise_gray;
+            edge_missed    <= detector_armed && rise_gray == rise_gray_meta;
+            detector_armed <= 1'b1;
         end
 
     // ------------------------------------------------------------------
@@ -193,6 +212,15 @@ module pll_ctrl (
 
     // Taken again on the rising edge before any logic, so that the Gray conversion and the
     // sequencer have a whole period whatever the reference's duty.
+    always_ff @(posedge ref_in or negedge ref_reset_n)
+        if (!ref_reset_n) begin
+            rise_count <= '0;
+            rise_gray  <= '0;
+        end else begin
+            rise_count <= rise_count + 3'd1;
+            rise_gray  <= (rise_count + 3'd1) ^ ((rise_count + 3'd1) >> 1);
+        end
+
     always_ff @(posedge ref_in or negedge ref_reset_n)
         if (!ref_reset_n) begin
             gray_sync  <= '0;
@@ -334,6 +362,7 @@ module pll_ctrl (
     logic       flag_up;
     logic [2:0] band_measured;
     logic       use_calibration, gain_clamped, clamp_last;
+    logic       pending_restart, pending_search;
 
     always_ff @(posedge ref_in or negedge ref_reset_n)
         if (!ref_reset_n) begin
@@ -387,6 +416,11 @@ module pll_ctrl (
     logic [3:0] half_move;
     assign half_move = (PWDATA[3:0] > half_q) ? PWDATA[3:0] - half_q : half_q - PWDATA[3:0];
 
+    // a write that restarts the loop, and one that needs the full search
+    logic restart_write, search_write;
+    assign restart_write = write_div || override_changed;
+    assign search_write  = (write_div && half_move > 4'd1) || (write_ctrl && !PWDATA[3]);
+
     logic fit_failed, fit_direction_known;
     assign fit_direction_known = flag_run >= 5'(FLAG_CYCLES);
     assign fit_failed = state == S_TRACK && !override_q &&
@@ -415,6 +449,8 @@ module pll_ctrl (
             ref_lost_sticky  <= 1'b0;
             clamp_sticky     <= 1'b0;
             clamp_last       <= 1'b0;
+            pending_restart  <= 1'b0;
+            pending_search   <= 1'b0;
             calibrated       <= 1'b0;
             band_measured    <= '0;
             difference       <= '0;
@@ -473,6 +509,8 @@ module pll_ctrl (
                 timer <= '0;
 
             end else if (lost_sync && active && state != S_REF_RETURN && state != S_REF_START) begin
+                pending_restart  <= restart_write;
+                pending_search   <= restart_write && search_write;
                 ref_lost_sticky  <= 1'b1;
                 return_to_search <= in_search;
                 return_to_fail   <= state == S_CAL_FAIL;
@@ -649,17 +687,36 @@ module pll_ctrl (
 
                     // the divider is held until the loss detector has cleared, and it starts one cycle
                     // before hold drops, so that its first edge meets the next reference edge
-                    S_REF_RETURN:
+                    S_REF_RETURN: begin
+                        if (restart_write) begin
+                            pending_restart <= 1'b1;
+                            if (search_write) pending_search <= 1'b1;
+                        end
                         if (timer >= 10'(RETURN_CYCLES) && !lost_sync) begin
                             timer <= '0;
                             state <= S_REF_START;
                         end
+                    end
 
+                    // a write taken while the reference was away acts here, with the rules of any other write
                     S_REF_START: begin
-                        timer          <= '0;
-                        steps          <= '0;
-                        searched_again <= 1'b0;
-                        if (return_to_fail) begin
+                        timer           <= '0;
+                        steps           <= '0;
+                        searched_again  <= 1'b0;
+                        pending_restart <= 1'b0;
+                        pending_search  <= 1'b0;
+                        if ((pending_restart || restart_write) && (write_ctrl ? PWDATA[3] : override_q)) begin
+                            band_q <= write_ctrl ? PWDATA[6:4] : override_band_q;
+                            state  <= close_state;
+                        end else if ((pending_restart || restart_write) &&
+                                     (pending_search || search_write || return_to_fail || return_to_search)) begin
+                            bit_index <= 2'd2;
+                            result    <= '0;
+                            band_q    <= 3'd4;
+                            state     <= S_SETTLE;
+                        end else if (pending_restart || restart_write) begin
+                            state <= S_SLEW;
+                        end else if (return_to_fail) begin
                             state <= S_CAL_FAIL;
                         end else if (return_to_search) begin
                             bit_index <= 2'd2;
@@ -736,10 +793,10 @@ module pll_ctrl (
     assign preset  = preset_q;
     assign tap_p   = tap_p_q;
     assign tap_n   = tap_n_q;
-    assign hold    = hold_q | ref_missing;
+    assign hold    = hold_q | ref_missing | (edge_missed & locked_q);
     assign div_rst = div_rst_q;
     assign osc_off = osc_off_q;
-    assign locked  = locked_q & ~ref_missing;
+    assign locked  = locked_q & ~ref_missing & ~edge_missed;
     assign icp     = icp_q;
     assign band    = band_out_q;
     assign m       = m_q;

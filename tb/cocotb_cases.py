@@ -1,5 +1,6 @@
 """pll_ctrl closed around the loop model, one case file at a time."""
 
+import copy
 import heapq
 import json
 import os
@@ -27,10 +28,16 @@ STATUS_CLAMP = 1 << 7
 STATUS_CALIBRATED = 1 << 14
 STICKY = 0x8E
 TRIM = (26, 29, 31, 33, 35, 37, 39, 41)
+# reference stop: hold within this many divided edges of the missing edge, and the held frequency
+HOLD_EDGES = 2
+HELD_SHARE = 0.01
+HELD_CYCLES = 16
 FLAG_DELAY = 150e-12
 DIV_PULSE = 200e-12
 RESET_CYCLES = 4
 SYNCHRONISER_CYCLES = 2
+# the cycle of a tap count's state at which a case's count error is put in, inside the 128-cycle window
+TAP_ERROR_CYCLE = 80
 OUTPUTS = ("PRDATA", "PREADY", "PSLVERR", "pd", "preset", "tap_p", "tap_n", "hold", "icp", "band", "m", "div_rst", "bypass",
            "out_en", "osc_off", "locked")
 
@@ -73,6 +80,10 @@ class Harness:
         self.loop = loop_model.Loop(params, 16, 0, vdiff=0.0, phase_error=0.0)
         self.reset_done_us = None
         self.calibration = None
+        self.hold_edges = None
+        self.trigger = None
+        self.state_run = 0
+        self.last_state = None
 
         dut.ref_in.value = 0
         dut.div_out.value = 0
@@ -144,16 +155,52 @@ class Harness:
         n = 2 * (row["m"] + 1)
         if row["tap_p"] and row["tap_n"]:
             raise CaseFailed(f"tap_p and tap_n both high at {row['us']:.3f} us")
-        result = self.loop.cycle(n=n, band=row["band"], icp=row["icp"], preset=bool(row["preset"]),
-                                 hold=bool(row["hold"]) or not self.ref_running, div_reset=bool(row["div_rst"]),
-                                 tap=row["tap_p"] - row["tap_n"], osc_off=bool(row["osc_off"]))
-        row["vdiff"] = result.vdiff
-        row["phase_error"] = result.phase_error
-        row["early"], row["late"] = result.early, result.late
+        controls = dict(n=n, band=row["band"], icp=row["icp"], preset=bool(row["preset"]), hold=bool(row["hold"]),
+                        div_reset=bool(row["div_rst"]), tap=row["tap_p"] - row["tap_n"],
+                        osc_off=bool(row["osc_off"]), ref_edge=self.ref_running)
+        saved = copy.deepcopy(self.loop) if not self.ref_running and not row["hold"] else None
+        result = self.loop.cycle(**controls)
         if self.ref_running:
             self.at(self.period / 2, "ref", 0)
+        edges = self.schedule(result, row)
+        if saved is not None:
+            result = await self.hold_within(saved, controls, edges, result)
+        row["vdiff"] = result.vdiff
+        row["frequency"] = result.frequency
+        row["phase_error"] = result.phase_error
+        row["early"], row["late"] = result.early, result.late
+        self.cycle += 1
+        return row
+
+    async def hold_within(self, saved, controls, edges, result):
+        """With the reference stopped, drive the period's divided edges one by one; if hold rises at one,
+        run the period again from its start with hold from that edge, as the pump sees it."""
+        base = self.start_fs + round(self.cycle * self.period_fs)
+        end = base + round(self.period_fs)
+        checks = sorted({event[0] for event in self.events if event[2] == "div" and base <= event[0] < end})
+        for at in checks:
+            moment = (at - base) * 1e-15
+            await self.advance_to(at + 10)
+            if value(self.dut.hold):
+                self.loop = saved
+                again = self.loop.cycle(**controls, hold_at=moment)
+                # the rest of the period goes, except the fall of a pulse already started
+                kept = [event for event in self.events if event[0] <= at + 10 or event[0] >= end]
+                falls = [event for event in self.events
+                         if at + 10 < event[0] < end and event[2] == "div" and event[3] == 0 and self.div_high]
+                self.events = kept + falls[:1]
+                heapq.heapify(self.events)
+                self.place([edge for edge in sorted(again.div_edges) if edge > moment], again)
+                self.hold_edges = self.div_edges_driven
+                return again
+        return result
+
+    def schedule(self, result, row):
+        """The period's divided edges and flags as events; returns the edge times driven."""
         edges = sorted(result.div_edges)
-        if self.case.jitter and edges and self.rng.random() < self.case.jitter:
+        edges = self.tap_error(edges, row)
+        # in lock the divided edge lies half a period from the falling-edge sample, so it is never carried across
+        if self.case.jitter and edges and not row["locked"] and self.rng.random() < self.case.jitter:
             # one divided edge is carried across the falling-edge sample: the sampled count reads one off for a cycle
             pick = int(self.rng.integers(len(edges)))
             shifted = self.period / 2 + (50e-12 if edges[pick] < self.period / 2 else -50e-12)
@@ -161,14 +208,39 @@ class Harness:
             if all(abs(e - shifted) > 2 * DIV_PULSE for e in neighbours):
                 edges[pick] = shifted
                 edges.sort()
+        self.place(edges, result)
+        return edges
+
+    def pulses(self, edges):
+        """(rise, fall) of each divided pulse, high for half the gap to the next edge as the divider's is."""
+        spacing = self.period / max(1, len(edges))
+        pulses = []
         for k, rise in enumerate(edges):
-            gap = (edges[k + 1] - rise) if k + 1 < len(edges) else self.period
-            self.at(max(rise, 2e-15), "div", 1)
-            self.at(max(rise, 2e-15) + min(DIV_PULSE, 0.4 * gap), "div", 0)
+            gap = (edges[k + 1] - rise) if k + 1 < len(edges) else spacing
+            pulses.append((max(rise, 2e-15), max(rise, 2e-15) + gap / 2))
+        return pulses
+
+    def place(self, edges, result):
+        for rise, fall in self.pulses(edges):
+            self.at(rise, "div", 1)
+            self.at(fall, "div", 0)
         self.at(FLAG_DELAY, "early", int(result.early))
         self.at(FLAG_DELAY, "late", int(result.late))
-        self.cycle += 1
-        return row
+
+    def tap_error(self, edges, row):
+        """A count of one more or one less in the middle of a tap count, where the case asks for it."""
+        state = row["state"]
+        self.state_run = self.state_run + 1 if state == self.last_state else 1
+        self.last_state = state
+        if state not in (S_CAL_HIGH, S_CAL_LOW) or self.state_run != TAP_ERROR_CYCLE or len(edges) < 2:
+            return edges
+        error = self.case.tap_error[0 if state == S_CAL_HIGH else 1]
+        if error < 0:
+            return edges[1:]
+        if error > 0:
+            extra = (edges[0] + edges[1]) / 2
+            return sorted(edges + [extra])
+        return edges
 
     # APB master: setup after one edge, access after the next, done after the third
     def drive_bus(self, row):
@@ -183,12 +255,16 @@ class Harness:
             dut.PENABLE.value = 0
         elif self.bus_phase == "setup":
             operation = self.bus[0]
+            operation["state_at_access"] = row["state"]
             dut.PENABLE.value = 1
             operation["rdata"] = row["PRDATA"]
             operation["slverr"] = row["PSLVERR"]
             operation["ready"] = row["PREADY"]
             self.bus_phase = "access"
             return
+        if not self.bus and self.bus_phase is None and self.trigger is not None and self.trigger[0](row):
+            self.bus.append(self.trigger[1])
+            self.trigger = None
         if self.bus and self.bus_phase is None:
             operation = self.bus[0]
             dut.PSEL.value = 1
@@ -290,6 +366,19 @@ async def acquire(harness, started_us, expect, what):
         notes.append(f"cal_fail after {row['us'] - started_us:.3f} us")
     if expect.band is not None and band != expect.band:
         raise CaseFailed(f"{what}: ended in band {band}, expected {expect.band}; closed in bands {bands}")
+    if expect.search is not None:
+        searched = any(r["state"] in (2, 3) for r in phase)
+        if searched != expect.search:
+            raise CaseFailed(f"{what}: band search {'run' if searched else 'not run'}; closed in bands {bands}")
+    if expect.bands is not None and bands != expect.bands:
+        raise CaseFailed(f"{what}: closed in bands {bands}, expected {expect.bands}")
+    if expect.calibrations is not None:
+        runs = sum(1 for a, b in zip(harness.history, harness.history[1:])
+                   if b["state"] == S_CAL_HIGH and a["state"] != S_CAL_HIGH)
+        if runs != expect.calibrations:
+            raise CaseFailed(f"{what}: {runs} tap counts run, expected {expect.calibrations}")
+    if expect.difference is not None and status_difference(status) != expect.difference:
+        raise CaseFailed(f"{what}: count difference {status_difference(status)}, expected {expect.difference}")
     stepped = len(set(bands)) > 1
     if expect.band_step is not None and stepped != expect.band_step:
         raise CaseFailed(f"{what}: band step {'seen' if stepped else 'missing'}; closed in bands {bands}")
@@ -337,8 +426,8 @@ async def check_pump_code(harness, status, expect):
     flagged = bool(status & STATUS_CLAMP)
     if clamped and not flagged:
         raise CaseFailed(f"icp clamped to {code} without the STATUS flag ({status:#x})")
-    if flagged and not expect.clamp:
-        raise CaseFailed(f"icp clamp flagged in STATUS {status:#x}, code {code}")
+    if expect.clamp is not None and flagged != expect.clamp:
+        raise CaseFailed(f"icp clamp {'flagged' if flagged else 'not flagged'} in STATUS {status:#x}, code {code}")
     harness.calibration = {"difference": difference, "band": measured,
                            "target": calibration.TARGET_QUARTERS[measured] / 4, "icp": code}
     return [f"difference {difference} counts in band {measured} "
@@ -362,6 +451,8 @@ async def start(harness):
         await harness.write(CTRL, 0x1 | 0x8 | (case.override_band << 4))
     if case.n != 16:
         await harness.write(DIV, case.n // 2)
+    if case.scale is not None:
+        await harness.write(PUMP, (case.scale << 8) | 0x40 | PUMP_CALIBRATE)
     return harness.reset_done_us
 
 
@@ -405,21 +496,27 @@ async def scenario_ref_stop(harness):
 
     # count from the first missing reference edge, so that a divided edge of the last running
     # cycle that rounds onto that instant is not taken as one after the stop
+    locked_hz = float(np.mean([row["frequency"] for row in harness.history[-HELD_CYCLES:]]))
     harness.ref_running = False
     await harness.advance_to(harness.start_fs + round(harness.cycle * harness.period_fs))
     stop_edges = harness.div_edges_driven
-    raised = None
+    harness.hold_edges = None
     for _ in range(case.ref_stop_cycles):
         await harness.step()
-        if raised is None and value(harness.dut.hold):
-            raised = harness.div_edges_driven - stop_edges
-    if raised is None:
-        raise CaseFailed(f"hold never rose in {case.ref_stop_cycles} cycles without the reference")
-    if raised > 8:
-        raise CaseFailed(f"hold rose {raised} divided edges after the reference stopped")
+    if harness.hold_edges is None:
+        raise CaseFailed(f"hold never rose at a divided edge in {case.ref_stop_cycles} cycles without the reference")
+    raised = harness.hold_edges - stop_edges
+    held_hz = harness.history[-1]["frequency"]
+    droop = held_hz / locked_hz - 1
+    if raised > HOLD_EDGES:
+        raise CaseFailed(f"hold rose {raised} divided edges after the reference stopped, held frequency "
+                         f"{droop * 100:+.2f} %")
+    if abs(droop) > HELD_SHARE:
+        raise CaseFailed(f"held frequency {held_hz / 1e9:.4f} GHz is {droop * 100:+.2f} % from its locked "
+                         f"{locked_hz / 1e9:.4f} GHz (hold after {raised} divided edges)")
     if value(harness.dut.locked):
         raise CaseFailed("locked stayed high with the reference stopped")
-    details.append(f"hold after {raised} divided edges")
+    details.append(f"hold after {raised} divided edges, held frequency {droop * 100:+.2f} % from locked")
 
     harness.ref_running = True
     returned = harness.now_us()
@@ -624,7 +721,92 @@ async def scenario_pump_codes(harness):
             "detail": "icp in use at N " + ", ".join(f"{n}: {row}" for n, row in table.items())}
 
 
-SCENARIOS = {"lock": scenario_lock, "relock": scenario_relock, "ref_stop": scenario_ref_stop,
+def write_operation(case):
+    if "override_band" in case.write:
+        return {"write": True, "address": CTRL, "data": 0x1 | 0x8 | (case.write["override_band"] << 4), "done": False}
+    return {"write": True, "address": DIV, "data": case.write["n"] // 2, "done": False}
+
+
+async def scenario_write_during(harness):
+    """A CTRL or DIV write whose access phase lands in one sequencer state; the loop must act on it."""
+    case = harness.case
+    target = cases.WRITE_STATES[case.write_state]
+    operation = write_operation(case)
+    started = await start(harness)
+    details = []
+    if case.write_state == "return_to_zero":
+        harness.trigger = (lambda row: row["state"] == target, operation)
+    else:
+        lock_us, detail = await acquire(harness, started, cases.Expect(), "from reset")
+        details.append(detail)
+        if case.write_state == "slew":
+            await harness.write(DIV, (await harness.read(DIV)) & 0xF)
+            harness.trigger = (lambda row: row["state"] == target, operation)
+        else:
+            harness.ref_running = False
+            await harness.run(cycles=case.ref_stop_cycles)
+            harness.ref_running = True
+            if case.write_state == "ref_return":
+                harness.trigger = (lambda row: row["state"] == target, operation)
+            else:
+                # state 5 lasts one cycle, so the setup goes out in the cycle before it
+                harness.trigger = (lambda row: row["state"] == cases.WRITE_STATES["ref_return"]
+                                   and value(harness.dut.timer) >= 4 and not value(harness.dut.lost_sync),
+                                   operation)
+    if await harness.run(until=lambda row: operation["done"], limit_us=case.run_us) is None:
+        raise CaseFailed(f"the write was never issued in state {target}")
+    if operation["state_at_access"] != target:
+        raise CaseFailed(f"the write's access phase came in state {operation['state_at_access']}, not {target}")
+    if operation["slverr"]:
+        raise CaseFailed("the write answered PSLVERR")
+    took, detail = await acquire(harness, operation["done_us"], case.expect, f"write in state {target}")
+    details.append(detail)
+    if case.expect.max_relock_us is not None and took is not None and took > case.expect.max_relock_us:
+        raise CaseFailed(f"lock {took:.3f} us after the write, limit {case.expect.max_relock_us} us")
+    await clear_sticky(harness)
+    return {"lock_us": None, "relock_us": took, "detail": "; ".join(details)}
+
+
+async def scenario_lock_loss(harness):
+    """Lock, then the band curves move by disturb_pct: loss of lock must be flagged and the loop relock."""
+    case = harness.case
+    started = await start(harness)
+    lock_us, detail = await acquire(harness, started, cases.Expect(), "from reset")
+    await harness.run(cycles=max(1, round(case.dwell_us * 1e-6 / harness.period)))
+    params = harness.loop.params
+    table = (np.asarray(params.band_freq) * (1 + case.disturb_pct / 100)).tolist()
+    data = json.loads(params.to_json())
+    data["band_freq"] = table
+    harness.loop.params = loop_model.LoopParameters.from_json(json.dumps(data))
+    moved = harness.now_us()
+    row = await harness.run(until=lambda r: not r["locked"], limit_us=case.run_us)
+    if row is None:
+        raise CaseFailed(f"lock held for {case.run_us} us after the band curves moved by {case.disturb_pct} %")
+    status = await harness.read(STATUS)
+    if not status & 0x2:
+        raise CaseFailed(f"lock dropped without the loss-of-lock flag, STATUS {status:#x}")
+    await clear_sticky(harness)
+    took, relock = await acquire(harness, moved, case.expect, "after the move")
+    if case.expect.max_relock_us is not None and took is not None and took > case.expect.max_relock_us:
+        raise CaseFailed(f"relock {took:.3f} us after the move, limit {case.expect.max_relock_us} us")
+    return {"lock_us": lock_us, "relock_us": took,
+            "detail": f"{detail}; lock lost {row['us'] - moved:.3f} us after a {case.disturb_pct} % move; {relock}"}
+
+
+async def scenario_fail_write(harness):
+    """cal_fail from reset, then a DIV write, which must run the full search again."""
+    case = harness.case
+    started = await start(harness)
+    _, detail = await acquire(harness, started, cases.Expect(outcome="cal_fail", clamp=None),
+                              "from reset")
+    await clear_sticky(harness)
+    operation = await harness.write(DIV, case.steps[0] // 2)
+    took, after = await acquire(harness, operation["done_us"], case.expect, f"DIV write of N = {case.steps[0]}")
+    return {"lock_us": None, "relock_us": took, "detail": f"{detail}; {after}"}
+
+
+SCENARIOS = {"lock": scenario_lock, "write_during": scenario_write_during, "lock_loss": scenario_lock_loss,
+             "fail_write": scenario_fail_write, "relock": scenario_relock, "ref_stop": scenario_ref_stop,
              "shutdown": scenario_shutdown, "registers": scenario_registers, "pump_codes": scenario_pump_codes}
 
 
@@ -633,6 +815,10 @@ def case_parameters(case, base):
     table = cases.band_table(case, params.band_vdiff, params.band_freq, params.f_ref, params.vdiff_limit)
     data = json.loads(params.to_json())
     data["band_freq"] = table
+    # R and C scaled together, and the pump current against R as the constant-gm bias sets it
+    for key in ("r", "c1", "c2"):
+        data[key] *= case.passives
+    data["icp_unit"] /= case.passives
     return loop_model.LoopParameters.from_json(json.dumps(data))
 
 

@@ -6,15 +6,19 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-SCENARIOS = ("lock", "relock", "ref_stop", "shutdown", "registers", "pump_codes")
+SCENARIOS = ("lock", "relock", "ref_stop", "shutdown", "registers", "pump_codes", "write_during", "lock_loss",
+             "fail_write")
 OUTCOMES = ("lock", "cal_fail")
 CORNERS = ("tt", "ss", "ff")
 N_VALUES = tuple(range(8, 17, 2))
 BANDS = 8
 
 TOP_KEYS = {"name", "scenario", "corner", "n", "steps", "expect", "band_map", "run_us", "hold_us", "dwell_us",
-            "jitter", "seed", "override_band", "ref_stop_cycles", "icp_trim", "about"}
-EXPECT_KEYS = {"outcome", "band", "band_step", "never_locked_band", "max_lock_us", "max_relock_us", "clamp"}
+            "jitter", "seed", "override_band", "ref_stop_cycles", "icp_trim", "about", "tap_error", "passives",
+            "scale", "write_state", "write", "disturb_pct"}
+EXPECT_KEYS = {"outcome", "band", "band_step", "never_locked_band", "max_lock_us", "max_relock_us", "clamp",
+               "difference", "calibrations", "search", "bands"}
+WRITE_STATES = {"ref_return": 10, "ref_start": 5, "slew": 6, "return_to_zero": 14}
 BAND_MAP_KEYS = {"scale", "shift_ghz", "edge_band", "edge_side", "edge_short_pct", "top_short_pct"}
 
 
@@ -31,6 +35,10 @@ class Expect:
     max_lock_us: float | None = None
     max_relock_us: float | None = None
     clamp: bool = False
+    difference: int | None = None
+    calibrations: int | None = None
+    search: bool | None = None
+    bands: list | None = None
 
 
 @dataclass
@@ -50,6 +58,12 @@ class Case:
     override_band: int | None = None
     ref_stop_cycles: int = 40
     icp_trim: list | None = None
+    tap_error: tuple = (0, 0)
+    passives: float = 1.0
+    scale: int | None = None
+    write_state: str | None = None
+    write: dict | None = None
+    disturb_pct: float | None = None
     path: str = ""
 
     @property
@@ -121,6 +135,33 @@ def parse(data, origin="case"):
         case.icp_trim = [_integer(value, f"{origin}: icp_trim", range(64)) for value in trim]
     if case.scenario == "registers" and case.icp_trim is None:
         raise CaseError(f"{origin}: a registers case needs the expected icp_trim table")
+    if "tap_error" in data:
+        error = data["tap_error"]
+        if not isinstance(error, list) or len(error) != 2:
+            raise CaseError(f"{origin}: tap_error must give the count error at +0.1 V and at -0.1 V")
+        case.tap_error = tuple(_integer(value, f"{origin}: tap_error", range(-1, 2)) for value in error)
+    if "passives" in data:
+        case.passives = _number(data["passives"], f"{origin}: passives", 0.5, 1.5)
+    if "scale" in data:
+        case.scale = _integer(data["scale"], f"{origin}: scale", range(32))
+    if "disturb_pct" in data:
+        case.disturb_pct = _number(data["disturb_pct"], f"{origin}: disturb_pct", -20.0, 20.0)
+    if case.scenario == "lock_loss" and case.disturb_pct is None:
+        raise CaseError(f"{origin}: a lock_loss case needs disturb_pct")
+    if case.scenario == "write_during":
+        if data.get("write_state") not in WRITE_STATES:
+            raise CaseError(f"{origin}: write_state must be one of {sorted(WRITE_STATES)}")
+        case.write_state = data["write_state"]
+        write = data.get("write")
+        if not isinstance(write, dict) or set(write) - {"n", "override_band"} or not write:
+            raise CaseError(f"{origin}: write must give n or override_band")
+        if "n" in write:
+            _integer(write["n"], f"{origin}: write.n", N_VALUES)
+        if "override_band" in write:
+            _band(write["override_band"], f"{origin}: write.override_band")
+        case.write = dict(write)
+    if case.scenario == "fail_write" and not case.steps:
+        raise CaseError(f"{origin}: a fail_write case needs the N written after cal_fail in steps")
     if "about" in data and not isinstance(data["about"], str):
         raise CaseError(f"{origin}: about must be text")
 
@@ -136,7 +177,16 @@ def parse(data, origin="case"):
     for key in ("band", "never_locked_band"):
         if key in expect:
             setattr(case.expect, key, _band(expect[key], f"{origin}: expect.{key}"))
-    for key in ("band_step", "clamp"):
+    if "difference" in expect:
+        case.expect.difference = _integer(expect["difference"], f"{origin}: expect.difference", range(-511, 512))
+    if "calibrations" in expect:
+        case.expect.calibrations = _integer(expect["calibrations"], f"{origin}: expect.calibrations", range(0, 10))
+    if "bands" in expect:
+        bands = expect["bands"]
+        if not isinstance(bands, list) or not bands:
+            raise CaseError(f"{origin}: expect.bands must list the bands closed in, in order")
+        case.expect.bands = [_band(value, f"{origin}: expect.bands") for value in bands]
+    for key in ("band_step", "clamp", "search"):
         if key in expect:
             if not isinstance(expect[key], bool):
                 raise CaseError(f"{origin}: expect.{key} must be true or false")

@@ -7,3 +7,5 @@ steps = [16, 8]
 [expect]
 outcome = "lock"
 band = 0
+search = true
+max_relock_us = 1.5
