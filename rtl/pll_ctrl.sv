@@ -59,7 +59,8 @@ module pll_ctrl (
     localparam int QUIET_CYCLES   = 32;
     localparam int MISS_CYCLES    = 4;
     localparam int MAX_STEPS      = 2;
-    // covers the preset taps' settling until the pump's own figure is known
+    // Shorter than the taps' settling (66 cycles at ss from one tap to the other), so the counts read a few
+    // per cent low; a longer wait took lock from reset past 3 us at ss with count errors.
     localparam int CAL_SETTLE_CYCLES = 32;
     localparam int CAL_COUNT_CYCLES  = 128;
 

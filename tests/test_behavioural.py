@@ -60,7 +60,7 @@ def test_ports_match_subckt():
     text = (BEHAVIOURAL / "pll_top.sv").read_text()
     header = text[text.index("module pll_top ("):text.index(");", text.index("module pll_top ("))]
     ports = re.findall(r"^\s*(?:input|output)\s+wire\s+(\w+),?\s*$", header, re.MULTILINE)
-    assert len(words) == 26 and ports == words
+    assert len(words) == 28 and ports == words
 
 
 # ----------------------------------------------------------------------

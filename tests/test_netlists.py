@@ -9,7 +9,7 @@ from netlist import CELLS, LEAVES, PARENTS, ROOT, cell, read
 sys.path.insert(0, str(ROOT / "sizing"))
 import fet  # noqa: E402
 
-RESISTOR_CELLS = {"lpf", "bias", "vco_bias"}
+RESISTOR_CELLS = {"lpf", "bias", "vco_bias", "cp"}
 SUPPLIES = {"vdd", "vss", "0"}
 
 

@@ -591,6 +591,7 @@ the loop model packaged for import and a behavioural model of the macro, all in
 | early, late | out | lock detector flags: the divided edge leads or lags by more than the window |
 | pd | in | power-down of the whole macro, 1 = off; FST and SLW are parked through preset, which the controller raises with it |
 | preset | in | ties FST and SLW to vdd/2 |
+| tapp, tapn | in | with preset, hold Vdiff at +vdd/7 or -vdd/7 for the start-up Kvco count |
 | hold | in | keeps the PFD clear, so the pump idles and the control holds |
 | icp0 to icp5 | in | pump current, icp × 0.5 uA |
 | band0 to band2 | in | oscillator band |
@@ -603,10 +604,13 @@ sections Connections and Registers).
 
 ## Open items
 
-What is not met stands in `signoff/pending`, which CI prints. Every binding row of the
-specification is met at every corner in this run, the jitter estimate within its 4 ps
-stretch too, and the duty cycle still misses its stretch rows. The plan's figures that are
-not met stay on the pending list. Four parts are not built yet: the calibration of the loop
-gain, the logic repairs, the start-up from reset on transistors and the fractional mode. The design review table (Design review
+What is not met stands in `signoff/pending`, which CI prints. With the start-up calibration
+in the model's analysis, the phase margin over the pump's and the oscillator's mismatch
+seeds is missed, because the pump's current still spreads about 16 % a sigma, and with the
+DRC waivers gone the flow leaves 18 markers on signal routes. Both rows are on the pending
+list with their figures, so the sign-off reads SIGNOFF OPEN. The duty cycle still misses its
+stretch rows, and the plan's figures that are not met stay on the list too. Two parts are
+not finished: the start-up from reset on transistors (the bench is built, no run has reached
+lock) and the fractional mode. The design review table (Design review
 findings) and the design notes, one a failure with its cause and fix and each attempt at a
 missed figure, are in `doc/` and `doc/design-notes/`.

@@ -102,3 +102,26 @@ So two things must change in the pump itself, beyond the bias and the DAC. The b
 should measure each seed from its own settled common mode, and the 4-fin sink reference
 and sinks, whose 1:1 copy errs by about 11 % a sigma, need a longer effective channel
 or a larger share of the pump's area to reach ±15 %.
+
+## Degenerated copies, an attempt not adopted
+
+For the plan's 4 % we degenerated the code DAC and its reference diode by about 150 mV
+(Nin 40 fins, a 4-fin DAC unit) and the sink reference, both sinks and Nmir by about 60 mV,
+with resistors of the filter's type, and widened the sinks to 128 fins. The pump bench was
+changed to start each seed from its own operating point with UP and DN on and to read the
+slope over four cycles from the common mode it settles to. The figures below were made in a
+working tree that was not committed, so they name no commit.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| current sigma at icp = 32, operating point with UP on (%) | 2.45 | 2.28 | 2.56 |
+| the same, cell before the attempt (%) | 15.7 | | |
+| pulsed slope sigma over 30 seeds, pump bench (%) | 6.34 | 5.35 | not run |
+
+At the operating point the shares at tt were 1.55 % from the bias, 1.18 % from the DAC and
+1.50 % from the sinks. In the pulsed bench the seeds' currents follow their common mode,
+which the sense devices' mismatch spreads by about ±45 mV, and the 128-fin sink drains
+recharge from the filter at each pulse unless two small devices keep them drawing current
+between pulses. Seeds 13 and 19 at tt still read 16 to 18 % low. The cause of the pulsed
+spread was not found, so the cell keeps its committed sizing and the row stays on the
+pending list.
