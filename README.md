@@ -98,20 +98,20 @@ repeated with the bench and corner beside it, as in the quick start.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| lock time from a 1 ns phase error (ns) | 253.3 | 330.0 | 180.0 | at most 2000 |
-| output frequency error over the last 300 ns (ppm) | 15.81 | 22.89 | 13.44 | lock needs at most 100 |
-| reference spur, last 300 ns (dBc) | -87.32 | -91.86 | -76.92 | at most -32, judged at ss |
-| supply power, last 300 ns (mW) | 8.794 | 7.372 | 11.064 | at most 12.5, judged at tt |
-| largest gap to the loop model, share of the step (%) | 1.92 | 2.58 | 1.43 | at most 20 |
-| common mode of FST and SLW, min to max (V) | 0.3401 to 0.3484 | 0.3230 to 0.3335 | 0.3588 to 0.3653 | not a row |
+| lock time from a 1 ns phase error (ns) | 253.3 | 326.7 | 180.0 | at most 2000 |
+| output frequency error over the last 300 ns (ppm) | 15.78 | 23.01 | 13.41 | lock needs at most 100 |
+| reference spur, last 300 ns (dBc) | -87.30 | -90.91 | -76.99 | at most -32, judged at ss |
+| supply power, last 300 ns (mW) | 8.794 | 7.373 | 11.064 | at most 12.5, judged at tt |
+| largest gap to the loop model, share of the step (%) | 1.86 | 2.09 | 1.44 | at most 20 |
+| common mode of FST and SLW, min to max (V) | 0.3401 to 0.3484 | 0.3247 to 0.3352 | 0.3588 to 0.3653 | not a row |
 | preset band, Vdiff and Kvco found by the bench | 4, -35.6 mV, 3.35 GHz/V | 5, -70.9 mV, 2.75 GHz/V | 3, +27.2 mV, 3.82 GHz/V | |
-| end of the run (ns) | 589.8 | 656.5 | 503.1 | |
-| CPU of the loop bench (s) | 1,536 | 1,662 | 1,426 | the specification aims at 1,800 |
+| end of the run (ns) | 589.8 | 653.2 | 503.1 | |
+| CPU of the loop bench (s) | 1,481 | 1,595 | 1,316 | the specification aims at 1,800 |
 
 These come from the loop bench in this run. The ring, four unit cells wide, and its bias
 draw most of the supply power, which is 8.79 mW at tt against the specification's 12.5 mW
 and 11.06 mW at ff, where the row is not judged. The CPU stays under the specification's
-1,800 s a corner in this run, with 138 s to spare at ss (see Running the benches).
+1,800 s a corner in this run, with 205 s to spare at ss (see Running the benches).
 
 The run starts from the band and Vdiff that the bench's own oscillator measurement gives
 for 4.8 GHz, with the divided edge 1 ns ahead of the reference edge. Every bias node, the
@@ -135,27 +135,34 @@ in the loop model from the same start, with Vdiff below.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| least fc over N, band of lock, R and C at 0.8 to 1.2 (MHz) | 8.787 | 7.283 | 8.686 | at least 6 |
-| greatest fc (MHz) | 11.548 | 10.892 | 11.859 | at most 24 |
-| least phase margin, sampling delay included (deg) | 56.18 | 57.15 | 56.67 | at least 55 |
-| worst lock from reset, band search included (us) | 1.400 | 1.447 | 1.243 | at most 3 |
-| worst relock after an N step of 2 (us) | 0.973 | 1.103 | 0.863 | at most 2 |
-| analog area estimate (um²) | 2,224.9 | 2,224.9 | 2,224.9 | reported |
-| CPU of the bench (s) | 317 | 283 | 292 | |
+| least fc over N, band of lock, R and C at 0.8 to 1.2 and the mismatch seeds (MHz) | 5.812 | 6.192 | 5.760 | at least 6 |
+| greatest fc (MHz) | 15.978 | 15.738 | 16.550 | at most 24 |
+| fc greatest over least, bw_spread | 2.749 | 2.542 | 2.873 | plan: 1.4 |
+| least phase margin, sampling delay included (deg) | 47.23 | 48.90 | 45.19 | at least 55 |
+| worst lock from reset, band search and Kvco count included (us) | 2.633 | 2.703 | 2.433 | at most 3 |
+| worst relock after an N step of 2 (us) | 0.973 | 1.087 | 0.870 | at most 2 |
+| analog area estimate (um²) | 2,227.0 | 2,227.0 | 2,227.0 | reported |
+| CPU of the bench (s) | 305 | 279 | 318 | |
 
-These come from this run. The least margin lies at N = 16, band 5, R and C at 1.2 (tt and
-ss) and at N = 8, band 1, R and C at 1.2 (ff). The area counts device footprints at a 27 nm
-fin pitch and a 54 nm gate pitch (112.8 um²), and the loop filter's 6.12 pF and the bias
-filters' 15 pF at an assumed 10 fF/um² (2,112.1 um²), so the capacitors make up almost all
-of it. The parameters in `model/parameters/`, which the logic bench and the integration
-package use, are written from this run's model bench by `model/save_parameters.py`, and
-the integration package (`make integration`) is made from them.
+These come from this run (schematic through the model). The linear analysis now runs the
+start-up calibration as `pll_ctrl` does: the count difference at the preset's two taps in
+the band chosen at start-up, from the corner's band table, with one count more and one
+less; the pump code of `model/calibration.py`; and the measured ratio reused after a move
+of N. It covers every even N from 8 to 16, the band that lock uses, R and C each at 0.8,
+1.0 and 1.2 with the pump current and the fine gain following R, and the pump bench's and
+the oscillator's 30 mismatch seeds, each measured here from operating points (see the note
+on the calibrated loop gain). The ends of the spread and the least margin all sit at pump
+seeds 7 and 10, the seeds of least and greatest current: the pump's current still spreads
+about 23 % a sigma in the pump bench, so bandwidth_low and phase_margin are missed and
+stand on the pending list. Without mismatch the calibrated spread was 1.33 at tt.
 
-The linear analysis covers every even N from 8 to 16, the band that lock uses at that N,
-and R and C each at 0.8, 1.0 and 1.2 of nominal with the pump current and the fine gain
-following R as the circuits do. The pump code is the one that `pll_ctrl` puts on icp for
-that N and band, read from the RTL. Lock from reset and relock run the RTL in Icarus
-around the model at the corner's own parameters.
+The area counts device footprints at a 27 nm fin pitch and a 54 nm gate pitch, and the
+loop filter's 6.12 pF and the bias filters' 15 pF at an assumed 10 fF/um², so the
+capacitors make up almost all of it. The parameters in `model/parameters/`, which the logic
+bench and the integration package use, are written from a model bench run by
+`model/save_parameters.py`, and the integration package (`make integration`) is made from
+them. Lock from reset and relock run the RTL in Icarus around the model at the corner's own
+parameters; the Kvco count adds about 1.0 us to lock from reset.
 
 ![Open-loop gain at tt](doc/plots/bode_tt.png)
 
@@ -164,18 +171,23 @@ around the model at the corner's own parameters.
 | figure | value | limit |
 |---|---|---|
 | failed cases | 0 | at most 0 |
-| cases run | 23 | at least 6 |
+| cases run | 39 | at least 6 |
 | unknown output bits after reset in Icarus | 0 | at most 0 |
-| CPU of the bench (s) | 34 | |
+| CPU of the bench (s) | 92 | |
 
-From this run (`signoff sim signoff/pll.toml logic --corner tt_0p70v_25c`). The cases
-(lock from reset at three N and three band maps, relock through a band overlap, DIV
-steps, no band fits, band 0 and the top band, band edges just short of the target, lock
-past the counter's wrap, reference stop and return, shutdown with bypass, the register
-map) are the files in `tests/cases/logic/`, described with the bench in Logic testbench of
-pll_ctrl. The register map, the per-band pump trims and the start-up timing, with the
-sequencer's bias wait of 64 reference cycles (213 ns), are in the integration guide
-(Integrating pohaku-ring, sections Registers and Start-up).
+From this run (`signoff sim signoff/pll.toml logic --corner tt_0p70v_25c`). The cases are
+the files in `tests/cases/logic/`, described with the bench in Logic testbench of pll_ctrl:
+lock from reset at three N and three band maps, relock, DIV steps with their relock limit
+and band steps, no band fits, band edges, lock past the counter's wrap, the Kvco count on
+the ss and ff band curves with one count of error and jitter, passives at 1.2, a clamped
+pump code, a band change after the count, reference stop at each corner (hold within one
+divided edge of the missing reference edge, held frequency within 0.54 % of locked), writes
+while the sequencer waits for the reference or releases the loop, loss of lock, a write
+after cal_fail, a search total above 255, shutdown with bypass and the register map. Each
+of eight mutated copies of the RTL in `tests/mutants/` fails the case written for its rule
+(`tests/test_logic_mutants.py`). The register map, the trims, the calibration and the
+start-up timing are in the integration guide (Integrating pohaku-ring, sections Registers
+and Start-up).
 
 ### Oscillator (bench `vco`)
 
@@ -188,7 +200,7 @@ sequencer's bias wait of 64 reference cycles (213 ns), are in the integration gu
 | Kvco in that band (GHz/V) | 3.37 | 2.74 | 3.87 | |
 | oscillator power with its bias, that band at Vdiff 0 (mW) | 8.73 | 7.46 | 10.40 | |
 | replica amplifier headroom, band 7 (V) | 0.193 | 0.179 | 0.207 | plan: at least 0.1 |
-| CPU of the bench (s) | 214 | 200 | 266 | |
+| CPU of the bench (s) | 150 | 142 | 201 | |
 
 From this run. Each figure is the worse of the two common modes vdd/2 - 25 mV and
 vdd/2 + 25 mV, the window that the pump holds. The vco is loaded by both converters and
@@ -217,10 +229,12 @@ bench reads 5.21, 4.31 and 6.56 uA from iref_cp at tt, ss and ff, which puts Icp
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| static phase error, worst of 30 mismatch seeds, untrimmed (ps) | 7.70 | 7.58 | 6.84 | `pump` (limit 40) |
-| pump current at icp = 32 over the 30 seeds, sigma (%) and extremes (uA) | 24.03, 8.82 to 25.24 | 22.07, 8.26 to 20.04 | 23.40, 11.40 to 31.37 | `pump` (icp_sigma_pct) |
-| Vdiff drift with UP = DN = 0 (uV/ns) | -0.0015 | -0.034 | -0.0010 | `pump` |
-| CPU of the pump bench (s) | 249 | 256 | 264 | `pump` |
+| static phase error, worst of 30 mismatch seeds, untrimmed (ps) | 7.68 | 7.52 | 6.84 | `pump` (limit 40) |
+| pump current at icp = 32 over the 30 seeds, sigma (%) and extremes (uA) | 24.36, 8.80 to 25.36 | 22.11, 8.35 to 20.26 | 23.79, 11.25 to 31.44 | `pump` (icp_sigma_pct; plan: 4) |
+| Vdiff held by the preset's taps (mV) | ±100.21 | ±92.20 | ±106.57 | `cp_taps` |
+| taps' settling to 2 mV, worst step (reference cycles) | 46 | 66 | 30 | `cp_taps` |
+| Vdiff drift with UP = DN = 0 (uV/ns) | -0.0047 | -0.046 | -0.0067 | `pump` |
+| CPU of the pump bench (s) | 241 | 230 | 260 | `pump` |
 | common mode after a 5.2 us lock, from vdd/2 (mV) | -3.4 | +1.1 | -3.7 | `cp_lock_cm` |
 | common-mode correction (mS) | 0.68 | 0.42 | 0.97 | `cp_gcm` (plan: 3) |
 | PFD reset overlap (ps) | 36.75 | 49.9 | 27.75 | `pfd_reset` (plan: 30 to 50) |
@@ -228,9 +242,10 @@ bench reads 5.21, 4.31 and 6.56 uA from iref_cp at tt, ss and ff, which puts Icp
 | Vdiff drift in hold after the reference stops (uV/ns) | 0.019 | 0.48 | 0.0003 | `cp_refloss` |
 | common-mode drift in hold after the reference stops (uV/ns) | 0.14 | 19.1 | -0.07 | `cp_refloss` |
 
-The rows of the pump bench come from this run. The pump's block benches below them come from
-`signoff sim signoff/pll.toml BENCH --corner C` on commit 3a80df9, whose cells are those of
-this run (schematic). The PFD cell has not changed since `pfd_reset` ran, and the crossings
+The rows of the pump bench come from this run. `cp_taps` ran on commit 48eb004, whose pump
+is this run's. The pump's other block benches come from `signoff sim signoff/pll.toml BENCH
+--corner C` on commit 3a80df9 (schematic), before the taps; the taps touch FST and SLW only
+through the preset gates, which were widened from 4 to 64 fins. The PFD cell has not changed since `pfd_reset` ran, and the crossings
 report on commit 05a69e6 gives the same 36.75 ps of reset overlap at tt.
 
 The static phase error is the reference-to-divided offset at which the net differential
@@ -254,30 +269,34 @@ corner's own band, Kvco and pump code, and the phase noise is integrated from 10
 
 | estimated rms jitter (ps) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| total | 3.30 | 3.94 | 2.91 | at most 5 (stretch 4) |
-| ring devices | 2.19 | 2.84 | 1.83 | |
-| bias of the oscillator, in all | 2.24 | 2.41 | 2.06 | |
-| of which the replica | 1.65 | 1.72 | 1.55 | |
-| of which the swing reference | 0.37 | 0.54 | 0.30 | |
-| of which the V2I | 0.87 | 0.89 | 0.84 | |
-| of which the tail diode | 0.82 | 0.91 | 0.70 | |
-| of which the band DAC | 0.56 | 0.64 | 0.45 | |
-| of which the replica amplifier | 0.35 | 0.57 | 0.26 | |
-| of which the iref line's filter resistor | 0.42 | 0.36 | 0.41 | |
-| of which the nbias filter resistor | 0.29 | 0.23 | 0.35 | |
+| total | 3.30 | 4.04 | 2.91 | at most 5 (stretch 4) |
+| ring devices | 2.19 | 2.92 | 1.83 | |
+| bias of the oscillator, in all | 2.24 | 2.48 | 2.06 | |
+| of which the replica | 1.65 | 1.77 | 1.55 | |
+| of which the swing reference | 0.37 | 0.56 | 0.30 | |
+| of which the V2I | 0.87 | 0.91 | 0.84 | |
+| of which the tail diode | 0.82 | 0.94 | 0.70 | |
+| of which the band DAC | 0.56 | 0.66 | 0.45 | |
+| of which the replica amplifier | 0.35 | 0.59 | 0.26 | |
+| of which the iref line's filter resistor | 0.42 | 0.39 | 0.41 | |
+| of which the nbias filter resistor | 0.29 | 0.25 | 0.35 | |
 | of which the bias core | 0.05 | 0.06 | 0.04 | |
-| loop filter resistor | 0.79 | 0.84 | 0.69 | |
-| dividers and PFD, divided side | 0.60 | 0.80 | 0.55 | |
-| PFD, reference side | 0.19 | 0.33 | 0.12 | |
+| loop filter resistor | 0.79 | 0.87 | 0.69 | |
+| dividers and PFD, divided side | 0.60 | 0.77 | 0.55 | |
+| PFD, reference side | 0.19 | 0.31 | 0.12 | |
 | pump | 0.14 | 0.17 | 0.12 | |
 | output converter and outbuf, edge jitter | 0.26 | 0.38 | 0.23 | |
 | free-running phase noise at 1 MHz, with its bias (dBc/Hz) | -74.10 | -74.40 | -73.19 | |
-| fc at the band of lock (MHz) | 9.671 | 8.814 | 10.831 | |
-| CPU of the bench (s) | 336 | 309 | 343 | |
+| fc at the band of lock (MHz) | 9.671 | 8.227 | 10.831 | |
+| CPU of the bench (s) | 277 | 268 | 306 | |
 
 From this run (schematic device noise and simulated sensitivities through the loop model).
-The estimate meets the specification's 5 ps and its 4 ps stretch at every corner, and the
-worst corner is ss with 3.94 ps. The ring's own devices and the oscillator's bias now
+The estimate meets the specification's 5 ps at every corner and its 4 ps stretch at tt
+and ff. At ss it reads 4.04 ps, because the noise bench takes the uncalibrated pump code,
+and band 5's trim fell from 40 to 37 when the calibration took over the corner, which
+lowered fc at ss from 8.81 to 8.23 MHz. With the calibration the code at ss rises about a
+quarter (a count difference of 26 against a target of 33), which the bench does not yet
+apply; the stretch miss stands on the pending list. The ring's own devices and the oscillator's bias now
 carry similar shares. The replica leads the bias lines, because its relative current noise
 reaches every load through pbias. The bias core's noise reaches the ring only through the
 filtered iref line, so it adds almost nothing. The lines are independent and add in
@@ -305,7 +324,7 @@ also reads each seed's ring at the nominal band and Vdiff, at the top of band 7 
 | seeds whose ring misses 2.4 or 4.8 GHz at the ends of its range | 0 | 0 | 0 | |
 | least frequency at the top of band 7 (GHz) | 6.527 | 6.009 | 6.958 | |
 | greatest frequency at the bottom of band 0 (GHz) | 1.741 | 1.630 | 1.965 | |
-| CPU of the bench (s) | 516 | 460 | 614 | |
+| CPU of the bench (s) | 450 | 411 | 566 | |
 
 From this run (schematic). Both stretch rows are missed at every corner. Three of the ff
 seeds' bias operating points found no solution from a nodeset and were solved by the plain

@@ -39,6 +39,7 @@ Every local net carries 0.15 fF of estimated wire load, and every FinFET its jun
 | early, late | out | lock detector flags: the divided edge leads or lags by more than the window |
 | pd | in | power-down, 1 = off |
 | preset | in | ties FST and SLW to vdd/2 |
+| tapp, tapn | in | with preset, hold Vdiff at +vdd/7 or -vdd/7 for the Kvco count |
 | hold | in | keeps the PFD clear, so the pump idles and the control holds |
 | icp0 to icp5 | in | pump current, icp × 0.5 uA |
 | band0 to band2 | in | oscillator band |
@@ -56,13 +57,14 @@ and registers are in the integration guide.
 | mode | how it is entered | what the macro does |
 |---|---|---|
 | off | reset, or CTRL.enable cleared | pd high, oscillator stopped, FST and SLW parked |
-| start-up | CTRL.enable set | bias wait, preset, band search, release, lock |
+| start-up | CTRL.enable set | bias wait, preset, band search, the Kvco count at the preset's two taps, release, lock |
 | locked | STATUS.lock set | clk_out at N × 300 MHz once out_en is set |
 | relock | a write to DIV | the band is kept if it still fits, else a new search |
-| holdover | the reference stops | hold raised after 4 missed divided cycles, STATUS.ref_lost set, relock on its return |
+| holdover | the reference stops | hold raised at the first falling divided edge without a reference edge, STATUS.ref_lost set, relock on its return |
 | bypass | CTRL.bypass set | ref_in on clk_out |
 | band override | CTRL band override enable and value | the search is skipped and the given band is used |
-| manual pump | PUMP.auto cleared | the pump code comes from PUMP.icp instead of 2N with the band's trim |
+| manual pump | PUMP.auto cleared | the pump code comes from PUMP.icp instead of 2N with the band's trim, scaled by the Kvco count |
+| no calibration | PUMP calibration enable cleared | the Kvco count is skipped and the code is 2N with the band's trim |
 
 ## Figures
 
