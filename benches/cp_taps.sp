@@ -108,6 +108,11 @@ let cycles_tapp = ceil(settle_tapp_ns / 3.333)
 let cycles_tapn = ceil(settle_tapn_ns / 3.333)
 let cycles_none = ceil(settle_none_ns / 3.333)
 
+* the count windows of pll_ctrl, 32 reference cycles of wait and then 128 of count at each tap
+meas tran count_tapp avg vdiff from=0.606667u to=1.033333u
+meas tran count_tapn avg vdiff from=2.606667u to=3.033333u
+let count_error_pct = 100 * ((count_tapp - count_tapn) / (held_tapp - held_tapn) - 1)
+
 let held_none_before_mv = 1e3 * held_none_before
 let held_tapp_mv = 1e3 * held_tapp
 let held_tapn_mv = 1e3 * held_tapn
@@ -118,6 +123,7 @@ let cm_none_mv = 1e3 * cm_none
 echo "vdiff_none_before_mv = $&held_none_before_mv"
 echo "vdiff_tapp_mv = $&held_tapp_mv"
 echo "vdiff_tapn_mv = $&held_tapn_mv"
+echo "count_error_pct = $&count_error_pct"
 echo "vdiff_none_after_mv = $&held_none_after_mv"
 echo "cm_tapp_mv = $&cm_tapp_mv"
 echo "cm_tapn_mv = $&cm_tapn_mv"

@@ -32,4 +32,4 @@ testbench now waits its two cycles.
 In the model the taps settle through R and C1 with a time constant near 140 ns at tt, so
 after the 32-cycle settle the counts read about 8 % below a settled ±0.1 V (32 counts in band
 4 at tt against a target of 34.75), and icp comes out about that much high (38 against 35).
-The settle wait stays at 32 cycles until the pump's tap settling on transistors is known.
+On transistors the tail left after the wait moves the count by about 1 % at most (see the note on the settle wait), so the wait stays at 32 cycles.
