@@ -1,13 +1,14 @@
-Reference lost after three edges: DN set by the next divided edges until hold is raised, then the control holds
+Reference lost after three edges: DN set by the next divided edge until the logic raises hold, then the control holds
 .include ../cells/bias.sp
 .include ../cells/pfd.sp
 .include ../cells/cp.sp
 .include ../cells/lpf.sp
 .include ../cells/lockdet.sp
 
-* the last reference edge is the third; hold rises 100 ps after the fourth divided edge with none
+* The last reference edge is the third. pll_ctrl raises hold from the first falling divided edge that has seen
+* no reference edge, half a period after the missing one; 100 ps stand for its flop and output.
 .param code=32 period=3.333n tfirst=2n
-.param tlast={tfirst+2*period} traise={tfirst+6*period+100p} tstop={traise+250n}
+.param tlast={tfirst+2*period} traise={tfirst+3.5*period+100p} tstop={traise+250n}
 .option method=trap minbreak=1e-15 rshunt=1e12
 Vdd vdd 0 {vdd}
 

@@ -18,3 +18,8 @@ In the 0.3 fF folder the loop fails at ss, so `lock_every_corner` has no line in
 `bias_mismatch_seed01.log` is the ngspice log of seed 1 of the bias mismatch bench at tt,
 copied unchanged from `signoff sim signoff/pll.toml bias_mismatch --corner tt_0p70v_25c`.
 The reader's tests take its two printed currents as the known answer.
+
+`refloss_tt.log` is the ngspice log of `cp_refloss` at tt with hold raised at the logic's
+time, copied unchanged from `signoff sim signoff/pll.toml cp_refloss --corner tt_0p70v_25c`.
+The held-step reader's tests take its Vdiff before the loss and under hold as the known
+answer, and damage copies of it.
