@@ -16,6 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pll  # noqa: E402
 import blocks  # noqa: E402
+import calibration  # noqa: E402
 import linear  # noqa: E402
 import measure  # noqa: E402
 import model_bench  # noqa: E402
@@ -293,6 +294,30 @@ def rms_jitter(frequencies, phase_psd, carrier, low=BAND_LOW, high=BAND_HIGH):
 def worst_run(results, key="jitter_ps"):
     """The result (a dict) with the greatest key; one without it fails."""
     return linear.worst(results, key, max)
+
+
+def calibrated_code(codes, band, volts, hertz, n=N):
+    """The pump code that the start-up calibration sets at n in band on nominal devices, started at n.
+
+    codes is the logic's auto code table, which holds the trims, and volts and hertz the band's frequencies at
+    Vdiff points that include the preset's two taps. Returns the code, the auto code, the count difference
+    and whether the code clamped.
+    """
+    volts, hertz = np.asarray(volts, dtype=float), np.asarray(hertz, dtype=float)
+    if volts.shape != hertz.shape or volts.ndim != 1 or not np.all(np.isfinite(hertz)):
+        raise ValueError("the band's frequencies need one finite value at each Vdiff point")
+    taps = []
+    for tap in (calibration.TAP_VOLTS, -calibration.TAP_VOLTS):
+        found = np.flatnonzero(np.abs(volts - tap) < 1e-9)
+        if len(found) != 1:
+            raise ValueError(f"the band's points hold no single frequency at the tap {tap:+.1f} V")
+        taps.append(float(hertz[found[0]]))
+    if (n, band) not in codes:
+        raise ValueError(f"the logic's code table has no code at N = {n}, band {band}")
+    trims = model_bench.trims_from_codes(codes)
+    difference = calibration.count_difference(*taps, F_REF)
+    code, clamped = calibration.calibrated_icp(n // 2, trims[band], model_bench.SCALE, band, difference)
+    return code, codes[(n, band)], difference, clamped
 
 
 def device_path(vector):
@@ -1149,12 +1174,17 @@ def estimate(corner):
     ring = Ring(corner.netlist)
 
     # lock point, loop parameters
-    band, vdiff, kvco, *_ = pll.preset(corner)
+    band, vdiff, kvco, _, (volts, hertz) = pll.preset(corner)
     period = 1 / F_OUT
     set_bits = [bit for bit in range(3) if (band >> bit) & 1]
     print(f"lock point: band {band}, Vdiff {vdiff * 1e3:+.1f} mV, Kvco {kvco / 1e9:.3f} GHz/V; cpu {corner.cpu:.0f} s")
-    codes = model_bench.pump_codes(corner)
-    code = codes[(N, band)]
+
+    # The product runs the calibrated code once started, so the loop here takes the code that the start-up count
+    # gives on these nominal devices, from the same tap frequencies that set the lock point.
+    code, auto_code, difference, clamped = calibrated_code(model_bench.pump_codes(corner), band, volts, hertz)
+    print(f"icp code {code} at N = {N}, band {band}: the start-up calibration's code on nominal devices, from a count "
+          f"difference of {difference} at the taps (the band's target {calibration.TARGET_QUARTERS[band] / 4:g}), in "
+          f"place of the auto code {auto_code}{' (clamped)' if clamped else ''}")
     icp_unit = blocks.pump_current(corner)[0]
     overlap = blocks.pfd_reset(corner)
     pole = blocks.v2i_pole(corner, band)[0]
@@ -1263,7 +1293,8 @@ def estimate(corner):
           f"{vco_half * 1e12:.3f} ps")
 
     (corner.folder / RESULTS).write_text(json.dumps({
-        "corner": corner.name, "band": band, "vdiff": vdiff, "kvco": kvco, "code": code, "icp": icp, "fc": fc,
+        "corner": corner.name, "band": band, "vdiff": vdiff, "kvco": kvco, "code": code, "auto_code": auto_code,
+        "count_difference": difference, "icp": icp, "fc": fc,
         "frequencies": frequencies.tolist(), "sources": {key: value.tolist() for key, value in outputs.items()},
         "free_running": free_running.tolist(), "jitter_ps": total * 1e12,
         "shares_ps": {key: value * 1e12 for key, value in shares.items()}, "bias_lines": list(bias_groups),

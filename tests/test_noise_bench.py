@@ -332,3 +332,58 @@ def test_lines_follow_the_table_order():
     devices = {"xvco.xbias.rf_b": np.ones(3), "xvco.xbias.ntail": np.ones(3), "xbias.rb": np.ones(3),
                "xvco.xbias.rf_a": np.ones(3)}
     assert list(nb.group_spectra(devices)) == ["bias_core", "tail_diode", "rf_a", "rf_b"]
+
+
+# pump code on the calibrated loop
+
+TRIMS = [26, 29, 31, 33, 35, 37, 39, 41]
+COUNT = 18.75e6
+
+
+def auto_codes(trims=TRIMS):
+    return {(n, band): min(63, (n // 2 * trim * 16 + 64) >> 7) for n in range(8, 17, 2)
+            for band, trim in enumerate(trims)}
+
+
+def band_points(counts_apart):
+    """Frequencies at -0.1, 0 and +0.1 V whose taps lie counts_apart counts apart about 4.8 GHz."""
+    half = counts_apart / 2 * COUNT
+    return [-0.1, 0.0, 0.1], [4.8e9 - half + 1e6, 4.8e9, 4.8e9 + half + 1e6]
+
+
+def test_calibrated_code_at_band_5_is_the_calibrations():
+    # 26 counts against the band's 33 raise trim 37 to round(37 x 33 / 26) = 47
+    volts, hertz = band_points(26)
+    code, auto, difference, clamped = nb.calibrated_code(auto_codes(), 5, volts, hertz)
+    assert (code, auto, difference, clamped) == (47, 37, 26, False)
+    assert (code, clamped) == nb.calibration.calibrated_icp(8, 37, 16, 5, 26)
+
+
+def test_calibrated_code_at_the_target_count_is_the_auto_code():
+    volts, hertz = band_points(33)
+    assert nb.calibrated_code(auto_codes(), 5, volts, hertz)[:3] == (37, 37, 33)
+
+
+def test_calibrated_code_follows_n_and_the_tap_order():
+    volts, hertz = band_points(26)
+    assert nb.calibrated_code(auto_codes(), 5, volts, hertz, n=8)[0] == 23
+    # taps read the wrong way round give a negative difference, which clamps
+    assert nb.calibrated_code(auto_codes(), 5, volts[::-1], hertz)[1:] == (37, -26, True)
+
+
+@pytest.mark.parametrize("damage", ["no tap", "nan", "lengths", "no code", "not the auto code"])
+def test_calibrated_code_fails_on_garbled_input(damage):
+    volts, hertz = band_points(26)
+    codes = auto_codes()
+    if damage == "no tap":
+        volts = [-0.2, 0.0, 0.1]
+    elif damage == "nan":
+        hertz[2] = float("nan")
+    elif damage == "lengths":
+        hertz = hertz[:2]
+    elif damage == "no code":
+        del codes[(16, 5)]
+    else:
+        codes[(12, 2)] += 1
+    with pytest.raises((ValueError, nb.SimulationFailed)):
+        nb.calibrated_code(codes, 5, volts, hertz)
