@@ -10,9 +10,13 @@ Every figure it prints is an estimate from the schematic's device noise (model).
 ## How the estimate is made
 
 The bench first finds the band and Vdiff that give 4.8 GHz at its corner, with the loop
-bench's own preset search, and takes Kvco there. It reads the pump code that `pll_ctrl`
-sets at N = 16 in that band from the RTL, measures the pump current a code step, the PFD
-reset overlap and the V2I pole as the model bench does, and builds `LoopGain` with
+bench's own preset search, and takes Kvco there. The pump code is the one that the
+product runs after start-up on nominal devices. The bench reads the auto codes from the RTL,
+which hold the band's trim, and hands that trim and the count difference of the preset
+search's own frequencies at the taps (±0.1 V, started at N = 16) to the calibration's
+`calibrated_icp`, the function that the model bench uses. It prints the code, the count
+difference and the auto code it replaces. It then measures the pump current a code step,
+the PFD reset overlap and the V2I pole as the model bench does, and builds `LoopGain` with
 R = 17.5 kOhm × res_factor, C1 = 5.7 pF × cap_factor, C2 = C1/21 and the sampling delay
 plus the divider delay it measures itself.
 
@@ -152,7 +156,52 @@ block measurements that the bench shares with the loop and model benches (band c
 current, PFD reset, V2I pole) still start the bias from zero, so with filtered bias lines
 they need the same preset.
 
-## Figures
+## Figures on the calibrated pump code
+
+Once started, `pll_ctrl` runs the pump code of the start-up calibration, not the auto code.
+At ss the calibration lowered band 5's trim from 40 to 37, so on the auto code the bench
+put fc at 8.23 MHz and the estimate at 4.04 ps, over the plan's 4.0 ps (CI's sign-off run
+of commit 4370d30). On the calibrated code the figures are these.
+
+| figure (estimate) | tt | ss | ff |
+|---|---|---|---|
+| band, Kvco at 4.8 GHz (GHz/V) | 4, 3.35 | 5, 2.75 | 3, 3.82 |
+| count difference at the taps, band's target | 34, 34.75 | 28, 33 | 42, 37 |
+| pump code, calibrated (auto) | 36 (35) | 44 (37) | 29 (33) |
+| fc (MHz) | 9.92 | 9.59 | 9.62 |
+| jitter_ps, 10 kHz to 150 MHz | 3.27 | 3.83 | 3.06 |
+| ring devices | 2.17 | 2.76 | 1.93 |
+| bias of the oscillator, in all | 2.21 | 2.32 | 2.19 |
+| of which the replica | 1.63 | 1.66 | 1.64 |
+| of which the V2I | 0.86 | 0.86 | 0.88 |
+| of which the tail diode | 0.81 | 0.88 | 0.74 |
+| of which the band DAC | 0.56 | 0.62 | 0.47 |
+| of which the swing reference | 0.37 | 0.53 | 0.32 |
+| of which the replica amplifier | 0.35 | 0.55 | 0.28 |
+| of which the iref and nbias filter resistors | 0.41, 0.28 | 0.33, 0.21 | 0.46, 0.40 |
+| loop filter resistor | 0.78 | 0.81 | 0.73 |
+| dividers and PFD, divided side | 0.61 | 0.84 | 0.51 |
+| PFD, reference side | 0.20 | 0.34 | 0.11 |
+| pump | 0.14 | 0.17 | 0.12 |
+| output path | 0.26 | 0.38 | 0.23 |
+| free-running phase noise at 1 MHz (dBc/Hz) | -74.1 | -74.4 | -73.2 |
+| CPU of the bench (s) | 396 | 372 | 382 |
+
+These come from `signoff sim signoff/pll.toml noise --corner C --out build/signoff/gnoise.noise.C`
+with the bench of commit 24f3bf2 (schematic device noise and simulated sensitivities through
+the loop model). The estimate now meets the plan's 4.0 ps at ss, with 0.17 ps to spare.
+The higher code at ss raises fc by about a sixth, which moves more of the ring's and the
+bias's noise under the loop's correction. At ff the calibration lowers the code, so fc
+falls from 10.83 to 9.62 MHz and the estimate rises from 2.91 to 3.06 ps (against the same
+run of commit 4370d30). The bias lines
+still exceed their share of 2.0 ps at every corner, with the replica the largest of them,
+and the loop filter's resistor at ss reads 0.81 ps against its 0.8.
+
+The count difference comes from the bench's own tap frequencies, measured with the loop
+bench's oscillator deck, so it can differ by a count from the model bench's band curves.
+At ss the loop parameters of `model/parameters/` give the same 28 counts.
+
+## Figures of the first estimate
 
 | figure | tt | ss | ff |
 |---|---|---|---|
