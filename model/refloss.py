@@ -16,7 +16,6 @@ from noise_bench import past_gmin_warnings  # noqa: E402
 from pll import FAILED  # noqa: E402
 
 N = 16
-F_REF = 300e6
 BEFORE = "vdiff_before_mv"
 HELD = "vdiff_hold_start_mv"
 MEASURE = re.compile(r"(?m)^(\w+)\s*=\s*(\S+)")
