@@ -362,7 +362,7 @@ module pll_ctrl (
     logic [4:0] flag_run;
     logic       flag_up;
     logic [2:0] band_measured;
-    logic       use_calibration, gain_clamped, clamp_last;
+    logic       use_calibration, gain_clamped, clamp_last, code_ready;
     logic       pending_restart, pending_search;
 
     always_ff @(posedge ref_in or negedge ref_reset_n)
@@ -470,8 +470,10 @@ module pll_ctrl (
                 if (PWDATA[3]) ref_lost_sticky <= 1'b0;
                 if (PWDATA[7]) clamp_sticky    <= 1'b0;
             end
-            clamp_last <= use_calibration && gain_clamped;
-            if (use_calibration && gain_clamped && !clamp_last) clamp_sticky <= 1'b1;
+            if (code_ready) begin
+                clamp_last <= use_calibration && gain_clamped;
+                if (use_calibration && gain_clamped && !clamp_last) clamp_sticky <= 1'b1;
+            end
 
             // lock detector counters
             if (tracking) begin
@@ -760,10 +762,11 @@ module pll_ctrl (
         end else begin
             pd_q       <= state == S_OFF;
             osc_off_q  <= state == S_OFF || state == S_SHUTDOWN || state == S_BIAS;
-            preset_q   <= !(tracking || state == S_REF_RETURN || state == S_REF_START);
+            preset_q   <= !((tracking && (code_ready || !preset_q)) || state == S_REF_RETURN ||
+                            state == S_REF_START);
             tap_p_q    <= state == S_CAL_HIGH;
             tap_n_q    <= state == S_CAL_LOW;
-            hold_q     <= !tracking;
+            hold_q     <= !(tracking && code_ready);
             div_rst_q  <= state == S_OFF || state == S_BIAS || state == S_REF_RETURN ||
                           (state == S_CAL_HIGH && timer == '0);
             locked_q   <= state == S_LOCKED;
@@ -773,20 +776,30 @@ module pll_ctrl (
         end
 
     // pump code
+    // The loop is released only on a valid code: preset and hold stay up after the calibration, a search or a
+    // write of band or N until the gain has finished, and a band step or a scale write while tracking holds the
+    // pump for those 9 cycles. The gain takes band_q, a cycle ahead of the pins, so that a band set together with
+    // the move to the slew state already counts as a change.
     logic [5:0] auto_code, calibrated_code;
+    logic       gain_ready;
 
     pll_ctrl_gain gain (
+        .clk             (ref_in),
+        .reset_n         (ref_reset_n),
+        .calibrated      (use_calibration),
         .half            (half_q),
-        .band            (band_out_q),
+        .band            (band_q),
         .scale           (icp_scale_q),
         .band_measured   (band_measured),
         .difference      (difference),
         .auto_code       (auto_code),
         .calibrated_code (calibrated_code),
-        .clamped         (gain_clamped)
+        .clamped         (gain_clamped),
+        .ready           (gain_ready)
     );
 
     assign use_calibration = icp_auto_q && calibrate_q && calibrated;
+    assign code_ready      = !icp_auto_q || gain_ready;
     assign icp_in_use      = !icp_auto_q     ? icp_manual_q :
                              use_calibration ? calibrated_code : auto_code;
 
@@ -810,8 +823,13 @@ endmodule
 // Pump code of pll_ctrl. The auto code is round(2N x trim / 32 x scale / 16). The calibrated code scales it by
 // the measured band's target count difference over the measured one, in quarter counts:
 // round(half x trim x scale x target / (512 x difference)), held within 1 to 63, and 63 for a difference of
-// zero or less. The trims hold trim x target near 4865 over the bands.
+// zero or less. The trims hold trim x target near 4865 over the bands. The product, the scaling and each of the
+// six restoring steps take a reference cycle of their own, so both codes are updated together 9 cycles after
+// the last change of an operand, and ready is low from that change until then.
 module pll_ctrl_gain (
+    input  logic              clk,
+    input  logic              reset_n,
+    input  logic              calibrated,
     input  logic [3:0]        half,
     input  logic [2:0]        band,
     input  logic [4:0]        scale,
@@ -819,7 +837,8 @@ module pll_ctrl_gain (
     input  logic signed [9:0] difference,
     output logic [5:0]        auto_code,
     output logic [5:0]        calibrated_code,
-    output logic              clamped
+    output logic              clamped,
+    output logic              ready
 );
 
     logic [5:0] trim;
@@ -837,8 +856,19 @@ module pll_ctrl_gain (
             default: trim = 6'd41;
         endcase
 
+    // operands of the running sequence
+    logic [25:0]       operands, held;
+    logic              loaded, restart;
+    logic [2:0]        held_measured;
+    logic signed [9:0] held_difference;
+
+    assign operands        = {calibrated, half, band, scale, band_measured, difference};
+    assign held_measured   = held[12:10];
+    assign held_difference = held[9:0];
+    assign restart         = !loaded || operands != held;
+
     always_comb
-        case (band_measured)
+        case (held_measured)
             3'd0:    target = 8'd187;
             3'd1:    target = 8'd170;
             3'd2:    target = 8'd158;
@@ -849,39 +879,64 @@ module pll_ctrl_gain (
             default: target = 8'd120;
         endcase
 
-    logic [13:0] product, auto_sum;
-
-    assign product   = half * trim * scale;
-    assign auto_sum  = product + 14'd64;
-    assign auto_code = auto_sum[13] ? 6'd63 : auto_sum[12:7];
-
     // Dividing by 512 x d is a shift by 9 and a division by d, so the quotient needs only six
     // restoring steps once a quotient of 64 or more has been caught as a clamp.
-    logic        positive, over;
+    logic        positive;
     logic [8:0]  divisor;
+    logic [13:0] product, auto_sum;
     logic [21:0] numerator;
-    logic [12:0] scaled;
-    logic [14:0] remainder;
+    logic [14:0] remainder, divisor_shifted;
     logic [5:0]  quotient;
+    logic        over, ready_q;
+    logic [2:0]  step;
 
-    assign positive  = !difference[9] && difference != '0;
-    assign divisor   = difference[8:0];
+    assign positive  = !held_difference[9] && held_difference != '0;
+    assign divisor   = held_difference[8:0];
     assign numerator = product * target + {5'd0, divisor, 8'd0};
-    assign scaled    = numerator[21:9];
-    assign over      = {2'd0, scaled} >= {divisor, 6'd0};
+    assign auto_sum  = product + 14'd64;
 
-    always_comb begin
-        remainder = {2'd0, scaled};
-        for (int i = 5; i >= 0; i--)
-            if (remainder >= ({6'd0, divisor} << i)) begin
-                remainder   = remainder - ({6'd0, divisor} << i);
-                quotient[i] = 1'b1;
+    // step 0 scales, steps 1 to 6 give quotient bits 5 to 0, step 7 writes the codes
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            loaded          <= 1'b0;
+            held            <= '0;
+            product         <= '0;
+            step            <= '0;
+            remainder       <= '0;
+            divisor_shifted <= '0;
+            quotient        <= '0;
+            over            <= 1'b0;
+            ready_q         <= 1'b0;
+            auto_code       <= '0;
+            calibrated_code <= '0;
+            clamped         <= 1'b0;
+        end else if (restart) begin
+            loaded  <= 1'b1;
+            held    <= operands;
+            product <= half * trim * scale;
+            step    <= '0;
+            ready_q <= 1'b0;
+        end else if (step == 3'd0) begin
+            remainder       <= {2'd0, numerator[21:9]};
+            divisor_shifted <= {1'b0, divisor, 5'd0};
+            step            <= 3'd1;
+        end else if (step != 3'd7) begin
+            if (step == 3'd1) over <= remainder >= {divisor, 6'd0};
+            if (remainder >= divisor_shifted) begin
+                remainder <= remainder - divisor_shifted;
+                quotient  <= {quotient[4:0], 1'b1};
             end else begin
-                quotient[i] = 1'b0;
+                quotient  <= {quotient[4:0], 1'b0};
             end
-    end
+            divisor_shifted <= divisor_shifted >> 1;
+            step            <= step + 3'd1;
+        end else if (!ready_q) begin
+            auto_code       <= auto_sum[13] ? 6'd63 : auto_sum[12:7];
+            calibrated_code <= (!positive || over) ? 6'd63 : quotient == '0 ? 6'd1 : quotient;
+            clamped         <= !positive || over || quotient == '0;
+            ready_q         <= 1'b1;
+        end
 
-    assign clamped         = !positive || over || quotient == '0;
-    assign calibrated_code = (!positive || over) ? 6'd63 : quotient == '0 ? 6'd1 : quotient;
+    assign ready = ready_q && !restart;
 
 endmodule

@@ -36,6 +36,8 @@ FLAG_DELAY = 150e-12
 DIV_PULSE = 200e-12
 RESET_CYCLES = 4
 SYNCHRONISER_CYCLES = 2
+# the gain's 9 cycles after a change of N, band or scale, and the pins' flop
+CODE_CYCLES = 10
 # the cycle of a tap count's state at which a case's count error is put in, inside the 128-cycle window
 TAP_ERROR_CYCLE = 80
 OUTPUTS = ("PRDATA", "PREADY", "PSLVERR", "pd", "preset", "tap_p", "tap_n", "hold", "icp", "band", "m", "div_rst", "bypass",
@@ -594,6 +596,7 @@ async def scenario_registers(harness):
     trim = harness.case.icp_trim
     for half in range(4, 9):
         await harness.write(DIV, half)
+        await harness.run(cycles=CODE_CYCLES)
         if await harness.read(DIV) != half:
             raise CaseFailed(f"DIV does not read back {half}")
         expected = auto_icp(half, trim[0])
@@ -620,14 +623,14 @@ async def scenario_registers(harness):
     checks.append("PSLVERR on illegal writes and unknown addresses")
 
     # pump code: manual, and the scale in auto
-    # icp on the pins is a flop, one cycle behind the register
+    # a manual code reaches the pins one cycle after the register, an auto code after the gain
     await harness.write(PUMP, 13)
     await harness.run(cycles=1)
     if value(dut.icp) != 13:
         raise CaseFailed(f"manual icp 13 reads {value(dut.icp)} on the bus")
     for scale in (24, 31):
         await harness.write(PUMP, (scale << 8) | 0x40)
-        await harness.run(cycles=1)
+        await harness.run(cycles=CODE_CYCLES)
         expected = auto_icp(8, trim[0], scale)
         if value(dut.icp) != expected:
             raise CaseFailed(f"scale {scale} at N = 16 gives icp {value(dut.icp)}, expected {expected}")
@@ -696,7 +699,7 @@ async def pump_codes(harness):
         await harness.write(CTRL, 0x1 | 0x8 | (band << 4))
         for n in cases.N_VALUES:
             await harness.write(DIV, n // 2)
-            await harness.run(cycles=2)
+            await harness.run(cycles=CODE_CYCLES)
             status = await harness.read(STATUS)
             code = (status >> 8) & 0x3F
             if (status >> 4) & 0x7 != band or value(dut.band) != band:
