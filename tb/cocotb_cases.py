@@ -36,6 +36,9 @@ FLAG_DELAY = 150e-12
 DIV_PULSE = 200e-12
 RESET_CYCLES = 4
 SYNCHRONISER_CYCLES = 2
+# reference edges from a release of reset to pd falling, and from there to osc_off falling
+START_EDGES = 4
+BIAS_EDGES = 64
 # the gain's 9 cycles after a change of N, band or scale, and the pins' flop
 CODE_CYCLES = 10
 # the cycle of a tap count's state at which a case's count error is put in, inside the 128-cycle window
@@ -297,10 +300,13 @@ class Harness:
             raise CaseFailed(f"read of {address:#04x} answered PSLVERR = {operation['slverr']}")
         return operation["rdata"]
 
-    async def reset(self):
+    async def reset(self, release=0.0):
+        """Reset, released at the share release of the period after the last reset cycle's edge."""
         self.dut.rst_n.value = 0
         for _ in range(RESET_CYCLES):
             await self.step()
+        if release:
+            await self.advance_to(self.start_fs + round((self.cycle - 1 + release) * self.period_fs))
         self.dut.rst_n.value = 1
         self.reset_done_us = self.now_us()
         # the bus answers once the reset has passed the reference domain's synchroniser
@@ -808,7 +814,33 @@ async def scenario_fail_write(harness):
     return {"lock_us": None, "relock_us": took, "detail": f"{detail}; {after}"}
 
 
-SCENARIOS = {"lock": scenario_lock, "write_during": scenario_write_during, "lock_loss": scenario_lock_loss,
+async def scenario_reset_phases(harness):
+    """Reset released at release_phases points over the reference period, each followed by the start and a lock."""
+    case = harness.case
+    notes = []
+    worst = 0.0
+    for phase in range(case.release_phases):
+        share = phase / case.release_phases
+        first = len(harness.history) + RESET_CYCLES
+        await harness.reset(release=share)
+        started = harness.reset_done_us
+        what = f"release at {share:.3f} of the period"
+        lock_us, _ = await acquire(harness, started, case.expect, what)
+        rows = harness.history[first:]
+        pd_low = next((index + 1 for index, row in enumerate(rows) if not row["pd"]), None)
+        osc_on = next((index + 1 for index, row in enumerate(rows) if not row["osc_off"]), None)
+        if pd_low != START_EDGES or osc_on is None or osc_on - pd_low != BIAS_EDGES:
+            raise CaseFailed(f"{what}: pd fell after {pd_low} edges and osc_off after {osc_on}, expected "
+                             f"{START_EDGES} and {START_EDGES + BIAS_EDGES}")
+        if case.expect.max_lock_us is not None and lock_us > case.expect.max_lock_us:
+            raise CaseFailed(f"{what}: lock after {lock_us:.3f} us, limit {case.expect.max_lock_us} us")
+        worst = max(worst, lock_us)
+        notes.append(f"{share:.3f}: {lock_us:.3f} us")
+        await clear_sticky(harness)
+    return {"lock_us": worst, "relock_us": None, "detail": "lock after release at " + ", ".join(notes)}
+
+
+SCENARIOS = {"lock": scenario_lock, "reset_phases": scenario_reset_phases, "write_during": scenario_write_during, "lock_loss": scenario_lock_loss,
              "fail_write": scenario_fail_write, "relock": scenario_relock, "ref_stop": scenario_ref_stop,
              "shutdown": scenario_shutdown, "registers": scenario_registers, "pump_codes": scenario_pump_codes}
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Logic testbench: every case in tests/cases/logic around the loop model, then the Icarus reset test."""
+"""Logic testbench: every case in tests/cases/logic around the loop model, then the Icarus reset tests."""
 
 import os
 import resource
@@ -31,13 +31,28 @@ def corner_header():
     return f"corner {corner}, signoff header of {len(lines)} lines read"
 
 
-def score(results, reset):
-    """failures, cases and the failed names from the case results and the reset test's result."""
+def failed_releases(phases):
+    """The releases of the reset phase test that failed, as text; a run without every release fails too."""
+    count = int(phases["phases"])
+    releases = phases["releases"]
+    if count < 1 or len(releases) != 2 * count:
+        return [f"{len(releases)} releases for {count} phases of each clock"]
+    return [f"{release['clock']} phase {release['phase']}: {'; '.join(release['problems'])}"
+            for release in releases if release["problems"]]
+
+
+def score(results, reset, phases=None):
+    """failures, cases and the failed names from the case results and the reset tests' results."""
     failed = sorted(name for name, result in results.items() if not result["passed"])
     unknown = int(reset["reset_unknown"])
     if unknown > 0 or int(reset["before_reset"]) == 0:
         failed.append("reset_unknown")
-    return len(failed), len(results) + 1, unknown, failed
+    count = len(results) + 1
+    if phases is not None:
+        count += 1
+        if failed_releases(phases):
+            failed.append("reset_phases")
+    return len(failed), count, unknown, failed
 
 
 def main():
@@ -50,7 +65,9 @@ def main():
             raise cases.CaseError(f"no case files in {CASES}")
         results = run.run(paths, folder)
         reset = sim.simulate("cocotb_reset", folder / "reset", {})
-    except (cases.CaseError, sim.SimulatorMissing, OSError, ValueError, KeyError) as error:
+        phases = sim.simulate("cocotb_reset_phases", folder / "reset_phases", {})
+        releases = failed_releases(phases)
+    except (cases.CaseError, sim.SimulatorMissing, OSError, ValueError, KeyError, TypeError) as error:
         print(f"logic bench could not run: {error}", file=sys.stderr)
         return 1
 
@@ -60,8 +77,10 @@ def main():
         print(f"case {name}: {'pass' if result['passed'] else 'FAIL'}{figures} ({result['detail']})")
     print(f"reset test: {reset['before_reset']} unknown output bits before reset, "
           f"{reset['reset_unknown']} after {reset['bits'] or ''}")
+    print(f"reset phase test: {len(phases['releases'])} releases over {phases['phases']} phases of ref_in and of "
+          f"div_out, failed: {'; '.join(releases) if releases else 'none'}")
 
-    failures, count, unknown, failed = score(results, reset)
+    failures, count, unknown, failed = score(results, reset, phases)
     print(f"failed cases: {', '.join(failed) if failed else 'none'}")
     print(f"failures = {failures}")
     print(f"cases = {count}")

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 SCENARIOS = ("lock", "relock", "ref_stop", "shutdown", "registers", "pump_codes", "write_during", "lock_loss",
-             "fail_write")
+             "fail_write", "reset_phases")
 OUTCOMES = ("lock", "cal_fail")
 CORNERS = ("tt", "ss", "ff")
 N_VALUES = tuple(range(8, 17, 2))
@@ -15,7 +15,7 @@ BANDS = 8
 
 TOP_KEYS = {"name", "scenario", "corner", "n", "steps", "expect", "band_map", "run_us", "hold_us", "dwell_us",
             "jitter", "seed", "override_band", "ref_stop_cycles", "icp_trim", "about", "tap_error", "passives",
-            "scale", "write_state", "write", "disturb_pct"}
+            "scale", "write_state", "write", "disturb_pct", "release_phases"}
 EXPECT_KEYS = {"outcome", "band", "band_step", "never_locked_band", "max_lock_us", "max_relock_us", "clamp",
                "difference", "calibrations", "search", "bands"}
 WRITE_STATES = {"ref_return": 10, "ref_start": 5, "slew": 6, "return_to_zero": 14}
@@ -64,6 +64,7 @@ class Case:
     write_state: str | None = None
     write: dict | None = None
     disturb_pct: float | None = None
+    release_phases: int | None = None
     path: str = ""
 
     @property
@@ -146,6 +147,10 @@ def parse(data, origin="case"):
         case.scale = _integer(data["scale"], f"{origin}: scale", range(32))
     if "disturb_pct" in data:
         case.disturb_pct = _number(data["disturb_pct"], f"{origin}: disturb_pct", -20.0, 20.0)
+    if "release_phases" in data:
+        case.release_phases = _integer(data["release_phases"], f"{origin}: release_phases", range(1, 33))
+    if case.scenario == "reset_phases" and case.release_phases is None:
+        raise CaseError(f"{origin}: a reset_phases case needs release_phases")
     if case.scenario == "lock_loss" and case.disturb_pct is None:
         raise CaseError(f"{origin}: a lock_loss case needs disturb_pct")
     if case.scenario == "write_during":
