@@ -160,6 +160,10 @@ class Harness:
         n = 2 * (row["m"] + 1)
         if row["tap_p"] and row["tap_n"]:
             raise CaseFailed(f"tap_p and tap_n both high at {row['us']:.3f} us")
+        # a new code reaches the pins one cycle after the gain; the loop must be held over that cycle
+        if not row["hold"] and row["icp"] != value(self.dut.icp_in_use):
+            raise CaseFailed(f"loop running on icp {row['icp']} while the code in use is "
+                             f"{value(self.dut.icp_in_use)} at {row['us']:.3f} us")
         controls = dict(n=n, band=row["band"], icp=row["icp"], preset=bool(row["preset"]), hold=bool(row["hold"]),
                         div_reset=bool(row["div_rst"]), tap=row["tap_p"] - row["tap_n"],
                         osc_off=bool(row["osc_off"]), ref_edge=self.ref_running)

@@ -22,6 +22,7 @@ CATCHES = {
     "ratio_dropped_on_band_change": ["band_change_reuses_ratio_tt"],
     "write_in_ref_return_dropped": ["write_ref_return_override_tt"],
     "slow_hold": ["ref_stop_tt", "ref_stop_ss", "ref_stop_ff"],
+    "stale_code_release": ["band_change_reuses_ratio_tt"],
 }
 
 # mutant: why its case still passes; listed, never removed, and reported without failing
