@@ -2,17 +2,38 @@
 
 The controller is the one block of pohaku-ring that is placed and routed. `flow/flow.py`
 runs the stock OpenROAD-flow-scripts (ORFS) asap7 platform from `$FLOW_HOME` on
-`rtl/pll_ctrl.sv` with the settings in `flow/config.mk` and the constraints in
-`flow/constraint.sdc`, through synthesis (Yosys with the slang front end), floorplan,
-placement, clock tree, global and detailed routing and fill to `6_final.gds`. It then runs
-the platform's KLayout DRC deck on that GDS, and times the routed design once for each
-Liberty corner. Every output goes under the work folder (`build/flow` for `make flow`, the
-run folder under `build/` for the bench), which is emptied first.
+`rtl/pll_ctrl.sv` with the settings in `flow/config.mk`, the constraints in
+`flow/constraint.sdc` and the project's supply grid script `flow/pdn.tcl`, through synthesis
+(Yosys with the slang front end), floorplan, placement, clock tree, global and detailed
+routing and fill to `6_final.gds`. It then runs the platform's KLayout DRC deck on that GDS
+and times the routed design at each Liberty corner and reference duty. Every output goes
+under the work folder (`build/flow` for `make flow`, the run folder under `build/` for the
+bench), which is emptied first.
 
 Synthesis uses the slow library (`CORNER = WC`), because the platform's default is the fast
 one. Repair sees both corners (`CORNERS = slow fast` with the platform's WC and BC NLDM
 lists) with 20 ps of setup and hold margin. ABC aims at 1100 ps, the period of div_out.
-The core is placed at 40 % utilisation, with 2 um around it.
+The core is placed at 40 % utilisation with 2 um around it, at a placement density of 0.55.
+
+A few settings keep the router off shapes that the KLayout deck marks but the technology LEF
+does not describe. Vias of the detailed router must land inside the M1 pins, so that no via
+pad runs past a pin's end. The half adder map is switched off, because the platform maps half
+adders to HAxp5, a cell that its own list excludes and whose pins got V1 pairs too close
+together. OAI21x1, AOI21x1 and AO31x2 are kept out with the platform's own list, because the
+router landed V1 at the end of one of their pins 19 nm from the next pin. The design note on
+the flow's DRC markers gives each attempt with its marker counts.
+
+## Supply grid
+
+`flow/pdn.tcl` is the platform's M1-M2-M5-M6 grid script with three changes, so that every via
+cut of the grid is as wide as the wire above it, as the deck asks:
+
+| setting | value | reason |
+|---|---|---|
+| M1 and M2 rails | 18 nm at a pitch of 0.54 um, on the cell rows | as the platform |
+| M5 stripes | 216 nm wide, 5.4 um pitch | the width of the kit's bar via M5_M4widePWR0p864, whose one cut spans the stripe |
+| M2 to M5 connection | cut pitch 180 nm | one V2 cut at each end of the 198 nm M3 pad |
+| M6 | none | the deck marks every V5 under a horizontal M6 stripe, so the block's supply pins are its M5 stripes |
 
 ## Clocks and exceptions
 
@@ -24,17 +45,18 @@ The core is placed at 40 % utilisation, with 2 um around it.
 div_out is timed faster than it ever runs in lock. During the band search the oscillator
 can reach 7.02 GHz (band 7 at the fast corner) and N can be 8, which gives 877 MHz, and we
 round that up to 909 MHz. The reference's Gray count and the synchronisers of the divided
-count and of early and late run on the falling edge of ref_in, so their paths to the rest
-of the logic get half a period. Those half-cycle paths (the Gray-to-binary conversion of the
-divided count into the sequencer) are the slowest in the block.
+count and of early and late run on the falling edge of ref_in, so their paths to and from
+the rest of the logic get part of a period. The SoC does not promise a 50 % duty, so the
+bench times the routed block with the reference high for 50 %, 45 % and 55 % of the period
+(`FLOW_REF_DUTY`, which the SDC turns into the clock's waveform).
 
 Every crossing between the two clocks goes through a two-flop synchroniser: the Gray count
-in each direction, early, the reference-loss flag and the two reset synchronisers of the
-div_out domain. The crossings keep a bound of one div_out period (`set_max_delay
+in each direction, early, the reference-loss flag and the reset synchronisers of the div_out
+domain. The crossings keep a bound of one div_out period (`set_max_delay
 -ignore_clock_latency`), so that the bits of a Gray count arrive within a count of each
 other, and lose their hold checks. Two paths are cut completely:
 
-- rst_n into the div_out domain, where it only clears the two reset synchronisers.
+- rst_n into the reset synchronisers of each domain, which release their flops.
 - The reference-loss flag into hold and locked. It rises only after the reference has
   stopped, and it falls while the sequencer still holds hold high and locked low, so no
   reference edge depends on it.
@@ -51,55 +73,73 @@ Inputs are driven by a BUFx2, outputs carry 2 fF, and both clocks have 20 ps of
 uncertainty. The SDC sets the specification's derate (0.95 early, 1.05 late), so the flow
 repairs against it too.
 
+## DRC markers
+
+The router's last violation count is taken from its log. The KLayout deck then runs
+unchanged on the GDS, and every marker it reports counts as a violation, with no rule
+excused by name. The one exception is a marker that the deck reports in the layout of a kit
+cell listed in `flow/flow.py` (`KIT_CELLS`) and whose box lies inside that cell's outline.
+Such a marker is the kit's own and is listed by cell, with its count in the cell and over
+every placement of the cell, but not counted. A marker in the top cell counts even when it
+lies over one kit cell, because a route, the grid or a neighbouring cell takes part in it.
+The bench also fails if the deck's report lacks any of its rule groups, so a deck that did
+not run to its end cannot pass.
+
+| kit cell | reason of its markers |
+|---|---|
+| AO211x2_ASAP7_75t_R | GATE.ACTIVE.S.4, gate to active spacing in the cell's own layout |
+| DFFASRHQNx1_ASAP7_75t_R | LIG.SDT.S.8, V0.S.1 and V1.S.4 between the cell's own shapes |
+| TIEHIx1_ASAP7_75t_R | LIG.LISD.S.7 and V0.S.1 between the cell's own shapes |
+| TIELOx1_ASAP7_75t_R | LIG.LISD.S.7 and V0.S.1 between the cell's own shapes |
+
 ## Results
 
-The bench `flow` prints the worst setup and hold slack over the slow and fast corners. Each
-corner is read in its own OpenROAD session on `6_final.odb` with the flow's OpenRCX
-parasitics (`6_final.spef`), the committed SDC, propagated clocks and the 5 % derate
-(`flow/slack.tcl`). The violations are the detailed router's last count plus the KLayout
-markers outside the waived rules (see below).
+The bench `flow` prints the worst setup and hold slack over the slow and fast corners at
+each reference duty. Each corner and duty is read in its own OpenROAD session on
+`6_final.odb` with the flow's OpenRCX parasitics (`6_final.spef`), the committed SDC,
+propagated clocks and the 5 % derate (`flow/slack.tcl`). The figures below come from
+`signoff sim signoff/pll.toml flow --out build/signoff/glogic.flow` on commit 5456c61, the
+RTL with the pump code computed over 9 reference cycles, and every one is from the layout
+of the logic.
 
-| figure | slow | fast | limit |
-|---|---|---|---|
-| worst setup slack (ns) | 0.0389 | 0.5684 | at least 0 |
-| worst hold slack (ns) | 0.0276 | 0.0174 | at least 0 |
+| reference duty | setup slow (ns) | setup fast (ns) | hold slow (ns) | hold fast (ns) |
+|---|---|---|---|---|
+| 50/50 | 0.3884 | 0.4639 | 0.0463 | 0.0193 |
+| 45/55 | 0.3884 | 0.4639 | 0.0463 | 0.0193 |
+| 55/45 | 0.3884 | 0.4639 | 0.0463 | 0.0193 |
+
+The duty does not move the worst paths. The worst setup path is the recovery check of the
+loss detector's reset at a falling div_out edge (div_out, half of 1100 ps), and the worst
+reference-clock path has 1.39 ns left (slow). The worst hold path is the falling-edge
+synchroniser of the divided Gray count (fast).
 
 | figure | value |
 |---|---|
 | detailed-route violations | 0 |
-| KLayout DRC markers outside the waived rules | 0 |
-| KLayout DRC markers in waived rules (printed, not counted) | 108 |
-| core area (um²) | 484.2 (22.0 um square, die 686.4 um²) |
-| cells, without fill and taps | 1,973 (191 flip-flops, 21 clock buffers, 251 repair buffers) |
-| CPU of the bench (s) | 730 |
-| wall time with NUM_CORES=2 (s) | 522 |
+| DRC markers outside kit cells, counted | 17 |
+| DRC markers inside kit cells (in the cell, over its placements) | AO211x2 2, 15; DFFASRHQNx1 8, 1,388; TIEHIx1 10, 1,765; TIELOx1 10, 15 |
+| core area (um²) | 1,148.17 |
+| cells, without fill and taps | 4,246 (3,703 after synthesis, 347 flip-flops) |
+| CPU of the bench (s) | 2,215 |
+| wall time with NUM_CORES=2 (s) | 1,672 |
 
-These come from `signoff sim signoff/pll.toml flow --corner tt_0p70v_25c --out
-build/work/flow/run2` on commit 9ab38a8 with `flow/` added in the working tree
-(`rtl/pll_ctrl.sv` as committed). An earlier run on 723c25c, with the same RTL, gave the
-same figures in 676 s of CPU and 490 s of wall time, and the flow bench in the release
-sign-off run of commit 8525941 gave the same slacks at both corners, 1,973 cells and
-484.2 um² in 798 s of CPU. Every figure here is from the layout of the logic. The worst setup path runs from the
-falling-edge synchroniser of the divided Gray count through the Gray-to-binary conversion
-and the count arithmetic into the sequencer state (slow). The worst hold path is the
-removal check of the reference-loss detector's reset (fast). Detailed routing took 255 s
-of the CPU and the KLayout deck 275 s. The deck asks for eight threads but averaged 1.1 cores here.
+The 17 counted markers are 14 M4.S.5 (4 in the top cell and 10 over AO21x1, AO221x1, DECAPx1,
+NAND2x1 and OR2x2), 2 V1.S.4 over NAND2x1 and one V5.M6.AUX.2 in the router's VIA56. The M4
+markers are pads of stacked vias (VIA34 and VIA45) that overlap a wire end on the next track,
+where M4.S.5 asks for 44 nm of parallel run. The technology LEF gives the router no such
+rule, and no router setting tried so far removes them (see the note on the flow's DRC
+markers). They fail `flow_violations`.
+
+In the earlier RTL the pump code's product and division were one combinational path, and
+the block missed setup by 0.628 ns at the slow corner at every duty with 5,491 cells and a
+core of 1,240 um² (CI's run of commit 4370d30). The design note on the pump code of pll_ctrl
+in time gives the change.
 
 ![Routed pll_ctrl, M1 to M7](plots/pll_ctrl_routed.png)
 
-The picture is made by `flow/plot_layout.py` from that run's `6_final.gds` with the klayout
+The picture is made by `flow/plot_layout.py` from a run's `6_final.gds` with the klayout
 module of `$PYTHON_EXE` (`make flow` runs the flow into `build/flow` and then the script).
-
-## Waived DRC markers
-
-The platform's deck (`platforms/asap7/drc/asap7.lydrc`) marks 108 places on this block
-although the router ends clean. They lie in 13 rules: inside the kit's own cells and at
-their abutment, on the vias onto their pins, in two M4 spacing rules that the technology
-LEF does not give the router, and in the via arrays of the stock supply grid. These 13
-rules are waived in `flow/flow.py` (`WAIVED_RULES`, each with its reason), their markers
-are printed as `drc_waived_markers`, and a marker in any other rule counts as a violation.
-The bench also fails if the deck's report lacks a waived rule, so a deck that did not run
-cannot pass. The note on the flow's DRC markers gives the count in each rule.
+It shows an earlier layout of the block.
 
 ## LVS
 
@@ -111,6 +151,6 @@ variable`. The bench runs no LVS and counts none.
 
 `tests/faults/flow_ref_period.patch` types the reference period as 333.3 ps instead of
 3333 ps in the SDC, and the `[[fault]]` entry expects `flow_setup_slack` to fail. On a
-patched copy of `flow/` and `rtl/` the bench printed a setup slack of -2.3835 ns (slow) and
--1.5038 ns (fast), a hold slack of -0.0550 ns, 0 violations and 2,353 cells, after 1,014 s
-of CPU and 695 s of wall time.
+patched copy of an earlier `flow/` and `rtl/` the bench printed a setup slack of -2.3835 ns
+(slow) and -1.5038 ns (fast), a hold slack of -0.0550 ns, 0 violations and 2,353 cells,
+after 1,014 s of CPU and 695 s of wall time.
