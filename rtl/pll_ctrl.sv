@@ -776,10 +776,9 @@ module pll_ctrl (
         end
 
     // pump code
-    // The loop is released only on a valid code: preset and hold stay up after the calibration, a search or a
-    // write of band or N until the gain has finished, and a band step or a scale write while tracking holds the
-    // pump for those 9 cycles. The gain takes band_q, a cycle ahead of the pins, so that a band set together with
-    // the move to the slew state already counts as a change.
+    // The loop is released only on a ready code, so preset and hold stay up after a tap count, a search or a write of
+    // band or N until the gain has finished, and a band step while tracking holds the pump for those 9 cycles.
+    // The gain takes band_q, a cycle ahead of the pins, so that a band set on the move to the slew state counts at once.
     logic [5:0] auto_code, calibrated_code;
     logic       gain_ready;
 
