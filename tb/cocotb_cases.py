@@ -36,6 +36,11 @@ FLAG_DELAY = 150e-12
 DIV_PULSE = 200e-12
 RESET_CYCLES = 4
 SYNCHRONISER_CYCLES = 2
+# reference edges from a release of reset to pd falling, and from there to osc_off falling
+START_EDGES = 4
+BIAS_EDGES = 64
+# the gain's 9 cycles after a change of N, band or scale, and the pins' flop
+CODE_CYCLES = 10
 # the cycle of a tap count's state at which a case's count error is put in, inside the 128-cycle window
 TAP_ERROR_CYCLE = 80
 OUTPUTS = ("PRDATA", "PREADY", "PSLVERR", "pd", "preset", "tap_p", "tap_n", "hold", "icp", "band", "m", "div_rst", "bypass",
@@ -155,6 +160,10 @@ class Harness:
         n = 2 * (row["m"] + 1)
         if row["tap_p"] and row["tap_n"]:
             raise CaseFailed(f"tap_p and tap_n both high at {row['us']:.3f} us")
+        # a new code reaches the pins one cycle after the gain; the loop must be held over that cycle
+        if not row["hold"] and row["icp"] != value(self.dut.icp_in_use):
+            raise CaseFailed(f"loop running on icp {row['icp']} while the code in use is "
+                             f"{value(self.dut.icp_in_use)} at {row['us']:.3f} us")
         controls = dict(n=n, band=row["band"], icp=row["icp"], preset=bool(row["preset"]), hold=bool(row["hold"]),
                         div_reset=bool(row["div_rst"]), tap=row["tap_p"] - row["tap_n"],
                         osc_off=bool(row["osc_off"]), ref_edge=self.ref_running)
@@ -295,10 +304,13 @@ class Harness:
             raise CaseFailed(f"read of {address:#04x} answered PSLVERR = {operation['slverr']}")
         return operation["rdata"]
 
-    async def reset(self):
+    async def reset(self, release=0.0):
+        """Reset, released at the share release of the period after the last reset cycle's edge."""
         self.dut.rst_n.value = 0
         for _ in range(RESET_CYCLES):
             await self.step()
+        if release:
+            await self.advance_to(self.start_fs + round((self.cycle - 1 + release) * self.period_fs))
         self.dut.rst_n.value = 1
         self.reset_done_us = self.now_us()
         # the bus answers once the reset has passed the reference domain's synchroniser
@@ -594,6 +606,7 @@ async def scenario_registers(harness):
     trim = harness.case.icp_trim
     for half in range(4, 9):
         await harness.write(DIV, half)
+        await harness.run(cycles=CODE_CYCLES)
         if await harness.read(DIV) != half:
             raise CaseFailed(f"DIV does not read back {half}")
         expected = auto_icp(half, trim[0])
@@ -620,14 +633,14 @@ async def scenario_registers(harness):
     checks.append("PSLVERR on illegal writes and unknown addresses")
 
     # pump code: manual, and the scale in auto
-    # icp on the pins is a flop, one cycle behind the register
+    # a manual code reaches the pins one cycle after the register, an auto code after the gain
     await harness.write(PUMP, 13)
     await harness.run(cycles=1)
     if value(dut.icp) != 13:
         raise CaseFailed(f"manual icp 13 reads {value(dut.icp)} on the bus")
     for scale in (24, 31):
         await harness.write(PUMP, (scale << 8) | 0x40)
-        await harness.run(cycles=1)
+        await harness.run(cycles=CODE_CYCLES)
         expected = auto_icp(8, trim[0], scale)
         if value(dut.icp) != expected:
             raise CaseFailed(f"scale {scale} at N = 16 gives icp {value(dut.icp)}, expected {expected}")
@@ -696,7 +709,7 @@ async def pump_codes(harness):
         await harness.write(CTRL, 0x1 | 0x8 | (band << 4))
         for n in cases.N_VALUES:
             await harness.write(DIV, n // 2)
-            await harness.run(cycles=2)
+            await harness.run(cycles=CODE_CYCLES)
             status = await harness.read(STATUS)
             code = (status >> 8) & 0x3F
             if (status >> 4) & 0x7 != band or value(dut.band) != band:
@@ -805,7 +818,33 @@ async def scenario_fail_write(harness):
     return {"lock_us": None, "relock_us": took, "detail": f"{detail}; {after}"}
 
 
-SCENARIOS = {"lock": scenario_lock, "write_during": scenario_write_during, "lock_loss": scenario_lock_loss,
+async def scenario_reset_phases(harness):
+    """Reset released at release_phases points over the reference period, each followed by the start and a lock."""
+    case = harness.case
+    notes = []
+    worst = 0.0
+    for phase in range(case.release_phases):
+        share = phase / case.release_phases
+        first = len(harness.history) + RESET_CYCLES
+        await harness.reset(release=share)
+        started = harness.reset_done_us
+        what = f"release at {share:.3f} of the period"
+        lock_us, _ = await acquire(harness, started, case.expect, what)
+        rows = harness.history[first:]
+        pd_low = next((index + 1 for index, row in enumerate(rows) if not row["pd"]), None)
+        osc_on = next((index + 1 for index, row in enumerate(rows) if not row["osc_off"]), None)
+        if pd_low != START_EDGES or osc_on is None or osc_on - pd_low != BIAS_EDGES:
+            raise CaseFailed(f"{what}: pd fell after {pd_low} edges and osc_off after {osc_on}, expected "
+                             f"{START_EDGES} and {START_EDGES + BIAS_EDGES}")
+        if case.expect.max_lock_us is not None and lock_us > case.expect.max_lock_us:
+            raise CaseFailed(f"{what}: lock after {lock_us:.3f} us, limit {case.expect.max_lock_us} us")
+        worst = max(worst, lock_us)
+        notes.append(f"{share:.3f}: {lock_us:.3f} us")
+        await clear_sticky(harness)
+    return {"lock_us": worst, "relock_us": None, "detail": "lock after release at " + ", ".join(notes)}
+
+
+SCENARIOS = {"lock": scenario_lock, "reset_phases": scenario_reset_phases, "write_during": scenario_write_during, "lock_loss": scenario_lock_loss,
              "fail_write": scenario_fail_write, "relock": scenario_relock, "ref_stop": scenario_ref_stop,
              "shutdown": scenario_shutdown, "registers": scenario_registers, "pump_codes": scenario_pump_codes}
 
