@@ -58,7 +58,10 @@ The macro's remaining pins are its supplies and its output.
 
 Addresses are byte addresses on PADDR[7:0]. PRDATA and PSLVERR are registered in the setup
 phase, and a write takes effect at the end of its access phase. The pins that follow a
-register (icp, m, band) are flops, so they change one reference cycle after the write.
+register (m, band, and icp in manual mode) are flops, so they change one reference cycle
+after the write. In auto mode the pump code is computed over 9 reference cycles, so icp
+follows a change of N, band, scale or calibration 10 cycles later, and the loop is held
+until it has.
 
 | address | register | bits | field | access | reset |
 |---|---|---|---|---|---|
@@ -130,7 +133,7 @@ counts this is the uncalibrated code. A later band step, an override change or a
 keeps d and b_m and takes the new band's trim. For example, d = 32 counts measured in band
 4 at N = 16 gives round(8 × 35 × 16 × 139 / (512 × 32)) = 38, where the uncalibrated code
 is 35. A code that reaches 63 or 1 this way sets the clamp flag, and the code never wraps.
-Clearing the calibration enable returns auto mode to the trimmed code at once. Setting it
+Clearing the calibration enable returns auto mode to the trimmed code 10 cycles later. Setting it
 again uses a difference already held, and otherwise waits for the next start-up.
 model/calibration.py holds the same arithmetic in Python, and the RTL gives exactly its
 codes for every N, band, scale, measured band and difference from −4 to 511
