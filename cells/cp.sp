@@ -2,13 +2,20 @@
 .subckt cp vdd vss pd up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset tapp tapn iref fst slw
 
 * reference input and code DAC
-Nin iref iref vdd vdd pmos_rvt l=20n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=3.38e-07 pdej=3.38e-07 $ 10 fins: 5 uA at 0.5 uA a fin, the DAC unit density
-Ndac0 dac0 iref vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: 0.5 uA, code bit 0
-Ndac1 dac1 iref vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ 2 fins: 1 uA, code bit 1
-Ndac2 dac2 iref vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 2 uA, code bit 2
-Ndac3 dac3 iref vdd vdd pmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07 $ 8 fins: 4 uA, code bit 3
-Ndac4 dac4 iref vdd vdd pmos_rvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=5e-07 pdej=5e-07 $ 16 fins: 8 uA, code bit 4
-Ndac5 dac5 iref vdd vdd pmos_rvt l=20n nfin=32 asej=2.94e-14 adej=2.94e-14 psej=9.32e-07 pdej=9.32e-07 $ 32 fins: 16 uA, code bit 5
+Nin iref iref in_source vdd pmos_rvt l=20n nfin=40 asej=3.67e-14 adej=3.67e-14 psej=1.15e-06 pdej=1.15e-06 $ 40 fins: ten units at the DAC unit density
+Rin vdd in_source {30e3*res_factor} $ 150 mV at 5 uA, so a threshold step moves a copy about a fifth as much as undegenerated
+Ndac0 dac0 iref dac0_source vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 0.5 uA, code bit 0
+Rdac0 vdd dac0_source {300e3*res_factor} $ as Rin, for one unit
+Ndac1 dac1 iref dac1_source vdd pmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07 $ 8 fins: 1 uA, code bit 1
+Rdac1 vdd dac1_source {150e3*res_factor} $ as Rin, for 2 units
+Ndac2 dac2 iref dac2_source vdd pmos_rvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=5e-07 pdej=5e-07 $ 16 fins: 2 uA, code bit 2
+Rdac2 vdd dac2_source {75e3*res_factor} $ as Rin, for 4 units
+Ndac3 dac3 iref dac3_source vdd pmos_rvt l=20n nfin=32 asej=2.94e-14 adej=2.94e-14 psej=9.32e-07 pdej=9.32e-07 $ 32 fins: 4 uA, code bit 3
+Rdac3 vdd dac3_source {37.5e3*res_factor} $ as Rin, for 8 units
+Ndac4 dac4 iref dac4_source vdd pmos_rvt l=20n nfin=64 asej=5.88e-14 adej=5.88e-14 psej=1.8e-06 pdej=1.8e-06 $ 64 fins: 8 uA, code bit 4
+Rdac4 vdd dac4_source {18.75e3*res_factor} $ as Rin, for 16 units
+Ndac5 dac5 iref dac5_source vdd pmos_rvt l=20n nfin=128 asej=1.18e-13 adej=1.18e-13 psej=3.52e-06 pdej=3.52e-06 $ 128 fins: 16 uA, code bit 5
+Rdac5 vdd dac5_source {9.375e3*res_factor} $ as Rin, for 32 units
 Nsel0 dac0 icp0 nb vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: 0.5 uA select, 1 uA a fin at the low gate drive above nb
 Nsel1 dac1 icp1 nb vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: 1 uA select, 1 uA a fin at the low gate drive above nb
 Nsel2 dac2 icp2 nb vss nmos_slvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ 2 fins: 2 uA select, 1 uA a fin at the low gate drive above nb
@@ -16,23 +23,38 @@ Nsel3 dac3 icp3 nb vss nmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1
 Nsel4 dac4 icp4 nb vss nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07 $ 8 fins: 8 uA select, 1 uA a fin at the low gate drive above nb
 Nsel5 dac5 icp5 nb vss nmos_slvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=5e-07 pdej=5e-07 $ 16 fins: 16 uA select, 1 uA a fin at the low gate drive above nb
 
-* sink reference, replica of a sink branch
-Nref_switch nb vdd nbm vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: replica of the sink switch
-Nref nbm nb vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 16 uA at gm/ID 15
+* sink reference, replica of a sink branch, all three degenerated alike
+Nref_switch nb vdd ref_switch_source vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: replica of the sink switch
+Nref_cascode ref_switch_source nbc nbm vss nmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07 $ 8 fins: replica of the sink cascode
+Nref nbm nb ref_source vss nmos_rvt l=20n nfin=128 asej=1.18e-13 adej=1.18e-13 psej=3.52e-06 pdej=3.52e-06 $ 128 fins: matched to the sinks by area and degeneration
+Rref ref_source vss {3.75e3*res_factor} $ 60 mV at code 32, a quarter of the headroom below vdd/2 - 0.1 V
 
 * source reference at a quarter of a branch, so the correction into pb gains 4 in each source
-Nmir pb nb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: a quarter of the sink reference
+Nmir pb nb mir_source vss nmos_rvt l=20n nfin=32 asej=2.94e-14 adej=2.94e-14 psej=9.32e-07 pdej=9.32e-07 $ 32 fins: a quarter of the sink reference
+Rmir mir_source vss {15e3*res_factor} $ four times Rref for a quarter of its current
 Npref pb pb vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ 2 fins: a quarter of a source
+
+* cascode gate, a fixed level from one DAC unit so that it holds at every code
+Ncas_feed nbc iref cas_feed_source vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: one DAC unit, 0.5 uA
+Rcas_feed vdd cas_feed_source {300e3*res_factor} $ as Rdac0
+Ncas_diode nbc nbc cas_low vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: 0.3 V at 0.5 uA
+Rcas cas_low vss {400e3*res_factor} $ lifts the gate to about 0.49 V, so the sinks keep 70 mV above their degeneration
 
 * pump branches
 Nup_source upm pb vdd vdd pmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07 $ 8 fins: 16 uA at gm/ID 16, four times the source reference
 Nup_charge fst upb upm vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: as the sink switch, 40 mV at 16 uA
 Nup_discharge slw up unm vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 30 mV at 16 uA
-Nup_sink unm nb vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: copy of the sink reference
+Nup_dump vdd upb unm vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: as the switch, keeps the wide sink drawing between pulses so its drain never collapses and recharges from the filter
+Nup_cascode unm nbc up_sink_drain vss nmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07 $ 8 fins: holds the wide sink's drain still, so its charge stays out of each pulse
+Nup_sink up_sink_drain nb up_sink_source vss nmos_rvt l=20n nfin=128 asej=1.18e-13 adej=1.18e-13 psej=3.52e-06 pdej=3.52e-06 $ 128 fins: copy of the sink reference
+Rup_sink up_sink_source vss {3.75e3*res_factor} $ as Rref
 Ndn_source dnm pb vdd vdd pmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07 $ 8 fins: 16 uA at gm/ID 16, four times the source reference
 Ndn_charge slw dnb dnm vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: as the sink switch, 40 mV at 16 uA
 Ndn_discharge fst dn dnn vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 30 mV at 16 uA
-Ndn_sink dnn nb vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: copy of the sink reference
+Ndn_dump vdd dnb dnn vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: as the switch, keeps the wide sink drawing between pulses so its drain never collapses and recharges from the filter
+Ndn_cascode dnn nbc dn_sink_drain vss nmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07 $ 8 fins: holds the wide sink's drain still, so its charge stays out of each pulse
+Ndn_sink dn_sink_drain nb dn_sink_source vss nmos_rvt l=20n nfin=128 asej=1.18e-13 adej=1.18e-13 psej=3.52e-06 pdej=3.52e-06 $ 128 fins: copy of the sink reference
+Rdn_sink dn_sink_source vss {3.75e3*res_factor} $ as Rref
 
 * mid-supply reference
 Nmid_high vdd pdb vmid vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: symmetric pair gives vdd/2, gate on pdb so the pair stops in power-down
@@ -116,4 +138,21 @@ Cw_fst_raise fst_raise vss {cwire}
 Cw_fst_lower fst_lower vss {cwire}
 Cw_slw_raise slw_raise vss {cwire}
 Cw_slw_lower slw_lower vss {cwire}
+Cw_in_source in_source vss {cwire}
+Cw_dac0_source dac0_source vss {cwire}
+Cw_dac1_source dac1_source vss {cwire}
+Cw_dac2_source dac2_source vss {cwire}
+Cw_dac3_source dac3_source vss {cwire}
+Cw_dac4_source dac4_source vss {cwire}
+Cw_dac5_source dac5_source vss {cwire}
+Cw_ref_source ref_source vss {cwire}
+Cw_up_sink_source up_sink_source vss {cwire}
+Cw_dn_sink_source dn_sink_source vss {cwire}
+Cw_mir_source mir_source vss {cwire}
+Cw_ref_switch_source ref_switch_source vss {cwire}
+Cw_nbc nbc vss {cwire}
+Cw_cas_feed_source cas_feed_source vss {cwire}
+Cw_cas_low cas_low vss {cwire}
+Cw_up_sink_drain up_sink_drain vss {cwire}
+Cw_dn_sink_drain dn_sink_drain vss {cwire}
 .ends cp

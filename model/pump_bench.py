@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""pump testbench: static phase error of pfd, cp and lpf over fixed mismatch seeds, and the idle drift of Vdiff."""
+"""pump testbench: static phase error and pump current of pfd, cp and lpf over fixed mismatch seeds, and the idle drift of Vdiff."""
 
 import math
 import os
@@ -13,7 +13,8 @@ import numpy as np
 
 PERIOD = 1 / 300e6
 FIRST_EDGE = 2e-9
-CYCLES = 6
+CYCLES = 4
+SETTLE_CYCLES = 4
 OFFSETS = (-15e-12, 15e-12)
 SEEDS = range(1, 31)
 CODE = 32
@@ -21,6 +22,8 @@ IDLE_START = 5e-9
 IDLE_STOP = 205e-9
 IDLE_VDIFF = 0.1
 HELD = {"fst", "slw", "fst_pin", "slw_pin", "xlpf.zero"}
+PULSE_WINDOW = (-20e-12, 150e-12)
+PULSE_STEP = 2e-12
 
 # ngspice's own words for a run that went wrong; an ASAP7 abort can still exit 0
 FAILED = re.compile(r"(?mi)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|(?<!warning: )singular matrix|"
@@ -123,6 +126,57 @@ def sigma_pct(values, reference=None):
     return float(100 * np.std(values) / reference)
 
 
+def pulse_grid(first_edge, period, stop, window=PULSE_WINDOW, step=PULSE_STEP):
+    """Instants every step through the window around each reference edge before stop, as a PWL of alternating 0 and 1 mV."""
+    if not (period > 0 and step > 0 and window[1] > window[0] and stop > first_edge):
+        raise ValueError("the grid needs a positive period and step, a window and a stop after the first edge")
+    instants = []
+    edge = first_edge
+    while edge + window[0] < stop:
+        count = int(round((window[1] - window[0]) / step))
+        instants += [edge + window[0] + k * step for k in range(count + 1) if edge + window[0] + k * step <= stop]
+        edge += period
+    if not instants or instants[0] <= 0:
+        raise ValueError("the first window starts before the run")
+    return "pwl(0 0 " + " ".join(f"{instant:.6e} {1e-3 * (k % 2):g}" for k, instant in enumerate(instants)) + ")"
+
+
+def current_spread(currents, nominal):
+    """Sigma, least and greatest of the seeds' pump currents, each in % of the nominal devices' current."""
+    currents = np.asarray(currents, dtype=float)
+    nominal = float(nominal)
+    if not math.isfinite(nominal) or nominal <= 0:
+        raise ValueError(f"the nominal current {nominal:g} is not a positive number")
+    if len(currents) < 2 or not np.all(np.isfinite(currents)) or np.any(currents <= 0):
+        raise ValueError("need two or more positive finite currents for a spread")
+    return sigma_pct(currents, nominal), float(100 * currents.min() / nominal), float(100 * currents.max() / nominal)
+
+
+def settled_value(samples):
+    """Limit of samples that approach it geometrically, one a cycle (Aitken's extrapolation of the last three)."""
+    samples = [float(value) for value in samples]
+    if len(samples) < 3 or not all(math.isfinite(value) for value in samples):
+        raise ValueError("need three or more finite samples to extrapolate")
+    first, second, third = samples[-3:]
+    step, next_step = second - first, third - second
+    if next_step == 0:
+        return third
+    if step == 0 or next_step / step <= 0 or next_step / step >= 1:
+        raise ValueError("the samples do not approach a limit geometrically")
+    return third - next_step ** 2 / (next_step - step)
+
+
+def operating_voltage(text, node):
+    """One node voltage from ngspice's print after an operating point; a missing or repeated value is an error."""
+    found = re.findall(rf"(?m)^v\({re.escape(node)}\) = (\S+)$", text)
+    if len(found) != 1:
+        raise ValueError(f"the operating point printed {len(found)} values of v({node})")
+    value = float(found[0])
+    if not math.isfinite(value):
+        raise ValueError(f"v({node}) = {found[0]} is not a voltage")
+    return value
+
+
 def slope_between(time, value, start, stop):
     """Mean slope of a waveform between two instants."""
     time = np.asarray(time, dtype=float)
@@ -166,10 +220,12 @@ class Corner:
         return text
 
 
-def deck(corner, netlist, name, offset, clocks=True, vdiff=0.0, stop=None, step=10e-12, nodesets=(), operating_point=False):
+def deck(corner, netlist, name, offset, clocks=True, vdiff=0.0, stop=None, step=10e-12, nodesets=(), operating_point=False,
+         settle=False, common=None):
     """pfd, cp and lpf with the bias, real-edged clocks, the lock detector's input on UP and DN and the V2I gates on FST and SLW."""
     vdd = corner.vdd
     half = vdd / 2
+    middle = half if common is None else common
     lines = [f"* pump at code {CODE}, divided edge {offset * 1e12:+.1f} ps", f'.include "{corner.header}"', f'.include "{netlist}"',
              ".option method=trap minbreak=1e-15 rshunt=1e12", f"Vdd vdd 0 {vdd}"]
 
@@ -179,7 +235,7 @@ def deck(corner, netlist, name, offset, clocks=True, vdiff=0.0, stop=None, step=
     lines += ["Vctl ctl 0 0", "Rpd ctl pd 2k", "Rpreset ctl preset 2k", "Rhold ctl hold 2k"]
 
     # clocks from pulse sources through 100 Ohm into 4-fin inverters
-    for clock, delay in (("ref", 0.0), ("div", offset)):
+    for clock, delay in (("ref", 0.0), ("div", offset)) if not settle else ():
         if clocks:
             source = f"pulse({vdd} 0 {FIRST_EDGE + delay:.6e} 20p 20p {PERIOD / 2 - 20e-12:.6e} {PERIOD:.6e})"
         else:
@@ -191,7 +247,8 @@ def deck(corner, netlist, name, offset, clocks=True, vdiff=0.0, stop=None, step=
     # blocks, the pump's outputs through zero-volt ammeters
     lines += ["Xbias vdd 0 pd iref iref_vco bias",
               "Nvco_ref iref_vco iref_vco vdd vdd pmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07",
-              "Xpfd vdd 0 ref div hold up upb dn dnb pfd",
+              "Xpfd vdd 0 ref div hold up upb dn dnb pfd" if not settle else
+              f"Vup up 0 {vdd}\nVupb upb 0 0\nVdn dn 0 {vdd}\nVdnb dnb 0 0",
               "Xcp vdd 0 pd up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset 0 0 iref fst_pin slw_pin cp",
               "Vfst_pin fst_pin fst 0", "Vslw_pin slw_pin slw 0",
               "Xlpf vdd 0 fst slw lpf"]
@@ -208,12 +265,22 @@ def deck(corner, netlist, name, offset, clocks=True, vdiff=0.0, stop=None, step=
     lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("up", "upb", "dn", "dnb", "up_lock", "dn_lock", "fst", "slw",
                                                           "fst_v2i", "slw_v2i", "fst_v2i_drain", "slw_v2i_drain", "iref", "iref_vco", "fst_pin", "slw_pin")]
 
+    if settle:
+        # UP and DN both on and Vdiff held at zero by a floating source, so the common mode goes where the
+        # correction balances the sources against the sinks
+        lines += ["Vsettle fst slw 0", f".nodeset v(fst)={half}"] + list(nodesets)
+        return "\n".join(lines + [".control", "op", "print v(fst) v(slw)", ".endc", ".end"]) + "\n"
+
     if operating_point:
         # FST and SLW have no DC path, so the operating point holds them at vdd/2 as the runs' .ic does
         lines += [f"Vop_fst fst 0 {half}", f"Vop_slw slw 0 {half}"]
         return "\n".join(lines + [".control", "op", "print all", ".endc", ".end"]) + "\n"
-    fst, slw = half + vdiff / 2, half - vdiff / 2
+    fst, slw = middle + vdiff / 2, middle - vdiff / 2
     stop = stop if stop is not None else FIRST_EDGE + CYCLES * PERIOD
+    if clocks:
+        # The pulses last 30 to 70 ps, and with the 10 ps step limit alone the solver took a few points in each,
+        # which spread the slope by about 20 % at ff; PWL corners every 2 ps around each edge force finer steps there.
+        lines += [f"Vgrid grid 0 {pulse_grid(FIRST_EDGE, PERIOD, stop)}", "Rgrid grid 0 1k"]
     lines += list(nodesets)
     # Both PFD states start clear; left to the operating point, a state can come up set and pump from t = 0.
     lines += [f".ic v(fst)={fst} v(slw)={slw} v(xlpf.zero)={fst} v(xpfd.state_up)={vdd} v(xpfd.state_dn)={vdd}",
@@ -269,18 +336,59 @@ def simulate_with_fallback(corner, name, make, nodesets):
     raise SimulationFailed("; ".join(failures))
 
 
+def settled_common(corner, netlist, name, nodesets):
+    """Common mode (V) at which the correction holds the pump with UP and DN on, from an operating point."""
+    failures = []
+    for number, tries in enumerate(({}, {"nodesets": nodesets}) if nodesets else ({},)):
+        try:
+            text = corner.simulate(name, deck(corner, netlist, name, 0.0, settle=True, **tries), [])
+            common = operating_voltage(text, "fst")
+        except (SimulationFailed, ValueError) as failure:
+            failures.append(str(failure))
+            log = corner.folder / f"{name}.log"
+            if log.exists():
+                log.rename(corner.folder / f"{name}_attempt{number + 1}.log")
+            continue
+        if not 0 < common < corner.vdd:
+            raise SimulationFailed(f"{name}: the common mode settled at {common:.4f} V, outside the supply")
+        if number:
+            print(f"{name}: ran on attempt {number + 1} (nodesets)", flush=True)
+        return common
+    raise SimulationFailed("; ".join(failures))
+
+
+def locked_common(corner, netlist, name, start, nodesets):
+    """Common mode (V) to which the pump settles at zero edge offset, from a short run started at start."""
+    simulate_with_fallback(corner, name, lambda tries: deck(corner, netlist, name, 0.0, common=start,
+                                                            stop=FIRST_EDGE + SETTLE_CYCLES * PERIOD, **tries), nodesets)
+    waves = read_columns(corner.folder / f"{name}.txt", ["time", "v(fst)", "v(slw)"])
+    common = (waves["v(fst)"] + waves["v(slw)"]) / 2
+    # sampled a quarter period before each reference edge, where the pump idles
+    samples = [_sample(waves["time"], common, FIRST_EDGE + cycle * PERIOD - PERIOD / 4) for cycle in range(1, SETTLE_CYCLES + 1)]
+    settled = settled_value(samples)
+    if not 0 < settled < corner.vdd:
+        raise SimulationFailed(f"{name}: the common mode extrapolates to {settled:.4f} V, outside the supply")
+    return settled
+
+
 def seed_error(corner, seed, base, nodesets):
-    """Static phase error (s) of one mismatch seed: the offset where the net charge of the last cycle is zero."""
+    """Static phase error (s) of one mismatch seed, seed 0 being the nominal devices: the offset where the net charge
+    of the last cycle is zero, with the run started at the seed's own settled common mode."""
     netlist = corner.folder / f"cells_seed{seed:02d}.spice"
-    netlist.write_text(mismatch_netlist(base, corner.sigma, np.random.default_rng(seed)))
+    netlist.write_text(base if seed == 0 else mismatch_netlist(base, corner.sigma, np.random.default_rng(seed)))
+    # The operating point with UP and DN on starts a run at zero offset, whose common mode per cycle gives
+    # the level the pulses settle to; the measuring runs start there.
+    start = settled_common(corner, netlist, f"seed{seed:02d}_settle", nodesets)
+    common = locked_common(corner, netlist, f"seed{seed:02d}_lock", start, nodesets)
     edge = FIRST_EDGE + (CYCLES - 1) * PERIOD
     charges = []
     for offset in OFFSETS:
         name = f"seed{seed:02d}_{'m' if offset < 0 else 'p'}{abs(offset) * 1e12:02.0f}ps"
-        simulate_with_fallback(corner, name, lambda tries: deck(corner, netlist, name, offset, **tries), nodesets)
+        simulate_with_fallback(corner, name, lambda tries: deck(corner, netlist, name, offset, common=common, **tries),
+                               nodesets)
         waves = read_columns(corner.folder / f"{name}.txt", ["time", "i(vfst_pin)", "i(vslw_pin)"])
         charges.append(cycle_charge(waves["time"], waves["i(vfst_pin)"], waves["i(vslw_pin)"], edge - PERIOD / 2, edge + PERIOD / 2))
-    return zero_offset(OFFSETS, charges), charges
+    return zero_offset(OFFSETS, charges), charges, common
 
 
 def idle_drift(corner):
@@ -303,15 +411,22 @@ def main():
         nodesets = nominal_nodesets(corner)
         errors = []
         currents = []
-        for seed in SEEDS:
-            error, charges = seed_error(corner, seed, base, nodesets)
+        commons = []
+        for seed in (0, *SEEDS):
+            error, charges, common = seed_error(corner, seed, base, nodesets)
+            current = pump_current(OFFSETS, charges)
+            label = f"seed {seed:2d}" if seed else "nominal"
+            print(f"{label}: common mode {common * 1e3:6.1f} mV, static phase error {error * 1e12:+7.2f} ps, pump current "
+                  f"{current * 1e6:6.2f} uA (charge {charges[0] * 1e15:+.3f} fC at {OFFSETS[0] * 1e12:+.0f} ps, "
+                  f"{charges[1] * 1e15:+.3f} fC at {OFFSETS[1] * 1e12:+.0f} ps)", flush=True)
+            if not seed:
+                nominal = current
+                continue
             errors.append(error)
-            currents.append(pump_current(OFFSETS, charges))
-            print(f"seed {seed:2d}: static phase error {error * 1e12:+7.2f} ps, pump current {currents[-1] * 1e6:6.2f} uA "
-                  f"(charge {charges[0] * 1e15:+.3f} fC at {OFFSETS[0] * 1e12:+.0f} ps, {charges[1] * 1e15:+.3f} fC at {OFFSETS[1] * 1e12:+.0f} ps)",
-                  flush=True)
+            currents.append(current)
+            commons.append(common - corner.vdd / 2)
         drift, common_drift = idle_drift(corner)
-        spread = sigma_pct(currents)
+        spread, least, greatest = current_spread(currents, nominal)
     except (SimulationFailed, ValueError) as failure:
         print(f"pump: {failure}", file=sys.stderr)
         sys.exit(1)
@@ -319,9 +434,14 @@ def main():
     print(f"spe_max_ps = {abs(worst) * 1e12:.3f}")
     print(f"spe_worst_signed_ps = {worst * 1e12:.3f}")
     print(f"spe_sigma_ps = {np.std(errors) * 1e12:.3f}")
+    print(f"icp_nominal_ua = {nominal * 1e6:.3f}")
     print(f"icp_min_ua = {min(currents) * 1e6:.3f}")
     print(f"icp_max_ua = {max(currents) * 1e6:.3f}")
     print(f"icp_sigma_pct = {spread:.2f}")
+    print(f"icp_least_pct = {least:.2f}")
+    print(f"icp_greatest_pct = {greatest:.2f}")
+    print(f"cm_settled_min_mv = {min(commons) * 1e3:.2f}")
+    print(f"cm_settled_max_mv = {max(commons) * 1e3:.2f}")
     print(f"hold_drift_uv_per_ns = {drift * 1e6 / 1e9:.5f}")
     print(f"hold_cm_drift_uv_per_ns = {common_drift * 1e6 / 1e9:.5f}")
     print(f"cpu_s = {corner.cpu + time.process_time() - started:.1f}")

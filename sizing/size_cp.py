@@ -13,7 +13,10 @@ VDD = 0.70
 UNIT = 0.5e-6            # pump current per code step
 IREF = 5e-6              # sunk from the reference input by the bias
 ICP = 32 * UNIT          # N = 16 code
-BRANCH_GM_ID = 15        # pump sources and sinks
+BRANCH_GM_ID = 15        # pump sources
+UNIT_FINS = 4            # DAC unit, matched by its area and a 150 mV degeneration
+SINK_FINS = 128          # sink reference and sinks, matched by their area and a 60 mV degeneration
+CASCODE_FINS = 8         # sink cascodes, small so that little charge moves at the switched node
 SELECT_PER_FIN = 1e-6    # DAC select switches, gate drive only vdd - nb
 SWITCH_DROP = 0.03       # sink switch drop at ICP
 LOAD_GM_ID = 10          # common-mode sense loads
@@ -33,21 +36,22 @@ def main():
     fins = {}
 
     # reference input and code DAC
-    fins["Nin"] = round(IREF / UNIT)
+    fins["Nin"] = round(IREF / UNIT) * UNIT_FINS
     for bit in range(6):
-        fins[f"Ndac{bit}"] = 2 ** bit
+        fins[f"Ndac{bit}"] = UNIT_FINS * 2 ** bit
     for bit in range(6):
         fins[f"Nsel{bit}"] = max(1, math.ceil(2 ** bit * UNIT / SELECT_PER_FIN))
 
     # pump branches and their replicas
-    sink = fet.fins_for("nmos_rvt", ICP, BRANCH_GM_ID, CORNER)
+    sink = SINK_FINS
     reference = math.ceil(fet.fins_for("pmos_rvt", ICP, BRANCH_GM_ID, CORNER) / SOURCE_RATIO)
     source = SOURCE_RATIO * reference
     switch = switch_fins("nmos_rvt", VDD - 0.05, ICP, SWITCH_DROP)
-    fins.update(Nref_switch=switch, Nref=sink, Nmir=sink // SOURCE_RATIO, Npref=reference)
+    fins.update(Nref_switch=switch, Nref_cascode=CASCODE_FINS, Nref=sink, Nmir=sink // SOURCE_RATIO, Npref=reference)
+    fins.update(Ncas_feed=UNIT_FINS, Ncas_diode=1)
     for side in ("up", "dn"):
-        fins.update({f"N{side}_source": source, f"N{side}_charge": switch,
-                     f"N{side}_discharge": switch, f"N{side}_sink": sink})
+        fins.update({f"N{side}_source": source, f"N{side}_charge": switch, f"N{side}_discharge": switch,
+                     f"N{side}_dump": switch, f"N{side}_cascode": CASCODE_FINS, f"N{side}_sink": sink})
 
     # mid-supply reference
     fins.update(Nmid_high=1, Nmid_low=1)

@@ -161,6 +161,98 @@ def test_sigma_of_bad_input_fails(values, reference):
         pump_bench.sigma_pct(values, reference)
 
 
+
+def test_spread_against_the_nominal_current_in_both_orders():
+    # 15 and 17 uA against 16 uA: sigma 1 uA, least 93.75 %, greatest 106.25 %
+    for currents in ([15e-6, 17e-6], [17e-6, 15e-6]):
+        sigma, least, greatest = pump_bench.current_spread(currents, 16e-6)
+        assert (sigma, least, greatest) == (pytest.approx(6.25), pytest.approx(93.75), pytest.approx(106.25))
+
+
+def test_spread_of_low_seeds_reads_below_the_nominal():
+    # every seed low: the extremes are taken against the nominal devices, not the seeds' mean
+    sigma, least, greatest = pump_bench.current_spread([12e-6, 14e-6], 16e-6)
+    assert (sigma, least, greatest) == (pytest.approx(6.25), pytest.approx(75.0), pytest.approx(87.5))
+
+
+@pytest.mark.parametrize("currents, nominal", [
+    ([16e-6, 17e-6], 0.0),
+    ([16e-6, 17e-6], float("nan")),
+    ([16e-6], 16e-6),
+    ([16e-6, -1e-6], 16e-6),
+    ([16e-6, float("inf")], 16e-6),
+])
+def test_spread_of_bad_input_fails(currents, nominal):
+    with pytest.raises(ValueError):
+        pump_bench.current_spread(currents, nominal)
+
+
+
+# time points around the pulses
+
+def pulse_instants(text):
+    words = text[len("pwl("):-1].split()
+    return [float(word) for word in words[0::2]], [float(word) for word in words[1::2]]
+
+
+def test_grid_covers_each_edge_every_2_ps():
+    instants, values = pulse_instants(pump_bench.pulse_grid(2e-9, 1e-9, 3.2e-9))
+    # the origin, then 86 instants from 20 ps before to 150 ps after each of the edges at 2 and 3 ns
+    assert len(instants) == 1 + 2 * 86
+    assert instants[1] == pytest.approx(1.98e-9) and instants[86] == pytest.approx(2.15e-9)
+    assert instants[87] == pytest.approx(2.98e-9) and instants[-1] == pytest.approx(3.15e-9)
+    assert np.diff(instants[1:87]) == pytest.approx(np.full(85, 2e-12))
+    assert values[1:5] == [0.0, 1e-3, 0.0, 1e-3]
+
+
+def test_grid_stops_at_the_end_of_the_run():
+    instants, _ = pulse_instants(pump_bench.pulse_grid(2e-9, 1e-9, 3.051e-9))
+    assert instants[-1] == pytest.approx(3.05e-9) and len(instants) == 1 + 86 + 36
+
+
+@pytest.mark.parametrize("first_edge, period, stop", [(2e-9, 0.0, 3e-9), (2e-9, 1e-9, 1e-9), (10e-12, 1e-9, 3e-9)])
+def test_grid_of_bad_input_fails(first_edge, period, stop):
+    with pytest.raises(ValueError):
+        pump_bench.pulse_grid(first_edge, period, stop)
+
+
+# settled common mode
+
+def test_settled_value_of_a_geometric_approach():
+    # 0.40 V approached from 0.35 V, the gap halving each cycle
+    samples = [0.40 - 0.05 * 0.5 ** cycle for cycle in range(4)]
+    assert pump_bench.settled_value(samples) == pytest.approx(0.40)
+
+
+def test_settled_value_from_above_and_already_settled():
+    assert pump_bench.settled_value([0.36, 0.352, 0.3504]) == pytest.approx(0.35)
+    assert pump_bench.settled_value([0.34, 0.35, 0.35]) == 0.35
+
+
+@pytest.mark.parametrize("samples", [
+    [0.35, 0.36],
+    [0.35, float("nan"), 0.36],
+    [0.30, 0.35, 0.45],
+    [0.30, 0.35, 0.32],
+    [0.35, 0.35, 0.36],
+])
+def test_settled_value_of_bad_samples_fails(samples):
+    with pytest.raises(ValueError):
+        pump_bench.settled_value(samples)
+
+
+def test_operating_voltage_read_from_the_print():
+    text = "v(fst) = 3.543000e-01\nv(slw) = 3.541000e-01\n"
+    assert pump_bench.operating_voltage(text, "fst") == pytest.approx(0.3543)
+    assert pump_bench.operating_voltage(text, "slw") == pytest.approx(0.3541)
+
+
+@pytest.mark.parametrize("text", ["v(slw) = 3.5e-01\n", "v(fst) = 3.5e-01\nv(fst) = 3.6e-01\n", "v(fst) = nan\n"])
+def test_operating_voltage_missing_or_repeated_fails(text):
+    with pytest.raises(ValueError):
+        pump_bench.operating_voltage(text, "fst")
+
+
 # idle drift
 
 def test_slope_between_two_instants():
