@@ -4,10 +4,11 @@ The loop gain follows the pump current, and the pump current passes through a ch
 copies: the bias core sets 20 uA in its wide branch, Nout_cp copies a quarter of it into
 the pump's reference diode Nin, the code DAC copies 0.5 uA a step into the sink reference
 Nref, and Nref is copied 1:1 into the UP and DN sinks. The `pump` bench reads the current
-the loop sees from the slope of the net charge of the sixth cycle against the edge offset
-(±15 ps) and prints its extremes over the 30 seeds as `icp_min_ua` and `icp_max_ua`. At
-icp = 32 the nominal is 16 uA (16.3 uA in cp_current, 17.8 uA as the bench's slope at tt).
-The aim was ±15 % over the seeds.
+the loop sees from the slope of the net charge of one cycle against the edge offset
+(±15 ps). It prints the sigma over the 30 seeds as `icp_sigma_pct` and the extremes as
+`icp_min_ua` and `icp_max_ua`, and as `icp_least_pct` and `icp_greatest_pct` of the
+nominal devices' slope (`icp_nominal_ua`). At icp = 32 the nominal is 16 uA. The first aim
+was ±15 % over the seeds, and the plan now asks for a sigma of at most 4 % at every corner.
 
 ## What failed
 
@@ -103,25 +104,101 @@ should measure each seed from its own settled common mode, and the 4-fin sink re
 and sinks, whose 1:1 copy errs by about 11 % a sigma, need a longer effective channel
 or a larger share of the pump's area to reach ±15 %.
 
-## Degenerated copies, an attempt not adopted
+## Degenerated copies
 
 For the plan's 4 % we degenerated the code DAC and its reference diode by about 150 mV
 (Nin 40 fins, a 4-fin DAC unit) and the sink reference, both sinks and Nmir by about 60 mV,
-with resistors of the filter's type, and widened the sinks to 128 fins. The pump bench was
-changed to start each seed from its own operating point with UP and DN on and to read the
-slope over four cycles from the common mode it settles to. The figures below were made in a
-working tree that was not committed, so they name no commit.
+with resistors of the filter's type, and widened the sinks to 128 fins. Two 4-fin dump
+devices (Nup_dump, Ndn_dump) keep the wide sinks drawing current from vdd between pulses,
+because otherwise their drains fall to ground and recharge from the filter at each pulse.
+The pump bench was changed to start each seed from its own operating point with UP and DN
+on, and to read the slope over four cycles from the common mode it settles to.
 
-| figure | tt | ss | ff |
+At the operating point with UP on, the current's sigma at icp = 32 fell from 15.7 % to
+2.45 / 2.28 / 2.56 % at tt / ss / ff, with 1.55 % from the bias, 1.18 % from the DAC and
+1.50 % from the sinks at tt. In the pulsed bench it stayed at 7.32 % at tt (11.49 to
+15.26 uA against 14.04 uA nominal), and seeds 13, 19 and 20 read 16 to 18 % low. These
+figures come from the working tree before the cascodes below (schematic, `signoff sim
+signoff/pll.toml pump --corner tt_0p70v_25c`). Earlier runs of the same cells gave 6.34 %
+at tt and 5.35 % at ss, with the seeds' spread taken about their mean.
+
+## Cause of the pulsed spread
+
+Over the 30 seeds the pulsed slope followed the common mode that each seed settles to,
+with a correlation of 0.74 and 0.2 % of current per mV. The settled common mode spread
+from -42 to +55 mV about vdd/2. We split the low seeds by device group, with the other
+devices nominal (same seeds, same draws, tt, working tree):
+
+| seed | all | cp alone | bias alone | sense and correction alone | sinks and references alone | sources and Npref alone | DAC alone | switches and dumps alone |
+|---|---|---|---|---|---|---|---|---|
+| 13 | 11.81 uA | 11.64 uA | 14.23 uA | 12.21 uA at 307 mV | 13.95 uA | 14.14 uA | 13.75 uA | 13.84 uA |
+| 19 | 11.49 uA | 12.03 uA | 13.82 uA | 13.16 uA at 328 mV | 13.34 uA | 14.03 uA | 14.43 uA | 13.19 uA |
+| 20 | 11.77 uA | 12.47 uA | 13.90 uA | 12.44 uA at 311 mV | 14.05 uA | 14.00 uA | 13.92 uA | 14.12 uA |
+| 12 | 14.43 uA | 14.89 uA | 13.85 uA | 14.99 uA at 404 mV | 13.85 uA | 14.03 uA | 14.20 uA | |
+
+The nominal slope was 14.04 uA at a common mode of 354 mV. The sense devices alone,
+which only move the common mode, gave most of the spread. The unbuffered sources hardly
+mattered, because the correction sets their current.
+
+The correction balances the charge that the sources and the sinks move in a cycle, not
+their currents. At every pulse a switched node steps from its idle level to the output's
+level less the switch drop, and its capacitance gives or takes C·ΔV. The idle levels are
+fixed (vdd at the source drains, vdd less a dump device's Vgs at the sinks'), while the
+levels during a pulse follow the common mode. A seed whose common mode sits low therefore
+loses more of its sink charge to the 128-fin drain, the correction turns its sources down
+to match, and the slope, which the last 15 ps of the pulse set, falls with them. With
+pulses of 30 to 50 ps the charge of a pulse is only about 0.6 fC, so about 2.5 fF on the
+switched nodes gives the 0.2 % per mV that we saw. Mismatch of the 4-fin switches and
+dumps moves the same steps, which is why that group alone took seed 19 down by 6 %.
+
+## Cascoded sinks, adopted
+
+An 8-fin cascode (Nup_cascode, Ndn_cascode) now sits between each wide sink and its
+switch, with a replica (Nref_cascode) in the sink reference, so the 128-fin drain holds
+still and only about 16 fins of drain move at each pulse. The cascode gate nbc comes from
+one DAC unit (Ncas_feed, 0.5 uA) into a 1-fin diode over 400 kOhm of the filter's type,
+so it sits at about 0.49 V at tt at every code, and the sinks keep about 70 mV above their
+degeneration. Because the reference is a full replica of a sink branch, the copies stay
+matched even where a sink is close to triode. The cascode costs headroom: the switched
+node must stay about 60 mV above the sink drain, so at Vdiff = ±0.2 V the low control
+node is at the edge of the cascode's saturation (see cp_current below).
+
+With the cascodes the slope moved 0.09 % per mV of common mode instead of 0.2 %. In the
+same runs we found that the bench's 10 ps step limit left only a few time points in each
+pulse, which at ff spread the slope by up to 23 % (seed 24 read 21.36 uA with the limit
+alone, 17.24 uA with a 2 ps limit and 17.04 uA with the grid below, against 16.5 uA
+nominal). The bench now forces time points every 2 ps from 20 ps before to 150 ps after
+each reference edge, through the corners of a PWL source on a resistor of its own.
+
+| figure, cascoded sinks | tt | ss | ff |
 |---|---|---|---|
-| current sigma at icp = 32, operating point with UP on (%) | 2.45 | 2.28 | 2.56 |
-| the same, cell before the attempt (%) | 15.7 | | |
-| pulsed slope sigma over 30 seeds, pump bench (%) | 6.34 | 5.35 | not run |
+| pump current sigma at icp = 32, pulsed, 30 seeds (%) | 3.98 | not run | 4.26 |
+| least and greatest seed, of nominal (%) | 87.86 to 108.91 |  | 86.97 to 109.39 |
+| nominal slope (uA) | 13.10 |  | 16.38 |
+| settled common mode, least and greatest against vdd/2 (mV) | -70.2 to +49.7 |  | -74.2 to +51.4 |
+| static phase error, worst of 30 seeds (ps) | 5.49 |  | 5.37 |
+| CPU of the pump bench (s) | 581 |  | 957 |
 
-At the operating point the shares at tt were 1.55 % from the bias, 1.18 % from the DAC and
-1.50 % from the sinks. In the pulsed bench the seeds' currents follow their common mode,
-which the sense devices' mismatch spreads by about ±45 mV, and the 128-fin sink drains
-recharge from the filter at each pulse unless two small devices keep them drawing current
-between pulses. Seeds 13 and 19 at tt still read 16 to 18 % low. The cause of the pulsed
-spread was not found, so the cell keeps its committed sizing and the row stays on the
-pending list.
+These come from `signoff sim signoff/pll.toml pump --corner C` on commit fcc2795 (schematic).
+Before the time grid, the same cells gave 4.01 % at tt, 3.89 % at ss (87.36 to 108.37 %,
+static phase error 6.03 ps, 308 s) and 8.73 % at ff (working tree). The ss run with the
+grid has not been made yet. The grid roughly doubles the bench's CPU, and ff also pays for
+the retries with a finer step that its first edge needs.
+
+The model bench at tt on commit fcc2795 (`signoff sim signoff/pll.toml model --corner
+tt_0p70v_25c`, schematic through the model), which takes the pump seeds' currents from
+operating points, now gives a least fc of 7.038 MHz (5.812 before), a greatest fc of
+12.724 MHz, a bw_spread of 1.808 (2.749 before) and a least phase margin of 53.24 degrees
+(47.23 before, limit 55). So bandwidth_low is met at tt and phase_margin is still missed.
+The block benches cp_current, cp_lock_cm, cp_taps, cp_idle and power_down, and the model
+bench at ss and ff, have not been run on these cells yet.
+
+## Wider common-mode sense, not adopted
+
+With every device of the common-mode sense and correction four times wider, the settled
+common mode spread half as far (sigma 13.8 mV against 23.6 mV), and the pulsed sigma at tt
+fell from 3.88 % to 3.44 % (same cells otherwise, before the time grid, working tree). The
+sense devices are driven by FST and SLW rather than biased, so four times the fins draw
+four times the current. The supply current of the pump bench's circuit (bias, pfd, cp, lpf
+and the V2I inputs) with UP and DN on rose from 337 uA to 664 uA at tt, about 0.23 mW more,
+so we kept the 1-fin sense.

@@ -6,8 +6,20 @@ V2I pair (76-fin slvt, biased as in vco_bias) on FST and SLW. Every FinFET of th
 gets delvtrand = sigma_vt1/sqrt(nfin) times a normal draw from
 numpy.random.default_rng(seed), seeds 1 to 30. For each seed the divided edge is put
 15 ps before and 15 ps after the reference edge, and the differential charge of the
-sixth cycle is integrated from zero-volt ammeters in series with the pump's outputs. The
+fourth cycle is integrated from zero-volt ammeters in series with the pump's outputs. The
 static phase error is the offset where the line through the two charges crosses zero.
+
+Each seed starts from its own common mode, because the correction acts only during the
+pulses and a start at vdd/2 is still settling after six cycles. An operating point with
+UP and DN held on and Vdiff held at zero gives the level where the correction balances,
+a four-cycle run at zero offset from there gives the level per cycle, and the limit of
+those samples (Aitken's extrapolation of the last three) starts both offset runs. The
+nominal devices run the same way as seed 0, and the spread of the pump current is taken
+against them. PWL corners every 2 ps from 20 ps before to 150 ps after each reference
+edge force enough time points inside the pulses (see the note on pump current over
+mismatch).
+
+The table below comes from the bench before these changes.
 
 | corner | worst of 30 seeds | sigma | Vdiff drift with UP = DN = 0, nominal | CPU |
 |---|---|---|---|---|
