@@ -190,8 +190,11 @@ tt_0p70v_25c`, schematic through the model), which takes the pump seeds' current
 operating points, now gives a least fc of 7.038 MHz (5.812 before), a greatest fc of
 12.724 MHz, a bw_spread of 1.808 (2.749 before) and a least phase margin of 53.24 degrees
 (47.23 before, limit 55). So bandwidth_low is met at tt and phase_margin is still missed.
-The block benches cp_current, cp_lock_cm, cp_taps, cp_idle and power_down, and the model
-bench at ss and ff, have not been run on these cells yet.
+At tt, cp_current on commit fcc2795 gives 16.10 uA for UP and for DN at Vdiff = 0 and
+15.91 to 16.12 uA at Vdiff = ±0.2 V, so the cascodes' headroom costs at most 1.2 % at the
+ends of the range there. The block benches cp_lock_cm, cp_taps, cp_idle and power_down,
+cp_current at ss and ff, and the model bench at ss and ff have not been run on these cells
+yet.
 
 ## Wider common-mode sense, not adopted
 
