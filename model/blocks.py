@@ -455,7 +455,9 @@ def pump_seeds_deck(corner, netlist, text, labels, nodesets=(), print_all=False)
     lines += list(nodesets)
     currents = " ".join(f"i(vhold_{label})" for label in labels)
     lines += [".control"] + (["op", "print all"] if print_all else [])
-    lines += ["dc vsweep 0 1 1", "set wr_singlescale", "set wr_vecnames", f"wrdata pump.txt {currents}",
+    # UP hands over to DN in tenths, so that Newton follows the pump from one side to the other: a seed at ff
+    # found no DN point in one step from the nominal UP point
+    lines += ["dc vsweep 0 1 0.1", "set wr_singlescale", "set wr_vecnames", f"wrdata pump.txt {currents}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
