@@ -42,3 +42,10 @@ export ADDER_MAP_FILE =
 # The router lands V1 at the end of one pin of these cells, 19 nm corner to corner from the
 # next pin (M1.S.6, 20 nm). The platform sets the list with "=", so ours overrides it whole.
 override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* OAI21x1_ASAP7* AOI21x1_ASAP7* AO31x2_ASAP7*
+
+# The platform's technology LEF lacks two rules of its KLayout deck: the 44 nm parallel run of
+# M4 on adjacent tracks (M4.S.5) and the 27 nm between V1 cuts (V1.S.4). Our copy adds both.
+override export TECH_LEF = $(FLOW_DIR)/asap7_tech_pll.lef
+
+# Signal routes stay below M6, because the deck marks V5 under an M6 pad (V5.M6.AUX.2).
+export MAX_ROUTING_LAYER = M5

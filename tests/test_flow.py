@@ -1,5 +1,6 @@
 """Readers of the flow bench: slack, router and DRC counts, area."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -240,3 +241,32 @@ def test_unknown_variant_fails():
     markers = [("V0.S.1", "TIEHIx1_ASAP7_75t_R:r45", (0.05, 0.05, 0.1, 0.1))]
     with pytest.raises(flow.FlowError):
         flow.sort_markers(markers, "pll_ctrl", placed(), sizes())
+
+
+# the project's technology LEF
+
+def layer_text(lef, name):
+    found = re.findall(rf"^LAYER {name}\s*$(.*?)^END {name}\s*$", lef, re.M | re.S)
+    assert len(found) == 1, f"no single layer {name}"
+    return found[0]
+
+
+def test_flow_reads_our_technology_lef():
+    config = (ROOT / "flow" / "config.mk").read_text()
+    assert re.findall(r"^override export TECH_LEF\s*=\s*\$\(FLOW_DIR\)/(\S+)\s*$", config, re.M) == ["asap7_tech_pll.lef"]
+    assert (ROOT / "flow" / "asap7_tech_pll.lef").is_file()
+
+
+def test_technology_lef_has_the_deck_spacings():
+    lef = (ROOT / "flow" / "asap7_tech_pll.lef").read_text()
+
+    # M4.S.5: 25 nm on the next track below 44 nm of parallel run, 24 nm from there on
+    table = re.search(r"SPACINGTABLE\s+PARALLELRUNLENGTH([^;]*);", layer_text(lef, "M4"))
+    assert table is not None
+    rows = [row.split() for row in table.group(1).split("WIDTH")]
+    assert [float(value) for value in rows[0]] == [0.0, 0.044]
+    assert [float(value) for value in rows[1]] == [0.0, 0.025, 0.024]
+    assert all(float(value) >= 0.025 for row in rows[2:] for value in row[1:])
+
+    # V1.S.4: 27 nm between cuts
+    assert re.findall(r"^\s*SPACING (\S+) ;", layer_text(lef, "V1"), re.M) == ["0.027"]
