@@ -1,5 +1,5 @@
-# pohaku-ring: ORFS platforms/asap7/lef/asap7_tech_1x_201209.lef with two rules of the KLayout deck added:
-# M4 on adjacent tracks needs 25 nm below 44 nm of parallel run (M4.S.5), V1 cuts 27 nm apart (V1.S.4).
+# pohaku-ring: ORFS platforms/asap7/lef/asap7_tech_1x_201209.lef with spacings of its KLayout deck added:
+# M4 on adjacent tracks needs 40 nm from tip to tip (M4.S.3) and 44 nm of parallel run (M4.S.5), V1 cuts 27 nm apart (V1.S.4).
 # BSD 3-Clause License
 # 
 # Copyright 2020 Lawrence T. Clark, Vinay Vashishtha, or Arizona State
@@ -310,7 +310,7 @@ LAYER M4
 
   SPACINGTABLE
  PARALLELRUNLENGTH 0.0 0.044
- WIDTH 0.0 0.025 0.024
+ WIDTH 0.0 0.047 0.024
  WIDTH 0.025 0.072 0.072 ;
 
  PROPERTY LEF58_RIGHTWAYONGRIDONLY "

@@ -43,8 +43,10 @@ export ADDER_MAP_FILE =
 # next pin (M1.S.6, 20 nm). The platform sets the list with "=", so ours overrides it whole.
 override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* OAI21x1_ASAP7* AOI21x1_ASAP7* AO31x2_ASAP7*
 
-# The platform's technology LEF lacks two rules of its KLayout deck: the 44 nm parallel run of
-# M4 on adjacent tracks (M4.S.5) and the 27 nm between V1 cuts (V1.S.4). Our copy adds both.
+# The platform's technology LEF lacks three spacings of its KLayout deck: on adjacent M4 tracks
+# 44 nm of parallel run (M4.S.5) or 40 nm from tip to tip (M4.S.3), and 27 nm between V1 cuts
+# (V1.S.4). Our copy gives M4 47 nm below 44 nm of parallel run, which is 40 nm across a corner
+# of the 24 nm track gap, and V1 27 nm.
 override export TECH_LEF = $(FLOW_DIR)/asap7_tech_pll.lef
 
 # Signal routes stay below M6, because the deck marks V5 under an M6 pad (V5.M6.AUX.2).

@@ -260,12 +260,13 @@ def test_flow_reads_our_technology_lef():
 def test_technology_lef_has_the_deck_spacings():
     lef = (ROOT / "flow" / "asap7_tech_pll.lef").read_text()
 
-    # M4.S.5: 25 nm on the next track below 44 nm of parallel run, 24 nm from there on
+    # Below 44 nm of parallel run (M4.S.5), and at a corner, 47 nm: two shapes on adjacent tracks
+    # (24 nm apart) then need 40 nm between their tips (M4.S.3).
     table = re.search(r"SPACINGTABLE\s+PARALLELRUNLENGTH([^;]*);", layer_text(lef, "M4"))
     assert table is not None
     rows = [row.split() for row in table.group(1).split("WIDTH")]
     assert [float(value) for value in rows[0]] == [0.0, 0.044]
-    assert [float(value) for value in rows[1]] == [0.0, 0.025, 0.024]
+    assert [float(value) for value in rows[1]] == [0.0, 0.047, 0.024]
     assert all(float(value) >= 0.025 for row in rows[2:] for value in row[1:])
 
     # V1.S.4: 27 nm between cuts
