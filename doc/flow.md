@@ -20,8 +20,21 @@ does not describe. Vias of the detailed router must land inside the M1 pins, so 
 pad runs past a pin's end. The half adder map is switched off, because the platform maps half
 adders to HAxp5, a cell that its own list excludes and whose pins got V1 pairs too close
 together. OAI21x1, AOI21x1 and AO31x2 are kept out with the platform's own list, because the
-router landed V1 at the end of one of their pins 19 nm from the next pin. The design note on
-the flow's DRC markers gives each attempt with its marker counts.
+router landed V1 at the end of one of their pins 19 nm from the next pin.
+
+The platform's technology LEF also lacks three spacings of the deck, so the flow reads the
+project's copy, `flow/asap7_tech_pll.lef` (`TECH_LEF`), which adds them:
+
+| layer | spacing in our LEF | deck rules it keeps |
+|---|---|---|
+| M4 | 47 nm below 44 nm of parallel run, 24 nm from 44 nm on | M4.S.5 (44 nm of parallel run on adjacent tracks), M4.S.3 (40 nm from tip to tip on adjacent tracks) |
+| V1 | 27 nm between cuts | V1.S.4 (27 nm corner to corner) |
+
+The router reads the first M4 entry as a distance across the corner for shapes that do not
+overlap, and 47 nm across the 24 nm track gap leaves 40.4 nm between the tips. Signals are
+routed up to M5 (`MAX_ROUTING_LAYER`), because the deck marks V5 under the M6 pad of the
+router's VIA56 (V5.M6.AUX.2). The design note on the flow's DRC markers gives each attempt
+with its marker counts.
 
 ## Supply grid
 
@@ -98,48 +111,44 @@ The bench `flow` prints the worst setup and hold slack over the slow and fast co
 each reference duty. Each corner and duty is read in its own OpenROAD session on
 `6_final.odb` with the flow's OpenRCX parasitics (`6_final.spef`), the committed SDC,
 propagated clocks and the 5 % derate (`flow/slack.tcl`). The figures below come from
-`signoff sim signoff/pll.toml flow --out build/signoff/glogic.flow` on commit 5456c61, the
-RTL with the pump code computed over 9 reference cycles, and every one is from the layout
-of the logic.
+`signoff sim signoff/pll.toml flow --out build/signoff/gflow.c` on commit 1d9d616, the RTL
+with the pump code computed over 9 reference cycles, and every one is from the layout of the
+logic.
 
 | reference duty | setup slow (ns) | setup fast (ns) | hold slow (ns) | hold fast (ns) |
 |---|---|---|---|---|
-| 50/50 | 0.3884 | 0.4639 | 0.0463 | 0.0193 |
-| 45/55 | 0.3884 | 0.4639 | 0.0463 | 0.0193 |
-| 55/45 | 0.3884 | 0.4639 | 0.0463 | 0.0193 |
+| 50/50 | 0.3863 | 0.4627 | 0.0459 | 0.0192 |
+| 45/55 | 0.3863 | 0.4627 | 0.0459 | 0.0192 |
+| 55/45 | 0.3863 | 0.4627 | 0.0459 | 0.0192 |
 
 The duty does not move the worst paths. The worst setup path is the recovery check of the
-loss detector's reset at a falling div_out edge (div_out, half of 1100 ps), and the worst
-reference-clock path has 1.39 ns left (slow). The worst hold path is the falling-edge
-synchroniser of the divided Gray count (fast).
+loss detector's reset at a falling div_out edge (div_out, half of 1100 ps). The worst hold
+path is the falling-edge synchroniser of the divided Gray count (fast).
 
 | figure | value |
 |---|---|
 | detailed-route violations | 0 |
-| DRC markers outside kit cells, counted | 17 |
+| DRC markers outside kit cells, counted | 0 |
 | DRC markers inside kit cells (in the cell, over its placements) | AO211x2 2, 15; DFFASRHQNx1 8, 1,388; TIEHIx1 10, 1,765; TIELOx1 10, 15 |
 | core area (um²) | 1,148.17 |
-| cells, without fill and taps | 4,246 (3,703 after synthesis, 347 flip-flops) |
-| CPU of the bench (s) | 2,215 |
-| wall time with NUM_CORES=2 (s) | 1,672 |
+| cells, without fill and taps | 4,242 |
+| CPU of the bench (s) | 2,103 |
+| wall time with NUM_CORES=2 (s) | 1,604 |
 
-The 17 counted markers are 14 M4.S.5 (4 in the top cell and 10 over AO21x1, AO221x1, DECAPx1,
-NAND2x1 and OR2x2), 2 V1.S.4 over NAND2x1 and one V5.M6.AUX.2 in the router's VIA56. The M4
-markers are pads of stacked vias (VIA34 and VIA45) that overlap a wire end on the next track,
-where M4.S.5 asks for 44 nm of parallel run. The technology LEF gives the router no such
-rule, and no router setting tried so far removes them (see the note on the flow's DRC
-markers). They fail `flow_violations`.
+With the platform's technology LEF and routes up to M7 the same RTL left 17 markers (14
+M4.S.5, 2 V1.S.4 and one V5.M6.AUX.2, flow bench on commit 5456c61). The note on the flow's
+DRC markers gives each attempt.
 
 In the earlier RTL the pump code's product and division were one combinational path, and
 the block missed setup by 0.628 ns at the slow corner at every duty with 5,491 cells and a
 core of 1,240 um² (CI's run of commit 4370d30). The design note on the pump code of pll_ctrl
 in time gives the change.
 
-![Routed pll_ctrl, M1 to M7](plots/pll_ctrl_routed.png)
+![Routed pll_ctrl, M1 to M5](plots/pll_ctrl_routed.png)
 
 The picture is made by `flow/plot_layout.py` from a run's `6_final.gds` with the klayout
 module of `$PYTHON_EXE` (`make flow` runs the flow into `build/flow` and then the script).
-It shows an earlier layout of the block.
+The picture above is from the GDS of the bench run on commit 1d9d616.
 
 ## LVS
 

@@ -54,8 +54,61 @@ map the worst setup slack rose from 0.0785 to 0.2813 ns (A2 and B1, slow, 50/50)
 core from 485.4 to 567.1 um² at the same 40 % utilisation. The 11 GATE.S.1 markers were one
 FILLERxp5 between two BUFx2 in the top row, and went with the placement of B1.
 
-The flow keeps the settings of B1. What is left are M4 pads of stacked vias (VIA34 and VIA45,
+The flow kept the settings of B1. What was left were M4 pads of stacked vias (VIA34 and VIA45,
 40 and 46 nm long) that overlap a wire end on the next track by 1 to 20 nm. M4.S.5 asks for
-44 nm of parallel run there, and the technology LEF gives the router no such rule, so no
-router setting tried here removes them. One or two V1.S.4 pairs stay on NAND2x1 pins. These
-markers fail `flow_violations`.
+44 nm of parallel run there, and the platform's technology LEF gives the router no such rule,
+so no router setting of the table removed them. One or two V1.S.4 pairs stayed on NAND2x1
+pins. On commit 5456c61 (the pump code over 9 cycles) the flow bench counted 17 markers:
+14 M4.S.5, 2 V1.S.4 over NAND2x1 and one V5.M6.AUX.2 in the router's VIA56.
+
+## The deck's spacings in the technology LEF
+
+The router can only keep a spacing that the LEF states, so `flow/asap7_tech_pll.lef` is the
+platform's `asap7_tech_1x_201209.lef` with the deck's numbers added, and `flow/config.mk`
+points `TECH_LEF` at it (with `override`, because the platform sets it with `=`). Its first
+lines say what was changed. The deck's rules, from the platform's `asap7.lydrc`:
+
+| rule | deck | LEF before | our LEF |
+|---|---|---|---|
+| M4.S.5 | M4 on adjacent tracks (24 nm apart) with less than 44 nm of parallel run | 24 nm at any run | 47 nm below 44 nm of parallel run, 24 nm from 44 nm on |
+| M4.S.3 | 40 nm from tip to tip on adjacent tracks | no rule the router kept | the same entry, which is 40 nm across a corner of the 24 nm gap |
+| V1.S.4 | 27 nm corner to corner between a V1 with a 5 nm M2 end cap and one without | 18 nm between cuts | 27 nm between cuts |
+
+The router applies the first entry of the table to shapes that do not overlap, as a distance
+across the corner (run D1 below shows it). A first entry of 25 nm therefore stops every
+overlap shorter than 44 nm, but lets tips on adjacent tracks come within 7 nm of each other.
+With 47 nm, two tips on adjacent tracks need 40.4 nm between them, which keeps M4.S.3. V5
+of the router is kept out by routing signals up to M5 only (`MAX_ROUTING_LAYER = M5`), so
+V5.M6.AUX.2 cannot arise.
+
+Runs on the RTL of commit 5456c61, markers counted by rule, and the worst slack over the slow
+and fast corners and the three reference duties:
+
+| run | settings | M4.S.5 | M4.S.3 | V1.S.4 | V5.M6.AUX.2 | total | setup (ns) | hold (ns) |
+|---|---|---|---|---|---|---|---|---|
+| base | B1, routes up to M7 | 14 | 0 | 2 | 1 | 17 | 0.3884 | 0.0193 |
+| D1 | M4 25 nm below 44 nm of run, routes up to M5 | 0 | 4 | 3 | 0 | 7 | 0.3862 | 0.0191 |
+| D2 | D1, V1 27 nm | 0 | 4 | 0 | 0 | 4 | 0.3860 | 0.0192 |
+| D3 | D2, M4 47 nm below 44 nm of run | 0 | 0 | 0 | 0 | 0 | 0.3863 | 0.0192 |
+
+The base run is `signoff sim signoff/pll.toml flow --out build/signoff/glogic.flow` on commit
+5456c61. D1 is `flow/flow.py --work build/gflow.b` on a copy of commit 0732edd with V1 at the
+platform's 18 nm. D2 is `signoff sim signoff/pll.toml flow --out build/signoff/gflow.a` on
+commit 0732edd, and D3 the same with `--out build/signoff/gflow.c` on commit 1d9d616.
+Every run left no violation to the detailed router and kept a core of 1,148.17 um².
+
+| run | cells | CPU (s) | wall (s) |
+|---|---|---|---|
+| D1 | 4,242 | 2,162 | 1,727 |
+| D2 | 4,242 | 2,150 | 1,675 |
+| D3 | 4,242 | 2,103 | 1,604 |
+
+In D1 the M4.S.5 markers went, and the router met the new rule by leaving tips on adjacent
+tracks 13 nm apart, which the deck marks as M4.S.3 (two pairs, over AO32x1 and XNOR2x2). The
+three V1.S.4 pairs were diagonal neighbours on the 36 nm M1 and M2 grids, 25.5 nm corner to
+corner, and the 27 nm cut spacing removed them in D2 without a router violation. D2 still had
+the two M4.S.3 pairs 13 nm apart, over AO221x1 and OA211x2.
+
+With 47 nm in D3 the deck marked nothing outside the kit cells, so `flow_violations` is met. The slack moved by less than 3 ps from the base
+run, and the markers inside kit cells are the same as before (AO211x2 2, DFFASRHQNx1 8,
+TIEHIx1 10 and TIELOx1 10 in the cell). The flow keeps the settings of D3.
