@@ -47,3 +47,42 @@ the ss run of the model bench gave bw_spread 2.542, fc 6.19 to 15.74 MHz and a l
 margin of 48.90 degrees, at N 8, band 1, R and C at 1.2 with pump seed 10 (`signoff sim
 signoff/pll.toml model --corner ss_0p665v_125c`, working tree of the merge, schematic
 through the model).
+
+## With the pump matched
+
+With the pump's DAC and sinks degenerated and its sinks cascoded, the pump seeds' current at
+the operating point spreads 2.48 % a sigma (0.944 to 1.064 of nominal at tt), and the model
+bench gives the figures below. The tt run is on commit fcc2795, the ss and ff runs on the
+working tree of the pump's merge (`signoff sim signoff/pll.toml model --corner C`, schematic
+through the model).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| least fc (MHz) | 7.038 | 7.567 | 7.218 |
+| greatest fc (MHz) | 12.724 | 13.806 | 12.228 |
+| bw_spread, everything | 1.808 | 1.824 | 1.694 |
+| exact count and no rounding, no mismatch, with N moves | 1.245 | | 1.270 |
+| no mismatch, with N moves | 1.288 | 1.510 | 1.412 |
+| pump seeds alone | 1.438 | 1.663 | 1.585 |
+| oscillator seeds alone | 1.621 | 1.656 | 1.511 |
+| least phase margin (deg) | 53.24 | 52.84 | 53.21 |
+| least phase margin without calibration, no mismatch (deg) | 56.82 | 57.54 | 57.28 |
+
+bandwidth_low now holds at every corner, and phase_margin does not. The least margin sits at
+R and C both at 1.2, where the zero and the pole lie 1.44 times lower while fc does not move
+with them, so fc stands furthest above the point of greatest margin. The filter's own peak,
+after the sampling delay of half a reference period and the V2I's pole, is near 62 degrees,
+and at R and C of 1.2 the margin falls below 55 degrees above an fc of about 10 MHz (linear
+analysis at N = 16 and 3.36 GHz/V). So the margin needs the calibrated fc to stay within
+about ±20 % of its centre, which is the plan's spread of 1.4.
+
+What keeps the spread above 1.4 is the measurement, not the pump any more. The count sees the
+chord between the taps at ±vdd/7, while the loop runs on the slope at its lock point. An
+oscillator seed moves the frequency at Vdiff = 0 by up to ±6 %, so its lock point moves by up
+to 0.1 V along a tuning curve that bends, and the slope there differs from the chord by up to
+about 10 %. One count is 3 to 4 % of Kvco, and the pump code's rounding at the low codes of
+N = 8 (11 to 14) adds up to 4 % more. These multiply into the 1.5 to 1.66 of the oscillator
+seeds alone. A count that sees the slope at the lock point would take out the largest share:
+the band search's count at Vdiff = 0 gives a third point of the curve, from which the lock
+point and the curve's bend can be estimated, at no cost in lock time. That is the next step,
+and it changes pll_ctrl, model/calibration.py and the logic bench together.
