@@ -83,6 +83,6 @@ to 0.1 V along a tuning curve that bends, and the slope there differs from the c
 about 10 %. One count is 3 to 4 % of Kvco, and the pump code's rounding at the low codes of
 N = 8 (11 to 14) adds up to 4 % more. These multiply into the 1.5 to 1.66 of the oscillator
 seeds alone. A count that sees the slope at the lock point would take out the largest share:
-the band search's count at Vdiff = 0 gives a third point of the curve, from which the lock
-point and the curve's bend can be estimated, at no cost in lock time. That is the next step,
+the band search's last count at Vdiff = 0 could give a third point of the curve, from which the lock
+point and the curve's bend can be estimated without a longer sequence. That is the next step,
 and it changes pll_ctrl, model/calibration.py and the logic bench together.
