@@ -77,6 +77,7 @@ Nadd_sink pb srn vss vss nmos_rvt l=20n nfin=12 asej=1.1e-14 adej=1.1e-14 psej=3
 Npd_inv_p pdb pd vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: static control
 Npd_inv_n pdb pd vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: static control
 Npark_vmid vmid pd vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: grounds vmid, and through preset FST and SLW, so the sense stops
+Npark_nb nb pd vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: grounds nb in power-down, where the cascodes' bias is gone and the DAC's leakage would lift nb and turn Nmir on
 
 * preset to mid-supply, or to the taps
 Npreset_inv_p presetb preset vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: drives the preset gates and the tap head

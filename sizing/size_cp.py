@@ -57,7 +57,7 @@ def main():
     fins.update(Nmid_high=1, Nmid_low=1)
 
     # power-down: pdb for the upper mid-supply device, and vmid grounded against leakage only
-    fins.update(Npd_inv_p=1, Npd_inv_n=1, Npark_vmid=1)
+    fins.update(Npd_inv_p=1, Npd_inv_n=1, Npark_vmid=1, Npark_nb=1)
 
     # common-mode sense, one fin a control node at mid-supply
     side = 2 * fet.at_vgs("nmos_slvt", VDD / 2, CORNER)["id_per_fin"]
