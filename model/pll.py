@@ -120,8 +120,11 @@ class Corner:
             raise SimulationFailed(f"{name}: ngspice wrote no {', '.join(missing)}; see {log}")
         return text
 
-    def simulate_in_segments(self, name, deck, save, first_stop, next_stop):
-        """Run one deck in ngspice's pipe mode, pausing at each stop to write save; next_stop(waves) gives the next or None."""
+    def simulate_in_segments(self, name, deck, save, first_stop, next_stop, saved=SAVED, setup=""):
+        """Run one deck in ngspice's pipe mode, pausing at each stop to write saved to save; next_stop(waves) gives the next or None.
+
+        setup holds ngspice commands sent ahead of the first segment.
+        """
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
         log_path = self.folder / f"{name}.log"
@@ -131,7 +134,7 @@ class Corner:
             process = subprocess.Popen(["ngspice", "-p", path.name], cwd=self.folder, stdin=subprocess.PIPE,
                                        stdout=log, stderr=subprocess.STDOUT, text=True)
             try:
-                waves = self._segments(process, name, save, first_stop, next_stop, log_path)
+                waves = self._segments(process, name, save, first_stop, next_stop, log_path, saved, setup)
                 process.stdin.write("quit\n")
                 process.stdin.close()
                 process.wait(timeout=120)
@@ -144,8 +147,8 @@ class Corner:
         self.cpu += time.process_time() - started
         return waves
 
-    def _segments(self, process, name, save, stop, next_stop, log_path):
-        commands = "set wr_singlescale\nset wr_vecnames\n"
+    def _segments(self, process, name, save, stop, next_stop, log_path, saved, setup):
+        commands = setup + "set wr_singlescale\nset wr_vecnames\n"
         analysis = "run"
         segment = 0
         while True:
@@ -153,7 +156,7 @@ class Corner:
             flag = self.folder / f"{name}.segment{segment}"
             flag.unlink(missing_ok=True)
             (self.folder / save).unlink(missing_ok=True)
-            commands += f"delete all\nstop when time > {stop}\n{analysis}\nwrdata {save} {' '.join(SAVED)}\nrusage all\nshell touch {flag.name}\n"
+            commands += f"delete all\nstop when time > {stop}\n{analysis}\nwrdata {save} {' '.join(saved)}\nrusage all\nshell touch {flag.name}\n"
             try:
                 process.stdin.write(commands)
                 process.stdin.flush()

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""pohaku-ring start-up bench: pll_top on transistors from power-up, with pll_ctrl's RTL in the loop through d_cosim."""
+"""pohaku-ring start-up bench: pll_top on transistors from reset, with pll_ctrl's RTL in the loop through d_cosim."""
 
 import argparse
 import json
@@ -7,7 +7,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -23,17 +22,19 @@ F_REF, T_REF, N = pll.F_REF, pll.T_REF, 16
 F_TARGET = N * F_REF
 STEP = pll.STEP
 
-# Power-up: the supply ramps over SUPPLY_RAMP with every node at 0 V, the reference starts at FIRST_REF, and
-# rst_n is released a quarter period after the first rising edge. pll_ctrl holds pd high under reset and for
-# one more cycle. The powered-down macro costs about 20 Newton iterations a time point (five times the running
-# loop), because its parked nodes are held by leakage alone, so the reset lasts a single cycle.
-SUPPLY_RAMP = 1e-9
+# Reset: the supply is up, and the bias core and vco_bias start from their operating point with pd low, as in
+# the loop bench. From every node at 0 V the run took about 23 Newton iterations a point at tt, far into the
+# bias wait. The reference starts at FIRST_REF and rst_n is released a quarter period after the first rising
+# edge. pll_ctrl holds pd high under reset and for a few cycles after it, so the deck keeps the macro's pd low
+# until PD_HANDOVER and then hands the pin to the RTL; the report checks that the RTL's pd had fallen by then.
 FIRST_REF = 1.5e-9
 RESET_CYCLES = 1
 RELEASE = FIRST_REF + (RESET_CYCLES + 0.25) * T_REF
+PD_HANDOVER = RELEASE + 8 * T_REF
 
-# run length in reference cycles from the release
-FIRST_CYCLES = 660
+# run length in reference cycles from the release; the first pause comes early, so that ngspice's rusage
+# lines give the run's rate after about 100 ns
+FIRST_CYCLES = 30
 EXTENSION_CYCLES = 45
 MIN_CYCLES = 9
 RUN_CYCLES = 1000
@@ -97,6 +98,16 @@ def read_log(text):
     return events, calibrations
 
 
+def check_handover(events, handover):
+    """Raise unless pll_ctrl's own pd was already low when the deck gave it the pin at handover (s)."""
+    before = [event for event in events if event[0] <= handover]
+    if not before:
+        raise StartupError(f"no sequencer line before the pd handover at {handover * 1e9:.3f} ns")
+    if before[-1][2]["pd"]:
+        raise StartupError(f"pll_ctrl still held pd high at the handover ({handover * 1e9:.3f} ns), "
+                           "so the macro's bias would have been cut")
+
+
 def sequence(events, calibrations, release):
     """Band, pump code and times of the start-up from the sequencer's lines (times from release, s).
 
@@ -139,16 +150,17 @@ def controls(ports):
 
 
 def startup_deck(corner, stop):
-    """The whole PLL from power-up, pll_ctrl on d_cosim; no control block, for a run in segments."""
+    """The whole PLL from reset, pll_ctrl on d_cosim; no control block, for a run in segments."""
     vdd = corner.vdd
     half = T_REF / 2
     ports = pll_top_ports()
     driven = controls(ports)
-    lines = [f"* pll_top from power-up at N = {N} with pll_ctrl's RTL", corner.includes("vco", "divider", "pll_top"),
+    lines = [f"* pll_top from reset at N = {N} with pll_ctrl's RTL", corner.includes("vco", "divider", "pll_top"),
              f'.include "{pll.kit_buffer(corner.folder)}"',
-             f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP} {vdd})", f"Vload vdd_load 0 pwl(0 0 {SUPPLY_RAMP} {vdd})",
+             f"Vdd vdd 0 {vdd}", f"Vload vdd_load 0 {vdd}",
              f"Vref ref_drive 0 pulse(0 {vdd} {FIRST_REF} 20p 20p {half - 20e-12} {T_REF})", "Rref ref_drive ref_in 100",
-             f"Vrst rst_drive 0 pwl(0 0 {RELEASE:.6e} 0 {RELEASE + 20e-12:.6e} {vdd})", "Rrst rst_drive rst_n 2k"]
+             f"Vrst rst_drive 0 pwl(0 0 {RELEASE:.6e} 0 {RELEASE + 20e-12:.6e} {vdd})", "Rrst rst_drive rst_n 2k",
+             f"Vpd_gate pd_gate 0 pwl(0 0 {PD_HANDOVER:.6e} 0 {PD_HANDOVER + 20e-12:.6e} 1)"]
 
     # bridges and the RTL
     lines += [
@@ -159,10 +171,10 @@ def startup_deck(corner, stop):
         f"Actrl_out [{' '.join('d_' + name for name in OUTPUTS)}] [{' '.join('l_' + name for name in OUTPUTS)}] ctrl_drive",
         f".model ctrl_drive dac_bridge out_low=0 out_high=1 t_rise={OUTPUT_EDGE} t_fall={OUTPUT_EDGE}",
     ]
-    # Each output is the bridge's 0-to-1 level times the supply, so that no control line runs ahead of the
-    # ramping supply, and reaches its pin through a flop's 2 kohm.
+    # each output reaches its pin through a flop's 2 kohm
     for name in driven:
-        lines += [f"B{name} {name}_drive 0 v=v(l_{name})*v(vdd)", f"R{name} {name}_drive {name} 2k"]
+        gate = "*v(pd_gate)" if name == "pd" else ""
+        lines += [f"B{name} {name}_drive 0 v=v(l_{name})*v(vdd){gate}", f"R{name} {name}_drive {name} 2k"]
     lines += ["Blocked locked 0 v=v(l_locked)*v(vdd)"]
 
     nets = {"vdd": "vdd", "vss": "0"}
@@ -178,7 +190,8 @@ def startup_deck(corner, stop):
     ]
     lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("ref_in", "div_out", "clk_out", "early", "late", "div_rst")]
     lines += [
-        # Every node starts at 0 V and the supply ramps, as at power-up; pll_ctrl holds pd high under reset.
+        f".ic v(xpll.fst)={vdd / 2} v(xpll.slw)={vdd / 2} v(xpll.xlpf.zero)={vdd / 2} v(xpll.up)=0 v(xpll.dn)=0",
+        pll.bias_preset(corner, "xpll."),
         f".save {' '.join(SAVED)}",
         ".option klu",
         f".tran 1p {stop} 0 {STEP} uic",
@@ -197,64 +210,6 @@ def build_rtl(corner):
     (corner.folder / "iverilog.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not (corner.folder / "startup_ctrl.vvp").exists():
         raise pll.SimulationFailed(f"iverilog failed on the start-up wrapper: {(done.stdout + done.stderr)[-500:]}")
-
-
-# ------------------------------------------------------------------
-# running in segments
-
-def run_segments(corner, name, deck, first_stop, next_stop):
-    """One deck in ngspice's pipe mode, pausing at each stop to write the saved vectors; returns the last waves."""
-    path = corner.folder / f"{name}.sp"
-    path.write_text(deck)
-    log_path = corner.folder / f"{name}.log"
-    save = f"{name}.txt"
-    started = time.process_time()
-    before = os.times()
-    with open(log_path, "w") as log:
-        process = subprocess.Popen(["ngspice", "-p", path.name], cwd=corner.folder, stdin=subprocess.PIPE,
-                                   stdout=log, stderr=subprocess.STDOUT, text=True)
-        try:
-            # XSPICE devices would cut trtol to 1; the loop bench's default of 7 keeps its time-step control
-            commands = "set num_threads=1\nset xtrtol=7\nset wr_singlescale\nset wr_vecnames\n"
-            analysis, stop, segment = "run", first_stop, 0
-            while stop is not None:
-                segment += 1
-                flag = corner.folder / f"{name}.segment{segment}"
-                flag.unlink(missing_ok=True)
-                (corner.folder / save).unlink(missing_ok=True)
-                commands += (f"delete all\nstop when time > {stop}\n{analysis}\nwrdata {save} {' '.join(SAVED)}\n"
-                             f"rusage all\nshell touch {flag.name}\n")
-                try:
-                    process.stdin.write(commands)
-                    process.stdin.flush()
-                except BrokenPipeError:
-                    raise pll.SimulationFailed(f"{name}: ngspice stopped before segment {segment}; see {log_path}") from None
-                commands, analysis = "", "resume"
-                while not flag.exists():
-                    if process.poll() is not None:
-                        raise pll.SimulationFailed(f"{name}: ngspice stopped in segment {segment}; see {log_path}")
-                    time.sleep(2)
-                text = log_path.read_text()
-                failed = pll.FAILED.search(text)
-                if failed:
-                    raise pll.SimulationFailed(f"{name}: ngspice failed ({failed[0].strip()}); see {log_path}")
-                if not (corner.folder / save).exists():
-                    raise pll.SimulationFailed(f"{name}: ngspice wrote no {save}; see {log_path}")
-                waves = measure.read_waveforms(corner.folder / save)
-                stop = next_stop(waves)
-                print(f"segment {segment}: {waves['time'][-1] * 1e9:.1f} ns, cpu {pll.process_cpu(process.pid):.0f} s, "
-                      + ("done" if stop is None else f"next stop {stop * 1e9:.1f} ns"), flush=True)
-            process.stdin.write("quit\n")
-            process.stdin.close()
-            process.wait(timeout=120)
-        finally:
-            if process.poll() is None:
-                process.kill()
-                process.wait()
-    after = os.times()
-    corner.cpu += (after.children_user - before.children_user) + (after.children_system - before.children_system)
-    corner.cpu += time.process_time() - started
-    return waves
 
 
 def locked_edge(waves, vdd):
@@ -340,6 +295,7 @@ def report(corner, waves, model):
     if not log.exists():
         raise StartupError(f"the wrapper wrote no {log.name}")
     events, calibrations = read_log(log.read_text())
+    check_handover(events, PD_HANDOVER)
     figures = sequence(events, calibrations, RELEASE)
     end = waves["time"][-1]
     print(f"run: {(end - RELEASE) * 1e9:.1f} ns from the rst_n release at {RELEASE * 1e9:.3f} ns")
@@ -397,8 +353,10 @@ def startup(corner, run_cycles=RUN_CYCLES):
     limit = RELEASE + run_cycles * T_REF
     first = min(RELEASE + FIRST_CYCLES * T_REF, limit)
     (corner.folder / "startup_ctrl.log").unlink(missing_ok=True)
-    waves = run_segments(corner, "startup", startup_deck(corner, limit), first,
-                         lambda waves: next_stop(waves, corner.vdd, limit))
+    # XSPICE devices would cut trtol to 1; the loop bench's default of 7 keeps its time-step control
+    waves = corner.simulate_in_segments("startup", startup_deck(corner, limit), "startup.txt", first,
+                                        lambda waves: next_stop(waves, corner.vdd, limit), saved=SAVED,
+                                        setup="set num_threads=1\nset xtrtol=7\n")
     report(corner, waves, model)
     if model_failure is not None:
         raise model_failure
