@@ -46,6 +46,8 @@ SAMPLE_DELAY = 1e-12
 OUTPUT_EDGE = 20e-12
 CLOCK_TO_OUTPUT = 30e-12
 
+LOAD_JUNCTIONS = "asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07"
+
 # d_cosim's vectors in the wrapper's order, most significant bit first
 INPUTS = ("ref_in", "rst_n", "div_out", "early", "late")
 OUTPUTS = ("pd", "preset", "tapp", "tapn", "hold", "icp5", "icp4", "icp3", "icp2", "icp1", "icp0",
@@ -156,8 +158,7 @@ def startup_deck(corner, stop):
     ports = pll_top_ports()
     driven = controls(ports)
     lines = [f"* pll_top from reset at N = {N} with pll_ctrl's RTL", corner.includes("vco", "divider", "pll_top"),
-             f'.include "{pll.kit_buffer(corner.folder)}"',
-             f"Vdd vdd 0 {vdd}", f"Vload vdd_load 0 {vdd}",
+             f"Vdd vdd 0 {vdd}",
              f"Vref ref_drive 0 pulse(0 {vdd} {FIRST_REF} 20p 20p {half - 20e-12} {T_REF})", "Rref ref_drive ref_in 100",
              f"Vrst rst_drive 0 pwl(0 0 {RELEASE:.6e} 0 {RELEASE + 20e-12:.6e} {vdd})", "Rrst rst_drive rst_n 2k",
              f"Vpd_gate pd_gate 0 pwl(0 0 {PD_HANDOVER:.6e} 0 {PD_HANDOVER + 20e-12:.6e} 1)"]
@@ -185,10 +186,14 @@ def startup_deck(corner, stop):
     lines += [
         "xpll " + " ".join(nets.get(port, port) for port in ports) + " pll_top",
         "Cload clk_out 0 10f",
-        f"xload 0 vdd_load clk_out load_out {pll.KIT_BUFFER}",
-        "Cload_out load_out 0 1f",
+        # The kit's extracted BUFx4, which loads clk_out in the loop bench, took about 20 Newton iterations a
+        # point here while outbuf parks clk_out low (reset and bias wait), and under 4 once it was taken out.
+        # Its input stage stands in for it instead: the same gate on clk_out without the extracted network.
+        f"Nload_n load_in clk_out 0 0 nmos_rvt l=20n nfin=2 {LOAD_JUNCTIONS} $ 2 fins: BUFx4's input stage",
+        f"Nload_p load_in clk_out vdd vdd pmos_rvt l=20n nfin=2 {LOAD_JUNCTIONS} $ 2 fins: BUFx4's input stage",
     ]
-    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("ref_in", "div_out", "clk_out", "early", "late", "div_rst")]
+    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("ref_in", "div_out", "clk_out", "early", "late", "div_rst",
+                                                          "load_in")]
     lines += [
         f".ic v(xpll.fst)={vdd / 2} v(xpll.slw)={vdd / 2} v(xpll.xlpf.zero)={vdd / 2} v(xpll.up)=0 v(xpll.dn)=0",
         pll.bias_preset(corner, "xpll."),

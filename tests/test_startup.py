@@ -133,3 +133,88 @@ def test_gap_is_signed_against_the_model():
     for measured, model in ((float("nan"), 2.0), (2.0, 0.0)):
         with pytest.raises(startup.StartupError):
             startup.gap_pct(measured, model)
+
+
+def test_handover_passes_once_the_rtl_pd_has_fallen():
+    events, _ = startup.read_log(log_text())
+    # pd falls on the line at 22.667 ns
+    startup.check_handover(events, 24e-9)
+    startup.check_handover(events, 22.6667e-9)
+
+
+@pytest.mark.parametrize("handover", [19e-9, 21e-9, 22.6e-9])
+def test_handover_fails_while_the_rtl_still_holds_pd_or_has_no_line(handover):
+    events, _ = startup.read_log(log_text())
+    with pytest.raises(startup.StartupError):
+        startup.check_handover(events, handover)
+
+
+def test_handover_fails_if_pd_rose_again_before_it():
+    text = log_text().replace("ctrl 26000.0 state=1 out=0", "ctrl 26000.0 state=1 out=1")
+    events, _ = startup.read_log(text)
+    startup.check_handover(events, 24e-9)
+    with pytest.raises(startup.StartupError):
+        startup.check_handover(events, 27e-9)
+
+
+class DeckCorner:
+    vdd = VDD
+    name = "tt_0p70v_25c"
+
+    def __init__(self, folder):
+        self.folder = folder
+
+    def includes(self, *parents):
+        return "* includes"
+
+
+def test_deck_starts_the_bias_up_and_gates_pd_alone(tmp_path, monkeypatch):
+    monkeypatch.setattr(startup.pll, "bias_preset", lambda corner, parent="": f".ic v({parent}xbias.ng)=0.23")
+    deck = startup.startup_deck(DeckCorner(tmp_path), 1e-6).splitlines()
+    assert f"Vdd vdd 0 {VDD}" in deck and ".ic v(xpll.xbias.ng)=0.23" in deck
+    # the load on clk_out is a gate, and the extracted kit buffer is left out
+    assert not any("BUFx4" in line.split("$")[0] or line.startswith("xload") for line in deck)
+    assert sum(line.startswith("Nload_") and " clk_out " in line for line in deck) == 2
+    gated = [line for line in deck if line.startswith("B") and "pd_gate" in line]
+    assert gated == [f"Bpd pd_drive 0 v=v(l_pd)*v(vdd)*v(pd_gate)"]
+    gate = next(line for line in deck if line.startswith("Vpd_gate"))
+    assert f"0 0 {startup.PD_HANDOVER:.6e} 0 " in gate
+    assert startup.RELEASE < startup.PD_HANDOVER < startup.RELEASE + 10 * startup.T_REF
+
+
+RC_DECK = """* rc segments
+V1 a 0 pulse(0 0.7 0 10p 10p 0.5n 1n)
+R1 a b 1k
+C1 b 0 1p
+.tran 1p 20n 0 5p
+.end
+"""
+
+
+def segment_corner(folder):
+    corner = object.__new__(startup.pll.Corner)
+    corner.folder, corner.cpu = folder, 0.0
+    return corner
+
+
+def test_the_loop_driver_runs_our_vectors_and_setup(tmp_path):
+    stops = []
+
+    def next_stop(waves):
+        stops.append(waves["time"][-1])
+        return 12e-9 if len(stops) == 1 else None
+
+    waves = segment_corner(tmp_path).simulate_in_segments("rc", RC_DECK, "rc.txt", 5e-9, next_stop,
+                                                          saved=("v(b)",), setup="set num_threads=1\nset xtrtol=7\n")
+    assert set(waves) == {"time", "v(b)"}
+    assert stops == [pytest.approx(5e-9, abs=10e-12), pytest.approx(12e-9, abs=10e-12)]
+    # the RC's 1 ns time constant against a 0.5 ns pulse: b stays well inside the rails
+    assert 0.1 < waves["v(b)"][-1000:].max() < 0.6
+    assert "set xtrtol=7" in (tmp_path / "rc.log").read_text()
+
+
+@pytest.mark.parametrize("saved, setup", [(("v(nowhere)",), ""), (("v(b)",), "set_nothing_at_all\n")])
+def test_the_loop_driver_fails_on_a_missing_vector_or_a_bad_command(tmp_path, saved, setup):
+    with pytest.raises(startup.pll.SimulationFailed):
+        segment_corner(tmp_path).simulate_in_segments("rc", RC_DECK, "rc.txt", 5e-9, lambda waves: None,
+                                                      saved=saved, setup=setup)
