@@ -72,8 +72,8 @@ DATASHEET_RUN ?= build/signoff/pll
 datasheet: $(PYTHON)
 	$(PYTHON) sweeps/datasheet.py --run $(DATASHEET_RUN)
 
-# pll_top on transistors from power-up with pll_ctrl's RTL through d_cosim, tt and ss side by side, one ngspice
-# each; a recorded release run outside CI, some two CPU hours at ss and near ten at tt from power-up. Logs go to $(STARTUP_OUT).startup.CORNER.log.
+# pll_top on transistors from reset with pll_ctrl's RTL through d_cosim, tt and ss side by side, one ngspice
+# each; a recorded release run outside CI, about two and a half CPU hours a corner. Logs go to $(STARTUP_OUT).startup.CORNER.log.
 STARTUP_CORNERS := tt_0p70v_25c ss_0p665v_125c
 STARTUP_OUT ?= build/signoff/pll
 startup: $(PYTHON)
