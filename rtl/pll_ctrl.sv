@@ -746,6 +746,12 @@ module pll_ctrl (
 
     assign calibrating = state == S_CAL_HIGH || state == S_CAL_LOW;
 
+    // The divider is reset in the cycle that takes a new m, because divm, left mid-count by a count of 4 and given
+    // m = 7, can run on a cycle of its own (4, 6, 6 oscillator periods on transistors at tt).
+    logic [2:0] m_next;
+
+    assign m_next = calibrating ? 3'd3 : half_q[2:0] - 3'd1;
+
     always_ff @(posedge ref_in or negedge ref_reset_n)
         if (!ref_reset_n) begin
             pd_q       <= 1'b1;
@@ -768,10 +774,10 @@ module pll_ctrl (
             tap_n_q    <= state == S_CAL_LOW;
             hold_q     <= !(tracking && code_ready);
             div_rst_q  <= state == S_OFF || state == S_BIAS || state == S_REF_RETURN ||
-                          (state == S_CAL_HIGH && timer == '0);
+                          (state == S_CAL_HIGH && timer == '0) || m_next != m_q;
             locked_q   <= state == S_LOCKED;
             band_out_q <= band_q;
-            m_q        <= calibrating ? 3'd3 : half_q[2:0] - 3'd1;
+            m_q        <= m_next;
             icp_q      <= icp_in_use;
         end
 

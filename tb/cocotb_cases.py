@@ -164,6 +164,9 @@ class Harness:
         if not row["hold"] and row["icp"] != value(self.dut.icp_in_use):
             raise CaseFailed(f"loop running on icp {row['icp']} while the code in use is "
                              f"{value(self.dut.icp_in_use)} at {row['us']:.3f} us")
+        # divm taken to a new m mid-count can run on a cycle of its own, so m changes only under div_rst
+        if len(self.history) > 1 and row["m"] != self.history[-2]["m"] and not row["div_rst"]:
+            raise CaseFailed(f"m changed from {self.history[-2]['m']} to {row['m']} without div_rst at {row['us']:.3f} us")
         controls = dict(n=n, band=row["band"], icp=row["icp"], preset=bool(row["preset"]), hold=bool(row["hold"]),
                         div_reset=bool(row["div_rst"]), tap=row["tap_p"] - row["tap_n"],
                         osc_off=bool(row["osc_off"]), ref_edge=self.ref_running)

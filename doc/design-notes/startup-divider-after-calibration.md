@@ -24,13 +24,12 @@ pll_ctrl pulses div_rst when it enters the high tap count (m from 7 to 3) but no
 the low count (m from 3 to 7), so divm runs on from whatever state the count of 4 left it in, and
 at tt that state lies on a cycle of its own.
 
-## Fix, not yet made
+## Fix
 
-Either of these should remove the failure. The first is the smaller change.
-
-- Pulse div_rst for one reference cycle when pll_ctrl enters S_CAL_END, as it does on entering
-  S_CAL_HIGH, so that divm starts the count of 8 from its reset state.
-- Make divm's next state fall back into its count from every state that m can leave it in.
-
-Either change needs the start-up run at tt and ss again, and the logic bench's cases, because the
-divided edge after the reset moves the phase at which the loop closes.
+pll_ctrl now raises div_rst in every cycle that takes a new m, so divm starts each count from its
+reset state, after the tap counts and after a DIV write alike. The logic bench's cases check that
+m never changes without div_rst, and a mutant without the reset fails lock_n16_tt and
+div_n8_n16_n8_tt (`tests/test_logic_mutants.py`). The logic bench keeps 0 failures in 41 cases
+(`signoff sim signoff/pll.toml logic --corner tt_0p70v_25c` on the working tree of the fix). The
+start-up run on transistors has not been made again with the fix, at tt or at ss, because each
+takes about two and a half CPU hours.
