@@ -131,6 +131,28 @@ in the loop model from the same start, with Vdiff below.
 
 ![Lock transient at tt](doc/plots/lock_tt_0p70v_25c.png)
 
+### Start-up from reset on transistors (bench `startup`, `make startup`, outside CI)
+
+pll_top runs on transistors with pll_ctrl's RTL in the loop through d_cosim and Icarus, from
+the release of rst_n through the bias wait, the band search, the tap counts and the release
+to lock at N = 16, and is compared with the model's run of the same sequence at the corner's
+parameters. The bias core and vco_bias start from their operating point with pd low, so the
+power-up itself is left to `bias_settle` and `cp_wake`, and clk_out is loaded by a BUFx4's
+input stage (the extracted kit buffer, held low through the bias wait, cost five times the
+Newton iterations; see the note on the start-up run's cost).
+
+| corner | band (model) | count difference (model) | icp code (model) | lock_us on transistors | lock_us in the model | CPU (s) |
+|---|---|---|---|---|---|---|
+| ss | 5 (5) | 25 (25) | 49 (49) | 2.356 | 2.353 | 8,969 |
+| tt | 4 (4) | 35 (32) | 35 (38) | no lock: the divider ran at 16/3 after the tap counts | 2.353 | 8,421 to 2.65 us |
+
+From `signoff sim signoff/pll.toml startup --corner C` on commit 3b4b4a9 (schematic, with
+the pump before its matching). At tt pll_ctrl returned m from 3 to 7 after the low tap count
+without resetting the divider, and divm, left mid-count, ran on a cycle of 4, 6 and 6
+oscillator periods. pll_ctrl now resets the divider in every cycle that takes a new m (note
+on the divider after the tap counts), and the runs at tt and ss, about two and a half CPU
+hours each, have not been made again with it, so the item stays on the pending list.
+
 ### Loop model (bench `model`)
 
 | figure | tt | ss | ff | limit |
@@ -171,9 +193,9 @@ parameters; the Kvco count adds about 1.0 us to lock from reset.
 | figure | value | limit |
 |---|---|---|
 | failed cases | 0 | at most 0 |
-| cases run | 39 | at least 6 |
+| cases run | 41 | at least 6 |
 | unknown output bits after reset in Icarus | 0 | at most 0 |
-| CPU of the bench (s) | 92 | |
+| CPU of the bench (s) | 132 | |
 
 From this run (`signoff sim signoff/pll.toml logic --corner tt_0p70v_25c`). The cases are
 the files in `tests/cases/logic/`, described with the bench in Logic testbench of pll_ctrl:
@@ -183,9 +205,13 @@ the ss and ff band curves with one count of error and jitter, passives at 1.2, a
 pump code, a band change after the count, reference stop at each corner (hold within one
 divided edge of the missing reference edge, held frequency within 0.54 % of locked), writes
 while the sequencer waits for the reference or releases the loop, loss of lock, a write
-after cal_fail, a search total above 255, shutdown with bypass and the register map. Each
-of eight mutated copies of the RTL in `tests/mutants/` fails the case written for its rule
-(`tests/test_logic_mutants.py`). The register map, the trims, the calibration and the
+after cal_fail, a search total above 255, shutdown with bypass, the register map, and
+rst_n released at eight phases of the reference. Every case also fails if the loop runs on
+a pump code other than the one in use, or if m changes without div_rst. The Icarus reset
+tests release rst_n at eight phases of each clock. Each of ten mutated copies of the RTL in
+`tests/mutants/` fails the case written for its rule (`tests/test_logic_mutants.py`). The
+pump code is computed over 9 reference cycles, one restoring step a cycle, and the loop is
+held until it is ready. The register map, the trims, the calibration and the
 start-up timing are in the integration guide (Integrating pohaku-ring, sections Registers
 and Start-up).
 
@@ -439,22 +465,23 @@ input and output delays.
 
 | figure | value | limit |
 |---|---|---|
-| worst setup slack, slow and fast with a 5 % derate (ns) | 0.0718 | at least 0 |
-| worst hold slack (ns) | 0.0185 | at least 0 |
-| detailed-route and DRC violations | 1 (router 0, DRC 1) | at most 0 |
-| DRC markers in the 13 waived rules of the platform's deck | 111 | not counted |
-| core area (um²) | 485.38 | reported |
-| CPU of the bench (s) | 706 | |
+| worst setup slack, slow and fast with a 5 % derate, at 50/50, 45/55 and 55/45 reference duty (ns) | 0.3863 | at least 0 |
+| worst hold slack (ns) | 0.0192 | at least 0 |
+| detailed-route violations and DRC markers outside kit cells | 0 (router 0, DRC 0) | at most 0 |
+| DRC markers inside kit cells | 4 cells, listed by cell | not counted |
+| cells, core area (um²) | 4,242, 1,148.17 | reported |
+| CPU of the bench (s) | 2,103 | |
 
-From this run (layout of the logic), whose RTL has the 64-cycle bias wait and the new pump
-trims. The violations row fails: the platform's KLayout deck marked one place in rule
-M1.S.4-5, which is not among the waived rules (see the note on the flow's DRC markers). At a
-placement density of 0.55 the router leaves none, and the flow's configuration now uses it.
-The deck also marks 111 places in the kit's own cells, at their abutment, on two M4
-spacing rules that the technology LEF does not give the router and in the stock supply
-grid's via arrays. Those 13 rules are waived by name in `flow/flow.py`, each with its
-reason, and a marker in any other rule counts as a violation. The flow's `make lvs` fails
-as installed, because the asap7 platform sets no CDL or LVS deck, so no LVS is run.
+From the flow bench on commit 1d9d616 (`signoff sim signoff/pll.toml flow`, layout of the
+logic). The pump code's arithmetic, which missed setup by 0.628 ns when it was one path
+in a reference period, now takes 9 cycles. The flow gives the router the deck's M4
+parallel-run spacing and V1 cut spacing through the project's copy of the technology LEF
+(`flow/asap7_tech_pll.lef`), routes signals up to M5, and draws the supply grid with its own
+script (`flow/pdn.tcl`), so no marker of the platform's KLayout deck lies outside a kit
+cell. No rule is waived by name. The markers that the deck finds inside the layout of four
+kit cells are listed by cell, with their reasons, in the flow's description (Layout of
+pll_ctrl). The flow's `make lvs` fails as installed, because the asap7 platform sets no CDL
+or LVS deck, so no LVS is run. Most of the bench's CPU is the KLayout deck.
 
 ![Routed pll_ctrl](doc/plots/pll_ctrl_routed.png)
 
@@ -624,12 +651,13 @@ sections Connections and Registers).
 ## Open items
 
 What is not met stands in `signoff/pending`, which CI prints. With the start-up calibration
-in the model's analysis, the phase margin over the pump's and the oscillator's mismatch
-seeds is missed, because the pump's current still spreads about 16 % a sigma, and with the
-DRC waivers gone the flow leaves 18 markers on signal routes. Both rows are on the pending
-list with their figures, so the sign-off reads SIGNOFF OPEN. The duty cycle still misses its
+in the model's analysis and the pump matched, bandwidth_low holds over the pump's and the
+oscillator's mismatch seeds, but the phase margin does not (about 53 degrees against 55),
+because the one-chord Kvco count leaves an fc spread near 1.8. That row is on the pending
+list with its figures, so the sign-off reads SIGNOFF OPEN. The duty cycle still misses its
 stretch rows, and the plan's figures that are not met stay on the list too. Two parts are
-not finished: the start-up from reset on transistors (the bench is built, no run has reached
-lock) and the fractional mode. The design review table (Design review
+not finished: the start-up from reset on transistors (ss locks as the model does, and the
+tt run that found the divider's fault has not been made again since its fix) and the
+fractional mode. The design review table (Design review
 findings) and the design notes, one a failure with its cause and fix and each attempt at a
 missed figure, are in `doc/` and `doc/design-notes/`.
