@@ -98,20 +98,22 @@ repeated with the bench and corner beside it, as in the quick start.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| lock time from a 1 ns phase error (ns) | 253.3 | 326.7 | 180.0 | at most 2000 |
-| output frequency error over the last 300 ns (ppm) | 15.78 | 23.01 | 13.41 | lock needs at most 100 |
-| reference spur, last 300 ns (dBc) | -87.30 | -90.91 | -76.99 | at most -32, judged at ss |
-| supply power, last 300 ns (mW) | 8.794 | 7.373 | 11.064 | at most 12.5, judged at tt |
-| largest gap to the loop model, share of the step (%) | 1.86 | 2.09 | 1.44 | at most 20 |
-| common mode of FST and SLW, min to max (V) | 0.3401 to 0.3484 | 0.3247 to 0.3352 | 0.3588 to 0.3653 | not a row |
-| preset band, Vdiff and Kvco found by the bench | 4, -35.6 mV, 3.35 GHz/V | 5, -70.9 mV, 2.75 GHz/V | 3, +27.2 mV, 3.82 GHz/V | |
-| end of the run (ns) | 589.8 | 653.2 | 503.1 | |
-| CPU of the loop bench (s) | 1,481 | 1,595 | 1,316 | the specification aims at 1,800 |
+| lock time from a 1 ns phase error (ns) | 240.0 | 296.7 | 176.7 | at most 2000 |
+| output frequency error over the last 300 ns (ppm) | 23.97 | 25.13 | -3.96 | lock needs at most 100 |
+| reference spur, last 300 ns (dBc) | -75.36 | -77.79 | -69.51 | at most -32, judged at ss |
+| supply power, last 300 ns (mW) | 8.819 | 7.393 | 11.096 | at most 12.5, judged at tt |
+| largest gap to the loop model, share of the step (%) | 3.14 | 3.03 | 1.76 | at most 20 |
+| common mode of FST and SLW, min to max (V) | 0.3401 to 0.3539 | 0.3261 to 0.3434 | 0.3586 to 0.3704 | not a row |
+| preset band found by the bench | 4 | 5 | 3 | |
+| CPU of the loop bench (s) | 1,975 | 2,111 | 1,893 | the specification aims at 1,800 |
 
-These come from the loop bench in this run. The ring, four unit cells wide, and its bias
-draw most of the supply power, which is 8.79 mW at tt against the specification's 12.5 mW
-and 11.06 mW at ff, where the row is not judged. The CPU stays under the specification's
-1,800 s a corner in this run, with 205 s to spare at ss (see Running the benches).
+These come from the loop bench in CI's run of commit 58bef45, with the matched pump. The
+ring, four unit cells wide, and its bias draw most of the supply power, which is 8.82 mW at
+tt against the specification's 12.5 mW and 11.10 mW at ff, where the row is not judged. The
+loop's CPU in this run is over the specification's 1,800 s a corner, 1,893 to 2,111 s,
+against 1,316 to 1,595 s in CI's run of commit 4370d30 on the same loop with the pump before
+its matching. This run shared the host with other simulations for most of its time, which
+the earlier one did not, so part of the rise is the host's (see Running the benches).
 
 The run starts from the band and Vdiff that the bench's own oscillator measurement gives
 for 4.8 GHz, with the divided edge 1 ns ahead of the reference edge. Every bias node, the
@@ -157,33 +159,37 @@ hours each, have not been made again with it, so the item stays on the pending l
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| least fc over N, band of lock, R and C at 0.8 to 1.2 and the mismatch seeds (MHz) | 5.812 | 6.192 | 5.760 | at least 6 |
-| greatest fc (MHz) | 15.978 | 15.738 | 16.550 | at most 24 |
-| fc greatest over least, bw_spread | 2.749 | 2.542 | 2.873 | plan: 1.4 |
-| least phase margin, sampling delay included (deg) | 47.23 | 48.90 | 45.19 | at least 55 |
+| least fc over N, band of lock, R and C at 0.8 to 1.2 and the mismatch seeds (MHz) | 7.038 | 7.567 | 7.218 | at least 6 |
+| greatest fc (MHz) | 12.724 | 13.806 | 12.228 | at most 24 |
+| fc greatest over least, bw_spread | 1.808 | 1.824 | 1.694 | plan: 1.4 |
+| least phase margin, sampling delay included (deg) | 53.24 | 52.84 | 53.21 | at least 55 |
 | worst lock from reset, band search and Kvco count included (us) | 2.633 | 2.703 | 2.433 | at most 3 |
-| worst relock after an N step of 2 (us) | 0.973 | 1.087 | 0.870 | at most 2 |
-| analog area estimate (um²) | 2,227.0 | 2,227.0 | 2,227.0 | reported |
-| CPU of the bench (s) | 305 | 279 | 318 | |
+| worst relock after an N step of 2 (us) | 0.997 | 1.113 | 0.893 | at most 2 |
+| analog area estimate (um²) | 2,229 | 2,229 | 2,229 | reported |
+| CPU of the bench (s) | 439 | 393 | 482 | |
 
-These come from this run (schematic through the model). The linear analysis now runs the
+These come from CI's run of commit 58bef45 (schematic through the model). The linear analysis now runs the
 start-up calibration as `pll_ctrl` does: the count difference at the preset's two taps in
 the band chosen at start-up, from the corner's band table, with one count more and one
 less; the pump code of `model/calibration.py`; and the measured ratio reused after a move
 of N. It covers every even N from 8 to 16, the band that lock uses, R and C each at 0.8,
 1.0 and 1.2 with the pump current and the fine gain following R, and the pump bench's and
 the oscillator's 30 mismatch seeds, each measured here from operating points (see the note
-on the calibrated loop gain). The ends of the spread and the least margin all sit at pump
-seeds 7 and 10, the seeds of least and greatest current: the pump's current still spreads
-about 23 % a sigma in the pump bench, so bandwidth_low and phase_margin are missed and
-stand on the pending list. Without mismatch the calibrated spread was 1.33 at tt.
+on the calibrated loop gain). With the pump matched its seeds spread 2.5 % a sigma at the
+operating point, and bandwidth_low holds at every corner. The least phase margin, 52.8 to
+53.2 degrees, sits at R and C both at 1.2, where the filter's zero and pole lie lowest
+against fc. The spread behind it is now mostly the count's: it measures the chord between
+the taps, while an oscillator seed moves the lock point along a bending tuning curve (1.51
+to 1.66 from the oscillator seeds alone, 1.29 to 1.51 without mismatch). phase_margin and
+the spread stand on the pending list, and the note gives the next step.
 
 The area counts device footprints at a 27 nm fin pitch and a 54 nm gate pitch, and the
 loop filter's 6.12 pF and the bias filters' 15 pF at an assumed 10 fF/um², so the
 capacitors make up almost all of it. The parameters in `model/parameters/`, which the logic
 bench and the integration package use, are written from a model bench run by
 `model/save_parameters.py`, and the integration package (`make integration`) is made from
-them. Lock from reset and relock run the RTL in Icarus around the model at the corner's own
+them. The committed set still comes from the model bench of CI's sign-off of commit ee6ff65,
+before the taps, the new trims and the pump's matching, which the pending list holds. Lock from reset and relock run the RTL in Icarus around the model at the corner's own
 parameters; the Kvco count adds about 1.0 us to lock from reset.
 
 ![Open-loop gain at tt](doc/plots/bode_tt.png)
@@ -255,31 +261,34 @@ bench reads 5.21, 4.31 and 6.56 uA from iref_cp at tt, ss and ff, which puts Icp
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| static phase error, worst of 30 mismatch seeds, untrimmed (ps) | 7.68 | 7.52 | 6.84 | `pump` (limit 40) |
-| pump current at icp = 32 over the 30 seeds, sigma (%) and extremes (uA) | 24.36, 8.80 to 25.36 | 22.11, 8.35 to 20.26 | 23.79, 11.25 to 31.44 | `pump` (icp_sigma_pct; plan: 4) |
+| static phase error, worst of 30 mismatch seeds, untrimmed (ps) | 5.49 | 6.02 | 5.37 | `pump` (limit 40) |
+| pump current at icp = 32 over the 30 seeds, sigma (%) and extremes (uA) | 3.98, 11.51 to 14.27 | 3.75, 9.87 to 12.08 | 4.26, 14.25 to 17.92 | `pump` (icp_sigma_pct; plan: 4) |
 | Vdiff held by the preset's taps (mV) | ±100.21 | ±92.20 | ±106.57 | `cp_taps` |
 | taps' settling to 2 mV, worst step (reference cycles) | 46 | 66 | 30 | `cp_taps` |
+| count error of the calibration's windows (%) | -0.56 | -1.12 | -0.19 | `cp_taps` |
 | Vdiff drift with UP = DN = 0 (uV/ns) | -0.0047 | -0.046 | -0.0067 | `pump` |
-| CPU of the pump bench (s) | 241 | 230 | 260 | `pump` |
-| common mode after a 5.2 us lock, from vdd/2 (mV) | -3.4 | +1.1 | -3.7 | `cp_lock_cm` |
+| CPU of the pump bench (s) | 757 | 757 | 1,046 | `pump` |
+| common mode after a 5.2 us lock, from vdd/2 (mV) | +1.6 | +1.1 | -3.7 | `cp_lock_cm` |
 | common-mode correction (mS) | 0.68 | 0.42 | 0.97 | `cp_gcm` (plan: 3) |
 | PFD reset overlap (ps) | 36.75 | 49.9 | 27.75 | `pfd_reset` (plan: 30 to 50) |
 | Vdiff under preset and hold, both clocks running | within 0.11 uV of 0 | within 0.11 uV | within 0.09 uV | `cp_preset_hold` |
-| Vdiff drift in hold after the reference stops (uV/ns) | 0.019 | 0.48 | 0.0003 | `cp_refloss` |
-| common-mode drift in hold after the reference stops (uV/ns) | 0.14 | 19.1 | -0.07 | `cp_refloss` |
+| Vdiff step when hold rises after the reference stops (mV), and the frequency error it gives | -4.67, -0.33 % | -3.29, -0.19 % | -7.39, -0.59 % | `cp_refloss` |
 
-The rows of the pump bench come from this run. `cp_taps` ran on commit 48eb004, whose pump
-is this run's. The pump's other block benches come from `signoff sim signoff/pll.toml BENCH
---corner C` on commit 3a80df9 (schematic), before the taps; the taps touch FST and SLW only
-through the preset gates, which were widened from 4 to 64 fins. The PFD cell has not changed since `pfd_reset` ran, and the crossings
-report on commit 05a69e6 gives the same 36.75 ps of reset overlap at tt.
+The rows of the pump bench come from CI's run of commit 58bef45, with the matched pump:
+the DAC, the sink reference and the sinks degenerated by resistors of the filter's type, and
+the 128-fin sinks cascoded with dump devices, so their drains no longer step with the common
+mode at each pulse (see the note on pump current over mismatch). The bench starts each seed
+from its own settled common mode and places time points every 2 ps around each edge, which
+tripled its CPU. `cp_taps` and `cp_lock_cm` at tt ran on the working tree of the pump's
+merge, `cp_refloss` on commit 874d73b with hold raised at the logic's time, and the rest on
+commit 3a80df9 (schematic), before the taps and the matching. The PFD cell has not changed
+since `pfd_reset` ran.
 
 The static phase error is the reference-to-divided offset at which the net differential
 pump charge per cycle is zero, with every FinFET given a threshold shift of 15 mV over the
 square root of its fins from a seeded generator. Over the same seeds the pump current at
-icp = 32 spreads with a sigma of 22 to 24 %, which stands on the pending list. In hold,
-the common-mode drift at ss 125 C sets the holdover: about 1.2 us from lock to
-vdd/2 + 25 mV.
+icp = 32 spreads 3.75 to 4.26 % a sigma, just over the plan's 4 % at ff, which stands on
+the pending list.
 
 ### Jitter, an estimate (bench `noise`)
 
@@ -295,40 +304,41 @@ corner's own band, Kvco and pump code, and the phase noise is integrated from 10
 
 | estimated rms jitter (ps) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| total | 3.30 | 4.04 | 2.91 | at most 5 (stretch 4) |
-| ring devices | 2.19 | 2.92 | 1.83 | |
-| bias of the oscillator, in all | 2.24 | 2.48 | 2.06 | |
-| of which the replica | 1.65 | 1.77 | 1.55 | |
-| of which the swing reference | 0.37 | 0.56 | 0.30 | |
-| of which the V2I | 0.87 | 0.91 | 0.84 | |
-| of which the tail diode | 0.82 | 0.94 | 0.70 | |
-| of which the band DAC | 0.56 | 0.66 | 0.45 | |
-| of which the replica amplifier | 0.35 | 0.59 | 0.26 | |
-| of which the iref line's filter resistor | 0.42 | 0.39 | 0.41 | |
-| of which the nbias filter resistor | 0.29 | 0.25 | 0.35 | |
-| of which the bias core | 0.05 | 0.06 | 0.04 | |
-| loop filter resistor | 0.79 | 0.87 | 0.69 | |
-| dividers and PFD, divided side | 0.60 | 0.77 | 0.55 | |
-| PFD, reference side | 0.19 | 0.31 | 0.12 | |
-| pump | 0.14 | 0.17 | 0.12 | |
+| total | 3.28 | 3.84 | 3.08 | at most 5 (stretch 4) |
+| ring devices | 2.18 | 2.77 | 1.94 | |
+| bias of the oscillator, in all | 2.22 | 2.33 | 2.20 | |
+| of which the replica | 1.64 | 1.66 | 1.65 | |
+| of which the swing reference | 0.37 | 0.53 | 0.32 | |
+| of which the V2I | 0.87 | 0.86 | 0.89 | |
+| of which the tail diode | 0.81 | 0.88 | 0.74 | |
+| of which the band DAC | 0.56 | 0.62 | 0.48 | |
+| of which the replica amplifier | 0.35 | 0.56 | 0.28 | |
+| of which the iref line's filter resistor | 0.42 | 0.33 | 0.47 | |
+| of which the nbias filter resistor | 0.28 | 0.21 | 0.40 | |
+| of which the bias core | 0.05 | 0.06 | 0.05 | |
+| loop filter resistor | 0.78 | 0.81 | 0.73 | |
+| dividers and PFD, divided side | 0.60 | 0.84 | 0.51 | |
+| PFD, reference side | 0.19 | 0.34 | 0.11 | |
+| pump | 0.13 | 0.19 | 0.12 | |
 | output converter and outbuf, edge jitter | 0.26 | 0.38 | 0.23 | |
 | free-running phase noise at 1 MHz, with its bias (dBc/Hz) | -74.10 | -74.40 | -73.19 | |
-| fc at the band of lock (MHz) | 9.671 | 8.227 | 10.831 | |
-| CPU of the bench (s) | 277 | 268 | 306 | |
+| pump code at N = 16 (calibrated, auto) | 36, 35 | 44, 37 | 29, 33 | |
+| fc at the band of lock (MHz) | 9.831 | 9.531 | 9.483 | |
+| CPU of the bench (s) | 427 | 397 | 421 | |
 
-From this run (schematic device noise and simulated sensitivities through the loop model).
-The estimate meets the specification's 5 ps at every corner and its 4 ps stretch at tt
-and ff. At ss it reads 4.04 ps, because the noise bench takes the uncalibrated pump code,
-and band 5's trim fell from 40 to 37 when the calibration took over the corner, which
-lowered fc at ss from 8.81 to 8.23 MHz. With the calibration the code at ss rises about a
-quarter (a count difference of 26 against a target of 33), which the bench does not yet
-apply; the stretch miss stands on the pending list. The ring's own devices and the oscillator's bias now
-carry similar shares. The replica leads the bias lines, because its relative current noise
-reaches every load through pbias. The bias core's noise reaches the ring only through the
-filtered iref line, so it adds almost nothing. The lines are independent and add in
-quadrature. The bench also prints bias lines too small to list (finger gates, power-down
-switches, filter switches and logic drivers), each under 0.06 ps. The design note
-Oscillator bias for noise and matching gives the steps that led here.
+From CI's run of commit 58bef45 (schematic device noise and simulated sensitivities through
+the loop model, an estimate). The bench takes the pump code that the start-up calibration
+gives on nominal devices, from its own tap frequencies, so fc lies near 9.5 to 9.8 MHz at
+every corner. The estimate meets the specification's 5 ps and its 4 ps stretch at every
+corner. The ring's own devices and the oscillator's bias carry similar shares, and two lines
+stay over their shares of the plan (the bias lines at 2.2 to 2.3 ps against 2.0, and the
+loop filter's resistor at ss), which the pending list holds. The replica leads the bias
+lines, because its relative current noise reaches every load through pbias. The bias core's
+noise reaches the ring only through the filtered iref line, so it adds almost nothing. The
+lines are independent and add in quadrature. The bench also prints bias lines too small to
+list (finger gates, power-down switches, filter switches and logic drivers), each under
+0.03 ps. The design note Oscillator bias for noise and matching gives the steps that led
+here.
 
 ![Phase noise by source at ss, the worst corner, an estimate](doc/plots/phase_noise_ss_0p665v_125c.png)
 
