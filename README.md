@@ -552,7 +552,7 @@ spec check and 1,214 s to the faults.
 Two commits followed that run before the submitted version: nb grounded in the pump while
 pd is high (power_down back to 3.53 / 76.59 / 1.16 uA, the pump bench at tt unchanged at
 3.98 %), and pll_ctrl resetting the divider in every cycle that takes a new m (logic bench
-0 failures in 41 cases). The whole `.ci/run` was made again on the second of them.
+0 failures in 41 cases). The whole `.ci/run` was made again on the second of them and ended with SIGNOFF FAIL (exit 2): the new RTL placed a FILLERxp5 that left 11 GATE.S.1 markers in the top cell (flow_violations, now on the pending list) beside the listed phase_margin.
 
 CI's run of commit 4370d30, the round before, ended with SIGNOFF FAIL (spec 17 of 21,
 faults 2 of 3): the routed block missed setup by 0.628 ns once the pump code's arithmetic
