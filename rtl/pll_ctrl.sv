@@ -262,8 +262,8 @@ module pll_ctrl (
     logic ctrl_error, div_error, pump_error, status_error;
     assign ctrl_error   = |PWDATA[31:7];
     assign div_error    = (|PWDATA[31:4]) || (PWDATA[3:0] < 4'd4) || (PWDATA[3:0] > 4'd8);
-    // scale 0 would make the auto code 0, and the loop could never lock
-    assign pump_error   = PWDATA[7] || (|PWDATA[31:14]) || PWDATA[12:8] == 5'd0;
+    // scale 0 in auto mode would make the code 0, and the loop could never lock
+    assign pump_error   = PWDATA[7] || (|PWDATA[31:14]) || (PWDATA[6] && PWDATA[12:8] == 5'd0);
     assign status_error = PWDATA[0] || (|PWDATA[6:4]) || (|PWDATA[31:8]);
     assign write_error  = address == ADDR_CTRL ? ctrl_error :
                           address == ADDR_DIV  ? div_error  :

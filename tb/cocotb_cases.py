@@ -635,6 +635,19 @@ async def scenario_registers(harness):
         await harness.write(address, 0, expect_error=True)
     checks.append("PSLVERR on illegal writes and unknown addresses")
 
+    # scale 0 in auto mode is refused, and the auto code stays on icp
+    code = value(dut.icp)
+    if code != auto_icp(8, trim[0]):
+        raise CaseFailed(f"icp {code} before the scale 0 writes, expected {auto_icp(8, trim[0])}")
+    for data in (0x40 | PUMP_CALIBRATE, 0x40):
+        await harness.write(PUMP, data, expect_error=True)
+        await harness.run(cycles=CODE_CYCLES)
+        pump = await harness.read(PUMP)
+        if pump != reset_values[PUMP] or value(dut.icp) != code:
+            raise CaseFailed(f"scale 0 write of {data:#x} left PUMP {pump:#x} and icp {value(dut.icp)}, "
+                             f"expected {reset_values[PUMP]:#x} and {code}")
+    checks.append("PSLVERR on scale 0")
+
     # pump code: manual, and the scale in auto
     # a manual code reaches the pins one cycle after the register, an auto code after the gain
     await harness.write(PUMP, 13)

@@ -24,6 +24,7 @@ CATCHES = {
     "slow_hold": ["ref_stop_tt", "ref_stop_ss", "ref_stop_ff"],
     "stale_code_release": ["band_change_reuses_ratio_tt"],
     "m_change_without_reset": ["lock_n16_tt", "div_n8_n16_n8_tt"],
+    "pump_scale_zero_taken": ["registers"],
 }
 
 # mutant: why its case still passes; listed, never removed, and reported without failing
