@@ -68,9 +68,11 @@ cannot run.
 | release_phases | the points over the reference period at which a reset_phases case releases reset |
 | icp_trim | the expected trim table, which a registers case must give |
 
-A registers case holds the expected trim table (`icp_trim`) and checks the pump code on the
-pins and in STATUS at every N and band, at scale 16, 24 and 31 (31 saturates the top bands
-at N = 16), with the calibration off. It then runs the tap count in band 6 under the
+A registers case holds the expected trim table (`icp_trim`) and checks the reset values,
+every PSLVERR case of the integration guide's register map (a PUMP write of auto mode with
+scale 0 among them, after which PUMP and icp must keep their values), and the pump code on
+the pins and in STATUS at every N and band, at scale 16, 24 and 31 (31 saturates the top
+bands at N = 16), with the calibration off. It then runs the tap count in band 6 under the
 override and checks the calibrated code at every N and band, at scale 16 and 31, against
 `calibrated_icp` of model/calibration.py. After every lock or cal_fail the bench reads
 STATUS, PUMP and DIV and checks the code in use the same way, with the difference from

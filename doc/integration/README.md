@@ -73,7 +73,7 @@ until it has.
 | 0x04 | DIV | 3:0 | N/2, 4 to 8 (m = N/2 − 1 on the divider) | RW | 8 |
 | 0x08 | PUMP | 5:0 | manual icp | RW | 32 |
 | | | 6 | auto | RW | 1 |
-| | | 12:8 | scale, in sixteenths | RW | 16 |
+| | | 12:8 | scale, in sixteenths, 1 to 31 in auto mode | RW | 16 |
 | | | 13 | calibration enable | RW | 1 |
 | 0x0C | STATUS | 0 | lock (state 8) | RO | 0 |
 | | | 1 | loss of lock | W1C, sticky | 0 |
@@ -96,7 +96,7 @@ PSLVERR is asserted, and no register changes, in these cases:
 | read or write | PADDR[7:4] is not 0, or PADDR[1:0] is not 0 (any address other than 0x00, 0x04, 0x08, 0x0C); a read returns 0 |
 | write CTRL | any of bits 31:7 set |
 | write DIV | any of bits 31:4 set, or a value below 4 or above 8 |
-| write PUMP | bit 7 or any of bits 31:14 set |
+| write PUMP | bit 7 or any of bits 31:14 set, or bit 6 (auto) set with a scale (bits 12:8) of 0 |
 | write STATUS | bit 0, any of bits 6:4 or any of bits 31:8 set |
 
 A write of a one to STATUS bit 7 or bits 3:1 clears that sticky bit. A flag that is set in
@@ -157,9 +157,14 @@ band that cannot reach N × 300 MHz never locks and never sets cal_fail. Changin
 bit or its band while the loop runs restarts the loop in the new band, or runs the full search
 when the override is cleared.
 
-**Pump code.** Auto mode (the default) gives the trimmed code above. PUMP.scale multiplies it,
-and a manual code replaces it. pll_ctrl has no start-up loop-gain measurement, so scale is the
-hook for a trim that firmware computes itself.
+**Pump code.** Auto mode (the default) gives the trimmed code above, and with calibration
+enabled the start-up measures the loop gain itself. It counts divided edges at the preset's
+two taps (+0.1 V and −0.1 V), so the count difference measures Kvco over that chord, and
+scales the code by the band's target over it (Start-up, below). PUMP.scale
+multiplies either code, so it is left for a trim that firmware computes itself, and a manual
+code replaces both. A scale of 0 in auto mode would give a code of 0, on which the loop can
+never lock, so that write gets PSLVERR and PUMP keeps its value. In manual mode the scale is
+not used and 0 is accepted.
 
 **Power-down.** Clearing enable takes the sequencer to state 11, which raises osc_off, preset and
 hold, and pd follows 4 cycles later (state 0). In state 0 the macro draws 0.76 uA at tt with the
