@@ -257,6 +257,13 @@ def test_flow_reads_our_technology_lef():
     assert (ROOT / "flow" / "asap7_tech_pll.lef").is_file()
 
 
+def test_detailed_placement_leaves_no_single_free_site():
+    # A free site between two cells, filled by FILLERxp5 or left empty, breaks GATE.S.1 in the top row.
+    config = (ROOT / "flow" / "config.mk").read_text()
+    padding = re.findall(r"^export CELL_PAD_IN_SITES_DETAIL_PLACEMENT\s*=\s*(\S+)\s*$", config, re.M)
+    assert len(padding) == 1 and padding[0].isdigit() and int(padding[0]) >= 1
+
+
 def test_technology_lef_has_the_deck_spacings():
     lef = (ROOT / "flow" / "asap7_tech_pll.lef").read_text()
 

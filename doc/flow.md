@@ -14,6 +14,11 @@ Synthesis uses the slow library (`CORNER = WC`), because the platform's default 
 one. Repair sees both corners (`CORNERS = slow fast` with the platform's WC and BC NLDM
 lists) with 20 ps of setup and hold margin. ABC aims at 1100 ps, the period of div_out.
 The core is placed at 40 % utilisation with 2 um around it, at a placement density of 0.55.
+Detailed placement pads every cell by one site on each side, so two cells are never less than
+two sites apart. A single free site between two cells in the top or bottom row, filled by
+FILLERxp5 or left empty, is marked GATE.S.1 by the deck, because the filler's one gate is
+0.5 nm shorter than those of BUFx2 and many other cells, and no row beyond it covers the
+difference. The note on the flow's DRC markers shows the case.
 
 A few settings keep the router off shapes that the KLayout deck marks but the technology LEF
 does not describe. Vias of the detailed router must land inside the M1 pins, so that no via
@@ -111,33 +116,35 @@ The bench `flow` prints the worst setup and hold slack over the slow and fast co
 each reference duty. Each corner and duty is read in its own OpenROAD session on
 `6_final.odb` with the flow's OpenRCX parasitics (`6_final.spef`), the committed SDC,
 propagated clocks and the 5 % derate (`flow/slack.tcl`). The figures below come from
-`signoff sim signoff/pll.toml flow --out build/signoff/gflow.c` on commit 1d9d616, the RTL
-with the pump code computed over 9 reference cycles, and every one is from the layout of the
-logic.
+`signoff sim signoff/pll.toml flow --out build/signoff/flow2` on commit a906dd6, the RTL that
+resets the divider on every change of m and refuses a PUMP write of auto mode with scale 0,
+and every one is from the layout of the logic.
 
 | reference duty | setup slow (ns) | setup fast (ns) | hold slow (ns) | hold fast (ns) |
 |---|---|---|---|---|
-| 50/50 | 0.3863 | 0.4627 | 0.0459 | 0.0192 |
-| 45/55 | 0.3863 | 0.4627 | 0.0459 | 0.0192 |
-| 55/45 | 0.3863 | 0.4627 | 0.0459 | 0.0192 |
+| 50/50 | 0.3871 | 0.4637 | 0.0378 | 0.0181 |
+| 45/55 | 0.3871 | 0.4637 | 0.0378 | 0.0181 |
+| 55/45 | 0.3871 | 0.4637 | 0.0378 | 0.0181 |
 
 The duty does not move the worst paths. The worst setup path is the recovery check of the
 loss detector's reset at a falling div_out edge (div_out, half of 1100 ps). The worst hold
-path is the falling-edge synchroniser of the divided Gray count (fast).
+path runs from a bit of the measured count difference into the pump code unit's copy of its
+operands (ref_in, fast).
 
 | figure | value |
 |---|---|
 | detailed-route violations | 0 |
 | DRC markers outside kit cells, counted | 0 |
-| DRC markers inside kit cells (in the cell, over its placements) | AO211x2 2, 15; DFFASRHQNx1 8, 1,388; TIEHIx1 10, 1,765; TIELOx1 10, 15 |
-| core area (um²) | 1,148.17 |
-| cells, without fill and taps | 4,242 |
-| CPU of the bench (s) | 2,103 |
-| wall time with NUM_CORES=2 (s) | 1,604 |
+| DRC markers inside kit cells (in the cell, over its placements) | AO211x2 2, 11; DFFASRHQNx1 8, 1,388; TIEHIx1 10, 1,765; TIELOx1 10, 15 |
+| core area (um²) | 1,166.55 |
+| cells, without fill and taps | 4,335 |
+| CPU of the bench (s) | 1,866 |
+| wall time with NUM_CORES=2 (s) | 1,502 |
 
-With the platform's technology LEF and routes up to M7 the same RTL left 17 markers (14
-M4.S.5, 2 V1.S.4 and one V5.M6.AUX.2, flow bench on commit 5456c61). The note on the flow's
-DRC markers gives each attempt.
+Without the padding the RTL of commit 6b06802 left 11 GATE.S.1 markers in the top cell (CI's
+run of that commit), the count that one free site in the top row gives. With the platform's
+technology LEF and routes up to M7 the RTL of commit 5456c61 left 17 markers (14 M4.S.5,
+2 V1.S.4 and one V5.M6.AUX.2). The note on the flow's DRC markers gives each attempt.
 
 In the earlier RTL the pump code's product and division were one combinational path, and
 the block missed setup by 0.628 ns at the slow corner at every duty with 5,491 cells and a
@@ -148,7 +155,7 @@ in time gives the change.
 
 The picture is made by `flow/plot_layout.py` from a run's `6_final.gds` with the klayout
 module of `$PYTHON_EXE` (`make flow` runs the flow into `build/flow` and then the script).
-The picture above is from the GDS of the bench run on commit 1d9d616.
+The picture above is from the GDS of the bench run on commit a906dd6.
 
 ## LVS
 

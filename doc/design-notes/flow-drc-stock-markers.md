@@ -112,3 +112,51 @@ the two M4.S.3 pairs 13 nm apart, over AO221x1 and OA211x2.
 With 47 nm in D3 the deck marked nothing outside the kit cells, so `flow_violations` is met. The slack moved by less than 3 ps from the base
 run, and the markers inside kit cells are the same as before (AO211x2 2, DFFASRHQNx1 8,
 TIEHIx1 10 and TIELOx1 10 in the cell). The flow keeps the settings of D3.
+
+## GATE.S.1 in the top row
+
+Once the controller reset the divider on every change of m, the flow bench counted 11
+GATE.S.1 markers in the top cell and nothing else (CI's run of commit 6b06802: setup
+0.3906 ns, hold 0.0173 ns, 4,266 cells), so `flow_violations` went onto the pending list.
+Run A1 had the same count, and its 11 markers lay around one FILLERxp5 between two BUFx2 in
+the top row.
+
+The deck's GATE.S.1 marks any projected gap between gates below 100 nm that is not exactly
+34 nm wide, and cuts the fins out of the marker. Every kit cell puts its gates on the 54 nm
+pitch, so cells in abutment keep the pitch across their boundary. The gates of BUFx2 and 57
+other cells of the library run from −5 to 275.5 nm in the cell, but FILLERxp5 has a single
+gate that ends at 275 nm. Where a row has another row beyond it, the gates of the two rows
+overlap and merge, and the difference disappears. Where a row ends the core, the deck sees
+the two BUFx2 gates 88 nm apart over the 0.5 nm by which the filler's gate is shorter, and
+marks the whole gap. The ten fins of a row cut that marker into 11 pieces. A site left empty
+gives the same gap. The wider fillers and the decaps bring two or more gates, which puts the
+next longer gates at least 142 nm apart.
+
+We checked this with the platform's deck on five small layouts of kit cells, made with
+KLayout's Python module. BUFx2, FILLERxp5 and BUFx2 in a row with nothing above gave 11
+GATE.S.1 markers in the top cell. With an empty site in place of the filler it gave one,
+with FILLER (two sites) or FILLER and FILLERxp5 (three sites) none, and with a row of BUFx2
+above the FILLERxp5 none.
+
+A placement therefore must not leave a single free site between two cells in an edge row.
+Whether one is left changes with every change of the netlist, which is why the markers came
+and went with the RTL. The flow now pads every cell by one site on each side in detailed
+placement (`CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1`). ORFS applies that padding in each
+legalisation (detailed placement, the repair after placement, CTS and the repair after
+global routing), so two cells are never less than two sites apart. The improvement pass
+after detailed placement keeps it too, and its log finds no padding violation after it. The
+fill list is still the platform's, and FILLERxp5 is still used, but never between two
+logic cells. Global placement and the target density are unchanged.
+
+| run | settings | GATE.S.1 | other markers outside kit cells | setup (ns) | hold (ns) | cells | core (um²) |
+|---|---|---|---|---|---|---|---|
+| CI, commit 6b06802 | D3 | 11 | 0 | 0.3906 | 0.0173 | 4,266 | not recorded |
+| E1 | D3, one site of padding in detailed placement | 0 | 0 | 0.3871 | 0.0181 | 4,335 | 1,166.55 |
+
+E1 is `signoff sim signoff/pll.toml flow --out build/signoff/flow2` on commit a906dd6, whose
+RTL also refuses a PUMP write of auto mode with scale 0. Its slack is the same at every
+reference duty, and the detailed router left no violation. In its `6_final.def` the core has
+126 rows, and two neighbouring logic cells are at least two sites apart in every row (1,462
+gaps of exactly two). The markers inside kit
+cells are as before (AO211x2 2, DFFASRHQNx1 8, TIEHIx1 10 and TIELOx1 10 in the cell). The
+bench took 1,866 s of CPU and 1,502 s of wall time with two cores.
