@@ -93,9 +93,9 @@ the divider reset on return, relock and ref_lost).
 
 The logic bench at tt_0p70v_25c on the band maps of model/parameters/ (the model bench's
 measurements in the sign-off run of commit ee6ff65, loaded by `loop_model.nominal`),
-`signoff sim signoff/pll.toml logic --corner tt_0p70v_25c --out build/signoff/glogic.logic3`
-on commit 25355c6: 39 case files, the reset test and the reset phase test, 41 in all, no
-failures, 152 CPU seconds. Every figure comes from the logic around the loop model, not from
+`signoff sim signoff/pll.toml logic --corner tt_0p70v_25c --out build/signoff/logic1`
+on commit a906dd6: 39 case files, the reset test and the reset phase test, 41 in all, no
+failures, 104 CPU seconds. Every figure comes from the logic around the loop model, not from
 transistors. The unit test of the cases' premises checks that each lock case's band still
 reaches its target on those maps (see the design note on logic cases on measured maps).
 Lock times include the tap counts.
@@ -105,7 +105,7 @@ Lock times include the tap counts.
 | lock_n8/n12/n16 at tt, ss, ff | lock from reset | pass, 2.35 to 2.70 us |
 | lock_n8_ss | lock from reset at 2.4 GHz, slow map | pass, band 0, 2.70 us |
 | lock_n8_ff | R10, band 0 without a count | pass, band 0, no step |
-| relock_n14_n16_ss | R5, first band fails | pass, bands 3, 4, relock 0.99 us |
+| relock_n14_n16_ss | R5, first band fails | pass, bands 3, 4, relock 0.98 us |
 | div_n8_n16_n8_tt | C5 | pass, full search each way |
 | no_band_fits_tt | cal_fail, 1 % short, count jitter | pass, cal_fail after 3.98 us, code clamped at 63 with the flag |
 | top_band_ff, count_above_128_ff | R11 | pass, band 7; band 0 after a first count of about 178 |
@@ -113,7 +113,7 @@ Lock times include the tap counts.
 | lock_past_wrap_tt | C4, 3 us held | pass |
 | ref_stop_tt, ref_stop_ss, ref_stop_ff | D3 | pass, hold within 1 divided edge, relock 0.30 to 0.31 us |
 | shutdown_bypass_tt | C6 | pass, osc_off 4 cycles before pd |
-| registers, override_band3_tt | register map, R1, trim table, calibrated codes, PSLVERR, override | pass |
-| reset_phases_tt | E8, release at 8 points of the reference period | pass, start on the fourth edge and lock in 2.353 us after each |
+| registers, override_band3_tt | register map, R1, trim table, calibrated codes, PSLVERR (scale 0 in auto mode included), override | pass |
+| reset_phases_tt | E8, release at 8 points of the reference period | pass, start on the fourth edge and lock in 2.357 to 2.360 us after each |
 | reset test | unknown outputs after reset | pass, 0 bits (14 unknown before reset) |
 | reset phase test | E8, release at 8 points of each clock's period | pass, 16 releases |
