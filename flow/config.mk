@@ -26,11 +26,11 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.55
 
-# One free site between two cells breaks GATE.S.1 where the row's gates end the core (the top
-# row). FILLERxp5's gate stops 0.5 nm short of that of most cells (BUFx2 among them), so the
-# deck sees the gates either side of it 88 nm apart over that sliver, and an empty site is the
-# same. A site of padding on each side keeps every gap between two cells at two sites or more,
-# in every legalisation (placement, CTS and the repair after global routing).
+# One free site between two cells breaks GATE.S.1 in the top or bottom row of the core.
+# FILLERxp5's gate is 0.5 nm shorter than that of BUFx2 and many other cells, so the deck sees
+# the gates either side of it 88 nm apart over that sliver, and an empty site is the same. A
+# site of padding on each side keeps every gap between two cells at two sites or more, in every
+# legalisation (placement, CTS and the repair after global routing).
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # margins, in ps

@@ -2,7 +2,8 @@
 
 PUMP.scale multiplies the auto pump code in sixteenths, and every value from 0 to 31 was
 taken. With scale 0 the uncalibrated code is round(N × trim / 16 × 0 / 16) = 0, so the pump
-delivers no current, and the calibrated code is clamped to 1. The loop can then never lock,
+delivers no current, and the calibrated code is clamped to 1 (with a positive count
+difference held). The loop can then never lock,
 yet the write got no error response, and the design review (F9) found it from the gain
 arithmetic.
 
