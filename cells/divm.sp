@@ -10,28 +10,37 @@ Nskip_n0 skip_x m0 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 pse
 Nskip_p2 skip m2 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum: static decode
 Nskip_p1 skip m1 skip_y vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum: static decode
 Nskip_p0 skip_y m0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum: static decode
-* feedback gate and flop 0 master, next = not (q1 + m2.m1)(q2 + m1.m0)(q3 + skip) while clk is low.
-* q1 to q3 are out delayed by one to three clocks, and the taps left in the product set the ratio:
-* q1 for m = 3, q1.q2 for 4, q1.q2.q3 for 5, q2.q3 for 6 and q3 for 7. Every state falls into the
-* right cycle, so a change of m needs no reset.
-Nfb_ckn next ckb fb_n0 vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ stack of up to 6 into 0.3 fF in 10 ps at ss
-Nfb_n1 fb_n0 q1 fb_n1 vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ stack of up to 6 into 0.3 fF in 10 ps at ss
-Nfb_n21 fb_n0 m2 fb_k1 vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ stack of up to 6 into 0.3 fF in 10 ps at ss
-Nfb_n12 fb_k1 m1 fb_n1 vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ stack of up to 6 into 0.3 fF in 10 ps at ss
-Nfb_n2 fb_n1 q2 fb_n2 vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ stack of up to 6 into 0.3 fF in 10 ps at ss
-Nfb_n11 fb_n1 m1 fb_k2 vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ stack of up to 6 into 0.3 fF in 10 ps at ss
-Nfb_n10 fb_k2 m0 fb_n2 vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ stack of up to 6 into 0.3 fF in 10 ps at ss
-Nfb_n3 fb_n2 q3 vss vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ stack of up to 6 into 0.3 fF in 10 ps at ss
-Nfb_nskip fb_n2 skip vss vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ stack of up to 6 into 0.3 fF in 10 ps at ss
-Nfb_ckp next clk fb_p0 vdd pmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07 $ stack of 3 into 0.3 fF in 10 ps at ss
-Nfb_p1 fb_p0 q1 fb_u1 vdd pmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07 $ stack of 3 into 0.3 fF in 10 ps at ss
-Nfb_p21 fb_u1 m2 vdd vdd pmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07 $ stack of 3 into 0.3 fF in 10 ps at ss
-Nfb_p12 fb_u1 m1 vdd vdd pmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07 $ stack of 3 into 0.3 fF in 10 ps at ss
-Nfb_p2 fb_p0 q2 fb_u2 vdd pmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07 $ stack of 3 into 0.3 fF in 10 ps at ss
-Nfb_p11 fb_u2 m1 vdd vdd pmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07 $ stack of 3 into 0.3 fF in 10 ps at ss
-Nfb_p10 fb_u2 m0 vdd vdd pmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07 $ stack of 3 into 0.3 fF in 10 ps at ss
-Nfb_p3 fb_p0 q3 fb_u3 vdd pmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07 $ stack of 3 into 0.3 fF in 10 ps at ss
-Nfb_pskip fb_u3 skip vdd vdd pmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07 $ stack of 3 into 0.3 fF in 10 ps at ss
+* q1b for the m = 7 term
+Nq1bp q1b q1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum: 0.5 fF in the whole clock-high phase
+Nq1bn q1b q1 vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ minimum: 0.5 fF in the whole clock-high phase
+* feedback gate and flop 0 master, next = not (q1 + m2.m1)(q2 + m1.m0)(q3.(q2 + q1b) + skip) while
+* clk is low. q1 to q3 are out delayed by one to three clocks, and the taps left in the product set
+* the ratio: q1 for m = 3, q1.q2 for 4, q1.q2.q3 for 5, q2.q3 for 6 and q3.(q2 + q1b) for 7.
+* The q2 + q1b term matters only at m = 7. With q3 alone there, the four flops form a Johnson
+* counter whose other eight states run a cycle of three edges in eight clocks. The term sends
+* those states to the right cycle, and a walk of all 16 states finds no other cycle at any m.
+Nfb_ckn next ckb fb_n0 vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ stack of up to 7 into 0.3 fF in 10 ps at ss
+Nfb_n1 fb_n0 q1 fb_n1 vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ stack of up to 7 into 0.3 fF in 10 ps at ss
+Nfb_n21 fb_n0 m2 fb_k1 vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ stack of up to 7 into 0.3 fF in 10 ps at ss
+Nfb_n12 fb_k1 m1 fb_n1 vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ stack of up to 7 into 0.3 fF in 10 ps at ss
+Nfb_n2 fb_n1 q2 fb_n2 vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ stack of up to 7 into 0.3 fF in 10 ps at ss
+Nfb_n11 fb_n1 m1 fb_k2 vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ stack of up to 7 into 0.3 fF in 10 ps at ss
+Nfb_n10 fb_k2 m0 fb_n2 vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ stack of up to 7 into 0.3 fF in 10 ps at ss
+Nfb_n3 fb_n2 q3 fb_n3 vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ stack of up to 7 into 0.3 fF in 10 ps at ss
+Nfb_n1b fb_n3 q1b vss vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ stack of up to 7 into 0.3 fF in 10 ps at ss
+Nfb_n2b fb_n3 q2 vss vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ stack of up to 7 into 0.3 fF in 10 ps at ss
+Nfb_nskip fb_n2 skip vss vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ stack of up to 7 into 0.3 fF in 10 ps at ss
+Nfb_ckp next clk fb_p0 vdd pmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07 $ stack of up to 4 into 0.3 fF in 10 ps at ss
+Nfb_p1 fb_p0 q1 fb_u1 vdd pmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07 $ stack of up to 4 into 0.3 fF in 10 ps at ss
+Nfb_p21 fb_u1 m2 vdd vdd pmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07 $ stack of up to 4 into 0.3 fF in 10 ps at ss
+Nfb_p12 fb_u1 m1 vdd vdd pmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07 $ stack of up to 4 into 0.3 fF in 10 ps at ss
+Nfb_p2 fb_p0 q2 fb_u2 vdd pmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07 $ stack of up to 4 into 0.3 fF in 10 ps at ss
+Nfb_p11 fb_u2 m1 vdd vdd pmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07 $ stack of up to 4 into 0.3 fF in 10 ps at ss
+Nfb_p10 fb_u2 m0 vdd vdd pmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07 $ stack of up to 4 into 0.3 fF in 10 ps at ss
+Nfb_p3 fb_p0 q3 fb_u3 vdd pmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07 $ stack of up to 4 into 0.3 fF in 10 ps at ss
+Nfb_p1b fb_p0 q1b fb_u4 vdd pmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07 $ stack of up to 4 into 0.3 fF in 10 ps at ss
+Nfb_p2b fb_u4 q2 fb_u3 vdd pmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07 $ stack of up to 4 into 0.3 fF in 10 ps at ss
+Nfb_pskip fb_u3 skip vdd vdd pmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=1.49e-07 pdej=1.49e-07 $ stack of up to 4 into 0.3 fF in 10 ps at ss
 * flop 0 slave, q0b = not next while clk is high
 Nf0_sdp f0_sp next vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ stack of 2 into 0.35 fF in 10 ps at ss
 Nf0_scp q0b ckb f0_sp vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e-07 pdej=1.22e-07 $ stack of 2 into 0.35 fF in 10 ps at ss
@@ -88,10 +97,13 @@ Cw_q2 q2 vss {cwire}
 Cw_fb_n2 fb_n2 vss {cwire}
 Cw_fb_k2 fb_k2 vss {cwire}
 Cw_q3 q3 vss {cwire}
+Cw_q1b q1b vss {cwire}
+Cw_fb_n3 fb_n3 vss {cwire}
 Cw_fb_p0 fb_p0 vss {cwire}
 Cw_fb_u1 fb_u1 vss {cwire}
 Cw_fb_u2 fb_u2 vss {cwire}
 Cw_fb_u3 fb_u3 vss {cwire}
+Cw_fb_u4 fb_u4 vss {cwire}
 Cw_f0_sp f0_sp vss {cwire}
 Cw_q0b q0b vss {cwire}
 Cw_f0_sn f0_sn vss {cwire}

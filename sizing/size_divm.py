@@ -13,7 +13,8 @@ VDD = 0.66            # top of the swept range, the ss supply is 0.665 V
 CWIRE = 0.15e-15
 STAGE_S = 10e-12      # half of the 200 ps cycle at 5 GHz holds the feedback gate and two latch stages
 OUT_LOAD_FINS = 8     # PFD and lock detector clock inputs
-FEEDBACK_STACK = 6    # clock, two ratio devices per window term and the tap, with m = 7
+FEEDBACK_STACK = 7    # clock, two ratio devices per window term, q3 and the q1b or q2 device, with m = 7
+FEEDBACK_STACK_P = 4  # clock, q1b, q2 and skip
 RESET_RATIO = 2       # the out reset overpowers the out pull-up by this factor
 KEEPER_RATIO = 2      # the flop-0 slave pull-down carries this many times the keeper current
 MINIMUM = 1           # static decode, keeper and the resets that meet no drive
@@ -64,11 +65,21 @@ sizes.update({"Nf0_sdp": slave_p, "Nf0_scp": slave_p, "Nf0_scn": slave_n, "Nf0_s
 # feedback gate, the clocked master of flop 0
 feedback_load = gate_cap(slave_n + slave_p)
 feedback_n = fins_for_delay("nmos_lvt", feedback_load, stack=FEEDBACK_STACK)
-feedback_p = fins_for_delay("pmos_lvt", feedback_load, stack=3)
-for device in ("Nfb_ckn", "Nfb_n1", "Nfb_n21", "Nfb_n12", "Nfb_n2", "Nfb_n11", "Nfb_n10", "Nfb_n3", "Nfb_nskip"):
+feedback_p = fins_for_delay("pmos_lvt", feedback_load, stack=FEEDBACK_STACK_P)
+for device in ("Nfb_ckn", "Nfb_n1", "Nfb_n21", "Nfb_n12", "Nfb_n2", "Nfb_n11", "Nfb_n10", "Nfb_n3", "Nfb_n1b", "Nfb_n2b",
+               "Nfb_nskip"):
     sizes[device] = feedback_n
-for device in ("Nfb_ckp", "Nfb_p1", "Nfb_p21", "Nfb_p12", "Nfb_p2", "Nfb_p11", "Nfb_p10", "Nfb_p3", "Nfb_pskip"):
+for device in ("Nfb_ckp", "Nfb_p1", "Nfb_p21", "Nfb_p12", "Nfb_p2", "Nfb_p11", "Nfb_p10", "Nfb_p3", "Nfb_p1b", "Nfb_p2b",
+               "Nfb_pskip"):
     sizes[device] = feedback_p
+
+# q1b for the m = 7 term, static, with the whole clock-high phase to settle
+q1b_load = gate_cap(feedback_n + feedback_p)
+sizes["Nq1bp"] = fins_for_delay("pmos_lvt", q1b_load)
+sizes["Nq1bn"] = fins_for_delay("nmos_lvt", q1b_load)
+# q1 also carries this inverter, so check that its slave still makes it at the taps' fins
+q1_load = gate_cap(2 + 2 + 2 + sizes["Nq1bp"] + sizes["Nq1bn"])
+assert fins_for_delay("nmos_lvt", q1_load, stack=2) == tap_n and fins_for_delay("pmos_lvt", q1_load, stack=2) == tap_p
 
 # window decode, static
 for device in ("Nskip_n2", "Nskip_n1", "Nskip_n0", "Nskip_p2", "Nskip_p1", "Nskip_p0"):
