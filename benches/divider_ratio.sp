@@ -5,6 +5,7 @@ divider ratio, clock-to-output delay and power at ratio codes m = 3 to 7
 
 .param fclk=4.8e9 m_code=7
 .param tclk={1/fclk}
+.csparam fclk_run={fclk}
 .param m0={m_code-2*floor(m_code/2)} m1={floor(m_code/2)-2*floor(m_code/4)} m2={floor(m_code/4)}
 
 Vdd vdd 0 {vdd}
@@ -50,7 +51,7 @@ foreach m 3 4 5 6 7
   alterparam m_code = $m
   reset
   let ratio = 2 * ($m + 1)
-  let tclk = 1 / 4.8e9
+  let tclk = 1 / fclk_run
   let from = (4 + ratio / 2) * tclk
   let upto = (4 + 3.5 * ratio) * tclk
   let stop = upto + tclk
