@@ -1,14 +1,16 @@
 divm from each of its 16 flop states at ratio codes m = 3 to 7
 .include ../cells/divm.sp
 
-.param fclk=2.4e9 m_code=7
+* divm's clock with the ring at the top of band 7 at ss (6.4 GHz), halved by div2
+.param fclk=3.2e9 m_code=7
 .param tclk={1/fclk}
+.csparam fclk_run={fclk}
 .param m0={m_code-2*floor(m_code/2)} m1={floor(m_code/2)-2*floor(m_code/4)} m2={floor(m_code/4)}
 
 Vdd vdd 0 {vdd}
 
-* A sine through a shared inverter gives src, and clk rises near each (k + 0.25)*tclk.
-* A pulse source put four breakpoints in every cycle and cost half as much CPU again.
+* A sine through a shared inverter gives src with no breakpoints to cut the time step,
+* and clk rises near each (k + 0.25)*tclk.
 Vsine sine 0 sin({vdd/2} {vdd/2} {fclk} 0 0 -90)
 Nsrcp src sine vdd vdd pmos_lvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=5e-07 pdej=5e-07
 Nsrcn src sine 0 0 nmos_lvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=5e-07 pdej=5e-07
@@ -89,7 +91,7 @@ X15 vdd src m0 m1 m2 clk15 out15 start
 
 * Six clocks cover the longest way into the cycle (five, from the walk of the logic), and
 * three periods of m + 1 clocks follow, in which the post script finds the clock of every
-* rise of out. Steps of up to 10 ps hold the count; at 20 ps the run stopped at the first
+* rise of out. Steps are held to 5 ps, because at 10 ps the run at ff stopped at the first
 * clock edge with a time step too small.
 .control
 set wr_singlescale
@@ -97,9 +99,9 @@ set wr_vecnames
 foreach m 3 4 5 6 7
   alterparam m_code = $m
   reset
-  let tclk = 1 / 2.4e9
+  let tclk = 1 / fclk_run
   let stop = (6 + 3 * ($m + 1) + 0.75) * tclk
-  tran 10p $&stop 0 10p uic
+  tran 5p $&stop 0 5p uic
   rusage all
   wrdata states_m$m v(vdd) v(clk0) v(out0) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11) v(out12) v(out13) v(out14) v(out15)
   destroy all
