@@ -43,6 +43,8 @@ Cw_lo lo 0 {cwire}
 * the first and the third must be ratio clock cycles. A wrong count or period leaves
 * the ratio's figures undefined, and echoing an undefined figure is an error that
 * voids the run. The delay is timed from clk's rise on edge 4 + ratio to out's.
+* The count is a mean times a length, which can miss a whole number by a rounding step,
+* so it is compared to 3 within a half.
 * No operating point: with div2 in the deck it does not converge at ff, so rst sets
 * the state during the first cycles instead.
 .control
@@ -73,7 +75,7 @@ foreach m 3 4 5 6 7
   meas tran supply avg i(vdd) from=$&from to=$&upto
   let cycles = (third_rise - first_rise) / (2 * tclk)
   echo "rises_m$m = $&count"
-  if (count eq 3) and (abs(cycles - ratio) lt 0.01)
+  if (abs(count - 3) lt 0.5) and (abs(cycles - ratio) lt 0.01)
     let period_ps = 1e12 * (third_rise - first_rise) / 2
     let delay_ps = 1e12 * (out_rise - clk_rise)
     let power_uw = -1e6 * supply * v(vdd)[0]

@@ -21,3 +21,13 @@ must fail, and it does (no rise is counted and the measures find nothing).
 At tt the bench printed periods of exactly 2 (m + 1) clock cycles for m = 3 to 7
 (1666.67 to 3333.33 ps) and delays of 62.4 to 63.3 ps
 (`signoff sim signoff/pll.toml divider_ratio --corner tt_0p70v_25c`, schematic).
+
+## Count compared as a float
+
+With the clock period taken from fclk, a run at tt and 7.1 GHz voided itself at m = 4
+although it had three rises and periods of exactly 10 clock cycles. The count is the mean
+of the rise samples times their number, which came out a rounding step under 3, and the
+test was `count eq 3`. The count is now compared to 3 within a half, which still fails a
+count of 2 or 4, and the same run gives periods of 1126.8 to 2253.5 ps at m = 3 to 7
+(`signoff sim signoff/pll.toml divider_ratio --corner tt_0p70v_25c --at fclk=7.1e9` on
+the cells of commit 69416b8, schematic).
