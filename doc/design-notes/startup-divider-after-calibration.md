@@ -33,3 +33,8 @@ div_n8_n16_n8_tt (`tests/test_logic_mutants.py`). The logic bench keeps 0 failur
 (`signoff sim signoff/pll.toml logic --corner tt_0p70v_25c` on the working tree of the fix). The
 start-up run on transistors has not been made again with the fix, at tt or at ss, because each
 takes about two and a half CPU hours.
+
+The state lay on a cycle of its own because divm at m = 7 was a four-flop Johnson
+counter, whose second cycle of eight states gives three rises in eight clocks. The
+feedback at m = 7 has since been changed so that every state falls into the counting
+cycle (see the note on divm's second cycle), and the reset on a change of m stays.
