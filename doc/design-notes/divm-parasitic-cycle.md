@@ -71,14 +71,13 @@ tree. The row costs about 9 CPU minutes a sign-off at three corners, and its fau
 much again.
 
 The cost follows the Newton iterations at the clock edges of 16 copies. A pulse source
-puts breakpoints at its four corners in every cycle, and at 10 ps steps it cost 60.1 s
-at tt for m = 7 alone against 40.7 s from a sine through an inverter, so the bench uses
-the sine. At 10 ps the run at ff stopped at the first clock edge with a time step too
-small, also with `itl4=50`, with `rshunt=1e9` and with gear integration, so the steps are
-held to 5 ps. At 5 ps a 2.4 GHz clock cost 263.7 s at ff against 197.0 s at 3.2 GHz,
-because fewer steps fall between the edges. The 1 kOhm resistors on the ratio pins of
-divider_ratio are left out here, which cut the CPU by a fifth (74.9 to 60.1 s at m = 7,
-tt).
+puts breakpoints at its four corners in every cycle, and at 10 ps steps it cost 60.1 s at
+tt for m = 7 alone against 40.7 s from a sine through an inverter, so the bench uses the
+sine. At 10 ps the run at ff stopped at the first clock edge with a time step too small,
+also with `itl4=50`, with `rshunt=1e9` and with gear integration, so the steps are held to
+5 ps. At 5 ps a 2.4 GHz clock cost 263.7 s at ff against 197.0 s at 3.2 GHz, because fewer
+steps fall between the edges. The 1 kOhm resistors on the ratio pins of divider_ratio are
+left out here, which cut the CPU by a fifth (74.9 to 60.1 s at m = 7, tt).
 
 The divider's speed and delay did not move. `divider_ratio` gives periods of exactly
 2 (m + 1) clocks at m = 3 to 7 at 4.8 GHz and at the top of band 7 of each corner, and the
@@ -91,15 +90,20 @@ same delays at 4.8 GHz as before the change (62.4 to 63.3, 84.8 to 85.9 and 47.4
 | ss | 84.74 to 85.91 | 8.31 to 9.64 | 6.4 GHz | 84.27 to 85.48 |
 | ff | 47.42 to 48.25 | 11.16 to 12.86 | 7.7 GHz | 47.25 to 48.09 |
 
-The tops of band 7 are 7.071, 6.396 and 7.685 GHz (oscillator bench of the sign-off run
-of commit 4366692, schematic). At ss the divider also divides correctly at 12 GHz (divm
-at 6 GHz), as it did before the change. These are `signoff sim signoff/pll.toml
-divider_ratio` runs, with `--at fclk` for the top of band 7, on the cells of commit
-69416b8, schematic.
+The tops of band 7 are 7.071, 6.396 and 7.685 GHz (oscillator bench of the sign-off run of
+commit 4366692, schematic). At ss the divider also divides correctly at 12 GHz (divm at 6
+GHz), as it did before the change. These are `signoff sim signoff/pll.toml divider_ratio`
+runs, with `--at fclk` for the top of band 7, on the cells of commit 69416b8, schematic.
 
 The loop model's divider delay was measured as the model bench does it (vco, both
 converters and the divider at m = 3, in bands 4, 5 and 3, the lock bands of the model's
-parameters), through the model bench's own function in a design-time run. It reads
-100.29 / 134.12 / 79.13 ps at tt / ss / ff with the new cell against 100.32 / 134.16 /
-79.14 ps with the old one in the same run, so the model's value stands (100.32 / 134.86 /
-78.05 ps in its parameters).
+parameters), through the model bench's own divider measurement called from a one-off
+command bench that is not kept. It reads 100.29 / 134.12 / 79.13 ps at tt / ss / ff with
+the new cell against 100.32 / 134.16 / 79.14 ps with the old one in the same run, so the
+model's value stands. The parameters hold 100.32 / 134.86 / 78.05 ps from an older model run.
+
+The whole loop still locks at tt with the new cell. `signoff sim signoff/pll.toml loop
+--corner tt_0p70v_25c` on commit bf6e24f (schematic) gives lock_ns 240, a frequency error
+of 23.96 ppm, a reference spur of -75.27 dBc, 8.819 mW and a 3.14 % gap to the model,
+against 240.0, 23.97, -75.36, 8.819 and 3.14 in CI's run of commit 58bef45. The run took
+1,587 CPU seconds.
