@@ -100,7 +100,8 @@ converters and the divider at m = 3, in bands 4, 5 and 3, the lock bands of the 
 parameters), through the model bench's own divider measurement called from a one-off
 command bench that is not kept. It reads 100.29 / 134.12 / 79.13 ps at tt / ss / ff with
 the new cell against 100.32 / 134.16 / 79.14 ps with the old one in the same run, so the
-model's value stands. The parameters hold 100.32 / 134.86 / 78.05 ps from an older model run.
+model's value stands. The parameters hold 100.32 / 134.86 / 78.05 ps from an older model
+run.
 
 The whole loop still locks at tt with the new cell. `signoff sim signoff/pll.toml loop
 --corner tt_0p70v_25c` on commit bf6e24f (schematic) gives lock_ns 240, a frequency error
