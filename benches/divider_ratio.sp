@@ -5,6 +5,7 @@ divider ratio, clock-to-output delay and power at ratio codes m = 3 to 7
 
 .param fclk=4.8e9 m_code=7
 .param tclk={1/fclk}
+.csparam fclk_run={fclk}
 .param m0={m_code-2*floor(m_code/2)} m1={floor(m_code/2)-2*floor(m_code/4)} m2={floor(m_code/4)}
 
 Vdd vdd 0 {vdd}
@@ -42,6 +43,8 @@ Cw_lo lo 0 {cwire}
 * the first and the third must be ratio clock cycles. A wrong count or period leaves
 * the ratio's figures undefined, and echoing an undefined figure is an error that
 * voids the run. The delay is timed from clk's rise on edge 4 + ratio to out's.
+* The count is a mean times a length, which can miss a whole number by a rounding step,
+* so it is compared to 3 within a half.
 * No operating point: with div2 in the deck it does not converge at ff, so rst sets
 * the state during the first cycles instead.
 .control
@@ -50,7 +53,7 @@ foreach m 3 4 5 6 7
   alterparam m_code = $m
   reset
   let ratio = 2 * ($m + 1)
-  let tclk = 1 / 4.8e9
+  let tclk = 1 / fclk_run
   let from = (4 + ratio / 2) * tclk
   let upto = (4 + 3.5 * ratio) * tclk
   let stop = upto + tclk
@@ -72,7 +75,7 @@ foreach m 3 4 5 6 7
   meas tran supply avg i(vdd) from=$&from to=$&upto
   let cycles = (third_rise - first_rise) / (2 * tclk)
   echo "rises_m$m = $&count"
-  if (count eq 3) and (abs(cycles - ratio) lt 0.01)
+  if (abs(count - 3) lt 0.5) and (abs(cycles - ratio) lt 0.01)
     let period_ps = 1e12 * (third_rise - first_rise) / 2
     let delay_ps = 1e12 * (out_rise - clk_rise)
     let power_uw = -1e6 * supply * v(vdd)[0]
