@@ -41,16 +41,26 @@ Ncas_diode nbc nbc cas_low vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16
 Rcas cas_low vss {400e3*res_factor} $ lifts the gate to about 0.49 V, so the sinks keep 70 mV above their degeneration
 
 * pump branches
+* The sources spill into a dump between pulses as the sinks do, so that no drain swings to a rail and the
+* correction, which balances charge, leaves the sources at the sinks' current. Every switch and dump of a side
+* takes its timing from UPB or DNB (the true phase through a 1-fin inverter here), because the PFD's UP rises too
+* slowly for a clean hand-over between dump and switch. UP and DN now load only the lock detector.
 Nup_source upm pb vdd vdd pmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07 $ 8 fins: 16 uA at gm/ID 16, four times the source reference
+Nup_phase_p up_phase upb vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: 8 fins of gate, one stage after upb
+Nup_phase_n up_phase upb vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: 8 fins of gate, one stage after upb
 Nup_charge fst upb upm vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: as the sink switch, 40 mV at 16 uA
-Nup_discharge slw up unm vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 30 mV at 16 uA
+Nup_spill vss up_phase upm vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: as the switch, keeps the source on between pulses with upm near 0.4 V, about its level in a pulse
+Nup_discharge slw up_phase unm vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 30 mV at 16 uA
 Nup_dump vdd upb unm vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: as the switch, keeps the wide sink drawing between pulses so its drain never collapses and recharges from the filter
 Nup_cascode unm nbc up_sink_drain vss nmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07 $ 8 fins: holds the wide sink's drain still, so its charge stays out of each pulse
 Nup_sink up_sink_drain nb up_sink_source vss nmos_rvt l=20n nfin=128 asej=1.18e-13 adej=1.18e-13 psej=3.52e-06 pdej=3.52e-06 $ 128 fins: copy of the sink reference
 Rup_sink up_sink_source vss {3.75e3*res_factor} $ as Rref
 Ndn_source dnm pb vdd vdd pmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07 $ 8 fins: 16 uA at gm/ID 16, four times the source reference
+Ndn_phase_p dn_phase dnb vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: 8 fins of gate, one stage after dnb
+Ndn_phase_n dn_phase dnb vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1 fin: 8 fins of gate, one stage after dnb
 Ndn_charge slw dnb dnm vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: as the sink switch, 40 mV at 16 uA
-Ndn_discharge fst dn dnn vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 30 mV at 16 uA
+Ndn_spill vss dn_phase dnm vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: as the switch, keeps the source on between pulses with dnm near 0.4 V, about its level in a pulse
+Ndn_discharge fst dn_phase dnn vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: 30 mV at 16 uA
 Ndn_dump vdd dnb dnn vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=1.76e-07 pdej=1.76e-07 $ 4 fins: as the switch, keeps the wide sink drawing between pulses so its drain never collapses and recharges from the filter
 Ndn_cascode dnn nbc dn_sink_drain vss nmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07 $ 8 fins: holds the wide sink's drain still, so its charge stays out of each pulse
 Ndn_sink dn_sink_drain nb dn_sink_source vss nmos_rvt l=20n nfin=128 asej=1.18e-13 adej=1.18e-13 psej=3.52e-06 pdej=3.52e-06 $ 128 fins: copy of the sink reference
@@ -122,6 +132,8 @@ Cw_upm upm vss {cwire}
 Cw_unm unm vss {cwire}
 Cw_dnm dnm vss {cwire}
 Cw_dnn dnn vss {cwire}
+Cw_up_phase up_phase vss {cwire}
+Cw_dn_phase dn_phase vss {cwire}
 Cw_vmid vmid vss {cwire}
 Cw_sl sl vss {cwire}
 Cw_sr sr vss {cwire}

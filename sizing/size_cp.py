@@ -50,8 +50,9 @@ def main():
     fins.update(Nref_switch=switch, Nref_cascode=CASCODE_FINS, Nref=sink, Nmir=sink // SOURCE_RATIO, Npref=reference)
     fins.update(Ncas_feed=UNIT_FINS, Ncas_diode=1)
     for side in ("up", "dn"):
-        fins.update({f"N{side}_source": source, f"N{side}_charge": switch, f"N{side}_discharge": switch,
-                     f"N{side}_dump": switch, f"N{side}_cascode": CASCODE_FINS, f"N{side}_sink": sink})
+        fins.update({f"N{side}_source": source, f"N{side}_phase_p": 1, f"N{side}_phase_n": 1, f"N{side}_charge": switch,
+                     f"N{side}_spill": switch, f"N{side}_discharge": switch, f"N{side}_dump": switch,
+                     f"N{side}_cascode": CASCODE_FINS, f"N{side}_sink": sink})
 
     # mid-supply reference
     fins.update(Nmid_high=1, Nmid_low=1)
