@@ -3,6 +3,7 @@ Pump common mode over a long lock, both clocks at 300 MHz in phase and the commo
 .include ../cells/pfd.sp
 .include ../cells/cp.sp
 .include ../cells/lpf.sp
+.include ../cells/vco_bias.sp
 
 .param code=32 period=3.333n tfirst=2n
 .param cm0={vdd/2-0.04} vdiff0=0 tstop=5.2u
@@ -29,9 +30,8 @@ Rpd ctls pd 2k
 Rpreset ctls preset 2k
 Rhold ctls hold 2k
 
-* bias with the oscillator's reference diode as its second load
+* bias with the oscillator bias as its second load
 Xbias vdd 0 pd iref iref_vco bias
-Nvco_ref iref_vco iref_vco vdd vdd pmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07
 
 * both clocks from pulse sources through 100 Ohm into 4-fin inverters
 Vref ref_src 0 pulse({vdd} 0 {tfirst} 20p 20p {period/2-20p} {period})
@@ -53,9 +53,12 @@ Nup_lock_p vdd up vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 pse
 Ndn_lock_n 0 dn 0 0 nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Ndn_lock_p vdd dn vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 
-* V2I input pair as gate load on FST and SLW
-Nv2i_fst 0 fst 0 0 nmos_slvt l=20n nfin=76 asej=6.98e-14 adej=6.98e-14 psej=2.12e-06 pdej=2.12e-06
-Nv2i_slw 0 slw 0 0 nmos_slvt l=20n nfin=76 asej=6.98e-14 adej=6.98e-14 psej=2.12e-06 pdej=2.12e-06
+* the oscillator bias as the next stage, its V2I pair biased by its own sinks at 338 uA a side as in the loop;
+* the band bits only steer the band DAC into the ring's tail line, so band 0 loads FST and SLW as any band does
+Xv2i vdd 0 pd fst slw band0 band1 band2 iref_vco pbias pband0 pband1 pband2 tail vco_bias
+Rband0 ctls band0 2k
+Rband1 ctls band1 2k
+Rband2 ctls band2 2k
 
 * wire load on the bench's own nets
 Cw_up up 0 {cwire}
@@ -65,6 +68,12 @@ Cw_dnb dnb 0 {cwire}
 Cw_fst fst 0 {cwire}
 Cw_slw slw 0 {cwire}
 Cw_iref iref 0 {cwire}
+Cw_iref_vco iref_vco 0 {cwire}
+Cw_pbias pbias 0 {cwire}
+Cw_pband0 pband0 0 {cwire}
+Cw_pband1 pband1 0 {cwire}
+Cw_pband2 pband2 0 {cwire}
+Cw_tail tail 0 {cwire}
 
 .ic v(fst)={cm0+vdiff0/2} v(slw)={cm0-vdiff0/2} v(xlpf.zero)={cm0+vdiff0/2}
 

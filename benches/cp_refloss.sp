@@ -3,6 +3,7 @@ Reference lost after three edges: DN set by the next divided edge until the logi
 .include ../cells/pfd.sp
 .include ../cells/cp.sp
 .include ../cells/lpf.sp
+.include ../cells/vco_bias.sp
 .include ../cells/lockdet.sp
 
 * The last reference edge is the third. pll_ctrl raises hold from the first falling divided edge that has seen
@@ -31,9 +32,8 @@ Vctl ctls 0 0
 Rpd ctls pd 2k
 Rpreset ctls preset 2k
 
-* bias with the oscillator's reference diode as its second load
+* bias with the oscillator bias as its second load
 Xbias vdd 0 pd iref iref_vco bias
-Nvco_ref iref_vco iref_vco vdd vdd pmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07
 
 * reference for three cycles, divided clock throughout, from pulse and PWL sources through 100 Ohm into inverters
 Vref ref_src 0 pwl(0 {vdd} {tfirst} {vdd} {tfirst+20p} 0 {tfirst+period/2} 0 {tfirst+period/2+20p} {vdd}
@@ -64,14 +64,12 @@ Nlate_ln 0 late 0 0 nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.22e
 Cw_early early 0 {cwire}
 Cw_late late 0 {cwire}
 
-* V2I input pair on FST and SLW, biased as in vco_bias (20 uA at Vgs 0.15 V, drain near its 0.45 V diode load)
-* for its gate charge and gate leakage
-Nv2i_fst fst_v2i_drain fst fst_v2i 0 nmos_slvt l=20n nfin=76 asej=6.98e-14 adej=6.98e-14 psej=2.12e-06 pdej=2.12e-06
-Nv2i_slw slw_v2i_drain slw slw_v2i 0 nmos_slvt l=20n nfin=76 asej=6.98e-14 adej=6.98e-14 psej=2.12e-06 pdej=2.12e-06
-Rfst_v2i fst_v2i 0 10k
-Rslw_v2i slw_v2i 0 10k
-Rfst_v2i_drain vdd fst_v2i_drain 12.5k
-Rslw_v2i_drain vdd slw_v2i_drain 12.5k
+* the oscillator bias as the next stage, its V2I pair biased by its own sinks at 338 uA a side as in the loop;
+* the band bits only steer the band DAC into the ring's tail line, so band 0 loads FST and SLW as any band does
+Xv2i vdd 0 pd fst slw band0 band1 band2 iref_vco pbias pband0 pband1 pband2 tail vco_bias
+Rband0 ctls band0 2k
+Rband1 ctls band1 2k
+Rband2 ctls band2 2k
 
 * wire load on the bench's own nets
 Cw_up up 0 {cwire}
@@ -81,10 +79,12 @@ Cw_dnb dnb 0 {cwire}
 Cw_fst fst 0 {cwire}
 Cw_slw slw 0 {cwire}
 Cw_iref iref 0 {cwire}
-Cw_fst_v2i fst_v2i 0 {cwire}
-Cw_slw_v2i slw_v2i 0 {cwire}
-Cw_fst_v2i_drain fst_v2i_drain 0 {cwire}
-Cw_slw_v2i_drain slw_v2i_drain 0 {cwire}
+Cw_iref_vco iref_vco 0 {cwire}
+Cw_pbias pbias 0 {cwire}
+Cw_pband0 pband0 0 {cwire}
+Cw_pband1 pband1 0 {cwire}
+Cw_pband2 pband2 0 {cwire}
+Cw_tail tail 0 {cwire}
 
 * both PFD states start clear, as the operating point can leave one set
 .ic v(fst)={vdd/2} v(slw)={vdd/2} v(xlpf.zero)={vdd/2} v(xpfd.state_up)={vdd} v(xpfd.state_dn)={vdd}

@@ -2,6 +2,7 @@ Pump preset taps for the Kvco count: no tap, tapp, tapn, no tap, with the pump i
 .include ../cells/bias.sp
 .include ../cells/cp.sp
 .include ../cells/lpf.sp
+.include ../cells/vco_bias.sp
 .option method=trap rshunt=1e12
 
 * tapp at 0.5 us, tapn at 2.5 us, no tap from 4.5 us, each edge 20 ps through the logic's 2 kOhm
@@ -28,19 +29,17 @@ Ricp3 low icp3 2k
 Ricp4 low icp4 2k
 Ricp5 high icp5 2k
 
-* bias with the oscillator's reference diode as its second load
+* bias with the oscillator bias as its second load
 Xbias vdd 0 pd iref iref_vco bias
-Nvco_ref iref_vco iref_vco vdd vdd pmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07
 Xcp vdd 0 pd up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset tapp tapn iref fst slw cp
 Xlpf vdd 0 fst slw lpf
 
-* V2I input pair on FST and SLW, biased as in vco_bias, for its gate charge and gate leakage
-Nv2i_fst fst_v2i_drain fst fst_v2i 0 nmos_slvt l=20n nfin=76 asej=6.98e-14 adej=6.98e-14 psej=2.12e-06 pdej=2.12e-06
-Nv2i_slw slw_v2i_drain slw slw_v2i 0 nmos_slvt l=20n nfin=76 asej=6.98e-14 adej=6.98e-14 psej=2.12e-06 pdej=2.12e-06
-Rfst_v2i fst_v2i 0 10k
-Rslw_v2i slw_v2i 0 10k
-Rfst_v2i_drain vdd fst_v2i_drain 12.5k
-Rslw_v2i_drain vdd slw_v2i_drain 12.5k
+* the oscillator bias as the next stage, its V2I pair biased by its own sinks at 338 uA a side as in the loop;
+* the band bits only steer the band DAC into the ring's tail line, so band 0 loads FST and SLW as any band does
+Xv2i vdd 0 pd fst slw band0 band1 band2 iref_vco pbias pband0 pband1 pband2 tail vco_bias
+Rband0 low band0 2k
+Rband1 low band1 2k
+Rband2 low band2 2k
 
 * wire load on the bench's own nets
 * a second pump with preset low and FST and SLW held 0.1 V either side of mid-supply, for the leakage of
@@ -55,12 +54,14 @@ Vslw_off slw_off 0 {vdd/2-0.1}
 Cw_fst fst 0 {cwire}
 Cw_slw slw 0 {cwire}
 Cw_iref iref 0 {cwire}
+Cw_iref_vco iref_vco 0 {cwire}
+Cw_pbias pbias 0 {cwire}
+Cw_pband0 pband0 0 {cwire}
+Cw_pband1 pband1 0 {cwire}
+Cw_pband2 pband2 0 {cwire}
+Cw_tail tail 0 {cwire}
 Cw_tapp tapp 0 {cwire}
 Cw_tapn tapn 0 {cwire}
-Cw_fst_v2i fst_v2i 0 {cwire}
-Cw_slw_v2i slw_v2i 0 {cwire}
-Cw_fst_v2i_drain fst_v2i_drain 0 {cwire}
-Cw_slw_v2i_drain slw_v2i_drain 0 {cwire}
 Cw_iref_off iref_off 0 {cwire}
 Cw_tapp_off tapp_off 0 {cwire}
 Cw_tapn_off tapn_off 0 {cwire}
