@@ -13,7 +13,7 @@ import numpy as np
 
 PERIOD = 1 / 300e6
 FIRST_EDGE = 2e-9
-CYCLES = 4
+CYCLES = 3
 SETTLE_CYCLES = 4
 OFFSETS = (-15e-12, 15e-12)
 SEEDS = range(1, 31)
@@ -22,13 +22,20 @@ IDLE_START = 5e-9
 IDLE_STOP = 205e-9
 IDLE_VDIFF = 0.1
 HELD = {"fst", "slw", "fst_pin", "slw_pin", "xlpf.zero"}
-PULSE_WINDOW = (-20e-12, 150e-12)
+PULSE_WINDOW = (-10e-12, 90e-12)
 PULSE_STEP = 2e-12
+LONGEST_STEP = 10e-12
+IDLE_STEP = 1e-9
+# A run that ended on a clock edge, with a grid point there, once stopped on a zero time step, so each run ends
+# this long after its last window and clear of the next edge.
+RUN_TAIL = 100e-12
+LOAD_CELLS = ("vco_bias",)
 
 # ngspice's own words for a run that went wrong; an ASAP7 abort can still exit 0
 FAILED = re.compile(r"(?mi)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|(?<!warning: )singular matrix|"
                     r"too (few|many) parameters|unable to open|no such (vector|command)|is not a valid")
 FINFET = re.compile(r"(?i)^N\S*\s.*\bnfin=(\d+)")
+SUBCIRCUIT = re.compile(r"(?i)^\.subckt\s+(\S+)")
 
 
 class SimulationFailed(Exception):
@@ -37,12 +44,20 @@ class SimulationFailed(Exception):
 
 # measurements
 
-def mismatch_netlist(text, sigma, rng):
-    """The netlist with delvtrand = sigma/sqrt(nfin) times a normal draw on every FinFET, in file order."""
+def mismatch_netlist(text, sigma, rng, nominal=()):
+    """The netlist with delvtrand = sigma/sqrt(nfin) times a normal draw on every FinFET, in file order, except in
+    the subcircuits named in nominal, which take no draw."""
     lines = []
+    skipped = {name.lower() for name in nominal}
+    inside = None
     for line in text.splitlines():
+        opened = SUBCIRCUIT.match(line)
+        if opened:
+            inside = opened[1].lower()
+        elif re.match(r"(?i)^\.ends\b", line):
+            inside = None
         found = FINFET.match(line)
-        if found:
+        if found and inside not in skipped:
             shift = sigma / math.sqrt(int(found[1])) * rng.standard_normal()
             body, mark, comment = line.partition(" $ ")
             line = f"{body} delvtrand={shift:.6e}{mark}{comment}"
@@ -220,9 +235,9 @@ class Corner:
         return text
 
 
-def deck(corner, netlist, name, offset, clocks=True, vdiff=0.0, stop=None, step=10e-12, nodesets=(), operating_point=False,
-         settle=False, common=None):
-    """pfd, cp and lpf with the bias, real-edged clocks, the lock detector's input on UP and DN and the V2I gates on FST and SLW."""
+def deck(corner, netlist, name, offset, clocks=True, vdiff=0.0, stop=None, step=LONGEST_STEP, nodesets=(),
+         operating_point=False, settle=False, common=None):
+    """pfd, cp and lpf with the bias, real-edged clocks, the lock detector's input on UP and DN and vco_bias's V2I on FST and SLW."""
     vdd = corner.vdd
     half = vdd / 2
     middle = half if common is None else common
@@ -233,6 +248,8 @@ def deck(corner, netlist, name, offset, clocks=True, vdiff=0.0, stop=None, step=
     for bit in range(6):
         lines += [f"Vicp{bit} icp{bit}_drive 0 {vdd if (CODE >> bit) & 1 else 0}", f"Ricp{bit} icp{bit}_drive icp{bit} 2k"]
     lines += ["Vctl ctl 0 0", "Rpd ctl pd 2k", "Rpreset ctl preset 2k", "Rhold ctl hold 2k"]
+    # the band bits only steer the band DAC into the ring's tail line, so band 0 loads FST and SLW as any band does
+    lines += [f"Rband{bit} ctl band{bit} 2k" for bit in range(3)]
 
     # clocks from pulse sources through 100 Ohm into 4-fin inverters
     for clock, delay in (("ref", 0.0), ("div", offset)) if not settle else ():
@@ -246,24 +263,21 @@ def deck(corner, netlist, name, offset, clocks=True, vdiff=0.0, stop=None, step=
 
     # blocks, the pump's outputs through zero-volt ammeters
     lines += ["Xbias vdd 0 pd iref iref_vco bias",
-              "Nvco_ref iref_vco iref_vco vdd vdd pmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07",
               "Xpfd vdd 0 ref div hold up upb dn dnb pfd" if not settle else
               f"Vup up 0 {vdd}\nVupb upb 0 0\nVdn dn 0 {vdd}\nVdnb dnb 0 0",
               "Xcp vdd 0 pd up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset 0 0 iref fst_pin slw_pin cp",
               "Vfst_pin fst_pin fst 0", "Vslw_pin slw_pin slw 0",
               "Xlpf vdd 0 fst slw lpf"]
 
-    # next stages: the lock detector's data inverters and the V2I input pair
+    # next stages: the lock detector's data inverters and the oscillator bias, whose V2I pair is biased by its own
+    # sinks at 338 uA a side as in the loop
+    lines += ["Xv2i vdd 0 pd fst slw band0 band1 band2 iref_vco pbias pband0 pband1 pband2 tail vco_bias"]
     for net in ("up", "dn"):
         lines += [f"N{net}_lock_n {net}_lock {net} 0 0 nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08",
                   f"N{net}_lock_p {net}_lock {net} vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08"]
-    # Each V2I device is biased as in vco_bias (20 uA at Vgs 0.15 V, drain near its 0.45 V diode load), so its gate
-    # charge and gate leakage are the loop's.
-    for net in ("fst", "slw"):
-        lines += [f"N{net}_v2i {net}_v2i_drain {net} {net}_v2i 0 nmos_slvt l=20n nfin=76 asej=6.98e-14 adej=6.98e-14 psej=2.12e-06 pdej=2.12e-06",
-                  f"R{net}_v2i {net}_v2i 0 10k", f"R{net}_v2i_drain vdd {net}_v2i_drain 12.5k"]
-    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("up", "upb", "dn", "dnb", "up_lock", "dn_lock", "fst", "slw",
-                                                          "fst_v2i", "slw_v2i", "fst_v2i_drain", "slw_v2i_drain", "iref", "iref_vco", "fst_pin", "slw_pin")]
+    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("up", "upb", "dn", "dnb", "up_lock", "dn_lock", "fst", "slw", "iref",
+                                                          "iref_vco", "fst_pin", "slw_pin", "pbias", "pband0", "pband1", "pband2",
+                                                          "tail")]
 
     if settle:
         # UP and DN both on and Vdiff held at zero by a floating source, so the common mode goes where the
@@ -276,10 +290,11 @@ def deck(corner, netlist, name, offset, clocks=True, vdiff=0.0, stop=None, step=
         lines += [f"Vop_fst fst 0 {half}", f"Vop_slw slw 0 {half}"]
         return "\n".join(lines + [".control", "op", "print all", ".endc", ".end"]) + "\n"
     fst, slw = middle + vdiff / 2, middle - vdiff / 2
-    stop = stop if stop is not None else FIRST_EDGE + CYCLES * PERIOD
+    stop = stop if stop is not None else FIRST_EDGE + (CYCLES - 0.5) * PERIOD + RUN_TAIL
     if clocks:
-        # The pulses last 30 to 70 ps, and with the 10 ps step limit alone the solver took a few points in each,
-        # which spread the slope by about 20 % at ff; PWL corners every 2 ps around each edge force finer steps there.
+        # The pulses last 30 to 70 ps, and with a 10 ps step limit alone the solver took a few points in each,
+        # which spread the slope by about 20 % at ff. PWL corners every 2 ps from just before each edge to the end
+        # of its pulses force fine steps there.
         lines += [f"Vgrid grid 0 {pulse_grid(FIRST_EDGE, PERIOD, stop)}", "Rgrid grid 0 1k"]
     lines += list(nodesets)
     # Both PFD states start clear; left to the operating point, a state can come up set and pump from t = 0.
@@ -359,8 +374,9 @@ def settled_common(corner, netlist, name, nodesets):
 
 def locked_common(corner, netlist, name, start, nodesets):
     """Common mode (V) to which the pump settles at zero edge offset, from a short run started at start."""
-    simulate_with_fallback(corner, name, lambda tries: deck(corner, netlist, name, 0.0, common=start,
-                                                            stop=FIRST_EDGE + SETTLE_CYCLES * PERIOD, **tries), nodesets)
+    stop = FIRST_EDGE + (SETTLE_CYCLES - 0.25) * PERIOD + RUN_TAIL
+    simulate_with_fallback(corner, name, lambda tries: deck(corner, netlist, name, 0.0, common=start, stop=stop, **tries),
+                           nodesets)
     waves = read_columns(corner.folder / f"{name}.txt", ["time", "v(fst)", "v(slw)"])
     common = (waves["v(fst)"] + waves["v(slw)"]) / 2
     # sampled a quarter period before each reference edge, where the pump idles
@@ -375,7 +391,7 @@ def seed_error(corner, seed, base, nodesets):
     """Static phase error (s) of one mismatch seed, seed 0 being the nominal devices: the offset where the net charge
     of the last cycle is zero, with the run started at the seed's own settled common mode."""
     netlist = corner.folder / f"cells_seed{seed:02d}.spice"
-    netlist.write_text(base if seed == 0 else mismatch_netlist(base, corner.sigma, np.random.default_rng(seed)))
+    netlist.write_text(base if seed == 0 else mismatch_netlist(base, corner.sigma, np.random.default_rng(seed), LOAD_CELLS))
     # The operating point with UP and DN on starts a run at zero offset, whose common mode per cycle gives
     # the level the pulses settle to; the measuring runs start there.
     start = settled_common(corner, netlist, f"seed{seed:02d}_settle", nodesets)
@@ -394,7 +410,7 @@ def seed_error(corner, seed, base, nodesets):
 def idle_drift(corner):
     """Drift of Vdiff (V/s) and of the common mode with both clocks stopped, so UP = DN = 0, on nominal devices."""
     name = "idle"
-    corner.simulate(name, deck(corner, corner.netlist, name, 0.0, clocks=False, vdiff=IDLE_VDIFF, stop=IDLE_STOP),
+    corner.simulate(name, deck(corner, corner.netlist, name, 0.0, clocks=False, vdiff=IDLE_VDIFF, stop=IDLE_STOP, step=IDLE_STEP),
                     [f"{name}.txt"])
     waves = read_columns(corner.folder / f"{name}.txt", ["time", "v(fst)", "v(slw)"])
     vdiff = waves["v(fst)"] - waves["v(slw)"]

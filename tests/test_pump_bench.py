@@ -197,17 +197,25 @@ def pulse_instants(text):
 
 def test_grid_covers_each_edge_every_2_ps():
     instants, values = pulse_instants(pump_bench.pulse_grid(2e-9, 1e-9, 3.2e-9))
-    # the origin, then 86 instants from 20 ps before to 150 ps after each of the edges at 2 and 3 ns
-    assert len(instants) == 1 + 2 * 86
-    assert instants[1] == pytest.approx(1.98e-9) and instants[86] == pytest.approx(2.15e-9)
-    assert instants[87] == pytest.approx(2.98e-9) and instants[-1] == pytest.approx(3.15e-9)
-    assert np.diff(instants[1:87]) == pytest.approx(np.full(85, 2e-12))
+    # the origin, then 51 instants from 10 ps before to 90 ps after each of the edges at 2 and 3 ns
+    assert len(instants) == 1 + 2 * 51
+    assert instants[1] == pytest.approx(1.99e-9) and instants[51] == pytest.approx(2.09e-9)
+    assert instants[52] == pytest.approx(2.99e-9) and instants[-1] == pytest.approx(3.09e-9)
+    assert np.diff(instants[1:52]) == pytest.approx(np.full(50, 2e-12))
+    assert np.all(np.diff(instants[51:53]) > 800e-12)
     assert values[1:5] == [0.0, 1e-3, 0.0, 1e-3]
 
 
 def test_grid_stops_at_the_end_of_the_run():
     instants, _ = pulse_instants(pump_bench.pulse_grid(2e-9, 1e-9, 3.051e-9))
-    assert instants[-1] == pytest.approx(3.05e-9) and len(instants) == 1 + 86 + 36
+    assert instants[-1] == pytest.approx(3.05e-9) and len(instants) == 1 + 51 + 31
+
+
+def test_measuring_runs_end_clear_of_an_edge():
+    # the last charge window ends half a period after the last measured edge, and the run a little after it
+    stop = pump_bench.FIRST_EDGE + (pump_bench.CYCLES - 0.5) * pump_bench.PERIOD + pump_bench.RUN_TAIL
+    edges = pump_bench.FIRST_EDGE + np.arange(pump_bench.CYCLES + 1) * pump_bench.PERIOD
+    assert np.min(np.abs(edges - stop)) > pump_bench.PERIOD / 4
 
 
 @pytest.mark.parametrize("first_edge, period, stop", [(2e-9, 0.0, 3e-9), (2e-9, 1e-9, 1e-9), (10e-12, 1e-9, 3e-9)])
@@ -335,6 +343,17 @@ def test_nodesets_leave_out_held_and_internal_nodes():
 def test_nodesets_from_a_log_without_voltages_fail():
     with pytest.raises(ValueError):
         pump_bench.nodeset_lines("Error: The operating point could not be simulated successfully.\n")
+
+
+def test_mismatch_leaves_the_load_cells_nominal_and_keeps_the_draws():
+    pump = ".subckt cp vdd vss a y\nNone y a vss vss nmos_rvt l=20n nfin=1\n.ends cp\n"
+    load = ".SUBCKT vco_bias vdd vss a\nNwide a a vss vss nmos_slvt l=20n nfin=1274\n.ends vco_bias\n"
+    later = ".subckt lpf vdd vss a\nNfour a a vdd vdd pmos_rvt l=20n nfin=4\n.ends\n"
+    shifted = pump_bench.mismatch_netlist(pump + load + later, 0.015, np.random.default_rng(5), ("vco_bias",))
+    alone = pump_bench.mismatch_netlist(pump + later, 0.015, np.random.default_rng(5))
+    assert "Nwide a a vss vss nmos_slvt l=20n nfin=1274\n" in shifted
+    assert [line for line in shifted.splitlines() if "delvtrand" in line] == [line for line in alone.splitlines() if "delvtrand" in line]
+    assert shifted.count("delvtrand") == 2
 
 
 def test_mismatch_goes_ahead_of_an_inline_comment():
