@@ -5,6 +5,7 @@ import re
 import numpy as np
 
 import measure
+import pump_bench
 from pll import FAILED, OSCILLATOR, SimulationFailed, bias_preset, bits
 
 BANDS = 8
@@ -169,6 +170,23 @@ def pump_current(corner, res_factor=None):
     if up <= 0 or dn <= 0:
         raise SimulationFailed(f"{name}: pump current has the wrong sign (UP {up:.3e} A, DN {dn:.3e} A)")
     return (up + dn) / 2 / CODE, up, dn, (values["up_cm"], values["dn_cm"])
+
+
+def pulsed_pump_current(corner):
+    """Pump current (A) at code 32 that the loop sees, on nominal devices: the pump bench's slope of the net charge
+    of a cycle against the edge offset, from the common mode that the pulses settle to. Returns it and that common
+    mode (V)."""
+    pulsed = pump_bench.Corner()
+    text = corner.netlist.read_text()
+    try:
+        nodesets = pump_bench.nominal_nodesets(pulsed)
+        _, charges, common = pump_bench.seed_error(pulsed, 0, text, nodesets)
+        current = pump_bench.pump_current(pump_bench.OFFSETS, charges)
+    except (pump_bench.SimulationFailed, ValueError) as failure:
+        raise SimulationFailed(f"pulsed pump current: {failure}") from None
+    finally:
+        corner.cpu += pulsed.cpu
+    return current, common
 
 
 INVERTER = ("N{name}_p {out} {inp} vdd vdd pmos_rvt l=20n nfin={fins} {junction}\n"

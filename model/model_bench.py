@@ -580,6 +580,14 @@ def measure_and_analyse(corner):
             print(f"  band {band}: " + " ".join(f"{value / 1e9:.4f}" for value in row) + " GHz at Vdiff "
                   + " ".join(f"{v:+.1f}" for v in blocks.VDIFF_POINTS))
 
+    # the pump's two gains at the corner's own R: held, as the model takes it, and pulsed, as the loop sees it
+    steady = icp_units[min(SPREAD, key=lambda value: abs(value - own_res))] * blocks.CODE
+    pulsed, pulsed_common = blocks.pulsed_pump_current(corner)
+    print(f"pump at code {blocks.CODE}, nominal devices: held {steady * 1e6:.3f} uA, pulsed slope {pulsed * 1e6:.3f} uA "
+          f"({pulsed / steady:.3f} of held) from a settled common mode of {pulsed_common:.3f} V, cpu {corner.cpu:.0f} s")
+    print(f"icp_steady_ua = {steady * 1e6:.3f}")
+    print(f"icp_pulsed_ua = {pulsed * 1e6:.3f}")
+
     table = np.array(maps[SPREAD[1]])
     band_48 = lock_band(table[:, blocks.VDIFF_POINTS.index(0.0)], 16 * F_REF)
     reset = blocks.pfd_reset(corner)

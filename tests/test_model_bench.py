@@ -152,6 +152,56 @@ def test_other_failures_still_fail(tmp_path, log, failure):
         blocks.simulate_past_gmin_warning(FakeCorner(tmp_path, log, failure), "pfd", "")
 
 
+# pulsed pump current on nominal devices
+
+class PulsedCorner:
+    def __init__(self, folder):
+        self.netlist = folder / "cells.spice"
+        self.netlist.write_text("* cells\n")
+        self.cpu = 10.0
+
+
+def pulsed_bench(monkeypatch, tmp_path, charges, failure=None):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setenv("SIGNOFF_SIGMA_VT1", "0.015")
+
+    def seed_error(corner, seed, base, nodesets):
+        assert seed == 0 and base == "* cells\n"
+        corner.cpu += 20.0
+        if failure:
+            raise failure
+        return 1e-12, charges, 0.34
+
+    monkeypatch.setattr(blocks.pump_bench, "nominal_nodesets", lambda corner: [])
+    monkeypatch.setattr(blocks.pump_bench, "seed_error", seed_error)
+
+
+def test_pulsed_current_is_the_slope_of_charge_against_offset(monkeypatch, tmp_path):
+    # 16.5 uA of slope with a 2 ps static error
+    charges = [16.5e-6 * (offset - 2e-12) for offset in blocks.pump_bench.OFFSETS]
+    pulsed_bench(monkeypatch, tmp_path, charges)
+    corner = PulsedCorner(tmp_path)
+    current, common = blocks.pulsed_pump_current(corner)
+    assert current == pytest.approx(16.5e-6, rel=1e-9) and common == 0.34
+    assert corner.cpu == pytest.approx(30.0)
+
+
+@pytest.mark.parametrize("charges, failure", [
+    ([1e-16, -1e-16], None),
+    ([1e-16, float("nan")], None),
+    ([0.0, 0.5e-15], blocks.pump_bench.SimulationFailed("seed00_p15ps: ngspice failed (Timestep too small)")),
+])
+def test_pulsed_current_that_falls_or_fails_raises(monkeypatch, tmp_path, charges, failure):
+    pulsed_bench(monkeypatch, tmp_path, charges, failure)
+    corner = PulsedCorner(tmp_path)
+    with pytest.raises(blocks.SimulationFailed):
+        blocks.pulsed_pump_current(corner)
+    assert corner.cpu == pytest.approx(30.0)
+
+
 # pump codes from the logic
 def straight_maps():
     """Bands 0.6 GHz apart from 2.4 GHz, 3 GHz/V each, so N = 8 + 2b locks in band b at Vdiff 0."""
