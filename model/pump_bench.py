@@ -13,7 +13,7 @@ import numpy as np
 
 PERIOD = 1 / 300e6
 FIRST_EDGE = 2e-9
-CYCLES = 3
+CYCLES = 2
 SETTLE_CYCLES = 4
 OFFSETS = (-15e-12, 15e-12)
 SEEDS = range(1, 31)
