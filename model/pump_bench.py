@@ -29,6 +29,8 @@ IDLE_STEP = 1e-9
 # A run that ended on a clock edge, with a grid point there, once stopped on a zero time step, so each run ends
 # this long after its last window and clear of the next edge.
 RUN_TAIL = 100e-12
+SETTLED_STEP = 50e-6
+TRUSTED_REACH = 2e-3
 LOAD_CELLS = ("vco_bias",)
 
 # ngspice's own words for a run that went wrong; an ASAP7 abort can still exit 0
@@ -167,18 +169,37 @@ def current_spread(currents, nominal):
     return sigma_pct(currents, nominal), float(100 * currents.min() / nominal), float(100 * currents.max() / nominal)
 
 
-def settled_value(samples):
-    """Limit of samples that approach it geometrically, one a cycle (Aitken's extrapolation of the last three)."""
+def settled_value(samples, settled_step=SETTLED_STEP):
+    """Limit of samples that approach it geometrically, one a cycle (Aitken's extrapolation of the last three); samples
+    whose last two steps are both within settled_step have settled at the last."""
     samples = [float(value) for value in samples]
     if len(samples) < 3 or not all(math.isfinite(value) for value in samples):
         raise ValueError("need three or more finite samples to extrapolate")
     first, second, third = samples[-3:]
     step, next_step = second - first, third - second
-    if next_step == 0:
+    if next_step == 0 or (abs(step) <= settled_step and abs(next_step) <= settled_step):
         return third
     if step == 0 or next_step / step <= 0 or next_step / step >= 1:
         raise ValueError("the samples do not approach a limit geometrically")
     return third - next_step ** 2 / (next_step - step)
+
+
+def zero_step_level(first, second, reach=3 * TRUSTED_REACH):
+    """Level at which the step per cycle would be zero, through the last step of each of two runs (a secant), and no
+    further than reach from the later run's last sample."""
+    points = []
+    for samples in (first, second):
+        samples = [float(value) for value in samples]
+        if len(samples) < 2 or not all(math.isfinite(value) for value in samples):
+            raise ValueError("each run needs two or more finite samples")
+        points.append(((samples[-1] + samples[-2]) / 2, samples[-1] - samples[-2]))
+    (level, step), (other_level, other_step) = points
+    if other_step == step or other_level == level:
+        raise ValueError("the two runs end on the same step, so they give no crossing")
+    crossing = level - step * (other_level - level) / (other_step - step)
+    if abs(crossing - [float(value) for value in second][-1]) > reach:
+        raise ValueError(f"the step crosses zero at {crossing:.4f} V, beyond reach of the runs")
+    return crossing
 
 
 def operating_voltage(text, node):
@@ -372,16 +393,35 @@ def settled_common(corner, netlist, name, nodesets):
     raise SimulationFailed("; ".join(failures))
 
 
-def locked_common(corner, netlist, name, start, nodesets):
-    """Common mode (V) to which the pump settles at zero edge offset, from a short run started at start."""
+def common_samples(corner, netlist, name, start, nodesets):
+    """Common mode (V) once a cycle over a short run at zero edge offset started at start."""
     stop = FIRST_EDGE + (SETTLE_CYCLES - 0.25) * PERIOD + RUN_TAIL
     simulate_with_fallback(corner, name, lambda tries: deck(corner, netlist, name, 0.0, common=start, stop=stop, **tries),
                            nodesets)
     waves = read_columns(corner.folder / f"{name}.txt", ["time", "v(fst)", "v(slw)"])
     common = (waves["v(fst)"] + waves["v(slw)"]) / 2
     # sampled a quarter period before each reference edge, where the pump idles
-    samples = [_sample(waves["time"], common, FIRST_EDGE + cycle * PERIOD - PERIOD / 4) for cycle in range(1, SETTLE_CYCLES + 1)]
-    settled = settled_value(samples)
+    return [_sample(waves["time"], common, FIRST_EDGE + cycle * PERIOD - PERIOD / 4) for cycle in range(1, SETTLE_CYCLES + 1)]
+
+
+def locked_common(corner, netlist, name, start, nodesets):
+    """Common mode (V) to which the pump settles at zero edge offset, from a short run started at start.
+
+    The slope reads about 1 % high for each mV that a run starts below this level, because the correction then
+    drives the sources. Where the run still creeps at the end (a seed at ff moved 0.1 mV a cycle and Aitken's limit
+    lay 13 mV further on), a second run starts TRUSTED_REACH on, and the level is where the step per cycle of the
+    two runs' last cycles crosses zero."""
+    samples = common_samples(corner, netlist, name, start, nodesets)
+    try:
+        settled = settled_value(samples)
+    except ValueError:
+        settled = None
+    if settled is None or abs(settled - samples[-1]) > TRUSTED_REACH:
+        toward = settled - samples[-1] if settled is not None else samples[-1] - samples[-2]
+        probe = samples[-1] + math.copysign(TRUSTED_REACH, toward)
+        settled = zero_step_level(samples, common_samples(corner, netlist, f"{name}_probe", probe, nodesets))
+        print(f"{name}: the common mode still moved {(samples[-1] - samples[-2]) * 1e3:+.3f} mV a cycle, so a second run "
+              f"from {probe * 1e3:.1f} mV places it at {settled * 1e3:.1f} mV", flush=True)
     if not 0 < settled < corner.vdd:
         raise SimulationFailed(f"{name}: the common mode extrapolates to {settled:.4f} V, outside the supply")
     return settled

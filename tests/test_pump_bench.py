@@ -237,6 +237,34 @@ def test_settled_value_from_above_and_already_settled():
     assert pump_bench.settled_value([0.34, 0.35, 0.35]) == 0.35
 
 
+def test_samples_that_only_dither_have_settled():
+    # a seed at ff: 20 uV up and down about 300.55 mV
+    assert pump_bench.settled_value([0.30054, 0.30056, 0.30054, 0.30056]) == 0.30056
+    with pytest.raises(ValueError):
+        pump_bench.settled_value([0.30054, 0.30064, 0.30054, 0.30064])
+
+
+def test_zero_step_between_two_runs():
+    # the step per cycle is -0.1 mV at 309 mV and +0.4 mV at 307 mV, so it crosses zero at 308.6 mV
+    creeping = [0.3093, 0.3092, 0.3091, 0.3090]
+    rising = [0.3065, 0.3069, 0.3073, 0.3077]
+    crossing = pump_bench.zero_step_level(creeping, rising)
+    assert crossing == pytest.approx(0.30905 - (-0.0001) * (0.3075 - 0.30905) / (0.0004 + 0.0001), abs=1e-9)
+    assert 0.3077 < crossing < 0.30905
+    assert pump_bench.zero_step_level(rising, creeping) == pytest.approx(crossing, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [
+    ([0.3093, 0.3092, 0.3091], [0.3068, 0.3067, 0.3066]),
+    ([0.3093, 0.3092, 0.3091], [0.3091, 0.3090, 0.308901]),
+    ([0.3093], [0.3065, 0.3069]),
+    ([0.3093, float("nan")], [0.3065, 0.3069]),
+])
+def test_zero_step_without_a_crossing_in_reach_fails(first, second):
+    with pytest.raises(ValueError):
+        pump_bench.zero_step_level(first, second)
+
+
 @pytest.mark.parametrize("samples", [
     [0.35, 0.36],
     [0.35, float("nan"), 0.36],
