@@ -205,3 +205,10 @@ sense devices are driven by FST and SLW rather than biased, so four times the fi
 four times the current. The supply current of the pump bench's circuit (bias, pfd, cp, lpf
 and the V2I inputs) with UP and DN on rose from 337 uA to 664 uA at tt, about 0.23 mW more,
 so we kept the 1-fin sense.
+
+## Later changes
+
+The sources now spill into a dump between pulses, and the pump bench loads FST and SLW with
+the vco_bias cell and forces its fine time points only inside the pulses. With these the
+pulsed sigma at icp = 32 is 3.38 / 2.96 / 3.85 % at tt / ss / ff (pump bench on commit
+149670e); see the notes on the pump's held and pulsed gain and on the cost of the pump bench.
