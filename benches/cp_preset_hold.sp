@@ -3,6 +3,7 @@ Preset under hold with both clocks running, the divided clock at 270 MHz against
 .include ../cells/pfd.sp
 .include ../cells/cp.sp
 .include ../cells/lpf.sp
+.include ../cells/vco_bias.sp
 
 .param code=32 period=3.333n divided=3.704n tfirst=2n tstop=100n
 .option method=trap minbreak=1e-15 rshunt=1e12
@@ -29,9 +30,8 @@ Von ons 0 {vdd}
 Rpreset ons preset 2k
 Rhold ons hold 2k
 
-* bias with the oscillator's reference diode as its second load
+* bias with the oscillator bias as its second load
 Xbias vdd 0 pd iref iref_vco bias
-Nvco_ref iref_vco iref_vco vdd vdd pmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07
 
 * both clocks from pulse sources through 100 Ohm into 4-fin inverters, so the phase walks 0.37 ns a cycle
 Vref ref_src 0 pulse({vdd} 0 {tfirst} 20p 20p {period/2-20p} {period})
@@ -53,14 +53,12 @@ Nup_lock_p up_lock up vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16
 Ndn_lock_n dn_lock dn 0 0 nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Ndn_lock_p dn_lock dn vdd vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 
-* V2I input pair on FST and SLW, biased as in vco_bias (20 uA at Vgs 0.15 V, drain near its 0.45 V diode load)
-* for its gate charge and gate leakage
-Nv2i_fst fst_v2i_drain fst fst_v2i 0 nmos_slvt l=20n nfin=76 asej=6.98e-14 adej=6.98e-14 psej=2.12e-06 pdej=2.12e-06
-Nv2i_slw slw_v2i_drain slw slw_v2i 0 nmos_slvt l=20n nfin=76 asej=6.98e-14 adej=6.98e-14 psej=2.12e-06 pdej=2.12e-06
-Rfst_v2i fst_v2i 0 10k
-Rslw_v2i slw_v2i 0 10k
-Rfst_v2i_drain vdd fst_v2i_drain 12.5k
-Rslw_v2i_drain vdd slw_v2i_drain 12.5k
+* the oscillator bias as the next stage, its V2I pair biased by its own sinks at 338 uA a side as in the loop;
+* the band bits only steer the band DAC into the ring's tail line, so band 0 loads FST and SLW as any band does
+Xv2i vdd 0 pd fst slw band0 band1 band2 iref_vco pbias pband0 pband1 pband2 tail vco_bias
+Rband0 ctls band0 2k
+Rband1 ctls band1 2k
+Rband2 ctls band2 2k
 
 * wire load on the bench's own nets
 Cw_up up 0 {cwire}
@@ -70,12 +68,14 @@ Cw_dnb dnb 0 {cwire}
 Cw_fst fst 0 {cwire}
 Cw_slw slw 0 {cwire}
 Cw_iref iref 0 {cwire}
+Cw_iref_vco iref_vco 0 {cwire}
+Cw_pbias pbias 0 {cwire}
+Cw_pband0 pband0 0 {cwire}
+Cw_pband1 pband1 0 {cwire}
+Cw_pband2 pband2 0 {cwire}
+Cw_tail tail 0 {cwire}
 Cw_up_lock up_lock 0 {cwire}
 Cw_dn_lock dn_lock 0 {cwire}
-Cw_fst_v2i fst_v2i 0 {cwire}
-Cw_slw_v2i slw_v2i 0 {cwire}
-Cw_fst_v2i_drain fst_v2i_drain 0 {cwire}
-Cw_slw_v2i_drain slw_v2i_drain 0 {cwire}
 
 * both PFD states start clear, as the operating point can leave one set
 .ic v(fst)={vdd/2} v(slw)={vdd/2} v(xlpf.zero)={vdd/2} v(xpfd.state_up)={vdd} v(xpfd.state_dn)={vdd}

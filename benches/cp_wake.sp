@@ -2,6 +2,7 @@ Pump mid-supply and control nodes coming back from power-down, preset and hold s
 .include ../cells/bias.sp
 .include ../cells/cp.sp
 .include ../cells/lpf.sp
+.include ../cells/vco_bias.sp
 .option method=trap rshunt=1e12
 
 * pd falls at 5 ns, as S_OFF hands over to S_BIAS, through the logic's 2 kOhm
@@ -22,20 +23,27 @@ Ricp3 low icp3 2k
 Ricp4 low icp4 2k
 Ricp5 high icp5 2k
 
-* bias with the oscillator's reference diode as its second load
+* bias with the oscillator bias as its second load
 Xbias vdd 0 pd iref iref_vco bias
-Nvco_ref iref_vco iref_vco vdd vdd pmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=2.84e-07 pdej=2.84e-07
 Xcp vdd 0 pd up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset 0 0 iref fst slw cp
 Xlpf vdd 0 fst slw lpf
 
-* V2I input pair as gate load on FST and SLW
-Nv2i_fst 0 fst 0 0 nmos_slvt l=20n nfin=76 asej=6.98e-14 adej=6.98e-14 psej=2.12e-06 pdej=2.12e-06
-Nv2i_slw 0 slw 0 0 nmos_slvt l=20n nfin=76 asej=6.98e-14 adej=6.98e-14 psej=2.12e-06 pdej=2.12e-06
+* the oscillator bias as the next stage, its V2I pair biased by its own sinks at 338 uA a side as in the loop;
+* the band bits only steer the band DAC into the ring's tail line, so band 0 loads FST and SLW as any band does
+Xv2i vdd 0 pd fst slw band0 band1 band2 iref_vco pbias pband0 pband1 pband2 tail vco_bias
+Rband0 low band0 2k
+Rband1 low band1 2k
+Rband2 low band2 2k
 
 * wire load on the bench's own nets
 Cw_fst fst 0 {cwire}
 Cw_slw slw 0 {cwire}
 Cw_iref iref 0 {cwire}
+Cw_pbias pbias 0 {cwire}
+Cw_pband0 pband0 0 {cwire}
+Cw_pband1 pband1 0 {cwire}
+Cw_pband2 pband2 0 {cwire}
+Cw_tail tail 0 {cwire}
 Cw_iref_vco iref_vco 0 {cwire}
 
 .tran 10p 200n
