@@ -59,8 +59,8 @@ less than 20 uV.
 `cp_wake` and `cp_preset_hold` now take the same load. At tt on commit 149670e FST comes
 within 2 mV of vdd/2 17.9 ns after pd falls (13.9 ns before), and at the end of S_BIAS it
 lies 0.012 mV from vdd/2 with Vdiff at -3.6 uV (within 1 uV before). Under preset and
-hold Vdiff stays within 5.2 uV of 0 over 100 ns (0.12 uV before), because the wide pair
-couples the bias's own settling into FST and SLW. The CPU of the two is 47 and 36 s. Both
+hold Vdiff stays within 5.2 uV of 0 over 100 ns (0.12 uV before), which we have not traced further; the wide pair's gate is
+the only change on FST and SLW. The CPU of the two is 47 and 36 s. Both
 are far inside what the band search and the count can see. These benches have not been run
 at ss and ff on the real load.
 
