@@ -50,7 +50,10 @@ although the load adds a third to every time point, and it is still above the ai
 400 s. At ff it takes as long as before, because 11 settling runs stopped on a time step
 too small at a falling clock edge, half a period after a reference edge, and ran again on
 the nominal nodesets or a 5 ps step. The second settling runs cost little, since only the
-creeping seeds take them.
+creeping seeds take them. Seed 3's settling deck at ff, which stops at 10.35 ns with the
+10 ps step, ran through once a second PWL grid forced time points every 2 ps from 10 ps
+before to 40 ps after each falling clock edge (working folder, commit 149670e). Such a grid,
+as a retry ahead of the finer step or in every run, is the next step for the CPU at ff.
 
 ## Attempts that failed
 
