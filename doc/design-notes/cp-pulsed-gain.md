@@ -65,12 +65,24 @@ switches see up_phase and dn_phase low, so no pump branch is on at either output
 | settled common mode, least and greatest against vdd/2 (mV) | -62.7 to +44.5 | -55.3 to +42.0 | -66.9 to +50.4 |
 
 The pump bench ran on commit 149670e at every corner, with the vco_bias cell as the load,
-and the held current comes from `blocks.pump_current` as above. The model bench at tt on
-commit 149670e prints `icp_steady_ua` = 16.099 and `icp_pulsed_ua` = 16.354 (1.016), so the
-two gains agree within 2.5 % at every corner. Its rows at tt read bandwidth_low 7.119 MHz (7.038 before), bandwidth_high
-12.627 MHz (12.724), phase_margin 53.4 degrees (53.24, still under 55), lock_from_reset
-2.633 us and relock 0.997 us. The model still takes the held current, which is now within
-2.5 % of what the loop sees.
+and the held current comes from `blocks.pump_current` as above. The model bench on commit
+149670e measures both itself at each corner:
+
+| model bench on commit 149670e (schematic through the model) | tt | ss | ff |
+|---|---|---|---|
+| `icp_steady_ua` (uA) | 16.099 | 13.473 | 20.219 |
+| `icp_pulsed_ua` (uA) | 16.354 | 13.755 | 20.722 |
+| bandwidth_low, least fc (MHz) | 7.119 | 7.610 | 7.321 |
+| bandwidth_high, greatest fc (MHz) | 12.627 | 13.603 | 12.169 |
+| phase_margin, least (degrees, at least 55) | 53.40 | 53.15 | 53.31 |
+| lock_from_reset (us) | 2.633 | 2.703 | 2.430 |
+| relock (us) | 0.997 | 1.110 | 0.897 |
+| CPU (s) | 347 | 311 | 344 |
+
+So the two gains agree within 2.5 % at every corner. Before the change the model bench at tt
+on commit fcc2795 read 7.038 and 12.724 MHz and 53.24 degrees, so the margin is still short of
+55 degrees. The model still takes the held current, which is now within 2.5 % of what the
+loop sees, and the pulsed measurement adds about 17 s to the bench at tt.
 
 The mismatch seeds are not the seeds of the earlier runs, because the four new devices of
 each side shift every later draw in the cell. The sigma of the pulsed slope is now under the
