@@ -47,13 +47,15 @@ within 0.9 % and the static errors within 0.05 ps.
 These runs shared the host with the loop bench and other simulations. At tt and ss the
 bench now takes 0.78 and 0.64 of CI's figures for the old schedule on the stand-in load,
 although the load adds a third to every time point, and it is still above the aim of about
-400 s. At ff it takes as long as before, because 11 settling runs stopped on a time step
+400 s. At ff it takes as long as before. There 11 settling runs stopped on a time step
 too small at a falling clock edge, half a period after a reference edge, and ran again on
 the nominal nodesets or a 5 ps step. The second settling runs cost little, since only the
 creeping seeds take them. Seed 3's settling deck at ff, which stops at 10.35 ns with the
 10 ps step, ran through once a second PWL grid forced time points every 2 ps from 10 ps
-before to 40 ps after each falling clock edge (working folder, commit 149670e). Such a grid,
-as a retry ahead of the finer step or in every run, is the next step for the CPU at ff.
+before to 40 ps after each falling clock edge (working folder, commit 149670e), so such a
+grid could stand ahead of the finer step among the retries. The retries and the second
+settling runs come to only about a tenth of the CPU at ff, though. The runs themselves take
+12 to 19 % more time points there than at tt (seed 1) and cost more a point.
 
 ## Attempts that failed
 
