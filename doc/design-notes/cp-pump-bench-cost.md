@@ -55,7 +55,7 @@ creeping seeds take them. Seed 3's settling deck at ff, which stops at 10.35 ns 
 before to 40 ps after each falling clock edge (working folder, commit 149670e), so such a
 grid could stand ahead of the finer step among the retries. The retries and the second
 settling runs come to only about a tenth of the CPU at ff, though. The runs themselves take
-12 to 19 % more time points there than at tt (seed 1) and cost more a point.
+11 to 19 % more time points there than at tt (seed 1) and cost more a point.
 
 ## Attempts that failed
 
