@@ -35,10 +35,11 @@ class LoopParameters:
     preset_resistance: float = PRESET_RESISTANCE
     lockdet_late: float | None = None    # thresholds of each flag where they differ; lockdet_window otherwise
     lockdet_early: float | None = None
+    tap_volts: float = TAP_VOLTS         # Vdiff that each preset tap holds, half the measured step
 
     def __post_init__(self):
         for name in ("f_ref", "icp_unit", "r", "c1", "c2", "div_delay", "pfd_reset", "v2i_pole", "vdiff_limit",
-                     "lockdet_window", "preset_resistance"):
+                     "lockdet_window", "preset_resistance", "tap_volts"):
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
                 raise ValueError(f"loop parameter {name} must be a positive number, not {value!r}")
@@ -103,7 +104,7 @@ class LoopParameters:
             raise ValueError("loop parameters must be a JSON object")
         required = {"f_ref", "icp_unit", "r", "c1", "c2", "band_vdiff", "band_freq"}
         known = required | {"div_delay", "pfd_reset", "v2i_pole", "vdiff_limit", "lockdet_window", "corner",
-                            "preset_resistance", "lockdet_late", "lockdet_early"}
+                            "preset_resistance", "lockdet_late", "lockdet_early", "tap_volts"}
         if required - data.keys():
             raise ValueError(f"loop parameters lack {', '.join(sorted(required - data.keys()))}")
         if data.keys() - known:
@@ -242,8 +243,8 @@ class Loop:
               hold_at=None):
         """Advance by one reference period, from a reference rising edge at t = 0.
 
-        With preset, tap = +1 or -1 moves the preset's reference to +0.1 or -0.1 V (the pump's tapp and
-        tapn); without preset the taps do nothing. osc_off = True stops the oscillator's phase, which
+        With preset, tap = +1 or -1 moves the preset's reference to +tap_volts or -tap_volts (the pump's
+        tapp and tapn); without preset the taps do nothing. osc_off = True stops the oscillator's phase, which
         restarts at 0 on the first reference edge without it; the divider released after a reset counts
         from the next rising oscillator edge (phase k + 1/2). Left as None, the divider counts from the
         reference edge itself. ref_edge = False is a missing reference edge: the PFD gets no UP, so a
@@ -277,7 +278,7 @@ class Loop:
                 late = self.vco_phase - 0.5
                 self.remaining += math.floor(late) - late
         # the preset's conductance towards its tap is a constant current into the filter
-        self.tap_current = tap * TAP_VOLTS / (2 * self.params.preset_resistance) if preset else 0.0
+        self.tap_current = tap * self.params.tap_volts / (2 * self.params.preset_resistance) if preset else 0.0
 
         # the first call also runs the start's lead, from the counter edge before the first reference edge
         if self.lead is not None:

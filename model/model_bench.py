@@ -13,7 +13,7 @@ import calibration
 import linear
 import loop_model
 import pump_bench
-from pll import ROOT, SimulationFailed, node_lines
+from pll import ROOT, SimulationFailed, bits, node_lines
 
 F_REF = 300e6
 N_VALUES = range(8, 17, 2)
@@ -27,6 +27,7 @@ JITTER = (-1, 0, 1)
 SEEDS = range(1, 31)
 NOMINAL_GRID = tuple(round(-0.3 + 0.05 * k, 2) for k in range(13))
 SEED_POINTS = (-0.2, -0.1, 0.0, 0.1, 0.2)
+NOMINAL_TAPS = (calibration.TAP_VOLTS, -calibration.TAP_VOLTS)
 RUNNER = ROOT / "tb" / "run.py"
 PYTHON = ROOT / "build" / "venv" / "bin" / "python"
 
@@ -100,15 +101,72 @@ def trims_from_codes(codes):
     return trims
 
 
-def start_up_count(table, band):
-    """Count difference between the taps at +0.1 and -0.1 V in one band of a table at blocks.VDIFF_POINTS, from the
-    band's own points, with the first edge of each window at phase 0."""
-    high = table[band][blocks.VDIFF_POINTS.index(calibration.TAP_VOLTS)]
-    low = table[band][blocks.VDIFF_POINTS.index(-calibration.TAP_VOLTS)]
+# tap step
+
+def tap_deck(corner, tap):
+    """The pump idle under preset with one tap raised, into the filter and the V2I, for an operating point."""
+    vdd = corner.vdd
+    lines = [f"* preset tap {tap} of the Kvco count", corner.includes(), f"Vdd vdd 0 {vdd}"]
+    levels = {"pd": 0, "preset": vdd, "up": 0, "upb": vdd, "dn": 0, "dnb": vdd, "tapp": vdd if tap == "tapp" else 0,
+              "tapn": vdd if tap == "tapn" else 0, "high": vdd, "low": vdd - 0.25}
+    for name, level in levels.items():
+        lines += [f"V{name} {name}_drive 0 {level}", f"R{name} {name}_drive {name} 2k"]
+    lines += bits("icp", blocks.CODE, 6, vdd)
+    lines += bits("band", 0, 3, vdd)
+    lines += [
+        "xbias vdd 0 pd iref_cp iref_vco bias",
+        "xcp vdd 0 pd up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 preset tapp tapn iref_cp fst slw cp",
+        "xlpf vdd 0 fst slw lpf",
+        "xvco_bias vdd 0 pd fst slw band0 band1 band2 iref_vco pbias pband0 pband1 pband2 tail vco_bias",
+    ]
+    # the ring has no operating point, so its six stages are held steered
+    lines += [f"xstage{k} vdd 0 high low p{k} n{k} pbias tail pband0 pband1 pband2 vco_cell" for k in range(1, 7)]
+    lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("iref_cp", "iref_vco", "fst", "slw", "pbias", "tail")]
+    lines += [".op", ".control", "run", "print v(fst) v(slw)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def held_vdiff(text):
+    """Vdiff (V) from an operating point's printed v(fst) and v(slw); a missing or garbled value fails."""
+    values = {}
+    for node, value in re.findall(r"(?m)^v\((fst|slw)\)\s*=\s*(\S+)\s*$", text):
+        try:
+            values[node] = float(value)
+        except ValueError:
+            raise ValueError(f"the operating point printed v({node}) = {value}") from None
+    if set(values) != {"fst", "slw"}:
+        raise ValueError("the operating point printed no v(fst) and v(slw)")
+    return values["fst"] - values["slw"]
+
+
+def tap_step(corner):
+    """Vdiff (V) held by tapp and by tapn at this corner, each from an operating point."""
+    held = {}
+    for tap in ("tapp", "tapn"):
+        text = corner.simulate(f"tap_{tap}", tap_deck(corner, tap))
+        try:
+            held[tap] = held_vdiff(text)
+        except ValueError as error:
+            raise SimulationFailed(f"tap_{tap}: {error}; see {corner.folder / f'tap_{tap}.log'}") from None
+    if not held["tapp"] > 0 > held["tapn"]:
+        raise SimulationFailed(f"the taps hold Vdiff at {held['tapp'] * 1e3:+.2f} and {held['tapn'] * 1e3:+.2f} mV, "
+                               "not either side of 0")
+    return held["tapp"], held["tapn"]
+
+
+def band_at(table, band, volts):
+    """A band's frequency (Hz) at volts on the cubic through its points at blocks.VDIFF_POINTS."""
+    return np.polyval(np.polyfit(blocks.VDIFF_POINTS, table[band], 3), volts)
+
+
+def start_up_count(table, band, taps=NOMINAL_TAPS):
+    """Count difference between the taps (Vdiff high and low, V) in one band of a table at blocks.VDIFF_POINTS,
+    read on the band's cubic, with the first edge of each window at phase 0."""
+    high, low = band_at(table, band, taps[0]), band_at(table, band, taps[1])
     return calibration.count_difference(high, low, F_REF)
 
 
-def calibrated_cases(table, trims, res_factor, cap_factor, jitter=JITTER, ideal=False):
+def calibrated_cases(table, trims, res_factor, cap_factor, jitter=JITTER, ideal=False, taps=NOMINAL_TAPS):
     """Every start-up at an even N (its band of lock measured there) followed by every even N (the measured ratio
     reused in that N's band of lock), each count difference with its jitter added: a list of dicts with the pump
     code, Kvco at the lock point and the loop's passives, fc and pm still to be computed.
@@ -129,9 +187,8 @@ def calibrated_cases(table, trims, res_factor, cap_factor, jitter=JITTER, ideal=
     cases = []
     for start in N_VALUES:
         measured = locks[start][0]
-        exact = (table[measured][blocks.VDIFF_POINTS.index(calibration.TAP_VOLTS)]
-                 - table[measured][blocks.VDIFF_POINTS.index(-calibration.TAP_VOLTS)]) / calibration.count_hz(F_REF)
-        counted = start_up_count(table, measured)
+        exact = (band_at(table, measured, taps[0]) - band_at(table, measured, taps[1])) / calibration.count_hz(F_REF)
+        counted = start_up_count(table, measured, taps)
         for extra in ((0,) if ideal else jitter):
             difference = exact if ideal else counted + extra
             for n in N_VALUES:
@@ -181,11 +238,9 @@ def spread(cases):
     return high["fc"] / low["fc"], low, high
 
 
-def chord(table, band):
-    """Slope (Hz/V) of a band between the taps at -0.1 and +0.1 V."""
-    high = table[band][blocks.VDIFF_POINTS.index(calibration.TAP_VOLTS)]
-    low = table[band][blocks.VDIFF_POINTS.index(-calibration.TAP_VOLTS)]
-    return (high - low) / (2 * calibration.TAP_VOLTS)
+def chord(table, band, taps=NOMINAL_TAPS):
+    """Slope (Hz/V) of a band between the taps, on its cubic."""
+    return (band_at(table, band, taps[0]) - band_at(table, band, taps[1])) / (taps[0] - taps[1])
 
 
 def with_gain(case, div_delay, pole):
@@ -195,7 +250,7 @@ def with_gain(case, div_delay, pole):
     return {**case, "gain": gain}
 
 
-def report_spreads(cases, maps, tables, trims, own, band_48, icp_units, delay, pole):
+def report_spreads(cases, maps, tables, trims, own, band_48, icp_units, delay, pole, taps=NOMINAL_TAPS):
     """Where the spread of fc comes from: each source on its own, the count's quantization and the curvature."""
     groups = [
         ("no mismatch, started at the same N", lambda case: not case["pump_seed"] and not case["oscillator_seed"]
@@ -214,7 +269,7 @@ def report_spreads(cases, maps, tables, trims, own, band_48, icp_units, delay, p
     ideal = []
     for factor in SPREAD:
         for cap_factor in SPREAD:
-            for case in calibrated_cases(maps[factor], trims, factor, cap_factor, ideal=True):
+            for case in calibrated_cases(maps[factor], trims, factor, cap_factor, ideal=True, taps=taps):
                 ideal.append({**case, "pump_seed": 0, "oscillator_seed": 0,
                               "icp": case["code"] * icp_units[factor]})
     solve_cases(ideal, delay, pole)
@@ -230,7 +285,7 @@ def report_spreads(cases, maps, tables, trims, own, band_48, icp_units, delay, p
         band = lock_band(centres, n * F_REF)
         vdiff, kvco, _ = lock_point(np.array(blocks.VDIFF_POINTS), table[band], n * F_REF)
         print(f"N {n:2d}, band {band}: slope at the lock point ({vdiff * 1e3:+.0f} mV) {kvco / 1e9:.3f} GHz/V, chord "
-              f"{chord(table, band) / 1e9:.3f} GHz/V, slope over chord {kvco / chord(table, band):.3f}; trim x target "
+              f"{chord(table, band, taps) / 1e9:.3f} GHz/V, slope over chord {kvco / chord(table, band, taps):.3f}; trim x target "
               f"{trims[band] * calibration.TARGET_QUARTERS[band]}")
 
 
@@ -591,6 +646,10 @@ def measure_and_analyse(corner):
           f"{poles[0] / 1e9:.2f}, load gate {poles[1] / 1e9:.2f} GHz); cpu {corner.cpu:.0f} s")
     print(f"lock detector flags late above {windows['late'] * 1e12:.1f} ps and early above "
           f"{windows['early'] * 1e12:.1f} ps (within 12.5 ps); cpu {corner.cpu:.0f} s")
+    taps = tap_step(corner)
+    print(f"preset taps hold Vdiff at {taps[0] * 1e3:+.2f} mV (tapp) and {taps[1] * 1e3:+.2f} mV (tapn), a step of "
+          f"{(taps[0] - taps[1]) * 1e3:.2f} mV; cpu {corner.cpu:.0f} s")
+    print(f"tap_step_mv = {(taps[0] - taps[1]) * 1e3:.2f}")
 
     # the logic's auto codes, without calibration, and the trims they hold
     codes = pump_codes(corner)
@@ -649,8 +708,9 @@ def measure_and_analyse(corner):
     print(f"cpu of the seeds' measurements: {corner.cpu - before:.1f} s")
 
     # calibrated analysis
-    print("calibration: at each start-up N its band of lock is counted at the taps from the band table's points at "
-          "+-0.1 V (first edges at phase 0, then one count more and one less), and every N then runs in its own band "
+    print("calibration: at each start-up N its band of lock is counted at the taps' measured Vdiff on the cubic "
+          "through the band table's points (first edges at phase 0, then one count more and one less), and every N "
+          "then runs in its own band "
           "of lock with the measured ratio reused; R and C at 0.8 to 1.2 with the pump current per code and the band "
           "curves measured at each R, since the bias follows R")
     print("seeds together: each pump seed with the nominal oscillator, and each oscillator seed with the nominal pump "
@@ -662,7 +722,8 @@ def measure_and_analyse(corner):
     for factor in SPREAD:
         for cap_factor in SPREAD:
             for seed in [0, *SEEDS]:
-                base[factor, cap_factor, seed] = calibrated_cases(tables[factor][seed], trims, factor, cap_factor)
+                base[factor, cap_factor, seed] = calibrated_cases(tables[factor][seed], trims, factor, cap_factor,
+                                                                  taps=taps)
     cases = []
     for pump, seed in combinations:
         for factor in SPREAD:
@@ -693,7 +754,7 @@ def measure_and_analyse(corner):
     clamped = [case for case in cases if case["clamped"]]
     if clamped:
         print(f"{len(clamped)} of {len(cases)} cases clamp icp, e.g. {case_name(clamped[0])}")
-    report_spreads(cases, maps, tables, trims, own, band_48, icp_units, delay, pole)
+    report_spreads(cases, maps, tables, trims, own, band_48, icp_units, delay, pole, taps)
     low = linear.worst(cases, "fc", min)
     high = linear.worst(cases, "fc", max)
     margin = linear.worst(cases, "pm", min)
@@ -722,7 +783,7 @@ def measure_and_analyse(corner):
         c2=C1_NOMINAL * own_cap / SPACING, band_vdiff=list(blocks.VDIFF_POINTS), band_freq=maps[SPREAD[index]],
         div_delay=delay, pfd_reset=reset, v2i_pole=pole, vdiff_limit=VDIFF_LIMIT,
         lockdet_window=(windows["late"] + windows["early"]) / 2, lockdet_late=windows["late"],
-        lockdet_early=windows["early"], corner=corner_key)
+        lockdet_early=windows["early"], tap_volts=(taps[0] - taps[1]) / 2, corner=corner_key)
     print(f"cpu: {corner.cpu:.0f} s of block measurements and analysis at {corner.name}")
 
     # A missing runner or a case without lock leaves its figure unprinted, so its row fails as not measured,

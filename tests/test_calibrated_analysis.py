@@ -75,6 +75,35 @@ def test_a_steeper_band_gets_a_smaller_code():
     assert steep["difference"] == 69 and steep["code"] == 18
 
 
+def test_count_takes_the_measured_taps():
+    # +-92 mV on 3.2 GHz/V spans 588.8 MHz: 4.8 GHz + 294.4 MHz gives 271 counts and 4.8 GHz - 294.4 MHz gives 240
+    assert model_bench.start_up_count(straight_table(), 4, (0.092, -0.092)) == 31
+    assert model_bench.start_up_count(straight_table(), 4) == 35
+    # an uneven pair is read at each end on its own
+    assert model_bench.start_up_count(straight_table(), 4, (0.1, -0.092)) == 33
+    case = by_key(model_bench.calibrated_cases(straight_table(), TRIMS, 1.0, 1.0, taps=(0.092, -0.092)),
+                  n=16, start=16, jitter=0)
+    # round(8 x 35 x 16 x 139 / (512 x 31)) = round(39.23)
+    assert case["difference"] == 31 and case["code"] == 39
+    assert model_bench.chord(straight_table(), 4, (0.092, -0.092)) == pytest.approx(KVCO, rel=1e-9)
+
+
+def test_count_on_a_bending_band_reads_its_cubic():
+    table = [[(8 + 2 * band) * 300e6 + KVCO * v + 2e9 * v ** 2 for v in VOLTS] for band in range(8)]
+    assert model_bench.band_at(table, 4, 0.05) == pytest.approx(4.8e9 + KVCO * 0.05 + 2e9 * 0.0025, rel=1e-12)
+
+
+def test_held_vdiff_known_answer():
+    text = "Circuit: tap\nv(fst) = 4.000000e-01\nv(slw) = 3.080000e-01\n"
+    assert model_bench.held_vdiff(text) == pytest.approx(0.092, abs=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "v(fst) = 4.0e-01\n", "v(fst) = 4.0e-01\nv(slw) = nonsense\n"])
+def test_held_vdiff_missing_or_garbled_fails(text):
+    with pytest.raises(ValueError):
+        model_bench.held_vdiff(text)
+
+
 def test_exact_difference_without_rounding():
     case = by_key(model_bench.calibrated_cases(straight_table(), TRIMS, 1.0, 1.0, ideal=True), n=16, start=16)
     assert case["difference"] == pytest.approx(0.64e9 / 18.75e6)
