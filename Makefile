@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CORNER ?= tt_0p70v_25c
 JOBS ?= $(shell nproc)
 
-.PHONY: setup tables lock plots test signoff wireload crossings integration flow datasheet startup pending clean
+.PHONY: setup tables lock loop_step plots test signoff wireload crossings integration flow datasheet startup pending clean
 
 $(PYTHON): requirements.txt
 	python3 -m venv $(VENV)
@@ -23,6 +23,13 @@ tables: $(PYTHON)
 lock: $(PYTHON)
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
 	cp build/signoff/pll.sim.loop/spec/loop/$(CORNER)/lock.png doc/plots/lock_$(CORNER).png
+
+# the loop's response to a 30 ps step in lock at tt, fitted fc of transistors and model
+loop_step: $(PYTHON)
+	signoff sim signoff/pll.toml loop_step --corner tt_0p70v_25c
+	mkdir -p doc/runs
+	{ echo "# loop_step at tt_0p70v_25c on commit $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo -dirty) (schematic, written by make loop_step)"; \
+	  grep -E '^(step_|step fit|linear loop|cpu:|preset:|lock_ns|step_error_pct)' build/signoff/pll.sim.loop_step/spec/loop_step/tt_0p70v_25c/command.log; } > doc/runs/loop_step_tt.txt
 
 # tuning curves at the three corners, and the Bode plot at tt
 CORNERS := tt_0p70v_25c ss_0p665v_125c ff_0p735v_m40c

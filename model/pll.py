@@ -37,6 +37,8 @@ EXTENSION = 150e-9
 MIN_SEGMENT = 30e-9
 RUN_LIMIT = 2e-6
 PHASE_STEP = 1e-9
+# a start this close to lock is a small-signal step, and the run then fits fc to the response
+SMALL_STEP = 100e-12
 DIV_RELEASE = 2e-9
 # the bench's hold on FST and SLW opens here, before the divider leaves reset
 HOLD_RELEASE = 1.5e-9
@@ -455,21 +457,21 @@ def plot(path, ref_times, errors, waves, start, lock, corner, model_times=None, 
     plt.close(figure)
 
 
-def loop(corner, run_limit=RUN_LIMIT):
+def loop(corner, run_limit=RUN_LIMIT, phase_step=PHASE_STEP):
     band, vdiff, kvco, centres, curve = preset(corner)
     print("vco at Vdiff 0: " + ", ".join(f"band {key} {value / 1e9:.3f} GHz" for key, value in sorted(centres.items())))
     print(f"preset: band {band}, Vdiff {vdiff * 1e3:+.1f} mV, Kvco {kvco / 1e9:.2f} GHz/V")
     print(f"cpu: {corner.cpu:.0f} s after the preset")
 
-    model = model_start(corner, band, vdiff, curve)
+    model = model_start(corner, band, vdiff, curve, phase_step)
     print(f"cpu: {corner.cpu:.0f} s after the model's block measurements")
 
     divided = first_divided_edge(corner, band, vdiff)
-    first_ref = divided + PHASE_STEP
+    first_ref = divided + phase_step
     limit = first_ref + run_limit
     waves = corner.simulate_in_segments("loop", loop_deck(corner, band, vdiff, first_ref, limit), "loop.txt",
                                         first_ref + min(FIRST_SEGMENT, run_limit), lambda waves: next_stop(corner, waves, limit))
-    report(corner, waves, model)
+    report(corner, waves, model, phase_step)
 
 
 def next_stop(corner, waves, limit):
@@ -491,7 +493,7 @@ def next_stop(corner, waves, limit):
     return min(max(wanted, end + MIN_SEGMENT), limit)
 
 
-def model_start(corner, band, vdiff, curve):
+def model_start(corner, band, vdiff, curve, phase_step=PHASE_STEP):
     """The loop model with this corner's band curve, filter, pump current, PFD reset and divider delay.
 
     The model starts from the transistor run's state. A failure here is printed and leaves out
@@ -520,10 +522,12 @@ def model_start(corner, band, vdiff, curve):
     (corner.folder / "loop_model.json").write_text(params.to_json())
     print(f"model: Icp {icp_unit * 1e6:.3f} uA a code step, PFD reset {reset * 1e12:.1f} ps, "
           f"divider delay {delay * 1e12:.1f} ps, band {band} measured at Vdiff " + ", ".join(f"{v:+.2f}" for v in volts))
-    return lambda cycles: loop_model.trajectory(params, N, band, vdiff, -PHASE_STEP, cycles)
+    model = lambda cycles: loop_model.trajectory(params, N, band, vdiff, -phase_step, cycles)
+    model.params, model.band, model.vdiff = params, band, vdiff
+    return model
 
 
-def report(corner, waves, model=None):
+def report(corner, waves, model=None, phase_step=PHASE_STEP):
     """Lock time, output frequency, spur, power, the control's common mode and the model's agreement of one run."""
     vdd, time_points = corner.vdd, waves["time"]
     ref_edges = measure.crossings(time_points, waves["v(ref_in)"], vdd / 2, "rise")
@@ -566,7 +570,7 @@ def report(corner, waves, model=None):
         print("model: loop_model is not importable, so no step_error_pct")
         return
     try:
-        gap = measure.step_error_pct(measured, predicted, PHASE_STEP)
+        gap = measure.step_error_pct(measured, predicted, phase_step)
     except ValueError as failure:
         print(f"model: no comparison ({failure}), so no step_error_pct")
         return
@@ -574,6 +578,40 @@ def report(corner, waves, model=None):
     print(f"model: largest gap {(measured[worst] - predicted[worst]) * 1e12:+.1f} ps at reference edge {worst} "
           f"(transistors {measured[worst] * 1e12:+.1f} ps, model {predicted[worst] * 1e12:+.1f} ps)")
     print(f"step_error_pct = {gap:.2f}")
+    if phase_step < SMALL_STEP:
+        step_fit(model, measured, predicted)
+
+
+def step_gain(model):
+    """The linear loop of the model's own parameters at its lock point, at the pump code 2N."""
+    import linear
+
+    params, band = model.params, model.band
+    kvco = params.kvco(band, model.vdiff)
+    return linear.LoopGain(icp=2 * N * params.icp_unit, kvco=kvco, n=N, r=params.r, c1=params.c1, c2=params.c2,
+                           f_ref=params.f_ref, v2i_pole=params.v2i_pole, delay=1 / (2 * params.f_ref) + params.div_delay)
+
+
+def step_fit(model, measured, predicted):
+    """fc of the linear loop that fits each response to the small step, the transistors' and the model's."""
+    import linear
+
+    gain = step_gain(model)
+    print(f"linear loop of the model: Icp {gain.icp * 1e6:.2f} uA, Kvco {gain.kvco / 1e9:.3f} GHz/V, fc "
+          f"{gain.unity_gain() / 1e6:.3f} MHz, phase margin {gain.phase_margin():.2f} deg")
+    figures = {}
+    for label, errors in (("transistor", measured), ("model", predicted)):
+        try:
+            scale, fc, rms = linear.fit_step(errors, gain)
+        except ValueError as failure:
+            print(f"step fit of the {label} response failed: {failure}")
+            return
+        figures[label] = fc
+        print(f"step fit, {label}: loop gain x{scale:.3f} of the model's, fc {fc / 1e6:.3f} MHz, rms residual "
+              f"{rms * 1e12:.2f} ps over {errors.size} reference edges")
+    print(f"step_fc_mhz_transistor = {figures['transistor'] / 1e6:.3f}")
+    print(f"step_fc_mhz_model = {figures['model'] / 1e6:.3f}")
+    print(f"step_fc_ratio = {figures['transistor'] / figures['model']:.3f}")
 
 
 def main():
@@ -581,6 +619,9 @@ def main():
     parser.add_argument("bench", choices=["loop", "model"])
     parser.add_argument("--stand-in", default="", help="bench-only: parents replaced by behavioural models (vco, divider)")
     parser.add_argument("--run-limit", type=float, default=RUN_LIMIT, help="bench-only: longest loop run (s)")
+    parser.add_argument("--phase-step", type=float, default=PHASE_STEP,
+                        help=f"bench-only: reference edge after the divided edge at the start (s); under "
+                             f"{SMALL_STEP * 1e12:.0f} ps the run fits the small-signal fc")
     arguments = parser.parse_args()
     corner = Corner()
     corner.stand_ins = {name for name in arguments.stand_in.split(",") if name}
@@ -591,7 +632,7 @@ def main():
             import model_bench
             model_bench.model(corner)
         else:
-            loop(corner, arguments.run_limit)
+            loop(corner, arguments.run_limit, arguments.phase_step)
     except (SimulationFailed, ValueError) as failure:
         print(f"{arguments.bench} bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -192,6 +192,21 @@ def test_preset_taps_pull_vdiff(tap, volts):
     assert result.frequency == pytest.approx(params.frequency(4, volts), rel=1e-4)
 
 
+@pytest.mark.parametrize("tap, volts", [(1, 0.092), (-1, -0.092)])
+def test_preset_taps_hold_the_measured_step(tap, volts):
+    params = replace(reference("tt"), tap_volts=0.092)
+    loop = loop_model.Loop(params, 8, 4, vdiff=0.0)
+    for _ in range(600):
+        result = loop.cycle(n=8, band=4, icp=32, preset=True, hold=True, tap=tap)
+    assert result.vdiff == pytest.approx(volts, abs=1e-4)
+
+
+@pytest.mark.parametrize("value", [0.0, -0.1, float("nan"), "0.1"])
+def test_tap_volts_must_be_a_positive_number(value):
+    with pytest.raises(ValueError):
+        replace(reference("tt"), tap_volts=value)
+
+
 def test_taps_do_nothing_without_preset():
     params, band, _ = tt_start()
     loop = loop_model.Loop(params, 16, band, vdiff=0.05)
@@ -336,3 +351,62 @@ def test_flags_with_a_window_for_each_side(start, early, late):
     second = loop.cycle(n=16, band=band, icp=0, preset=False, hold=False)
     assert (first.late, second.early) == (late, early)
     assert loop_model.LoopParameters.from_json(params.to_json()) == params
+
+
+# small-signal step
+
+def first_order_loop(fc):
+    """C1 so large and C2 so small that Z is R alone: L = Icp Kvco R / (N s), fc exactly, no delay or pole."""
+    r, kvco, n = 10e3, 3e9, 16
+    return linear.LoopGain(icp=2 * math.pi * fc * n / (kvco * r), kvco=kvco, n=n, r=r, c1=1e-6,
+                           c2=1e-18, v2i_pole=None, delay=0.0)
+
+
+def test_step_of_a_first_order_loop_decays_at_fc():
+    fc = 5e6
+    loop = first_order_loop(fc)
+    assert loop.unity_gain() == pytest.approx(fc, rel=1e-3)
+    response = linear.step_response(loop, 20)
+    expected = np.exp(-2 * math.pi * fc * np.arange(20) / 300e6)
+    assert response[:, 0] == pytest.approx(expected, abs=5e-3)
+    # half fc would decay to 0.59 at edge 10, and twice fc to 0.12
+    assert response[10, 0] == pytest.approx(0.351, abs=0.01)
+
+
+def test_step_of_a_type_two_loop_undershoots_and_returns():
+    response = linear.step_response(known_loop(delay=None), 400)[:, 0]
+    assert response[0] == 1.0
+    assert response.min() < -0.05
+    assert abs(response[-1]) < 1e-3
+
+
+def test_vdiff_offset_moves_the_divided_edge_early():
+    # a positive Vdiff speeds the ring, so the divided edge comes early at first
+    response = linear.step_response(known_loop(delay=None), 10)[:, 1]
+    assert response[0] == 0.0 and response[3] < 0
+
+
+@pytest.mark.parametrize("scale", [0.6, 1.7])
+def test_step_fit_finds_the_loop_gain(scale):
+    loop = known_loop(delay=None)
+    scaled = known_loop(delay=None, icp=loop.icp * scale)
+    basis = linear.step_response(scaled, 120)
+    errors = -30e-12 * basis[:, 0] + 1e-3 * basis[:, 1] + 3e-12
+    found, fc, rms = linear.fit_step(errors, loop)
+    assert found == pytest.approx(scale, rel=1e-3)
+    assert fc == pytest.approx(scaled.unity_gain(), rel=1e-3)
+    assert rms < 1e-15
+
+
+@pytest.mark.parametrize("errors", [np.full(120, 5e-12), np.append(np.linspace(-30e-12, 0, 119), np.nan),
+                                    np.linspace(-30e-12, 0, 20)])
+def test_step_fit_of_a_flat_broken_or_short_trajectory_fails(errors):
+    with pytest.raises(ValueError):
+        linear.fit_step(errors, known_loop(delay=None))
+
+
+def test_step_fit_outside_its_scales_fails():
+    loop = known_loop(delay=None)
+    errors = -30e-12 * linear.step_response(known_loop(delay=None, icp=loop.icp * 8), 120)[:, 0]
+    with pytest.raises(ValueError):
+        linear.fit_step(errors, loop)
