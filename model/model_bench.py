@@ -736,6 +736,7 @@ def measure_and_analyse(corner):
     (corner.folder / "analysis.json").write_text(json.dumps({
         "trims": trims, "icp_units": {str(factor): unit for factor, unit in icp_units.items()},
         "pump_ratios": {str(seed): ratio for seed, ratio in ratios.items()}, "div_delay": delay, "v2i_pole": pole,
+        "taps": list(taps),
         "tables": {str(factor): {str(seed): [list(map(float, row)) for row in table] for seed, table in by_seed.items()}
                    for factor, by_seed in tables.items()}}) + "\n")
     nominal_cases = [case for case in cases if not case["pump_seed"] and not case["oscillator_seed"]]

@@ -148,3 +148,46 @@ def test_run_in_segments_fails_on_an_ngspice_error(tmp_path):
     with pytest.raises(pll.SimulationFailed):
         segment_corner(tmp_path).simulate_in_segments("rc", RC_DECK.replace("R1 a b 1k", "R1 a b"), "rc.txt", 5e-9,
                                                       lambda waves: None)
+
+
+def straight_parameters(kvco=3.2e9):
+    import loop_model
+
+    volts = [-0.2, -0.1, 0.0, 0.1, 0.2]
+    table = [[(8 + 2 * band) * 300e6 + kvco * v for v in volts] for band in range(8)]
+    return loop_model.LoopParameters(f_ref=300e6, icp_unit=0.5e-6, r=17.5e3, c1=5.7e-12, c2=5.7e-12 / 21,
+                                     band_vdiff=volts, band_freq=table, div_delay=100e-12, v2i_pole=6e9)
+
+
+def step_model(params, band=4, vdiff=0.0):
+    model = lambda cycles: None
+    model.params, model.band, model.vdiff = params, band, vdiff
+    return model
+
+
+@pytest.mark.parametrize("scale", [0.8, 1.25])
+def test_step_fit_prints_both_fc_and_their_ratio(capsys, scale):
+    import linear
+
+    model = step_model(straight_parameters())
+    gain = pll.step_gain(model)
+    # 32 x 0.5 uA and 3.2 GHz/V at N = 16, with the sampling delay and the divider's 100 ps
+    assert gain.icp == pytest.approx(16e-6) and gain.kvco == pytest.approx(3.2e9)
+    assert gain.delay == pytest.approx(1 / 600e6 + 100e-12)
+    faster = linear.LoopGain(icp=gain.icp * scale, kvco=gain.kvco, n=16, r=gain.r, c1=gain.c1, c2=gain.c2,
+                             v2i_pole=gain.v2i_pole, delay=gain.delay)
+    measured = -30e-12 * linear.step_response(faster, 120)[:, 0] + 2e-12
+    predicted = -30e-12 * linear.step_response(gain, 120)[:, 0]
+    pll.step_fit(model, measured, predicted)
+    printed = figures(capsys.readouterr().out)
+    assert printed["step_fc_mhz_transistor"] == pytest.approx(faster.unity_gain() / 1e6, rel=2e-3)
+    assert printed["step_fc_mhz_model"] == pytest.approx(gain.unity_gain() / 1e6, rel=2e-3)
+    assert printed["step_fc_ratio"] == pytest.approx(faster.unity_gain() / gain.unity_gain(), rel=3e-3)
+
+
+def test_step_fit_of_a_broken_response_prints_no_figures(capsys):
+    model = step_model(straight_parameters())
+    measured = np.full(120, np.nan)
+    pll.step_fit(model, measured, np.zeros(120))
+    printed = figures(capsys.readouterr().out)
+    assert not any(name.startswith("step_fc") for name in printed)
