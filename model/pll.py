@@ -37,8 +37,12 @@ EXTENSION = 150e-9
 MIN_SEGMENT = 30e-9
 RUN_LIMIT = 2e-6
 PHASE_STEP = 1e-9
-# a start this close to lock is a small-signal step, and the run then fits fc to the response
+# A step this small is taken from lock, STEP_AT after the first reference edge, and the run then fits fc to
+# the response over STEP_RESPONSE.
 SMALL_STEP = 100e-12
+STEP_AT = 250e-9
+STEP_RESPONSE = 400e-9
+STEP_BEFORE = 20
 DIV_RELEASE = 2e-9
 # the bench's hold on FST and SLW opens here, before the divider leaves reset
 HOLD_RELEASE = 1.5e-9
@@ -374,14 +378,29 @@ def preset(corner):
     return band, vdiff, kvco, centres, (volts, hertz)
 
 
-def loop_deck(corner, band, vdiff, first_ref, stop, save=None):
+def reference_source(vdd, first_ref, stop, step_at=None, step=0.0):
+    """The reference's drive: a pulse train from first_ref, or a PWL whose edges from step_at on come step later."""
+    half = T_REF / 2
+    if step_at is None:
+        return f"Vref ref_drive 0 pulse(0 {vdd} {first_ref} 20p 20p {half - 20e-12} {T_REF})"
+    points = [(0.0, 0.0)]
+    rise = first_ref
+    while rise < stop:
+        shifted = rise + (step if rise >= step_at else 0.0)
+        points += [(shifted, 0.0), (shifted + 20e-12, vdd), (shifted + half, vdd), (shifted + half + 20e-12, 0.0)]
+        rise += T_REF
+    pairs = [f"{time:.9e} {level:g}" for time, level in points]
+    lines = ["Vref ref_drive 0 pwl("] + ["+ " + " ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
+    return "\n".join(lines) + ")"
+
+
+def loop_deck(corner, band, vdiff, first_ref, stop, save=None, step_at=None, step=0.0):
     """The whole PLL; with no save file the deck has no control block, for a run in segments."""
     vdd = corner.vdd
-    half = T_REF / 2
     lines = [f"* whole PLL at N = {N}, band {band}, Vdiff {vdiff:+.4f} V", corner.includes("vco", "divider", "pll_top"),
              f'.include "{kit_buffer(corner.folder)}"',
              f"Vdd vdd 0 {vdd}", f"Vload vdd_load 0 {vdd}",
-             f"Vref ref_drive 0 pulse(0 {vdd} {first_ref} 20p 20p {half - 20e-12} {T_REF})", "Rref ref_drive ref_in 100",
+             reference_source(vdd, first_ref, stop, step_at, step), "Rref ref_drive ref_in 100",
              f"Vdiv_rst div_rst_drive 0 pwl(0 {vdd} {DIV_RELEASE} {vdd} {DIV_RELEASE + 20e-12} 0)", "Rdiv_rst div_rst_drive div_rst 2k"]
     for name, level in (("pd", 0), ("preset", 0), ("hold", 0), ("bypass", 0), ("out_en", vdd), ("osc_off", 0)):
         lines += [f"V{name} {name}_drive 0 {level}", f"R{name} {name}_drive {name} 2k"]
@@ -467,11 +486,24 @@ def loop(corner, run_limit=RUN_LIMIT, phase_step=PHASE_STEP):
     print(f"cpu: {corner.cpu:.0f} s after the model's block measurements")
 
     divided = first_divided_edge(corner, band, vdiff)
-    first_ref = divided + phase_step
-    limit = first_ref + run_limit
-    waves = corner.simulate_in_segments("loop", loop_deck(corner, band, vdiff, first_ref, limit), "loop.txt",
-                                        first_ref + min(FIRST_SEGMENT, run_limit), lambda waves: next_stop(corner, waves, limit))
-    report(corner, waves, model, phase_step)
+    if phase_step < SMALL_STEP:
+        # A small step is taken from lock: the run starts on the divided edge and the reference's edges move
+        # by the step once the start's common mode and bias have settled.
+        first_ref = divided
+        step_at = first_ref + STEP_AT
+        limit = step_at + run_limit
+        deck = loop_deck(corner, band, vdiff, first_ref, limit, step_at=step_at, step=phase_step)
+        first_stop = step_at + STEP_RESPONSE
+        stops = lambda waves: None if waves["time"][-1] >= first_stop - STEP else first_stop
+    else:
+        first_ref = divided + phase_step
+        step_at = None
+        limit = first_ref + run_limit
+        deck = loop_deck(corner, band, vdiff, first_ref, limit)
+        first_stop = first_ref + min(FIRST_SEGMENT, run_limit)
+        stops = lambda waves: next_stop(corner, waves, limit)
+    waves = corner.simulate_in_segments("loop", deck, "loop.txt", first_stop, stops)
+    report(corner, waves, model, phase_step, step_at)
 
 
 def next_stop(corner, waves, limit):
@@ -527,7 +559,7 @@ def model_start(corner, band, vdiff, curve, phase_step=PHASE_STEP):
     return model
 
 
-def report(corner, waves, model=None, phase_step=PHASE_STEP):
+def report(corner, waves, model=None, phase_step=PHASE_STEP, step_at=None):
     """Lock time, output frequency, spur, power, the control's common mode and the model's agreement of one run."""
     vdd, time_points = corner.vdd, waves["time"]
     ref_edges = measure.crossings(time_points, waves["v(ref_in)"], vdd / 2, "rise")
@@ -550,9 +582,14 @@ def report(corner, waves, model=None, phase_step=PHASE_STEP):
     spur = measure.spur_dbc(time_points, waves["v(clk_out)"], F_REF, end - TAIL, end)
     power = measure.average_power(time_points, waves["i(vdd)"], vdd, end - TAIL, end)
     measured = measure.edge_errors(ref_edges, div_edges, end)
-    predicted = None if model is None else model(measured.size)
+    # After a small step the model starts on the step's edge, from lock, and the transistors' offset before the
+    # step is taken off both.
+    first = 0 if step_at is None else int(np.searchsorted(ref_edges[:measured.size], step_at))
+    offset = 0.0 if step_at is None else float(np.nanmean(measured[max(0, first - STEP_BEFORE):first]))
+    compared = measured[first:] - offset
+    predicted = None if model is None or compared.size < 2 else model(compared.size)
     plot(corner.folder / "lock.png", ref_times, errors, waves, start, lock, corner.name,
-         ref_edges[:measured.size], predicted)
+         ref_edges[first:measured.size], None if predicted is None else predicted + offset)
     print(f"run: {(end - start) * 1e9:.0f} ns from the first reference edge")
     print(f"cpu: {corner.cpu:.0f} s at {corner.name}")
 
@@ -569,17 +606,19 @@ def report(corner, waves, model=None, phase_step=PHASE_STEP):
     if model is None:
         print("model: loop_model is not importable, so no step_error_pct")
         return
+    if step_at is not None:
+        print(f"step: {phase_step * 1e12:.1f} ps at reference edge {first}, offset before it {offset * 1e12:+.2f} ps")
     try:
-        gap = measure.step_error_pct(measured, predicted, phase_step)
+        gap = measure.step_error_pct(compared, predicted, phase_step)
     except ValueError as failure:
         print(f"model: no comparison ({failure}), so no step_error_pct")
         return
-    worst = int(np.argmax(np.abs(measured - predicted)))
-    print(f"model: largest gap {(measured[worst] - predicted[worst]) * 1e12:+.1f} ps at reference edge {worst} "
-          f"(transistors {measured[worst] * 1e12:+.1f} ps, model {predicted[worst] * 1e12:+.1f} ps)")
+    worst = int(np.argmax(np.abs(compared - predicted)))
+    print(f"model: largest gap {(compared[worst] - predicted[worst]) * 1e12:+.1f} ps at reference edge {first + worst} "
+          f"(transistors {compared[worst] * 1e12:+.1f} ps, model {predicted[worst] * 1e12:+.1f} ps)")
     print(f"step_error_pct = {gap:.2f}")
-    if phase_step < SMALL_STEP:
-        step_fit(model, measured, predicted)
+    if step_at is not None:
+        step_fit(model, compared, predicted)
 
 
 def step_gain(model):

@@ -191,3 +191,23 @@ def test_step_fit_of_a_broken_response_prints_no_figures(capsys):
     pll.step_fit(model, measured, np.zeros(120))
     printed = figures(capsys.readouterr().out)
     assert not any(name.startswith("step_fc") for name in printed)
+
+
+def pwl_points(text):
+    body = text.split("pwl(", 1)[1].rstrip(")")
+    numbers = [float(word) for line in body.splitlines() for word in line.lstrip("+ ").split()]
+    return np.array(numbers).reshape(-1, 2)
+
+
+def test_reference_edges_move_by_the_step_from_its_time():
+    text = pll.reference_source(VDD, 1e-9, 1e-9 + 5 * pll.T_REF, step_at=1e-9 + 2.5 * pll.T_REF, step=30e-12)
+    points = pwl_points(text)
+    rises = points[1::4, 0]
+    expected = 1e-9 + pll.T_REF * np.arange(5) + np.array([0, 0, 0, 30e-12, 30e-12])
+    assert rises == pytest.approx(expected, abs=1e-15)
+    assert np.all(np.diff(points[:, 0]) > 0)
+    assert set(points[:, 1]) == {0.0, VDD}
+
+
+def test_reference_without_a_step_is_a_pulse_train():
+    assert pll.reference_source(VDD, 1e-9, 1e-6).startswith("Vref ref_drive 0 pulse(0 0.7 1e-09 20p 20p")
