@@ -13,7 +13,7 @@ import calibration
 import linear
 import loop_model
 import pump_bench
-from pll import ROOT, SimulationFailed, bits, node_lines
+from pll import ROOT, SimulationFailed, bits, node_lines, vco_frequency
 
 F_REF = 300e6
 N_VALUES = range(8, 17, 2)
@@ -152,6 +152,19 @@ def tap_step(corner):
         raise SimulationFailed(f"the taps hold Vdiff at {held['tapp'] * 1e3:+.2f} and {held['tapn'] * 1e3:+.2f} mV, "
                                "not either side of 0")
     return held["tapp"], held["tapn"]
+
+
+# the oscillator's common-mode gain
+
+COMMON_STEP = 0.01
+
+
+def common_mode_gain(corner, band, vdiff):
+    """df/dVcm (Hz/V) of the oscillator at band and vdiff, from runs with the control's common mode
+    COMMON_STEP either side of vdd/2."""
+    high = vco_frequency(corner, band, vdiff, corner.vdd / 2 + COMMON_STEP)
+    low = vco_frequency(corner, band, vdiff, corner.vdd / 2 - COMMON_STEP)
+    return (high - low) / (2 * COMMON_STEP)
 
 
 def band_at(table, band, volts):
@@ -650,6 +663,11 @@ def measure_and_analyse(corner):
     print(f"preset taps hold Vdiff at {taps[0] * 1e3:+.2f} mV (tapp) and {taps[1] * 1e3:+.2f} mV (tapn), a step of "
           f"{(taps[0] - taps[1]) * 1e3:.2f} mV; cpu {corner.cpu:.0f} s")
     print(f"tap_step_mv = {(taps[0] - taps[1]) * 1e3:.2f}")
+    lock_vdiff, lock_kvco, _ = lock_point(np.array(blocks.VDIFF_POINTS), table[band_48], 16 * F_REF)
+    kcm = common_mode_gain(corner, band_48, lock_vdiff)
+    print(f"oscillator at N = 16 (band {band_48}, Vdiff {lock_vdiff * 1e3:+.1f} mV): {kcm / 1e9:+.3f} GHz/V for the "
+          f"control's common mode, {kcm / lock_kvco:+.3f} of Kvco; cpu {corner.cpu:.0f} s")
+    print(f"vco_kcm_ghz_per_v = {kcm / 1e9:.3f}")
 
     # the logic's auto codes, without calibration, and the trims they hold
     codes = pump_codes(corner)

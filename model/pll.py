@@ -310,11 +310,14 @@ def bits(name, value, width, vdd):
     return lines
 
 
-def vco_deck(corner, band, vdiff, stop):
-    """The vco at one band and Vdiff, loaded as in the loop: two converters, div2 and the output buffer's clock gates."""
+def vco_deck(corner, band, vdiff, stop, common=None):
+    """The vco at one band and Vdiff, loaded as in the loop: two converters, div2 and the output buffer's clock gates.
+
+    common is the control's common mode, vdd/2 unless given."""
     vdd = corner.vdd
+    common = vdd / 2 if common is None else common
     lines = [f"* vco at band {band}, Vdiff {vdiff:+.4f} V", corner.includes("vco"),
-             f"Vdd vdd 0 {vdd}", f"Vfst fst 0 {vdd / 2 + vdiff / 2}", f"Vslw slw 0 {vdd / 2 - vdiff / 2}",
+             f"Vdd vdd 0 {vdd}", f"Vfst fst 0 {common + vdiff / 2}", f"Vslw slw 0 {common - vdiff / 2}",
              "Vpd pd 0 0", "Vrst rst 0 0"]
     lines += bits("band", band, 3, vdd)
     lines += [
@@ -329,7 +332,7 @@ def vco_deck(corner, band, vdiff, stop):
                                                           "div_q", "div_qb", "clk_load")]
     lines += [
         f".ic v(vco_p)={vdd} v(vco_n)={vdd - 0.25}",
-        bias_preset(corner, band=band, vdiff=vdiff),
+        bias_preset(corner, band=band, vdiff=vdiff, common=common),
         # no operating point, as in the loop run: div2 has none at ff
         f".tran 1p {stop} 0 {STEP} uic",
         f".meas tran t_first when v(vco_p)=v(vco_n) rise={VCO_FIRST_RISE}",
@@ -339,11 +342,13 @@ def vco_deck(corner, band, vdiff, stop):
     return "\n".join(lines) + "\n"
 
 
-def vco_frequency(corner, band, vdiff):
+def vco_frequency(corner, band, vdiff, common=None):
     """Frequency over VCO_CYCLES cycles at the loop's own time step, in a run just long enough for them."""
     name = f"vco_b{band}_{'p' if vdiff >= 0 else 'm'}{abs(vdiff) * 1e3:04.0f}"
+    if common is not None:
+        name += f"_cm{common * 1e3:.0f}"
     for stop in (VCO_SHORT_RUN, VCO_LONG_RUN):
-        text = corner.simulate(name, vco_deck(corner, band, vdiff, stop))
+        text = corner.simulate(name, vco_deck(corner, band, vdiff, stop, common))
         times = {key: float(value) for key, value in re.findall(r"(?m)^(t_first|t_last)\s*=\s*(\S+)", text)}
         if len(times) == 2 and times["t_last"] > times["t_first"]:
             return VCO_CYCLES / (times["t_last"] - times["t_first"])

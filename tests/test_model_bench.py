@@ -226,3 +226,19 @@ def test_codes_read_from_the_rtl_follow_the_trim_table(tmp_path):
         assert code == min(63, (2 * n * trim[band] + 16) // 32)
     assert codes[(16, 0)] == trim[0] and codes[(16, 7)] == trim[7]
     assert corner.cpu > 0
+
+
+@pytest.mark.parametrize("gain", [1.5e9, -0.4e9])
+def test_common_mode_gain_from_two_runs(monkeypatch, gain):
+    class Corner:
+        vdd = 0.7
+
+    seen = []
+
+    def frequency(corner, band, vdiff, common):
+        seen.append((band, vdiff, common))
+        return 4.8e9 + 3e9 * vdiff + gain * (common - 0.35)
+
+    monkeypatch.setattr(model_bench, "vco_frequency", frequency)
+    assert model_bench.common_mode_gain(Corner(), 4, -0.036) == pytest.approx(gain, rel=1e-6)
+    assert sorted(seen) == [(4, -0.036, pytest.approx(0.34)), (4, -0.036, pytest.approx(0.36))]
