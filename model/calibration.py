@@ -8,9 +8,10 @@ TAP_VOLTS = 0.1
 CODE_MAX = 63
 CODE_MIN = 1
 
-# Count difference (quarter counts) between the taps at +0.1 and -0.1 V that each band gives on the tt band
-# curves of the model bench (sign-off run of commit ee6ff65); the calibration scales icp by target / measured.
-TARGET_QUARTERS = (187, 170, 158, 148, 139, 132, 125, 120)
+# The calibration scales icp by target / measured. Each target is 0.9 of the count difference (quarter counts)
+# between the taps that its band gives on the tt band curves of the model bench (sign-off run of commit
+# ee6ff65), which centres the calibrated fc near 8.5 MHz at tt; the note on the calibration's centre has why.
+TARGET_QUARTERS = (168, 153, 142, 133, 125, 119, 112, 108)
 
 
 def count_hz(f_ref=300e6):

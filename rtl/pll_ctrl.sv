@@ -828,7 +828,7 @@ endmodule
 // Pump code of pll_ctrl. The auto code is round(2N x trim / 32 x scale / 16). The calibrated code scales it by
 // the measured band's target count difference over the measured one, in quarter counts:
 // round(half x trim x scale x target / (512 x difference)), held within 1 to 63, and 63 for a difference of
-// zero or less. The trims hold trim x target near 4865 over the bands. The product, the scaling and each of the
+// zero or less. The trims hold trim x target near 4380 over the bands. The product, the scaling and each of the
 // six restoring steps take a reference cycle of their own, so both codes are updated together 9 cycles after
 // the last change of an operand, and ready is low from that change until then.
 module pll_ctrl_gain (
@@ -874,14 +874,14 @@ module pll_ctrl_gain (
 
     always_comb
         case (held_measured)
-            3'd0:    target = 8'd187;
-            3'd1:    target = 8'd170;
-            3'd2:    target = 8'd158;
-            3'd3:    target = 8'd148;
-            3'd4:    target = 8'd139;
-            3'd5:    target = 8'd132;
-            3'd6:    target = 8'd125;
-            default: target = 8'd120;
+            3'd0:    target = 8'd168;
+            3'd1:    target = 8'd153;
+            3'd2:    target = 8'd142;
+            3'd3:    target = 8'd133;
+            3'd4:    target = 8'd125;
+            3'd5:    target = 8'd119;
+            3'd6:    target = 8'd112;
+            default: target = 8'd108;
         endcase
 
     // Dividing by 512 x d is a shift by 9 and a division by d, so the quotient needs only six

@@ -45,16 +45,16 @@ def test_known_code_and_fc():
     case = by_key(cases, n=16, start=16, jitter=0)
     # 5.12 GHz gives 273 counts of 18.75 MHz and 4.48 GHz gives 238
     assert case["band"] == case["measured"] == 4 and case["difference"] == 35
-    # round(8 x 35 x 16 x 139 / (512 x 35)) = round(34.75)
-    assert case["code"] == 35 and not case["clamped"]
+    # round(8 x 35 x 16 x 125 / (512 x 35)) = round(31.25)
+    assert case["code"] == 31 and not case["clamped"]
     assert case["kvco"] == pytest.approx(KVCO, rel=1e-6) and case["vdiff"] == pytest.approx(0, abs=1e-9)
 
     case["icp"] = case["code"] * 0.5e-6
     model_bench.solve_cases([case], 100e-12, 6e9)
     c1 = model_bench.C1_NOMINAL
-    expected = brute_fc(17.5e-6, KVCO, 16, model_bench.R_NOMINAL, c1, c1 / model_bench.SPACING)
+    expected = brute_fc(15.5e-6, KVCO, 16, model_bench.R_NOMINAL, c1, c1 / model_bench.SPACING)
     assert case["fc"] == pytest.approx(expected, rel=2e-3)
-    assert 9.0e6 < case["fc"] < 9.6e6
+    assert 8.0e6 < case["fc"] < 8.6e6
     assert 50 < case["pm"] < 70
 
 
@@ -62,17 +62,17 @@ def test_jitter_both_ways_and_ratio_reused_in_another_band():
     cases = model_bench.calibrated_cases(straight_table(), TRIMS, 1.0, 1.0)
     # a count more gives a smaller code, a count less a larger one
     assert by_key(cases, n=16, start=16, jitter=1)["difference"] == 36
-    assert by_key(cases, n=16, start=16, jitter=1)["code"] == 34
-    assert by_key(cases, n=16, start=16, jitter=-1)["code"] == 36
-    # measured in band 0 at start-up, used in band 4: round(8 x 35 x 16 x 187 / (512 x 35)) = round(46.75)
+    assert by_key(cases, n=16, start=16, jitter=1)["code"] == 30
+    assert by_key(cases, n=16, start=16, jitter=-1)["code"] == 32
+    # measured in band 0 at start-up, used in band 4: round(8 x 35 x 16 x 168 / (512 x 35)) = 42
     moved = by_key(cases, n=16, start=8, jitter=0)
-    assert moved["measured"] == 0 and moved["band"] == 4 and moved["code"] == 47
+    assert moved["measured"] == 0 and moved["band"] == 4 and moved["code"] == 42
     assert len(cases) == 5 * 5 * 3
 
 
 def test_a_steeper_band_gets_a_smaller_code():
     steep = by_key(model_bench.calibrated_cases(straight_table(2 * KVCO), TRIMS, 1.0, 1.0), n=16, start=16, jitter=0)
-    assert steep["difference"] == 69 and steep["code"] == 18
+    assert steep["difference"] == 69 and steep["code"] == 16
 
 
 def test_count_takes_the_measured_taps():
@@ -83,8 +83,8 @@ def test_count_takes_the_measured_taps():
     assert model_bench.start_up_count(straight_table(), 4, (0.1, -0.092)) == 33
     case = by_key(model_bench.calibrated_cases(straight_table(), TRIMS, 1.0, 1.0, taps=(0.092, -0.092)),
                   n=16, start=16, jitter=0)
-    # round(8 x 35 x 16 x 139 / (512 x 31)) = round(39.23)
-    assert case["difference"] == 31 and case["code"] == 39
+    # round(8 x 35 x 16 x 125 / (512 x 31)) = round(35.28)
+    assert case["difference"] == 31 and case["code"] == 35
     assert model_bench.chord(straight_table(), 4, (0.092, -0.092)) == pytest.approx(KVCO, rel=1e-9)
 
 
@@ -107,7 +107,7 @@ def test_held_vdiff_missing_or_garbled_fails(text):
 def test_exact_difference_without_rounding():
     case = by_key(model_bench.calibrated_cases(straight_table(), TRIMS, 1.0, 1.0, ideal=True), n=16, start=16)
     assert case["difference"] == pytest.approx(0.64e9 / 18.75e6)
-    assert case["code"] == pytest.approx(8 * 35 * 16 * 139 / (512 * 0.64e9 / 18.75e6))
+    assert case["code"] == pytest.approx(8 * 35 * 16 * 125 / (512 * 0.64e9 / 18.75e6))
 
 
 @pytest.mark.parametrize("table", [

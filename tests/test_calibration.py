@@ -26,7 +26,7 @@ def test_phase_carries_one_count():
     assert calibration.edge_count(4.8e9 - 1e6, phase=0.5) == 256
 
 
-@pytest.mark.parametrize("band, trim", [(3, 33), (5, 37), (7, 41)])
+@pytest.mark.parametrize("band, trim", [(0, 26), (6, 39), (7, 41)])
 def test_whole_count_target_gives_the_auto_code(band, trim):
     difference = calibration.TARGET_QUARTERS[band] // 4
     assert 4 * difference == calibration.TARGET_QUARTERS[band]
@@ -35,11 +35,13 @@ def test_whole_count_target_gives_the_auto_code(band, trim):
 
 
 def test_band_4_known_codes():
-    # target 139 quarter counts: half the measured gain doubles the code
-    assert calibration.calibrated_icp(8, 35, 16, 4, 35) == (35, False)
+    # target 125 quarter counts: round(8 x 35 x 16 x 125 / (512 x 35)) = round(31.25), and half the measured
+    # gain doubles the code
+    assert calibration.calibrated_icp(8, 35, 16, 4, 35) == (31, False)
+    assert calibration.calibrated_icp(8, 35, 16, 4, 70) == (16, False)
+    assert calibration.calibrated_icp(4, 35, 16, 4, 70) == (8, False)
     assert calibration.calibrated_icp(8, 35, 16, 4, 17) == (63, True)
-    assert calibration.calibrated_icp(8, 35, 16, 4, 70) == (17, False)
-    assert calibration.calibrated_icp(4, 35, 16, 4, 70) == (9, False)
+    assert calibration.calibrated_icp(8, 35, 16, 4, 18) == (61, False)
 
 
 def test_clamps():

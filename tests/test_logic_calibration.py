@@ -70,8 +70,8 @@ def test_auto_codes(grid):
 
 def test_known_codes(grid):
     _, table = parse(grid)
-    # band 4 measured at its target of 34.75 counts: 35 gives round(8 x 35 x 16 x 139 / (512 x 35)) = 35
-    assert table[(8, 4, 16, 4)][1][35 + 4] == (35, False)
+    # band 4 measured near its target of 31.25 counts: 31 gives round(8 x 35 x 16 x 125 / (512 x 31)) = round(35.28)
+    assert table[(8, 4, 16, 4)][1][31 + 4] == (35, False)
     # half the target's difference doubles the code, and a difference of 0 clamps to 63
     assert table[(4, 0, 16, 0)][1][23 + 4] == (calibration.calibrated_icp(4, 26, 16, 0, 23)[0], False)
     assert table[(8, 7, 31, 7)][1][4] == (63, True)
