@@ -352,21 +352,22 @@ def band_points(counts_apart):
 
 
 def test_calibrated_code_at_band_5_is_the_calibrations():
-    # 26 counts against the band's 33 raise trim 37 to round(37 x 33 / 26) = 47
+    # 26 counts against the band's 29.75 raise trim 37 to round(37 x 29.75 / 26) = 42
     volts, hertz = band_points(26)
     code, auto, difference, clamped = nb.calibrated_code(auto_codes(), 5, volts, hertz)
-    assert (code, auto, difference, clamped) == (47, 37, 26, False)
+    assert (code, auto, difference, clamped) == (42, 37, 26, False)
     assert (code, clamped) == nb.calibration.calibrated_icp(8, 37, 16, 5, 26)
 
 
 def test_calibrated_code_at_the_target_count_is_the_auto_code():
-    volts, hertz = band_points(33)
-    assert nb.calibrated_code(auto_codes(), 5, volts, hertz)[:3] == (37, 37, 33)
+    # 30 counts, the whole count nearest the band's 29.75
+    volts, hertz = band_points(30)
+    assert nb.calibrated_code(auto_codes(), 5, volts, hertz)[:3] == (37, 37, 30)
 
 
 def test_calibrated_code_follows_n_and_the_tap_order():
     volts, hertz = band_points(26)
-    assert nb.calibrated_code(auto_codes(), 5, volts, hertz, n=8)[0] == 23
+    assert nb.calibrated_code(auto_codes(), 5, volts, hertz, n=8)[0] == 21
     # taps read the wrong way round give a negative difference, which clamps
     assert nb.calibrated_code(auto_codes(), 5, volts[::-1], hertz)[1:] == (37, -26, True)
 
