@@ -10,7 +10,7 @@ CODE_MIN = 1
 
 # The calibration scales icp by target / measured. Each target is 0.9 of the count difference (quarter counts)
 # between the taps that its band gives on the tt band curves of the model bench (sign-off run of commit
-# ee6ff65), which centres the calibrated fc near 8.5 MHz at tt; the note on the calibration's centre has why.
+# ee6ff65). The 0.9 centres the calibrated fc lower, where R and C at 1.2 keep their phase margin.
 TARGET_QUARTERS = (168, 153, 142, 133, 125, 119, 112, 108)
 
 
