@@ -90,6 +90,6 @@ and it changes pll_ctrl, model/calibration.py and the logic bench together.
 ## With the taps' step and the targets at 0.9
 
 The model bench now counts at the Vdiff that the taps really hold at its corner, and the
-targets stand at 0.9 of the tt counts. On commit 2c96d20 the least margin is 55.34 / 53.53 /
+targets stand at 0.9 of the tt counts. On commit 2c96d20 (tt) and 81a7b3e (ss, ff) the least margin is 55.34 / 53.53 /
 56.44 degrees at tt / ss / ff and the least fc 6.436 / 7.255 / 6.181 MHz. The notes on the
 tap step and on the centre of the calibrated loop gain give the runs and the steps between.

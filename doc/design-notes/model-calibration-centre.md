@@ -49,10 +49,11 @@ alike, and the calibrated fc at N = 16 without mismatch is centred near 8.5 MHz 
 | VCO common-mode gain (GHz/V) | 0.881 | 0.733 | 0.831 |
 | CPU of the bench (s) | 329 | 303 | 344 |
 
-Every run is on commit 2c96d20. bandwidth_low, bandwidth_high, lock_from_reset and relock
-hold at every corner, and the margin meets its row at tt and ff but not at ss. The logic bench gave 0 failures of 41 cases on the new
-targets once no_band_fits_tt's map was made 12 % short instead of 1 %, so that its code
-still clamps at 63.
+The tt run is on commit 2c96d20, the ss and ff runs on commit 81a7b3e, which adds only a
+design-time bench. bandwidth_low, bandwidth_high, lock_from_reset and relock hold at every
+corner, and the margin meets its row at tt and ff but not at ss. The logic bench gave 0
+failures of 41 cases on the new targets once no_band_fits_tt's map was made 12 % short
+instead of 1 %, so that its code still clamps at 63.
 
 The rest of the margin at ss waits on the spread, not on the centre. Within one corner
 the oscillator seeds alone spread fc by 1.64 at tt, because a seed moves the lock point

@@ -40,7 +40,7 @@ where the tail runs. With the transistor run's common mode averaged over each cy
 fed to the model through a gain of 1.0 to 1.1 GHz/V (both fitted), and the pump at its
 steady current, the gap falls from 8.44 to 2.3 ps rms. The model bench now measures that
 gain at each corner from two ring runs with the common mode 10 mV either side of vdd/2
-(`vco_kcm_ghz_per_v`): 0.881, 0.733 and 0.831 GHz/V at tt, ss and ff (commit 2c96d20),
+(`vco_kcm_ghz_per_v`): 0.881, 0.733 and 0.831 GHz/V at tt, ss and ff (commits 2c96d20 and 81a7b3e),
 about a quarter of Kvco. The per-cycle model does not yet carry the common mode,
 since its dynamics are the pump's and have no block measurement in the model bench.
 

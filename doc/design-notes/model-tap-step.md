@@ -22,10 +22,9 @@ about 3 CPU seconds a corner.
 | Vdiff held by tapp and tapn (mV) | ±100.21 | ±92.20 | ±106.57 |
 | tap step, `tap_step_mv` | 200.42 | 184.41 | 213.15 |
 
-The runs are on commit 2c96d20 (the same figures came on commits 88d8d90 at tt, 2cff032 at ss
-and a4ba4cb at ff). The held Vdiff agrees with `cp_taps`, which settles the
-same circuit in a transient (±100.21 / ±92.20 / ±106.57 mV in the pump's note on the Kvco
-taps).
+The runs are on commit 2c96d20 at tt and 81a7b3e at ss and ff, and the same figures came on
+commits 88d8d90 (tt), 2cff032 (ss) and a4ba4cb (ff). The held Vdiff agrees with `cp_taps`,
+which settles the same circuit in a transient (the note on the Kvco taps on the pump's preset).
 
 Because fc follows Icp·Kvco and the count divides icp by Kvco times the step, the
 calibrated fc goes as one over the step. A step 8 % short at ss therefore raises every
