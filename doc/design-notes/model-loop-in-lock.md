@@ -4,7 +4,7 @@ The loop model runs on the pump's steady current (16.10 uA at code 32, tt), the 
 of the preset's own VCO runs and the filter as drawn. The design review (F3) found that the
 lock trajectory of the transistor loop does not follow it in its tail: the transistors cross
 zero near reference edge 83 and undershoot by a few ps, where the model decays slowly from
-above. We ran the loop bench once and a phase step in lock twice at tt, and fitted the model
+above. We ran the loop bench once and a phase step in lock three times at tt, and fitted the model
 to each run offline, with no further simulation.
 
 | run (schematic, tt) | commit | what it shows | CPU (s) |
@@ -12,6 +12,7 @@ to each run offline, with no further simulation.
 | `loop`, 1 ns start | 374f571 | lock 240 ns, step_error_pct 3.14, the review's tail | 1,756 |
 | `loop_step`, started 30 ps off lock | 513b7f5 | the start's own settling mixed into the response | 1,524 |
 | `loop_step`, 30 ps step 250 ns into the run | 2cff032 | the small-signal response in lock | 1,838 |
+| `loop_step_early`, the reference's edges 30 ps earlier | 81a7b3e | the step of the other sign | 1,714 |
 
 ## The tail of the large step
 
@@ -61,16 +62,28 @@ step, an offset of Vdiff and a constant fitted by least squares at each scale.
 | rms residual of the fit (ps) | 0.36 | 0.43 |
 | overshoot after the step, from the offset before it (ps) | +7.23 (edge 89) | +11.91 (edge 90) |
 
-So the transistor loop in lock runs about 1.2 times faster than the model (fc ratio 1.212),
-against the plan's 10 %. The figure holds when the fit is changed: over the first 60, 90 or
+So the transistor loop in lock runs about 1.2 times faster than the model (fc ratio 1.212)
+after a step that leaves the divided edge early, against the plan's 10 %. The figure holds when the fit is changed: over the first 60, 90 or
 120 edges, and with or without a ramp, the scale stays within 1.19 to 1.24 whenever the
 fitted step comes out within 1 ps of its true 30 ps. The step also pulls the common mode
 2.35 mV down within four edges, which recovers over about 15 edges. Fed in as above at 0.5
 to 1.5 GHz/V, that common mode does not explain the faster response, so the cause is still
 open. The pulsed slope of the pump (0.814 of the steady current) points the other way.
-Before the linear analysis is scaled, the step of the other sign (`loop_step_early`) and
-the pump's repaired sources should show whether the gain depends on the error's sign and
-on the pulses' common-mode push.
+
+The step of the other sign settles the question of whether the gain depends on the error's
+sign. With the reference's edges 30 ps earlier, so that the divided edge is late and UP
+pulses correct it, the same fit gives a loop gain of 0.646 of the model's, fc 5.972 against
+9.202 MHz (step_fc_ratio 0.649, rms residual 0.55 ps over 119 edges, `signoff sim
+signoff/pll.toml loop_step_early --corner tt_0p70v_25c`). The model itself fits 1.035 on
+that side. So the pump and VCO together have a phase detector gain that is about 1.23 times
+the model's when DN widens and 0.65 times when UP widens. Their mean, 0.94, is what a small
+error of both signs around lock sees, and it lies within the plan's 10 % of the model,
+while a step of one sign does not. The asymmetry matches a push of the common mode that has
+the same sign for every pulse: the 30 ps step pulls the common mode down whichever pulse
+widens, and a lower common mode slows the VCO, which helps a DN correction and works
+against an UP one. The pump's sources, which turn on more slowly than its sinks (the
+pulsed slope), are the likely origin, so the fix belongs to the pump. Until then the linear
+analysis keeps the model's gain, which the mean of the two sides supports.
 
 ## What changed in the model
 
@@ -78,5 +91,6 @@ The loop bench takes a step of under 100 ps from lock and prints the fitted fc o
 transistors and of the model (`step_fc_mhz_transistor`, `step_fc_mhz_model`,
 `step_fc_ratio`), as the design-time bench `loop_step` (about 1,840 CPU s at tt, run by
 `make loop_step`, which records it in doc/runs). The model bench measures the VCO's
-common-mode gain. The linear analysis still uses the model's gain, and the check stands
-on the pending list.
+common-mode gain. `loop_step_early` is the same with the step's sign reversed (about 1,710 CPU s).
+The linear analysis still uses the model's gain, and the check of either sign stands on
+the pending list.
