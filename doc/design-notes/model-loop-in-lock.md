@@ -80,7 +80,7 @@ the model's when DN widens and 0.65 times when UP widens. Their mean, 0.94, is w
 error of both signs around lock sees, and it lies within the plan's 10 % of the model,
 while a step of one sign does not. The asymmetry matches a push of the common mode that has
 the same sign for every pulse: the 30 ps step pulls the common mode down whichever pulse
-widens, and a lower common mode slows the VCO, which helps a DN correction and works
+widens (2.35 mV for DN, 1.83 mV for UP), and a lower common mode slows the VCO, which helps a DN correction and works
 against an UP one. The pump's sources, which turn on more slowly than its sinks (the
 pulsed slope), are the likely origin, so the fix belongs to the pump. Until then the linear
 analysis keeps the model's gain, which the mean of the two sides supports.
