@@ -491,7 +491,7 @@ def loop(corner, run_limit=RUN_LIMIT, phase_step=PHASE_STEP):
     print(f"cpu: {corner.cpu:.0f} s after the model's block measurements")
 
     divided = first_divided_edge(corner, band, vdiff)
-    if phase_step < SMALL_STEP:
+    if abs(phase_step) < SMALL_STEP:
         # A small step is taken from lock: the run starts on the divided edge and the reference's edges move
         # by the step once the start's common mode and bias have settled.
         first_ref = divided
