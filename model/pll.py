@@ -37,6 +37,12 @@ EXTENSION = 150e-9
 MIN_SEGMENT = 30e-9
 RUN_LIMIT = 2e-6
 PHASE_STEP = 1e-9
+# A step this small is taken from lock, STEP_AT after the first reference edge, and the run then fits fc to
+# the response over STEP_RESPONSE.
+SMALL_STEP = 100e-12
+STEP_AT = 250e-9
+STEP_RESPONSE = 400e-9
+STEP_BEFORE = 20
 DIV_RELEASE = 2e-9
 # the bench's hold on FST and SLW opens here, before the divider leaves reset
 HOLD_RELEASE = 1.5e-9
@@ -304,11 +310,14 @@ def bits(name, value, width, vdd):
     return lines
 
 
-def vco_deck(corner, band, vdiff, stop):
-    """The vco at one band and Vdiff, loaded as in the loop: two converters, div2 and the output buffer's clock gates."""
+def vco_deck(corner, band, vdiff, stop, common=None):
+    """The vco at one band and Vdiff, loaded as in the loop: two converters, div2 and the output buffer's clock gates.
+
+    common is the control's common mode, vdd/2 unless given."""
     vdd = corner.vdd
+    common = vdd / 2 if common is None else common
     lines = [f"* vco at band {band}, Vdiff {vdiff:+.4f} V", corner.includes("vco"),
-             f"Vdd vdd 0 {vdd}", f"Vfst fst 0 {vdd / 2 + vdiff / 2}", f"Vslw slw 0 {vdd / 2 - vdiff / 2}",
+             f"Vdd vdd 0 {vdd}", f"Vfst fst 0 {common + vdiff / 2}", f"Vslw slw 0 {common - vdiff / 2}",
              "Vpd pd 0 0", "Vrst rst 0 0"]
     lines += bits("band", band, 3, vdd)
     lines += [
@@ -323,7 +332,7 @@ def vco_deck(corner, band, vdiff, stop):
                                                           "div_q", "div_qb", "clk_load")]
     lines += [
         f".ic v(vco_p)={vdd} v(vco_n)={vdd - 0.25}",
-        bias_preset(corner, band=band, vdiff=vdiff),
+        bias_preset(corner, band=band, vdiff=vdiff, common=common),
         # no operating point, as in the loop run: div2 has none at ff
         f".tran 1p {stop} 0 {STEP} uic",
         f".meas tran t_first when v(vco_p)=v(vco_n) rise={VCO_FIRST_RISE}",
@@ -333,11 +342,13 @@ def vco_deck(corner, band, vdiff, stop):
     return "\n".join(lines) + "\n"
 
 
-def vco_frequency(corner, band, vdiff):
+def vco_frequency(corner, band, vdiff, common=None):
     """Frequency over VCO_CYCLES cycles at the loop's own time step, in a run just long enough for them."""
     name = f"vco_b{band}_{'p' if vdiff >= 0 else 'm'}{abs(vdiff) * 1e3:04.0f}"
+    if common is not None:
+        name += f"_cm{common * 1e3:.0f}"
     for stop in (VCO_SHORT_RUN, VCO_LONG_RUN):
-        text = corner.simulate(name, vco_deck(corner, band, vdiff, stop))
+        text = corner.simulate(name, vco_deck(corner, band, vdiff, stop, common))
         times = {key: float(value) for key, value in re.findall(r"(?m)^(t_first|t_last)\s*=\s*(\S+)", text)}
         if len(times) == 2 and times["t_last"] > times["t_first"]:
             return VCO_CYCLES / (times["t_last"] - times["t_first"])
@@ -372,14 +383,29 @@ def preset(corner):
     return band, vdiff, kvco, centres, (volts, hertz)
 
 
-def loop_deck(corner, band, vdiff, first_ref, stop, save=None):
+def reference_source(vdd, first_ref, stop, step_at=None, step=0.0):
+    """The reference's drive: a pulse train from first_ref, or a PWL whose edges from step_at on come step later."""
+    half = T_REF / 2
+    if step_at is None:
+        return f"Vref ref_drive 0 pulse(0 {vdd} {first_ref} 20p 20p {half - 20e-12} {T_REF})"
+    points = [(0.0, 0.0)]
+    rise = first_ref
+    while rise < stop:
+        shifted = rise + (step if rise >= step_at else 0.0)
+        points += [(shifted, 0.0), (shifted + 20e-12, vdd), (shifted + half, vdd), (shifted + half + 20e-12, 0.0)]
+        rise += T_REF
+    pairs = [f"{time:.9e} {level:g}" for time, level in points]
+    lines = ["Vref ref_drive 0 pwl("] + ["+ " + " ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
+    return "\n".join(lines) + ")"
+
+
+def loop_deck(corner, band, vdiff, first_ref, stop, save=None, step_at=None, step=0.0):
     """The whole PLL; with no save file the deck has no control block, for a run in segments."""
     vdd = corner.vdd
-    half = T_REF / 2
     lines = [f"* whole PLL at N = {N}, band {band}, Vdiff {vdiff:+.4f} V", corner.includes("vco", "divider", "pll_top"),
              f'.include "{kit_buffer(corner.folder)}"',
              f"Vdd vdd 0 {vdd}", f"Vload vdd_load 0 {vdd}",
-             f"Vref ref_drive 0 pulse(0 {vdd} {first_ref} 20p 20p {half - 20e-12} {T_REF})", "Rref ref_drive ref_in 100",
+             reference_source(vdd, first_ref, stop, step_at, step), "Rref ref_drive ref_in 100",
              f"Vdiv_rst div_rst_drive 0 pwl(0 {vdd} {DIV_RELEASE} {vdd} {DIV_RELEASE + 20e-12} 0)", "Rdiv_rst div_rst_drive div_rst 2k"]
     for name, level in (("pd", 0), ("preset", 0), ("hold", 0), ("bypass", 0), ("out_en", vdd), ("osc_off", 0)):
         lines += [f"V{name} {name}_drive 0 {level}", f"R{name} {name}_drive {name} 2k"]
@@ -455,21 +481,34 @@ def plot(path, ref_times, errors, waves, start, lock, corner, model_times=None, 
     plt.close(figure)
 
 
-def loop(corner, run_limit=RUN_LIMIT):
+def loop(corner, run_limit=RUN_LIMIT, phase_step=PHASE_STEP):
     band, vdiff, kvco, centres, curve = preset(corner)
     print("vco at Vdiff 0: " + ", ".join(f"band {key} {value / 1e9:.3f} GHz" for key, value in sorted(centres.items())))
     print(f"preset: band {band}, Vdiff {vdiff * 1e3:+.1f} mV, Kvco {kvco / 1e9:.2f} GHz/V")
     print(f"cpu: {corner.cpu:.0f} s after the preset")
 
-    model = model_start(corner, band, vdiff, curve)
+    model = model_start(corner, band, vdiff, curve, phase_step)
     print(f"cpu: {corner.cpu:.0f} s after the model's block measurements")
 
     divided = first_divided_edge(corner, band, vdiff)
-    first_ref = divided + PHASE_STEP
-    limit = first_ref + run_limit
-    waves = corner.simulate_in_segments("loop", loop_deck(corner, band, vdiff, first_ref, limit), "loop.txt",
-                                        first_ref + min(FIRST_SEGMENT, run_limit), lambda waves: next_stop(corner, waves, limit))
-    report(corner, waves, model)
+    if abs(phase_step) < SMALL_STEP:
+        # A small step is taken from lock: the run starts on the divided edge and the reference's edges move
+        # by the step once the start's common mode and bias have settled.
+        first_ref = divided
+        step_at = first_ref + STEP_AT
+        limit = step_at + run_limit
+        deck = loop_deck(corner, band, vdiff, first_ref, limit, step_at=step_at, step=phase_step)
+        first_stop = step_at + STEP_RESPONSE
+        stops = lambda waves: None if waves["time"][-1] >= first_stop - STEP else first_stop
+    else:
+        first_ref = divided + phase_step
+        step_at = None
+        limit = first_ref + run_limit
+        deck = loop_deck(corner, band, vdiff, first_ref, limit)
+        first_stop = first_ref + min(FIRST_SEGMENT, run_limit)
+        stops = lambda waves: next_stop(corner, waves, limit)
+    waves = corner.simulate_in_segments("loop", deck, "loop.txt", first_stop, stops)
+    report(corner, waves, model, phase_step, step_at)
 
 
 def next_stop(corner, waves, limit):
@@ -491,7 +530,7 @@ def next_stop(corner, waves, limit):
     return min(max(wanted, end + MIN_SEGMENT), limit)
 
 
-def model_start(corner, band, vdiff, curve):
+def model_start(corner, band, vdiff, curve, phase_step=PHASE_STEP):
     """The loop model with this corner's band curve, filter, pump current, PFD reset and divider delay.
 
     The model starts from the transistor run's state. A failure here is printed and leaves out
@@ -520,10 +559,12 @@ def model_start(corner, band, vdiff, curve):
     (corner.folder / "loop_model.json").write_text(params.to_json())
     print(f"model: Icp {icp_unit * 1e6:.3f} uA a code step, PFD reset {reset * 1e12:.1f} ps, "
           f"divider delay {delay * 1e12:.1f} ps, band {band} measured at Vdiff " + ", ".join(f"{v:+.2f}" for v in volts))
-    return lambda cycles: loop_model.trajectory(params, N, band, vdiff, -PHASE_STEP, cycles)
+    model = lambda cycles: loop_model.trajectory(params, N, band, vdiff, -phase_step, cycles)
+    model.params, model.band, model.vdiff = params, band, vdiff
+    return model
 
 
-def report(corner, waves, model=None):
+def report(corner, waves, model=None, phase_step=PHASE_STEP, step_at=None):
     """Lock time, output frequency, spur, power, the control's common mode and the model's agreement of one run."""
     vdd, time_points = corner.vdd, waves["time"]
     ref_edges = measure.crossings(time_points, waves["v(ref_in)"], vdd / 2, "rise")
@@ -546,9 +587,14 @@ def report(corner, waves, model=None):
     spur = measure.spur_dbc(time_points, waves["v(clk_out)"], F_REF, end - TAIL, end)
     power = measure.average_power(time_points, waves["i(vdd)"], vdd, end - TAIL, end)
     measured = measure.edge_errors(ref_edges, div_edges, end)
-    predicted = None if model is None else model(measured.size)
+    # After a small step the model starts on the step's edge, from lock, and the transistors' offset before the
+    # step is taken off both.
+    first = 0 if step_at is None else int(np.searchsorted(ref_edges[:measured.size], step_at))
+    offset = 0.0 if step_at is None else float(np.nanmean(measured[max(0, first - STEP_BEFORE):first]))
+    compared = measured[first:] - offset
+    predicted = None if model is None or compared.size < 2 else model(compared.size)
     plot(corner.folder / "lock.png", ref_times, errors, waves, start, lock, corner.name,
-         ref_edges[:measured.size], predicted)
+         ref_edges[first:measured.size], None if predicted is None else predicted + offset)
     print(f"run: {(end - start) * 1e9:.0f} ns from the first reference edge")
     print(f"cpu: {corner.cpu:.0f} s at {corner.name}")
 
@@ -565,15 +611,51 @@ def report(corner, waves, model=None):
     if model is None:
         print("model: loop_model is not importable, so no step_error_pct")
         return
+    if step_at is not None:
+        print(f"step: {phase_step * 1e12:.1f} ps at reference edge {first}, offset before it {offset * 1e12:+.2f} ps")
     try:
-        gap = measure.step_error_pct(measured, predicted, PHASE_STEP)
+        gap = measure.step_error_pct(compared, predicted, phase_step)
     except ValueError as failure:
         print(f"model: no comparison ({failure}), so no step_error_pct")
         return
-    worst = int(np.argmax(np.abs(measured - predicted)))
-    print(f"model: largest gap {(measured[worst] - predicted[worst]) * 1e12:+.1f} ps at reference edge {worst} "
-          f"(transistors {measured[worst] * 1e12:+.1f} ps, model {predicted[worst] * 1e12:+.1f} ps)")
+    worst = int(np.argmax(np.abs(compared - predicted)))
+    print(f"model: largest gap {(compared[worst] - predicted[worst]) * 1e12:+.1f} ps at reference edge {first + worst} "
+          f"(transistors {compared[worst] * 1e12:+.1f} ps, model {predicted[worst] * 1e12:+.1f} ps)")
     print(f"step_error_pct = {gap:.2f}")
+    if step_at is not None:
+        step_fit(model, compared, predicted)
+
+
+def step_gain(model):
+    """The linear loop of the model's own parameters at its lock point, at the pump code 2N."""
+    import linear
+
+    params, band = model.params, model.band
+    kvco = params.kvco(band, model.vdiff)
+    return linear.LoopGain(icp=2 * N * params.icp_unit, kvco=kvco, n=N, r=params.r, c1=params.c1, c2=params.c2,
+                           f_ref=params.f_ref, v2i_pole=params.v2i_pole, delay=1 / (2 * params.f_ref) + params.div_delay)
+
+
+def step_fit(model, measured, predicted):
+    """fc of the linear loop that fits each response to the small step, the transistors' and the model's."""
+    import linear
+
+    gain = step_gain(model)
+    print(f"linear loop of the model: Icp {gain.icp * 1e6:.2f} uA, Kvco {gain.kvco / 1e9:.3f} GHz/V, fc "
+          f"{gain.unity_gain() / 1e6:.3f} MHz, phase margin {gain.phase_margin():.2f} deg")
+    figures = {}
+    for label, errors in (("transistor", measured), ("model", predicted)):
+        try:
+            scale, fc, rms = linear.fit_step(errors, gain)
+        except ValueError as failure:
+            print(f"step fit of the {label} response failed: {failure}")
+            return
+        figures[label] = fc
+        print(f"step fit, {label}: loop gain x{scale:.3f} of the model's, fc {fc / 1e6:.3f} MHz, rms residual "
+              f"{rms * 1e12:.2f} ps over {errors.size} reference edges")
+    print(f"step_fc_mhz_transistor = {figures['transistor'] / 1e6:.3f}")
+    print(f"step_fc_mhz_model = {figures['model'] / 1e6:.3f}")
+    print(f"step_fc_ratio = {figures['transistor'] / figures['model']:.3f}")
 
 
 def main():
@@ -581,6 +663,9 @@ def main():
     parser.add_argument("bench", choices=["loop", "model"])
     parser.add_argument("--stand-in", default="", help="bench-only: parents replaced by behavioural models (vco, divider)")
     parser.add_argument("--run-limit", type=float, default=RUN_LIMIT, help="bench-only: longest loop run (s)")
+    parser.add_argument("--phase-step", type=float, default=PHASE_STEP,
+                        help=f"bench-only: reference edge after the divided edge at the start (s); under "
+                             f"{SMALL_STEP * 1e12:.0f} ps the run fits the small-signal fc")
     arguments = parser.parse_args()
     corner = Corner()
     corner.stand_ins = {name for name in arguments.stand_in.split(",") if name}
@@ -591,7 +676,7 @@ def main():
             import model_bench
             model_bench.model(corner)
         else:
-            loop(corner, arguments.run_limit)
+            loop(corner, arguments.run_limit, arguments.phase_step)
     except (SimulationFailed, ValueError) as failure:
         print(f"{arguments.bench} bench failed: {failure}", file=sys.stderr)
         sys.exit(1)
