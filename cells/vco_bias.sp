@@ -5,11 +5,11 @@
 * The iref line takes the smallest capacitor, because only the 80 uA of bias charges it after power-down.
 Nref iref iref vdd vdd pmos_rvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=5e-07 pdej=5e-07 $ 16 fins: 80 uA, 5 uA a fin like every copy
 Rf_iref iref irefl {640k*res_factor}
-Cf_iref irefl vss {5p*cap_factor}
+Cf_iref irefl vdd {5p*cap_factor} $ to vdd, the copies' sources, so a supply step above the filter's corner leaves their Vsg held
 Nnsource nbias_raw irefl vdd vdd pmos_rvt l=20n nfin=32 asej=2.94e-14 adej=2.94e-14 psej=9.32e-07 pdej=9.32e-07 $ 32 fins: 160 uA copy for the NMOS sinks
 Nndiode nbias_raw nbias_raw vss vss nmos_rvt l=20n nfin=54 asej=4.96e-14 adej=4.96e-14 psej=1.53e-06 pdej=1.53e-06 $ 54 fins: 160 uA at gm/ID 18 for sink headroom
 Rf_nbias nbias_raw nbias {320k*res_factor}
-Cf_nbias nbias vss {10p*cap_factor}
+Cf_nbias nbias vss {10p*cap_factor} $ to vss, the sinks' sources
 
 * band DAC, 135 uA a step into the tail diode on top of the V2I
 * An NMOS switch on the drain side takes the band bit directly and needs no inverter.

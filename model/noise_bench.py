@@ -1193,7 +1193,9 @@ def estimate(corner):
 
     # bias operating point, ISF
     steered, operating_point = bias_operating_point(corner, ring, band, vdiff)
-    preset = preset_lines(operating_point)
+    # vdd takes its own .ic, because under uic the filter capacitor to vdd would otherwise start with the whole
+    # supply across it
+    preset = preset_lines({**operating_point, "vdd": corner.vdd})
     waves, measured_period, groups, residual, rises = isf_run(corner, ring, band, vdiff, period, preset)
     main_phases, main_values = groups["main"]
     checks = {group: isf_checks(main_phases, main_values, *groups[group], shift=np.pi if group == "other_side" else 0.0)

@@ -210,26 +210,35 @@ def node_lines(card, voltages):
     return [f"{card} " + " ".join(items[start:start + 8]) for start in range(0, len(items), 8)]
 
 
-def bias_preset(corner, parent="", netlist=None, cells=("vco_cell",) * 6, band=0, vdiff=0.0, common=None, params=()):
-    """.ic lines of preset_voltages, for a run that starts with uic."""
-    return "\n".join(node_lines(".ic", preset_voltages(corner, parent, netlist, cells, band, vdiff, common, params)))
+def bias_preset(corner, parent="", netlist=None, cells=("vco_cell",) * 6, band=0, vdiff=0.0, common=None, params=(),
+                supplies=("vdd",), vdd=None):
+    """.ic lines of preset_voltages, for a run that starts with uic, and of the supply nets at vdd.
+
+    Under uic a node without .ic enters every capacitor's initial charge at 0 V, so a filter capacitor to vdd
+    would start with the supply's whole step across it and kick its line as vdd comes up in the first step.
+    """
+    voltages = preset_voltages(corner, parent, netlist, cells, band, vdiff, common, params, vdd)
+    voltages.update({net: corner.vdd if vdd is None else vdd for net in supplies})
+    return "\n".join(node_lines(".ic", voltages))
 
 
-def preset_voltages(corner, parent="", netlist=None, cells=("vco_cell",) * 6, band=0, vdiff=0.0, common=None, params=()):
+def preset_voltages(corner, parent="", netlist=None, cells=("vco_cell",) * 6, band=0, vdiff=0.0, common=None, params=(),
+                    vdd=None):
     """Every node of bias and vco_bias, and the nets between them and the cells, at their operating point (V).
 
     parent is the path of the level that holds xbias and xvco (empty at the top, "xpll." in the whole loop).
     The operating point is of bias and vco_bias at the run's first band and Vdiff (common mode vdd/2 unless
     given), with the six stages held steered; cells names the stages' subcircuits, for a netlist that gives
-    each stage its own copy, and params the run's own .param lines (a res_factor apart from the corner's). The filtered lines would take microseconds to charge from zero under uic, the
+    each stage its own copy, params the run's own .param lines (a res_factor apart from the corner's) and vdd a
+    supply apart from the corner's (the common mode stays at the corner's vdd/2 unless given). The filtered lines would take microseconds to charge from zero under uic, the
     bias core's large mirrors about 10 ns, and the V2I's wide pair would couple its source's charging into
     FST and SLW, so a run from uic starts every one of these nodes here.
     """
     netlist = Path(netlist or corner.netlist)
     common = corner.vdd / 2 if common is None else common
-    key = (netlist, tuple(cells), band, round(vdiff, 6), round(common, 6), tuple(params))
+    vdd = corner.vdd if vdd is None else vdd
+    key = (netlist, tuple(cells), band, round(vdiff, 6), round(common, 6), tuple(params), round(vdd, 6))
     if key not in _PRESETS:
-        vdd = corner.vdd
         lines = [f"* operating point of the oscillator bias at band {band}, Vdiff {vdiff * 1e3:+.1f} mV",
                  f'.include "{corner.header}"', f'.include "{netlist}"', *params,
                  f"Vdd vdd 0 {vdd}", f"Vfst fst 0 {common + vdiff / 2:.6f}", f"Vslw slw 0 {common - vdiff / 2:.6f}",

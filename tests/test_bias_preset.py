@@ -83,3 +83,21 @@ def test_a_converged_run_without_the_filtered_nodes_raises():
     corner.simulate = lambda name, deck: "xbias.nref = 3.0e-01\n"
     with pytest.raises(pll.SimulationFailed, match="no operating point for xvco_bias.irefl"):
         pll.bias_preset(corner, band=2)
+
+
+def test_the_supplies_start_at_vdd():
+    corner = FakeCorner(lambda deck: False)
+    lines = pll.bias_preset(corner, band=3)
+    assert "v(vdd)=0.700000" in lines
+    lines = pll.bias_preset(corner, band=3, supplies=("vdd", "vring"), vdd=0.707)
+    assert "v(vring)=0.707000" in lines and "v(vdd)=0.707000" in lines
+
+
+def test_another_supply_is_its_own_operating_point():
+    corner = FakeCorner(lambda deck: False)
+    pll.bias_preset(corner, band=3)
+    pll.bias_preset(corner, band=3, vdd=0.707)
+    assert len(corner.decks) == 2
+    assert "Vdd vdd 0 0.7\n" in corner.decks[0] and "Vdd vdd 0 0.707\n" in corner.decks[1]
+    # the common mode stays at the corner's vdd/2
+    assert "Vfst fst 0 0.350000" in corner.decks[1]
