@@ -41,6 +41,17 @@ PERIODS = 4
 MIN_RISES = 3
 MIN_SWING = 0.05
 
+# supply pushing at Vdiff 0 in the lowest, middle and highest bands: every supply of the deck steps by 1 %
+# between two windows of PUSH_PERIODS periods, the second PUSH_DELAY after the step, while the bias filters
+# (3.2 us) hold their charge. At tt in band 3 the ring had settled within 0.6 ns of its start and 0.5 ns of
+# the step.
+PUSH_BANDS = (min(BANDS), (min(BANDS) + max(BANDS)) // 2, max(BANDS))
+PUSH_STEP = 0.01
+PUSH_START = 1.2e-9
+PUSH_PERIODS = 6
+PUSH_DELAY = 1.0e-9
+SUPPLIES = ("vdd", "vring", "vpump")
+
 FAILED = re.compile(r"(?mi)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|singular matrix|"
                     r"too (few|many) parameters|unable to open|no such (vector|command)|is not a valid")
 
@@ -91,6 +102,38 @@ def target_point(vdiffs, frequencies, target):
     roots = [root.real for root in np.roots(fit - np.array([0, 0, target])) if abs(root.imag) < 1e-12]
     inside = [root for root in roots if min(vdiffs) <= root <= max(vdiffs)]
     return min(inside, key=abs) if inside else None
+
+
+def step_frequencies(time, value, timing):
+    """Frequencies (Hz) in the window before the supply step and in the window after it."""
+    before, after = timing["before"], timing["after"]
+    return frequency(time, value, *before), frequency(time, value, *after)
+
+
+def pushing(nominal, raised, step):
+    """Fast and static supply pushing (Hz/V) from two runs that share their timing.
+
+    nominal starts at the supply and steps up by step; raised starts from the operating point at the supply plus
+    step and steps down to the supply. Each is a pair of frequencies (before, after). The static figure compares
+    the two runs before the step. The fast figure is the mean change of the two steps, signed by the supply, so
+    any drift of the ring that both runs share cancels.
+    """
+    values = [*nominal, *raised]
+    if len(nominal) != 2 or len(raised) != 2 or not all(np.isfinite(values)) or min(values) <= 0:
+        raise ValueError("supply pushing needs two positive frequencies from each run")
+    if not step > 0:
+        raise ValueError("the supply step must be positive")
+    fast = ((nominal[1] - nominal[0]) - (raised[1] - raised[0])) / 2 / step
+    static = (raised[0] - nominal[0]) / step
+    return fast, static
+
+
+def worst_signed(values):
+    """The value of greatest magnitude, its sign kept."""
+    values = [float(value) for value in values]
+    if not values or not all(np.isfinite(values)):
+        raise ValueError("need finite values to pick the worst")
+    return max(values, key=abs)
 
 
 def summary(curves):
@@ -182,18 +225,15 @@ def control_pwl(points, vdd, sign):
     return " ".join(f"{at:.4e} {level:.5f}" for at, level in values)
 
 
-def deck(corner, band, points, step):
-    vdd = corner.vdd
-    stop = points[-1][3]
-    lines = [f"* vco bench, band {band}", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
-             f'.include "{ROOT / "cells" / "vco.sp"}"',
-             f"Vdd vdd 0 {vdd}", f"Vring vring 0 {vdd}", f"Vpump vpump 0 {vdd}", "Vpd pd 0 0", "Vrst rst 0 0",
-             f"Vfst fst_drive 0 PWL({control_pwl(points, vdd, +1)})", "Rfst fst_drive fst 1k",
-             f"Vslw slw_drive 0 PWL({control_pwl(points, vdd, -1)})", "Rslw slw_drive slw 1k"]
+def circuit(corner, band, supply, fst, slw):
+    """The oscillator and its loads, every supply and the set band bits at supply (a level or a PWL)."""
+    lines = [f'.include "{corner.header}"', f'.include "{corner.netlist}"', f'.include "{ROOT / "cells" / "vco.sp"}"',
+             f"Vdd vdd 0 {supply}", f"Vring vring 0 {supply}", f"Vpump vpump 0 {supply}", "Vpd pd 0 0", "Vrst rst 0 0",
+             f"Vfst fst_drive 0 {fst}", "Rfst fst_drive fst 1k", f"Vslw slw_drive 0 {slw}", "Rslw slw_drive slw 1k"]
 
     # band bits from a rail through a flip-flop's output resistance
     for bit in range(3):
-        lines += [f"Vband{bit} band{bit}_drive 0 {vdd if (band >> bit) & 1 else 0}", f"Rband{bit} band{bit}_drive band{bit} 2k"]
+        lines += [f"Vband{bit} band{bit}_drive 0 {supply if (band >> bit) & 1 else 0}", f"Rband{bit} band{bit}_drive band{bit} 2k"]
 
     # bias with the pump's reference diode, ring on its own supply, loads as on the chip
     lines += [
@@ -207,17 +247,55 @@ def deck(corner, band, points, step):
         f"Cfst fst 0 {CONTROL_C}", f"Cslw slw 0 {CONTROL_C}",
     ]
     lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("fst", "slw", "iref_cp", "iref_vco", "outp", "outn", "clk_div", "clk_out", "div_q", "div_qb")]
+    return lines
+
+
+def deck(corner, band, points, step):
+    vdd = corner.vdd
+    stop = points[-1][3]
+    lines = [f"* vco bench, band {band}"]
+    lines += circuit(corner, band, vdd, f"PWL({control_pwl(points, vdd, +1)})", f"PWL({control_pwl(points, vdd, -1)})")
 
     # no operating point: div2 has none at ff
     vectors = "v(outp) v(outn) v(xvco.pbias) v(xvco.xbias.otatail) i(vring) i(vpump) @n.xvco.xstage6.nloadp[vdssat]"
     lines += [
         f".ic v(outp)={vdd} v(outn)={vdd - 0.25}",
-        bias_preset(corner, band=band, vdiff=points[0][1], common=vdd / 2 + points[0][0]),
+        bias_preset(corner, band=band, vdiff=points[0][1], common=vdd / 2 + points[0][0], supplies=SUPPLIES),
         ".control",
         f"save {vectors}",
         f"tran {step:.4e} {stop:.4e} 0 {step:.4e} uic",
         "set wr_singlescale", "set wr_vecnames",
         f"wrdata vco_b{band}.txt {vectors}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def push_timing(band, speed=1.0):
+    """The two windows around the supply step (s), the step's time and the run's time step, as plateaus sets them."""
+    top = (2.8 + 0.6 * band) * 1e9 * speed
+    # the plan's low end of the band, below its frequency at Vdiff 0
+    length = PUSH_PERIODS / ((1.6 + 0.6 * band) * 1e9)
+    at = PUSH_START + length
+    return {"before": (PUSH_START, at), "at": at, "after": (at + PUSH_DELAY, at + PUSH_DELAY + length)}, 1 / (50 * top)
+
+
+def supply_deck(corner, name, band, before, after, timing, step):
+    """Vdiff 0 from the bias's operating point at supply before, every supply stepped to after at timing["at"]."""
+    at = timing["at"]
+    supply = f"PWL(0 {before:.6f} {at:.4e} {before:.6f} {at + RAMP:.4e} {after:.6f})"
+    common = f"{corner.vdd / 2:.5f}"
+    lines = [f"* vco bench, band {band} at Vdiff 0, supply {before:.5f} V stepped to {after:.5f} V"]
+    lines += circuit(corner, band, supply, common, common)
+    lines += [
+        f".ic v(outp)={before} v(outn)={before - 0.25}",
+        bias_preset(corner, band=band, vdiff=0.0, common=corner.vdd / 2, supplies=SUPPLIES, vdd=before),
+        ".control",
+        "save v(outp) v(outn)",
+        f"tran {step:.4e} {timing['after'][1]:.4e} 0 {step:.4e} uic",
+        "set wr_singlescale", "set wr_vecnames",
+        f"wrdata {name}.txt v(outp) v(outn)",
         ".endc",
         ".end",
     ]
@@ -255,21 +333,62 @@ def measure_band(corner, band, points, path):
     return rows
 
 
+def measure_step(band, path, timing):
+    waves = measure.read_waveforms(path)
+    try:
+        return step_frequencies(waves["time"], column(waves, "v(outp)") - column(waves, "v(outn)"), timing)
+    except ValueError as error:
+        raise SimulationFailed(f"band {band}, supply step: {error}") from None
+
+
 def run(corner):
-    rows = []
-    jobs = [(band, *plateaus(band, corner.speed)) for band in BANDS]
+    """Every band's tuning rows, and the supply runs' frequencies before and after their steps by (band, run)."""
+    jobs = []
+    for band in BANDS:
+        points, step = plateaus(band, corner.speed)
+        jobs.append((f"vco_b{band}", lambda band=band, points=points, step=step: deck(corner, band, points, step),
+                     lambda path, band=band, points=points: [dict(row, band=band) for row in measure_band(corner, band, points, path)]))
+    raised = corner.vdd * (1 + PUSH_STEP)
+    for band in PUSH_BANDS:
+        timing, step = push_timing(band, corner.speed)
+        for label, before, after in (("nominal", corner.vdd, raised), ("raised", raised, corner.vdd)):
+            name = f"push_b{band}_{label}"
+            jobs.append((name, lambda name=name, band=band, before=before, after=after, timing=timing, step=step:
+                         supply_deck(corner, name, band, before, after, timing, step),
+                         lambda path, band=band, label=label, timing=timing: {(band, label): measure_step(band, path, timing)}))
+
+    rows, steps = [], {}
     # two ngspice runs at a time, one thread each
     while jobs:
         batch, jobs = jobs[:2], jobs[2:]
-        started = [(band, points, corner.start(f"vco_b{band}", deck(corner, band, points, step))) for band, points, step in batch]
-        for band, points, process in started:
-            corner.finish(f"vco_b{band}", process)
-        for band, points, _ in started:
-            rows += [dict(row, band=band) for row in measure_band(corner, band, points, corner.folder / f"vco_b{band}.txt")]
-    return rows
+        started = [(name, read, corner.start(name, make())) for name, make, read in batch]
+        for name, _, process in started:
+            corner.finish(name, process)
+        for name, read, _ in started:
+            result = read(corner.folder / f"{name}.txt")
+            if isinstance(result, dict):
+                steps.update(result)
+            else:
+                rows += result
+    return rows, steps
 
 
-def report(corner, rows):
+def supply_figures(corner, steps):
+    """Fast and static pushing (MHz/mV) of each band in PUSH_BANDS, and the worst of each over them."""
+    figures = {}
+    missing = [f"band {band} {label}" for band in PUSH_BANDS for label in ("nominal", "raised") if (band, label) not in steps]
+    if missing:
+        raise ValueError(f"no supply run for {', '.join(missing)}")
+    for band in PUSH_BANDS:
+        fast, static = pushing(steps[(band, "nominal")], steps[(band, "raised")], corner.vdd * PUSH_STEP)
+        figures[f"pushing_fast_b{band}_mhz_per_mv"] = fast / 1e9
+        figures[f"pushing_static_b{band}_mhz_per_mv"] = static / 1e9
+    for kind in ("fast", "static"):
+        figures[f"pushing_{kind}_mhz_per_mv"] = worst_signed(figures[f"pushing_{kind}_b{band}_mhz_per_mv"] for band in PUSH_BANDS)
+    return figures
+
+
+def report(corner, rows, steps):
     curves = {cm: {band: [next(row["f"] for row in rows if row["band"] == band and row["cm"] == cm and row["vdiff"] == vdiff)
                           for vdiff in VDIFFS] for band in BANDS} for cm in CM_OFFSETS}
     figures = summary(curves)
@@ -299,6 +418,7 @@ def report(corner, rows):
             "icp_r_kvco_ghz": pump * FILTER_R * corner.res_factor * kvco / 1e9,
             "ring_power_mw": float(np.mean([row["ring_mw"] for row in rows if row["band"] == band and row["vdiff"] == 0.0])),
         })
+    figures.update(supply_figures(corner, steps))
     (corner.folder / RESULTS).write_text(json.dumps({"corner": corner.name, "vdiffs": VDIFFS, "rows": rows, "figures": figures}, indent=1))
 
     for band in BANDS:
@@ -353,7 +473,7 @@ def main():
     corner = Corner()
     started = time.process_time()
     try:
-        report(corner, run(corner))
+        report(corner, *run(corner))
     except (SimulationFailed, pll.SimulationFailed, ValueError) as error:
         sys.exit(f"vco bench failed: {error}")
     print(f"cpu_s = {corner.cpu + time.process_time() - started:.1f}")

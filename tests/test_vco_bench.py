@@ -171,3 +171,94 @@ def test_bench_fails_outside_signoff():
                           env={"PATH": "/usr/bin:/bin"})
     assert done.returncode != 0
     assert "SIGNOFF_DIR" in done.stderr
+
+
+# supply pushing
+
+def stepped_clock(before, after, at, stop=8e-9, step=2e-12, drift=0.0):
+    """A sine at before (Hz) that steps to after at time at, its phase continuous, both drifting by drift Hz/s."""
+    time = np.arange(0, stop, step)
+    hertz = np.where(time < at, before, after) + drift * time
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum((hertz[1:] + hertz[:-1]) / 2 * step)))
+    return time, 0.1 * np.sin(phase + 0.3)
+
+
+TIMING = {"before": (1.0e-9, 4.0e-9), "at": 4.0e-9, "after": (5.0e-9, 8.0e-9)}
+
+
+def test_step_frequencies_known_answer():
+    time, value = stepped_clock(3.0e9, 2.9916e9, 4.0e-9)
+    before, after = vco_bench.step_frequencies(time, value, TIMING)
+    assert before == pytest.approx(3.0e9, rel=2e-5)
+    assert after == pytest.approx(2.9916e9, rel=2e-5)
+
+
+@pytest.mark.parametrize("drift", [0.0, 2e15])
+def test_pushing_known_answer_from_two_stepped_clocks(drift):
+    # -1.2 MHz/mV fast and +1.0 MHz/mV static on a 7 mV step; a drift that both runs share cancels
+    step = 7e-3
+    nominal = vco_bench.step_frequencies(*stepped_clock(3.0e9, 3.0e9 - 8.4e6, 4.0e-9, drift=drift), TIMING)
+    raised = vco_bench.step_frequencies(*stepped_clock(3.007e9, 3.007e9 + 8.4e6, 4.0e-9, drift=drift), TIMING)
+    fast, static = vco_bench.pushing(nominal, raised, step)
+    assert fast / 1e9 == pytest.approx(-1.2, rel=0.02)
+    assert static / 1e9 == pytest.approx(1.0, rel=0.02)
+
+
+def test_pushing_signs_follow_the_runs():
+    fast, static = vco_bench.pushing((3.0e9, 3.01e9), (3.005e9, 2.995e9), 0.01)
+    assert fast == pytest.approx(1e9) and static == pytest.approx(0.5e9)
+    # the two runs swapped give the other sign on both
+    fast, static = vco_bench.pushing((3.005e9, 2.995e9), (3.0e9, 3.01e9), 0.01)
+    assert fast == pytest.approx(-1e9) and static == pytest.approx(-0.5e9)
+
+
+@pytest.mark.parametrize("nominal, raised, step", [((3e9,), (3e9, 3e9), 0.007), ((3e9, float("nan")), (3e9, 3e9), 0.007),
+                                                   ((3e9, 0.0), (3e9, 3e9), 0.007), ((3e9, 3e9), (3e9, 3e9), 0.0)])
+def test_pushing_fails_on_missing_or_garbled_input(nominal, raised, step):
+    with pytest.raises(ValueError):
+        vco_bench.pushing(nominal, raised, step)
+
+
+def test_worst_signed_keeps_the_sign_in_either_order():
+    assert vco_bench.worst_signed([-1.3, 1.1, 0.2]) == -1.3
+    assert vco_bench.worst_signed([1.1, -1.3, 0.2]) == -1.3
+    assert vco_bench.worst_signed([0.4, -0.2]) == 0.4
+    assert vco_bench.worst_signed([-0.2, 0.4]) == 0.4
+
+
+@pytest.mark.parametrize("values", [[], [0.3, float("nan")]])
+def test_worst_signed_fails_on_no_or_garbled_values(values):
+    with pytest.raises(ValueError):
+        vco_bench.worst_signed(values)
+
+
+def test_supply_figures_per_band_and_worst():
+    corner = type("Corner", (), {"vdd": 0.7})()
+    step = 0.7 * vco_bench.PUSH_STEP
+    fast = dict(zip(vco_bench.PUSH_BANDS, (-0.7, -1.4, 1.1)))
+    steps = {}
+    for band in vco_bench.PUSH_BANDS:
+        change = fast[band] * 1e9 * step
+        steps[(band, "nominal")] = (3e9, 3e9 + change)
+        steps[(band, "raised")] = (3e9 + 0.5e9 * step, 3e9 + 0.5e9 * step - change)
+    figures = vco_bench.supply_figures(corner, steps)
+    assert figures[f"pushing_fast_b{vco_bench.PUSH_BANDS[1]}_mhz_per_mv"] == pytest.approx(-1.4)
+    assert figures["pushing_fast_mhz_per_mv"] == pytest.approx(-1.4)
+    assert figures["pushing_static_mhz_per_mv"] == pytest.approx(0.5)
+    del steps[(vco_bench.PUSH_BANDS[2], "raised")]
+    with pytest.raises(ValueError, match="no supply run"):
+        vco_bench.supply_figures(corner, steps)
+
+
+def test_supply_deck_steps_every_supply_and_presets_at_the_first(monkeypatch, tmp_path):
+    called = {}
+    monkeypatch.setattr(vco_bench, "bias_preset", lambda corner, **options: called.update(options) or "* preset")
+    corner = type("Corner", (), {"vdd": 0.7, "header": tmp_path / "h.sp", "netlist": tmp_path / "n.sp"})()
+    timing, step = vco_bench.push_timing(5)
+    text = vco_bench.supply_deck(corner, "push_b5_nominal", 5, 0.7, 0.707, timing, step)
+    supply = f"PWL(0 0.700000 {timing['at']:.4e} 0.700000 {timing['at'] + vco_bench.RAMP:.4e} 0.707000)"
+    for source in ("Vdd vdd 0", "Vring vring 0", "Vpump vpump 0", "Vband0 band0_drive 0", "Vband2 band2_drive 0"):
+        assert f"{source} {supply}" in text
+    assert "Vband1 band1_drive 0 0\n" in text and "Vfst fst_drive 0 0.35000" in text
+    assert called["vdd"] == 0.7 and called["supplies"] == vco_bench.SUPPLIES and called["common"] == pytest.approx(0.35)
+    assert timing["before"][1] <= timing["at"] < timing["after"][0]
