@@ -22,6 +22,7 @@ import measure  # noqa: E402
 import model_bench  # noqa: E402
 from pll import FAILED, ROOT, SimulationFailed, bits  # noqa: E402
 from pump_bench import read_columns  # noqa: E402
+import vco_bench  # noqa: E402
 from vco_bench import frequency  # noqa: E402
 
 F_REF = 300e6
@@ -30,7 +31,7 @@ F_OUT = N * F_REF
 BAND_LOW = 10e3
 BAND_HIGH = 150e6
 BOLTZMANN = 1.380649e-23
-PARALLEL = 3
+PARALLEL = 2
 RESULTS = "noise.json"
 
 # bias noise lines: (line, pattern on the instance path as ngspice gives it, matched whole and in any case).
@@ -93,6 +94,13 @@ BIAS_STEP = 2e-3
 SENSITIVITY_SETTLE = 2e-9
 SENSITIVITY_CYCLES = 12
 SENSITIVITY_POINTS = 100
+
+# supply noise: 1 mV rms, white to 150 MHz, with the vco bench's 1 % step for the pushing. Below the bias
+# filters' corner (Rf_iref Cf_iref and Rf_nbias Cf_nbias, both 3.2 us at nominal passives) the filtered lines
+# follow the supply and the static pushing applies.
+SUPPLY_NOISE = 1e-3
+SUPPLY_BAND = 150e6
+FILTER_TAU = 640e3 * 5e-12
 
 # divider and PFD edges
 DIVIDER_M = N // 2 - 1
@@ -289,6 +297,17 @@ def rms_jitter(frequencies, phase_psd, carrier, low=BAND_LOW, high=BAND_HIGH):
         else:
             total += s1 * f1 / (exponent + 1) * ((f2 / f1) ** (exponent + 1) - 1)
     return math.sqrt(total) / (2 * np.pi * carrier)
+
+
+def supply_jitter(frequencies, open_loop, fast, static, corner, n=N, carrier=F_OUT, noise=SUPPLY_NOISE, band=SUPPLY_BAND):
+    """rms output jitter (s) from white supply noise of noise V rms to band Hz, through the ring's pushing (Hz/V)
+    and the loop's high-pass; the pushing is static below the filters' corner (Hz) and fast above it."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if not (all(map(math.isfinite, (fast, static))) and corner > 0 and noise > 0 and band > 0):
+        raise ValueError("supply jitter needs finite pushing figures and a positive corner, noise and band")
+    pushing = fast + (static - fast) / (1 + 1j * frequencies / corner)
+    line = np.abs(pushing) ** 2 * noise ** 2 / band / frequencies ** 2
+    return rms_jitter(frequencies, output_phase_noise(frequencies, open_loop, 0.0, line, n), carrier)
 
 
 def worst_run(results, key="jitter_ps"):
@@ -847,7 +866,46 @@ def output_deck(corner, band, circuit, stop, step, preset):
     return "\n".join(lines) + "\n"
 
 
+def supply_deck(corner, name, band, vdiff, before, after, timing, step):
+    """The ring's deck at the lock point from the bias's operating point at supply before, with vdd and the set
+    band bits stepped to after at timing["at"]; FST and SLW stay put, as the loop filter holds them."""
+    at = timing["at"]
+    supply = f"PWL(0 {before:.6f} {at:.4e} {before:.6f} {at + vco_bench.RAMP:.4e} {after:.6f})"
+    lines = [f"* supply step at band {band}, {before:.5f} V to {after:.5f} V"]
+    for line in ring_lines(corner, band, vdiff):
+        words = line.split()
+        if words[0] == "Vdd" or (re.fullmatch(r"Vband\d", words[0]) and float(words[-1]) > 0):
+            line = " ".join(words[:3] + [supply])
+        lines.append(line)
+    lines += [
+        pll.bias_preset(corner, band=band, vdiff=vdiff, vdd=before),
+        f".ic v(vco_p)={before} v(vco_n)={before - 0.25}",
+        ".save v(vco_p) v(vco_n)",
+        f".tran {step:.4e} {timing['after'][1]:.4e} 0 {step:.4e} uic",
+        ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {name}.txt v(vco_p) v(vco_n)", ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 # steps of the bench
+
+def supply_pushing(corner, band, vdiff):
+    """Fast and static supply pushing (Hz/V) at the lock point, by the vco bench's pair of stepped runs."""
+    timing = vco_bench.push_timing(band)[0]
+    step = 1 / (50 * F_OUT)
+    raised = corner.vdd * (1 + vco_bench.PUSH_STEP)
+    runs = {"nominal": (corner.vdd, raised), "raised": (raised, corner.vdd)}
+    corner.simulate_many([(f"supply_{label}", supply_deck(corner, f"supply_{label}", band, vdiff, *levels, timing, step),
+                           [f"supply_{label}.txt"]) for label, levels in runs.items()])
+    measured = {}
+    for label in runs:
+        waves = measure.read_waveforms(corner.folder / f"supply_{label}.txt")
+        try:
+            measured[label] = vco_bench.step_frequencies(waves["time"], waves["v(vco_p)"] - waves["v(vco_n)"], timing)
+        except (KeyError, ValueError) as error:
+            raise SimulationFailed(f"supply_{label}: {error}") from None
+    return vco_bench.pushing(measured["nominal"], measured["raised"], corner.vdd * vco_bench.PUSH_STEP)
+
 
 def bias_operating_point(corner, ring, band, vdiff):
     """Every node voltage of bias and vco_bias, and of the nets between them and the cells, with the cells steered.
@@ -1252,6 +1310,10 @@ def estimate(corner):
     output_jitter, output_detail = output_path(corner, band, vdiff, preset)
     print(f"edge jitter: output path {output_jitter * 1e15:.1f} fs over {len(output_detail)} transitions; cpu {corner.cpu:.0f} s")
 
+    fast, static = supply_pushing(corner, band, vdiff)
+    print(f"supply pushing at the lock point: {fast / 1e9:+.3f} MHz/mV with the bias filters holding, "
+          f"{static / 1e9:+.3f} MHz/mV settled; cpu {corner.cpu:.0f} s")
+
     # closed loop
     r = model_bench.R_NOMINAL * res_factor
     c1 = model_bench.C1_NOMINAL * cap_factor
@@ -1294,6 +1356,9 @@ def estimate(corner):
     print(f"ring share over {len(points)} bias points {shares['vco'] * 1e12:.3f} ps, over every other point "
           f"{vco_half * 1e12:.3f} ps")
 
+    supply_corner = 1 / (2 * np.pi * FILTER_TAU * res_factor * cap_factor)
+    jitter_supply = supply_jitter(frequencies, gain.open_loop, fast, static, supply_corner)
+
     (corner.folder / RESULTS).write_text(json.dumps({
         "corner": corner.name, "band": band, "vdiff": vdiff, "kvco": kvco, "code": code, "auto_code": auto_code,
         "count_difference": difference, "icp": icp, "fc": fc,
@@ -1303,6 +1368,7 @@ def estimate(corner):
         "bias_slopes": slopes, "bias_means": means, "ring_whites": whites.tolist(),
         "isf": {group: [values[0].tolist(), values[1].tolist()] for group, values in groups.items()},
         "edges": [list(entry) for entry in detail + output_detail],
+        "pushing_fast": fast, "pushing_static": static, "jitter_supply_ps": jitter_supply * 1e12,
     }, indent=1))
 
     print(f"estimated from the schematic's device noise and sensitivities (model), {BAND_LOW / 1e3:.0f} kHz to "
@@ -1313,6 +1379,11 @@ def estimate(corner):
     print(f"gamma_rms = {gamma_rms:.4f}")
     print(f"pn_vco_1mhz_dbc = {pn_1mhz:.2f}")
     print(f"fc_mhz = {fc / 1e6:.3f}")
+    print(f"estimated apart from jitter_ps, for {SUPPLY_NOISE * 1e3:g} mV rms of white supply noise to "
+          f"{SUPPLY_BAND / 1e6:.0f} MHz through the measured pushing (bias filters' corner {supply_corner / 1e3:.1f} kHz):")
+    print(f"jitter_supply_ps = {jitter_supply * 1e12:.4f}")
+    print(f"pushing_fast_mhz_per_mv = {fast / 1e9:.4f}")
+    print(f"pushing_static_mhz_per_mv = {static / 1e9:.4f}")
 
 
 def plot(folders, output=None):

@@ -387,3 +387,60 @@ def test_calibrated_code_fails_on_garbled_input(damage):
         codes[(12, 2)] += 1
     with pytest.raises((ValueError, nb.SimulationFailed)):
         nb.calibrated_code(codes, 5, volts, hertz)
+
+
+# supply noise
+
+def first_order(frequencies, fc=9e6):
+    return fc / (1j * np.asarray(frequencies, dtype=float))
+
+
+def flat_supply_jitter(pushing, fc=9e6, noise=1e-3, band=150e6, low=nb.BAND_LOW, high=nb.BAND_HIGH, carrier=nb.F_OUT):
+    """Closed form: K^2 noise^2 / band / f^2 through f^2 / (f^2 + fc^2), integrated from low to high."""
+    variance = pushing ** 2 * noise ** 2 / band * (math.atan(high / fc) - math.atan(low / fc)) / fc
+    return math.sqrt(variance) / (2 * math.pi * carrier)
+
+
+GRID = np.geomspace(1e3, 1e9, 1201)
+
+
+def test_flat_pushing_through_a_first_order_loop_gives_the_closed_form():
+    found = nb.supply_jitter(GRID, first_order, 1.5e9, 1.5e9, 50e3)
+    assert found == pytest.approx(flat_supply_jitter(1.5e9), rel=1e-3, abs=0)
+    # about 1.66 ps at 1.5 MHz/mV, 9 MHz and 4.8 GHz
+    assert found * 1e12 == pytest.approx(1.66, abs=0.01)
+    # twice the pushing gives twice the jitter, and the sign does not matter
+    assert nb.supply_jitter(GRID, first_order, -3e9, -3e9, 50e3) == pytest.approx(2 * found, rel=1e-3, abs=0)
+
+
+def test_the_filters_corner_picks_the_static_or_the_fast_pushing():
+    # a corner far below the band leaves the fast figure, one far above it the static
+    fast = nb.supply_jitter(GRID, first_order, -1.2e9, 1.0e9, 1.0)
+    static = nb.supply_jitter(GRID, first_order, -1.2e9, 1.0e9, 1e12)
+    assert fast == pytest.approx(flat_supply_jitter(1.2e9), rel=1e-3, abs=0)
+    assert static == pytest.approx(flat_supply_jitter(1.0e9), rel=1e-3, abs=0)
+
+
+@pytest.mark.parametrize("fast, static, corner", [(float("nan"), 1e9, 50e3), (1e9, 1e9, 0.0), (1e9, float("inf"), 50e3)])
+def test_supply_jitter_fails_on_garbled_input(fast, static, corner):
+    with pytest.raises(ValueError):
+        nb.supply_jitter(GRID, first_order, fast, static, corner)
+
+
+def test_filter_time_constant_is_the_cells():
+    text = (nb.ROOT / "cells" / "vco_bias.sp").read_text()
+    assert "Rf_iref iref irefl {640k*res_factor}" in text and "Cf_iref irefl vdd {5p*cap_factor}" in text
+    assert "Rf_nbias nbias_raw nbias {320k*res_factor}" in text and "Cf_nbias nbias vss {10p*cap_factor}" in text
+    assert nb.FILTER_TAU == pytest.approx(3.2e-6)
+
+
+def test_supply_deck_steps_vdd_and_the_set_band_bits(monkeypatch, tmp_path):
+    called = {}
+    monkeypatch.setattr(nb.pll, "bias_preset", lambda corner, **options: called.update(options) or "* preset")
+    corner = type("Corner", (), {"vdd": 0.7, "header": tmp_path / "h.sp", "netlist": tmp_path / "n.sp"})()
+    timing = {"before": (1.2e-9, 2.7e-9), "at": 2.7e-9, "after": (3.7e-9, 5.2e-9)}
+    text = nb.supply_deck(corner, "supply_nominal", 5, 0.02, 0.7, 0.707, timing, 4e-12)
+    supply = "PWL(0 0.700000 2.7000e-09 0.700000 2.7500e-09 0.707000)"
+    assert f"Vdd vdd 0 {supply}" in text and f"Vband0 band0_drive 0 {supply}" in text and f"Vband2 band2_drive 0 {supply}" in text
+    assert "Vband1 band1_drive 0 0\n" in text and "Vfst fst 0 0.360000" in text
+    assert called == {"band": 5, "vdiff": 0.02, "vdd": 0.7}
