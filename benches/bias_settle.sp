@@ -76,6 +76,13 @@ let settle_off_ns = (settle_off_first - 30e-9) * 1e9
 let settle_off_power_up_ns = (settle_off_second - 30e-9) * 1e9
 echo "settle_off_ns = $&settle_off_ns"
 echo "settle_off_power_up_ns = $&settle_off_power_up_ns"
+* the timer's slow ramp meets inverters without hysteresis, so a second fall of settle would show as chatter
+meas tran settle_last_first when v(xvco_bias.settle)=$&half fall=last from=30n
+meas tran settle_last_second when v(xvco_bias_up.settle)=$&half fall=last from=30n
+let chatter_ns = (settle_last_first - settle_off_first) * 1e9
+let chatter_power_up_ns = (settle_last_second - settle_off_second) * 1e9
+echo "settle_chatter_ns = $&chatter_ns"
+echo "settle_chatter_power_up_ns = $&chatter_power_up_ns"
 meas tran irefl_first find v(xvco_bias.irefl) at=243.3n
 meas tran irefl_second find v(xvco_bias_up.irefl) at=243.3n
 let first = abs(irefl_first - op1.final_irefl)
