@@ -49,10 +49,13 @@ Nrload0 replica pband0 vdd vdd pmos_slvt l=20n nfin=72 asej=6.61e-14 adej=6.61e-
 Nrload1 replica pband1 vdd vdd pmos_slvt l=20n nfin=144 asej=1.32e-13 adej=1.32e-13 psej=3.96e-06 pdej=3.96e-06 $ 144 fins: cells' bit 1 fingers
 Nrload2 replica pband2 vdd vdd pmos_slvt l=20n nfin=288 asej=2.64e-13 adej=2.64e-13 psej=7.84e-06 pdej=7.84e-06 $ 288 fins: cells' bit 2 fingers
 
-* swing reference at 0.65 vdd, near vdd - 0.25 V, from resistors, which have no flicker noise
+* swing reference near vdd - 0.25 V, mostly from resistors, which have no flicker noise
+* The divider takes 0.66 of vdd, not the 0.62 that vref needs, and Nlower pulls vref back down. A fast
+* supply step then grows the swing by a third of the step, which the ring's current growth nearly matches.
 Nupper upper pd vdd vdd pmos_slvt l=20n nfin=128 asej=1.18e-13 adej=1.18e-13 psej=3.52e-06 pdej=3.52e-06 $ 128 fins: divider switch, off in power-down
-Rupper upper vref {0.4k*res_factor}
-Rlower vref vss {0.75k*res_factor}
+Rupper upper vref {0.357k*res_factor}
+Rlower vref vss {0.793k*res_factor}
+Nlower vref nbias vss vss nmos_rvt l=20n nfin=32 asej=2.94e-14 adej=2.94e-14 psej=9.32e-07 pdej=9.32e-07 $ 32 fins: 95 uA from nbias, 25 mV across the divider's 270 Ohm, which the bias core's V/R current holds over res_factor
 
 * replica amplifier
 Notap otamirror replica otatail vss nmos_lvt l=20n nfin=289 asej=2.65e-13 adej=2.65e-13 psej=7.87e-06 pdej=7.87e-06 $ 289 fins: 320 uA at gm/ID 26, lvt so its Vgs keeps the tail 0.1 V under pbias

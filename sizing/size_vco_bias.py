@@ -40,9 +40,11 @@ V2I_VGS = 0.15
 SWITCH_RATIO = 2
 RING_STAGES = 6
 
-# swing reference: 0.4 kOhm over 0.75 kOhm, a tap at 0.65 vdd, through a PMOS switch that is off in
-# power-down and wide enough that its resistance moves the tap little
+# swing reference: 0.357 kOhm over 0.793 kOhm through a PMOS switch that is off in power-down and wide
+# enough that its resistance moves the tap little, and a sink from nbias that pulls the tap back down, so
+# that vref follows a steeper share of a supply step than the divider alone would give at the same level
 DIVIDER = [("Nupper", 128)]
+SWING_SINK_CURRENT = 95e-6
 
 # bias filters: the iref line into the DAC and nbias, and nbias into the V2I sinks and the amplifier's tail.
 # Each resistor is shorted by a transmission gate while settle is high.
@@ -92,6 +94,7 @@ def sizes():
     ]
     rows += [(f"Nrload{bit}", cell_sizes[f"Nload{bit}p"] * REPLICA_WIDTH) for bit in range(cell.BAND_BITS)]
     rows += DIVIDER
+    rows.append(("Nlower", round(diode * SWING_SINK_CURRENT / NBIAS_CURRENT)))
     rows += [
         ("Notap", ota_pair), ("Notan", ota_pair),
         ("Notamirror", ota_load), ("Notaload", ota_load),
