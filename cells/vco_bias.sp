@@ -55,7 +55,7 @@ Nrload2 replica pband2 vdd vdd pmos_slvt l=20n nfin=288 asej=2.64e-13 adej=2.64e
 Nupper upper pd vdd vdd pmos_slvt l=20n nfin=128 asej=1.18e-13 adej=1.18e-13 psej=3.52e-06 pdej=3.52e-06 $ 128 fins: divider switch, off in power-down
 Rupper upper vref {0.357k*res_factor}
 Rlower vref vss {0.793k*res_factor}
-Nlower vref nbias vss vss nmos_rvt l=20n nfin=32 asej=2.94e-14 adej=2.94e-14 psej=9.32e-07 pdej=9.32e-07 $ 32 fins: 95 uA from nbias, 25 mV across the divider's 270 Ohm, which the bias core's V/R current holds over res_factor
+Nlower vref nbias vss vss nmos_rvt l=20n nfin=32 asej=2.94e-14 adej=2.94e-14 psej=9.32e-07 pdej=9.32e-07 $ 32 fins: a scaled nbias diode, 91 uA at tt, 25 mV across the divider's 270 Ohm; the bias core's V/R current holds that over res_factor
 
 * replica amplifier
 Notap otamirror replica otatail vss nmos_lvt l=20n nfin=289 asej=2.65e-13 adej=2.65e-13 psej=7.87e-06 pdej=7.87e-06 $ 289 fins: 320 uA at gm/ID 26, lvt so its Vgs keeps the tail 0.1 V under pbias

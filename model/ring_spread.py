@@ -29,7 +29,7 @@ GROUPS = {
     "band_gates": (("vco_bias", r"Npass\d|Noff\d"),),
     "replica": (("vco_bias", r"Nrtail|Nrpair|Nrload\d?"),),
     "amplifier": (("vco_bias", r"Nota\w+"),),
-    "swing_reference": (("vco_bias", r"Nupper|Nlower\d"),),
+    "swing_reference": (("vco_bias", r"Nupper|Nlower\d*"),),
     "power_down": (("vco_bias", r"Npd_\w+|Npark_\w+"), ("vco", r"Npark_\w+")),
     "filter_switches": (("vco_bias", r"Nshort_\w+|Nsettle_\w+"),),
     "ring_cells": ((r"vco_cell_\d", r".*"),),

@@ -52,9 +52,9 @@ def test_group_keeps_its_own_shifts_alone():
     shifted = duty_bench.pump_bench.mismatch_netlist(text, 0.015, np.random.default_rng(21))
     kept = duty_bench.kept_mismatch(shifted, ring_spread.keep_group(ring_spread.GROUPS["swing_reference"]))
     marked = [line.split()[0] for line in kept.splitlines() if "delvtrand=" in line]
-    assert marked == ["Nupper"]
+    assert marked == ["Nupper", "Nlower"]
     # the shifts are the ones of the whole draw, not a new draw
-    whole = {line.split()[0]: line for line in shifted.splitlines() if line.startswith("Nupper")}
+    whole = {line.split()[0]: line for line in shifted.splitlines() if line.startswith(("Nupper", "Nlower"))}
     assert all(line in whole.values() for line in kept.splitlines() if "delvtrand=" in line)
 
 
