@@ -18,7 +18,7 @@ schematic's device noise and simulated sensitivities through the loop model (noi
 | V2I | 20 uA a side, 24 kOhm | 338 uA a side, 1.18 kOhm, about ±152 uA over ±0.2 V, the band's base its 2.5 steps |
 | replica | one cell, tail on the tail line | three cells side by side |
 | replica amplifier | 20 uA a side | 320 uA a side |
-| swing reference | three 8-fin devices in series | 0.4 kOhm over 0.75 kOhm with a 128-fin switch for power-down |
+| swing reference | three 8-fin devices in series | 0.4 kOhm over 0.75 kOhm with a 128-fin switch for power-down, later 0.357 over 0.793 kOhm with a sink from nbias (see the note on the oscillator bias against supply steps) |
 | bias filters | none | iref line 640 kOhm and 5 pF, nbias 320 kOhm and 10 pF, each corner near 50 to 100 kHz |
 | filter start-up | none | a transmission gate across each filter resistor while `settle` is high: with pd and for about 140 ns after it falls (200 ns at ss, 94 ns at ff), timed by 5 MOhm and 40 fF |
 | sequencer's bias wait | 32 reference cycles | 64 (213 ns) |
