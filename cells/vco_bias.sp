@@ -5,11 +5,11 @@
 * The iref line takes the smallest capacitor, because only the 80 uA of bias charges it after power-down.
 Nref iref iref vdd vdd pmos_rvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=5e-07 pdej=5e-07 $ 16 fins: 80 uA, 5 uA a fin like every copy
 Rf_iref iref irefl {640k*res_factor}
-Cf_iref irefl vss {5p*cap_factor}
+Cf_iref irefl vdd {5p*cap_factor} $ to vdd, the copies' sources, so a supply step above the filter's corner leaves their Vsg held
 Nnsource nbias_raw irefl vdd vdd pmos_rvt l=20n nfin=32 asej=2.94e-14 adej=2.94e-14 psej=9.32e-07 pdej=9.32e-07 $ 32 fins: 160 uA copy for the NMOS sinks
 Nndiode nbias_raw nbias_raw vss vss nmos_rvt l=20n nfin=54 asej=4.96e-14 adej=4.96e-14 psej=1.53e-06 pdej=1.53e-06 $ 54 fins: 160 uA at gm/ID 18 for sink headroom
 Rf_nbias nbias_raw nbias {320k*res_factor}
-Cf_nbias nbias vss {10p*cap_factor}
+Cf_nbias nbias vss {10p*cap_factor} $ to vss, the sinks' sources
 
 * band DAC, 135 uA a step into the tail diode on top of the V2I
 * An NMOS switch on the drain side takes the band bit directly and needs no inverter.
@@ -49,10 +49,13 @@ Nrload0 replica pband0 vdd vdd pmos_slvt l=20n nfin=72 asej=6.61e-14 adej=6.61e-
 Nrload1 replica pband1 vdd vdd pmos_slvt l=20n nfin=144 asej=1.32e-13 adej=1.32e-13 psej=3.96e-06 pdej=3.96e-06 $ 144 fins: cells' bit 1 fingers
 Nrload2 replica pband2 vdd vdd pmos_slvt l=20n nfin=288 asej=2.64e-13 adej=2.64e-13 psej=7.84e-06 pdej=7.84e-06 $ 288 fins: cells' bit 2 fingers
 
-* swing reference at 0.65 vdd, near vdd - 0.25 V, from resistors, which have no flicker noise
+* swing reference near vdd - 0.25 V, mostly from resistors, which have no flicker noise
+* The divider takes 0.66 of vdd, not the 0.62 that vref needs, and Nlower pulls vref back down. A fast
+* supply step then grows the swing by a third of the step, which the ring's current growth nearly matches.
 Nupper upper pd vdd vdd pmos_slvt l=20n nfin=128 asej=1.18e-13 adej=1.18e-13 psej=3.52e-06 pdej=3.52e-06 $ 128 fins: divider switch, off in power-down
-Rupper upper vref {0.4k*res_factor}
-Rlower vref vss {0.75k*res_factor}
+Rupper upper vref {0.357k*res_factor}
+Rlower vref vss {0.793k*res_factor}
+Nlower vref nbias vss vss nmos_rvt l=20n nfin=32 asej=2.94e-14 adej=2.94e-14 psej=9.32e-07 pdej=9.32e-07 $ 32 fins: a scaled nbias diode, 91 uA at tt, 25 mV across the divider's 270 Ohm; the bias core's V/R current holds that over res_factor
 
 * replica amplifier
 Notap otamirror replica otatail vss nmos_lvt l=20n nfin=289 asej=2.65e-13 adej=2.65e-13 psej=7.87e-06 pdej=7.87e-06 $ 289 fins: 320 uA at gm/ID 26, lvt so its Vgs keeps the tail 0.1 V under pbias
