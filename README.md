@@ -32,16 +32,17 @@ Two commands cover the normal work:
 | command | what it runs | CPU | wall time |
 |---|---|---|---|
 | `make lock` | the virtual environment, then the whole loop on transistors at tt (`signoff sim signoff/pll.toml loop --corner tt_0p70v_25c`), and its lock plot copied to `doc/plots/lock_tt_0p70v_25c.png` | about 1,700 s | about 29 minutes, since its simulations run one after another |
-| `make test` | the unit tests, then the whole sign-off (`signoff run -j JOBS signoff/pll.toml`, with JOBS from nproc) | about 171 CPU minutes of benches, and about 22 for the planted faults | about 42 minutes on eight cores, about 100 on two |
+| `make test` | the unit tests, then the whole sign-off (`signoff run -j JOBS signoff/pll.toml`, with JOBS from nproc) | about 222 CPU minutes of benches, and about 36 for the planted faults | about 60 minutes on eight cores, about 135 on two |
 
-The CPU and the eight-core time come from the sign-off run of commit ee6ff65 (under
-Release and CI below), and the two-core time is an estimate from the CPU. The loop bench
+The CPU and the eight-core time come from the sign-off run of commit 7e4fe79 (under
+Release and CI below), and the two-core time is an estimate from the CPU, which is over
+CI's limit of 120 minutes (see the pending list). The loop bench
 runs at another corner with `make lock CORNER=ss_0p665v_125c` (or `ff_0p735v_m40c`), and
 `make signoff` runs the sign-off without the unit tests. CI's `.ci/run` checks the tools,
 reruns `make tables` and compares the sizing tables with the committed ones, and then runs
 `make test`.
 
-The unit tests alone take about two minutes on one core (630 tests):
+The unit tests alone take about five minutes on one core (917 tests, 279 s in CI's run of commit 7e4fe79):
 
 ```
 make setup
@@ -90,7 +91,7 @@ wire load on every local net and junction areas on every device. Model figures c
 the loop model with its parameters measured on the schematic at that corner, and logic
 figures from the RTL in Icarus. The logic's layout figures come from `pll_ctrl` routed by
 the stock flow. Unless a section names another run, the figures come from the sign-off run
-of commit ee6ff65, made by `.ci/run` in a clean clone (`signoff run -j 8 signoff/pll.toml`,
+of commit 7e4fe79, made by `.ci/run` in a clean clone (`signoff run -j 8 signoff/pll.toml`,
 verdict under Release and CI below), which the sections call this run. Each figure can be
 repeated with the bench and corner beside it, as in the quick start.
 
@@ -98,22 +99,24 @@ repeated with the bench and corner beside it, as in the quick start.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| lock time from a 1 ns phase error (ns) | 240.0 | 296.7 | 176.7 | at most 2000 |
-| output frequency error over the last 300 ns (ppm) | 23.97 | 25.13 | -3.96 | lock needs at most 100 |
-| reference spur, last 300 ns (dBc) | -75.36 | -77.79 | -69.51 | at most -32, judged at ss |
-| supply power, last 300 ns (mW) | 8.819 | 7.393 | 11.096 | at most 12.5, judged at tt |
-| largest gap to the loop model, share of the step (%) | 3.14 | 3.03 | 1.76 | at most 20 |
-| common mode of FST and SLW, min to max (V) | 0.3401 to 0.3539 | 0.3261 to 0.3434 | 0.3586 to 0.3704 | not a row |
+| lock time from a 1 ns phase error (ns) | 296.7 | 400.0 | 206.7 | at most 2000 |
+| output frequency error over the last 300 ns (ppm) | 23.40 | 27.25 | 22.43 | lock needs at most 100 |
+| reference spur, last 300 ns (dBc) | -77.55 | -77.04 | -83.41 | at most -32, judged at ss |
+| supply power, last 300 ns (mW) | 8.873 | 7.457 | 11.147 | at most 12.5, judged at tt |
+| largest gap to the loop model, share of the step (%) | 5.54 | 5.28 | 3.66 | at most 20 |
+| common mode of FST and SLW, min to max (V) | 0.3384 to 0.3426 | 0.3229 to 0.3287 | 0.3558 to 0.3601 | not a row |
 | preset band found by the bench | 4 | 5 | 3 | |
-| CPU of the loop bench (s) | 1,975 | 2,111 | 1,893 | the specification aims at 1,800 |
+| CPU of the loop bench (s) | 1,644 | 1,837 | 1,479 | the specification aims at 1,800 |
 
-These come from the loop bench in CI's run of commit 58bef45, with the matched pump. The
-ring, four unit cells wide, and its bias draw most of the supply power, which is 8.82 mW at
-tt against the specification's 12.5 mW and 11.10 mW at ff, where the row is not judged. The
-loop's CPU in this run is over the specification's 1,800 s a corner, 1,893 to 2,111 s,
-against 1,316 to 1,595 s in CI's run of commit 4370d30 on the same loop with the pump before
-its matching. This run shared the host with other simulations for most of its time, which
-the earlier one did not, so part of the rise is the host's (see Running the benches).
+These come from the loop bench of this run, with the pump's sources spilling into a dump
+between pulses, divm's new feedback and the oscillator bias's filters referenced to vdd. The
+ring, four unit cells wide, and its bias draw most of the supply power, which is 8.87 mW at
+tt against the specification's 12.5 mW and 11.15 mW at ff, where the row is not judged. The
+loop's CPU is 1,837 s at ss, just over the specification's 1,800 s a corner, and under it
+at tt and ff. The lock takes longer than in CI's run of commit 58bef45 (240, 296.7 and
+176.7 ns), and the gap to the model is wider (3.14 % at tt then). The pump's pulsed gain
+rose from 0.814 to 1.03 of its held current, and the model's small-signal loop still
+leaves out the control's common mode (see the note on what the loop sees in lock).
 
 The run starts from the band and Vdiff that the bench's own oscillator measurement gives
 for 4.8 GHz, with the divided edge 1 ns ahead of the reference edge. Every bias node, the
@@ -132,6 +135,25 @@ The lock plot of this run shows the phase error at each reference edge on transi
 in the loop model from the same start, with Vdiff below.
 
 ![Lock transient at tt](doc/plots/lock_tt_0p70v_25c.png)
+
+### Small phase step in lock (bench `loop_step`, `make loop_step`, outside CI)
+
+The loop bench's run at tt goes on from lock with a 30 ps step of the reference's edges,
+and the transistor response and the model's from the same state are each fitted by the
+model's linear loop with its gain free.
+
+| step | loop gain over the model's | fc on transistors (MHz) | fc in the model (MHz) | ratio | run |
+|---|---|---|---|---|---|
+| reference 30 ps later, DN widens | 1.233 | 10.791 | 8.904 | 1.212 | `loop_step` on commit 2cff032 |
+| reference 30 ps earlier, UP widens | 0.646 | 5.972 | 9.202 | 0.649 | `loop_step_early` on commit 81a7b3e |
+
+Both are schematic runs at tt with the pump before its sources' dump, and `doc/runs/`
+keeps the record that `make loop_step_record` wrote. Each side misses the plan's 10 % and
+their mean, 0.94, is inside it. Every pulse pulls the control's common mode down by about
+2 mV, and through the oscillator's common-mode gain (0.73 to 0.88 GHz/V) that helps a DN
+correction and works against an UP one. The per-cycle model carries neither the dip nor
+its recovery yet, and the pending list holds the row (see the note on what the loop sees in
+lock).
 
 ### Start-up from reset on transistors (bench `startup`, `make startup`, outside CI)
 
@@ -152,23 +174,34 @@ From `signoff sim signoff/pll.toml startup --corner C` on commit 3b4b4a9 (schema
 the pump before its matching). At tt pll_ctrl returned m from 3 to 7 after the low tap count
 without resetting the divider, and divm, left mid-count, ran on a cycle of 4, 6 and 6
 oscillator periods. pll_ctrl now resets the divider in every cycle that takes a new m (note
-on the divider after the tap counts), and the runs at tt and ss, about two and a half CPU
-hours each, have not been made again with it, so the item stays on the pending list.
+on the divider after the tap counts), and divm's feedback at m = 7 no longer has the second
+cycle that the run fell into (see Divider from every state). The runs at tt and ss, about
+two and a half CPU hours each, have not been made again with either change, so the item
+stays on the pending list.
 
 ### Loop model (bench `model`)
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| least fc over N, band of lock, R and C at 0.8 to 1.2 and the mismatch seeds (MHz) | 7.038 | 7.567 | 7.218 | at least 6 |
-| greatest fc (MHz) | 12.724 | 13.806 | 12.228 | at most 24 |
-| fc greatest over least, bw_spread | 1.808 | 1.824 | 1.694 | plan: 1.4 |
-| least phase margin, sampling delay included (deg) | 53.24 | 52.84 | 53.21 | at least 55 |
-| worst lock from reset, band search and Kvco count included (us) | 2.633 | 2.703 | 2.433 | at most 3 |
-| worst relock after an N step of 2 (us) | 0.997 | 1.113 | 0.893 | at most 2 |
-| analog area estimate (um²) | 2,229 | 2,229 | 2,229 | reported |
-| CPU of the bench (s) | 439 | 393 | 482 | |
+| least fc over N, band of lock, R and C at 0.8 to 1.2 and the mismatch seeds (MHz) | 6.458 | 7.289 | 6.263 | at least 6 |
+| greatest fc (MHz) | 11.619 | 13.510 | 10.286 | at most 24 |
+| fc greatest over least, bw_spread | 1.799 | 1.853 | 1.642 | plan: 1.4 |
+| least phase margin, sampling delay included (deg) | 55.48 | 53.59 | 56.42 | at least 55 |
+| worst lock from reset, band search and Kvco count included (us) | 2.647 | 2.693 | 2.450 | at most 3 |
+| worst relock after an N step of 2 (us) | 0.983 | 1.113 | 0.897 | at most 2 |
+| pump current at code 32, held (icp_steady_ua) and pulsed slope (icp_pulsed_ua) (uA) | 16.10, 16.55 | 13.47, 13.76 | 20.22, 20.56 | agree within 5 % |
+| Vdiff step between the preset's taps, measured here (mV) | 200.42 | 184.41 | 213.15 | |
+| oscillator's gain for the control's common mode at the lock point (GHz/V) | 0.871 | 0.725 | 0.815 | |
+| analog area estimate (um²) | 2,228 | 2,228 | 2,228 | reported |
+| CPU of the bench (s) | 362 | 351 | 397 | |
 
-These come from CI's run of commit 58bef45 (schematic through the model). The linear analysis now runs the
+These come from this run (schematic through the model). The bench measures the taps' step
+at its own corner and counts the calibration there, and the calibration's targets sit at
+0.9 of the tt counts in pll_ctrl and the model alike, which brings the margin to 55 degrees
+at tt and ff. At ss the taps hold 184 mV, so every calibrated fc rises about 8.6 % and the
+margin stays at 53.6 degrees (see the note on the centre of the calibrated loop gain). The
+pulsed slope of the pump on nominal devices is 1.02 to 1.03 of its held current since the
+sources spill into a dump between pulses (see the note on the pump's pulsed gain). The linear analysis now runs the
 start-up calibration as `pll_ctrl` does: the count difference at the preset's two taps in
 the band chosen at start-up, from the corner's band table, with one count more and one
 less; the pump code of `model/calibration.py`; and the measured ratio reused after a move
@@ -225,16 +258,25 @@ and Start-up).
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| lowest frequency, band 0 at Vdiff -0.2 V (GHz) | 1.332 | 1.372 | 1.376 | at most 2.4 |
-| highest frequency, band 7 at Vdiff +0.2 V (GHz) | 7.071 | 6.396 | 7.685 | at least 4.8 |
-| least overlap of adjacent bands (%) | 54.1 | 49.1 | 57.4 | at least 10 |
-| band for 4.8 GHz, its Vdiff | 4, -36 mV | 5, -72 mV | 3, +25 mV | |
-| Kvco in that band (GHz/V) | 3.37 | 2.74 | 3.87 | |
-| oscillator power with its bias, that band at Vdiff 0 (mW) | 8.73 | 7.46 | 10.40 | |
-| replica amplifier headroom, band 7 (V) | 0.193 | 0.179 | 0.207 | plan: at least 0.1 |
-| CPU of the bench (s) | 150 | 142 | 201 | |
+| lowest frequency, band 0 at Vdiff -0.2 V (GHz) | 1.334 | 1.369 | 1.383 | at most 2.4 |
+| highest frequency, band 7 at Vdiff +0.2 V (GHz) | 7.080 | 6.380 | 7.709 | at least 4.8 |
+| least overlap of adjacent bands (%) | 54.0 | 49.2 | 57.3 | at least 10 |
+| band for 4.8 GHz, its Vdiff | 4, -37 mV | 5, -69 mV | 3, +21 mV | |
+| Kvco in that band (GHz/V) | 3.38 | 2.73 | 3.89 | |
+| supply pushing with the bias filters holding, worst of bands 0, 3 and 7 (MHz/mV) | -0.80 | +0.71 | -1.20 | at most 1.5 in magnitude |
+| supply pushing with the filters settled, worst of the same bands (MHz/mV) | +1.41 | +2.82 | +1.09 | |
+| oscillator power with its bias, that band at Vdiff 0 (mW) | 8.77 | 7.49 | 10.47 | |
+| replica amplifier headroom, band 7 (V) | 0.192 | 0.180 | 0.205 | plan: at least 0.1 |
+| CPU of the bench (s) | 215 | 201 | 284 | |
 
-From this run. Each figure is the worse of the two common modes vdd/2 - 25 mV and
+From this run. The pushing row, supply_pushing_fast, is the project's own and is locked at
+the next review. A 1 % supply step is taken a few ns into a run from the operating point,
+with the bias filters holding their charge, and the static figure comes from operating points
+at the two supplies. The filter of the iref line now goes to vdd, so a fast step leaves the
+Vsg of the band DAC's and the nbias source's PMOS copies as they were (it moved the
+oscillator by +17.6 MHz/mV at tt with that capacitor to vss), and the swing divider sits at
+0.66 of vdd with a sink from nbias, so that the swing reference follows a fast step (see the
+note on the oscillator bias against supply steps). Each figure is the worse of the two common modes vdd/2 - 25 mV and
 vdd/2 + 25 mV, the window that the pump holds. The vco is loaded by both converters and
 div2, as on the chip.
 
@@ -252,8 +294,8 @@ about 140 ns after it falls (see Power-down).
 The bias core (`bias`) sums a rising weak-inversion term and a falling source-gate term,
 each across a resistor of the filter's type, so the pump current follows 1/R and Icp·R
 holds within 2 % of tt over the corners and the crossings. In this run the oscillator
-bench reads 5.21, 4.31 and 6.56 uA from iref_cp at tt, ss and ff, which puts Icp·R at
-0.993 (ss) and 1.007 (ff) of tt.
+bench reads 5.22, 4.32 and 6.57 uA from iref_cp at tt, ss and ff, which puts Icp·R at
+0.993 (ss) and 1.006 (ff) of tt.
 
 ![Tuning curves](doc/plots/vco_tuning.png)
 
@@ -261,34 +303,40 @@ bench reads 5.21, 4.31 and 6.56 uA from iref_cp at tt, ss and ff, which puts Icp
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| static phase error, worst of 30 mismatch seeds, untrimmed (ps) | 5.49 | 6.02 | 5.37 | `pump` (limit 40) |
-| pump current at icp = 32 over the 30 seeds, sigma (%) and extremes (uA) | 3.98, 11.51 to 14.27 | 3.75, 9.87 to 12.08 | 4.26, 14.25 to 17.92 | `pump` (icp_sigma_pct; plan: 4) |
+| static phase error, worst of 30 mismatch seeds, untrimmed (ps) | 5.62 | 5.67 | 6.08 | `pump` (limit 40) |
+| pump current at icp = 32 over the 30 seeds, sigma (%) and extremes (uA) | 3.40, 15.13 to 18.12 | 2.96, 12.96 to 14.79 | 3.99, 18.60 to 22.86 | `pump` (icp_sigma_pct; plan: 4) |
 | Vdiff held by the preset's taps (mV) | ±100.21 | ±92.20 | ±106.57 | `cp_taps` |
 | taps' settling to 2 mV, worst step (reference cycles) | 46 | 66 | 30 | `cp_taps` |
 | count error of the calibration's windows (%) | -0.56 | -1.12 | -0.19 | `cp_taps` |
-| Vdiff drift with UP = DN = 0 (uV/ns) | -0.0047 | -0.046 | -0.0067 | `pump` |
-| CPU of the pump bench (s) | 757 | 757 | 1,046 | `pump` |
+| Vdiff drift with UP = DN = 0 (uV/ns) | -0.0050 | -0.0149 | -0.0074 | `pump` |
+| CPU of the pump bench (s) | 603 | 493 | 932 | `pump` |
+| V2I's differential input capacitance across FST and SLW (fF) | 10.98 | 11.00 | 11.14 | `v2i_input` |
 | common mode after a 5.2 us lock, from vdd/2 (mV) | +1.6 | +1.1 | -3.7 | `cp_lock_cm` |
 | common-mode correction (mS) | 0.68 | 0.42 | 0.97 | `cp_gcm` (plan: 3) |
 | PFD reset overlap (ps) | 36.75 | 49.9 | 27.75 | `pfd_reset` (plan: 30 to 50) |
 | Vdiff under preset and hold, both clocks running | within 0.11 uV of 0 | within 0.11 uV | within 0.09 uV | `cp_preset_hold` |
-| Vdiff step when hold rises after the reference stops (mV), and the frequency error it gives | -4.67, -0.33 % | -3.29, -0.19 % | -7.39, -0.59 % | `cp_refloss` |
+| Vdiff step when hold rises after the reference stops (mV), and the frequency error it gives | -4.72, -0.33 % | -3.36, -0.19 % | -7.39, -0.59 % | `cp_refloss` |
 
-The rows of the pump bench come from CI's run of commit 58bef45, with the matched pump:
-the DAC, the sink reference and the sinks degenerated by resistors of the filter's type, and
-the 128-fin sinks cascoded with dump devices, so their drains no longer step with the common
-mode at each pulse (see the note on pump current over mismatch). The bench starts each seed
-from its own settled common mode and places time points every 2 ps around each edge, which
-more than doubled its CPU. `cp_taps` and `cp_lock_cm` at tt ran on the working tree of the pump's
-merge, `cp_refloss` on commit 874d73b with hold raised at the logic's time, and the rest on
-commit 3a80df9 (schematic), before the taps and the matching. The PFD cell has not changed
+The rows of the pump bench come from this run. The DAC, the sink reference and the sinks
+are degenerated by resistors of the filter's type, and the 128-fin sinks are cascoded with
+dump devices (see the note on pump current over mismatch). The sources now spill into a dump
+between pulses as the sinks do, with every switch and dump timed from UPB and DNB, so a
+source's drain no longer rises to vdd between pulses and hands back charge at the next one
+(see the note on the pump's pulsed gain). FST and SLW are loaded by the vco_bias cell, whose
+V2I input the `v2i_input` bench measures, and Cpole gives up those 11 fF so that C2 stays
+C1/21 at tt (see the note on the V2I as the pump's load). The bench starts each seed from its
+own settled common mode and places its 2 ps time points only from 10 ps before to 90 ps
+after each edge. `v2i_input` and `cp_refloss` ran on commits 51c4f0e (tt) and 149670e (ss,
+ff) on that load, `cp_taps` at tt on the working tree of commit 5c9319a (unchanged at
+±100.21 mV), the common-mode rows on commit 3a80df9 (schematic), before the taps and the
+matching. `cp_lock_cm` stops on a time step too small with the real load, which the pending
+list holds. The PFD cell has not changed
 since `pfd_reset` ran.
 
 The static phase error is the reference-to-divided offset at which the net differential
 pump charge per cycle is zero, with every FinFET given a threshold shift of 15 mV over the
 square root of its fins from a seeded generator. Over the same seeds the pump current at
-icp = 32 spreads 3.75 to 4.26 % a sigma, just over the plan's 4 % at ff, which stands on
-the pending list.
+icp = 32 spreads 2.96 to 3.99 % a sigma, inside the plan's 4 % at every corner.
 
 ### Jitter, an estimate (bench `noise`)
 
@@ -304,35 +352,39 @@ corner's own band, Kvco and pump code, and the phase noise is integrated from 10
 
 | estimated rms jitter (ps) | tt | ss | ff | limit |
 |---|---|---|---|---|
-| total | 3.28 | 3.84 | 3.08 | at most 5 (stretch 4) |
-| ring devices | 2.18 | 2.77 | 1.94 | |
-| bias of the oscillator, in all | 2.22 | 2.33 | 2.20 | |
-| of which the replica | 1.64 | 1.66 | 1.65 | |
-| of which the swing reference | 0.37 | 0.53 | 0.32 | |
-| of which the V2I | 0.87 | 0.86 | 0.89 | |
-| of which the tail diode | 0.81 | 0.88 | 0.74 | |
-| of which the band DAC | 0.56 | 0.62 | 0.48 | |
-| of which the replica amplifier | 0.35 | 0.56 | 0.28 | |
-| of which the iref line's filter resistor | 0.42 | 0.33 | 0.47 | |
-| of which the nbias filter resistor | 0.28 | 0.21 | 0.40 | |
-| of which the bias core | 0.05 | 0.06 | 0.05 | |
-| loop filter resistor | 0.78 | 0.81 | 0.73 | |
-| dividers and PFD, divided side | 0.60 | 0.84 | 0.51 | |
-| PFD, reference side | 0.19 | 0.34 | 0.11 | |
-| pump | 0.13 | 0.19 | 0.12 | |
+| total | 3.47 | 3.91 | 3.22 | at most 5 (stretch 4) |
+| ring devices | 2.30 | 2.82 | 2.03 | |
+| bias of the oscillator, in all | 2.36 | 2.39 | 2.31 | |
+| of which the replica | 1.74 | 1.71 | 1.73 | |
+| of which the swing reference | 0.43 | 0.58 | 0.37 | |
+| of which the V2I | 0.92 | 0.88 | 0.93 | |
+| of which the tail diode | 0.87 | 0.91 | 0.78 | |
+| of which the band DAC | 0.59 | 0.63 | 0.50 | |
+| of which the replica amplifier | 0.37 | 0.57 | 0.29 | |
+| of which the iref line's filter resistor | 0.48 | 0.35 | 0.52 | |
+| of which the nbias filter resistor | 0.26 | 0.17 | 0.36 | |
+| of which the bias core | 0.06 | 0.06 | 0.06 | |
+| loop filter resistor | 0.84 | 0.83 | 0.77 | |
+| dividers and PFD, divided side | 0.56 | 0.79 | 0.51 | |
+| PFD, reference side | 0.18 | 0.33 | 0.11 | |
+| pump | 0.14 | 0.17 | 0.12 | |
 | output converter and outbuf, edge jitter | 0.26 | 0.38 | 0.23 | |
-| free-running phase noise at 1 MHz, with its bias (dBc/Hz) | -74.10 | -74.40 | -73.19 | |
-| pump code at N = 16 (calibrated, auto) | 36, 35 | 44, 37 | 29, 33 | |
-| fc at the band of lock (MHz) | 9.831 | 9.531 | 9.483 | |
-| CPU of the bench (s) | 427 | 397 | 421 | |
+| free-running phase noise at 1 MHz, with its bias (dBc/Hz) | -74.23 | -74.48 | -73.49 | |
+| pump code at N = 16 (calibrated, auto) | 31, 35 | 41, 37 | 26, 33 | |
+| fc at the band of lock (MHz) | 8.593 | 8.925 | 8.625 | |
+| jitter from 1 mV rms of white supply noise to 150 MHz, not added to the total (ps) | 1.16 | 0.25 | 1.26 | |
+| CPU of the bench (s) | 299 | 264 | 325 | |
 
-From CI's run of commit 58bef45 (schematic device noise and simulated sensitivities through
-the loop model, an estimate). The bench takes the pump code that the start-up calibration
-gives on nominal devices, from its own tap frequencies, so fc lies near 9.5 to 9.8 MHz at
-every corner. The estimate meets the specification's 5 ps and its 4 ps stretch at every
+From this run (schematic device noise and simulated sensitivities through the loop model,
+an estimate). The bench takes the pump code that the start-up calibration gives on nominal
+devices, from its own tap frequencies and the targets at 0.9 of the tt counts, so fc lies
+near 8.6 to 8.9 MHz at every corner. The supply figure takes the fast pushing at the lock
+point above the bias filters' corner and the static one below it, through the loop's
+high-pass to the output; it is an estimate of what a supply that quiet would add, and is
+printed beside the device-noise total rather than added to it. The estimate meets the specification's 5 ps and its 4 ps stretch at every
 corner. The ring's own devices and the oscillator's bias carry similar shares, and two lines
-stay over their shares of the plan (the bias lines at 2.2 to 2.3 ps against 2.0, and the
-loop filter's resistor at ss), which the pending list holds. The replica leads the bias
+stay over their shares of the plan (the bias lines at 2.3 to 2.4 ps against 2.0, and the
+loop filter's resistor at tt and ss), which the pending list holds. The replica leads the bias
 lines, because its relative current noise reaches every load through pbias. The bias core's
 noise reaches the ring only through the filtered iref line, so it adds almost nothing. The
 lines are independent and add in quadrature. The bench also prints bias lines too small to
@@ -353,21 +405,21 @@ also reads each seed's ring at the nominal band and Vdiff, at the top of band 7 
 
 | figure | tt | ss | ff | stretch limit |
 |---|---|---|---|---|
-| least duty (%) | 45.07 | 38.74 | 47.79 | at least 48 |
-| greatest duty (%) | 55.11 | 48.93 | 59.33 | at most 52 |
-| mean, nominal (%) | 50.77, 50.87 | 44.48, 44.70 | 54.01, 53.85 | |
-| ring's frequency at the nominal point, sigma over the seeds (%) | 3.65 | 2.55 | 5.17 | |
+| least duty (%) | 45.49 | 39.11 | 47.93 | at least 48 |
+| greatest duty (%) | 57.58 | 51.85 | 62.16 | at most 52 |
+| mean, nominal (%) | 51.43, 50.84 | 45.32, 44.72 | 54.58, 53.89 | |
+| ring's frequency at the nominal point, sigma over the seeds (%) | 3.37 | 2.34 | 4.64 | |
 | seeds whose ring misses 2.4 or 4.8 GHz at the ends of its range | 0 | 0 | 0 | |
-| least frequency at the top of band 7 (GHz) | 6.527 | 6.009 | 6.958 | |
-| greatest frequency at the bottom of band 0 (GHz) | 1.741 | 1.630 | 1.965 | |
-| CPU of the bench (s) | 450 | 411 | 566 | |
+| least frequency at the top of band 7 (GHz) | 6.652 | 6.100 | 7.117 | |
+| greatest frequency at the bottom of band 0 (GHz) | 1.721 | 1.615 | 1.939 | |
+| CPU of the bench (s) | 450 | 440 | 571 | |
 
 From this run (schematic). Both stretch rows are missed at every corner. Three of the ff
 seeds' bias operating points found no solution from a nodeset and were solved by the plain
 operating point (see the note on the bias preset's operating point at ff). The
-converter's own duty moves with the corner (nominal 44.70 % at ss, 50.87 % at tt and
-53.85 % at ff), and mismatch adds a spread of 2.2 to 2.3 points sigma on top. The ring's
-frequency at a fixed band and control now spreads by 2.6 to 5.2 % sigma, and every seed
+converter's own duty moves with the corner (nominal 44.72 % at ss, 50.84 % at tt and
+53.89 % at ff), and mismatch adds a spread of 2.5 to 3.0 points sigma on top. The ring's
+frequency at a fixed band and control now spreads by 2.3 to 4.6 % sigma, and every seed
 reaches both ends of the range at every corner. The notes on duty and on the ring's
 range under mismatch give the figures behind this.
 
@@ -443,6 +495,31 @@ Two blocks miss, and both misses stand on the pending list:
 | c2c | all four | duty 44.1 to 59.2 % against 48 to 52 % |
 | pfd | ff with R, C at 1.2 | reset overlap 27.75 ps against 30 to 50 ps, as at ff |
 
+### Divider from every state (bench `divider_states`)
+
+divm is a shift register of four flops (out and q1 to q3) whose feedback picks the taps
+that set the ratio. At m = 7 it used to be next = not q3, a four-stage Johnson counter, in
+which 8 of the 16 states run a second cycle of three rises in eight clocks, and the start-up
+run at tt fell into it. The last term is now q3.(q2 + not q1), with a 1-fin inverter for
+not q1, which leaves every state in the divide-by-8 cycle and changes nothing at m = 3 to 6.
+The bench starts 16 copies of divm, one in each state through `.ic` on its flop nodes, at
+each m from 3 to 7, clocks them at 3.2 GHz (the top of band 7 at ss, halved) through a
+div2-sized inverter, loads each output with an inverter of the 8 fins of gate that the PFD
+and lock detector present, and counts rises
+over three periods once they have settled.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| pairs of start state and m off the counting cycle | 0 | 0 | 0 | at most 0 |
+| CPU of the bench (s) | 176 | 167 | 171 | |
+
+From this run (schematic). The row, divider_states_off_cycle, is the project's own. The
+planted fault divm_johnson_feedback restores next = not q3 and reads 8 pairs, all at
+m = 7 (the fault's run is under Planted faults). The state walk of the feedback is also a
+unit test of the cell's logic function. The divider's delay at 4.8 GHz did not move
+(`divider_ratio` at three corners on commit 69416b8), and at pll_ctrl's side the divider
+is still reset on every change of m.
+
 ### Other blocks
 
 | block figure | value | bench, corner |
@@ -475,15 +552,18 @@ input and output delays.
 
 | figure | value | limit |
 |---|---|---|
-| worst setup slack, slow and fast with a 5 % derate, at 50/50, 45/55 and 55/45 reference duty (ns) | 0.3863 | at least 0 |
-| worst hold slack (ns) | 0.0192 | at least 0 |
+| worst setup slack, slow and fast with a 5 % derate, at 50/50, 45/55 and 55/45 reference duty (ns) | 0.3909 | at least 0 |
+| worst hold slack (ns) | 0.0200 | at least 0 |
 | detailed-route violations and DRC markers outside kit cells | 0 (router 0, DRC 0) | at most 0 |
 | DRC markers inside kit cells | 4 cells, listed by cell | not counted |
-| cells, core area (um²) | 4,242, 1,148.17 | reported |
-| CPU of the bench (s) | 2,103 | |
+| cells, core area (um²) | 4,353, 1,166.55 | reported |
+| CPU of the bench (s) | 1,568 | |
 
-From the flow bench on commit 1d9d616 (`signoff sim signoff/pll.toml flow`, layout of the
-logic). The pump code's arithmetic, which missed setup by 0.628 ns when it was one path
+From this run (`signoff sim signoff/pll.toml flow`, layout of the logic). Detailed
+placement pads every cell by one site a side, because a single free site (a FILLERxp5 or an
+empty one) between two cells of an edge row is marked by GATE.S.1, which had left 11
+markers in the top cell on the RTL that resets the divider on every change of m (see the
+note on the flow's DRC markers). The pump code's arithmetic, which missed setup by 0.628 ns when it was one path
 in a reference period, now takes 9 cycles. The flow gives the router the deck's M4
 parallel-run spacing and V1 cut spacing through the project's copy of the technology LEF
 (`flow/asap7_tech_pll.lef`), routes signals up to M5, and draws the supply grid with its own
@@ -502,15 +582,15 @@ first lines say that it is a deliberate test bug.
 
 | fault | slip | row that must fail | checked |
 |---|---|---|---|
-| sink_reference_fins | the pump's sink reference diode drawn with twice the fins of its copies, so the pump current halves | bandwidth_low (model) | caught in this run: 4.888, 4.066 and 4.837 MHz at tt, ss and ff |
-| band_step_fins | the band DAC's bit 2 source drawn with the fins of its switch, so it steps 1080 uA instead of 540 | band_overlap (schematic) | not counted in this run: -122.8 and -112.2 % at tt and ff, but the vco bench stopped at ss (band 3 does not reach 4.8 GHz within the control range) |
-| gray_shift_left | the Gray-to-binary conversion of the divided count shifts left | logic_failures (logic) | caught in this run: 20 cases failed |
+| sink_reference_fins | the pump's sink reference diode drawn with twice the fins of its copies, so the pump current halves | bandwidth_low (model) | caught in this run: 3.379 to 4.118 MHz over the three corners |
+| band_step_fins | the band DAC's bit 2 source drawn with the fins of its switch, so it steps 1080 uA instead of 540 | band_overlap (schematic) | caught in this run: -134.4 to -112.4 % over the three corners |
+| gray_shift_left | the Gray-to-binary conversion of the divided count shifts left | logic_failures (logic) | caught in this run: 38 cases failed |
+| divm_johnson_feedback | divm's feedback at m = 7 back to next = not q3, the four-stage Johnson counter | divider_states_off_cycle (schematic) | caught in this run: 8 pairs at every corner |
 | flow_ref_period | the reference period typed as 333.3 ps in the flow's SDC | flow_setup_slack (layout) | caught in the release run of commit 8525941 |
 
-Because the ss run of band_step_fins gave no value, signoff judged its row an error rather
-than a failure and did not count the fault, although the row missed at tt and ff. The
-layout fault reruns the whole flow, which takes about 17 CPU minutes against an impossible
-period, so it is marked to run at a release only. The other three run in every sign-off.
+The layout fault reruns the whole flow, which takes about 17 CPU minutes against an
+impossible period, so it is marked to run at a release only. The other four run in every
+sign-off and took 2,177 CPU s in this run.
 
 ### Integration package
 
@@ -535,32 +615,25 @@ The datasheet (pohaku-ring datasheet) is generated by `make datasheet`
 (`sweeps/datasheet.py`) from its template and a whole sign-off run into `doc/datasheet.md`.
 It gives every row of the specification at each corner with its limit, margin, source and
 status, the ports, the operating modes, the plots, the power-down current and the area. The
-committed datasheet and its plots are made from CI's sign-off run of commit 58bef45.
+committed datasheet and its plots (tuning curves, lock transient, Bode plot and phase noise
+by source) are made from the sign-off run of commit 7e4fe79, and the routed picture from
+the flow bench on commit a906dd6.
 
 ### Release and CI
 
-CI's `.ci/run` in a clean clone of commit 58bef45, with an empty HOME, gave the figures above
-and ended with exit 0. The 809 unit tests passed, and `signoff run -j 8 signoff/pll.toml`
-ended with **SIGNOFF OPEN pll (not signed off): 2 passed; open: spec; not applicable: logic,
-liberty, arcs, reference, rebuilt, goals**. The lock check passed 2 of 2 items, the spec
-check 20 of 21 and the faults check 3 of 3. The one row left is phase_margin, which the
-pending list holds, so this version is not signed off. The stretch rows of the duty cycle
-were missed and gate nothing. The run took about 82 minutes on eight cores, on a host shared
-with a second sign-off for most of that time, and signoff's own count gives 3,440 s to the
-spec check and 1,214 s to the faults.
+`.ci/run` in a clean clone of commit 7e4fe79, with the shared documents beside it, an empty
+HOME and CI=true, gave the figures above and ended with exit 0 in 60 minutes on eight
+cores. The 917 unit tests passed, and `signoff run -j 8 signoff/pll.toml` ended with
+**SIGNOFF OPEN pll (not signed off): 2 passed; open: spec; not applicable: logic, liberty,
+arcs, reference, rebuilt, goals**. The lock check passed 2 of 2 items, the spec check 22 of
+23 and the faults check 4 of 4. The one row left is phase_margin at ss (53.59 degrees
+against 55), which the pending list holds, so this version is not signed off. The stretch
+rows of the duty cycle were missed and gate nothing. Commits after 7e4fe79 change only
+documents, the pending list and the generated datasheet and plots.
 
-Two commits followed that run before the submitted version: nb grounded in the pump while
-pd is high (power_down back to 3.53 / 76.59 / 1.16 uA, the pump bench at tt unchanged at
-3.98 %), and pll_ctrl resetting the divider in every cycle that takes a new m (logic bench
-0 failures in 41 cases). The whole `.ci/run` was made again on the second of them and ended with SIGNOFF FAIL (exit 2): the new RTL placed a FILLERxp5 that left 11 GATE.S.1 markers in the top cell (flow_violations, now on the pending list) beside the listed phase_margin.
-
-CI's run of commit 4370d30, the round before, ended with SIGNOFF FAIL (spec 17 of 21,
-faults 2 of 3): the routed block missed setup by 0.628 ns once the pump code's arithmetic
-was one path, and the pump-reference fault's row failed without it over the mismatch seeds.
-The code is now computed over 9 cycles, and with the pump matched that row holds, so the
-fault is caught again. Earlier runs and their mends are in the design notes on logic cases
-on measured maps, on the bias preset's operating point at ff and on circuit faults that
-stopped a bench.
+No release run was made. Before this round CI's run of commit 58bef45 ended with SIGNOFF
+OPEN with phase_margin open at every corner, and the run of commit 6b06802 ended with
+SIGNOFF FAIL on 11 GATE.S.1 markers that the flow's placement padding now keeps out.
 
 ## Running the benches
 
@@ -569,6 +642,7 @@ repository:
 
 ```
 make plots   # the vco bench at three corners with doc/plots/vco_tuning.png, and the Bode plot at tt
+make loop_step  # a 30 ps reference step in lock at tt on transistors against the model (outside CI)
 make tables  # the kit's FinFET sweeps into sizing/tables (generated, committed with sizing/sweep.py)
 make wireload   # every row's bench with cwire doubled, into doc/wireload.md (outside CI)
 make crossings  # each block's shortest bench at the corner crossings, into doc/crossings.md (outside CI)
@@ -579,29 +653,25 @@ make datasheet  # doc/datasheet.md from a whole sign-off run (DATASHEET_RUN=...,
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 1,975 | 2,111 | 1,893 |
-| pump | 757 | 757 | 1,046 |
-| duty | 597 | 574 | 711 |
-| flow | 2,044 (no corner) | | |
-| model | 439 | 393 | 482 |
-| noise | 427 | 397 | 421 |
-| vco | 196 | 190 | 262 |
-| logic | 132 | | |
+| loop | 1,644 | 1,837 | 1,479 |
+| pump | 603 | 493 | 932 |
+| flow | 1,568 (no corner) | | |
+| duty | 450 | 440 | 571 |
+| model | 362 | 351 | 397 |
+| noise | 299 | 264 | 325 |
+| vco | 215 | 201 | 284 |
+| divider_states | 176 | 167 | 171 |
+| logic | 115 (no corner) | | |
 
-CPU seconds of each bench that holds a row, from CI's run of commit 58bef45: 15,804 s, or
-263.4 CPU minutes, in all. The three faults that run in every sign-off rerun the model and
-vco benches at each corner and the logic bench, and their runs print 2,023 s, or 33.7 CPU
-minutes, so this run came to 297 CPU minutes against CI's budget of 200. The layout fault
-reruns the whole flow and runs at a release only.
-
-That run shared the host with a second sign-off for most of its time, and every bench read
-35 to 55 % more CPU than in CI's run of commit 4370d30 on the same cells (model 305 to 439 s
-at tt, noise 277 to 427 s, loop 1,481 to 1,975 s), so the figure overstates an unshared run.
-The pump bench's rise is its own: it now starts each of its 30 seeds from the seed's settled
-common mode and places time points every 2 ps around each edge, which more than doubled its CPU. Scaled
-back by the shared host's factor of about 1.4, the sign-off comes to about 210 CPU minutes, still over the
-budget, which the pending list holds. The loop bench takes most of the rest, because each
-FinFET instance costs about 6 us a Newton iteration and the whole loop has about 500 of them.
+CPU seconds of each bench that holds a row, from the sign-off run of commit 7e4fe79, which
+had the host to itself: 13,344 s, or 222.4 CPU minutes, in all. The four faults that run in
+every sign-off rerun the model, vco and divider_states benches at each corner and the
+logic bench, and their runs print 2,177 s, or 36.3 CPU minutes, so the sign-off came to
+258.7 CPU minutes against the budget of 200, and would take about 135 minutes on two cores
+against CI's limit of 120. The pending list holds it. The loop bench takes most of it,
+because each FinFET instance costs about 6 us a Newton iteration and the whole loop has
+about 500 of them, and the pump bench's vco_bias load adds about a third to each of its
+time points. The layout fault reruns the whole flow and runs at a release only.
 
 ## Design
 
@@ -623,12 +693,12 @@ the loop model packaged for import and a behavioural model of the macro, all in
 | cells/ | one subcircuit a block: the leaves bias, pfd, lockdet, cp, lpf, vco_bias, vco_cell, c2c, outbuf, div2, divm, and the parents vco, divider, pll_top |
 | sizing/ | the kit sweeps, their tables, and one sizing script a block |
 | benches/ | plain ngspice decks of each block, and the behavioural stand-ins used while closing the loop |
-| model/ | the loop and model benches (`pll.py`), the loop model, its linear analysis and block measurements, the vco, pump, noise and duty benches, and the measurements |
+| model/ | the loop and model benches (`pll.py`), the loop model, its linear analysis and block measurements, the vco, pump, noise, duty, divider-state and V2I-input drivers, and the measurements |
 | rtl/, tb/ | `pll_ctrl`, its cocotb testbench and Icarus reset test, and the start-up timing run |
 | flow/ | the ORFS configuration, SDC and flow script of `pll_ctrl`, its slack script and the routed picture's script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | sweeps/ | the wire-load study and the corner crossings, two recorded runs outside CI, the crossing corners, and the datasheet's generator |
-| doc/ | the datasheet and its template, the integration package, the flow's description, the design review table, design notes, plots, and the generated reports of the wire-load study and the crossings |
+| doc/ | the datasheet and its template, the integration package, the flow's description, the design review table, design notes, plots, the generated reports of the wire-load study and the crossings, and in runs/ the records that recorded make targets write |
 | tests/ | unit tests of the measurements, the model, the netlists, the flow's readers, the datasheet and the integration package, their inputs in cases/, and the planted faults in faults/ |
 
 ## Top-level ports of the analog macro
@@ -654,14 +724,17 @@ sections Connections and Registers).
 
 ## Open items
 
-What is not met stands in `signoff/pending`, which CI prints. With the start-up calibration
-in the model's analysis and the pump matched, bandwidth_low holds over the pump's and the
-oscillator's mismatch seeds, but the phase margin does not (about 53 degrees against 55),
-because the one-chord Kvco count leaves an fc spread near 1.8. That row is on the pending
-list with its figures, so the sign-off reads SIGNOFF OPEN. The duty cycle still misses its
-stretch rows, and the plan's figures that are not met stay on the list too. Two parts are
-not finished: the start-up from reset on transistors (ss locks as the model does, and the
-tt run that found the divider's fault has not been made again since its fix) and the
-fractional mode. The design review table (Design review
-findings) and the design notes, one a failure with its cause and fix and each attempt at a
-missed figure, are in `doc/` and `doc/design-notes/`.
+What is not met stands in `signoff/pending`, which CI prints. The phase margin is 55.5 and
+56.4 degrees at tt and ff, and 53.6 at ss, where the taps' smaller step raises every
+calibrated fc, so that row stays on the pending list and the sign-off reads SIGNOFF OPEN.
+The count that would see the slope at the lock point, which would also bring the fc spread
+towards the plan's 1.4, is the next step. The transistor loop's small-signal gain depends
+on the sign of the error through the control's common mode, and the model does not carry
+that yet. The sign-off takes 259 CPU minutes against the budget of 200, so on a two-core
+machine it would not finish inside CI's limit. The benches still run the pump at code 32
+rather than at the calibrated code. The duty cycle still misses its stretch rows, and the
+plan's figures that are not met stay on the list too. Two parts are not finished: the
+start-up from reset on transistors (not run again since the divider's fixes) and the
+fractional mode. The design review table (Design review findings) and the design notes,
+one a failure with its cause and fix and each attempt at a missed figure, are in `doc/` and
+`doc/design-notes/`.
