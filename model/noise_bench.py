@@ -869,8 +869,7 @@ def output_deck(corner, band, circuit, stop, step, preset):
 def supply_deck(corner, name, band, vdiff, before, after, timing, step):
     """The ring's deck at the lock point from the bias's operating point at supply before, with vdd and the set
     band bits stepped to after at timing["at"]; FST and SLW stay put, as the loop filter holds them."""
-    at = timing["at"]
-    supply = f"PWL(0 {before:.6f} {at:.4e} {before:.6f} {at + vco_bench.RAMP:.4e} {after:.6f})"
+    supply = vco_bench.supply_step(before, after, timing["at"])
     lines = [f"* supply step at band {band}, {before:.5f} V to {after:.5f} V"]
     for line in ring_lines(corner, band, vdiff):
         words = line.split()

@@ -281,10 +281,14 @@ def push_timing(band, speed=1.0):
     return {"before": (PUSH_START, at), "at": at, "after": (at + PUSH_DELAY, at + PUSH_DELAY + length)}, 1 / (50 * top)
 
 
+def supply_step(before, after, at):
+    """A supply held at before (V) that ramps to after at time at (s)."""
+    return f"PWL(0 {before:.6f} {at:.4e} {before:.6f} {at + RAMP:.4e} {after:.6f})"
+
+
 def supply_deck(corner, name, band, before, after, timing, step):
     """Vdiff 0 from the bias's operating point at supply before, every supply stepped to after at timing["at"]."""
-    at = timing["at"]
-    supply = f"PWL(0 {before:.6f} {at:.4e} {before:.6f} {at + RAMP:.4e} {after:.6f})"
+    supply = supply_step(before, after, timing["at"])
     common = f"{corner.vdd / 2:.5f}"
     lines = [f"* vco bench, band {band} at Vdiff 0, supply {before:.5f} V stepped to {after:.5f} V"]
     lines += circuit(corner, band, supply, common, common)

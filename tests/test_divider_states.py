@@ -104,33 +104,32 @@ def test_the_script_prints_the_count(tmp_path, monkeypatch, capsys):
     assert "cpu_s = 15.00\n" in printed
 
 
+def run_folder(folder, monkeypatch, ratios=divider_states.RATIOS, log="Total analysis time (seconds) = 1\n"):
+    """A run folder with on-cycle waveforms at the given ratios and the given ngspice log."""
+    for m in ratios:
+        write(folder / f"states_m{m}", waveforms(m))
+    (folder / "run.log").write_text(log)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+
+
 def test_a_missing_file_fails(tmp_path, monkeypatch):
-    for m in (3, 4, 5, 6):
-        write(tmp_path / f"states_m{m}", waveforms(m))
-    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 1\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    run_folder(tmp_path, monkeypatch, ratios=(3, 4, 5, 6))
     with pytest.raises(SystemExit) as stop:
         divider_states.main()
     assert "states_m7" in str(stop.value)
 
 
 def test_a_garbled_file_fails(tmp_path, monkeypatch):
-    for m in divider_states.RATIOS:
-        write(tmp_path / f"states_m{m}", waveforms(m))
+    run_folder(tmp_path, monkeypatch)
     text = (tmp_path / "states_m5").read_text().splitlines()
     text[40] = text[40].replace("e", "x", 1)
     (tmp_path / "states_m5").write_text("\n".join(text) + "\n")
-    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 1\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit) as stop:
         divider_states.main()
     assert "not a number" in str(stop.value)
 
 
 def test_a_log_without_cpu_fails(tmp_path, monkeypatch):
-    for m in divider_states.RATIOS:
-        write(tmp_path / f"states_m{m}", waveforms(m))
-    (tmp_path / "run.log").write_text("no analysis here\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    run_folder(tmp_path, monkeypatch, log="no analysis here\n")
     with pytest.raises(SystemExit):
         divider_states.main()
