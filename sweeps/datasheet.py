@@ -21,11 +21,12 @@ CORNERS = wireload.CORNERS
 SHORT = {"tt_0p70v_25c": "tt", "ss_0p665v_125c": "ss", "ff_0p735v_m40c": "ff"}
 SOURCE = re.compile(r"\(([^()]+)\)\s*$")
 PENDING_ROW = re.compile(r"^pll:spec:(\w+)\s")
-PLACES = ("{{run}}", "{{rows}}", "{{cpu}}")
+PLACES = ("{{run}}", "{{rows}}", "{{verdict}}", "{{cpu}}")
 # figures of one run with no analog corner, given their own column
 ONE_RUN_SOURCES = {"logic", "layout"}
 # rows whose figure is computed from simulated sensitivities and device noise
 ESTIMATES = {"jitter", "jitter_stretch"}
+COUNTS = ("no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine", "ten")
 
 
 def row_sources(path=wireload.LIMITS):
@@ -136,22 +137,103 @@ def cpu_lines(folder):
 
 def run_line(folder):
     commit = output.recorded_commit(folder)
-    try:
-        report = json.loads((Path(folder) / "report.json").read_text())
-        verdict = report["verdict"]
-        release = report["release"]
-    except (OSError, ValueError, KeyError) as error:
-        raise output.OutputError(f"{folder}/report.json: no verdict ({error})") from None
+    report = read_report(folder)
+    verdict, release = report["verdict"], report["release"]
     kind = "release sign-off" if release else "sign-off"
     return f"the {kind} run of commit {commit[:7]} (`signoff run{' --release' if release else ''} signoff/pll.toml`, verdict {verdict})"
 
 
-def render(template, run, rows, cpu):
+def read_report(folder):
+    try:
+        report = json.loads((Path(folder) / "report.json").read_text())
+        report["verdict"], report["release"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise output.OutputError(f"{folder}/report.json: no verdict ({error})") from None
+    return report
+
+
+def count(number):
+    return COUNTS[number] if number < len(COUNTS) else str(number)
+
+
+def join(words):
+    words = list(words)
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+
+
+def missed_corners(row, printed):
+    """Short names of the corners where a row's figure lies outside its limit."""
+    figures = judge(row, printed)[0]
+    return [SHORT.get(corner, corner) for corner in CORNERS if corner in figures and
+            (output.margin(figures[corner], row.low, row.high) or 0) < 0]
+
+
+def check_items(report, name):
+    try:
+        return report["checks"][name]["items"]
+    except (KeyError, TypeError):
+        raise output.OutputError(f"report.json: no {name} check with items") from None
+
+
+def verdict_text(report, rows, printed):
+    """The datasheet's verdict sentences: the verdict, the binding rows and other items that kept it from PASS, the faults."""
+    by_name = {row.name: row for row in rows}
+    misses, pending = [], []
+    for item in check_items(report, "spec"):
+        if item["status"] == "pass":
+            continue
+        name = item["name"].split("/")[0]
+        corners = missed_corners(by_name[name], printed) if name in by_name else []
+        if corners:
+            misses.append(f"{name} at {join(corners)}")
+        else:
+            misses.append(f"{name} (no figure)" if name in by_name and not judge(by_name[name], printed)[0] else
+                          f"{name} ({item['status']})")
+        pending.append("pending" in item)
+    others = [f"{check}:{item['name']}" for check, result in report["checks"].items() if check not in ("spec", "faults")
+              for item in result.get("items", []) if item["status"] != "pass"]
+    faults = check_items(report, "faults")
+    escaped = [item["name"] for item in faults if item["status"] != "pass"]
+
+    verdict = f"SIGNOFF {report['verdict']}"
+    if not misses and not others and not escaped:
+        opening = f"This run's verdict was {verdict}: every binding row met at every corner where it is judged"
+        sentences = []
+    else:
+        opening, sentences = f"This run's verdict was {verdict}", []
+        if len(misses) == 1:
+            where = "stands on the pending list" if pending[0] else "is not on the pending list"
+            missed, _, corners = misses[0].partition(" at ")
+            sentences.append(f"because {missed} is missed{f' at {corners}' if corners else ''} and {where}")
+        elif misses:
+            held = [miss.split()[0] for miss, listed in zip(misses, pending) if listed]
+            listed = "all stand" if all(pending) else "none stands" if not held else \
+                f"{join(held)} {'stands' if len(held) == 1 else 'stand'}"
+            sentences.append(f"because {count(len(misses))} binding rows are missed ({join(misses)}), and {listed} on the pending list")
+        if others:
+            sentences.append(f"{'because' if not misses else 'and'} {join(others)} did not pass")
+        opening = f"{opening}, {' '.join(sentences)}." if sentences else f"{opening}."
+        opening += f" Every{' other' if misses else ''} binding row met at every corner where it is judged"
+    one = len(faults) == 1
+    planted = f"fault{'' if one else 's'} " + ("of the release run" if report["release"] else f"that run{'s' if one else ''} in every sign-off")
+    if not faults:
+        caught = "no planted fault ran"
+    elif not escaped:
+        caught = f"the {count(len(faults))} planted {planted} {'was' if len(faults) == 1 else 'were'} caught"
+    else:
+        held = len(faults) - len(escaped)
+        caught = (f"{count(held)} of the {count(len(faults))} planted {planted} {'was' if held == 1 else 'were'} caught, "
+                  f"and {join(escaped)} {'was' if len(escaped) == 1 else 'were'} not")
+    return f"{opening}, and {caught}."
+
+
+def render(template, run, rows, verdict, cpu):
     missing = [place for place in PLACES if place not in template]
     if missing:
         raise output.OutputError(f"the template has no {', '.join(missing)}")
     header = f"<!-- generated by sweeps/datasheet.py from doc/datasheet.in.md and {run.split(' (')[0]}; do not edit -->\n"
-    return header + template.replace("{{run}}", run).replace("{{rows}}", "\n".join(rows)).replace("{{cpu}}", "\n".join(cpu))
+    return header + (template.replace("{{run}}", run).replace("{{rows}}", "\n".join(rows)).replace("{{verdict}}", verdict)
+                     .replace("{{cpu}}", "\n".join(cpu)))
 
 
 def main(argv=None):
@@ -164,7 +246,8 @@ def main(argv=None):
         rows = wireload.read_rows()
         printed = worst_values(output.read_values(arguments.run))
         table, unmeasured = row_lines(rows, printed, row_sources(), pending_rows())
-        text = render(arguments.template.read_text(), run_line(arguments.run), table, cpu_lines(arguments.run))
+        verdict = verdict_text(read_report(arguments.run), rows, printed)
+        text = render(arguments.template.read_text(), run_line(arguments.run), table, verdict, cpu_lines(arguments.run))
     except (output.OutputError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -72,7 +72,7 @@ it fails on any other verdict.
 | cwire | The wire load that every local net of the cells carries in place of layout, 0.15 fF at sign-off and 0.3 fF in the wire-load study. |
 | Kvco | The oscillator's fine gain, df/dVdiff in GHz/V, in the band and at the Vdiff of lock. |
 | fc | The unity-gain frequency of the loop's open-loop gain in the model's linear analysis. |
-| icp | The 6-bit pump code, which gives icp × 0.5 uA of pump current and which `pll_ctrl` sets from N and the band. |
+| icp | The 6-bit pump code, which `pll_ctrl` sets from N and the band. It gives icp × 0.5 uA of pump current at the filter resistor's nominal value, within 4 % per step from code 8 to code 41, which covers the calibrated codes at N = 16. Above code 41 the sinks lose headroom, so the top codes give less, most of all at ss. |
 | settle | A node inside vco_bias, high with pd and for about 140 ns after pd falls, that shorts the resistors of the bias filters on the iref line and nbias so they charge within the sequencer's 64-cycle bias wait. |
 | preset | The macro input that ties FST and SLW to vdd/2 while the controller is off, waiting for the bias, searching or in cal_fail (the loop bench's preset band and Vdiff are instead the starting point that it measures for 4.8 GHz). |
 
@@ -713,7 +713,7 @@ the loop model packaged for import and a behavioural model of the macro, all in
 | preset | in | ties FST and SLW to vdd/2 |
 | tapp, tapn | in | with preset, hold Vdiff at +vdd/7 or -vdd/7 for the start-up Kvco count |
 | hold | in | keeps the PFD clear, so the pump idles and the control holds |
-| icp0 to icp5 | in | pump current, icp × 0.5 uA |
+| icp0 to icp5 | in | pump current, icp × 0.5 uA at nominal R up to code 41, less above (integration guide, Pump code) |
 | band0 to band2 | in | oscillator band |
 | m0 to m2 | in | divider setting, N = 2 (m + 1) |
 | div_rst | in | holds the divider in reset |

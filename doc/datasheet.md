@@ -42,7 +42,7 @@ Every local net carries 0.15 fF of estimated wire load, and every FinFET its jun
 | preset | in | ties FST and SLW to vdd/2 |
 | tapp, tapn | in | with preset, hold Vdiff at +vdd/7 or -vdd/7 for the Kvco count |
 | hold | in | keeps the PFD clear, so the pump idles and the control holds |
-| icp0 to icp5 | in | pump current, icp × 0.5 uA |
+| icp0 to icp5 | in | pump current, icp × 0.5 uA at nominal R up to code 41, less above (integration guide, Pump code) |
 | band0 to band2 | in | oscillator band |
 | m0 to m2 | in | divider setting, N = 2 (m + 1) |
 | div_rst | in | holds the divider in reset |
@@ -113,9 +113,7 @@ where BENCH is the part of the row's figure before the dot in `signoff/pll.limit
 | pump_hold_drift | -0.00504 | -0.01489 | -0.00741 |  | uV/ns | reported |  | schematic | reported |
 
 The rows on the pending list are open items, each with its best figure and the design
-notes that give the attempts made on it. This run's verdict was SIGNOFF PASS: every binding
-row met at every corner where it is judged, and the three planted faults that run in every
-sign-off were caught. The duty rows are stretch rows and gate nothing. They are missed at
+notes that give the attempts made on it. This run's verdict was SIGNOFF OPEN, because phase_margin is missed at ss and stands on the pending list. Every other binding row met at every corner where it is judged, and the four planted faults that run in every sign-off were caught. The duty rows are stretch rows and gate nothing. They are missed at
 every corner. Each is the worst of 30 mismatch seeds at the output converter, whose nominal
 duty moves with the corner (low at ss, high at ff) and whose input pair adds a spread under
 mismatch, as the design note on duty under mismatch explains.

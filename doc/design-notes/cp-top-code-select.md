@@ -7,3 +7,6 @@ The select switches have their sources on the sink reference gate (nb), which ri
 0.21 V and pushed the 16 uA DAC leg out of saturation.
 
 The select switches are now SLVT devices at 1 uA a fin. Code 63 then gives 30.5 uA.
+
+In the pump as it is now, the sinks' fixed cascode gate limits the top codes instead, as
+the integration guide's Pump code section shows.

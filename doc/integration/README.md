@@ -38,7 +38,7 @@ ref_in.
 | pd | out | 1 | pd | power-down, 1 = off |
 | preset | out | 1 | preset | ties FST and SLW to vdd/2 |
 | hold | out | 1 | hold | keeps the PFD clear, so the pump idles |
-| icp | out | 6 | icp0 to icp5 | pump current, icp × 0.5 uA |
+| icp | out | 6 | icp0 to icp5 | pump current, icp × 0.5 uA at nominal R up to code 41, less above (Pump code) |
 | band | out | 3 | band0 to band2 | oscillator band |
 | m | out | 3 | m0 to m2 | divider setting, N = 2 (m + 1) |
 | div_rst | out | 1 | div_rst | holds the divider in reset |
@@ -102,7 +102,8 @@ PSLVERR is asserted, and no register changes, in these cases:
 A write of a one to STATUS bit 7 or bits 3:1 clears that sticky bit. A flag that is set in
 the same cycle wins over the clear. The clamp flag is set when the code in use becomes a
 clamped calibrated code, so after a clear it stays clear until a band, N or scale change
-clamps again.
+clamps again. A code clamped at 63 gives less than 63 steps of pump current (Pump code,
+below).
 
 ### Pump code
 
@@ -138,6 +139,29 @@ again uses a difference already held, and otherwise waits for the next start-up.
 model/calibration.py holds the same arithmetic in Python, and the RTL gives exactly its
 codes for every N, band, scale, measured band and difference from −4 to 511
 (tests/test_logic_calibration.py).
+
+One step of the code is 0.5 uA at the filter resistor's nominal value and follows 1/R, so
+that Icp × R holds. From code 8 to code 41 the current per step stays within 4 % of code
+32's at every corner (within 2 % from code 20), which covers the calibrated codes at N = 16
+(31, 41 and 26 at tt, ss and ff in the noise bench of the sign-off run of commit 7e4fe79).
+Above code 41 the sinks' cascode gate, which is fixed, leaves the sinks short of headroom as
+the summed current grows, so the top codes give less, most of all at ss. A manual code near
+the top, or a calibration clamped at 63, therefore gets less current than the code promises.
+The pump current at each code, with the current per step as a share of code 32's in
+brackets:
+
+| code | tt | ss | ff |
+|---|---|---|---|
+| 8 | 4.10 uA (1.019) | 3.50 uA (1.040) | 5.14 uA (1.016) |
+| 20 | 10.13 uA (1.007) | 8.51 uA (1.011) | 12.72 uA (1.007) |
+| 32 | 16.10 uA | 13.47 uA | 20.22 uA |
+| 41 | 20.50 uA (0.994) | 16.97 uA (0.983) | 25.78 uA (0.995) |
+| 63 | 26.80 uA (0.845) | 19.20 uA (0.724) | 37.23 uA (0.935) |
+
+The pump current is the mean of the FST and SLW pin currents with UP on, Vdiff held at 0 and
+the common mode under its own correction (`signoff sim signoff/pll.toml cp_current --corner
+C --at code=K` on the cells of commit fd45a2b, schematic, with R and C at 1.0, 1.2 and 0.8
+of nominal at tt, ss and ff).
 
 ## Operating modes
 

@@ -23,3 +23,9 @@ The reader's tests take its two printed currents as the known answer.
 time, copied unchanged from `signoff sim signoff/pll.toml cp_refloss --corner tt_0p70v_25c`.
 The held-step reader's tests take its Vdiff before the loss and under hold as the known
 answer, and damage copies of it.
+
+`datasheet/` holds a small sign-off output folder written by hand in the form that
+`signoff run` gives (`report.json` with the verdict and the spec, lock and faults checks,
+`spec/values.csv` and two benches' `command.log`), the commit file beside it and a short
+template with every place of the datasheet's own. In it static_phase_error is missed at ff
+and stands on the pending list, so the verdict is OPEN.

@@ -39,7 +39,7 @@ buses stay single bits, so pll_ctrl's `icp[k]`, `band[k]` and `m[k]` connect to 
 | pd | in | Pump current zero and oscillator stopped. Preset still acts. |
 | preset | in | Conductance 1/(2 × 3.5 kΩ) across C2, which pulls Vdiff to 0 (time constants of about 1.4 ns and 140 ns at tt) |
 | hold | in | Both PFD states clear, so the pump idles and Vdiff holds (C2 and C1 only share their charge) |
-| icp0 to icp5 | in | Icp = icp × the corner's current per step |
+| icp0 to icp5 | in | Icp = icp × the corner's current per step, at every code (the macro gives less above code 41, see the integration guide's Pump code section) |
 | band0 to band2 | in | Band curve in use |
 | m0 to m2 | in | N = 2(m + 1) |
 | div_rst | in | Divider held, div_out low. The count starts again on release. |

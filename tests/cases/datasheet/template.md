@@ -4,4 +4,6 @@ From {{run}}.
 
 {{rows}}
 
+{{verdict}}
+
 {{cpu}}
