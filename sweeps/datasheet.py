@@ -135,9 +135,8 @@ def cpu_lines(folder):
     return lines
 
 
-def run_line(folder):
+def run_line(folder, report):
     commit = output.recorded_commit(folder)
-    report = read_report(folder)
     verdict, release = report["verdict"], report["release"]
     kind = "release sign-off" if release else "sign-off"
     return f"the {kind} run of commit {commit[:7]} (`signoff run{' --release' if release else ''} signoff/pll.toml`, verdict {verdict})"
@@ -161,13 +160,6 @@ def join(words):
     return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
 
 
-def missed_corners(row, printed):
-    """Short names of the corners where a row's figure lies outside its limit."""
-    figures = judge(row, printed)[0]
-    return [SHORT.get(corner, corner) for corner in CORNERS if corner in figures and
-            (output.margin(figures[corner], row.low, row.high) or 0) < 0]
-
-
 def check_items(report, name):
     try:
         return report["checks"][name]["items"]
@@ -175,21 +167,23 @@ def check_items(report, name):
         raise output.OutputError(f"report.json: no {name} check with items") from None
 
 
+def missed_where(status, row, printed):
+    """(corners where the row's figure lies outside its limit, else a note in place of them) of one spec item."""
+    figures = judge(row, printed)[0] if row else {}
+    corners = [SHORT[corner] for corner in CORNERS if corner in figures and
+               (output.margin(figures[corner], row.low, row.high) or 0) < 0]
+    return corners, "no figure" if row and not figures else status
+
+
 def verdict_text(report, rows, printed):
     """The datasheet's verdict sentences: the verdict, the binding rows and other items that kept it from PASS, the faults."""
     by_name = {row.name: row for row in rows}
-    misses, pending = [], []
+    misses = []
     for item in check_items(report, "spec"):
-        if item["status"] == "pass":
-            continue
-        name = item["name"].split("/")[0]
-        corners = missed_corners(by_name[name], printed) if name in by_name else []
-        if corners:
-            misses.append(f"{name} at {join(corners)}")
-        else:
-            misses.append(f"{name} (no figure)" if name in by_name and not judge(by_name[name], printed)[0] else
-                          f"{name} ({item['status']})")
-        pending.append("pending" in item)
+        if item["status"] != "pass":
+            name = item["name"].split("/")[0]
+            corners, note = missed_where(item["status"], by_name.get(name), printed)
+            misses.append((name, f" at {join(corners)}" if corners else f" ({note})", "pending" in item))
     others = [f"{check}:{item['name']}" for check, result in report["checks"].items() if check not in ("spec", "faults")
               for item in result.get("items", []) if item["status"] != "pass"]
     faults = check_items(report, "faults")
@@ -198,32 +192,33 @@ def verdict_text(report, rows, printed):
     verdict = f"SIGNOFF {report['verdict']}"
     if not misses and not others and not escaped:
         opening = f"This run's verdict was {verdict}: every binding row met at every corner where it is judged"
-        sentences = []
     else:
-        opening, sentences = f"This run's verdict was {verdict}", []
+        reasons = []
         if len(misses) == 1:
-            where = "stands on the pending list" if pending[0] else "is not on the pending list"
-            missed, _, corners = misses[0].partition(" at ")
-            sentences.append(f"because {missed} is missed{f' at {corners}' if corners else ''} and {where}")
+            name, where, listed = misses[0]
+            missed = f"{name} is missed{where}" if where.startswith(" at ") else f"{name}{where} is missed"
+            reasons.append(f"because {missed} and {'stands on' if listed else 'is not on'} the pending list")
         elif misses:
-            held = [miss.split()[0] for miss, listed in zip(misses, pending) if listed]
-            listed = "all stand" if all(pending) else "none stands" if not held else \
-                f"{join(held)} {'stands' if len(held) == 1 else 'stand'}"
-            sentences.append(f"because {count(len(misses))} binding rows are missed ({join(misses)}), and {listed} on the pending list")
+            listed = [name for name, _, on_list in misses if on_list]
+            standing = "all stand" if len(listed) == len(misses) else "none stands" if not listed else \
+                f"{join(listed)} {'stands' if len(listed) == 1 else 'stand'}"
+            reasons.append(f"because {count(len(misses))} binding rows are missed ({join(name + where for name, where, _ in misses)}), "
+                           f"and {standing} on the pending list")
         if others:
-            sentences.append(f"{'because' if not misses else 'and'} {join(others)} did not pass")
-        opening = f"{opening}, {' '.join(sentences)}." if sentences else f"{opening}."
+            reasons.append(f"{'and' if misses else 'because'} {join(others)} did not pass")
+        opening = f"This run's verdict was {verdict}" + (f", {' '.join(reasons)}." if reasons else ".")
         opening += f" Every{' other' if misses else ''} binding row met at every corner where it is judged"
+
     one = len(faults) == 1
     planted = f"fault{'' if one else 's'} " + ("of the release run" if report["release"] else f"that run{'s' if one else ''} in every sign-off")
     if not faults:
         caught = "no planted fault ran"
     elif not escaped:
-        caught = f"the {count(len(faults))} planted {planted} {'was' if len(faults) == 1 else 'were'} caught"
+        caught = f"the {count(len(faults))} planted {planted} {'was' if one else 'were'} caught"
     else:
-        held = len(faults) - len(escaped)
-        caught = (f"{count(held)} of the {count(len(faults))} planted {planted} {'was' if held == 1 else 'were'} caught, "
-                  f"and {join(escaped)} {'was' if len(escaped) == 1 else 'were'} not")
+        caught_count = len(faults) - len(escaped)
+        caught = (f"{count(caught_count)} of the {count(len(faults))} planted {planted} {'was' if caught_count == 1 else 'were'} "
+                  f"caught, and {join(escaped)} {'was' if len(escaped) == 1 else 'were'} not")
     return f"{opening}, and {caught}."
 
 
@@ -246,8 +241,9 @@ def main(argv=None):
         rows = wireload.read_rows()
         printed = worst_values(output.read_values(arguments.run))
         table, unmeasured = row_lines(rows, printed, row_sources(), pending_rows())
-        verdict = verdict_text(read_report(arguments.run), rows, printed)
-        text = render(arguments.template.read_text(), run_line(arguments.run), table, verdict, cpu_lines(arguments.run))
+        report = read_report(arguments.run)
+        text = render(arguments.template.read_text(), run_line(arguments.run, report), table,
+                      verdict_text(report, rows, printed), cpu_lines(arguments.run))
     except (output.OutputError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

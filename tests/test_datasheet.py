@@ -101,7 +101,7 @@ def test_run_without_verdict_fails(tmp_path):
     shutil.copy(CASES / "run.commit", tmp_path / "run.commit")
     (run / "report.json").write_text("{}")
     with pytest.raises(output.OutputError, match="no verdict"):
-        datasheet.run_line(run)
+        datasheet.run_line(run, datasheet.read_report(run))
 
 
 def test_run_without_cpu_fails(tmp_path):
