@@ -91,9 +91,13 @@ STEERED_LOW = 0.25
 # cells' side of each bias net
 SHIFT = 5e-3
 BIAS_STEP = 2e-3
-SENSITIVITY_SETTLE = 2e-9
+# The ring starts from the bias's operating point. Over cycles 5 to 17 instead of 10 to 22, every slope above
+# 0.5 MHz/mV moved by less than 0.05 % and the held frequency by less than 10 kHz at each corner (sign-off run
+# of commit 7e4fe79, schematic).
+SENSITIVITY_SETTLE_CYCLES = 5
 SENSITIVITY_CYCLES = 12
 SENSITIVITY_POINTS = 100
+OUTPUT_SETTLE = 2e-9
 
 # supply noise: 1 mV rms, white to 150 MHz, with the vco bench's 1 % step for the pushing. Below the bias
 # filters' corner (Rf_iref Cf_iref and Rf_nbias Cf_nbias, both 3.2 us at nominal passives) the filtered lines
@@ -519,8 +523,9 @@ class Ring:
     def saved(self):
         return self.nodes + list(self.bias_nets.values()) + list(self.internal.values())
 
-    def variant(self, path, rewire):
-        """A copy of vco.sp at path in which every cell takes rewire[port] on those of its ports."""
+    def variant(self, path, rewire, bias=True):
+        """A copy of vco.sp at path in which every cell takes rewire[port] on those of its ports, and without its
+        vco_bias unless bias."""
         lines, inside = [], False
         for line in self.text.splitlines():
             words = line.split("$")[0].split()
@@ -531,6 +536,8 @@ class Ring:
             elif inside and words and words[-1] == RING_CELL:
                 nets = [rewire.get(port, net) for port, net in zip(self.cell_ports, words[1:-1])]
                 line = " ".join([words[0], *nets, words[-1]])
+            elif inside and words and words[-1] == RING_BIAS and not bias:
+                continue
             lines.append(line)
         path.write_text("\n".join(lines) + "\n")
         return path
@@ -617,12 +624,20 @@ def shifted_netlist(corner, device, shift):
     return path
 
 
-def sensitivity_deck(corner, name, band, vdiff, period, preset, netlist=None, vco=None, sources=()):
-    """The ring at the lock point, with one vco_cell device shifted or the cells' bias nets driven by sources."""
+def sensitivity_deck(corner, name, band, vdiff, period, preset, netlist=None, vco=None, sources=(), bias=True):
+    """The ring at the lock point, with one vco_cell device shifted or the cells' bias nets driven by sources.
+
+    Without bias the deck leaves out the bias core and everything on the reference currents, for a vco whose
+    cells take their bias from sources alone.
+    """
     vdd = corner.vdd
-    stop = SENSITIVITY_SETTLE + SENSITIVITY_CYCLES * period
+    stop = (SENSITIVITY_SETTLE_CYCLES + SENSITIVITY_CYCLES) * period
     step = period / SENSITIVITY_POINTS
-    lines = [f"* frequency sensitivity {name}"] + ring_lines(corner, band, vdiff, netlist, vco) + list(sources) + preset
+    lines = ring_lines(corner, band, vdiff, netlist, vco)
+    if not bias:
+        lines = [line for line in lines
+                 if line.split()[:1] == ["xvco"] or not {"iref_cp", "iref_vco"} & set(line.split()[1:])]
+    lines = [f"* frequency sensitivity {name}"] + lines + list(sources) + preset
     lines += [
         f".ic v(vco_p)={vdd} v(vco_n)={vdd - 0.25}",
         ".save v(vco_p) v(vco_n)",
@@ -725,12 +740,17 @@ def cell_devices(netlist, cell="vco_cell"):
     return devices, ports
 
 
-def lone_device_deck(corner, ring, points):
-    """Every device of the tapped cell alone at its terminal voltages of each bias point; noise of its drain current."""
+def lone_device_decks(corner, ring, points):
+    """Every device of the tapped cell alone at its terminal voltages of each bias point; noise of its drain current.
+
+    Each bias point gets a deck of its own, because every .noise analysis solves and sums the noise of the whole
+    deck, which grows as the square of its devices in one deck for every point. Returns the jobs and the runs.
+    """
     devices, ports = cell_devices(corner.netlist)
-    lines = ["* ring devices alone at the cycle's bias points", f'.include "{corner.header}"']
-    runs = []
+    jobs, runs = [], []
     for index, voltages in enumerate(points):
+        lines = [f"* ring devices alone at bias point {index}", f'.include "{corner.header}"']
+        analyses = []
         nets = {}
         for port in ports:
             net = ring.top(ring.tapped_nets[port])
@@ -743,13 +763,15 @@ def lone_device_deck(corner, ring, points):
                       f"Vd_{tag} d_{tag} 0 dc {values[0]:.6f}", f"Vg_{tag} g_{tag} 0 dc {values[1]:.6f} ac 1",
                       f"Vs_{tag} s_{tag} 0 dc {values[2]:.6f}", f"Vb_{tag} b_{tag} 0 dc {values[3]:.6f}",
                       f"H_{tag} sense_{tag} 0 Vd_{tag} 1"]
+            analyses.append(tag)
             runs.append((name, index, tag))
-    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
-    for plot, (_, _, tag) in enumerate(runs):
-        lines += [f"noise v(sense_{tag}) Vg_{tag} {NOISE_SWEEP}", f"setplot noise{2 * plot + 1}",
-                  f"wrdata lone_{tag}.txt onoise_spectrum inoise_spectrum"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n", runs
+        lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+        for plot, tag in enumerate(analyses):
+            lines += [f"noise v(sense_{tag}) Vg_{tag} {NOISE_SWEEP}", f"setplot noise{2 * plot + 1}",
+                      f"wrdata lone_{tag}.txt onoise_spectrum inoise_spectrum"]
+        lines += [".endc", ".end"]
+        jobs.append((f"lone{index}", "\n".join(lines) + "\n", [f"lone_{tag}.txt" for tag in analyses]))
+    return jobs, runs
 
 
 def pump_noise_deck(corner, code, vdiff):
@@ -994,22 +1016,25 @@ def frequency_sensitivities(corner, ring, band, vdiff, period, set_bits, means, 
                                                 netlist=shifted_netlist(corner, device, sign * SHIFT)), [f"{name}.txt"]))
 
     # Only the cells' side of each bias net is cut and driven, so the replica and the tail diode on the bias
-    # side do not follow the step. Their answer to the bias's own noise is in the bias deck.
-    apart = ring.variant(corner.folder / "vco_cells_apart.sp", {port: f"cell_{net}" for port, net in ring.bias_local.items()})
+    # side do not follow the step. Their answer to the bias's own noise is in the bias deck. Cut off from the
+    # cells, the bias drives nothing that the ring sees, so these decks leave it out.
+    apart = ring.variant(corner.folder / "vco_cells_apart.sp", {port: f"cell_{net}" for port, net in ring.bias_local.items()},
+                         bias=False)
     for port in ring.bias_local:
         for sign, tag in ((+1, "p"), (-1, "m")):
             name = f"step_{port}_{tag}"
             sources = [f"Vcell_{net} {ring.instance}.cell_{net} 0 dc "
                        f"{means[other] + (sign * BIAS_STEP if other == port else 0.0):.6f}"
                        for other, net in ring.bias_local.items()]
-            jobs.append((name, sensitivity_deck(corner, name, band, vdiff, period, preset, vco=apart, sources=sources),
-                         [f"{name}.txt"]))
+            jobs.append((name, sensitivity_deck(corner, name, band, vdiff, period, preset_lines({"vdd": corner.vdd}),
+                                                vco=apart, sources=sources, bias=False), [f"{name}.txt"]))
     corner.simulate_many(jobs)
 
     def measured(name):
         waves = measure.read_waveforms(corner.folder / f"{name}.txt")
         try:
-            return frequency(waves["time"], waves["v(vco_p)"] - waves["v(vco_n)"], SENSITIVITY_SETTLE, waves["time"][-1])
+            return frequency(waves["time"], waves["v(vco_p)"] - waves["v(vco_n)"], SENSITIVITY_SETTLE_CYCLES * period,
+                             waves["time"][-1])
         except ValueError as error:
             raise SimulationFailed(f"{name}: {error}") from None
 
@@ -1045,8 +1070,8 @@ def ring_flicker(corner, ring, points, shifts):
 
     Returns the total over every point, each device's share, and the total over every other point.
     """
-    deck, runs = lone_device_deck(corner, ring, points)
-    corner.simulate_many([("lone", deck, [f"lone_{tag}.txt" for _, _, tag in runs])])
+    jobs, runs = lone_device_decks(corner, ring, points)
+    corner.simulate_many(jobs)
     per_device = {}
     for name, index, tag in runs:
         frequencies, output, referred = read_spectrum(corner.folder / f"lone_{tag}.txt", ("onoise_spectrum", "inoise_spectrum"))
@@ -1173,7 +1198,7 @@ def output_path(corner, band, vdiff, preset):
     """White edge jitter (s rms) that the output converter and outbuf add to an output edge."""
     period = 1 / F_OUT
     step = period / 50
-    stop = SENSITIVITY_SETTLE + OUTPUT_CYCLES * period
+    stop = OUTPUT_SETTLE + OUTPUT_CYCLES * period
     vdd = corner.vdd
     circuit = output_circuit(corner, band, vdiff, pll.kit_buffer(corner.folder), outbuf_source(corner))
     corner.simulate_many([("output", output_deck(corner, band, circuit, stop, step, preset), ["output.txt"])])
