@@ -2,7 +2,9 @@
 
 import math
 import sys
+from collections import defaultdict
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -445,3 +447,52 @@ def test_supply_deck_steps_vdd_and_the_set_band_bits(monkeypatch, tmp_path):
     assert f"Vdd vdd 0 {supply}" in text and f"Vband0 band0_drive 0 {supply}" in text and f"Vband2 band2_drive 0 {supply}" in text
     assert "Vband1 band1_drive 0 0\n" in text and "Vfst fst 0 0.360000" in text
     assert called == {"band": 5, "vdiff": 0.02, "vdd": 0.7}
+
+
+# frequency sensitivity decks
+
+def test_ring_variant_without_the_bias_keeps_the_rewired_cells(tmp_path):
+    ring = nb.Ring(nb.ROOT / "cells" / "vco_cell.sp")
+    text = ring.variant(tmp_path / "vco.sp", {port: f"cell_{net}" for port, net in ring.bias_local.items()}, bias=False).read_text()
+    lines = [line.split() for line in text.splitlines()]
+    assert not any(words[-1:] == [nb.RING_BIAS] for words in lines)
+    assert sum(words[-1:] == [nb.RING_CELL] for words in lines) == ring.stages
+    assert any(words[-1:] == [nb.RING_BIAS] for words in
+               (line.split() for line in ring.variant(tmp_path / "full.sp", {}).read_text().splitlines()))
+
+
+def sensitivity_text(tmp_path, bias):
+    corner = SimpleNamespace(vdd=0.7, header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice")
+    return nb.sensitivity_deck(corner, "step_tail_p", 4, -0.04, PERIOD, [".ic v(vdd)=0.700000"], vco=tmp_path / "vco.sp",
+                               sources=["Vcell_tail xvco.cell_tail 0 dc 0.365"], bias=bias)
+
+
+def test_a_bias_step_deck_leaves_out_the_bias_and_keeps_the_ring_and_its_loads(tmp_path):
+    names = [line.split()[0] for line in sensitivity_text(tmp_path, False).splitlines() if line.strip()]
+    assert not {"xbias", "Rcp_load", "Cw_iref_cp", "Cw_iref_vco"} & set(names)
+    assert {"xvco", "xc2c_div", "xc2c_out", "xdiv2", "Vcell_tail", "Cw_vco_p"} <= set(names)
+    full = [line.split()[0] for line in sensitivity_text(tmp_path, True).splitlines() if line.strip()]
+    assert {"xbias", "Rcp_load", "Cw_iref_cp", "Cw_iref_vco"} <= set(full)
+
+
+def test_a_sensitivity_run_holds_its_settling_and_measured_cycles(tmp_path):
+    tran = next(line.split() for line in sensitivity_text(tmp_path, True).splitlines() if line.startswith(".tran"))
+    assert float(tran[1]) == pytest.approx(PERIOD / nb.SENSITIVITY_POINTS, rel=1e-3)
+    assert float(tran[2]) == pytest.approx((nb.SENSITIVITY_SETTLE_CYCLES + nb.SENSITIVITY_CYCLES) * PERIOD, rel=1e-3)
+    assert nb.SENSITIVITY_SETTLE_CYCLES == 5 and nb.SENSITIVITY_CYCLES == 12
+
+
+def test_each_bias_point_gets_its_own_lone_device_deck(tmp_path):
+    netlist = nb.ROOT / "cells" / "vco_cell.sp"
+    ring = nb.Ring(netlist)
+    corner = SimpleNamespace(vdd=0.7, header=tmp_path / "header.spice", netlist=netlist)
+    points = [defaultdict(lambda: 0.3) for _ in range(3)]
+    jobs, runs = nb.lone_device_decks(corner, ring, points)
+    devices = nb.cell_devices(netlist)[0]
+    assert [name for name, _, _ in jobs] == ["lone0", "lone1", "lone2"]
+    assert len(runs) == 3 * len(devices)
+    for index, (name, deck, outputs) in enumerate(jobs):
+        tags = [tag for _, point, tag in runs if point == index]
+        assert outputs == [f"lone_{tag}.txt" for tag in tags]
+        assert deck.count("\nnoise ") == len(devices) and all(tag.endswith(f"_{index}") for tag in tags)
+        assert sum(line.startswith("N") for line in deck.splitlines()) == len(devices)
