@@ -71,7 +71,12 @@ it into the ring's sensitivity to each net and the noise voltage on each net.
   their own (cell_pbias, cell_tail and so on), each driven from an ideal source at the net's
   mean over the cycle. Steps of ±2 mV on one source at a time give df/dV of that net. Only
   the cells' side is cut, so the replica and the tail diode, which hang on the same nets,
-  do not answer the step. Their answer to the bias's own noise is in the noise run.
+  do not answer the step. Their answer to the bias's own noise is in the noise run. Cut off
+  from the cells, bias and vco_bias drive nothing that the ring sees, so these decks leave
+  them out, which halves their cost and moved the ring's frequency by 1 ppm at tt.
+  Every sensitivity run, these and the threshold shifts, times cycles 5 to 17 of the ring
+  from the bias's operating point. Against cycles 10 to 22, every slope above 0.5 MHz/mV
+  moved by less than 0.05 % at each corner.
 - Noise: one `.noise` run of bias and vco_bias with every node free, loaded by the steered
   cells, whose output is a behavioural source Σ (df/dV)·(v(net) − mean). Its output noise is
   the ring's frequency noise in Hz/√Hz, with every correlation between the nets kept and
