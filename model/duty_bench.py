@@ -39,10 +39,19 @@ IRREGULAR = 0.1
 # The bias starts from zero under uic. At tt the period had settled within 0.1 % by 0.8 ns, and duty_cycle
 # checks the drift of every run.
 SETTLE = 1.0e-9
-# A seed's first run times the ring alone, over the last three cycles before 3.2 ns, which holds a ring down
-# to 1.6 GHz. A ring slower than that at the nominal point is timed again at the top of the range, in a run
-# long enough for 0.5 GHz.
+# The first window of a measured run opens at 0.7 ns, as the bias starts at its operating point. Against the
+# window from 1 ns, the seeds' duty cycles moved by 0.02 % at most and the least and greatest by 0.006 % at
+# most at every corner (sign-off run of commit 7e4fe79, schematic); from 0.5 ns they still fell by up to
+# 0.03 % at ss.
+DUTY_SETTLE = 0.7e-9
+# A seed's first run times the ring alone, over the last three cycles of a run that holds four cycles at
+# 3.2 GHz after 0.5 ns. Against the last three cycles before 3.2 ns, the seeds' speeds moved by 2e-4 at most
+# at every corner (the same run). A slower ring is timed again over the last three cycles before 3.2 ns,
+# which holds a ring down to 1.6 GHz. A ring slower than that at the nominal point is timed again at the top
+# of the range, in a run long enough for 0.5 GHz.
 SPEED_CYCLES = 3
+QUICK_START = 0.5e-9
+QUICK_FLOOR = 3.2e9
 SPEED_START = SETTLE
 SPEED_FLOOR = 1.6e9
 SLOWEST = 0.5e9
@@ -385,6 +394,12 @@ def speed_stop(lowest):
     return SPEED_START + (SPEED_CYCLES + 0.5) / lowest
 
 
+def quick_stop():
+    """End of the short speed run: four periods at QUICK_FLOOR after QUICK_START hold four rises, so a ring at
+    QUICK_FLOOR or faster gives SPEED_CYCLES whole cycles there."""
+    return QUICK_START + (SPEED_CYCLES + 1) / QUICK_FLOOR
+
+
 class Bench:
     def __init__(self, corner, keep=None, tag=""):
         self.corner = corner
@@ -425,7 +440,7 @@ class Bench:
         A run with too few cycles is rerun twice as long, and one still settling is rerun with its window
         SETTLE later. NoClock where clk_out does not toggle.
         """
-        settle, length = self.settles.get(seed, SETTLE), (CYCLES + 1.5) / expected
+        settle, length = self.settles.get(seed, DUTY_SETTLE), (CYCLES + 1.5) / expected
         for rerun in range(RERUNS + 1):
             run = name + (f"_rerun{rerun}" if rerun else "")
             text = deck(self.corner, run, self.netlist(seed), self.buffer, band, vdiff, settle + length, 1 / (points * F_TARGET),
@@ -446,8 +461,8 @@ class Bench:
                 raise SimulationFailed(f"{run}: {error}") from None
         raise SimulationFailed(f"{run}: no settled window of {MIN_CYCLES} cycles in {RERUNS} longer runs")
 
-    def ring_frequency(self, name, seed, band, vdiff, stop, outbuf=False):
-        """Frequency (Hz) of the ring's differential output over its last SPEED_CYCLES cycles after SPEED_START, which
+    def ring_frequency(self, name, seed, band, vdiff, stop, outbuf=False, start=SPEED_START):
+        """Frequency (Hz) of the ring's differential output over its last SPEED_CYCLES cycles after start, which
         holds even where the converters stop; None where the ring gives fewer than two cycles or too little swing."""
         saved = SAVED if outbuf else RING_SAVED
         text = deck(self.corner, name, self.netlist(seed), self.buffer, band, vdiff, stop, 1 / (POINTS_PER_CYCLE * F_TARGET),
@@ -455,10 +470,18 @@ class Bench:
         self.corner.simulate(name, text, [f"{name}.txt"])
         try:
             waves = measure.read_waveforms(self.folder / f"{name}.txt")
-            found = ring_cycles(waves["time"], waves["v(vco_p)"] - waves["v(vco_n)"], SPEED_START, stop, SPEED_CYCLES)
+            found = ring_cycles(waves["time"], waves["v(vco_p)"] - waves["v(vco_n)"], start, stop, SPEED_CYCLES)
         except (KeyError, ValueError) as error:
             raise SimulationFailed(f"{name}: {error}") from None
         return None if found is None else found[0]
+
+    def ring_speed(self, name, seed, band, vdiff):
+        """The ring's frequency (Hz) at one point from the short run, or where that holds too few cycles from the
+        run that holds a ring down to SPEED_FLOOR (name_slow); None where neither gives a clock."""
+        quick = self.ring_frequency(name, seed, band, vdiff, quick_stop(), start=QUICK_START)
+        if quick is not None and quick >= QUICK_FLOOR:
+            return quick
+        return self.ring_frequency(f"{name}_slow", seed, band, vdiff, speed_stop(SPEED_FLOOR))
 
     def in_parallel(self, work, items):
         """work(item) for every item, PARALLEL ngspice runs at a time; the results in item order."""
@@ -511,20 +534,23 @@ class Bench:
     def speed(self, seed, start):
         """Band, Vdiff and the seed's ring frequency over the nominal curve's there, or None.
 
-        The seed is timed at the nominal point first. A ring slower than SPEED_FLOOR there (or one that does
-        not swing) is timed again at the top of the range in a run long enough for SLOWEST, and a ring that
-        is slower still at the top gives None.
+        The seed is timed at the nominal point first, in the short run and where that holds too few cycles in
+        the longer one. A ring slower than SPEED_FLOOR there (or one that does not swing) is timed again at the
+        top of the range in a run long enough for SLOWEST, and a ring that is slower still at the top gives None.
         """
-        # The top run may be measured for its duty cycle, so it alone carries outbuf.
-        for suffix, (band, vdiff), lowest, outbuf in (("speed", start, SPEED_FLOOR, False), ("speed_top", self.top(), SLOWEST, True)):
-            frequency = self.ring_frequency(f"seed{seed:02d}_{suffix}", seed, band, vdiff, speed_stop(lowest), outbuf)
-            if frequency is None and suffix == "speed_top":
+        name = f"seed{seed:02d}_speed"
+        band, vdiff = start
+        frequency = self.ring_speed(name, seed, band, vdiff)
+        if frequency is None:
+            # The top run may be measured for its duty cycle, so it alone carries outbuf.
+            band, vdiff = self.top()
+            frequency = self.ring_frequency(f"{name}_top", seed, band, vdiff, speed_stop(SLOWEST), True)
+            if frequency is None:
                 self.known[point_key(seed, band, vdiff)] = 0.0
-            if frequency is not None:
-                self.known[point_key(seed, band, vdiff)] = frequency
-                self.speeds[seed] = frequency / self.curve_frequency(band, vdiff)
-                return band, vdiff, self.speeds[seed]
-        return None
+                return None
+        self.known[point_key(seed, band, vdiff)] = frequency
+        self.speeds[seed] = frequency / self.curve_frequency(band, vdiff)
+        return band, vdiff, self.speeds[seed]
 
     def measured_at(self, name):
         """Duty cycle (%) and frequency (Hz) of clk_out in a run already made, or None where it holds too few
@@ -778,7 +804,7 @@ def main():
         bench = Bench(corner, in_blocks(arguments.only.split(",")) if arguments.only else None)
         bench.measure_curves()
         band, vdiff, nominal, frequency = bench.nominal()
-        ring_nominal = bench.ring_frequency("nominal_speed", None, band, vdiff, speed_stop(SPEED_FLOOR))
+        ring_nominal = bench.ring_speed("nominal_speed", None, band, vdiff)
         if ring_nominal is None:
             raise SimulationFailed(f"the nominal ring gives no clock at band {band}, Vdiff {vdiff * 1e3:+.1f} mV in nominal_speed")
         print(f"cpu: {cpu_since(children, started):.0f} s after the band curves and the nominal runs", flush=True)

@@ -246,10 +246,10 @@ class FakeBench(duty_bench.Bench):
     def ring(self, band, vdiff):
         return self.speed_factor * self.curve_frequency(band, vdiff)
 
-    def ring_frequency(self, name, seed, band, vdiff, stop, outbuf=False):
+    def ring_frequency(self, name, seed, band, vdiff, stop, outbuf=False, start=duty_bench.SPEED_START):
         self.runs.append(name)
         frequency = self.ring(band, vdiff)
-        return frequency if frequency * (stop - duty_bench.SPEED_START) >= duty_bench.SPEED_CYCLES + 0.5 else None
+        return frequency if frequency * (stop - start) >= duty_bench.SPEED_CYCLES + 0.5 else None
 
     def measured_at(self, name):
         self.runs.append(f"{name} read")
@@ -274,13 +274,26 @@ def test_a_fast_seed_is_placed_in_a_lower_band_and_reaches_the_target():
     assert row["state"] == "reached"
     assert row["f"] == pytest.approx(4.8e9, rel=duty_bench.TOLERANCE)
     assert row["band"] < 3
-    assert bench.runs[0] == "seed07_speed"
+    assert bench.runs[:2] == ["seed07_speed", "seed07"]
+
+
+def test_a_ring_below_the_short_runs_floor_is_timed_in_the_longer_run():
+    # 0.65 of the nominal curve is 3.12 GHz at the nominal point: 3.9 cycles in the short run, read but too slow
+    row, bench = tuned(0.65)
+    assert bench.runs[:3] == ["seed07_speed", "seed07_speed_slow", "seed07"]
+    assert bench.speeds[7] == pytest.approx(0.65)
+    assert row["state"] == "reached"
+
+
+def test_the_short_speed_run_holds_four_periods_at_its_floor():
+    assert (duty_bench.quick_stop() - duty_bench.QUICK_START) * duty_bench.QUICK_FLOOR == pytest.approx(4.0)
+    assert duty_bench.quick_stop() < duty_bench.speed_stop(duty_bench.SPEED_FLOOR) / 1.5
 
 
 def test_a_slow_seed_is_timed_at_the_top_and_measured_there_out_of_reach():
     row, bench = tuned(0.25)
     # the top run is long enough to be measured itself
-    assert bench.runs == ["seed07_speed", "seed07_speed_top", "seed07_speed_top read"]
+    assert bench.runs == ["seed07_speed", "seed07_speed_slow", "seed07_speed_top", "seed07_speed_top read"]
     assert row["state"] == "off_target"
     assert (row["band"], row["vdiff"]) == (7, 0.2)
     assert row["f"] == pytest.approx(0.25 * CURVES[7][2])
@@ -288,7 +301,7 @@ def test_a_slow_seed_is_timed_at_the_top_and_measured_there_out_of_reach():
 
 def test_a_seed_too_slow_for_the_top_run_is_measured_in_a_run_of_its_own():
     row, bench = tuned(0.15)
-    assert bench.runs == ["seed07_speed", "seed07_speed_top", "seed07_speed_top read", "seed07"]
+    assert bench.runs == ["seed07_speed", "seed07_speed_slow", "seed07_speed_top", "seed07_speed_top read", "seed07"]
     assert row["state"] == "off_target" and row["f"] == pytest.approx(0.15 * CURVES[7][2])
 
 

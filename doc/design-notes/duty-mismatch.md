@@ -20,8 +20,11 @@ A figure belongs to the netlist it was run on.
 
 Each seed is retuned to 4.8 GHz before it is measured (see the note on the duty bench's
 operating point). The duty cycle is the high time over the period at vdd/2, summed over
-the whole cycles between the first rise after 1 ns and the last rise (at least 10
-cycles, 11 in a normal run). A run fails if clk_out does not toggle, if any cycle is
+the whole cycles between the first rise after 0.7 ns and the last rise (at least 10
+cycles, 11 in a normal run). The window opened at 1 ns until the runs started the bias at
+its operating point. In the sign-off run of commit 7e4fe79, opening it at 0.7 ns moved the
+seeds' duty cycles by 0.02 % at most, and the least and greatest by 0.006 % at most, at
+every corner. From 0.5 ns they still fell by up to 0.03 % at ss. A run fails if clk_out does not toggle, if any cycle is
 more than 10 % off the median period, or if the mean period of the second half of the
 window differs from the first half's by more than 0.5 %. Odd cycles that open the window
 and appear nowhere else are the ring still starting, and such a run is repeated with its
@@ -117,9 +120,12 @@ timed at three points: the nominal point (the band and Vdiff of the nominal ring
 deck with outbuf and its load replaced by a kit-sized inverter on c2c_out, as in the vco
 bench. The ring's load is the same, and a time point costs about half as much.
 
-The nominal point comes from each seed's first run, which places the retune and now takes
-the mean of the last three cycles before 3.2 ns. A seed slower than 1.6 GHz there gets a
-run of its own long enough for 0.5 GHz. The top is taken from a duty run that the retune
+The nominal point comes from each seed's first run, which places the retune. It takes the
+mean of the last three cycles of a run that holds four cycles at 3.2 GHz after 0.5 ns
+(1.75 ns). Against the last three cycles before 3.2 ns, which the first run used to take,
+every seed's speed moved by 2e-4 at most at each corner (the same run of commit 7e4fe79).
+A ring slower than 3.2 GHz there is timed again over the last three cycles before 3.2 ns,
+and a seed slower than 1.6 GHz there gets a run of its own long enough for 0.5 GHz. The top is taken from a duty run that the retune
 already made there (an off-target seed), or from the run at the top that a slow seed's
 placement makes. The rest are timed in one extra run a seed. It holds band 7 at +0.2 V
 from the start and then switches to band 0 at -0.2 V, and it times the last two cycles of
