@@ -542,3 +542,48 @@ def test_range_report_notes_a_ring_that_still_moves(capsys):
     printed = capsys.readouterr().out
     assert "0.734 GHz (still moving, -2.8 % a cycle) at band 0 -0.2 V" in printed
     assert "ring_points_still_moving = 1\n" in printed
+
+
+# a measured run, on a corner that answers each deck with a waveform
+
+class WaveCorner:
+    def __init__(self, folder, waves):
+        self.vdd, self.header, self.folder = VDD, folder / "header.spice", folder
+        self.waves = list(waves)
+        self.stops = {}
+
+    def simulate(self, name, deck, outputs=()):
+        tran = next(line.split() for line in deck.splitlines() if line.startswith(".tran"))
+        self.stops[name] = float(tran[2])
+        write_waves(self.folder / f"{name}.txt", *self.waves.pop(0))
+
+
+class MeasuredBench(duty_bench.Bench):
+    def __init__(self, corner):
+        self.corner, self.folder = corner, corner.folder
+        self.buffer = corner.folder / "kit_buffer.sp"
+        self.settles, self.known = {}, {}
+
+    def netlist(self, seed):
+        return self.folder / f"cells_seed{seed:02d}.spice"
+
+    def bias_ic(self, seed, band, vdiff):
+        return ""
+
+
+def test_a_measured_run_opens_its_window_at_0_7_ns(tmp_path):
+    corner = WaveCorner(tmp_path, [square(52.0, cycles=18)])
+    duty, frequency = MeasuredBench(corner).simulate("seed07", 7, 4, 0.0, 4.8e9)
+    assert duty == pytest.approx(52.0, abs=0.05) and frequency == pytest.approx(4.8e9, rel=1e-3)
+    assert corner.stops["seed07"] == pytest.approx(0.7e-9 + (duty_bench.CYCLES + 1.5) / 4.8e9, rel=1e-3)
+
+
+def test_a_measured_run_still_starting_at_0_7_ns_is_rerun_1_ns_later(tmp_path):
+    # the cycle that opens the window from 0.7 ns lasts 1.17 periods, the rest are regular
+    time, value = square(52.0, cycles=18)
+    time = time + 0.17 * PERIOD * np.clip((time - (0.3e-9 + 2 * PERIOD)) / PERIOD, 0, 1)
+    corner = WaveCorner(tmp_path, [(time, value), square(48.0, cycles=24)])
+    bench = MeasuredBench(corner)
+    duty, _ = bench.simulate("seed07", 7, 4, 0.0, 4.8e9)
+    assert list(corner.stops) == ["seed07", "seed07_rerun1"] and duty == pytest.approx(48.0, abs=0.05)
+    assert bench.settles[7] == pytest.approx(duty_bench.DUTY_SETTLE + duty_bench.SETTLE)
