@@ -246,10 +246,10 @@ class FakeBench(duty_bench.Bench):
     def ring(self, band, vdiff):
         return self.speed_factor * self.curve_frequency(band, vdiff)
 
-    def ring_frequency(self, name, seed, band, vdiff, stop, outbuf=False):
+    def ring_frequency(self, name, seed, band, vdiff, stop, outbuf=False, start=duty_bench.SPEED_START):
         self.runs.append(name)
         frequency = self.ring(band, vdiff)
-        return frequency if frequency * (stop - duty_bench.SPEED_START) >= duty_bench.SPEED_CYCLES + 0.5 else None
+        return frequency if frequency * (stop - start) >= duty_bench.SPEED_CYCLES + 0.5 else None
 
     def measured_at(self, name):
         self.runs.append(f"{name} read")
@@ -274,13 +274,26 @@ def test_a_fast_seed_is_placed_in_a_lower_band_and_reaches_the_target():
     assert row["state"] == "reached"
     assert row["f"] == pytest.approx(4.8e9, rel=duty_bench.TOLERANCE)
     assert row["band"] < 3
-    assert bench.runs[0] == "seed07_speed"
+    assert bench.runs[:2] == ["seed07_speed", "seed07"]
+
+
+def test_a_ring_below_the_short_runs_floor_is_timed_in_the_longer_run():
+    # 0.65 of the nominal curve is 3.12 GHz at the nominal point: 3.9 cycles in the short run, read but too slow
+    row, bench = tuned(0.65)
+    assert bench.runs[:3] == ["seed07_speed", "seed07_speed_slow", "seed07"]
+    assert bench.speeds[7] == pytest.approx(0.65)
+    assert row["state"] == "reached"
+
+
+def test_the_short_speed_run_holds_four_periods_at_its_floor():
+    assert (duty_bench.quick_stop() - duty_bench.QUICK_START) * duty_bench.QUICK_FLOOR == pytest.approx(4.0)
+    assert duty_bench.quick_stop() < duty_bench.speed_stop(duty_bench.SPEED_FLOOR) / 1.5
 
 
 def test_a_slow_seed_is_timed_at_the_top_and_measured_there_out_of_reach():
     row, bench = tuned(0.25)
     # the top run is long enough to be measured itself
-    assert bench.runs == ["seed07_speed", "seed07_speed_top", "seed07_speed_top read"]
+    assert bench.runs == ["seed07_speed", "seed07_speed_slow", "seed07_speed_top", "seed07_speed_top read"]
     assert row["state"] == "off_target"
     assert (row["band"], row["vdiff"]) == (7, 0.2)
     assert row["f"] == pytest.approx(0.25 * CURVES[7][2])
@@ -288,7 +301,7 @@ def test_a_slow_seed_is_timed_at_the_top_and_measured_there_out_of_reach():
 
 def test_a_seed_too_slow_for_the_top_run_is_measured_in_a_run_of_its_own():
     row, bench = tuned(0.15)
-    assert bench.runs == ["seed07_speed", "seed07_speed_top", "seed07_speed_top read", "seed07"]
+    assert bench.runs == ["seed07_speed", "seed07_speed_slow", "seed07_speed_top", "seed07_speed_top read", "seed07"]
     assert row["state"] == "off_target" and row["f"] == pytest.approx(0.15 * CURVES[7][2])
 
 
@@ -529,3 +542,48 @@ def test_range_report_notes_a_ring_that_still_moves(capsys):
     printed = capsys.readouterr().out
     assert "0.734 GHz (still moving, -2.8 % a cycle) at band 0 -0.2 V" in printed
     assert "ring_points_still_moving = 1\n" in printed
+
+
+# a measured run, on a corner that answers each deck with a waveform
+
+class WaveCorner:
+    def __init__(self, folder, waves):
+        self.vdd, self.header, self.folder = VDD, folder / "header.spice", folder
+        self.waves = list(waves)
+        self.stops = {}
+
+    def simulate(self, name, deck, outputs=()):
+        tran = next(line.split() for line in deck.splitlines() if line.startswith(".tran"))
+        self.stops[name] = float(tran[2])
+        write_waves(self.folder / f"{name}.txt", *self.waves.pop(0))
+
+
+class MeasuredBench(duty_bench.Bench):
+    def __init__(self, corner):
+        self.corner, self.folder = corner, corner.folder
+        self.buffer = corner.folder / "kit_buffer.sp"
+        self.settles, self.known = {}, {}
+
+    def netlist(self, seed):
+        return self.folder / f"cells_seed{seed:02d}.spice"
+
+    def bias_ic(self, seed, band, vdiff):
+        return ""
+
+
+def test_a_measured_run_opens_its_window_at_0_7_ns(tmp_path):
+    corner = WaveCorner(tmp_path, [square(52.0, cycles=18)])
+    duty, frequency = MeasuredBench(corner).simulate("seed07", 7, 4, 0.0, 4.8e9)
+    assert duty == pytest.approx(52.0, abs=0.05) and frequency == pytest.approx(4.8e9, rel=1e-3)
+    assert corner.stops["seed07"] == pytest.approx(0.7e-9 + (duty_bench.CYCLES + 1.5) / 4.8e9, rel=1e-3)
+
+
+def test_a_measured_run_still_starting_at_0_7_ns_is_rerun_1_ns_later(tmp_path):
+    # the cycle that opens the window from 0.7 ns lasts 1.17 periods, the rest are regular
+    time, value = square(52.0, cycles=18)
+    time = time + 0.17 * PERIOD * np.clip((time - (0.3e-9 + 2 * PERIOD)) / PERIOD, 0, 1)
+    corner = WaveCorner(tmp_path, [(time, value), square(48.0, cycles=24)])
+    bench = MeasuredBench(corner)
+    duty, _ = bench.simulate("seed07", 7, 4, 0.0, 4.8e9)
+    assert list(corner.stops) == ["seed07", "seed07_rerun1"] and duty == pytest.approx(48.0, abs=0.05)
+    assert bench.settles[7] == pytest.approx(duty_bench.DUTY_SETTLE + duty_bench.SETTLE)
