@@ -24,14 +24,21 @@ IDLE_VDIFF = 0.1
 HELD = {"fst", "slw", "fst_pin", "slw_pin", "xlpf.zero"}
 PULSE_WINDOW = (-10e-12, 90e-12)
 PULSE_STEP = 2e-12
-LONGEST_STEP = 10e-12
+LONGEST_STEP = 100e-12
+RETRY_STEPS = (10e-12, 5e-12)
 IDLE_STEP = 1e-9
+START_RUN = 1e-12
 # A run that ended on a clock edge, with a grid point there, once stopped on a zero time step, so each run ends
 # this long after its last window and clear of the next edge.
 RUN_TAIL = 100e-12
+# Runs at zero offset, whose clocks fell together, stopped at ff on a time step too small within the falling edge, so
+# there the divided clock falls this much later. The PFD acts on rising edges only.
+FALL_SKEW = 5e-12
 SETTLED_STEP = 50e-6
 TRUSTED_REACH = 2e-3
 LOAD_CELLS = ("vco_bias",)
+# gate capacitance of the ring's six stages on the lines vco_bias drives, held steered at vdd/2 and tt
+RING_LOAD = {"pbias": 204e-15, "tail": 208e-15, "pband0": 41e-15, "pband1": 82e-15, "pband2": 164e-15}
 
 # ngspice's own words for a run that went wrong; an ASAP7 abort can still exit 0
 FAILED = re.compile(r"(?mi)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|(?<!warning: )singular matrix|"
@@ -257,7 +264,7 @@ class Corner:
 
 
 def deck(corner, netlist, name, offset, clocks=True, vdiff=0.0, stop=None, step=LONGEST_STEP, nodesets=(),
-         operating_point=False, settle=False, common=None):
+         start=False, settle=False, common=None):
     """pfd, cp and lpf with the bias, real-edged clocks, the lock detector's input on UP and DN and vco_bias's V2I on FST and SLW."""
     vdd = corner.vdd
     half = vdd / 2
@@ -275,7 +282,8 @@ def deck(corner, netlist, name, offset, clocks=True, vdiff=0.0, stop=None, step=
     # clocks from pulse sources through 100 Ohm into 4-fin inverters
     for clock, delay in (("ref", 0.0), ("div", offset)) if not settle else ():
         if clocks:
-            source = f"pulse({vdd} 0 {FIRST_EDGE + delay:.6e} 20p 20p {PERIOD / 2 - 20e-12:.6e} {PERIOD:.6e})"
+            width = PERIOD / 2 - 20e-12 + (FALL_SKEW if clock == "div" and offset == 0 else 0)
+            source = f"pulse({vdd} 0 {FIRST_EDGE + delay:.6e} 20p 20p {width:.6e} {PERIOD:.6e})"
         else:
             source = f"{vdd}"
         lines += [f"V{clock} {clock}_source 0 {source}", f"R{clock} {clock}_source {clock}_in 100",
@@ -299,40 +307,43 @@ def deck(corner, netlist, name, offset, clocks=True, vdiff=0.0, stop=None, step=
     lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("up", "upb", "dn", "dnb", "up_lock", "dn_lock", "fst", "slw", "iref",
                                                           "iref_vco", "fst_pin", "slw_pin", "pbias", "pband0", "pband1", "pband2",
                                                           "tail")]
+    # Without the ring's gates on pbias and tail, vco_bias's replica loop rings at about 15 GHz at tt and ff. That
+    # held the step near 7 ps between the pulses and stopped zero-offset runs at ff on a time step too small.
+    lines += [f"Cring_{net} {net} 0 {value:.4g}" for net, value in RING_LOAD.items()]
 
     if settle:
         # UP and DN both on and Vdiff held at zero by a floating source, so the common mode goes where the
         # correction balances the sources against the sinks
         lines += ["Vsettle fst slw 0", f".nodeset v(fst)={half}"] + list(nodesets)
-        return "\n".join(lines + [".control", "op", "print v(fst) v(slw)", ".endc", ".end"]) + "\n"
+        return "\n".join(lines + [".control", "op", "print v(fst) v(slw)", "print all", ".endc", ".end"]) + "\n"
 
-    if operating_point:
-        # FST and SLW have no DC path, so the operating point holds them at vdd/2 as the runs' .ic does
-        lines += [f"Vop_fst fst 0 {half}", f"Vop_slw slw 0 {half}"]
-        return "\n".join(lines + [".control", "op", "print all", ".endc", ".end"]) + "\n"
     fst, slw = middle + vdiff / 2, middle - vdiff / 2
     stop = stop if stop is not None else FIRST_EDGE + (CYCLES - 0.5) * PERIOD + RUN_TAIL
-    if clocks:
+    if clocks and not start:
         # The pulses last 30 to 70 ps, and with a 10 ps step limit alone the solver took a few points in each,
         # which spread the slope by about 20 % at ff. PWL corners every 2 ps from just before each edge to the end
-        # of its pulses force fine steps there.
+        # of its pulses force fine steps there. Each corner restarts the step small, which also carries the PFD's
+        # reset, so the step between the windows may grow to 100 ps.
         lines += [f"Vgrid grid 0 {pulse_grid(FIRST_EDGE, PERIOD, stop)}", "Rgrid grid 0 1k"]
     lines += list(nodesets)
     # Both PFD states start clear; left to the operating point, a state can come up set and pump from t = 0.
     lines += [f".ic v(fst)={fst} v(slw)={slw} v(xlpf.zero)={fst} v(xpfd.state_up)={vdd} v(xpfd.state_dn)={vdd}",
-              # the PFD's reset aborts on a tiny step when the step between edges may grow to 20 ps or more
               f".tran 1p {stop:.6e} 0 {step:.3e}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              f"wrdata {name}.txt i(vfst_pin) i(vslw_pin) v(fst) v(slw)", ".endc", ".end"]
+              f"wrdata {name}.txt {'all' if start else 'i(vfst_pin) i(vslw_pin) v(fst) v(slw)'}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def nominal_nodesets(corner):
-    """Node voltages of the nominal operating point, as .nodeset lines that start each seed's operating point."""
-    name = "nominal_op"
+    """Node voltages at the start of a run on nominal devices, as .nodeset lines that start each run's operating point.
+
+    Left alone, every operating point took about a thousand iterations of gmin stepping, a third of a measuring run's
+    CPU at ff, and the free PFD came up half set. From these nodes, with the PFD cleared as the runs' .ic does, a seed's
+    operating point converges in a few iterations."""
+    name = "nominal_start"
     try:
-        text = corner.simulate(name, deck(corner, corner.netlist, name, 0.0, operating_point=True), [])
-        return nodeset_lines(text)
+        corner.simulate(name, deck(corner, corner.netlist, name, 0.0, stop=START_RUN, start=True), [f"{name}.txt"])
+        return start_nodesets(corner.folder / f"{name}.txt")
     except (SimulationFailed, ValueError):
         # the seeds then have one fallback less; the log stays in the run folder
         print(f"{name}: no nominal operating point to fall back on, see {name}.log", flush=True)
@@ -351,10 +362,21 @@ def nodeset_lines(text):
     return lines
 
 
+def start_nodesets(path):
+    """.nodeset lines from the first row of an ngspice wrdata file of every vector, leaving out held and internal nodes."""
+    rows = Path(path).read_text().split("\n")
+    header = rows[0].split()
+    first = rows[1].split() if len(rows) > 1 else []
+    if not header or header[0] != "time" or len(first) != len(header):
+        raise ValueError(f"{path}: no start row under the vector names")
+    return nodeset_lines("\n".join(f"{node} = {value}" for node, value in zip(header[1:], first[1:])))
+
+
 def simulate_with_fallback(corner, name, make, nodesets):
-    """Run a deck; where a mismatched operating point or its first steps fail, start again from the nominal one, then with a finer step."""
-    attempts = ({}, {"nodesets": nodesets}, {"step": 5e-12}, {"nodesets": nodesets, "step": 5e-12})
-    attempts = [tries for tries in attempts if nodesets or "nodesets" not in tries]
+    """Run a deck from the nominal start; where its operating point or its first steps fail, run it without those
+    nodesets, then with finer steps."""
+    attempts = [{"nodesets": nodesets}, {}] if nodesets else [{}]
+    attempts += [{"nodesets": nodesets, "step": step} for step in RETRY_STEPS]
     failures = []
     for number, tries in enumerate(attempts):
         try:
@@ -367,15 +389,19 @@ def simulate_with_fallback(corner, name, make, nodesets):
             continue
         if number:
             # signoff reads ngspice's own words as a failure, so the earlier attempts stay in their logs
-            print(f"{name}: ran on attempt {number + 1} ({', '.join(sorted(tries))})", flush=True)
+            how = f"a step of {tries['step'] * 1e12:g} ps" if "step" in tries else "without nodesets"
+            print(f"{name}: ran on attempt {number + 1} ({how})", flush=True)
         return
     raise SimulationFailed("; ".join(failures))
 
 
-def settled_common(corner, netlist, name, nodesets):
-    """Common mode (V) at which the correction holds the pump with UP and DN on, from an operating point."""
+def settled_common(corner, netlist, name, nodesets, settle_nodesets=()):
+    """Common mode (V) at which the correction holds the pump with UP and DN on, from an operating point started at
+    settle_nodesets where given (another seed's own), then at none, then at the nominal start of the runs."""
+    attempts = [{"nodesets": settle_nodesets}] if settle_nodesets else []
+    attempts += [{}] + ([{"nodesets": nodesets}] if nodesets else [])
     failures = []
-    for number, tries in enumerate(({}, {"nodesets": nodesets}) if nodesets else ({},)):
+    for number, tries in enumerate(attempts):
         try:
             text = corner.simulate(name, deck(corner, netlist, name, 0.0, settle=True, **tries), [])
             common = operating_voltage(text, "fst")
@@ -388,7 +414,8 @@ def settled_common(corner, netlist, name, nodesets):
         if not 0 < common < corner.vdd:
             raise SimulationFailed(f"{name}: the common mode settled at {common:.4f} V, outside the supply")
         if number:
-            print(f"{name}: ran on attempt {number + 1} (nodesets)", flush=True)
+            how = "without nodesets" if not tries else "on the nominal start"
+            print(f"{name}: ran on attempt {number + 1} ({how})", flush=True)
         return common
     raise SimulationFailed("; ".join(failures))
 
@@ -427,14 +454,15 @@ def locked_common(corner, netlist, name, start, nodesets):
     return settled
 
 
-def seed_error(corner, seed, base, nodesets):
+def seed_error(corner, seed, base, nodesets, settle_nodesets=()):
     """Static phase error (s) of one mismatch seed, seed 0 being the nominal devices: the offset where the net charge
-    of the last cycle is zero, with the run started at the seed's own settled common mode."""
+    of the last cycle is zero, with the run started at the seed's own settled common mode. settle_nodesets start the
+    settling operating point (see settle_start)."""
     netlist = corner.folder / f"cells_seed{seed:02d}.spice"
     netlist.write_text(base if seed == 0 else mismatch_netlist(base, corner.sigma, np.random.default_rng(seed), LOAD_CELLS))
     # The operating point with UP and DN on starts a run at zero offset, whose common mode per cycle gives
     # the level the pulses settle to; the measuring runs start there.
-    start = settled_common(corner, netlist, f"seed{seed:02d}_settle", nodesets)
+    start = settled_common(corner, netlist, f"seed{seed:02d}_settle", nodesets, settle_nodesets)
     common = locked_common(corner, netlist, f"seed{seed:02d}_lock", start, nodesets)
     edge = FIRST_EDGE + (CYCLES - 1) * PERIOD
     charges = []
@@ -445,6 +473,12 @@ def seed_error(corner, seed, base, nodesets):
         waves = read_columns(corner.folder / f"{name}.txt", ["time", "i(vfst_pin)", "i(vslw_pin)"])
         charges.append(cycle_charge(waves["time"], waves["i(vfst_pin)"], waves["i(vslw_pin)"], edge - PERIOD / 2, edge + PERIOD / 2))
     return zero_offset(OFFSETS, charges), charges, common
+
+
+def settle_start(corner, seed=0):
+    """.nodeset lines from one seed's settling operating point, which start the other seeds' ones in a few iterations
+    instead of about a thousand of gmin stepping."""
+    return nodeset_lines((corner.folder / f"seed{seed:02d}_settle.log").read_text())
 
 
 def idle_drift(corner):
@@ -465,11 +499,12 @@ def main():
     base = corner.netlist.read_text()
     try:
         nodesets = nominal_nodesets(corner)
+        settle_nodesets = ()
         errors = []
         currents = []
         commons = []
         for seed in (0, *SEEDS):
-            error, charges, common = seed_error(corner, seed, base, nodesets)
+            error, charges, common = seed_error(corner, seed, base, nodesets, settle_nodesets)
             current = pump_current(OFFSETS, charges)
             label = f"seed {seed:2d}" if seed else "nominal"
             print(f"{label}: common mode {common * 1e3:6.1f} mV, static phase error {error * 1e12:+7.2f} ps, pump current "
@@ -477,6 +512,7 @@ def main():
                   f"{charges[1] * 1e15:+.3f} fC at {OFFSETS[1] * 1e12:+.0f} ps)", flush=True)
             if not seed:
                 nominal = current
+                settle_nodesets = settle_start(corner)
                 continue
             errors.append(error)
             currents.append(current)

@@ -373,6 +373,112 @@ def test_nodesets_from_a_log_without_voltages_fail():
         pump_bench.nodeset_lines("Error: The operating point could not be simulated successfully.\n")
 
 
+
+def test_start_nodesets_from_the_first_row(tmp_path):
+    path = tmp_path / "nominal_start.txt"
+    path.write_text(" time band0 fst xpfd.state_up n.xpfd.nup_keep_n#t vdd#branch\n"
+                    " 0 1.5e-3 0.3675 0.735 0.735 -5e-3\n 1e-12 2.5e-3 0.3674 0.735 0.735 -5e-3\n")
+    assert pump_bench.start_nodesets(path) == [".nodeset v(band0)=1.500000000e-03", ".nodeset v(xpfd.state_up)=7.350000000e-01"]
+
+
+@pytest.mark.parametrize("text", ["", " time band0\n", " band0 pbias\n 1e-3 0.4\n", " time band0 pbias\n 0 1e-3\n",
+                                  " time fst\n 0 0.3675\n"])
+def test_start_nodesets_of_bad_file_fails(tmp_path, text):
+    path = tmp_path / "nominal_start.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        pump_bench.start_nodesets(path)
+
+
+class FailingCorner:
+    """Records each deck and fails the first few runs as ngspice would."""
+
+    def __init__(self, folder, failures):
+        self.folder = folder
+        self.failures = failures
+        self.decks = []
+
+    def simulate(self, name, deck, outputs):
+        self.decks.append(deck)
+        (self.folder / f"{name}.log").write_text("Timestep too small\n")
+        if len(self.decks) <= self.failures:
+            raise pump_bench.SimulationFailed(f"{name}: ngspice failed (Timestep too small)")
+
+
+def fallback_decks(tmp_path, failures, nodesets):
+    def make(tries):
+        return f"nodesets {len(tries.get('nodesets', ()))} step {tries.get('step', pump_bench.LONGEST_STEP):.0e}"
+
+    corner = FailingCorner(tmp_path, failures)
+    pump_bench.simulate_with_fallback(corner, "seed01_m15ps", make, nodesets)
+    return corner.decks
+
+
+def test_fallback_starts_from_the_nodesets_then_drops_them_then_refines_the_step(tmp_path):
+    nodesets = [".nodeset v(up)=0", ".nodeset v(dn)=0"]
+    assert fallback_decks(tmp_path, 0, nodesets) == ["nodesets 2 step 1e-10"]
+    assert fallback_decks(tmp_path, 3, nodesets) == ["nodesets 2 step 1e-10", "nodesets 0 step 1e-10", "nodesets 2 step 1e-11",
+                                                     "nodesets 2 step 5e-12"]
+    assert (tmp_path / "seed01_m15ps_attempt3.log").exists()
+
+
+def test_fallback_without_nodesets_and_every_attempt_failing(tmp_path):
+    assert fallback_decks(tmp_path, 1, []) == ["nodesets 0 step 1e-10", "nodesets 0 step 1e-11"]
+    with pytest.raises(pump_bench.SimulationFailed):
+        fallback_decks(tmp_path, 4, [])
+
+
+
+class SettleCorner(FailingCorner):
+    vdd = 0.7
+    header = "header.spice"
+
+    def simulate(self, name, deck, outputs):
+        super().simulate(name, deck, outputs)
+        return "v(fst) = 3.4e-01\nv(slw) = 3.4e-01\nband0 = 1e-3\nfst = 3.4e-01\n"
+
+
+def settle_decks(tmp_path, failures, nodesets, settle_nodesets):
+    corner = SettleCorner(tmp_path, failures)
+    common = pump_bench.settled_common(corner, "cells.spice", "seed01_settle", nodesets, settle_nodesets)
+    return common, [[line for line in deck.splitlines() if line.startswith(".nodeset")] for deck in corner.decks]
+
+
+def test_settling_starts_from_another_seed_then_none_then_the_nominal_start(tmp_path):
+    settle, start = [".nodeset v(up)=7.0e-01"], [".nodeset v(up)=0"]
+    half = ".nodeset v(fst)=0.35"
+    assert settle_decks(tmp_path, 0, start, settle) == (pytest.approx(0.34), [[half, *settle]])
+    assert settle_decks(tmp_path, 2, start, settle)[1] == [[half, *settle], [half], [half, *start]]
+    assert settle_decks(tmp_path, 1, start, ())[1] == [[half], [half, *start]]
+    with pytest.raises(pump_bench.SimulationFailed):
+        settle_decks(tmp_path, 3, start, settle)
+
+
+def test_settle_start_from_a_seed_log(tmp_path):
+    corner = SettleCorner(tmp_path, 0)
+    (tmp_path / "seed00_settle.log").write_text("v(fst) = 3.4e-01\nfst = 3.4e-01\nxcp.nb = 2.5e-01\nvsettle#branch = 1e-6\n")
+    assert pump_bench.settle_start(corner) == [".nodeset v(xcp.nb)=2.500000000e-01"]
+    (tmp_path / "seed00_settle.log").write_text("Error: The operating point could not be simulated successfully.\n")
+    with pytest.raises(ValueError):
+        pump_bench.settle_start(corner)
+    with pytest.raises(OSError):
+        pump_bench.settle_start(corner, 1)
+
+class DeckCorner:
+    vdd = 0.7
+    header = "header.spice"
+
+
+def test_decks_load_the_oscillator_bias_with_the_ring():
+    run = pump_bench.deck(DeckCorner(), "cells.spice", "seed01_p15ps", 15e-12, common=0.34)
+    assert "Cring_pbias pbias 0 2.04e-13" in run and "Cring_tail tail 0 2.08e-13" in run
+    assert "Vgrid grid 0 pwl(" in run and ".tran 1p 7.100000e-09 0 1.000e-10" in run
+    assert "v(fst)=0.34 v(slw)=0.34" in run and "div_source 0 pulse(0.7 0 2.015000e-09" in run
+    start = pump_bench.deck(DeckCorner(), "cells.spice", "nominal_start", 0.0, stop=pump_bench.START_RUN, start=True)
+    assert "Cring_tail tail 0 2.08e-13" in start and "Vgrid" not in start
+    assert "wrdata nominal_start.txt all" in start and ".tran 1p 1.000000e-12 0" in start
+    assert "v(xpfd.state_up)=0.7 v(xpfd.state_dn)=0.7" in start
+
 def test_mismatch_leaves_the_load_cells_nominal_and_keeps_the_draws():
     pump = ".subckt cp vdd vss a y\nNone y a vss vss nmos_rvt l=20n nfin=1\n.ends cp\n"
     load = ".SUBCKT vco_bias vdd vss a\nNwide a a vss vss nmos_slvt l=20n nfin=1274\n.ends vco_bias\n"
