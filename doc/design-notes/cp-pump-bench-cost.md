@@ -84,3 +84,41 @@ sources harder. Where the extrapolation reaches more than 2 mV beyond the last s
 second settling run now starts 2 mV on, and the level is where the step per cycle crosses
 zero between the last cycles of the two runs. Seed 5 then settles at 308.7 mV and reads
 19.58 uA with a static error of -3.23 ps (-3.27 ps before).
+
+## The oscillator bias without its ring
+
+In the bench, vco_bias drove pbias, tail and the band lines with nothing but wire on them. Without the
+ring's gates there, its replica loop rang at about 15 GHz, growing from the first pulse to some 100 mV on
+pbias at ff and more slowly at tt (not at ss). FST moved by up to 40 uV with it. The ringing held the step
+near 7 ps between the pulses at ff, and the zero-offset settling runs stopped there on a time step too small
+within a falling clock edge. The bench now places on those lines the gate capacitance that six stages held
+steered at vdd/2 present at tt (204 fF on pbias, 208 fF on tail, 41, 82 and 164 fF on the band lines), from
+an AC run of bias, vco_bias and the six stages as in `v2i_input`. The ringing is gone, and the charge of seed
+1 at ff and -15 ps reads -0.35487 fC against -0.35489 fC before.
+
+A settling run at zero offset still stopped at ff when both clocks fell together, even on a 5 ps step, and
+ran through once the divided clock fell 1 or 5 ps later. The divided clock now falls 5 ps late in those runs
+only, since the PFD acts on rising edges. With the ringing gone the step between the windows may grow to
+100 ps, because the grid's corners restart the step small at each pulse. Without the grid a run at ff stopped
+in the PFD's reset even on a 10 ps step, and a 4 ps grid moved the nominal current at ff by 0.7 %, so the
+2 ps grid stays.
+
+Every operating point took about a thousand iterations of gmin stepping, a third of a measuring run's CPU at
+ff. The runs now start from the node voltages of a 1 ps run of the nominal devices with the PFD cleared, and
+each seed's settling point from the nominal seed's, which take under ten iterations.
+
+| pump bench, commit cab0991 (schematic) | tt | ss | ff |
+|---|---|---|---|
+| spe_max_ps, before / after | 5.616 / 5.617 | 5.667 / 5.711 | 6.08 / 6.073 |
+| icp_sigma_pct, before / after | 3.40 / 3.43 | 2.96 / 2.94 | 3.99 / 3.96 |
+| CPU of seed 1's four decks, before / after (s) | 29.5 / 10.8 | 18.1 / 9.3 | 42.4 / 11.1 |
+| CPU of the bench on a shared host (s) | 515 | 570 | 456 |
+| runs that took a retry | 2 | 2 | 0 |
+
+The before figures come from the sign-off run of commit 7e4fe79 (ff from the README). The decks of seed 1
+ran back to back on the same host. The static errors agree within 0.02 ps at tt and ff. At ss four seeds
+moved by 0.04 to 0.09 ps, from the current that still flows for some 50 ps after the 2 ps window, where
+the step may now grow. The nominal current at tt reads 0.7 % lower, with its settled common mode 0.3 mV
+higher, and single seeds moved by up to 1.1 % either way. Aitken's extrapolation turns small differences in
+the samples into large ones in the level (seed 4 at tt: samples within about 10 uV, levels 0.65 mV apart),
+and the slope reads about 1 % high for each mV that a run starts low.
