@@ -200,6 +200,9 @@ def inverter(name, inp, out, fins):
     return INVERTER.format(name=name, inp=inp, out=out, fins=fins, junction=JUNCTION[fins])
 
 
+FLAGS_READ = 0.8e-9
+
+
 def pfd_deck(corner, offset):
     """pfd and lockdet with the reference and divided clocks through inverters, the pump's switch gates as load."""
     vdd, period = corner.vdd, 1 / 300e6
@@ -218,13 +221,18 @@ def pfd_deck(corner, offset):
     lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("ref", "div", "up", "upb", "dn", "dnb", "early", "late", "hold",
                                                          "up_gate", "upb_gate", "dn_gate", "dnb_gate")]
     start = first + period - period / 4
+    # The second pair's pulses end within 300 ps and its flags hold until the next pair, so the run stops
+    # FLAGS_READ after that pair and before the clocks fall. Its steps up to there are those of a longer run.
+    read = first + period + FLAGS_READ
     half = vdd / 2
     lines += [
-        f".tran 2p {start + period:.4e}",
-        f".meas tran up_ps integ par('1e12*u(v(up)-{half})') from={start:.4e} to={start + period - 200e-12:.4e}",
-        f".meas tran dn_ps integ par('1e12*u(v(dn)-{half})') from={start:.4e} to={start + period - 200e-12:.4e}",
-        f".meas tran early_flag find par('v(early)/{vdd}') at={start + period - 50e-12:.4e}",
-        f".meas tran late_flag find par('v(late)/{vdd}') at={start + period - 50e-12:.4e}",
+        # The stop is printed in full to keep it off the 2 ps grid that starts at each edge, since a stop on
+        # that grid left a last step of 1e-24 s that ngspice called too small.
+        f".tran 2p {read + 50e-12:.6e}",
+        f".meas tran up_ps integ par('1e12*u(v(up)-{half})') from={start:.4e} to={read:.4e}",
+        f".meas tran dn_ps integ par('1e12*u(v(dn)-{half})') from={start:.4e} to={read:.4e}",
+        f".meas tran early_flag find par('v(early)/{vdd}') at={read:.4e}",
+        f".meas tran late_flag find par('v(late)/{vdd}') at={read:.4e}",
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -441,18 +449,14 @@ def renamed(text, names, suffix):
     return text
 
 
-def pump_seeds_deck(corner, netlist, text, labels, nodesets=(), print_all=False):
-    """One copy of bias, cp and lpf for each label (subcircuits bias_LABEL and cp_LABEL in netlist), all at their
-    operating point with UP held high, then DN, Vdiff of each held at 0 by a floating source.
-
-    One DC sweep moves the shared drive from UP to DN, so that the second point starts Newton from the first.
-    """
+def pump_copies(corner, netlist, text, labels, nodesets=(), params=(), drive=None):
+    """The netlist of pump_seeds_deck up to its control block; drive fixes the sweep (0 holds UP high, 1 DN)."""
     vdd = corner.vdd
     lines = [f"* pump current at code {CODE} at its operating point, {len(labels)} copies", f'.include "{corner.header}"',
-             f'.include "{netlist}"']
+             f'.include "{netlist}"', *params]
     lines += [".option rshunt=1e12", f"Vdd vdd 0 {vdd}", "Vpd pd_drive 0 0", "Rpd pd_drive pd 2k", "Vpreset preset_drive 0 0",
-              "Rpreset preset_drive preset 2k", "Vsweep sweep 0 0", f"Bup_drive up_drive 0 v={vdd}*(1-v(sweep))",
-              f"Bdn_drive dn_drive 0 v={vdd}*v(sweep)"]
+              "Rpreset preset_drive preset 2k", f"Vsweep sweep 0 {0 if drive is None else drive}",
+              f"Bup_drive up_drive 0 v={vdd}*(1-v(sweep))", f"Bdn_drive dn_drive 0 v={vdd}*v(sweep)"]
     lines += bits("icp", CODE, 6, vdd)
     for signal in ("up", "dn"):
         lines += [inverter(f"{signal}b", f"{signal}_drive", f"{signal}b", 4), inverter(signal, f"{signal}b", signal, 4)]
@@ -470,7 +474,16 @@ def pump_seeds_deck(corner, netlist, text, labels, nodesets=(), print_all=False)
         lines += [f"Cw_{net}_{label} {net}_{label} 0 {{cwire}}" for net in ("iref_cp", "iref_vco", "fst", "slw")]
         if not nodesets:
             lines.append(f".nodeset v(fst_{label})={vdd / 2} v(slw_{label})={vdd / 2}")
-    lines += list(nodesets)
+    return lines + list(nodesets)
+
+
+def pump_seeds_deck(corner, netlist, text, labels, nodesets=(), print_all=False):
+    """One copy of bias, cp and lpf for each label (subcircuits bias_LABEL and cp_LABEL in netlist), all at their
+    operating point with UP held high, then DN, Vdiff of each held at 0 by a floating source.
+
+    One DC sweep moves the shared drive from UP to DN, so that the second point starts Newton from the first.
+    """
+    lines = pump_copies(corner, netlist, text, labels, nodesets)
     currents = " ".join(f"i(vhold_{label})" for label in labels)
     lines += [".control"] + (["op", "print all"] if print_all else [])
     # UP hands over to DN in tenths, so that Newton follows the pump from one side to the other: a seed at ff
@@ -478,6 +491,41 @@ def pump_seeds_deck(corner, netlist, text, labels, nodesets=(), print_all=False)
     lines += ["dc vsweep 0 1 0.1", "set wr_singlescale", "set wr_vecnames", f"wrdata pump.txt {currents}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def pump_point_deck(corner, netlist, text, label, drive, nodesets=(), params=()):
+    """One copy of pump_seeds_deck's circuit at one operating point, UP (drive 0) or DN (drive 1) held high, with
+    every node printed."""
+    lines = pump_copies(corner, netlist, text, [label], nodesets, params, drive)
+    return "\n".join(lines + [".control", "op", "print all", ".endc", ".end"]) + "\n"
+
+
+PRINTED = re.compile(r"(?m)^(\S+) = (\S+)$")
+
+
+def pump_point(corner, name, netlist, text, label, drive, nodesets=(), params=()):
+    """Current (A) of label's holding source, from FST to SLW, and the printed node voltages (V) at one operating
+    point of pump_point_deck. A missing or garbled current fails."""
+    log = simulate_past_gmin_warning(corner, name, pump_point_deck(corner, netlist, text, label, drive, nodesets,
+                                                                   params))
+    printed = dict(PRINTED.findall(log))
+    try:
+        current = float(printed[f"vhold_{label}#branch"])
+        common = float(printed[f"fst_{label}"])
+    except (KeyError, ValueError):
+        raise SimulationFailed(f"{name}: no current or FST at the operating point; see "
+                               f"{corner.folder / (name + '.log')}") from None
+    voltages = {}
+    for node, value in printed.items():
+        if "#" in node or "(" in node:
+            continue
+        try:
+            voltages[node] = float(value)
+        except ValueError:
+            raise SimulationFailed(f"{name}: {node} = {value} at the operating point") from None
+    if not np.isfinite(current) or not 0 < common < corner.vdd:
+        raise SimulationFailed(f"{name}: current {current} A and FST {common} V at the operating point")
+    return current, common, voltages
 
 
 def pump_seed_currents(corner, name, netlist, text, labels, nodesets=(), print_all=False):

@@ -13,7 +13,7 @@ import calibration
 import linear
 import loop_model
 import pump_bench
-from pll import ROOT, SimulationFailed, bits, node_lines, vco_frequency
+from pll import ROOT, VCO_CYCLES, SimulationFailed, bits, node_lines, vco_deck, vco_frequency
 
 F_REF = 300e6
 N_VALUES = range(8, 17, 2)
@@ -157,13 +157,29 @@ def tap_step(corner):
 # the oscillator's common-mode gain
 
 COMMON_STEP = 0.01
+# vco_frequency's cycles end by 2.9 ns at ss, so these runs stop at COMMON_RUN rather than 4.5 ns. Their time
+# steps up to there are the longer run's, and the reading is the same.
+COMMON_RUN = 3.5e-9
+
+
+def common_mode_frequency(corner, band, vdiff, common):
+    """vco_frequency from a run that stops at COMMON_RUN; a run too short for its cycles goes to vco_frequency."""
+    name = f"vco_b{band}_{'p' if vdiff >= 0 else 'm'}{abs(vdiff) * 1e3:04.0f}_cm{common * 1e3:.0f}"
+    try:
+        text = corner.simulate(name, vco_deck(corner, band, vdiff, COMMON_RUN, common))
+    except SimulationFailed:
+        text = ""
+    times = {key: float(value) for key, value in re.findall(r"(?m)^(t_first|t_last)\s*=\s*(\S+)", text)}
+    if len(times) == 2 and times["t_last"] > times["t_first"]:
+        return VCO_CYCLES / (times["t_last"] - times["t_first"])
+    return vco_frequency(corner, band, vdiff, common)
 
 
 def common_mode_gain(corner, band, vdiff):
     """df/dVcm (Hz/V) of the oscillator at band and vdiff, from runs with the control's common mode
     COMMON_STEP either side of vdd/2."""
-    high = vco_frequency(corner, band, vdiff, corner.vdd / 2 + COMMON_STEP)
-    low = vco_frequency(corner, band, vdiff, corner.vdd / 2 - COMMON_STEP)
+    high = common_mode_frequency(corner, band, vdiff, corner.vdd / 2 + COMMON_STEP)
+    low = common_mode_frequency(corner, band, vdiff, corner.vdd / 2 - COMMON_STEP)
     return (high - low) / (2 * COMMON_STEP)
 
 
@@ -333,23 +349,78 @@ def node_voltages(log, skip):
     return voltages
 
 
-def pump_seeds(corner, cells, seeds=SEEDS):
-    """Pump current per code (A) at code 32 for the nominal pump and each seed, each from its operating point."""
+PUMP_DRIVES = {"sweep", "vdd", "up_drive", "dn_drive", "pd_drive", "preset_drive"} | {f"icp{b}_drive" for b in range(6)}
+
+
+def held_pumps(corner, cells, own_res):
+    """Pump current per code (A) at code 32 at each R factor of SPREAD, with UP and DN (A) and FST's common mode (V)
+    at each, from operating points with UP and then DN held high; and the nodesets of the nominal pump at the
+    corner's own R for UP and for DN, which start every other point. An R whose points are not found is measured
+    by blocks.pump_current's run instead."""
+    if not any(abs(factor - own_res) < 1e-9 for factor in SPREAD):
+        raise SimulationFailed(f"no R factor of {SPREAD} is the corner's own R x{own_res:g}")
     text = pump_order_text(cells)
-    units, nodesets = {}, []
-    for seed in [None, *seeds]:
-        label = "nominal" if seed is None else f"seed{seed:02d}"
-        drawn = text if seed is None else pump_bench.mismatch_netlist(text, corner_sigma(), np.random.default_rng(seed))
+    path = corner.folder / "cells_pump_nominal.spice"
+    path.write_text(blocks.renamed(text, ("bias", "cp"), "_nominal"))
+    held, starts = {}, {}
+    # the corner's own R first, so that the others start from its points
+    for factor in sorted(SPREAD, key=lambda value: abs(value - own_res)):
+        override = None if abs(factor - own_res) < 1e-9 else factor
+        params = blocks.parameter_lines(override)
+        tag = "r" if override is None else f"r{override:.2f}"
+        found, points = [], {}
+        try:
+            for drive, side in ((0, "up"), (1, "dn")):
+                # with no point solved yet, UP starts at vdd/2 on FST and SLW and DN from UP's point
+                nodesets = starts.get(drive, points.get(0, ()))
+                current, common, voltages = blocks.pump_point(corner, f"pump_op_{tag}_{side}", path, text, "nominal",
+                                                              drive, nodesets, params)
+                found.append((current, common))
+                points[drive] = node_lines(".nodeset", {node: value for node, value in voltages.items()
+                                                        if node not in PUMP_DRIVES})
+        except SimulationFailed as failure:
+            print(f"pump at R x{factor:.1f} from a transient, its operating points not found: {failure}")
+            held[factor] = blocks.pump_current(corner, override)
+            continue
+        if override is None:
+            starts = points
+        # UP drives current into FST, through the holding source and out of SLW
+        (up, up_common), (dn, dn_common) = found
+        dn = -dn
+        if up <= 0 or dn <= 0:
+            raise SimulationFailed(f"pump at R x{factor:.1f}: the current has the wrong sign (UP {up:.3e} A, DN "
+                                   f"{dn:.3e} A)")
+        held[factor] = ((up + dn) / 2 / blocks.CODE, up, dn, (up_common, dn_common))
+    return held, starts
+
+
+def pump_seeds(corner, cells, starts, seeds=SEEDS):
+    """Pump current per code (A) at code 32 of each seed, from its operating points with UP and then DN held high,
+    each started from the nominal pump's point (starts, by drive). A seed whose points are not found so, or that
+    has no nominal points to start from, takes the DC sweep from UP to DN."""
+    text = pump_order_text(cells)
+    units, swept = {}, []
+    for seed in seeds:
+        label = f"seed{seed:02d}"
+        drawn = pump_bench.mismatch_netlist(text, corner_sigma(), np.random.default_rng(seed))
         path = corner.folder / f"cells_pump_{label}.spice"
         path.write_text(blocks.renamed(drawn, ("bias", "cp"), f"_{label}"))
-        found, log = blocks.pump_seed_currents(corner, f"pump_op_{label}", path, text, [label],
-                                               [line.replace("_nominal", f"_{label}") for line in nodesets], seed is None)
-        units[seed] = found[label]
-        if seed is None:
-            # each seed's Newton starts from the nominal pump
-            nodesets = node_lines(".nodeset", node_voltages(log, {"sweep", "vdd", "up_drive", "dn_drive", "pd_drive",
-                                                                  "preset_drive"} | {f"icp{b}_drive" for b in range(6)}))
-    return units.pop(None), units
+        own = {drive: [line.replace("_nominal", f"_{label}") for line in lines] for drive, lines in starts.items()}
+        try:
+            if set(own) != {0, 1}:
+                raise SimulationFailed("no nominal points")
+            up = blocks.pump_point(corner, f"pump_op_{label}_up", path, text, label, 0, own[0])[0]
+            dn = -blocks.pump_point(corner, f"pump_op_{label}_dn", path, text, label, 1, own[1])[0]
+            if up <= 0 or dn <= 0:
+                raise SimulationFailed(f"{label}: UP {up:.3e} A, DN {dn:.3e} A")
+            units[seed] = (up + dn) / 2 / blocks.CODE
+        except SimulationFailed:
+            found, _ = blocks.pump_seed_currents(corner, f"pump_op_{label}", path, text, [label], own.get(0, ()))
+            units[seed] = found[label]
+            swept.append(seed)
+    if swept:
+        print(f"pump seeds from the DC sweep, their operating points not found from the nominal's: {swept}")
+    return units
 
 
 def corner_sigma():
@@ -637,9 +708,11 @@ def measure_and_analyse(corner):
 
     # blocks at R x 0.8, 1.0 and 1.2, since the bias and the V2I follow the filter's resistor type
     maps, icp_units = {}, {}
+    cells = corner.netlist.read_text()
+    held, pump_starts = held_pumps(corner, cells, own_res)
     for res_factor in SPREAD:
         override = None if abs(res_factor - own_res) < 1e-9 else res_factor
-        icp_units[res_factor], up, dn, common = blocks.pump_current(corner, override)
+        icp_units[res_factor], up, dn, common = held[res_factor]
         maps[res_factor] = blocks.band_map(corner, res_factor=override)
         print(f"R x{res_factor:.1f}: Icp {icp_units[res_factor] * 1e6:.4f} uA a code (UP {up * 1e6:.2f} uA, DN "
               f"{dn * 1e6:.2f} uA at code {blocks.CODE}, common mode {common[0]:.3f} V), Icp x R "
@@ -699,8 +772,8 @@ def measure_and_analyse(corner):
           "same reading is assumed to hold at R x0.8 and x1.2")
     own = SPREAD[min(range(len(SPREAD)), key=lambda k: abs(SPREAD[k] - own_res))]
     before = corner.cpu
-    cells = corner.netlist.read_text()
-    pump_nominal, pump_units = pump_seeds(corner, cells)
+    pump_nominal = icp_units[own]
+    pump_units = pump_seeds(corner, cells, pump_starts)
     ratios = {0: 1.0, **{seed: unit / pump_nominal for seed, unit in pump_units.items()}}
     print(f"pump seeds, Icp at code {blocks.CODE} from each seed's operating point (nominal "
           f"{pump_nominal * blocks.CODE * 1e6:.2f} uA): " + ", ".join(f"{seed} {unit * blocks.CODE * 1e6:.2f}"

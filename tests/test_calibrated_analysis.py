@@ -301,3 +301,126 @@ def test_tail_currents_read_each_whole_point(tmp_path):
 def test_garbled_tail_output_fails(tmp_path, rows):
     with pytest.raises(blocks.SimulationFailed):
         blocks.tail_currents(WritingCorner(tmp_path, rows), tmp_path / "n.spice", "tails", [(4, -0.1), (4, 0.0), (4, 0.1)])
+
+
+# pump currents from operating points
+
+class PrintingCorner:
+    """Answers each run with the operating point that printed(name, deck) gives, as ngspice's 'print all' would."""
+
+    def __init__(self, folder, printed):
+        self.folder, self.printed, self.vdd = folder, printed, 0.7
+        self.header = folder / "header.spice"
+        self.decks = {}
+
+    def simulate(self, name, deck):
+        self.decks[name] = deck
+        text = self.printed(name, deck)
+        (self.folder / f"{name}.log").write_text(text)
+        if text.startswith("Error"):
+            raise blocks.SimulationFailed(f"{name}: ngspice failed ({text.strip()})")
+        return text
+
+
+def point_log(label, current, common=0.34):
+    return (f"bup_drive#branch = 1e-12\nfst_{label} = {common}\nslw_{label} = {common}\nvhold_{label}#branch = {current}\n"
+            f"xbias_{label}.ng = 0.23\nn.xcp_{label}.nsense#di = 0.1\nsweep = 0\n")
+
+
+def test_pump_point_known_answer(tmp_path):
+    corner = PrintingCorner(tmp_path, lambda name, deck: point_log("a", "-1.7e-05", 0.345))
+    current, common, voltages = blocks.pump_point(corner, "pump", tmp_path / "n.spice", CP, "a", 1, [],
+                                                  [".param res_factor=0.8"])
+    assert current == pytest.approx(-17e-6) and common == pytest.approx(0.345)
+    assert voltages["xbias_a.ng"] == pytest.approx(0.23) and not any("#" in node for node in voltages)
+    deck = corner.decks["pump"]
+    assert "Vsweep sweep 0 1\n" in deck and ".param res_factor=0.8\n" in deck and "\nop\nprint all\n" in deck
+    assert deck.index(".include") < deck.index(".param res_factor")
+
+
+@pytest.mark.parametrize("log", [
+    "fst_a = 0.34\n",
+    "vhold_a#branch = oops\nfst_a = 0.34\n",
+    "vhold_a#branch = 1.6e-05\n",
+    "vhold_a#branch = 1.6e-05\nfst_a = 0.9\n",
+    "vhold_a#branch = nan\nfst_a = 0.34\n",
+])
+def test_garbled_pump_point_fails(tmp_path, log):
+    with pytest.raises(blocks.SimulationFailed):
+        blocks.pump_point(PrintingCorner(tmp_path, lambda name, deck: log), "pump", tmp_path / "n.spice", CP, "a", 0)
+
+
+def held_corner(tmp_path, own, up=16e-6, dn=17e-6):
+    """UP and DN currents that scale as 1/R, so each R factor's answer is known."""
+    def printed(name, deck):
+        factor = float(re.search(r"res_factor=(\S+)", deck)[1]) if "res_factor" in deck else own
+        current = up / factor if "Vsweep sweep 0 0\n" in deck else -dn / factor
+        return point_log("nominal", current, 0.34 + 0.01 * factor)
+    return PrintingCorner(tmp_path, printed)
+
+
+def test_held_pumps_at_each_r_from_the_own_r_points(tmp_path):
+    corner = held_corner(tmp_path, 1.2)
+    held, starts = model_bench.held_pumps(corner, cell_text(MODEL_CELLS), 1.2)
+    for factor in model_bench.SPREAD:
+        unit, up, dn, common = held[factor]
+        assert unit == pytest.approx(16.5e-6 / factor / 32) and up == pytest.approx(16e-6 / factor)
+        assert dn == pytest.approx(17e-6 / factor) and common[0] == pytest.approx(0.34 + 0.01 * factor)
+    # the own R solved first from vdd/2, the others started from its points
+    assert list(corner.decks)[:2] == ["pump_op_r_up", "pump_op_r_dn"]
+    assert ".nodeset v(fst_nominal)=0.35" in corner.decks["pump_op_r_up"]
+    assert all(".nodeset v(fst_nominal)=0.352000" in corner.decks[name] for name in corner.decks if name != "pump_op_r_up")
+    assert sorted(corner.decks) == ["pump_op_r0.80_dn", "pump_op_r0.80_up", "pump_op_r1.00_dn", "pump_op_r1.00_up",
+                                    "pump_op_r_dn", "pump_op_r_up"]
+    assert set(starts) == {0, 1} and not any("sweep" in line for line in starts[0])
+
+
+def test_held_pump_of_the_wrong_sign_or_without_own_r_fails(tmp_path):
+    with pytest.raises(blocks.SimulationFailed):
+        model_bench.held_pumps(held_corner(tmp_path, 1.0, dn=-17e-6), cell_text(MODEL_CELLS), 1.0)
+    with pytest.raises(blocks.SimulationFailed):
+        model_bench.held_pumps(held_corner(tmp_path, 1.1), cell_text(MODEL_CELLS), 1.1)
+
+
+def test_pump_seed_whose_points_fail_takes_the_sweep(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SIGMA_VT1", "0.015")
+
+    def printed(name, deck):
+        if name == "pump_op_seed02_dn":
+            return "Error: no convergence\n"
+        return point_log(name.split("_")[2], 16e-6 if "Vsweep sweep 0 0\n" in deck else -18e-6)
+    corner = PrintingCorner(tmp_path, printed)
+    swept = []
+
+    def sweep(corner, name, netlist, text, labels, nodesets=(), print_all=False):
+        swept.append((name, nodesets))
+        return {labels[0]: 1e-6}, ""
+    monkeypatch.setattr(blocks, "pump_seed_currents", sweep)
+    starts = {0: [".nodeset v(fst_nominal)=0.34"], 1: [".nodeset v(fst_nominal)=0.33"]}
+    units = model_bench.pump_seeds(corner, cell_text(MODEL_CELLS), starts, seeds=(1, 2))
+    assert units[1] == pytest.approx(17e-6 / 32) and units[2] == 1e-6
+    assert swept == [("pump_op_seed02", [".nodeset v(fst_seed02)=0.34"])]
+    assert ".nodeset v(fst_seed01)=0.33" in corner.decks["pump_op_seed01_dn"]
+
+
+def test_held_pump_whose_points_fail_takes_the_transient(tmp_path, monkeypatch):
+    corner = held_corner(tmp_path, 1.0)
+    answer = corner.printed
+    corner.printed = lambda name, deck: "Error: no convergence\n" if name == "pump_op_r1.20_dn" else answer(name, deck)
+    runs = []
+
+    def transient(corner, res_factor=None):
+        runs.append(res_factor)
+        return 1e-7, 3.2e-6, 3.2e-6, (0.3, 0.3)
+    monkeypatch.setattr(blocks, "pump_current", transient)
+    held, starts = model_bench.held_pumps(corner, cell_text(MODEL_CELLS), 1.0)
+    assert runs == [1.2] and held[1.2] == (1e-7, 3.2e-6, 3.2e-6, (0.3, 0.3))
+    assert held[0.8][0] == pytest.approx(16.5e-6 / 0.8 / 32) and set(starts) == {0, 1}
+
+
+def test_pump_seeds_without_nominal_points_take_the_sweep(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SIGMA_VT1", "0.015")
+    corner = PrintingCorner(tmp_path, lambda name, deck: pytest.fail("no operating point without a start"))
+    monkeypatch.setattr(blocks, "pump_seed_currents",
+                        lambda corner, name, netlist, text, labels, nodesets=(), print_all=False: ({labels[0]: 2e-6}, ""))
+    assert model_bench.pump_seeds(corner, cell_text(MODEL_CELLS), {}, seeds=(3,)) == {3: 2e-6}

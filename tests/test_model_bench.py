@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -289,6 +290,59 @@ def test_common_mode_gain_from_two_runs(monkeypatch, gain):
         seen.append((band, vdiff, common))
         return 4.8e9 + 3e9 * vdiff + gain * (common - 0.35)
 
-    monkeypatch.setattr(model_bench, "vco_frequency", frequency)
+    monkeypatch.setattr(model_bench, "common_mode_frequency", frequency)
     assert model_bench.common_mode_gain(Corner(), 4, -0.036) == pytest.approx(gain, rel=1e-6)
     assert sorted(seen) == [(4, -0.036, pytest.approx(0.34)), (4, -0.036, pytest.approx(0.36))]
+
+
+class TimingCorner:
+    """Answers the oscillator's run with a log of its two crossing times, or fails as ngspice would."""
+
+    def __init__(self, log, failure=None):
+        self.vdd, self.log, self.failure, self.decks = 0.7, log, failure, []
+
+    def simulate(self, name, deck):
+        self.decks.append((name, deck))
+        if self.failure:
+            raise blocks.SimulationFailed(self.failure)
+        return self.log
+
+
+def test_common_mode_frequency_from_the_short_run(monkeypatch):
+    monkeypatch.setattr(model_bench, "vco_deck", lambda corner, band, vdiff, stop, common: f"stop {stop} cm {common}")
+    monkeypatch.setattr(model_bench, "vco_frequency", lambda *args: pytest.fail("the short run was enough"))
+    corner = TimingCorner("t_first             =   1.00000e-09\nt_last              =   2.60000e-09\n")
+    # 8 cycles in 1.6 ns
+    assert model_bench.common_mode_frequency(corner, 4, -0.0383, 0.36) == pytest.approx(5e9)
+    assert corner.decks == [("vco_b4_m0038_cm360", f"stop {model_bench.COMMON_RUN} cm 0.36")]
+
+
+@pytest.mark.parametrize("log, failure", [
+    ("t_first = 1.0e-09\n", None),
+    ("t_first = 2.6e-09\nt_last = 1.0e-09\n", None),
+    ("", "vco_b4_p0020_cm340: ngspice failed (Error: measure t_last out of interval)"),
+])
+def test_common_mode_frequency_falls_back_to_the_longer_runs(monkeypatch, log, failure):
+    monkeypatch.setattr(model_bench, "vco_deck", lambda *args: "deck")
+    monkeypatch.setattr(model_bench, "vco_frequency", lambda corner, band, vdiff, common: 4.7e9 + band + common)
+    assert model_bench.common_mode_frequency(TimingCorner(log, failure), 4, 0.02, 0.34) == 4.7e9 + 4 + 0.34
+
+
+def test_pfd_run_reads_the_second_pair_before_the_clocks_fall():
+    class Corner:
+        vdd = 0.7
+
+        def includes(self):
+            return "* cells"
+
+    deck = blocks.pfd_deck(Corner(), -200e-12)
+    stop = float(re.search(r"(?m)^\.tran 2p (\S+)$", deck)[1])
+    windows = re.findall(r"integ .* from=(\S+) to=(\S+)", deck)
+    reads = [float(value) for value in re.findall(r"find .* at=(\S+)", deck)]
+    period, first = 1 / 300e6, 1.2e-9
+    second = first + period
+    assert len(windows) == 2 and len(reads) == 2 and len(set(reads)) == 1
+    # the window opens after the first pair, holds the whole of the second and ends where the flags are read
+    for begin, end in windows:
+        assert first + 0.3e-9 < float(begin) < second - 0.3e-9 and float(end) == pytest.approx(reads[0], abs=1e-13)
+    assert second + 200e-12 + 300e-12 < reads[0] < stop < second + period / 2 - 100e-12
