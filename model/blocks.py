@@ -497,6 +497,9 @@ def pump_point_deck(corner, netlist, text, label, drive, nodesets=(), params=())
     """One copy of pump_seeds_deck's circuit at one operating point, UP (drive 0) or DN (drive 1) held high, with
     every node printed."""
     lines = pump_copies(corner, netlist, text, [label], nodesets, params, drive)
+    # At the default reltol of 1e-3 Newton stops on the pump's high-impedance nodes up to 5e-4 short in current,
+    # by an amount that depends on where it started. At 1e-5 every start gives the same current to 1e-9.
+    lines.append(".option reltol=1e-5")
     return "\n".join(lines + [".control", "op", "print all", ".endc", ".end"]) + "\n"
 
 

@@ -335,6 +335,7 @@ def test_pump_point_known_answer(tmp_path):
     assert voltages["xbias_a.ng"] == pytest.approx(0.23) and not any("#" in node for node in voltages)
     deck = corner.decks["pump"]
     assert "Vsweep sweep 0 1\n" in deck and ".param res_factor=0.8\n" in deck and "\nop\nprint all\n" in deck
+    assert ".option reltol=1e-5\n" in deck
     assert deck.index(".include") < deck.index(".param res_factor")
 
 
