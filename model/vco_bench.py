@@ -32,14 +32,25 @@ RESULTS = "vco_curves.json"
 # the plan's ring speed at ff against tt; ss keeps the tt step
 SPEED = {"ff": 1.34}
 
-# run timing: start-up, settling after each Vdiff step, and the measured periods
-START = 2e-9
-SETTLE = 0.6e-9
+# run timing: start-up and settling after each Vdiff step in periods of the band's low end (settling never
+# under SETTLE), and the measured periods
+START_PERIODS = 4
+SETTLE_PERIODS = 1
+SETTLE = 0.3e-9
 RAMP = 50e-12
 CONTROL_C = 100e-15
 PERIODS = 4
+# The tuning runs drive FST and SLW through 100 ohm, so a Vdiff step reaches the capacitors in about 15 ps
+# and only the ring and its bias need the settling time. Through 1 kohm the frequency still moved by up to
+# 0.02 % after 0.6 ns, while 100 ohm moves each settled frequency by less than 50 ppm (tt, bands 0 and 7).
+# The supply runs keep 1 kohm, which lets the controls follow a supply step more as the loop filter does.
+CONTROL_R = 100.0
+SUPPLY_CONTROL_R = 1e3
 MIN_RISES = 3
 MIN_SWING = 0.05
+# The pump's reference node has no preset and starts at 0 V, so its current settles with a time constant of
+# about 1.7 ns at tt and 2.5 ns at ss. The reference is read only in windows that open this late in a run.
+IREF_SETTLED = 24e-9
 
 # supply pushing at Vdiff 0 in the lowest, middle and highest bands: every supply of the deck steps by 1 %
 # between two windows of PUSH_PERIODS periods, the second PUSH_DELAY after the step, while the bias filters
@@ -199,6 +210,16 @@ class Corner:
             raise SimulationFailed(f"{name}: ngspice wrote no waveforms; see {log}")
 
 
+def low_end(band):
+    """The plan's low end of a band (Hz)."""
+    return (1.6 + 0.6 * band) * 1e9
+
+
+def settle_time(band):
+    """Wait (s) after each Vdiff step before a band's window opens."""
+    return max(SETTLE, SETTLE_PERIODS / low_end(band))
+
+
 def plateaus(band, speed=1.0):
     """Start and end (s) of each (common mode, Vdiff) plateau, and the run's time step."""
     # 50 steps in the period of the band's top at the corner's speed; at ff with 9 ps steps in
@@ -206,8 +227,8 @@ def plateaus(band, speed=1.0):
     top = (2.8 + 0.6 * band) * 1e9 * speed
     step = 1 / (50 * top)
     # the slowest point of a band runs above 0.8 of the plan's low end
-    length = SETTLE + PERIODS / (0.8 * (1.6 + 0.6 * band) * 1e9)
-    points, now = [], START
+    length = settle_time(band) + PERIODS / (0.8 * low_end(band))
+    points, now = [], START_PERIODS / low_end(band)
     for cm in CM_OFFSETS:
         for vdiff in VDIFFS:
             points.append((cm, vdiff, now, now + length))
@@ -225,11 +246,14 @@ def control_pwl(points, vdd, sign):
     return " ".join(f"{at:.4e} {level:.5f}" for at, level in values)
 
 
-def circuit(corner, band, supply, fst, slw):
-    """The oscillator and its loads, every supply and the set band bits at supply (a level or a PWL)."""
+def circuit(corner, band, supply, fst, slw, drive):
+    """The oscillator and its loads, every supply and the set band bits at supply (a level or a PWL).
+
+    FST and SLW follow their sources through drive (ohm).
+    """
     lines = [f'.include "{corner.header}"', f'.include "{corner.netlist}"', f'.include "{ROOT / "cells" / "vco.sp"}"',
              f"Vdd vdd 0 {supply}", f"Vring vring 0 {supply}", f"Vpump vpump 0 {supply}", "Vpd pd 0 0", "Vrst rst 0 0",
-             f"Vfst fst_drive 0 {fst}", "Rfst fst_drive fst 1k", f"Vslw slw_drive 0 {slw}", "Rslw slw_drive slw 1k"]
+             f"Vfst fst_drive 0 {fst}", f"Rfst fst_drive fst {drive:g}", f"Vslw slw_drive 0 {slw}", f"Rslw slw_drive slw {drive:g}"]
 
     # band bits from a rail through a flip-flop's output resistance
     for bit in range(3):
@@ -254,7 +278,8 @@ def deck(corner, band, points, step):
     vdd = corner.vdd
     stop = points[-1][3]
     lines = [f"* vco bench, band {band}"]
-    lines += circuit(corner, band, vdd, f"PWL({control_pwl(points, vdd, +1)})", f"PWL({control_pwl(points, vdd, -1)})")
+    lines += circuit(corner, band, vdd, f"PWL({control_pwl(points, vdd, +1)})", f"PWL({control_pwl(points, vdd, -1)})",
+                     CONTROL_R)
 
     # no operating point: div2 has none at ff
     vectors = "v(outp) v(outn) v(xvco.pbias) v(xvco.xbias.otatail) i(vring) i(vpump) @n.xvco.xstage6.nloadp[vdssat]"
@@ -291,7 +316,7 @@ def supply_deck(corner, name, band, before, after, timing, step):
     supply = supply_step(before, after, timing["at"])
     common = f"{corner.vdd / 2:.5f}"
     lines = [f"* vco bench, band {band} at Vdiff 0, supply {before:.5f} V stepped to {after:.5f} V"]
-    lines += circuit(corner, band, supply, common, common)
+    lines += circuit(corner, band, supply, common, common, SUPPLY_CONTROL_R)
     lines += [
         f".ic v(outp)={before} v(outn)={before - 0.25}",
         bias_preset(corner, band=band, vdiff=0.0, common=corner.vdd / 2, supplies=SUPPLIES, vdd=before),
@@ -318,10 +343,11 @@ def measure_band(corner, band, points, path):
     time = waves["time"]
     differential = column(waves, "v(outp)") - column(waves, "v(outn)")
     rows = []
+    settle = settle_time(band)
     for cm, vdiff, begin, end in points:
-        window = (time >= begin + SETTLE) & (time <= end - RAMP)
+        window = (time >= begin + settle) & (time <= end - RAMP)
         try:
-            hertz = frequency(time, differential, begin + SETTLE, end - RAMP)
+            hertz = frequency(time, differential, begin + settle, end - RAMP)
         except ValueError as error:
             raise SimulationFailed(f"band {band}, common mode {cm:+.3f} V, Vdiff {vdiff:+.2f} V: {error}") from None
         low = float(np.min(column(waves, "v(outp)")[window]))
@@ -333,6 +359,7 @@ def measure_band(corner, band, points, path):
             "swing": float(np.max(column(waves, "v(outp)")[window])) - low,
             "ring_mw": float(-np.mean(column(waves, "i(vring)")[window]) * corner.vdd * 1e3),
             "iref_cp": float(-np.mean(column(waves, "i(vpump)")[window])),
+            "opens": begin + settle,
         })
     return rows
 
@@ -392,6 +419,14 @@ def supply_figures(corner, steps):
     return figures
 
 
+def pump_reference(rows):
+    """Mean pump reference current (A) over the windows that open once it has settled."""
+    settled = [row["iref_cp"] for row in rows if row["opens"] >= IREF_SETTLED]
+    if not settled:
+        raise ValueError(f"no window opens {IREF_SETTLED * 1e9:.0f} ns into its run, where the pump reference has settled")
+    return float(np.mean(settled))
+
+
 def report(corner, rows, steps):
     curves = {cm: {band: [next(row["f"] for row in rows if row["band"] == band and row["cm"] == cm and row["vdiff"] == vdiff)
                           for vdiff in VDIFFS] for band in BANDS} for cm in CM_OFFSETS}
@@ -407,7 +442,7 @@ def report(corner, rows, steps):
     band = min(BANDS, key=lambda key: abs(figures[f"centre_b{key}_ghz"] * 1e9 - F_TARGET))
     mean_curve = np.mean([curves[cm][band] for cm in CM_OFFSETS], axis=0)
     vdiff = target_point(VDIFFS, mean_curve, F_TARGET)
-    iref_cp = float(np.mean([row["iref_cp"] for row in rows]))
+    iref_cp = pump_reference(rows)
     figures["iref_cp_ua"] = iref_cp * 1e6
     if vdiff is None:
         # The rows (range and overlap) stand on their own, so they are still printed; only the 4.8 GHz point

@@ -166,6 +166,82 @@ def test_measure_band_fails_on_a_garbled_file(tmp_path):
         vco_bench.measure_band(type("Corner", (), {"vdd": 0.7})(), 0, [], path)
 
 
+# run timing
+
+def test_settling_is_a_period_of_the_low_end_and_never_under_the_floor():
+    assert vco_bench.settle_time(0) == pytest.approx(1 / 1.6e9)
+    assert vco_bench.settle_time(2) == pytest.approx(1 / 2.8e9)
+    assert vco_bench.settle_time(3) == pytest.approx(vco_bench.SETTLE)
+    assert vco_bench.settle_time(7) == pytest.approx(vco_bench.SETTLE)
+
+
+def test_plateaus_of_band_0_known_answer():
+    points, step = vco_bench.plateaus(0)
+    assert step == pytest.approx(1 / (50 * 2.8e9))
+    assert [(cm, vdiff) for cm, vdiff, _, _ in points] == [(cm, vdiff) for cm in CM_OFFSETS for vdiff in VDIFFS]
+    # four periods of 1.6 GHz to start, then a period of it and four of 1.28 GHz each
+    length = 1 / 1.6e9 + 4 / 1.28e9
+    assert points[0][2] == pytest.approx(2.5e-9)
+    assert points[0][3] == pytest.approx(2.5e-9 + length)
+    assert points[-1][3] == pytest.approx(2.5e-9 + 10 * length)
+    assert all(later[2] == pytest.approx(earlier[3]) for earlier, later in zip(points, points[1:]))
+
+
+def test_plateaus_shorten_with_the_band_and_the_step_follows_the_corner():
+    low, high = vco_bench.plateaus(0)[0], vco_bench.plateaus(7)[0]
+    assert high[-1][3] < low[-1][3] / 2
+    assert high[0][2] == pytest.approx(4 / 5.8e9)
+    assert vco_bench.plateaus(7, 1.34)[1] == pytest.approx(vco_bench.plateaus(7)[1] / 1.34)
+
+
+def test_measure_band_opens_each_window_after_the_band_settles(tmp_path):
+    # 3 GHz until 0.3 ns into the plateau, 2 GHz after: band 7 (0.3 ns) reads 2 GHz, band 0 (0.625 ns) too,
+    # and a window opened at the step would read between the two
+    time = np.arange(0, 4e-9, 1e-12)
+    hertz = np.where(time < 1.25e-9, 3e9, 2e9)
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum((hertz[1:] + hertz[:-1]) / 2 * 1e-12)))
+    outp, outn = 0.6 + 0.1 * np.sin(phase), 0.6 - 0.1 * np.sin(phase)
+    columns = {"time": time, "v(outp)": outp, "v(outn)": outn, "v(xvco.pbias)": 0 * time + 0.4,
+               "v(xvco.xbias.otatail)": 0 * time + 0.2, "i(vring)": 0 * time - 1e-2, "i(vpump)": 0 * time - 5e-6,
+               "@n.xvco.xstage6.nloadp[vdssat]": 0 * time + 0.15}
+    path = tmp_path / "vco_b7.txt"
+    path.write_text(" ".join(columns) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row)
+                                                        for row in zip(*columns.values())) + "\n")
+    corner = type("Corner", (), {"vdd": 0.7})()
+    for band in (7, 0):
+        row, = vco_bench.measure_band(corner, band, [(CM_OFFSETS[0], 0.0, 0.95e-9, 4e-9)], path)
+        assert row["f"] == pytest.approx(2e9, rel=1e-3)
+    assert vco_bench.frequency(time, outp - outn, 0.95e-9, 4e-9 - vco_bench.RAMP) > 2.05e9
+
+
+def test_pump_reference_skips_the_windows_of_its_start():
+    rows = [{"iref_cp": 45e-6, "opens": 1e-9}, {"iref_cp": 6e-6, "opens": 10e-9},
+            {"iref_cp": 5.2e-6, "opens": 25e-9}, {"iref_cp": 5.0e-6, "opens": 35e-9}]
+    assert vco_bench.pump_reference(rows) == pytest.approx(5.1e-6)
+    assert vco_bench.pump_reference(rows[::-1]) == pytest.approx(5.1e-6)
+    with pytest.raises(ValueError, match="settled"):
+        vco_bench.pump_reference(rows[:2])
+    with pytest.raises(KeyError):
+        vco_bench.pump_reference([{"iref_cp": 5e-6}])
+
+
+def test_the_longest_band_has_windows_after_the_pump_reference_settles():
+    points, _ = vco_bench.plateaus(min(BANDS))
+    opens = [begin + vco_bench.settle_time(min(BANDS)) for _, _, begin, _ in points]
+    assert sum(time >= vco_bench.IREF_SETTLED for time in opens) >= 3
+
+
+def test_tuning_runs_drive_the_controls_stiffer_than_the_supply_runs(monkeypatch, tmp_path):
+    monkeypatch.setattr(vco_bench, "bias_preset", lambda corner, **options: "* preset")
+    corner = type("Corner", (), {"vdd": 0.7, "header": tmp_path / "h.sp", "netlist": tmp_path / "n.sp"})()
+    points, step = vco_bench.plateaus(3)
+    tuning = vco_bench.deck(corner, 3, points, step)
+    assert "Rfst fst_drive fst 100\n" in tuning and "Rslw slw_drive slw 100\n" in tuning
+    timing, step = vco_bench.push_timing(3)
+    supply = vco_bench.supply_deck(corner, "push_b3_nominal", 3, 0.7, 0.707, timing, step)
+    assert "Rfst fst_drive fst 1000\n" in supply and "Rslw slw_drive slw 1000\n" in supply
+
+
 def test_bench_fails_outside_signoff():
     done = subprocess.run([sys.executable, str(ROOT / "model" / "vco_bench.py")], capture_output=True, text=True,
                           env={"PATH": "/usr/bin:/bin"})
