@@ -1,5 +1,6 @@
 """Counting divm's states off its cycle from the divider_states waveforms."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -133,3 +134,16 @@ def test_a_log_without_cpu_fails(tmp_path, monkeypatch):
     run_folder(tmp_path, monkeypatch, log="no analysis here\n")
     with pytest.raises(SystemExit):
         divider_states.main()
+
+
+def test_the_deck_runs_past_the_last_clock_the_count_needs():
+    deck = (Path(__file__).resolve().parents[1] / "benches" / "divider_states.sp").read_text()
+    # the sine holds for one cycle, so clk rises near (k + 1.25) clocks
+    assert re.search(r"(?m)^Vsine sine 0 sin\(\{vdd/2\} \{vdd/2\} \{fclk\} \{tclk\} 0 -90\)$", deck)
+    held, settle, periods, tail = map(float, re.search(
+        r"let stop = \((\d+) \+ (\d+) \+ (\d+) \* \(\$m \+ 1\) \+ ([\d.]+)\) \* tclk", deck).groups())
+    assert (held, settle, periods) == (1, divider_states.SETTLE_CLOCKS, divider_states.PERIODS)
+    for m in divider_states.RATIOS:
+        needed = divider_states.SETTLE_CLOCKS + divider_states.PERIODS * (m + 1) + 1
+        last_rise = needed - 1 + 1.25
+        assert last_rise + 0.25 < held + settle + periods * (m + 1) + tail
