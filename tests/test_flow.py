@@ -1,5 +1,7 @@
 """Readers of the flow bench: slack, router and DRC counts, area."""
 
+import difflib
+import os
 import re
 import sys
 from pathlib import Path
@@ -278,3 +280,41 @@ def test_technology_lef_has_the_deck_spacings():
 
     # V1.S.4: 27 nm between cuts
     assert re.findall(r"^\s*SPACING (\S+) ;", layer_text(lef, "V1"), re.M) == ["0.027"]
+
+
+# the project's copy of the KLayout deck
+
+def deck_lines(path):
+    return path.read_bytes().decode().replace("\r\n", "\n").split("\n")
+
+
+def test_flow_reads_our_deck():
+    config = (ROOT / "flow" / "config.mk").read_text()
+    assert re.findall(r"^override export KLAYOUT_DRC_FILE\s*=\s*\$\(FLOW_DIR\)/(\S+)\s*$", config, re.M) == ["asap7_drc_pll.lydrc"]
+
+
+def test_deck_runs_deep_with_the_latch_up_check_flat():
+    lines = [line.strip() for line in deck_lines(ROOT / "flow" / "asap7_drc_pll.lydrc")]
+    modes = [(number, line) for number, line in enumerate(lines) if line in ("deep", "flat", "tiles(1000.um)")]
+    checks = [number for number, line in enumerate(lines) if '.output("ACTIVE.LUP.1"' in line]
+    assert [line for _, line in modes] == ["tiles(1000.um)", "deep", "flat", "deep"]
+    assert len(checks) == 2 and modes[2][0] < modes[3][0] < checks[0]
+    for number in checks:
+        assert lines[number].startswith("(lup_active.interacting(lup_gate)") and ".sized(30.um)" in lines[number]
+    for rule in flow.DECK_RULES:
+        assert any(f'"{rule}' in line for line in lines), rule
+
+
+@pytest.mark.skipif(not (Path(os.environ.get("FLOW_HOME", "/nonexistent")) / "platforms/asap7/drc/asap7.lydrc").is_file(),
+                    reason="no ORFS asap7 platform")
+def test_deck_differs_from_the_platform_only_in_the_latch_up_check():
+    ours = deck_lines(ROOT / "flow" / "asap7_drc_pll.lydrc")
+    platform = deck_lines(Path(os.environ["FLOW_HOME"]) / "platforms/asap7/drc/asap7.lydrc")
+    added = [line for line in difflib.ndiff(platform, ours) if line.startswith("+ ")]
+    removed = [line for line in difflib.ndiff(platform, ours) if line.startswith("- ")]
+    assert len(removed) == 2 and all(".output(\"ACTIVE.LUP.1\"" in line for line in removed)
+    code = [line[2:] for line in added if not line[2:].startswith("#")]
+    assert code[:7] == ["flat"] + [f"lup_{name} = input({layer}, 0)" for name, layer in
+                                   (("nwell", 1), ("gate", 7), ("active", 11), ("nselect", 12), ("pselect", 13))] + ["deep"]
+    renamed = [re.sub(r"\blup_", "", line) for line in code[7:]]
+    assert renamed == [line[2:] for line in removed]
