@@ -29,12 +29,12 @@ HOLD_CYCLES = 90
 SETTLED_CYCLES = 30
 # The run pauses at FIRST_SEGMENT, then stops AFTER_LOCK past the lock edge found so far. The spur
 # and power window is the last TAIL of the hold. Each pause judges the lock edge again on the whole
-# run so far and goes on if it moved, so two spare cycles only cover the rounding of the stop time.
+# run so far and goes on to exactly AFTER_LOCK past it if it moved, so two spare cycles only cover the
+# rounding of the stop time.
 FIRST_SEGMENT = 500e-9
 SPARE_CYCLES = 2
 AFTER_LOCK = (HOLD_CYCLES + SPARE_CYCLES) * T_REF
 EXTENSION = 150e-9
-MIN_SEGMENT = 30e-9
 RUN_LIMIT = 2e-6
 PHASE_STEP = 1e-9
 # A step this small is taken from lock, STEP_AT after the first reference edge, and the run then fits fc to
@@ -47,6 +47,8 @@ DIV_RELEASE = 2e-9
 # the bench's hold on FST and SLW opens here, before the divider leaves reset
 HOLD_RELEASE = 1.5e-9
 FIRST_EDGE_RUN = 8e-9
+# the start run pauses this long after the release, and again each time until the divider's first edge
+EDGE_WAIT = 0.5e-9
 VDIFF_LIMIT = 0.2
 KIT_BUFFER = "BUFx4_ASAP7_75t_R"
 STEP = 1 / (F_TARGET * 50)
@@ -180,7 +182,7 @@ class Corner:
                 raise SimulationFailed(f"{name}: ngspice wrote no {save}; see {log_path}")
             waves = measure.read_waveforms(self.folder / save)
             stop = next_stop(waves)
-            print(f"segment {segment}: {waves['time'][-1] * 1e9:.1f} ns, cpu {process_cpu(process.pid):.0f} s, "
+            print(f"{name} segment {segment}: {waves['time'][-1] * 1e9:.1f} ns, cpu {process_cpu(process.pid):.0f} s, "
                   + ("done" if stop is None else f"next stop {stop * 1e9:.1f} ns"), flush=True)
             if stop is None:
                 return waves
@@ -455,14 +457,25 @@ def loop_deck(corner, band, vdiff, first_ref, stop, save=None, step_at=None, ste
 
 
 def first_divided_edge(corner, band, vdiff):
-    """A short run with the reference held low: when the divider's first edge comes after its reset."""
-    corner.simulate("loop_start", loop_deck(corner, band, vdiff, 1.0, FIRST_EDGE_RUN, "loop_start.txt"), ["loop_start.txt"])
-    waves = measure.read_waveforms(corner.folder / "loop_start.txt")
-    edges = measure.crossings(waves["time"], waves["v(div_out)"], corner.vdd / 2, "rise")
-    edges = edges[edges > DIV_RELEASE]
-    if not len(edges):
+    """A short run with the reference held low: when the divider's first edge comes after its reset.
+
+    The run stops at the first pause that holds that edge, a little after it.
+    """
+    def edges(waves):
+        rises = measure.crossings(waves["time"], waves["v(div_out)"], corner.vdd / 2, "rise")
+        return rises[rises > DIV_RELEASE]
+
+    def next_stop(waves):
+        end = waves["time"][-1]
+        if len(edges(waves)) or end >= FIRST_EDGE_RUN - STEP:
+            return None
+        return min(end + EDGE_WAIT, FIRST_EDGE_RUN)
+
+    deck = loop_deck(corner, band, vdiff, 1.0, FIRST_EDGE_RUN)
+    found = edges(corner.simulate_in_segments("loop_start", deck, "loop_start.txt", DIV_RELEASE + EDGE_WAIT, next_stop))
+    if not len(found):
         raise SimulationFailed(f"the divider gave no edge within {FIRST_EDGE_RUN * 1e9:.0f} ns of its start")
-    return edges[0]
+    return found[0]
 
 
 def plot(path, ref_times, errors, waves, start, lock, corner, model_times=None, model_errors=None):
@@ -536,7 +549,7 @@ def next_stop(corner, waves, limit):
     wanted = lock + AFTER_LOCK
     if wanted <= end:
         return None
-    return min(max(wanted, end + MIN_SEGMENT), limit)
+    return min(wanted, limit)
 
 
 def model_start(corner, band, vdiff, curve, phase_step=PHASE_STEP):

@@ -150,6 +150,68 @@ def test_run_in_segments_fails_on_an_ngspice_error(tmp_path):
                                                       lambda waves: None)
 
 
+
+def settled_lock(waves_run):
+    """Lock edge of a waves() run with settle_cycles = 20: the edge after the last one off its settled mean by over 10 ps."""
+    end = waves_run["time"][-1]
+    count = int((end - 3e-9 - pll.T_REF / 2) / pll.T_REF) + 1
+    errors = trajectory(20, count)
+    outside = np.flatnonzero(np.abs(errors - errors[-pll.SETTLED_CYCLES:].mean()) > 10e-12)
+    return 3e-9 + (outside[-1] + 1) * pll.T_REF + EDGE / 2
+
+
+@pytest.mark.parametrize("stop", [500e-9, 610e-9])
+def test_next_stop_is_the_lock_edge_and_its_held_cycles(stop):
+    run = waves(settle_cycles=20, stop=stop)
+    wanted = settled_lock(run) + (pll.HOLD_CYCLES + pll.SPARE_CYCLES) * pll.T_REF
+    assert wanted > stop
+    assert pll.next_stop(Corner(None), run, 3e-9 + pll.RUN_LIMIT) == pytest.approx(wanted, abs=1e-12)
+
+
+def test_next_stop_ends_a_run_that_holds_its_cycles():
+    run = waves(settle_cycles=20, stop=700e-9)
+    assert settled_lock(run) + (pll.HOLD_CYCLES + pll.SPARE_CYCLES) * pll.T_REF < 700e-9
+    assert pll.next_stop(Corner(None), run, 3e-9 + pll.RUN_LIMIT) is None
+
+
+def test_next_stop_extends_a_run_without_lock():
+    run = waves(settle_cycles=1000, stop=500e-9)
+    end = run["time"][-1]
+    assert pll.next_stop(Corner(None), run, 3e-9 + pll.RUN_LIMIT) == pytest.approx(end + pll.EXTENSION)
+    assert pll.next_stop(Corner(None), run, end + 20e-9) == pytest.approx(end + 20e-9)
+
+
+class StartCorner(Corner):
+    """Runs the start in segments on a made-up divided clock, rising at each of rises, and keeps each pause."""
+
+    def __init__(self, rises):
+        super().__init__(None)
+        self.rises, self.stops = rises, []
+
+    def simulate_in_segments(self, name, deck, save, stop, next_stop):
+        while stop is not None:
+            time = np.arange(0, stop + 5e-12, 5e-12)
+            waves = {"time": time, "v(div_out)": clock(time, self.rises, 0.8e-9)}
+            self.stops.append(time[-1])
+            stop = next_stop(waves)
+        return waves
+
+
+@pytest.mark.parametrize("rises, stops", [([2.118e-9], [2.5e-9]), ([0.2e-9, 3.2e-9], [2.5e-9, 3.0e-9, 3.5e-9])])
+def test_start_stops_at_the_first_pause_past_the_divided_edge(monkeypatch, rises, stops):
+    monkeypatch.setattr(pll, "loop_deck", lambda *args, **keywords: "deck")
+    corner = StartCorner(rises)
+    assert pll.first_divided_edge(corner, 4, 0.0) == pytest.approx(rises[-1] + EDGE / 2, abs=1e-15)
+    assert corner.stops == pytest.approx(stops, abs=6e-12)
+
+
+def test_start_without_a_divided_edge_after_the_release_fails(monkeypatch):
+    monkeypatch.setattr(pll, "loop_deck", lambda *args, **keywords: "deck")
+    corner = StartCorner([0.5e-9])
+    with pytest.raises(pll.SimulationFailed):
+        pll.first_divided_edge(corner, 4, 0.0)
+    assert corner.stops[-1] == pytest.approx(pll.FIRST_EDGE_RUN, abs=6e-12)
+
 def straight_parameters(kvco=3.2e9):
     import loop_model
 
