@@ -123,3 +123,37 @@ costs what the host gives it, so the ss run stands within about 10 % of the
 specification's 30 minutes and went over it once in three sign-off runs. The item stays on
 the pending list with the three runs' figures, and the pair of runs remains the fallback
 if a host cannot hold it.
+
+## Stops without overshoot
+
+The pause after a moved lock edge still ran at least 30 ns, so in the sign-off run of commit
+7e4fe79 every corner ran past the lock edge and its 92 cycles: 626.5 ns at tt against the
+606.5 ns needed, 726.5 ns at ss against 706.5 ns, and 533.1 ns at ff against 516.4 ns. The
+start run that places the first reference edge also ran a fixed 8 ns, while the divider's
+first edge after its reset comes at 2.08 to 2.16 ns. The bench now stops exactly 92 cycles
+after the lock edge found at each pause, and the start run pauses 0.5 ns after the
+divider's release and every 0.5 ns after that, and ends at the first pause that holds the
+edge. Both decks are unchanged, so the waveforms are the same up to each stop.
+
+`signoff sim signoff/pll.toml loop --corner tt_0p70v_25c` on commit 77bc8bf (schematic) ran
+the start to 2.5 ns and the loop to 606.5 ns in three segments, with 147,778 time points and
+604,103 iterations against 152,651 and 623,961 before. It took 3,596 s of CPU against
+3,826 s for the same bench on commit 7e4fe79 on a host of the same speed (the first
+segment took 2,883 and 2,909 s). The ss and ff figures below come from that run's sign-off
+waveforms of commit 7e4fe79, cut at the new stops and put through the bench's own stop
+rule and report.
+
+| figure | tt, before | tt, after | ss, before | ss, after | ff, before | ff, after |
+|---|---|---|---|---|---|---|
+| run end (ns) | 626.5 | 606.5 | 726.5 | 706.5 | 533.1 | 516.4 |
+| lock_ns | 296.7 | 296.7 | 400.0 | 396.7 | 206.7 | 206.7 |
+| freq_error_ppm | 23.40 | 30.93 | 27.25 | 31.48 | 22.43 | 30.23 |
+| spur_dbc | -77.55 | -75.94 | -77.04 | -74.98 | -83.41 | -80.89 |
+| power_mw | 8.873 | 8.873 | 7.457 | 7.457 | 11.147 | 11.147 |
+| step_error_pct | 5.54 | 5.54 | 5.28 | 5.28 | 3.66 | 3.66 |
+
+The common mode of FST and SLW does not change. The window of the last 300 ns now starts
+two cycles after the lock edge, where it used to start eight, so it holds a little more of
+the last few ps of settling. That is why the frequency error is 4 to 8 ppm larger and the
+spur 1.5 to 2.5 dB higher. The settled offset is the mean of the last 30 edges, and at ss
+it moves enough in the 20 ns less to put the lock edge one cycle earlier.
