@@ -139,9 +139,13 @@ edge. Both decks are unchanged, so the waveforms are the same up to each stop.
 the start to 2.5 ns and the loop to 606.5 ns in three segments, with 147,778 time points and
 604,103 iterations against 152,651 and 623,961 before. It took 3,596 s of CPU against
 3,826 s for the same bench on commit 7e4fe79 on a host of the same speed (the first
-segment took 2,883 and 2,909 s). The ss and ff figures below come from that run's sign-off
-waveforms of commit 7e4fe79, cut at the new stops and put through the bench's own stop
-rule and report.
+segment took 2,883 and 2,909 s). The same bench at ff_0p735v_m40c on commit 48e32c3 ran the
+loop to 516.4 ns in two segments, with 125,833 time points against 129,892, and took
+2,821 s on a host faster than that of the run before (its first segment took 2,673 s
+against 3,074 s). The ss figures below come from the sign-off waveforms of commit 7e4fe79,
+cut at the new stop and put through the bench's own stop rule and report. The same cut of
+the tt and ff waveforms gives the figures of both runs, the tt spur apart (-76.01 dBc),
+whose window ends one time step later in the run.
 
 | figure | tt, before | tt, after | ss, before | ss, after | ff, before | ff, after |
 |---|---|---|---|---|---|---|
