@@ -59,11 +59,6 @@ override export TECH_LEF = $(FLOW_DIR)/asap7_tech_pll.lef
 # Signal routes stay below M6, because the deck marks V5 under an M6 pad (V5.M6.AUX.2).
 export MAX_ROUTING_LAYER = M5
 
-# Our copy of the platform's KLayout deck runs its latch-up check (ACTIVE.LUP.1) on flat layers,
-# because in deep mode that one check took most of the deck's CPU. Every other check runs as in
-# the platform's deck.
-override export KLAYOUT_DRC_FILE = $(FLOW_DIR)/asap7_drc_pll.lydrc
-
 # Nothing reads the metrics reports or the IR drop of the supply grid.
 export SKIP_REPORT_METRICS = 1
 export PWR_NETS_VOLTAGES   =

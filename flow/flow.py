@@ -231,6 +231,31 @@ def run(command, log, env=None):
         raise FlowError(f"{' '.join(map(str, command[:3]))} ... failed ({finished.returncode}); {log}:\n" + "\n".join(tail))
 
 
+LATCH_UP_LAYERS = (("nwell", 1), ("gate", 7), ("active", 11), ("nselect", 12), ("pselect", 13))
+LATCH_UP_RULE = '.output("ACTIVE.LUP.1"'
+
+
+def latch_up_flat(deck):
+    """The platform's KLayout deck with its two ACTIVE.LUP.1 lines on flat copies of their layers, the rest as it is.
+
+    In deep mode the 30 um sizing leaves overlapping polygons in every cell, and checking them against each other
+    took most of the deck's time. Flat, the markers are the same and land in the top cell.
+    """
+    lines = deck.split("\n")
+    found = [number for number, line in enumerate(lines) if LATCH_UP_RULE in line]
+    if len(found) != 2 or found[1] != found[0] + 1:
+        raise FlowError(f"the KLayout deck has {len(found)} ACTIVE.LUP.1 lines, not the two adjacent ones expected")
+    checks = []
+    for number in found:
+        line = lines[number]
+        if not line.startswith("(active.interacting(gate)"):
+            raise FlowError(f"unexpected ACTIVE.LUP.1 line in the KLayout deck: {line[:80]}")
+        checks.append(re.sub(r"\b(nwell|gate|active|nselect|pselect)\b(?=[ .)]|$)", r"lup_\1", line.split('.output(', 1)[0])
+                      + ".output(" + line.split(".output(", 1)[1])
+    block = ["flat"] + [f"lup_{name} = input({layer}, 0)" for name, layer in LATCH_UP_LAYERS] + ["deep"] + checks
+    return "\n".join(lines[:found[0]] + block + lines[found[1] + 1:])
+
+
 def make_environment():
     """Our environment without the settings of a make that called us, which would reach the flow."""
     return {name: value for name, value in os.environ.items()
@@ -258,6 +283,18 @@ def library_file(flow_home, work, cores):
     if printed.returncode != 0 or len(found) != 1:
         raise FlowError("the flow gave no LEF library of the kit cells")
     return found[0]
+
+
+def drc_deck(flow_home, work, cores):
+    """Our run-time copy of the platform's deck, with the latch-up check flat; its path."""
+    printed = subprocess.run(make_command(flow_home, work, cores, "print-KLAYOUT_DRC_FILE"),
+                             capture_output=True, text=True, cwd=ROOT, env=make_environment())
+    found = re.findall(r"^KLAYOUT_DRC_FILE: (\S+)\s*$", printed.stdout, re.M)
+    if printed.returncode != 0 or len(found) != 1:
+        raise FlowError("the flow gave no KLayout DRC deck")
+    path = work / "drc_latch_up_flat.lydrc"
+    path.write_text(latch_up_flat(read(Path(found[0]), "KLayout DRC deck")))
+    return path
 
 
 def read(path, what):
@@ -294,7 +331,8 @@ def main():
 
     # flow to a routed layout, then the platform's DRC deck on its GDS
     run(make_command(flow_home, work, args.cores, "finish"), work / "flow.log", make_environment())
-    run(make_command(flow_home, work, args.cores, "drc"), work / "drc.log", make_environment())
+    deck = drc_deck(flow_home, work, args.cores)
+    run(make_command(flow_home, work, args.cores, f"KLAYOUT_DRC_FILE={deck}", "drc"), work / "drc.log", make_environment())
 
     # slack at each corner and reference duty, one session each
     libraries = library_lists(flow_home, work, args.cores)

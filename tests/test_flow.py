@@ -282,39 +282,55 @@ def test_technology_lef_has_the_deck_spacings():
     assert re.findall(r"^\s*SPACING (\S+) ;", layer_text(lef, "V1"), re.M) == ["0.027"]
 
 
-# the project's copy of the KLayout deck
+# the run-time copy of the KLayout deck
 
-def deck_lines(path):
-    return path.read_bytes().decode().replace("\r\n", "\n").split("\n")
+LATCH_UP_LINES = [
+    '(active.interacting(gate) &amp; nselect).sized(30.um).not_interacting(active &amp; pselect - nwell).size(-30.um)'
+    '.output("ACTIVE.LUP.1" , "ACTIVE.LUP.1 : latch-up")',
+    '(active.interacting(gate) &amp; pselect).sized(30.um).not_interacting(active &amp; nselect &amp; nwell).size(-30.um)'
+    '.output("ACTIVE.LUP.1" , "ACTIVE.LUP.1 : latch-up")',
+]
+SMALL_DECK = ["deep", 'active.width(16.nm).output("ACTIVE.W.3", "active width")', *LATCH_UP_LINES,
+              'nwell.space(27.nm).output("WELL.S.1", "nwell space")']
 
 
-def test_flow_reads_our_deck():
-    config = (ROOT / "flow" / "config.mk").read_text()
-    assert re.findall(r"^override export KLAYOUT_DRC_FILE\s*=\s*\$\(FLOW_DIR\)/(\S+)\s*$", config, re.M) == ["asap7_drc_pll.lydrc"]
+def test_latch_up_check_runs_on_flat_layers():
+    lines = flow.latch_up_flat("\n".join(SMALL_DECK)).split("\n")
+    assert lines[:2] == SMALL_DECK[:2] and lines[-1] == SMALL_DECK[-1]
+    assert lines[2:9] == ["flat", "lup_nwell = input(1, 0)", "lup_gate = input(7, 0)", "lup_active = input(11, 0)",
+                          "lup_nselect = input(12, 0)", "lup_pselect = input(13, 0)", "deep"]
+    assert lines[9] == ('(lup_active.interacting(lup_gate) &amp; lup_nselect).sized(30.um).not_interacting(lup_active &amp; '
+                        'lup_pselect - lup_nwell).size(-30.um).output("ACTIVE.LUP.1" , "ACTIVE.LUP.1 : latch-up")')
+    assert lines[10].startswith("(lup_active.interacting(lup_gate) &amp; lup_pselect)")
+    assert "not_interacting(lup_active &amp; lup_nselect &amp; lup_nwell)" in lines[10]
+    assert len(lines) == len(SMALL_DECK) + 7
 
 
-def test_deck_runs_deep_with_the_latch_up_check_flat():
-    lines = [line.strip() for line in deck_lines(ROOT / "flow" / "asap7_drc_pll.lydrc")]
-    modes = [(number, line) for number, line in enumerate(lines) if line in ("deep", "flat", "tiles(1000.um)")]
-    checks = [number for number, line in enumerate(lines) if '.output("ACTIVE.LUP.1"' in line]
-    assert [line for _, line in modes] == ["tiles(1000.um)", "deep", "flat", "deep"]
-    assert len(checks) == 2 and modes[2][0] < modes[3][0] < checks[0]
-    for number in checks:
-        assert lines[number].startswith("(lup_active.interacting(lup_gate)") and ".sized(30.um)" in lines[number]
-    for rule in flow.DECK_RULES:
-        assert any(f'"{rule}' in line for line in lines), rule
+@pytest.mark.parametrize("deck", [
+    [line for line in SMALL_DECK if line not in LATCH_UP_LINES],
+    [line for line in SMALL_DECK if line != LATCH_UP_LINES[1]],
+    [SMALL_DECK[0], LATCH_UP_LINES[0], SMALL_DECK[1], LATCH_UP_LINES[1]],
+    [line.replace("(active.interacting(gate)", "(active.and(gate)") for line in SMALL_DECK],
+])
+def test_deck_without_the_two_latch_up_lines_fails(deck):
+    with pytest.raises(flow.FlowError):
+        flow.latch_up_flat("\n".join(deck))
 
 
 @pytest.mark.skipif(not (Path(os.environ.get("FLOW_HOME", "/nonexistent")) / "platforms/asap7/drc/asap7.lydrc").is_file(),
                     reason="no ORFS asap7 platform")
-def test_deck_differs_from_the_platform_only_in_the_latch_up_check():
-    ours = deck_lines(ROOT / "flow" / "asap7_drc_pll.lydrc")
-    platform = deck_lines(Path(os.environ["FLOW_HOME"]) / "platforms/asap7/drc/asap7.lydrc")
-    added = [line for line in difflib.ndiff(platform, ours) if line.startswith("+ ")]
-    removed = [line for line in difflib.ndiff(platform, ours) if line.startswith("- ")]
-    assert len(removed) == 2 and all(".output(\"ACTIVE.LUP.1\"" in line for line in removed)
-    code = [line[2:] for line in added if not line[2:].startswith("#")]
+def test_platform_deck_changes_only_in_the_latch_up_check():
+    platform = (Path(os.environ["FLOW_HOME"]) / "platforms/asap7/drc/asap7.lydrc").read_bytes().decode()
+    ours = flow.latch_up_flat(platform).split("\n")
+    before = platform.split("\n")
+    added = [line for line in difflib.ndiff(before, ours) if line.startswith("+ ")]
+    removed = [line for line in difflib.ndiff(before, ours) if line.startswith("- ")]
+    assert len(removed) == 2 and all('.output("ACTIVE.LUP.1"' in line for line in removed)
+    code = [line[2:] for line in added]
     assert code[:7] == ["flat"] + [f"lup_{name} = input({layer}, 0)" for name, layer in
                                    (("nwell", 1), ("gate", 7), ("active", 11), ("nselect", 12), ("pselect", 13))] + ["deep"]
-    renamed = [re.sub(r"\blup_", "", line) for line in code[7:]]
-    assert renamed == [line[2:] for line in removed]
+    assert [re.sub(r"\blup_", "", line) for line in code[7:]] == [line[2:] for line in removed]
+    modes = [line.strip() for line in ours if line.strip() in ("deep", "flat", "tiles(1000.um)")]
+    assert modes == ["tiles(1000.um)", "deep", "flat", "deep"]
+    for rule in flow.DECK_RULES:
+        assert any(f'"{rule}' in line for line in ours), rule

@@ -93,15 +93,23 @@ repairs against it too.
 
 ## DRC markers
 
-The router's last violation count is taken from its log. The KLayout deck then runs
-unchanged on the GDS, and every marker it reports counts as a violation, with no rule
-excused by name. The one exception is a marker that the deck reports in the layout of a kit
-cell listed in `flow/flow.py` (`KIT_CELLS`) and whose box lies inside that cell's outline.
-Such a marker is the kit's own and is listed by cell, with its count in the cell and over
-every placement of the cell, but not counted. A marker in the top cell counts even when it
-lies over one kit cell, because a route, the grid or a neighbouring cell takes part in it.
-The bench also fails if the deck's report lacks any of its rule groups, so a deck that did
-not run to its end cannot pass.
+The router's last violation count is taken from its log. The KLayout deck then runs on the
+GDS, and every marker it reports counts as a violation, with no rule excused by name. The
+one exception is a marker that the deck reports in the layout of a kit cell listed in
+`flow/flow.py` (`KIT_CELLS`) and whose box lies inside that cell's outline. Such a marker is
+the kit's own and is listed by cell, with its count in the cell and over every placement of
+the cell, but not counted. A marker in the top cell counts even when it lies over one kit
+cell, because a route, the grid or a neighbouring cell takes part in it. The bench also
+fails if the deck's report lacks any of its rule groups, so a deck that did not run to its
+end cannot pass.
+
+The bench runs a copy of the platform's deck that it writes into the work folder, in which
+the latch-up check (ACTIVE.LUP.1) reads flat copies of its layers. In the deck's deep mode
+the 30 um sizing of that check leaves overlapping polygons in every cell, and checking them
+against each other took about 870 s on the routed layout of commit e188146, against about
+80 s flat. Its markers are the same either way and land in the top cell, where they count.
+Every other check runs as the platform wrote it, and the bench fails if the platform's deck
+no longer holds the two latch-up lines it expects.
 
 | kit cell | reason of its markers |
 |---|---|
