@@ -794,6 +794,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--seeds", type=parse_seeds, default=list(SEEDS), help="bench-only: seeds to run, e.g. 1-5,9")
     parser.add_argument("--only", help="bench-only: mismatch on these blocks alone, e.g. c2c,outbuf")
+    parser.add_argument("--range", action="store_true",
+                        help="also time each seed's ring at the nominal point and at both ends of the tuning range")
     parser.add_argument("--step-check", action="store_true",
                         help=f"bench-only: rerun each seed's point at {FINER * POINTS_PER_CYCLE} points a cycle")
     arguments = parser.parse_args()
@@ -804,17 +806,23 @@ def main():
         bench = Bench(corner, in_blocks(arguments.only.split(",")) if arguments.only else None)
         bench.measure_curves()
         band, vdiff, nominal, frequency = bench.nominal()
-        ring_nominal = bench.ring_speed("nominal_speed", None, band, vdiff)
-        if ring_nominal is None:
-            raise SimulationFailed(f"the nominal ring gives no clock at band {band}, Vdiff {vdiff * 1e3:+.1f} mV in nominal_speed")
+        if arguments.range:
+            ring_nominal = bench.ring_speed("nominal_speed", None, band, vdiff)
+            if ring_nominal is None:
+                raise SimulationFailed(f"the nominal ring gives no clock at band {band}, Vdiff {vdiff * 1e3:+.1f} mV in nominal_speed")
         print(f"cpu: {cpu_since(children, started):.0f} s after the band curves and the nominal runs", flush=True)
-        outcomes = bench.in_parallel(lambda seed: (attempt(bench.tune, seed, (band, vdiff)), attempt(bench.ring_range, seed, (band, vdiff))),
-                                     arguments.seeds)
-        results = [row for row, _ in outcomes if isinstance(row, dict)]
-        rings = {seed: ring for seed, (_, ring) in zip(arguments.seeds, outcomes) if isinstance(ring, dict)}
+        # the range adds a run a seed that no duty figure reads, so it is timed only on request
+        if arguments.range:
+            work = lambda seed: (attempt(bench.tune, seed, (band, vdiff)), attempt(bench.ring_range, seed, (band, vdiff)))
+        else:
+            work = lambda seed: (attempt(bench.tune, seed, (band, vdiff)),)
+        outcomes = bench.in_parallel(work, arguments.seeds)
+        results = [pair[0] for pair in outcomes if isinstance(pair[0], dict)]
         failed = [outcome for pair in outcomes for outcome in pair if not isinstance(outcome, dict)]
         report(results)
-        report_range(rings, ring_nominal, bench.top(), bench.bottom(), bench.drifts)
+        if arguments.range:
+            rings = {seed: pair[1] for seed, pair in zip(arguments.seeds, outcomes) if isinstance(pair[1], dict)}
+            report_range(rings, ring_nominal, bench.top(), bench.bottom(), bench.drifts)
         if arguments.step_check:
             measured = [row for row in results if row["duty"] is not None]
             fine = bench.in_parallel(lambda row: bench.simulate(f"seed{row['seed']:02d}_fine", row["seed"], row["band"], row["vdiff"],

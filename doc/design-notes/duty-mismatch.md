@@ -113,7 +113,9 @@ periods), which must read as still starting from 1 ns and give 4.739 GHz from 1.
 
 ## The ring's range over the seeds
 
-The bench also measures the oscillator's range under the same draws. Every seed's ring is
+The duty bench can also measure the oscillator's range under the same draws. It does so in
+the design-time bench duty_range (the duty bench with `--range`), because no row reads the
+range and its runs take about 29 % of the seeds' solver iterations. Every seed's ring is
 timed at three points: the nominal point (the band and Vdiff of the nominal ring for
 4.8 GHz), the top of the range (band 7, Vdiff +0.2 V) and the bottom (band 0, Vdiff
 -0.2 V). These runs time the ring's differential output, not clk_out. They use the same
