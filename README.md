@@ -31,18 +31,20 @@ Two commands cover the normal work:
 
 | command | what it runs | CPU | wall time |
 |---|---|---|---|
-| `make lock` | the virtual environment, then the whole loop on transistors at tt (`signoff sim signoff/pll.toml loop --corner tt_0p70v_25c`), and its lock plot copied to `doc/plots/lock_tt_0p70v_25c.png` | about 1,700 s | about 29 minutes, since its simulations run one after another |
-| `make test` | the unit tests, then the whole sign-off (`signoff run -j JOBS signoff/pll.toml`, with JOBS from nproc) | about 222 CPU minutes of benches, and about 36 for the planted faults | about 60 minutes on eight cores, about 135 on two |
+| `make lock` | the virtual environment, then the whole loop on transistors at tt (`signoff sim signoff/pll.toml loop --corner tt_0p70v_25c`), and its lock plot copied to `doc/plots/lock_tt_0p70v_25c.png` | about 1,500 s | about 25 minutes, since its simulations run one after another |
+| `make test` | the unit tests, then the whole sign-off (`signoff run -j JOBS signoff/pll.toml`, with JOBS from nproc) | about 153 CPU minutes of benches and about 32 for the planted faults, scaled to the speed of the 7e4fe79 run | about 50 minutes on eight cores at that speed, and about 95 on two |
 
-The CPU and the eight-core time come from the sign-off run of commit 7e4fe79 (under
-Release and CI below), and the two-core time is an estimate from the CPU, which is over
-CI's limit of 120 minutes (see the pending list). The loop bench
+The CPU comes from the sign-off run of commit bdbd076 (under Release and CI below), on a
+host that ran the unchanged logic bench 2.2 times slower than the run of commit 7e4fe79,
+so its figures are scaled by that ratio. The wall times are estimates from the CPU and the
+longest bench. On a host as slow as that one, two cores would take over CI's limit of 120
+minutes (see the pending list). The loop bench
 runs at another corner with `make lock CORNER=ss_0p665v_125c` (or `ff_0p735v_m40c`), and
 `make signoff` runs the sign-off without the unit tests. CI's `.ci/run` checks the tools,
 reruns `make tables` and compares the sizing tables with the committed ones, and then runs
 `make test`.
 
-The unit tests alone take about five minutes on one core (917 tests, 279 s in CI's run of commit 7e4fe79):
+The unit tests alone take about five minutes on one core (982 tests, 461 s in CI's run of commit bdbd076 on the slower host):
 
 ```
 make setup
@@ -399,9 +401,10 @@ here.
 The vco with its bias, both converters (one into div2) and the output buffer into 10 fF and
 a kit BUFx4, at 4.8 GHz, over 30 fixed seeds. Every FinFET gets a threshold shift of
 15 mV over the square root of its fins from numpy's default generator seeded 1 to 30, and
-each seed is retuned to 4.8 GHz before its duty is taken at vdd/2 over 11 cycles. The bench
-also reads each seed's ring at the nominal band and Vdiff, at the top of band 7 (Vdiff
-+0.2 V) and at the bottom of band 0 (Vdiff -0.2 V).
+each seed is retuned to 4.8 GHz before its duty is taken at vdd/2 over 11 cycles. The
+design-time bench `duty_range` also reads each seed's ring at the nominal band and Vdiff, at
+the top of band 7 (Vdiff +0.2 V) and at the bottom of band 0 (Vdiff -0.2 V). In this run the
+duty bench still made those readings itself, and the table gives them.
 
 | figure | tt | ss | ff | stretch limit |
 |---|---|---|---|---|
@@ -414,7 +417,8 @@ also reads each seed's ring at the nominal band and Vdiff, at the top of band 7 
 | greatest frequency at the bottom of band 0 (GHz) | 1.721 | 1.615 | 1.939 | |
 | CPU of the bench (s) | 450 | 440 | 571 | |
 
-From this run (schematic). Both stretch rows are missed at every corner. Three of the ff
+From this run (schematic). The least duty misses its stretch row at every corner, and the
+greatest at tt and ff. Three of the ff
 seeds' bias operating points found no solution from a nodeset and were solved by the plain
 operating point (see the note on the bias preset's operating point at ff). The
 converter's own duty moves with the corner (nominal 44.72 % at ss, 50.84 % at tt and
@@ -571,7 +575,9 @@ script (`flow/pdn.tcl`), so no marker of the platform's KLayout deck lies outsid
 cell. No rule is waived by name. The markers that the deck finds inside the layout of four
 kit cells are listed by cell, with their reasons, in the flow's description (Layout of
 pll_ctrl). The flow's `make lvs` fails as installed, because the asap7 platform sets no CDL
-or LVS deck, so no LVS is run. Most of the bench's CPU is the KLayout deck.
+or LVS deck, so no LVS is run. The deck runs with its latch-up check on flat layers, which
+gives the same markers in a tenth of the time (Layout of pll_ctrl, section DRC markers), so
+most of the bench's CPU is now the detailed router.
 
 ![Routed pll_ctrl](doc/plots/pll_ctrl_routed.png)
 
@@ -635,6 +641,18 @@ No release run was made. Before this round CI's run of commit 58bef45 ended with
 OPEN with phase_margin open at every corner, and the run of commit 6b06802 ended with
 SIGNOFF FAIL on 11 GATE.S.1 markers that the flow's placement padding now keeps out.
 
+After 7e4fe79 the benches were made cheaper without a change to any circuit or row: the
+loop stops exactly 92 cycles after its lock edge, the pump bench loads vco_bias's outputs
+with the ring's gate capacitance and starts every operating point from nodesets, the model
+bench takes the held pump currents from operating points, the noise and duty benches time
+shorter windows, the duty bench leaves the ring's range to `duty_range`, and the flow runs
+the KLayout deck's latch-up check on flat layers. `.ci/run` in a clean clone of commit
+bdbd076, under the same conditions, ended with exit 0 in 105 minutes on eight cores with the
+same verdict, SIGNOFF OPEN: lock 2 of 2, spec 22 of 23 with phase_margin open at ss (53.59
+degrees), faults 4 of 4. Its figures agree with those of 7e4fe79 within the noise of the
+changed runs (for example spe_max_ps 5.617 / 5.711 / 6.073 and jitter_ps 3.468 / 3.908 /
+3.221 at tt / ss / ff). The sections keep the figures of 7e4fe79.
+
 ## Running the benches
 
 Beside `make lock` and `make test`, these targets make the generated parts of the
@@ -653,25 +671,27 @@ make datasheet  # doc/datasheet.md from a whole sign-off run (DATASHEET_RUN=...,
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 1,644 | 1,837 | 1,479 |
-| pump | 603 | 493 | 932 |
-| flow | 1,568 (no corner) | | |
-| duty | 450 | 440 | 571 |
-| model | 362 | 351 | 397 |
-| noise | 299 | 264 | 325 |
-| vco | 215 | 201 | 284 |
-| divider_states | 176 | 167 | 171 |
-| logic | 115 (no corner) | | |
+| loop | 3,268 | 3,795 | 2,825 |
+| flow | 2,636 (no corner) | | |
+| model | 568 | 548 | 599 |
+| duty | 517 | 503 | 645 |
+| pump | 430 | 507 | 347 |
+| noise | 393 | 390 | 479 |
+| divider_states | 303 | 268 | 296 |
+| vco | 265 | 252 | 356 |
+| logic | 256 (no corner) | | |
 
-CPU seconds of each bench that holds a row, from the sign-off run of commit 7e4fe79, which
-had the host to itself: 13,344 s, or 222.4 CPU minutes, in all. The four faults that run in
-every sign-off rerun the model, vco and divider_states benches at each corner and the
-logic bench, and their runs print 2,177 s, or 36.3 CPU minutes, so the sign-off came to
-258.7 CPU minutes against the budget of 200, and would take about 135 minutes on two cores
-against CI's limit of 120. The pending list holds it. The loop bench takes most of it,
-because each FinFET instance costs about 6 us a Newton iteration and the whole loop has
-about 500 of them, and the pump bench's vco_bias load adds about a third to each of its
-time points. The layout fault reruns the whole flow and runs at a release only.
+CPU seconds of each bench that holds a row, from the sign-off run of commit bdbd076:
+20,447 s, or 340.8 CPU minutes, in all, and 4,324 s for the four faults that run in every
+sign-off, which rerun the model, vco and divider_states benches at each corner and the logic
+bench. That host ran the logic bench, whose RTL and testbench are those of the run of commit
+7e4fe79, in 255.5 s against 115 s, so it ran about 2.2 times slower. Scaled by that ratio, an
+estimate, the benches come to about 153 CPU minutes and the faults to about 32, so the
+sign-off to about 186 against the budget of 200 (258.7 in the run of commit 7e4fe79). The
+loop bench takes most of it, because each FinFET instance costs about 6 us a Newton iteration
+and the whole loop has about 500 of them. On a host as slow as that one the sign-off alone
+would take over 200 minutes on two cores, so the pending list still holds CI's wall time.
+The layout fault reruns the whole flow and runs at a release only.
 
 ## Design
 
@@ -730,8 +750,9 @@ calibrated fc, so that row stays on the pending list and the sign-off reads SIGN
 The count that would see the slope at the lock point, which would also bring the fc spread
 towards the plan's 1.4, is the next step. The transistor loop's small-signal gain depends
 on the sign of the error through the control's common mode, and the model does not carry
-that yet. The sign-off takes 259 CPU minutes against the budget of 200, so on a two-core
-machine it would not finish inside CI's limit. The benches still run the pump at code 32
+that yet. The sign-off takes about 186 CPU minutes at the speed of the 7e4fe79 run, under the
+budget of 200, but on a two-core host as slow as the last one it would not finish inside
+CI's limit. The benches still run the pump at code 32
 rather than at the calibrated code. The duty cycle still misses its stretch rows, and the
 plan's figures that are not met stay on the list too. Two parts are not finished: the
 start-up from reset on transistors (not run again since the divider's fixes) and the
