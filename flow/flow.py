@@ -276,24 +276,25 @@ def library_lists(flow_home, work, cores):
     return {corner: lists[name].split() for corner, name in CORNERS.items()}
 
 
-def library_file(flow_home, work, cores):
-    printed = subprocess.run(make_command(flow_home, work, cores, "print-SC_LEF"),
+def flow_file(flow_home, work, cores, name, what):
+    """The one path that the flow's make variable name holds."""
+    printed = subprocess.run(make_command(flow_home, work, cores, f"print-{name}"),
                              capture_output=True, text=True, cwd=ROOT, env=make_environment())
-    found = re.findall(r"^SC_LEF: (\S+)\s*$", printed.stdout, re.M)
+    found = re.findall(rf"^{name}: (\S+)\s*$", printed.stdout, re.M)
     if printed.returncode != 0 or len(found) != 1:
-        raise FlowError("the flow gave no LEF library of the kit cells")
+        raise FlowError(f"the flow gave no {what}")
     return found[0]
+
+
+def library_file(flow_home, work, cores):
+    return flow_file(flow_home, work, cores, "SC_LEF", "LEF library of the kit cells")
 
 
 def drc_deck(flow_home, work, cores):
     """Our run-time copy of the platform's deck, with the latch-up check flat; its path."""
-    printed = subprocess.run(make_command(flow_home, work, cores, "print-KLAYOUT_DRC_FILE"),
-                             capture_output=True, text=True, cwd=ROOT, env=make_environment())
-    found = re.findall(r"^KLAYOUT_DRC_FILE: (\S+)\s*$", printed.stdout, re.M)
-    if printed.returncode != 0 or len(found) != 1:
-        raise FlowError("the flow gave no KLayout DRC deck")
+    platform = Path(flow_file(flow_home, work, cores, "KLAYOUT_DRC_FILE", "KLayout DRC deck"))
     path = work / "drc_latch_up_flat.lydrc"
-    path.write_text(latch_up_flat(read(Path(found[0]), "KLayout DRC deck")))
+    path.write_text(latch_up_flat(read(platform, "KLayout DRC deck")))
     return path
 
 
