@@ -158,6 +158,13 @@ def pump_deck(corner, res_factor):
     return name, "\n".join(lines) + "\n"
 
 
+def per_code(up, dn, what):
+    """Pump current per code step (A) at code CODE from UP's and DN's currents (A), both positive."""
+    if up <= 0 or dn <= 0:
+        raise SimulationFailed(f"{what}: pump current has the wrong sign (UP {up:.3e} A, DN {dn:.3e} A)")
+    return (up + dn) / 2 / CODE
+
+
 def pump_current(corner, res_factor=None):
     """Pump current per code step (A): the mean of UP and DN at code 32, both nodes."""
     name, deck = pump_deck(corner, res_factor)
@@ -167,9 +174,7 @@ def pump_current(corner, res_factor=None):
         raise SimulationFailed(f"{name}: the pump currents were not measured; see {corner.folder / (name + '.log')}")
     # UP drives current into FST, through the holding source and out of SLW
     up, dn = values["up_current"], -values["dn_current"]
-    if up <= 0 or dn <= 0:
-        raise SimulationFailed(f"{name}: pump current has the wrong sign (UP {up:.3e} A, DN {dn:.3e} A)")
-    return (up + dn) / 2 / CODE, up, dn, (values["up_cm"], values["dn_cm"])
+    return per_code(up, dn, name), up, dn, (values["up_cm"], values["dn_cm"])
 
 
 def pulsed_pump_current(corner):
@@ -550,9 +555,7 @@ def pump_seed_currents(corner, name, netlist, text, labels, nodesets=(), print_a
     for column, label in enumerate(labels, start=1):
         # UP drives current into FST, through the holding source and out of SLW
         up, dn = table[0, column], -table[-1, column]
-        if up <= 0 or dn <= 0:
-            raise SimulationFailed(f"{name}: pump current of {label} has the wrong sign (UP {up:.3e} A, DN {dn:.3e} A)")
-        units[label] = (up + dn) / 2 / CODE
+        units[label] = per_code(up, dn, f"{name} ({label})")
     return units, log
 
 

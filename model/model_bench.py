@@ -387,10 +387,7 @@ def held_pumps(corner, cells, own_res):
         # UP drives current into FST, through the holding source and out of SLW
         (up, up_common), (dn, dn_common) = found
         dn = -dn
-        if up <= 0 or dn <= 0:
-            raise SimulationFailed(f"pump at R x{factor:.1f}: the current has the wrong sign (UP {up:.3e} A, DN "
-                                   f"{dn:.3e} A)")
-        held[factor] = ((up + dn) / 2 / blocks.CODE, up, dn, (up_common, dn_common))
+        held[factor] = (blocks.per_code(up, dn, f"pump at R x{factor:.1f}"), up, dn, (up_common, dn_common))
     return held, starts
 
 
@@ -411,9 +408,7 @@ def pump_seeds(corner, cells, starts, seeds=SEEDS):
                 raise SimulationFailed("no nominal points")
             up = blocks.pump_point(corner, f"pump_op_{label}_up", path, text, label, 0, own[0])[0]
             dn = -blocks.pump_point(corner, f"pump_op_{label}_dn", path, text, label, 1, own[1])[0]
-            if up <= 0 or dn <= 0:
-                raise SimulationFailed(f"{label}: UP {up:.3e} A, DN {dn:.3e} A")
-            units[seed] = (up + dn) / 2 / blocks.CODE
+            units[seed] = blocks.per_code(up, dn, label)
         except SimulationFailed:
             found, _ = blocks.pump_seed_currents(corner, f"pump_op_{label}", path, text, [label], own.get(0, ()))
             units[seed] = found[label]
